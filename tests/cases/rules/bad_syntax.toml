@@ -1,0 +1,5 @@
+[kit]
+activ_width = {value = 0.15, rule = "Act.a"
+
+[design]
+tie_width = {value = 0.30, bound_by = ["Act.a"]}

@@ -1,0 +1,2 @@
+[kit]
+activ_width = {value = 0.15, rule = "Act.a"}
