@@ -1,0 +1,25 @@
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+
+
+def names():
+    return sorted(path.stem for path in CELLS.glob("*.toml"))
+
+
+def load(name):
+    path = CELLS / f"{name}.toml"
+    if not path.is_file():
+        raise ValueError(f"{name}: no parameter file {path}")
+    try:
+        with path.open("rb") as file:
+            parameters = tomllib.load(file)
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    for key in ("function", "inputs", "outputs"):
+        if key not in parameters:
+            raise ValueError(f"{path}: no '{key}'")
+    parameters["name"] = name
+    return parameters

@@ -1,0 +1,174 @@
+import argparse
+from pathlib import Path
+
+import klayout.db as db
+
+from ovtl import cells, rules
+from ovtl.layers import LAYERS
+
+CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tie": "CORE TIEHIGH"}
+SITE = "ovtl_hv_site"
+
+
+def um(value):
+    return f"{value / 1000:.3f}".rstrip("0").rstrip(".")
+
+
+def rectangles(region):
+    boxes = []
+    for polygon in region.merged().each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            if db.Polygon(box) != part:
+                raise ValueError(f"Metal1 shape {part} is not rectangular")
+            boxes.append(box)
+    return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+class Abstract:
+    def __init__(self, gds, name):
+        layout = db.Layout()
+        layout.read(str(gds))
+        if not layout.has_cell(name):
+            raise ValueError(f"{gds}: no cell {name}")
+        self.cell = layout.cell(name)
+        self.layout = layout
+        if layout.dbu != 0.001:
+            raise ValueError(f"{gds}: database unit {layout.dbu} um, expected 0.001")
+        boundary = self.region("prBoundary")
+        if boundary.count() != 1 or not boundary.is_box():
+            raise ValueError(f"{gds}: {name} needs one prBoundary box")
+        self.size = boundary.bbox()
+        self.nets = self.metal_nets()
+
+    def region(self, layer):
+        index = self.layout.find_layer(*LAYERS[layer])
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index))
+
+    def metal_nets(self):
+        """Merged Metal1 pieces, each named by the label on it or left as None."""
+        index = self.layout.find_layer(*LAYERS["Metal1.text"])
+        labels = []
+        if index is not None:
+            for shape in self.cell.shapes(index).each():
+                if shape.is_text():
+                    labels.append((shape.text_string, shape.text.trans.disp))
+        nets = []
+        for polygon in self.region("Metal1").merged().each():
+            names = {text for text, point in labels if polygon.inside(point)}
+            if len(names) > 1:
+                raise ValueError(f"{self.cell.name}: labels {sorted(names)} on one Metal1 piece")
+            nets.append((names.pop() if names else None, polygon))
+        missing = {text for text, _ in labels} - {net for net, _ in nets}
+        if missing:
+            raise ValueError(f"{self.cell.name}: labels {sorted(missing)} on no Metal1")
+        return nets
+
+    def net_region(self, net):
+        return db.Region([polygon for name, polygon in self.nets if name == net])
+
+    def gate_area(self, net):
+        """Gate area under the poly that a contact below this net's Metal1 reaches."""
+        contacts = self.region("Cont") & self.net_region(net)
+        poly = self.region("GatPoly").merged().interacting(contacts)
+        return (poly & self.region("Activ")).area()
+
+    def diffusion_area(self, net):
+        contacts = self.region("Cont") & self.net_region(net)
+        diffusion = (self.region("Activ") - self.region("GatPoly")).merged()
+        return diffusion.interacting(contacts).area()
+
+
+def macro(name, gds, table):
+    parameters = cells.load(name)
+    abstract = Abstract(gds, name)
+    size = abstract.size
+    if size.left != 0 or size.bottom != 0:
+        raise ValueError(f"{name}: prBoundary does not start at the origin")
+    if size.height() != table.design["row_height"] or size.width() % table.design["site_width"]:
+        raise ValueError(f"{name}: {size.width()} by {size.height()} nm is not a whole number of sites")
+
+    lines = [
+        f"MACRO {name}",
+        f"  CLASS {CLASSES.get(parameters['function'], 'CORE')} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(size.width())} BY {um(size.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE} ;",
+    ]
+    pins = [*parameters["inputs"], *parameters["outputs"], "VDD", "VSS"]
+    named = {net for net, _ in abstract.nets}
+    for pin in pins:
+        if pin not in named:
+            raise ValueError(f"{name}: pin {pin} has no labelled Metal1")
+    for pin in pins:
+        lines.append(f"  PIN {pin}")
+        if pin in parameters["inputs"]:
+            lines += ["    DIRECTION INPUT ;", "    USE SIGNAL ;"]
+            lines.append(f"    ANTENNAGATEAREA {abstract.gate_area(pin) / 1e6:.4f} LAYER Metal1 ;")
+        elif pin in parameters["outputs"]:
+            lines += ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;"]
+            lines.append(f"    ANTENNADIFFAREA {abstract.diffusion_area(pin) / 1e6:.4f} LAYER Metal1 ;")
+        else:
+            use = "POWER" if pin == "VDD" else "GROUND"
+            lines += ["    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;"]
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        for box in rectangles(abstract.net_region(pin)):
+            lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        lines += ["    END", f"  END {pin}"]
+
+    unknown = sorted(net for net in named if net is not None and net not in pins)
+    if unknown:
+        raise ValueError(f"{name}: labels {unknown} are not pins of the cell")
+    obstruction = db.Region([polygon for net, polygon in abstract.nets if net is None])
+    if not obstruction.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        for box in rectangles(obstruction):
+            lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return lines
+
+
+def header(command):
+    return [f"# written by {command}", "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+
+
+def site(table):
+    design = table.design
+    return "\n".join(header("python -m ovtl.lef --site") + [
+        f"SITE {SITE}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {um(design['site_width'])} BY {um(design['row_height'])} ;",
+        f"END {SITE}",
+        "",
+    ])
+
+
+def cell_lef(name, gds, table):
+    return "\n".join(header(f"python -m ovtl.lef from build/gds/{name}.gds") + macro(name, gds, table) + ["", "END LIBRARY", ""])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the LEF abstracts of OVTL cells from their GDS")
+    parser.add_argument("--gds", type=Path, default=Path("build/gds"))
+    parser.add_argument("--out", type=Path, default=Path("build/lef"))
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args()
+    table = rules.load()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    path = arguments.out / f"{SITE}.lef"
+    path.write_text(site(table))
+    print(path)
+    for name in arguments.cells or cells.names():
+        path = arguments.out / f"{name}.lef"
+        path.write_text(cell_lef(name, arguments.gds / f"{name}.gds", table))
+        print(path)
+
+
+if __name__ == "__main__":
+    main()
