@@ -1,0 +1,6 @@
+* written by python -m ovtl.circuit from cells/ovtl_invx4.toml
+.SUBCKT ovtl_invx4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
+.ENDS

@@ -1,0 +1,157 @@
+Design review
+=============
+
+This table keeps the findings of the two reviews of the OVTL plan, in the
+project's own words. Rows R1 to R13 come from the first review of the plan,
+and rows S1 to S3 from a second review that read the plan and the
+specification without simulating. S1 to S3 concern parts that are not built
+yet, so none of them has been simulated here. Each holds for the plan as
+written, by the arithmetic in its row, and its fix is now part of the plan. Each row names the failing case, its
+severity, the fix, and the test or run that covers it. Where that test
+belongs to a later part of the build order, the row names the part, and
+``signoff/pending`` holds a row for it until it exists.
+
+The parts are numbered as in the build order: 1 the rule table, row template
+and first cells, 2 the static cells and characteriser, 3 CRTL MAJ3, 4 CRTL
+CG4, 5 the block, 6 the studies and AND4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 8 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - CI runs over its 60 minutes on two cores once characterisation,
+       studies, place and route and sign-off are counted at their measured
+       run times.
+     - fatal
+     - A CPU budget per stage, scalar constraints and small tables for CRTL
+       cells, windows of one equalise and one evaluate phase, one process
+       pool.
+     - ``.ci/run`` prints the time of each stage, and is run once pinned to
+       two cores (part 1, repeated in every part).
+   * - R2
+     - Tap cells at most 40 um apart (LU.a, LU.b) cannot flank a CG4 about
+       120 um wide, so detailed placement fails.
+     - fatal
+     - Every cell carries ptap1 and ntap1 strips under its rails.
+       ``ovtl_tap`` is a wider tie cell.
+     - ``signoff`` drc and abutment on every cell, with the kit's LU rules
+       (part 1); the two-row placement of CG4 and static cells (part 5).
+   * - R3
+     - A bench that repeats one pattern cannot see a sense amplifier that
+       never resolved, so the enable rate has no real upper bound.
+     - serious
+     - Sequences in which Q changes every cycle, each cycle judged at the end
+       of E high.
+     - MAJ3 function bench (part 3), rate search and its unit test that
+       rejects a sequence whose expected Q never changes (part 6).
+   * - R4
+     - A rate search without a bracket check converges on its low end even
+       when every run fails.
+     - serious
+     - Both ends simulated first, an error unless the low end passes and the
+       high end fails, an ngspice error is an error.
+     - pytest of the rate search with stub simulators (part 6).
+   * - R5
+     - An input pair of 1 by 0.45 um has an offset sigma of 14.8 mV against
+       a CG4 margin of 47 mV at ss, so about one CG4 in a thousand decides
+       wrongly.
+     - serious
+     - Offset sigma at most one sixth of the margin, an input pair of at
+       least 1.5 um2 per device as a common centroid.
+     - Specification rows ``maj3_yield``, ``cg4_yield`` and ``cg4_offset``
+       over 30 mismatch samples (parts 3 and 4).
+   * - R6
+     - With the tail switched by E, a threshold plate 25 ps late flips the
+       CG4 worst case at ss.
+     - serious
+     - Tail and precharge release on the delayed sense enable, after the
+       slowest plate has settled at ss.
+     - A CG4 bench at ss that skews the threshold plate by 50 ps either way
+       (part 4).
+   * - R7
+     - The swapped-weight fault escapes a bench on the worst-case pair and
+       one whose expected values come from extraction.
+     - serious
+     - A CG4 function bench over all 256 vectors, expected values from the
+       nominal weights, and two ``[[fault]]`` entries for the patch.
+     - ``signoff`` faults check, and a pytest case that every swap of unequal
+       weights changes an expected vector (part 4).
+   * - R8
+     - Metal5 keep-outs of half the minimum space leave wide islands 0.21 um
+       apart across abutment, which breaks M5.e.
+     - serious
+     - Metal5 keeps 0.12 um from every cell edge, islands 0.24 um apart, rule
+       entries named as the deck reports them.
+     - The rule-table test rejects a wrong rule name (part 1); ``signoff``
+       abutment of CRTL pairs in every flip (part 3).
+   * - R9
+     - Half of a minimum unit capacitor breaks MIM.a and MIM.f.
+     - minor
+     - A unit is two equal MIM squares of at least 1.145 um, and the half
+       unit is one square.
+     - A rule-table case with a capacitor under MIM.a or MIM.f, and DRC of
+       MAJ3 (part 3).
+   * - R10
+     - The kit platform's Metal2 tracks have a 0.42 um pitch, so most pins on
+       the 0.48 um site sit between tracks.
+     - minor
+     - The block's platform copy writes the project's tracks, 0.48 um
+       vertical on the site centres and 0.42 um horizontal.
+     - The layout generator refuses a pin that takes no Via1 on a vertical
+       track (part 1); pin access and the routed block (part 5).
+   * - R11
+     - With t = (T - 1/2)/n VDD, fan-in 2 puts t at 0.25 or 0.75 VDD, where
+       M5 runs at a twentieth of the bias of the other points.
+     - minor
+     - Model points at t = 0.45 VDD, and bias units in cells whose t would
+       leave 0.4 to 0.6 VDD.
+     - A regression check on t for every model point and cell (part 6).
+   * - R12
+     - With t = T/n VDD an input sum of T puts phi on t, and the gate cannot
+       decide.
+     - fatal
+     - t = (T - 1/2)/n VDD, so the nearest sums lie delta/2 either side.
+     - The CRTL benches resolve both worst-case patterns at every corner
+       (part 3).
+   * - R13
+     - A reset with the inputs static stores the input charge, so phi
+       restarts at 0 V in every evaluate.
+     - fatal
+     - Plate drivers hold the plates at VSS during equalise and drive them
+       after E rises.
+     - The MAJ3 and CG4 function benches with inputs held over many cycles
+       (parts 3 and 4).
+   * - S1
+     - CG4 cells in vertically adjacent rows face each other on TopMetal1 at
+       1.64 um for about 57 um, about 2 fF against about 137 fF on phi. With
+       the neighbours' inputs all low, the victim's phi falls about 44 mV
+       against t at ss, nearly the whole 47 mV margin.
+     - serious
+     - The block keeps CRTL arrays out of vertically adjacent rows, or puts a
+       VSS TopMetal1 shield between them.
+     - An extracted three-row CG4 stack at ss with the neighbours all low and
+       all high (part 5).
+   * - S2
+     - Setup, hold, pulse-width and rate searches bisect on a nominal netlist
+       to the point where an amplifier without offset only just resolves, so
+       about half of real cells fail at the published limits.
+     - serious
+     - Every such search runs with an adverse input offset of five sigma in
+       each direction, and also requires the E to Q delay within 10% of its
+       value with relaxed timing.
+     - The constraint and rate searches of the CRTL cells (parts 3 and 6).
+   * - S3
+     - The benches judge Q only at the end of E high and change Q every
+       cycle, so a latch disturbed during equalise, or a pulse on Q when the
+       result repeats, passes.
+     - serious
+     - Q and QB are also judged at the end of every E low, the sequences add
+       cycles that repeat 0 and repeat 1, and any excursion beyond 10% of the
+       rails fails.
+     - The CRTL function benches (part 3).

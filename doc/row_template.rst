@@ -1,0 +1,116 @@
+Row template
+============
+
+Design
+------
+
+Every OVTL row cell stands on the site ``ovtl_hv_site``, 0.48 um wide and
+5.04 um high, which is twelve horizontal routing tracks of 0.42 um. The cell
+is built only from ``sg13_hv_nmos`` and ``sg13_hv_pmos`` under ThickGateOx.
+The nMOS devices sit in the lower half of the cell and the pMOS devices in the
+NWell of the upper half. Each cell carries its own substrate tie (ptap1) under
+the VSS rail and its own well tie (ntap1) under the VDD rail, as the kit's
+cells do, so that no placement rule depends on a tap distance.
+
+The values are held in ``tech/rules.toml``, which every generator reads. The
+tables below give each value once, with the kit rules that bound it. Heights
+are measured from the VSS edge of the cell.
+
+Site and tracks
+---------------
+
+============================== ========= ==================================
+Item                           Value     Bound by
+============================== ========= ==================================
+site width                     0.48 um   M2.a, M2.b, V1.a, V1.b
+row height                     5.04 um   NW.c1, NW.d1, NW.e1, pSD.i1, pSD.j1
+vertical tracks (Metal2, 4)    0.48 um pitch, at 0.24 um + k x 0.48 um
+horizontal tracks (Metal1, 3, 5) 0.42 um pitch, from the row origin
+============================== ========= ==================================
+
+The vertical tracks lie on the centres of the sites, so no track runs along a
+cell edge. Every signal pin is drawn on Metal1 wide and tall enough to take a
+Via1 with its Metal1 enclosure (V1.c) and end cap (V1.c1) on at least one
+vertical track.
+
+Layers across the row
+---------------------
+
+The layers below run across the whole cell at the same heights in every
+cell, and are drawn to or past the left and right edges by the overhang
+given, so that they merge across abutment and between flipped rows.
+
+======================== ================= ============ ====================
+Layer                    From, to (um)     Overhang     Bound by
+======================== ================= ============ ====================
+Metal1 VSS rail          -0.22 to 0.22     0            M1.e
+Activ ptap1 strip        -0.15 to 0.15     0            Act.a, Cnt.c
+pSD over the ptap1 strip -0.21 to 0.21     0.07 um      pSD.c1, pSD.k
+pSD over the pMOS        2.23 to 4.86      0.07 um      pSD.i1, pSD.j1, pSD.d1, Cnt.g1
+NWell                    2.23 to 5.81      0.62 um      NW.d1, NW.c1, NW.e1
+Activ ntap1 strip        4.89 to 5.19      0            Act.a, Cnt.c
+Metal1 VDD rail          4.82 to 5.26      0            M1.e
+ThickGateOx              -0.42 to 5.46     0.27 um      TGO.a
+======================== ================= ============ ====================
+
+The tie strips carry one contact on every site centre, which keeps LU.a and
+LU.b met in every cell and leaves FILL1 with a contact of its own. The pSD
+strip under VSS is 0.42 um high so that a lone one-site cell still meets the
+pSD area rule pSD.k. The VDD tie needs 0.62 um of NWell beyond it (NW.e1),
+which the flipped row above shares.
+
+Device region
+-------------
+
+========================= =============== =============================
+Item                      Value           Bound by
+========================= =============== =============================
+nMOS diffusion            0.61 to 1.61 um pSD.j1 below, NW.d1 above
+pMOS diffusion            2.85 to 4.46 um NW.c1 below, pSD.i1 above
+gate contact centre       2.10 um         Cnt.e
+nMOS gate length          0.45 um         Gat.a3
+pMOS gate length          0.40 um         Gat.a4
+diffusion to cell edge    0.11 um         Act.b, pSD.c
+Metal1 to cell edge       0.09 um         M1.b
+GatPoly to cell edge      0.09 um         Gat.b
+pin height                0.26 um         V1.a, V1.c, M1.c1
+========================= =============== =============================
+
+A finger is at most 1.0 um wide in nMOS and 1.61 um in pMOS. The gap of
+1.24 um between the two diffusions is set by NW.d1 and NW.c1 together, and
+holds the gate contacts and the output bar. The nMOS diffusion is drawn
+against the top of its band and the pMOS diffusion against the bottom of
+its band, so that the gates are as short as the gap allows.
+
+Keep-outs
+---------
+
+Metal2 to Metal4 are not drawn in the rail bands. The CRTL cells' capacitor
+arrays keep Metal5 0.12 um (half of M5.e), MIM 0.3 um (half of MIM.b) and
+TopMetal1 0.82 um (half of TM1.b) from every cell edge, so that arrays in
+abutted cells meet those rules.
+
+Comparison
+----------
+
+The kit's own 1.2 V row is 3.78 um high (nine tracks). With the thick-oxide
+ties, wells and rails of this template, such a row would leave 1.35 um of
+height for an nMOS and a pMOS finger together, enough for fingers of only
+0.45 um and 0.9 um. A 7.14 um thick-oxide row (seventeen
+tracks) with the same ties, wells and rails would leave 4.71 um, against
+2.61 um here. The 5.04 um row holds the inverter's 1.0 um nMOS and 1.6 um
+pMOS in one finger each, so the taller row would add 42% to the area of every
+cell without more drive per finger. Wider drives use more fingers instead.
+
+============= ===== ======== ========== ===============
+Cell          Sites Width    Area       Area on 7.14 um
+============= ===== ======== ========== ===============
+ovtl_invx1    3     1.44 um  7.26 um2   10.28 um2
+ovtl_invx4    8     3.84 um  19.35 um2  27.42 um2
+ovtl_tap      4     1.92 um  9.68 um2   13.71 um2
+============= ===== ======== ========== ===============
+
+The areas on the OVTL row are those that ``signoff run signoff/ovtl_hv.toml``
+reports as ``CELL.area_um2``, and the last column is the same width on the
+taller row. The kit's ``sg13g2_inv_1`` is 1.44 um wide, so at 1.2 V it takes
+5.44 um2, three quarters of ``ovtl_invx1``.
