@@ -1,3 +1,4 @@
+import argparse
 import tomllib
 from pathlib import Path
 
@@ -23,3 +24,14 @@ def load(name):
             raise ValueError(f"{path}: no '{key}'")
     parameters["name"] = name
     return parameters
+
+
+def command(description, folder, write):
+    """Command line of a view writer: write(name, folder) makes one cell's view and gives its path."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", type=Path, default=Path(folder))
+    parser.add_argument("cells", nargs="*")
+    arguments = parser.parse_args()
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    for name in arguments.cells or names():
+        print(write(name, arguments.out))

@@ -1,6 +1,3 @@
-import argparse
-from pathlib import Path
-
 from ovtl import cells, rules
 
 
@@ -44,17 +41,15 @@ def cdl(name, table=None):
     return "\n".join(lines) + "\n"
 
 
+def write(name, folder, table):
+    path = folder / f"{name}.cdl"
+    path.write_text(cdl(name, table))
+    return path
+
+
 def main():
-    parser = argparse.ArgumentParser(description="write the CDL schematics of OVTL cells")
-    parser.add_argument("--out", type=Path, default=Path("build/cdl"))
-    parser.add_argument("cells", nargs="*")
-    arguments = parser.parse_args()
     table = rules.load()
-    arguments.out.mkdir(parents=True, exist_ok=True)
-    for name in arguments.cells or cells.names():
-        path = arguments.out / f"{name}.cdl"
-        path.write_text(cdl(name, table))
-        print(path)
+    cells.command("write the CDL schematics of OVTL cells", "build/cdl", lambda name, folder: write(name, folder, table))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,4 @@
-import argparse
 import datetime
-from pathlib import Path
 
 import gdstk
 
@@ -243,20 +241,14 @@ def write(name, folder, table=None):
     drawing = build(name, table)
     library = gdstk.Library("ovtl", unit=1e-6, precision=1e-9)
     library.add(drawing.cell)
-    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
     library.write_gds(path, timestamp=datetime.datetime(2000, 1, 1))
     return path
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write the GDS of OVTL cells")
-    parser.add_argument("--out", type=Path, default=Path("build/gds"))
-    parser.add_argument("cells", nargs="*")
-    arguments = parser.parse_args()
     table = rules.load()
-    for name in arguments.cells or cells.names():
-        print(write(name, arguments.out, table))
+    cells.command("write the GDS of OVTL cells", "build/gds", lambda name, folder: write(name, folder, table))
 
 
 if __name__ == "__main__":

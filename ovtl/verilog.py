@@ -1,6 +1,3 @@
-import argparse
-from pathlib import Path
-
 from ovtl import cells
 
 PRIMITIVES = {"inverter": "not"}
@@ -26,16 +23,14 @@ def model(name):
     return "\n".join(lines)
 
 
+def write(name, folder):
+    path = folder / f"{name}.v"
+    path.write_text(model(name))
+    return path
+
+
 def main():
-    parser = argparse.ArgumentParser(description="write the Verilog models of OVTL cells")
-    parser.add_argument("--out", type=Path, default=Path("build/verilog"))
-    parser.add_argument("cells", nargs="*")
-    arguments = parser.parse_args()
-    arguments.out.mkdir(parents=True, exist_ok=True)
-    for name in arguments.cells or cells.names():
-        path = arguments.out / f"{name}.v"
-        path.write_text(model(name))
-        print(path)
+    cells.command("write the Verilog models of OVTL cells", "build/verilog", write)
 
 
 if __name__ == "__main__":
