@@ -38,10 +38,19 @@ liberty-parser, which are added with the characteriser that imports them.
 uses, runs `make check`, and prints the time of each stage and the open items
 in `signoff/pending`.
 
-| run | stage times |
-|---|---|
-| `.ci/run` on a clean clone, all cores | see below |
-| `taskset -c 0,1 .ci/run` on a clean clone | see below |
+The table gives the stage times of two runs of `.ci/run` on clean clones of
+commit 1413650 with an empty HOME, on an eight-core machine, once with all
+cores and once pinned to two cores (`taskset -c 0,1 .ci/run`). The Python
+packages were downloaded afresh in both runs.
+
+| stage | all cores | two cores |
+|---|---|---|
+| system packages | 0 s | 0 s |
+| Python packages | 20 s | 18 s |
+| layout, CDL, LEF and Verilog | 1 s | 1 s |
+| tests | 2 s | 1 s |
+| `signoff run` | 16 s | 29 s |
+| whole run | 39 s | 49 s |
 
 ## Sign-off
 
