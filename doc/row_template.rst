@@ -82,6 +82,18 @@ holds the gate contacts and the output bar. The nMOS diffusion is drawn
 against the top of its band and the pMOS diffusion against the bottom of
 its band, so that the gates are as short as the gap allows.
 
+Tap cell
+--------
+
+``ovtl_tap`` joins a wide ptap1 block to the VSS strip and a wide ntap1 block
+to the VDD strip, each covered by Metal1 that meets its rail. The ptap1 block
+reaches up to 1.61 um, 0.62 um below the NWell (NW.f1), and the ntap1 block
+starts at 2.85 um, 0.62 um inside it (NW.e1). Both blocks stand 0.185 um
+inside the cell edges, so that the block's pSD keeps pSD.d from a neighbour's
+nMOS and pSD.b from another tap's pSD. Their contacts are on a 0.36 um pitch
+(Cnt.b1). The tap leaves out the pSD over the pMOS band, where its ntap1 block
+lies, and a neighbour's pSD overhang stays clear of that block by pSD.d1.
+
 Keep-outs
 ---------
 
