@@ -38,6 +38,11 @@ class Drawing:
         self.box("Cont", x - half, y - half, x + half, y + half)
 
 
+def finger_pitch(kit):
+    """Contact column to contact column across one gate, as the longer of the two gates needs."""
+    return kit["contact_size"] + 2 * kit["contact_to_gate"] + max(kit["nmos_length"], kit["pmos_length"])
+
+
 def snap(value, grid):
     return -(-value // grid) * grid
 
@@ -101,7 +106,7 @@ def draw_inverter(drawing, parameters):
     half = size // 2
     nmos_length = kit["nmos_length"]
     pmos_length = kit["pmos_length"]
-    pitch = size + 2 * kit["contact_to_gate"] + max(nmos_length, pmos_length)
+    pitch = finger_pitch(kit)
     activ_length = 2 * kit["activ_over_contact"] + size + fingers * pitch
     left = (drawing.width - activ_length) // 2
     left -= left % kit["grid"]
@@ -216,9 +221,8 @@ def cell_width(parameters, table):
     kit, design = table.kit, table.design
     site = design["site_width"]
     if parameters["function"] == "inverter":
-        pitch = kit["contact_size"] + 2 * kit["contact_to_gate"] + max(kit["nmos_length"], kit["pmos_length"])
         needed = 2 * design["activ_margin"] + 2 * kit["activ_over_contact"] + kit["contact_size"]
-        return snap(needed + parameters["fingers"] * pitch, site)
+        return snap(needed + parameters["fingers"] * finger_pitch(kit), site)
     if parameters["function"] == "tap":
         return parameters["sites"] * site
     raise ValueError(f"{parameters['name']}: no generator for function '{parameters['function']}'")

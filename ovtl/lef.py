@@ -6,7 +6,7 @@ import klayout.db as db
 from ovtl import cells, rules
 from ovtl.layers import LAYERS
 
-CLASSES = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "tie": "CORE TIEHIGH"}
+CLASSES = {"tap": "CORE WELLTAP"}
 SITE = "ovtl_hv_site"
 
 
