@@ -26,6 +26,31 @@ def load(name):
     return parameters
 
 
+def _required(parameters, key):
+    if key not in parameters:
+        raise ValueError(f"{parameters['name']}: no '{key}'")
+    return parameters[key]
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool) and value > 0
+
+
+def number(parameters, key):
+    """A positive number of the cell's parameters; a missing or garbled one fails with the cell's name."""
+    value = _required(parameters, key)
+    if isinstance(value, bool) or not isinstance(value, int | float) or not value > 0:
+        raise ValueError(f"{parameters['name']}: '{key}' = {value!r} is not a positive number")
+    return value
+
+
+def count(parameters, key):
+    value = _required(parameters, key)
+    if not _whole(value):
+        raise ValueError(f"{parameters['name']}: '{key}' = {value!r} is not a positive whole number")
+    return value
+
+
 def command(description, folder, write):
     """Command line of a view writer: write(name, folder) makes one cell's view and gives its path."""
     parser = argparse.ArgumentParser(description=description)

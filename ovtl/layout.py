@@ -1,4 +1,5 @@
 import datetime
+from dataclasses import dataclass
 
 import gdstk
 
@@ -90,29 +91,88 @@ def draw_row(drawing, pmos_band=True):
     drawing.box("prBoundary", 0, 0, width, height)
 
 
-def draw_inverter(drawing, parameters):
-    """Fingers of a shared-gate hv nMOS and pMOS pair: sources on even columns, drains on odd ones."""
-    table = drawing.table
-    kit, design = table.kit, table.design
-    fingers = parameters["fingers"]
-    nmos_width = round(parameters["nmos_width"] * 1000)
-    pmos_width = round(parameters["pmos_width"] * 1000)
+@dataclass
+class Stage:
+    columns: list
+    gates: list
+    strap_bottom: int
+    strap_top: int
+
+    @property
+    def drains(self):
+        return self.columns[1::2]
+
+
+def device_widths(drawing, parameters):
+    """nMOS and pMOS finger widths in nm, each checked against its band of the row."""
+    design = drawing.table.design
+    nmos_width = round(cells.number(parameters, "nmos_width") * 1000)
+    pmos_width = round(cells.number(parameters, "pmos_width") * 1000)
     if nmos_width > design["nmos_top"] - design["nmos_bottom"]:
         raise ValueError(f"{drawing.name}: nMOS finger of {nmos_width} nm does not fit the row")
     if pmos_width > design["pmos_top"] - design["pmos_bottom"]:
         raise ValueError(f"{drawing.name}: pMOS finger of {pmos_width} nm does not fit the row")
+    return nmos_width, pmos_width
 
+
+def stage_width(table, fingers):
+    kit, design = table.kit, table.design
+    needed = 2 * design["activ_margin"] + 2 * kit["activ_over_contact"] + kit["contact_size"]
+    return snap(needed + fingers * finger_pitch(kit), design["site_width"])
+
+
+def tracks(drawing):
+    site = drawing.table.design["site_width"]
+    return list(range(site // 2, drawing.width, site))
+
+
+def reaches_track(drawing, left, right):
+    kit = drawing.table.kit
+    via_reach = kit["via1_size"] // 2 + kit["metal1_endcap_over_via1"]
+    return any(left + via_reach <= x <= right - via_reach for x in tracks(drawing))
+
+
+def widen_to_track(drawing, left, right, near):
+    """Widen a pin bar to take a Via1 on the vertical track nearest to near, unless it takes one already."""
+    kit, design = drawing.table.kit, drawing.table.design
+    if not reaches_track(drawing, left, right):
+        via_reach = kit["via1_size"] // 2 + kit["metal1_endcap_over_via1"]
+        nearest = min(tracks(drawing), key=lambda x: abs(x - near))
+        left = min(left, nearest - via_reach)
+        right = max(right, nearest + via_reach)
+    if right > drawing.width - design["metal1_margin"] or left < design["metal1_margin"]:
+        raise ValueError(f"{drawing.name}: output bar reaches the cell edge")
+    return left, right
+
+
+def pad_rows(table):
+    """The two Metal1 rows of the gap: the gate pads below and the output bars above."""
+    kit, design = table.kit, table.design
+    pin_half = design["pin_height"] // 2
+    contact_y = design["gate_contact_y"]
+    bar_y = contact_y + 2 * pin_half + kit["metal1_space"]
+    return (contact_y - pin_half, contact_y + pin_half), (bar_y - pin_half, bar_y + pin_half)
+
+
+def draw_stage(drawing, left, right, fingers, nmos_width, pmos_width):
+    """Fingers of a shared-gate hv nMOS and pMOS pair centred between left and right.
+
+    Sources sit on the even columns and are strapped to the rails. The drains on the odd
+    columns and the gate contact on the first gate are left for the caller to wire.
+    """
+    table = drawing.table
+    kit, design = table.kit, table.design
     size = kit["contact_size"]
     half = size // 2
     nmos_length = kit["nmos_length"]
     pmos_length = kit["pmos_length"]
     pitch = finger_pitch(kit)
     activ_length = 2 * kit["activ_over_contact"] + size + fingers * pitch
-    left = (drawing.width - activ_length) // 2
-    left -= left % kit["grid"]
-    if left < design["activ_margin"]:
-        raise ValueError(f"{drawing.name}: {fingers} fingers do not fit {drawing.width} nm")
-    first = left + kit["activ_over_contact"] + half
+    start = left + (right - left - activ_length) // 2
+    start -= start % kit["grid"]
+    if start - left < design["activ_margin"]:
+        raise ValueError(f"{drawing.name}: {fingers} fingers do not fit {right - left} nm")
+    first = start + kit["activ_over_contact"] + half
     columns = [first + index * pitch for index in range(fingers + 1)]
     gates = [column + pitch // 2 for column in columns[:-1]]
 
@@ -120,7 +180,7 @@ def draw_inverter(drawing, parameters):
     nmos = (design["nmos_top"] - nmos_width, design["nmos_top"])
     pmos = (design["pmos_bottom"], design["pmos_bottom"] + pmos_width)
     for bottom, top in (nmos, pmos):
-        drawing.box("Activ", left, bottom, left + activ_length, top)
+        drawing.box("Activ", start, bottom, start + activ_length, top)
 
     # gates, wider on the nMOS side
     step = (nmos[1] + pmos[0]) // 2
@@ -132,6 +192,7 @@ def draw_inverter(drawing, parameters):
     pad = half + kit["poly_over_contact"]
     if fingers > 1:
         drawing.box("GatPoly", gates[0] - nmos_length // 2, contact_y - pad, gates[-1] + nmos_length // 2, contact_y + pad)
+    drawing.contact(gates[0], contact_y)
 
     # source and drain contacts
     endcap = kit["metal1_endcap_over_contact"]
@@ -146,36 +207,40 @@ def draw_inverter(drawing, parameters):
                 bottom = min(rail, ys[0] - half - endcap)
                 top = max(rail, ys[-1] + half + endcap)
                 drawing.box("Metal1", column - half, bottom, column + half, top)
+    return Stage(columns, gates, rows[nmos][0] - half - endcap, rows[pmos][-1] + half + endcap)
 
-    # output straps joined by a bar in the gap
-    pin_half = design["pin_height"] // 2
-    bar_y = contact_y + 2 * pin_half + kit["metal1_space"]
-    drains = columns[1::2]
-    for column in drains:
-        bottom = rows[nmos][0] - half - endcap
-        top = rows[pmos][-1] + half + endcap
-        drawing.pin("Y", column - half, bottom, column + half, top)
-    bar_left, bar_right = drains[0] - half, drains[-1] + half
-    via_reach = kit["via1_size"] // 2 + kit["metal1_endcap_over_via1"]
-    site = design["site_width"]
-    tracks = [x for x in range(site // 2, drawing.width, site)]
-    if not any(bar_left + via_reach <= x <= bar_right - via_reach for x in tracks):
-        nearest = min(tracks, key=lambda x: abs(x - drains[-1]))
-        bar_left = min(bar_left, nearest - via_reach)
-        bar_right = max(bar_right, nearest + via_reach)
-    if bar_right > drawing.width - design["metal1_margin"] or bar_left < design["metal1_margin"]:
-        raise ValueError(f"{drawing.name}: output bar reaches the cell edge")
-    drawing.pin("Y", bar_left, bar_y - pin_half, bar_right, bar_y + pin_half)
 
-    # input pad from the first gate towards the left edge
-    drawing.contact(gates[0], contact_y)
-    pad_left = design["metal1_margin"]
-    pad_right = gates[0] + half + endcap
-    if pad_right + kit["metal1_space"] > drains[0] - half:
+def draw_output(drawing, stage, net):
+    """Drain straps joined by a bar in the gap that takes a Via1 on a vertical track."""
+    half = drawing.table.kit["contact_size"] // 2
+    for column in stage.drains:
+        drawing.pin(net, column - half, stage.strap_bottom, column + half, stage.strap_top)
+    _, (bar_bottom, bar_top) = pad_rows(drawing.table)
+    drains = stage.drains
+    bar_left, bar_right = widen_to_track(drawing, drains[0] - half, drains[-1] + half, drains[-1])
+    drawing.pin(net, bar_left, bar_bottom, bar_right, bar_top)
+
+
+def draw_input(drawing, stage, net, left):
+    """Gate pad from left to the first gate, labelled as a pin unless net is None."""
+    kit = drawing.table.kit
+    half = kit["contact_size"] // 2
+    right = stage.gates[0] + half + kit["metal1_endcap_over_contact"]
+    if right + kit["metal1_space"] > stage.drains[0] - half:
         raise ValueError(f"{drawing.name}: input pad too close to the output")
-    if not any(pad_left + via_reach <= x <= pad_right - via_reach for x in tracks):
+    (bottom, top), _ = pad_rows(drawing.table)
+    if net is None:
+        drawing.box("Metal1", left, bottom, right, top)
+        return
+    if not reaches_track(drawing, left, right):
         raise ValueError(f"{drawing.name}: input pad reaches no vertical track")
-    drawing.pin("A", pad_left, contact_y - pin_half, pad_right, contact_y + pin_half)
+    drawing.pin(net, left, bottom, right, top)
+
+
+def draw_inverter(drawing, parameters):
+    stage = draw_stage(drawing, 0, drawing.width, cells.count(parameters, "fingers"), *device_widths(drawing, parameters))
+    draw_output(drawing, stage, "Y")
+    draw_input(drawing, stage, "A", drawing.table.design["metal1_margin"])
 
 
 def draw_tap(drawing, parameters):
@@ -218,13 +283,10 @@ def draw_tap(drawing, parameters):
 
 
 def cell_width(parameters, table):
-    kit, design = table.kit, table.design
-    site = design["site_width"]
     if parameters["function"] == "inverter":
-        needed = 2 * design["activ_margin"] + 2 * kit["activ_over_contact"] + kit["contact_size"]
-        return snap(needed + parameters["fingers"] * finger_pitch(kit), site)
+        return stage_width(table, cells.count(parameters, "fingers"))
     if parameters["function"] == "tap":
-        return parameters["sites"] * site
+        return cells.count(parameters, "sites") * table.design["site_width"]
     raise ValueError(f"{parameters['name']}: no generator for function '{parameters['function']}'")
 
 
