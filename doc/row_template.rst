@@ -82,6 +82,11 @@ holds the gate contacts and the output bar. The nMOS diffusion is drawn
 against the top of its band and the pMOS diffusion against the bottom of
 its band, so that the gates are as short as the gap allows.
 
+The gap holds two rows of Metal1 of the pin height. The gate pads lie on the
+lower row, centred on the gate contacts, and the output bars on the upper
+row, one Metal1 space (M1.b) above. A bar that takes no Via1 on a vertical
+track over the drains is widened towards the nearest track.
+
 Tap cell
 --------
 
@@ -93,6 +98,44 @@ inside the cell edges, so that the block's pSD keeps pSD.d from a neighbour's
 nMOS and pSD.b from another tap's pSD. Their contacts are on a 0.36 um pitch
 (Cnt.b1). The tap leaves out the pSD over the pMOS band, where its ntap1 block
 lies, and a neighbour's pSD overhang stays clear of that block by pSD.d1.
+
+Buffer
+------
+
+``ovtl_bufx2`` places two inverter stages side by side, each on whole sites
+and drawn as an inverter of its own number of fingers. The first stage, of
+one finger, takes the three sites of ``ovtl_invx1``, and the second stage, of
+two fingers, the next five. The first stage's drain strap is not a pin. The
+second stage's gate pad runs on the lower row from that strap to the first
+gate of the second stage, between its source straps, so the net between the
+stages stays on Metal1 inside the cell and appears in the LEF as an
+obstruction. The output bar of the second stage is the pin X.
+
+Tie cells
+---------
+
+``ovtl_tiehi`` and ``ovtl_tielo`` are one finger of the inverter's pair on
+three sites, with the two drains wired apart. One device is diode-connected,
+its drain joined to the shared gate, and holds the gate of the other device,
+whose drain is the pin. No gate is tied to a rail. The devices are 0.5 um
+nMOS and 0.8 um pMOS, half of the inverter's, because a tie output carries
+only leakage.
+
+In ``ovtl_tiehi`` the nMOS is the diode, which holds the gate near VSS, and
+the pMOS drives HI. The nMOS drain strap meets the gate pad on the lower row,
+and the pMOS drain strap ends in the bar of the upper row. In ``ovtl_tielo``
+the pMOS is the diode and the nMOS drives LO. The nMOS drain strap ends in a
+bar on the lower row, so the pMOS drain strap stops at the upper row, runs
+along it to the gate contact and steps down to the gate pad there.
+
+Fill cells
+----------
+
+``ovtl_fill1`` and ``ovtl_fill2`` are one and two sites wide and hold only the
+layers of the row, which are the rails, the tie strips with their contacts,
+the NWell, both pSD bands and ThickGateOx. They have no device and no pin but
+VDD and VSS. Unlike the tap, they keep the pSD band over the pMOS, so that the
+band runs on through a fill cell between two logic cells.
 
 Keep-outs
 ---------
@@ -119,7 +162,12 @@ Cell          Sites Width    Area       Area on 7.14 um
 ============= ===== ======== ========== ===============
 ovtl_invx1    3     1.44 um  7.26 um2   10.28 um2
 ovtl_invx4    8     3.84 um  19.35 um2  27.42 um2
+ovtl_bufx2    8     3.84 um  19.35 um2  27.42 um2
+ovtl_tiehi    3     1.44 um  7.26 um2   10.28 um2
+ovtl_tielo    3     1.44 um  7.26 um2   10.28 um2
 ovtl_tap      4     1.92 um  9.68 um2   13.71 um2
+ovtl_fill1    1     0.48 um  2.42 um2   3.43 um2
+ovtl_fill2    2     0.96 um  4.84 um2   6.85 um2
 ============= ===== ======== ========== ===============
 
 The areas on the OVTL row are those that ``signoff run signoff/ovtl_hv.toml``

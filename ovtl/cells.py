@@ -51,6 +51,21 @@ def count(parameters, key):
     return value
 
 
+def counts(parameters, key):
+    value = _required(parameters, key)
+    if not isinstance(value, list) or not value or not all(_whole(item) for item in value):
+        raise ValueError(f"{parameters['name']}: '{key}' = {value!r} is not a list of positive whole numbers")
+    return value
+
+
+def stages(parameters):
+    """Fingers of the two inverter stages of a buffer."""
+    value = counts(parameters, "fingers")
+    if len(value) != 2:
+        raise ValueError(f"{parameters['name']}: 'fingers' = {value!r} does not give two stages")
+    return value
+
+
 def command(description, folder, write):
     """Command line of a view writer: write(name, folder) makes one cell's view and gives its path."""
     parser = argparse.ArgumentParser(description=description)

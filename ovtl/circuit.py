@@ -5,20 +5,40 @@ def size(nanometres):
     return f"{nanometres / 1000:g}u"
 
 
+def pair(number, drain, gate, fingers, nmos, pmos, table):
+    """One inverter stage: an nMOS to VSS and a pMOS to VDD, widths per finger in nm."""
+    return [
+        (f"MN{number}", drain, gate, "VSS", "VSS", "sg13_hv_nmos", nmos * fingers, table.kit["nmos_length"], fingers),
+        (f"MP{number}", drain, gate, "VDD", "VDD", "sg13_hv_pmos", pmos * fingers, table.kit["pmos_length"], fingers),
+    ]
+
+
 def devices(parameters, table):
     """Transistor lines of a cell, as (name, drain, gate, source, bulk, model, width, length, fingers)."""
     function = parameters["function"]
-    if function == "inverter":
-        fingers = parameters["fingers"]
-        nmos = round(parameters["nmos_width"] * 1000) * fingers
-        pmos = round(parameters["pmos_width"] * 1000) * fingers
-        return [
-            ("MN0", "Y", "A", "VSS", "VSS", "sg13_hv_nmos", nmos, table.kit["nmos_length"], fingers),
-            ("MP0", "Y", "A", "VDD", "VDD", "sg13_hv_pmos", pmos, table.kit["pmos_length"], fingers),
-        ]
-    if function == "tap":
+    if function in ("tap", "fill"):
         return []
-    raise ValueError(f"{parameters['name']}: no circuit for function '{function}'")
+    if function not in ("inverter", "buffer", "tie_high", "tie_low"):
+        raise ValueError(f"{parameters['name']}: no circuit for function '{function}'")
+    nmos = round(cells.number(parameters, "nmos_width") * 1000)
+    pmos = round(cells.number(parameters, "pmos_width") * 1000)
+
+    if function == "inverter":
+        return pair(0, "Y", "A", cells.count(parameters, "fingers"), nmos, pmos, table)
+    if function == "buffer":
+        first, second = cells.stages(parameters)
+        return [
+            *pair(0, "AN", parameters["inputs"][0], first, nmos, pmos, table),
+            *pair(1, parameters["outputs"][0], "AN", second, nmos, pmos, table),
+        ]
+
+    # the diode-connected device holds the output device's gate on G
+    output = parameters["outputs"][0]
+    nmos_drain, pmos_drain = ("G", output) if function == "tie_high" else (output, "G")
+    return [
+        ("MN0", nmos_drain, "G", "VSS", "VSS", "sg13_hv_nmos", nmos, table.kit["nmos_length"], 1),
+        ("MP0", pmos_drain, "G", "VDD", "VDD", "sg13_hv_pmos", pmos, table.kit["pmos_length"], 1),
+    ]
 
 
 def ports(parameters):

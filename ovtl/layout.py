@@ -243,6 +243,64 @@ def draw_inverter(drawing, parameters):
     draw_input(drawing, stage, "A", drawing.table.design["metal1_margin"])
 
 
+def draw_buffer(drawing, parameters):
+    """Two inverter stages, each on whole sites, the first stage's drain joined to the second's gate pad."""
+    table = drawing.table
+    half = table.kit["contact_size"] // 2
+    widths = device_widths(drawing, parameters)
+    first_fingers, second_fingers = cells.stages(parameters)
+    middle = stage_width(table, first_fingers)
+    first = draw_stage(drawing, 0, middle, first_fingers, *widths)
+    second = draw_stage(drawing, middle, drawing.width, second_fingers, *widths)
+
+    draw_input(drawing, first, parameters["inputs"][0], table.design["metal1_margin"])
+    for column in first.drains:
+        drawing.box("Metal1", column - half, first.strap_bottom, column + half, first.strap_top)
+    draw_input(drawing, second, None, first.drains[0] - half)
+    draw_output(drawing, second, parameters["outputs"][0])
+
+
+def draw_tie(drawing, parameters):
+    """A diode-connected device whose gate and drain hold the gate of the output device.
+
+    In TIEHI the diode is the nMOS and its drain joins the gate pad directly. In TIELO it is
+    the pMOS, whose drain comes down to the bar row and steps down to the gate pad beside the
+    output's drain, since the nMOS output bar takes the gate pad's row there.
+    """
+    kit = drawing.table.kit
+    half = kit["contact_size"] // 2
+    stage = draw_stage(drawing, 0, drawing.width, 1, *device_widths(drawing, parameters))
+    (drain,) = stage.drains
+    gate = stage.gates[0]
+    pad_left = gate - half - kit["metal1_endcap_over_contact"]
+    pad_right = gate + half + kit["metal1_endcap_over_contact"]
+    (low_bottom, low_top), (high_bottom, high_top) = pad_rows(drawing.table)
+    output = parameters["outputs"][0]
+
+    if parameters["function"] == "tie_high":
+        # diode nMOS to the gate pad
+        drawing.box("Metal1", drain - half, stage.strap_bottom, drain + half, low_top)
+        drawing.box("Metal1", pad_left, low_bottom, drain + half, low_top)
+
+        # output pMOS to the upper bar
+        drawing.pin(output, drain - half, high_bottom, drain + half, stage.strap_top)
+        bar_left, bar_right = widen_to_track(drawing, drain - half, drain + half, drain)
+        drawing.pin(output, bar_left, high_bottom, bar_right, high_top)
+        return
+
+    # output nMOS to the lower bar
+    drawing.pin(output, drain - half, stage.strap_bottom, drain + half, low_top)
+    bar_left, bar_right = widen_to_track(drawing, drain - half, drain + half, drain)
+    if bar_left < pad_right + kit["metal1_space"]:
+        raise ValueError(f"{drawing.name}: output bar too close to the gate pad")
+    drawing.pin(output, bar_left, low_bottom, bar_right, low_top)
+
+    # diode pMOS down to the gate pad
+    drawing.box("Metal1", pad_left, low_bottom, pad_right, high_top)
+    drawing.box("Metal1", pad_left, high_bottom, drain + half, high_top)
+    drawing.box("Metal1", drain - half, high_bottom, drain + half, stage.strap_top)
+
+
 def draw_tap(drawing, parameters):
     """Wide ptap1 and ntap1 blocks joined to the tie strips and rails."""
     table = drawing.table
@@ -282,24 +340,39 @@ def draw_tap(drawing, parameters):
     drawing.pin("VDD", columns[0] - half - endcap, ys[-1] - half - endcap, columns[-1] + half + endcap, height)
 
 
+GENERATORS = {
+    "inverter": draw_inverter,
+    "buffer": draw_buffer,
+    "tie_high": draw_tie,
+    "tie_low": draw_tie,
+    "tap": draw_tap,
+    "fill": None,
+}
+
+
 def cell_width(parameters, table):
-    if parameters["function"] == "inverter":
+    function = parameters["function"]
+    if function not in GENERATORS:
+        raise ValueError(f"{parameters['name']}: no generator for function '{function}'")
+    if function == "inverter":
         return stage_width(table, cells.count(parameters, "fingers"))
-    if parameters["function"] == "tap":
-        return cells.count(parameters, "sites") * table.design["site_width"]
-    raise ValueError(f"{parameters['name']}: no generator for function '{parameters['function']}'")
+    if function == "buffer":
+        return sum(stage_width(table, fingers) for fingers in cells.stages(parameters))
+    if function in ("tie_high", "tie_low"):
+        return stage_width(table, 1)
+    return cells.count(parameters, "sites") * table.design["site_width"]
 
 
 def build(name, table=None, parameters=None):
     table = table or rules.load()
     parameters = parameters or cells.load(name)
     drawing = Drawing(name, cell_width(parameters, table), table)
-    if parameters["function"] == "inverter":
-        draw_row(drawing)
-        draw_inverter(drawing, parameters)
-    else:
-        draw_row(drawing, pmos_band=False)
-        draw_tap(drawing, parameters)
+
+    # the tap's ntap1 block takes the pMOS band
+    draw_row(drawing, pmos_band=parameters["function"] != "tap")
+    generator = GENERATORS[parameters["function"]]
+    if generator:
+        generator(drawing, parameters)
     return drawing
 
 

@@ -6,7 +6,12 @@ import klayout.db as db
 from ovtl import cells, rules
 from ovtl.layers import LAYERS
 
-CLASSES = {"tap": "CORE WELLTAP"}
+CLASSES = {
+    "tap": "CORE WELLTAP",
+    "fill": "CORE SPACER",
+    "tie_high": "CORE TIEHIGH",
+    "tie_low": "CORE TIELOW",
+}
 SITE = "ovtl_hv_site"
 
 

@@ -1,6 +1,7 @@
 from ovtl import cells
 
-PRIMITIVES = {"inverter": "not"}
+PRIMITIVES = {"inverter": "not", "buffer": "buf"}
+CONSTANTS = {"tie_high": "1'b1", "tie_low": "1'b0"}
 
 
 def model(name):
@@ -17,7 +18,9 @@ def model(name):
     lines += [f"  output {pin};" for pin in parameters["outputs"]]
     if function in PRIMITIVES:
         lines.append(f"  {PRIMITIVES[function]} ({', '.join([*parameters['outputs'], *parameters['inputs']])});")
-    elif function != "tap":
+    elif function in CONSTANTS:
+        lines.append(f"  assign {parameters['outputs'][0]} = {CONSTANTS[function]};")
+    elif function not in ("tap", "fill"):
         raise ValueError(f"{name}: no Verilog model for function '{function}'")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)

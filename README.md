@@ -13,7 +13,12 @@ generated from Python source and the rule table `tech/rules.toml`.
 |---|---|---|---|
 | `ovtl_invx1` | Y = !A | 3 | 7.26 um2 |
 | `ovtl_invx4` | Y = !A, four times the drive | 8 | 19.35 um2 |
+| `ovtl_bufx2` | X = A, two inverter stages | 8 | 19.35 um2 |
+| `ovtl_tiehi` | HI = 1 | 3 | 7.26 um2 |
+| `ovtl_tielo` | LO = 0 | 3 | 7.26 um2 |
 | `ovtl_tap` | wide ntap1 to VDD and ptap1 to VSS | 4 | 9.68 um2 |
+| `ovtl_fill1` | fill of one site | 1 | 2.42 um2 |
+| `ovtl_fill2` | fill of two sites | 2 | 4.84 um2 |
 
 The row is 5.04 um high on the 0.48 um site `ovtl_hv_site`, with every cell
 tied to both supplies under its rails. `doc/row_template.rst` gives its
