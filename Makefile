@@ -2,12 +2,13 @@ PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
 SOURCES := $(wildcard ovtl/*.py) $(wildcard cells/*.toml) tech/rules.toml
+CHARACTERISER := ovtl/char.py ovtl/spice.py $(wildcard ovtl/templates/*.j2) signoff/ovtl_hv.limits.toml
 
-.PHONY: all views install check test clean
+.PHONY: all views extract liberty verilog install check test clean
 
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; echo "== $(1) took $$(($$(date +%s) - start)) s"; exit $$status
 
-all: views install
+all: verilog install
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -15,25 +16,41 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 views: build/views.stamp
+extract: build/extracted.stamp
+liberty: build/lib.stamp
+verilog: build/verilog.stamp
 
 build/views.stamp: $(VENV)/ready $(SOURCES)
 	$(RUN) -m ovtl.layout --out build/gds
 	$(RUN) -m ovtl.circuit --out build/cdl
 	$(RUN) -m ovtl.lef --gds build/gds --out build/lef
-	$(RUN) -m ovtl.verilog --out build/verilog
+	touch $@
+
+# extraction matches the layout against the committed CDL, as signoff run does
+build/extracted.stamp: build/views.stamp
+	signoff extract signoff/ovtl_hv.toml
+	touch $@
+
+build/lib.stamp: build/extracted.stamp $(CHARACTERISER)
+	$(RUN) -m ovtl.char --out build/lib --runs build/char
+	touch $@
+
+build/verilog.stamp: build/lib.stamp
+	$(RUN) -m ovtl.verilog --liberty build/lib/ovtl_hv_tt.lib --out build/verilog
 	touch $@
 
 # copy the committed views in place
-install: views
-	mkdir -p cdl lef verilog
+install: verilog
+	mkdir -p cdl lef lib verilog
 	cp build/cdl/*.cdl cdl/
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q tests
 
-check: views $(VENV)/ready
+check: verilog $(VENV)/ready
 	@$(call timed,tests,$(RUN) -m pytest -q tests)
 	@$(call timed,signoff run,signoff run signoff/ovtl_hv.toml)
 

@@ -66,12 +66,17 @@ def stages(parameters):
     return value
 
 
-def command(description, folder, write):
-    """Command line of a view writer: write(name, folder) makes one cell's view and gives its path."""
+def command(description, folder, write, paths=None):
+    """Command line of a view writer: write(name, folder) makes one cell's view and gives its path.
+
+    Each entry of paths adds an option --NAME with its default, passed to write as a keyword."""
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--out", type=Path, default=Path(folder))
+    for option, default in (paths or {}).items():
+        parser.add_argument(f"--{option}", type=Path, default=Path(default))
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
     arguments.out.mkdir(parents=True, exist_ok=True)
+    extra = {option: getattr(arguments, option) for option in paths or {}}
     for name in arguments.cells or names():
-        print(write(name, arguments.out))
+        print(write(name, arguments.out, **extra))

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import gdstk
 import klayout.db as db
 import pytest
@@ -59,8 +61,19 @@ def test_schematic_sizes(table):
     assert ".SUBCKT ovtl_invx4 A Y VDD VSS" in text
 
 
-def test_verilog_function():
-    assert "not (Y, A);" in verilog.model("ovtl_invx1")
+@pytest.fixture(scope="module")
+def typical():
+    return verilog.read_library(Path(__file__).resolve().parent.parent / "lib" / "ovtl_hv_tt.lib")
+
+
+def test_verilog_function(typical):
+    assert "not (Y, A);" in verilog.model("ovtl_invx1", typical)
+
+
+def test_verilog_of_a_gate_needs_the_liberty():
+    with pytest.raises(ValueError, match="needs the Liberty"):
+        verilog.model("ovtl_invx1")
+    assert "specify" not in verilog.model("ovtl_tiehi")
 
 
 def test_finger_wider_than_its_band_fails(table):
@@ -129,13 +142,13 @@ def test_buffer_gate_and_drain_areas_by_hand(gds, table):
     assert abstract.diffusion_area("X") == pytest.approx(1.0 * 0.38e6 + 1.6 * 0.43e6)
 
 
-def test_buffer_schematic_and_model(table):
+def test_buffer_schematic_and_model(table, typical):
     text = circuit.cdl("ovtl_bufx2", table)
     assert "MN0 AN A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1" in text
     assert "MP0 AN A VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1" in text
     assert "MN1 X AN VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2" in text
     assert "MP1 X AN VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2" in text
-    assert "buf (X, A);" in verilog.model("ovtl_bufx2")
+    assert "buf (X, A);" in verilog.model("ovtl_bufx2", typical)
 
 
 def test_buffer_inner_net_is_no_pin(gds, table):

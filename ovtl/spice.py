@@ -1,0 +1,144 @@
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ovtl.cells import ROOT
+
+LIMITS = ROOT / "signoff" / "ovtl_hv.limits.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+RESULT = re.compile(r"^result (\S+)(?: (\S+))?$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
+                   r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname|"
+                   r"is not a valid .* line", re.I)
+FAILED_MEASURE = re.compile(r"\bmeas(ure)?\b.*\bfailed|^\s*error: measure", re.I)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    cap: str = "typ"
+    res: str = "typ"
+
+
+def corners(path=LIMITS):
+    """The corners of the specification, which the characteriser and the benches share with signoff."""
+    try:
+        with Path(path).open("rb") as file:
+            entries = tomllib.load(file)["corner"]
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                       entry.get("cap", "typ"), entry.get("res", "typ")) for entry in entries]
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: no corners ({error})") from None
+
+
+def corner(name, path=LIMITS):
+    for each in corners(path):
+        if each.name == name:
+            return each
+    raise SpiceError(f"{path}: no corner {name}")
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOShv.lib").is_file():
+        raise SpiceError(f"{folder}: no ihp-sg13g2 ngspice models")
+    return folder
+
+
+def header(corner):
+    """Model sections, temperature and supply, loaded as signoff loads them."""
+    models = kit() / "models"
+    dio = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
+                "CAP": f"cap_{corner.cap}", "HBT": "hbt_typ", "DIO": f"dio_{dio}"}
+    lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
+    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def start_file(folder):
+    """The .spiceinit of a run folder: one thread and the kit's compiled models."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi '{path}'" for path in sorted((kit() / "osdi").glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def netlist(cell, folder=EXTRACTED):
+    path = (Path(folder) / f"{cell}.spice").resolve()
+    if not path.is_file():
+        raise SpiceError(f"{path}: no extracted netlist; run signoff extract signoff/ovtl_hv.toml first")
+    return path
+
+
+def parse(log, expected):
+    """Values printed as 'result NAME VALUE', each expected one present and numeric."""
+    values = {}
+    for line in log.splitlines():
+        if ERROR.search(line) or FAILED_MEASURE.search(line):
+            raise SpiceError(f"ngspice: {line.strip()}")
+        if not line.startswith("result"):
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise SpiceError(f"unparsed result line '{line.strip()}'")
+        name, text = match.groups()
+        if text is None:
+            raise SpiceError(f"measurement {name} failed")
+        try:
+            value = float(text)
+        except ValueError:
+            raise SpiceError(f"result {name} is '{text}', not a number") from None
+        if value != value:
+            raise SpiceError(f"result {name} is not a number")
+        values[name] = value
+    missing = [name for name in expected if name not in values]
+    if missing:
+        raise SpiceError(f"missing results: {', '.join(missing[:5])}{' and more' if len(missing) > 5 else ''}")
+    return values
+
+
+def control(analysis, measures):
+    """A control block that runs the analysis, then each measure (name to statement), and echoes the results."""
+    lines = [".control", analysis]
+    lines += [f"meas {statement.format(name=name)}" for name, statement in measures.items()]
+    lines += [f"echo result {name} $&{name}" for name in measures]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def run(folder, deck, expected, name="deck", minutes=20):
+    """Run one deck in batch mode in its own folder, and give its results."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start_file(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    try:
+        finished = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SpiceError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{path}: ngspice ran over {minutes} minutes") from None
+    log = finished.stdout + finished.stderr
+    (folder / f"{name}.log").write_text(log)
+    if finished.returncode:
+        raise SpiceError(f"{path}: ngspice exited with {finished.returncode}")
+    try:
+        return parse(log, expected)
+    except SpiceError as error:
+        raise SpiceError(f"{path}: {error}") from None

@@ -1,0 +1,59 @@
+import pytest
+
+from ovtl import spice
+
+
+def test_results_are_read_by_name():
+    log = "Circuit: test\nresult delay 1.5E-10\nresult energy -2e-15\nNote: done\n"
+    assert spice.parse(log, ["delay", "energy"]) == {"delay": 1.5e-10, "energy": -2e-15}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("result delay 1e-10\n", "missing results: energy"),
+    ("result delay\nresult energy 1\n", "measurement delay failed"),
+    ("result delay 1e-10 ps\nresult energy 1\n", "unparsed"),
+    ("result delay abc\nresult energy 1\n", "not a number"),
+    ("result delay nan\nresult energy 1\n", "not a number"),
+    ("result delay 1\nresult energy 1\nError: no such vector\n", "no such vector"),
+    ("result delay 1\nresult energy 1\n meas tran delay trig v(a) val=1 rise=1 failed!\n", "failed"),
+    ("doAnalyses: TRAN:  Timestep too small; time = 7.3e-09\nresult delay 1\nresult energy 1\n", "too small"),
+])
+def test_a_bad_log_stops(log, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.parse(log, ["delay", "energy"])
+
+
+def test_corners_come_from_the_specification():
+    names = [corner.name for corner in spice.corners()]
+    assert names == ["tt", "ss"]
+    slow = spice.corner("ss")
+    assert (slow.process, slow.vdd, slow.temp, slow.cap) == ("ss", 3.0, 125.0, "wcs")
+
+
+def test_missing_or_garbled_limits_fail(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no corners"):
+        spice.corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = 'tt'\n")
+    with pytest.raises(spice.SpiceError, match="no corners"):
+        spice.corners(garbled)
+    with pytest.raises(spice.SpiceError, match="no corner nokit"):
+        spice.corner("nokit")
+
+
+def test_header_loads_the_corner_sections():
+    header = spice.header(spice.corner("ss"))
+    assert "cornerMOShv.lib mos_ss" in header
+    assert "cornerCAP.lib cap_wcs" in header
+    assert ".temp 125" in header and ".param vdd=3" in header
+
+
+def test_a_failing_ngspice_run_stops(tmp_path):
+    deck = "* broken\n.include /nonexistent/models.lib\nv1 a 0 1\n.control\nop\necho result v $&v(a)\n.endc\n.end\n"
+    with pytest.raises(spice.SpiceError):
+        spice.run(tmp_path / "run", deck, ["v"])
+
+
+def test_a_passing_ngspice_run_gives_its_result(tmp_path):
+    deck = "* divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nlet v = v(b)\necho result v $&v\n.endc\n.end\n"
+    assert spice.run(tmp_path / "run", deck, ["v"])["v"] == pytest.approx(2.0)
