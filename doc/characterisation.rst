@@ -1,0 +1,176 @@
+Characterisation
+================
+
+Design
+------
+
+The timing views of the library are made by the project's own characteriser,
+``ovtl.char``. It simulates in ngspice the netlist that ``signoff extract``
+writes for each cell, with the kit's models loaded as ``signoff`` loads them,
+and writes one Liberty file for each corner of the specification. The
+Verilog models take their delays from the tt Liberty file.
+
+============ ======= ===== ======= =========== ========================
+Corner       MOS     MIM   Supply  Temperature Liberty file
+============ ======= ===== ======= =========== ========================
+tt           tt      typ   3.3 V   25 C        ``lib/ovtl_hv_tt.lib``
+ss           ss      wcs   3.0 V   125 C       ``lib/ovtl_hv_ss.lib``
+============ ======= ===== ======= =========== ========================
+
+The corners are read from the locked specification, so that the
+characteriser, the benches and ``signoff`` simulate the same conditions.
+
+Every simulation is an ngspice run in batch mode in its own folder under
+``build/char``, with one thread. The runs are shared out over one process
+pool as wide as the machine. A non-zero ngspice exit, an error line in the
+log, a failed or missing measurement and an unparsed result line each stop
+the build with the run's name. An output that has not settled within 1% of
+its rail at the end of its window stops it as well.
+
+Tables
+------
+
+Each output of a gate has one timing arc and one internal power group, with
+tables indexed by the input transition and the total output capacitance.
+The grid starts from seven input transitions and seven loads.
+
+=========================== ===============================================
+Index                       Values
+=========================== ===============================================
+input transition            0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns
+output capacitance          1, 2.5, 5, 10, 20, 40 and 80 fF, times the
+                            finger count of the output stage
+=========================== ===============================================
+
+The input is a straight ramp whose 20% to 80% time is the table's input
+transition. Delay is taken at 50% of the supply on both sides, and
+transition from 20% to 80% of the swing, as in the kit's own Liberty files.
+
+A table bends where straight-line interpolation between two index values
+misses the delay or the transition at their midpoint. Every cell is
+simulated at the midpoint of each index interval, over the whole of the
+other index. Where any midpoint misses by more than 2% and 2 ps, at either
+corner, that midpoint joins the index of both corners and the missing points
+are simulated. The extra points of the present files are given below.
+
+============== =============================== ====================
+Cell           Input transition added          Load added
+============== =============================== ====================
+``ovtl_invx1`` 0.6 and 1.2 ns                  15 and 30 fF
+``ovtl_invx4`` 0.6 and 1.2 ns                  30, 60 and 120 fF
+``ovtl_bufx2`` 1.2 ns                          none
+============== =============================== ====================
+
+Each point of a row of the grid is one transient of the same ngspice run,
+with the load changed between transients. The largest time step is a tenth
+of the faster of the input edge and an estimate of the output edge, between
+2 ps and 20 ps, because a buffer's output edge stays sharp under a slow
+input.
+
+Figures
+-------
+
+=========================== ===================================================
+Figure                      Measured as
+=========================== ===================================================
+``cell_rise``, ``cell_fall``  input at 50% to output at 50% of the supply
+``rise_transition``,        output from 20% to 80% of the swing
+``fall_transition``
+``rise_capacitance``,       charge drawn by the input over its rising or
+``fall_capacitance``        falling edge, over the supply, at 0.2 ns and the
+                            middle load
+``capacitance``             mean of the two
+``rise_power``,             energy from the cell's supply over the edge's
+``fall_power``              window, less leakage, and less the load's C V^2
+                            on a rising output
+``leakage_power``           supply power at the DC point in each input state,
+                            written to 0.001 pW
+``cell_leakage_power``      mean over the input states
+=========================== ===================================================
+
+Energies are in pJ, capacitances in pF, times in ns and leakage in pW. The
+internal energy of a falling output is slightly negative at the fastest
+inputs of INVX1, where the supply takes back a little more charge over the
+window than it gives.
+
+The tie cells have an output and no input. Their output level in the DC
+solution is checked against the function before the file is written, and
+their leakage is below the resolution of 0.001 pW. The fill and tap cells
+are written with their area and supply pins only.
+
+Verilog delays
+--------------
+
+Each Verilog model of a gate carries a ``specify`` block with one path
+delay for each arc, as a rise and a fall delay in ns. The delay is the tt
+table entry at the input transition nearest 0.1 ns and at the load nearest
+four times the capacitance of the arc's input pin. For INVX1 that is the
+entry at 20 fF, close to a fanout of four.
+
+Logical-effort calibration
+--------------------------
+
+The bench ``le`` calibrates the logical-effort delay model of the CRTL delay
+paper (Logical Effort Delay Modeling of Sense Amplifier Based Charge
+Recycling Threshold Logic Gates, Sections IV and V.B) on the extracted
+INVX1. The delay of an inverter is d = tau (h + p_inv), where h is the load
+over the input capacitance.
+
+The bench first measures the input capacitance of INVX1 as charge over
+swing, with the cell loaded as a fanout-of-four stage. Two INVX1 stages then
+drive the cell under test, each loaded by a capacitor of three times that
+input capacitance, so that its input edge is that of a stage in a chain of
+fanout-of-four stages. The load is a capacitor of h times the input
+capacitance, for h = 0, 1, 2, 3, 4, 5, 6, 8, 10, 12, 14, 16, 18 and 20, and
+the delay is the mean of the rising and falling edges. A least-squares line
+through these points gives tau as its slope and tau p_inv as its intercept.
+The simulated FO4 delay is that of the same cell driven in the same way and
+loaded by four INVX1, each loaded by four more.
+
+The table gives the figures of ``signoff sim signoff/ovtl_hv.toml le`` on
+commit da09c0f, beside the paper's Table I, which holds the 0.35 um 3.3 V
+process at 75 C.
+
+======================== ======== ======== =====================
+Figure                   tt       ss       paper, Table I
+======================== ======== ======== =====================
+input capacitance (fF)   4.78     4.57
+tau (ps)                 19.04    27.57    40
+p_inv                    2.38     2.56     1.18
+FO4 from the fit (ps)    121.5    181.0    207
+simulated FO4 (ps)       116.9    174.1    204
+FO4 error (%)            3.94     3.94     1.5
+======================== ======== ======== =====================
+
+The specification holds the FO4 error to 10% at both corners. The fit
+predicts the FO4 delay 3.9% high, which misses the project's target of 3%.
+Two differences meet in that figure. The delays over h bend a little, so
+that at h = 4 the line lies 5.0 ps below the run with a capacitor load
+(126.5 ps), and that run lies 8% above the simulated FO4 delay with four
+real gates. Both figures come from the bench's sweep at tt, run alone on
+commit da09c0f. The likely reason for the second, not yet tested by a run,
+is that part of each gate's input charge arrives while that gate switches,
+after the driving output has crossed mid-rail. The input capacitance is the
+charge over swing that Liberty also states. The miss is listed in
+``signoff/pending``.
+
+Two checks of these figures run with the tests. The tau and p_inv of the
+bench are compared with a hand calculation from the tt Liberty tables of
+INVX1 (slope of the delay over load times the input capacitance, and the
+delay at no load over tau, at a 0.1 ns input transition), within 10% and
+15%. The simulated FO4 delay is compared with a second simulation, the third
+stage of a chain of five INVX1 in which every stage drives four INVX1 that
+are loaded by four more, within 3%.
+
+Running
+-------
+
+``make`` extracts every cell with ``signoff extract``, characterises them
+with ``python -m ovtl.char``, writes the Verilog models and copies the views
+in place. The characteriser alone is run as::
+
+    .venv/bin/python -m ovtl.char --out build/lib --runs build/char
+
+It takes the cells of ``cells/`` and the corners of the specification, or
+those named on the command line. ``.ci/run`` prints its time as the stage
+"characterisation at every corner".
