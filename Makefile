@@ -26,9 +26,13 @@ build/views.stamp: $(VENV)/ready $(SOURCES)
 	$(RUN) -m ovtl.lef --gds build/gds --out build/lef
 	touch $@
 
-# extraction matches the layout against the committed CDL, as signoff run does
+# extraction matches the layout against the committed CDL, as signoff run does; the kit's
+# inverters are extracted too, for the kit comparison
+KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4
+
 build/extracted.stamp: build/views.stamp
 	signoff extract signoff/ovtl_hv.toml
+	signoff extract signoff/ovtl_hv.toml $(KIT_CELLS)
 	touch $@
 
 build/lib.stamp: build/extracted.stamp $(CHARACTERISER)

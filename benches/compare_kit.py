@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ovtl import spice
+from ovtl.char import CharacteriseError, ports
 from ovtl.cells import ROOT
 
 PAIRS = (("ovtl_invx1", "sg13g2_inv_1"), ("ovtl_invx4", "sg13g2_inv_4"))
@@ -67,14 +68,6 @@ def area(path, cell):
     return width * height
 
 
-def ports(netlist, cell):
-    for line in netlist.read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return tuple(words[2:])
-    raise CompareError(f"{netlist}: no subcircuit {cell}")
-
-
 def prepare(cell):
     """Corner, netlist, port order and area of one cell, failing before any simulation."""
     try:
@@ -87,7 +80,10 @@ def prepare(cell):
     else:
         corner = spice.Corner("tt", "tt", KIT_VDD, 25)
         lef = kit_lef()
-    order = ports(netlist, cell)
+    try:
+        order = tuple(ports(netlist, cell))
+    except CharacteriseError as error:
+        raise CompareError(str(error)) from None
     if sorted(order) != ["A", "VDD", "VSS", "Y"]:
         raise CompareError(f"{netlist}: {cell} has ports {' '.join(order)}, not A, Y, VDD and VSS")
     return Bench(cell, corner, netlist, order, area(lef, cell))

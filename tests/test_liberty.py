@@ -129,3 +129,12 @@ def test_committed_specify_delays_are_the_tt_liberty():
         text = (ROOT / "verilog" / f"{name}.v").read_text()
         for source, target, rise, fall in verilog.delays(parsed, name):
             assert f"({source} => {target}) = ({rise:.3f}, {fall:.3f});" in text
+
+
+def test_leakage_is_never_negative(library):
+    _, parsed = library
+    for cell in parsed.get_groups("cell"):
+        for group in cell.get_groups("leakage_power"):
+            assert float(group["value"]) >= 0, cell.args[0]
+    slow_gate = parsed.get_group("cell", "ovtl_invx4")
+    assert float(slow_gate["cell_leakage_power"]) > 0
