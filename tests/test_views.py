@@ -127,7 +127,7 @@ def test_lef_refuses_unlabelled_pin(tmp_path, table):
 
 
 def test_lef_refuses_missing_layout(tmp_path, table):
-    with pytest.raises(Exception):
+    with pytest.raises(RuntimeError, match="Unable to open file"):
         lef.cell_lef("ovtl_invx1", tmp_path / "none.gds", table)
 
 
