@@ -265,6 +265,9 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
             raise CharacteriseError(f"{name}: no Liberty function for '{each['function']}'")
     timed = [name for name in names if parameters[name]["function"] in LOGIC and parameters[name]["inputs"]]
     powered = [name for name in names if parameters[name]["function"] in LOGIC]
+    for name in timed:
+        if len(parameters[name]["inputs"]) != 1 or len(parameters[name]["outputs"]) != 1:
+            raise CharacteriseError(f"{name}: only cells of one input and one output are characterised yet")
 
     # grid, midpoints and leakage
     wanted = {}
@@ -313,19 +316,18 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
                 source = each["inputs"][0] if each["inputs"] else ""
                 record["outputs"] = [{"name": pin, "function": expression.format(input=source)} for pin in each["outputs"]]
             if name in timed:
-                arc(record, results[(name, corner_name)], indices[name], corner, sense)
+                arc(record, each["inputs"][0], results[(name, corner_name)], indices[name], corner, sense)
             records[(name, corner_name)] = record
     return records
 
 
-def arc(record, results, indices, corner, sense):
+def arc(record, source, results, indices, corner, sense):
     """Input pin and the output's timing and power tables, from the runs at every index point."""
     slews, loads = indices
     output = record["outputs"][0]
     middle = (SLEWS_NS[len(SLEWS_NS) // 2], loads[len(loads) // 2])
     charge = {edge: abs(results[(edge, *middle)]["charge"]) for edge in ("rise", "fall")}
     input_edge = {"rise": "rise", "fall": "fall"} if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}
-    source = output["function"].lstrip("!")
     record["inputs"] = [{
         "name": source,
         "rise_capacitance": charge[input_edge["rise"]] / corner.vdd * 1e12,

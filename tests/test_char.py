@@ -99,6 +99,19 @@ def test_a_cell_without_a_liberty_function_stops(monkeypatch, tmp_path):
         char.characterise(["ovtl_invx1"], ["tt"], tmp_path, tmp_path)
 
 
+def test_a_gate_of_two_inputs_stops(monkeypatch, tmp_path):
+    load = cells.load
+
+    def two_inputs(name):
+        parameters = load(name)
+        parameters["inputs"] = ["A", "B"]
+        return parameters
+
+    monkeypatch.setattr(cells, "load", two_inputs)
+    with pytest.raises(char.CharacteriseError, match="one input"):
+        char.characterise(["ovtl_invx1"], ["tt"], tmp_path, tmp_path)
+
+
 def record():
     tables = {kind: [[0.1, 0.2], [0.3, 0.4]] for kind in
               ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
