@@ -96,15 +96,9 @@ def sweep(setting, capacitance):
     """Mean of the rise and fall delays in ps of INVX1, driven as in a fanout-of-four stage, at each effort."""
     lines = setting.start(f"{CELL} effort sweep", capacitance)
     lines += [setting.inverter("xdut", "a", "y"), f"cload y 0 {capacitance:.6g}"]
-    control = [".control"]
-    expected = []
-    for index, h in enumerate(EFFORTS):
-        control += [f"alter cload = {max(h, 1e-6) * capacitance:.6g}", f"tran {STEP_NS}n {STOP_NS:g}n"]
-        for name, statement in setting.delays().items():
-            control += [f"meas {statement.format(name=name)}", f"echo result {name}_{index} $&{name}"]
-            expected.append(f"{name}_{index}")
-        control.append("destroy all")
-    lines += control + [".endc", ".end"]
+    runs = [(f"alter cload = {max(h, 1e-6) * capacitance:.6g}", f"tran {STEP_NS}n {STOP_NS:g}n") for h in EFFORTS]
+    control, expected = spice.repeated(runs, setting.delays())
+    lines += [control, ".end"]
     values = spice.run(setting.folder / "sweep", "\n".join(lines) + "\n", expected, name="sweep")
     return [(h, (values[f"rise_{index}"] + values[f"fall_{index}"]) / 2 * 1e12) for index, h in enumerate(EFFORTS)]
 

@@ -86,26 +86,20 @@ def row_deck(cell, order, pin, output, slew, loads, corner, netlist, half, scale
     lines.append(f"cload y 0 {loads[0]:.6g}f")
     measures = {}
     for edge, input_edge, begin, end in (("up", "rise", START_NS, first), ("down", "fall", first, second)):
-        measures[f"d_{edge}"] = (f"trig v(a) val={vdd / 2:g} {input_edge}=1 "
+        measures[f"d_{edge}"] = (f"tran {{name}} trig v(a) val={vdd / 2:g} {input_edge}=1 "
                                  f"targ v(y) val={vdd / 2:g} cross=1 td={begin:.6g}n")
-        measures[f"s_{edge}"] = (f"trig v(y) val={LOWER * vdd:g} cross=1 td={begin:.6g}n "
+        measures[f"s_{edge}"] = (f"tran {{name}} trig v(y) val={LOWER * vdd:g} cross=1 td={begin:.6g}n "
                                  f"targ v(y) val={UPPER * vdd:g} cross=1 td={begin:.6g}n")
-        measures[f"e_{edge}"] = f"integ i(vdd) from={begin:.6g}n to={end:.6g}n"
-        measures[f"q_{edge}"] = f"integ i(vin) from={begin:.6g}n to={end:.6g}n"
-        measures[f"v_{edge}"] = f"find v(y) at={end - 0.01:.6g}n"
-        measures[f"i_{edge}"] = f"find i(vdd) at={end - 0.01:.6g}n"
-    expected = []
-    lines.append(".control")
-    for index, load in enumerate(loads):
-        lines.append(f"alter cload = {load:.6g}e-15")
-        # stop off the step grid: ngspice gave "timestep too small" at a stop time that the step divides
-        lines.append(f"tran {time_step(slew, load / scale):g}n {second + STOP_OFFSET_NS:.6g}n")
-        for name, statement in measures.items():
-            lines.append(f"meas tran {name} {statement}")
-            lines.append(f"echo result {name}_{index} $&{name}")
-            expected.append(f"{name}_{index}")
-        lines.append("destroy all")
-    lines += [".endc", ".end"]
+        measures[f"e_{edge}"] = f"tran {{name}} integ i(vdd) from={begin:.6g}n to={end:.6g}n"
+        measures[f"q_{edge}"] = f"tran {{name}} integ i(vin) from={begin:.6g}n to={end:.6g}n"
+        measures[f"v_{edge}"] = f"tran {{name}} find v(y) at={end - 0.01:.6g}n"
+        measures[f"i_{edge}"] = f"tran {{name}} find i(vdd) at={end - 0.01:.6g}n"
+
+    # stop off the step grid: ngspice gave "timestep too small" at a stop time that the step divides
+    runs = [(f"alter cload = {load:.6g}e-15", f"tran {time_step(slew, load / scale):g}n {second + STOP_OFFSET_NS:.6g}n")
+            for load in loads]
+    control, expected = spice.repeated(runs, measures)
+    lines += [control, ".end"]
     return "\n".join(lines) + "\n", expected
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -101,8 +102,8 @@ def parse(log, expected):
             value = float(text)
         except ValueError:
             raise SpiceError(f"result {name} is '{text}', not a number") from None
-        if value != value:
-            raise SpiceError(f"result {name} is not a number")
+        if not math.isfinite(value):
+            raise SpiceError(f"result {name} is not a finite number")
         values[name] = value
     missing = [name for name in expected if name not in values]
     if missing:
@@ -117,6 +118,21 @@ def control(analysis, measures):
     lines += [f"echo result {name} $&{name}" for name in measures]
     lines += [".endc"]
     return "\n".join(lines)
+
+
+def repeated(runs, measures):
+    """A control block that runs each (change, analysis) in turn with the same measures.
+
+    The results are echoed as NAME_INDEX, and the block gives the names it prints."""
+    lines, expected = [".control"], []
+    for index, (change, analysis) in enumerate(runs):
+        lines += [change, analysis]
+        for name, statement in measures.items():
+            lines += [f"meas {statement.format(name=name)}", f"echo result {name}_{index} $&{name}"]
+            expected.append(f"{name}_{index}")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return "\n".join(lines), expected
 
 
 def run(folder, deck, expected, name="deck", minutes=20):

@@ -1,3 +1,4 @@
+import functools
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -17,6 +18,7 @@ def nearest(values, target):
     return min(range(len(values)), key=lambda index: abs(values[index] - target))
 
 
+@functools.lru_cache
 def read_library(path):
     try:
         return parse_liberty(Path(path).read_text())

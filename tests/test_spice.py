@@ -13,7 +13,8 @@ def test_results_are_read_by_name():
     ("result delay\nresult energy 1\n", "measurement delay failed"),
     ("result delay 1e-10 ps\nresult energy 1\n", "unparsed"),
     ("result delay abc\nresult energy 1\n", "not a number"),
-    ("result delay nan\nresult energy 1\n", "not a number"),
+    ("result delay nan\nresult energy 1\n", "not a finite number"),
+    ("result delay inf\nresult energy 1\n", "not a finite number"),
     ("result delay 1\nresult energy 1\nError: no such vector\n", "no such vector"),
     ("result delay 1\nresult energy 1\n meas tran delay trig v(a) val=1 rise=1 failed!\n", "failed"),
     ("doAnalyses: TRAN:  Timestep too small; time = 7.3e-09\nresult delay 1\nresult energy 1\n", "too small"),
@@ -57,3 +58,13 @@ def test_a_failing_ngspice_run_stops(tmp_path):
 def test_a_passing_ngspice_run_gives_its_result(tmp_path):
     deck = "* divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nlet v = v(b)\necho result v $&v\n.endc\n.end\n"
     assert spice.run(tmp_path / "run", deck, ["v"])["v"] == pytest.approx(2.0)
+
+
+def test_repeated_runs_number_their_results():
+    control, expected = spice.repeated([("alter c1 = 1e-15", "tran 1p 1n"), ("alter c1 = 2e-15", "tran 1p 1n")],
+                                       {"delay": "tran {name} trig v(a) val=1 rise=1 targ v(y) val=1 fall=1"})
+    assert expected == ["delay_0", "delay_1"]
+    lines = control.splitlines()
+    assert lines[0] == ".control" and lines[-1] == ".endc"
+    assert lines.index("alter c1 = 2e-15") > lines.index("echo result delay_0 $&delay")
+    assert "meas tran delay trig v(a) val=1 rise=1 targ v(y) val=1 fall=1" in lines
