@@ -145,6 +145,72 @@ arrays keep Metal5 0.12 um (half of M5.e), MIM 0.3 um (half of MIM.b) and
 TopMetal1 0.82 um (half of TM1.b) from every cell edge, so that arrays in
 abutted cells meet those rules.
 
+Capacitor arrays
+----------------
+
+``ovtl.capacitors`` draws the two capacitor arrays of a CRTL cell over its
+transistor row, on Metal5, MIM, Vmim, TopVia1 and TopMetal1 only. A unit
+capacitor is two MIM squares, each with its own Vmim to TopMetal1. The Vmim
+is GDS layer 129/0, the layer of the kit's cmim cell, and is not TopVia1
+(125/0). The bottom plates of one input sit on one Metal5 island, and the top
+plates of one floating node are joined by one TopMetal1 plate. The second
+array is the mirror image of the first about the middle of the cell.
+
+========================== ================ ==============================
+Item                       Value            Bound by
+========================== ================ ==============================
+square side                1.145 um         MIM.a, MIM.f (1.14 um holds
+                                            only 1.2996 um2)
+Vmim                       0.42 um          TV1.a
+Vmim to square edge        0.36 um outer,   MIM.d
+                           0.365 um inner
+square rows                0.88 to 2.025 um TopMetal1 keep-out and TV1.d
+                           3.015 to 4.16 um
+island around its squares  0.6 um           MIM.c
+island to island           0.24 um          M5.e
+squares of one island      0.6 um apart     MIM.b
+squares of two islands     1.44 um apart    MIM.c, M5.e
+TopMetal1 plate            0.82 to 4.22 um  TM1.a, TV1.d
+plate to plate             1.64 um or more  TM1.b
+stack landings, Metal1-4   0.29 by 0.5 um   Vn.c1, Mn.c1, Mn.d
+========================== ================ ==============================
+
+The rows of squares are set by TopMetal1, which must keep 0.82 um from the
+cell edge and enclose each Vmim by TV1.d, and not by Metal5, which would let
+them start at 0.72 um. The two rows are 0.99 um apart, so two squares above
+each other can only share an island. The squares of an array therefore stand
+in slots, each of two squares of one island, except where an island ends
+after an odd number of squares in either array. There a slot of one square
+is used, alternately in the top and the bottom row, and an island whose
+squares are split between such slots is bridged across the slot gap.
+
+The threshold array of MAJ3 cannot put PT on the upper row and VSS on the
+lower row, as the architecture first placed them, since that needs
+0.12 + 0.6 + 1.145 + 1.44 + 1.145 + 0.6 + 0.12 = 5.17 um of height. Drawn
+that way with the islands 0.24 um apart, the deck reports MIM.c on all six
+squares. The MAJ3 arrays use four slots instead. From the cell edge inward
+they hold two squares of PA, one of PB in the top row, one of PB in the
+bottom row and two of PC, and on the other side two squares of PT, one of PT
+in the top row, one of VSS in the bottom row and two of VSS.
+
+Each island is brought down to Metal1 by one column of vias under one of its
+slots, off its squares, on the vertical track nearest the slot's middle.
+Each node is brought down from its plate through TopVia1 onto a Metal5
+landing beside its array, so the two node stacks stand side by side in the
+middle of the cell. The stacks end at half the row height, or as near it as
+an island of single squares allows, unless the cell asks for another height.
+An island of VSS or VDD ends on its rail, with Metal2 to Metal4 out of the
+rail band. The MAJ3 arrays need 52 sites. The node stacks are not on tracks,
+as moving them there would take two sites more.
+
+Two gaps in the kit's decks bear on the arrays. The KLayout check of M5.e
+does not report two wide plates that face each other closer than 0.24 um,
+so ``ovtl.capacitors`` holds the island space itself and fails on a rule
+table whose island space is below M5.e. Magic's deck still checks the
+withdrawn rule MIM.i, 0.81 um from a square to Via4, and asks 1.117 um from
+the contact area around a Vmim to a TopVia1. The arrays meet neither, so a
+Magic DRC run would report both, while the KLayout deck passes them.
+
 Comparison
 ----------
 

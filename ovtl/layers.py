@@ -8,7 +8,18 @@ LAYERS = {
     "pSD": (14, 0),
     "Via1": (19, 0),
     "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
     "NWell": (31, 0),
+    "MIM": (36, 0),
     "ThickGateOx": (44, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    # the via from TopMetal1 to a MIM top plate, drawn apart from TopVia1
+    "Vmim": (129, 0),
     "prBoundary": (189, 4),
 }
