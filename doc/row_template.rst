@@ -172,7 +172,7 @@ squares of one island      0.6 um apart     MIM.b
 squares of two islands     1.44 um apart    MIM.c, M5.e
 TopMetal1 plate            0.82 to 4.22 um  TM1.a, TV1.d
 plate to plate             1.64 um or more  TM1.b
-stack landings, Metal1-4   0.29 by 0.5 um   Vn.c1, Mn.c1, Mn.d
+stack landings, Metal4     0.29 by 0.5 um   V4.c1, M4.c1, M4.d
 ========================== ================ ==============================
 
 The rows of squares are set by TopMetal1, which must keep 0.82 um from the
@@ -193,14 +193,15 @@ they hold two squares of PA, one of PB in the top row, one of PB in the
 bottom row and two of PC, and on the other side two squares of PT, one of PT
 in the top row, one of VSS in the bottom row and two of VSS.
 
-Each island is brought down to Metal1 by one column of vias under one of its
+Each island is brought down by Via4 onto a Metal4 landing under one of its
 slots, off its squares, on the vertical track nearest the slot's middle.
 Each node is brought down from its plate through TopVia1 onto a Metal5
-landing beside its array, so the two node stacks stand side by side in the
-middle of the cell. The stacks end at half the row height, or as near it as
-an island of single squares allows, unless the cell asks for another height.
-An island of VSS or VDD ends on its rail, with Metal2 to Metal4 out of the
-rail band. The MAJ3 arrays need 52 sites. The node stacks are not on tracks,
+landing and by Via4 onto Metal4 beside its array, so the two node stacks
+stand side by side in the middle of the cell. The landings sit at half the
+row height, or as near it as an island of single squares allows. The wiring
+of the device row reaches each landing on Metal4 from the net's Metal3 track,
+and an island of VSS is tied in the same way to a VSS strap of the row. The
+MAJ3 arrays need 52 sites. The node stacks are not on tracks,
 as moving them there would take two sites more.
 
 Two gaps in the kit's decks bear on the arrays. The KLayout check of M5.e

@@ -2,9 +2,6 @@ from dataclasses import dataclass, field
 
 BOTTOM, TOP = 0, 1
 
-# an island of a rail net is brought down to its rail, VSS on the bottom edge and VDD on the top
-RAILS = {"VSS": BOTTOM, "VDD": TOP}
-
 COVERED = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
@@ -31,7 +28,7 @@ MAJ3 = (
 
 @dataclass
 class Capacitors:
-    """Metal1 pad centre of each stack by net, x extent of every shape, boxes on Metal2 to
+    """Metal4 landing centre of each stack by net, x extent of every shape, boxes on Metal2 to
     TopMetal1 by layer, and each square as its top net, bottom net and box."""
 
     pads: dict
@@ -181,18 +178,17 @@ def validate(arrays):
 
 
 def stack(half, table, x, y, top):
-    """Vias from Metal1 up to top at one point, each landing along the tracks of its layer."""
+    """Via4 and, for a node, TopVia1 at one point, ending on a Metal4 landing along its track.
+
+    The wiring of the device row comes up to the landing on Metal4 and Via3 wherever its
+    Metal3 track for the net runs.
+    """
     kit, design = table.kit, table.design
     width = design["landing_width"] // 2
     length = design["landing_length"] // 2
-    for metal in ("Metal1", "Metal3"):
-        half.box(metal, x - length, y - width, x + length, y + width)
-    for metal in ("Metal2", "Metal4"):
-        half.box(metal, x - width, y - length, x + width, y + length)
-    vias = (("Via1", "via1_size"), ("Via2", "via2_size"), ("Via3", "via3_size"), ("Via4", "via4_size"))
-    for via, size in vias:
-        size = kit[size] // 2
-        half.box(via, x - size, y - size, x + size, y + size)
+    half.box("Metal4", x - width, y - length, x + width, y + length)
+    size = kit["via4_size"] // 2
+    half.box("Via4", x - size, y - size, x + size, y + size)
     if top == "TopMetal1":
         via = kit["topvia1_size"] // 2
         landing = via + kit["metal5_over_topvia1"]
@@ -201,7 +197,7 @@ def stack(half, table, x, y, top):
 
 
 def island_stack(half, table, frame, net, parts):
-    """Stack under one of the island's slots at the pad height, or for a rail net at its rail.
+    """Stack under one of the island's slots at the pad height.
 
     Via4 is kept from under the squares, which the kit's withdrawn rule MIM.i forbade. Magic's
     deck still checks MIM.i as 0.81 um from a square, which no stack between the two rows can
@@ -212,12 +208,7 @@ def island_stack(half, table, frame, net, parts):
     reach = via + kit["metal5_endcap_over_via4"]
     length = design["landing_length"] // 2
 
-    if net in RAILS:
-        # Metal2 to Metal4 stay out of the rail band
-        band = design["rail_width"] // 2 + kit["metal2_space"] + length
-        wanted = band if RAILS[net] == BOTTOM else design["row_height"] - band
-    else:
-        wanted = frame.pad
+    wanted = frame.pad
 
     # slots of two squares first, from the middle of the island outward, each on its nearest track
     site = design["site_width"]
@@ -226,16 +217,12 @@ def island_stack(half, table, frame, net, parts):
     for index in order:
         left, rows, (x0, bottom, x1, top) = parts[index]
         x = site // 2 + round((left + frame.side / 2 - site // 2) / site) * site
-        y = wanted if net in RAILS else min(max(wanted, bottom + reach), top - reach)
+        y = min(max(wanted, bottom + reach), top - reach)
         if x - reach < x0 or x + reach > x1 or y - reach < bottom or y + reach > top:
             continue
         if any(low < y + via and y - via < high for low, high in (frame.rows[row] for row in rows)):
             continue
         stack(half, table, x, y, "Metal5")
-        if net in RAILS:
-            edge = 0 if RAILS[net] == BOTTOM else design["row_height"]
-            width = design["landing_width"] // 2
-            half.box("Metal1", x - width, min(edge, y), x + width, max(edge, y))
         return x, y
     raise ValueError(f"island {net} has no room for its stack off its squares")
 
@@ -335,8 +322,8 @@ def sites(arrays, table):
 def draw_array(drawing, arrays, table=None, pad=None):
     """Draw the two arrays mirrored about the middle of the cell, the first on the left.
 
-    The stacks of the nodes and of the islands end on Metal1 at the height pad, the middle of
-    the row unless given, and those of rail islands on their rail.
+    The stacks of the nodes and of the islands end on Metal4 at the height pad, the middle of
+    the row unless given.
     """
     table = table or drawing.table
     site = table.design["site_width"]

@@ -380,7 +380,8 @@ def main():
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
-    names = arguments.cells or cells.names()
+    # the CRTL cells are characterised as flip-flops in a later part
+    names = arguments.cells or [name for name in cells.names() if cells.load(name)["function"] != "crtl"]
     started = time.monotonic()
     with ProcessPoolExecutor(arguments.workers) as pool:
         records = characterise(names, arguments.corners, arguments.runs.resolve(), arguments.netlists, pool)

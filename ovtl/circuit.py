@@ -1,4 +1,4 @@
-from ovtl import cells, rules
+from ovtl import cells, crtl, rules
 
 
 def size(nanometres):
@@ -18,6 +18,10 @@ def devices(parameters, table):
     function = parameters["function"]
     if function in ("tap", "fill"):
         return []
+    if function == "crtl":
+        lengths = {crtl.NMOS: table.kit["nmos_length"], crtl.PMOS: table.kit["pmos_length"]}
+        return [(device.name, device.drain, device.gate, device.source, device.bulk, device.model, device.width,
+                 lengths[device.model], device.fingers) for device in crtl.transistors(parameters)]
     if function not in ("inverter", "buffer", "tie_high", "tie_low"):
         raise ValueError(f"{parameters['name']}: no circuit for function '{function}'")
     nmos = round(cells.number(parameters, "nmos_width") * 1000)
@@ -57,6 +61,10 @@ def cdl(name, table=None):
     ]
     for device, drain, gate, source, bulk, model, width, length, fingers in devices(parameters, table):
         lines.append(f"{device} {drain} {gate} {source} {bulk} {model} m=1 w={size(width)} l={size(length)} ng={fingers}")
+    if parameters["function"] == "crtl":
+        for capacitor in crtl.capacitors(parameters):
+            side = size(capacitor.side)
+            lines.append(f"X{capacitor.name} {capacitor.top} {capacitor.bottom} cap_cmim w={side} l={side} m=1")
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 

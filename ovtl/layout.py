@@ -3,7 +3,8 @@ from dataclasses import dataclass
 
 import gdstk
 
-from ovtl import cells, rules
+from ovtl import capacitors, cells, crtl, rules
+from ovtl.row import Band, Block, Gate, Row, Terminal, contact_row, route_all
 from ovtl.layers import LAYERS
 
 
@@ -46,20 +47,6 @@ def finger_pitch(kit):
 
 def snap(value, grid):
     return -(-value // grid) * grid
-
-
-def contact_row(table, bottom, top):
-    """Centres of the contacts that fit in a diffusion from bottom to top."""
-    kit = table.kit
-    size = kit["contact_size"]
-    pitch = size + kit["contact_space"]
-    room = top - bottom - 2 * kit["activ_over_contact"] - size
-    if room < 0:
-        raise ValueError(f"diffusion of {top - bottom} nm holds no contact")
-    count = room // pitch + 1
-    first = bottom + (top - bottom - (count - 1) * pitch) // 2
-    first -= first % kit["grid"]
-    return [first + index * pitch for index in range(count)]
 
 
 def draw_row(drawing, pmos_band=True):
@@ -340,6 +327,160 @@ def draw_tap(drawing, parameters):
     drawing.pin("VDD", columns[0] - half - endcap, ys[-1] - half - endcap, columns[-1] + half + endcap, height)
 
 
+def chain(output, rail, fingers):
+    """Diffusion nets of an inverter of several fingers that ends on its rail."""
+    nets = [output if fingers % 2 else rail]
+    for _ in range(fingers):
+        nets.append(rail if nets[-1] == output else output)
+    return nets
+
+
+def fingers_of(width, room):
+    count = -(-width // room)
+    return count, width // count
+
+
+def driver_block(parameters, table, data, plate, fingers, gate_fingers):
+    """The plate driver: inverter of its fingers onto the plate, then the NAND of E and the data pin."""
+    enable = parameters["enable"]
+    gated, inner = f"{plate}_N", f"G{'T' if data == 'VDD' else data}_X"
+    driver = crtl.width(parameters, "driver_nmos"), crtl.width(parameters, "driver_pmos")
+    gate = crtl.width(parameters, "gate_nmos"), crtl.width(parameters, "gate_pmos")
+    nmos_nets, pmos_nets = chain(plate, "VSS", fingers), chain(plate, "VDD", fingers)
+    nmos_gates = [Gate(gated, driver[0])] * fingers
+    pmos_gates = [Gate(gated, driver[1])] * fingers
+    for finger in range(gate_fingers):
+        order = (data, enable) if finger % 2 == 0 else (enable, data)
+        nmos_nets += [inner, gated] if finger % 2 == 0 else [inner, "VSS"]
+        pmos_nets += [gated, "VDD"]
+        nmos_gates += [Gate(net, gate[0]) for net in order]
+        pmos_gates += [Gate(net, gate[1]) for net in order]
+    pin = data if data in parameters["inputs"] else None
+    return Block(f"driver {plate}", Band(nmos_nets, nmos_gates), Band(pmos_nets, pmos_gates), pin)
+
+
+def inverter_pairs(stages):
+    """Inverters given as (input, output, nMOS, pMOS) in pairs that share their rail column."""
+    blocks = []
+    for index in range(0, len(stages), 2):
+        pair = stages[index:index + 2]
+        nmos_nets, pmos_nets, nmos_gates, pmos_gates = [pair[0][1], "VSS"], [pair[0][1], "VDD"], [], []
+        nmos_gates.append(Gate(pair[0][0], pair[0][2]))
+        pmos_gates.append(Gate(pair[0][0], pair[0][3]))
+        if len(pair) == 2:
+            nmos_nets.append(pair[1][1])
+            pmos_nets.append(pair[1][1])
+            nmos_gates.append(Gate(pair[1][0], pair[1][2]))
+            pmos_gates.append(Gate(pair[1][0], pair[1][3]))
+        blocks.append(Block(f"inverters {pair[0][1]}", Band(nmos_nets, nmos_gates), Band(pmos_nets, pmos_gates)))
+    return blocks
+
+
+def crtl_blocks(parameters, table):
+    design = table.design
+    nmos_room = design["nmos_top"] - design["nmos_bottom"]
+    phi, threshold_node, threshold_plate, plates = crtl.nets(parameters)
+    width = lambda key: crtl.width(parameters, key)
+    blocks = []
+
+    # plate drivers
+    for pin, weight in crtl.weights(parameters).items():
+        blocks.append(driver_block(parameters, table, pin, plates[pin], weight, 1))
+    driven, _ = crtl.threshold_units(parameters)
+    fingers = -(-driven // 2)
+    blocks.append(driver_block(parameters, table, "VDD", threshold_plate, fingers, fingers))
+
+    # enable chain, with E on the first stage
+    enable = parameters["enable"]
+    stages = [(enable, "EB", width("enable_nmos"), width("enable_pmos"))]
+    previous = "EB"
+    count = crtl.sense_stages(parameters)
+    for stage in range(1, count):
+        output = "SE" if stage == count - 1 else f"ED{stage}"
+        stages.append((previous, output, width("delay_nmos"), width("delay_pmos")))
+        previous = output
+    enable_blocks = inverter_pairs(stages)
+    enable_blocks[0].pin = enable
+    blocks += enable_blocks
+
+    # resets of phi and t
+    reset = Gate("EB", width("reset"))
+    blocks.append(Block("resets", Band([phi, "VSS", threshold_node], [reset, reset]), Band([None] * 3, [None] * 2)))
+
+    # cross-coupled pair over the input pair, drawn as a common centroid
+    cross = width("cross_nmos"), width("cross_pmos")
+    blocks.append(Block(
+        "cross",
+        Band(["X1", "S1", "S2", "X2"], [Gate("S2", cross[0]), None, Gate("S1", cross[0])]),
+        Band(["VDD", "S1", "S2", "VDD"], [Gate("S2", cross[1]), Gate("SE", width("equaliser")), Gate("S1", cross[1])]),
+    ))
+    pair, finger = fingers_of(width("pair"), nmos_room)
+    if pair != 2:
+        raise ValueError(f"{parameters['name']}: the common-centroid pair is drawn with two fingers a side, not {pair}")
+    blocks.append(Block(
+        "pair",
+        Band(["X2", "TAIL", "X1", "TAIL", "X2"],
+             [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]),
+        Band([None] * 5, [None] * 4),
+    ))
+    tail, finger = fingers_of(width("tail"), nmos_room)
+    if tail != 2:
+        raise ValueError(f"{parameters['name']}: the tail is drawn with two fingers, not {tail}")
+    precharge = Gate("SE", width("precharge"))
+    blocks.append(Block("tail", Band(["VSS", "TAIL", "VSS"], [Gate("SE", finger)] * 2),
+                        Band(["S1", "VDD", "S2"], [precharge, precharge])))
+
+    # output latch
+    q, qb = parameters["outputs"]
+    small = width("sense_inverter_nmos"), width("sense_inverter_pmos")
+    blocks += inverter_pairs([("S1", "S1B", *small), ("S2", "S2B", *small)])
+    out = width("output_nmos"), width("output_pmos")
+    keep = width("keeper_nmos"), width("keeper_pmos")
+    blocks.append(Block("output Q", Band([q, "VSS", q], [Gate("S2B", out[0]), Gate(qb, keep[0])]),
+                        Band([q, "VDD", q], [Gate("S1", out[1]), Gate(qb, keep[1])]), q))
+    blocks.append(Block("output QB", Band([qb, "VSS", qb], [Gate(q, keep[0]), Gate("S1B", out[0])]),
+                        Band([qb, "VDD", qb], [Gate(q, keep[1]), Gate("S2", out[1])]), qb))
+    return blocks
+
+
+def crtl_arrays(parameters):
+    phi, threshold_node, threshold_plate, plates = crtl.nets(parameters)
+    driven, grounded = crtl.threshold_units(parameters)
+    weights = crtl.weights(parameters)
+    return (
+        capacitors.Array(phi, tuple(capacitors.Island(plates[pin], 2 * weight) for pin, weight in weights.items())),
+        capacitors.Array(threshold_node, (capacitors.Island(threshold_plate, driven), capacitors.Island("VSS", grounded))),
+    )
+
+
+def crtl_width(parameters, table):
+    probe = Drawing(parameters["name"], 0, table)
+    row = Row(probe, crtl_blocks(parameters, table))
+    site = table.design["site_width"]
+    return max(snap(row.right, site), capacitors.sites(crtl_arrays(parameters), table) * site)
+
+
+def draw_crtl(drawing, parameters):
+    """The device row centred under the capacitor arrays, wired over the cell on Metal2 to Metal4."""
+    table = drawing.table
+    blocks = crtl_blocks(parameters, table)
+    probe = Row(Drawing(drawing.name, 0, table), crtl_blocks(parameters, table))
+    site = table.design["site_width"]
+    left = probe.edge + (drawing.width - probe.right) // 2 // site * site
+    row = Row(drawing, blocks, pins=[*parameters["inputs"], *parameters["outputs"]], left=left)
+    row.draw_devices()
+    row.draw_gates()
+    terminals = row.draw_metal1()
+
+    array = capacitors.draw_array(drawing, crtl_arrays(parameters), table)
+    for net, (x, y) in array.pads.items():
+        terminals.append(Terminal(net, x, y, "Metal4"))
+        if net in ("VDD", "VSS"):
+            terminals.append(row.rail_terminal(net, x))
+    route_all(table, terminals).draw(drawing)
+    return array
+
+
 GENERATORS = {
     "inverter": draw_inverter,
     "buffer": draw_buffer,
@@ -347,6 +488,7 @@ GENERATORS = {
     "tie_low": draw_tie,
     "tap": draw_tap,
     "fill": None,
+    "crtl": draw_crtl,
 }
 
 
@@ -360,6 +502,8 @@ def cell_width(parameters, table):
         return sum(stage_width(table, fingers) for fingers in cells.stages(parameters))
     if function in ("tie_high", "tie_low"):
         return stage_width(table, 1)
+    if function == "crtl":
+        return crtl_width(parameters, table)
     return cells.count(parameters, "sites") * table.design["site_width"]
 
 

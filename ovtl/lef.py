@@ -13,6 +13,7 @@ CLASSES = {
     "tie_low": "CORE TIELOW",
 }
 SITE = "ovtl_hv_site"
+UPPER = ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 def um(value):
@@ -25,7 +26,7 @@ def rectangles(region):
         for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = part.bbox()
             if db.Polygon(box) != part:
-                raise ValueError(f"Metal1 shape {part} is not rectangular")
+                raise ValueError(f"shape {part} is not rectangular")
             boxes.append(box)
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -128,11 +129,16 @@ def macro(name, gds, table):
     unknown = sorted(net for net in named if net is not None and net not in pins)
     if unknown:
         raise ValueError(f"{name}: labels {unknown} are not pins of the cell")
-    obstruction = db.Region([polygon for net, polygon in abstract.nets if net is None])
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        for box in rectangles(obstruction):
-            lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+    # unlabelled Metal1 and every wire above it are obstructions
+    obstructions = [("Metal1", db.Region([polygon for net, polygon in abstract.nets if net is None]))]
+    obstructions += [(layer, abstract.region(layer)) for layer in UPPER]
+    obstructions = [(layer, region) for layer, region in obstructions if not region.is_empty()]
+    if obstructions:
+        lines.append("  OBS")
+        for layer, region in obstructions:
+            lines.append(f"    LAYER {layer} ;")
+            for box in rectangles(region):
+                lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines.append("  END")
     lines.append(f"END {name}")
     return lines

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ovtl import cells
+from ovtl import cells, crtl
 
 PRIMITIVES = {"inverter": "not", "buffer": "buf"}
 CONSTANTS = {"tie_high": "1'b1", "tie_low": "1'b0"}
@@ -62,8 +62,9 @@ def model(name, library=None):
     parameters = cells.load(name)
     function = parameters["function"]
     ports = [*parameters["inputs"], *parameters["outputs"]]
+    source = f"cells/{name}.toml" if function == "crtl" else f"cells/{name}.toml and the tt Liberty"
     lines = [
-        f"// written by python -m ovtl.verilog from cells/{name}.toml and the tt Liberty",
+        f"// written by python -m ovtl.verilog from {source}",
         "`timescale 1ns/1ps",
         "`celldefine",
         f"module {name} ({', '.join(ports)});",
@@ -74,6 +75,20 @@ def model(name, library=None):
         lines.append(f"  {PRIMITIVES[function]} ({', '.join([*parameters['outputs'], *parameters['inputs']])});")
     elif function in CONSTANTS:
         lines.append(f"  assign {parameters['outputs'][0]} = {CONSTANTS[function]};")
+    elif function == "crtl":
+        # the Liberty of the CRTL cells comes later, so this model has no specify block yet
+        q, qb = parameters["outputs"]
+        total = " + ".join(f"{weight} * {pin}" for pin, weight in crtl.weights(parameters).items())
+        lines += [
+            "  reg state;",
+            f"  always @(posedge {parameters['enable']}) state <= ({total}) >= {crtl.threshold(parameters)};",
+            f"  assign {q} = state;",
+            f"  assign {qb} = ~state;",
+            "endmodule",
+            "`endcelldefine",
+            "",
+        ]
+        return "\n".join(lines)
     elif function not in ("tap", "fill"):
         raise ValueError(f"{name}: no Verilog model for function '{function}'")
     if parameters["inputs"] and parameters["outputs"]:

@@ -1,0 +1,72 @@
+* written by python -m ovtl.circuit from cells/ovtl_crtl_maj3.toml
+.SUBCKT ovtl_crtl_maj3 A B C E Q QB VDD VSS
+*.PININFO A:I B:I C:I E:I Q:O QB:O VDD:B VSS:B
+MNGAA PA_N E GA_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGAB GA_X A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGAA PA_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGAB PA_N A VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDA PA PA_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDA PA PA_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGBA PB_N E GB_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGBB GB_X B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGBA PB_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGBB PB_N B VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDB PB PB_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDB PB PB_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGCA PC_N E GC_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGCB GC_X C VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGCA PC_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGCB PC_N C VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDC PC PC_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDC PC PC_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED3 SE ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED3 SE ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNPHI X1 PHI TAIL VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
+MNTH X2 TH TAIL VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
+MNTAIL TAIL SE VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
+MPPS1 S1 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPPS2 S2 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPEQ S1 SE S2 VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MNS1B S1B S1 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPS1B S1B S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNS2B S2B S2 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPS2B S2B S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPQ Q S1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNQ Q S2B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPQB QB S2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNQB QB S1B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNKQ Q QB VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPKQ Q QB VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MNKQB QB Q VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPKQB QB Q VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+XC0 PHI PA cap_cmim w=1.145u l=1.145u m=1
+XC1 PHI PA cap_cmim w=1.145u l=1.145u m=1
+XC2 PHI PB cap_cmim w=1.145u l=1.145u m=1
+XC3 PHI PB cap_cmim w=1.145u l=1.145u m=1
+XC4 PHI PC cap_cmim w=1.145u l=1.145u m=1
+XC5 PHI PC cap_cmim w=1.145u l=1.145u m=1
+XC6 TH PT cap_cmim w=1.145u l=1.145u m=1
+XC7 TH PT cap_cmim w=1.145u l=1.145u m=1
+XC8 TH PT cap_cmim w=1.145u l=1.145u m=1
+XC9 TH VSS cap_cmim w=1.145u l=1.145u m=1
+XC10 TH VSS cap_cmim w=1.145u l=1.145u m=1
+XC11 TH VSS cap_cmim w=1.145u l=1.145u m=1
+.ENDS

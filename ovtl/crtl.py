@@ -1,0 +1,205 @@
+import math
+from dataclasses import dataclass
+
+from ovtl import cells
+
+NMOS = "sg13_hv_nmos"
+PMOS = "sg13_hv_pmos"
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    model: str
+    width: int
+    fingers: int = 1
+
+    @property
+    def bulk(self):
+        return "VSS" if self.model == NMOS else "VDD"
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    side: int
+
+
+def weights(parameters):
+    """Input pin to integer weight, in the order of the cell's inputs."""
+    value = parameters.get("weights")
+    if not isinstance(value, dict) or not value:
+        raise ValueError(f"{parameters['name']}: 'weights' is not a table of pins")
+    for pin, weight in value.items():
+        if pin not in parameters["inputs"]:
+            raise ValueError(f"{parameters['name']}: weight of '{pin}', which is no input")
+        if isinstance(weight, bool) or not isinstance(weight, int) or weight < 1:
+            raise ValueError(f"{parameters['name']}: weight of '{pin}' = {weight!r} is not a positive whole number")
+    return {pin: value[pin] for pin in parameters["inputs"] if pin in value}
+
+
+def threshold(parameters):
+    value = cells.count(parameters, "threshold")
+    total = sum(weights(parameters).values())
+    if value > total:
+        raise ValueError(f"{parameters['name']}: threshold {value} above the weight sum {total}")
+    return value
+
+
+def width(parameters, key):
+    """A device width in nm from the cell's [widths] table."""
+    table = parameters.get("widths")
+    if not isinstance(table, dict):
+        raise ValueError(f"{parameters['name']}: no [widths] table")
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, int | float) or not value > 0:
+        raise ValueError(f"{parameters['name']}: width '{key}' = {value!r} is not a positive number")
+    return round(value * 1000)
+
+
+def sense_stages(parameters):
+    value = cells.count(parameters, "sense_stages")
+    if value % 2:
+        raise ValueError(f"{parameters['name']}: {value} sense stages would invert the sense enable")
+    return value
+
+
+def nets(parameters):
+    """Floating node, threshold node, threshold plate and the plate of each input."""
+    plates = parameters.get("plates")
+    inputs = weights(parameters)
+    if not isinstance(plates, dict) or sorted(plates) != sorted(inputs):
+        raise ValueError(f"{parameters['name']}: 'plates' does not name one plate for each weighted input")
+    names = [parameters.get(key) for key in ("phi_net", "threshold_net", "threshold_plate")]
+    if not all(isinstance(name, str) and name for name in names):
+        raise ValueError(f"{parameters['name']}: phi_net, threshold_net and threshold_plate must be net names")
+    return (*names, {pin: plates[pin] for pin in inputs})
+
+
+def threshold_units(parameters):
+    """Half units of the divider: (T - 1/2) on the threshold plate and (n - T + 1/2) on VSS, in squares."""
+    total = sum(weights(parameters).values())
+    driven = 2 * threshold(parameters) - 1
+    return driven, 2 * total - driven
+
+
+def inverter(name, output, gate, nmos, pmos, fingers=1):
+    return [
+        Transistor(f"MN{name}", output, gate, "VSS", NMOS, nmos * fingers, fingers),
+        Transistor(f"MP{name}", output, gate, "VDD", PMOS, pmos * fingers, fingers),
+    ]
+
+
+def nand(name, output, first, second, nmos, pmos, fingers=1):
+    """The series nMOS of first sits next to the output, that of second next to VSS."""
+    return [
+        Transistor(f"MN{name}A", output, first, f"{name}_X", NMOS, nmos * fingers, fingers),
+        Transistor(f"MN{name}B", f"{name}_X", second, "VSS", NMOS, nmos * fingers, fingers),
+        Transistor(f"MP{name}A", output, first, "VDD", PMOS, pmos * fingers, fingers),
+        Transistor(f"MP{name}B", output, second, "VDD", PMOS, pmos * fingers, fingers),
+    ]
+
+
+def plate_driver(parameters, name, data, plate, fingers, gate_fingers=1):
+    """A NAND of E and the data pin, then an inverter sized by weight onto the plate."""
+    enable = parameters["enable"]
+    gated = f"{plate}_N"
+    gate = width(parameters, "gate_nmos"), width(parameters, "gate_pmos")
+    return [
+        *nand(f"G{name}", gated, enable, data, *gate, gate_fingers),
+        *inverter(f"D{name}", plate, gated, width(parameters, "driver_nmos"), width(parameters, "driver_pmos"), fingers),
+    ]
+
+
+def enable_chain(parameters):
+    """E to EB, then on to the sense enable SE through the delay stages."""
+    enable = parameters["enable"]
+    devices = inverter("EB", "EB", enable, width(parameters, "enable_nmos"), width(parameters, "enable_pmos"))
+    previous = "EB"
+    stages = sense_stages(parameters)
+    for stage in range(1, stages):
+        output = "SE" if stage == stages - 1 else f"ED{stage}"
+        devices += inverter(f"ED{stage}", output, previous, width(parameters, "delay_nmos"), width(parameters, "delay_pmos"))
+        previous = output
+    return devices
+
+
+def sense_amplifier(parameters, phi, threshold_node):
+    """Cross-coupled pair over the input pair, tail and precharge on the sense enable.
+
+    The cross-coupled nMOS stand in series with the input pair, so the side that falls cuts
+    its own branch once the pair has resolved, which is the role of M10 and M11 in the paper's gate.
+    """
+    cross_nmos, cross_pmos = width(parameters, "cross_nmos"), width(parameters, "cross_pmos")
+    precharge = width(parameters, "precharge")
+    pair = width(parameters, "pair")
+    return [
+        Transistor("MPS1", "S1", "S2", "VDD", PMOS, cross_pmos),
+        Transistor("MPS2", "S2", "S1", "VDD", PMOS, cross_pmos),
+        Transistor("MNS1", "S1", "S2", "X1", NMOS, cross_nmos),
+        Transistor("MNS2", "S2", "S1", "X2", NMOS, cross_nmos),
+        Transistor("MNPHI", "X1", phi, "TAIL", NMOS, pair),
+        Transistor("MNTH", "X2", threshold_node, "TAIL", NMOS, pair),
+        Transistor("MNTAIL", "TAIL", "SE", "VSS", NMOS, width(parameters, "tail")),
+        Transistor("MPPS1", "S1", "SE", "VDD", PMOS, precharge),
+        Transistor("MPPS2", "S2", "SE", "VDD", PMOS, precharge),
+        Transistor("MPEQ", "S1", "SE", "S2", PMOS, width(parameters, "equaliser")),
+    ]
+
+
+def output_latch(parameters):
+    """Q is pulled up by S1 and down through S2B, QB the other way, with a weak keeper."""
+    outputs = parameters["outputs"]
+    if len(outputs) != 2:
+        raise ValueError(f"{parameters['name']}: a CRTL cell has the outputs Q and QB")
+    q, qb = outputs
+    small = width(parameters, "sense_inverter_nmos"), width(parameters, "sense_inverter_pmos")
+    keeper = width(parameters, "keeper_nmos"), width(parameters, "keeper_pmos")
+    nmos, pmos = width(parameters, "output_nmos"), width(parameters, "output_pmos")
+    return [
+        *inverter("S1B", "S1B", "S1", *small),
+        *inverter("S2B", "S2B", "S2", *small),
+        Transistor(f"MP{q}", q, "S1", "VDD", PMOS, pmos),
+        Transistor(f"MN{q}", q, "S2B", "VSS", NMOS, nmos),
+        Transistor(f"MP{qb}", qb, "S2", "VDD", PMOS, pmos),
+        Transistor(f"MN{qb}", qb, "S1B", "VSS", NMOS, nmos),
+        *inverter(f"K{q}", q, qb, *keeper),
+        *inverter(f"K{qb}", qb, q, *keeper),
+    ]
+
+
+def transistors(parameters):
+    phi, threshold_node, threshold_plate, plates = nets(parameters)
+    driven, _ = threshold_units(parameters)
+    devices = []
+    for pin, weight in weights(parameters).items():
+        devices += plate_driver(parameters, pin, pin, plates[pin], weight)
+
+    # the threshold plate's driver is the input drivers' gate with its data tied high, and its
+    # NAND grows with the driver, since E is no data pin and the threshold plate sets the sense delay
+    fingers = math.ceil(driven / 2)
+    devices += plate_driver(parameters, "T", "VDD", threshold_plate, fingers, fingers)
+    devices += enable_chain(parameters)
+    reset = width(parameters, "reset")
+    devices += [
+        Transistor("MNRPHI", phi, "EB", "VSS", NMOS, reset),
+        Transistor("MNRTH", threshold_node, "EB", "VSS", NMOS, reset),
+    ]
+    devices += sense_amplifier(parameters, phi, threshold_node)
+    devices += output_latch(parameters)
+    return devices
+
+
+def capacitors(parameters):
+    """Two MIM squares per unit of weight onto phi, and the divider's half units onto t."""
+    side = round(cells.number(parameters, "unit_capacitor") * 1000)
+    phi, threshold_node, threshold_plate, plates = nets(parameters)
+    driven, grounded = threshold_units(parameters)
+    bottoms = [(phi, plates[pin]) for pin, weight in weights(parameters).items() for _ in range(2 * weight)]
+    bottoms += [(threshold_node, threshold_plate)] * driven + [(threshold_node, "VSS")] * grounded
+    return [Capacitor(f"C{index}", top, bottom, side) for index, (top, bottom) in enumerate(bottoms)]
