@@ -57,16 +57,16 @@ MNKQ Q QB VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPKQ Q QB VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
 MNKQB QB Q VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPKQB QB Q VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
-XC0 PHI PA cap_cmim w=1.145u l=1.145u m=1
-XC1 PHI PA cap_cmim w=1.145u l=1.145u m=1
-XC2 PHI PB cap_cmim w=1.145u l=1.145u m=1
-XC3 PHI PB cap_cmim w=1.145u l=1.145u m=1
-XC4 PHI PC cap_cmim w=1.145u l=1.145u m=1
-XC5 PHI PC cap_cmim w=1.145u l=1.145u m=1
-XC6 TH PT cap_cmim w=1.145u l=1.145u m=1
-XC7 TH PT cap_cmim w=1.145u l=1.145u m=1
-XC8 TH PT cap_cmim w=1.145u l=1.145u m=1
-XC9 TH VSS cap_cmim w=1.145u l=1.145u m=1
-XC10 TH VSS cap_cmim w=1.145u l=1.145u m=1
-XC11 TH VSS cap_cmim w=1.145u l=1.145u m=1
+XC0 PHI PA cap_cmim w=1.5u l=1.5u m=1
+XC1 PHI PA cap_cmim w=1.5u l=1.5u m=1
+XC2 PHI PB cap_cmim w=1.5u l=1.5u m=1
+XC3 PHI PB cap_cmim w=1.5u l=1.5u m=1
+XC4 PHI PC cap_cmim w=1.5u l=1.5u m=1
+XC5 PHI PC cap_cmim w=1.5u l=1.5u m=1
+XC6 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC7 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC8 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC9 TH VSS cap_cmim w=1.5u l=1.5u m=1
+XC10 TH VSS cap_cmim w=1.5u l=1.5u m=1
+XC11 TH VSS cap_cmim w=1.5u l=1.5u m=1
 .ENDS

@@ -55,10 +55,10 @@ class Half:
         self.shapes.append((layer, (x0, y0, x1, y1)))
 
 
-def check(table):
-    """Fail on a rule-table value that would draw the array against a kit rule."""
+def check(table, side=None):
+    """Fail on a rule-table value or square side that would draw the array against a kit rule."""
     kit, design = table.kit, table.design
-    side = design["mim_side"]
+    side = design["mim_side"] if side is None else side
     if side < kit["mim_width"]:
         raise ValueError(
             f"MIM square of {side} nm is narrower than {table.rule('mim_width')} ({kit['mim_width']} nm)"
@@ -96,11 +96,11 @@ class Frame:
     pad: int
 
 
-def make_frame(table, pad=None):
-    check(table)
+def make_frame(table, pad=None, side=None):
+    check(table, side)
     kit, design = table.kit, table.design
     grid = kit["grid"]
-    side = design["mim_side"]
+    side = design["mim_side"] if side is None else side
     via = kit["topvia1_size"]
 
     # the Vmim sits half a grid step off centre when the square is an odd number of steps wider
@@ -294,11 +294,11 @@ def draw_half(array, table, frame, positions):
     return half
 
 
-def plan(arrays, table, pad=None):
+def plan(arrays, table, pad=None, side=None):
     """Both halves in the frame of the left one, and the half width of the smallest cell."""
     validate(arrays)
     kit, design = table.kit, table.design
-    frame = make_frame(table, pad)
+    frame = make_frame(table, pad, side)
     positions = slots(arrays, table, frame)
     halves = [draw_half(array, table, frame, positions) for array in arrays]
 
@@ -313,13 +313,13 @@ def plan(arrays, table, pad=None):
     return halves, axis
 
 
-def sites(arrays, table):
+def sites(arrays, table, side=None):
     """Smallest cell width, in sites, that holds the two arrays."""
-    _, axis = plan(arrays, table)
+    _, axis = plan(arrays, table, side=side)
     return 2 * axis // table.design["site_width"]
 
 
-def draw_array(drawing, arrays, table=None, pad=None):
+def draw_array(drawing, arrays, table=None, pad=None, side=None):
     """Draw the two arrays mirrored about the middle of the cell, the first on the left.
 
     The stacks of the nodes and of the islands end on Metal4 at the height pad, the middle of
@@ -327,7 +327,7 @@ def draw_array(drawing, arrays, table=None, pad=None):
     """
     table = table or drawing.table
     site = table.design["site_width"]
-    halves, axis = plan(arrays, table, pad)
+    halves, axis = plan(arrays, table, pad, side)
     width = drawing.width
     if width < 2 * axis:
         raise ValueError(f"{drawing.name}: arrays need {2 * axis} nm, the cell is {width} nm wide")

@@ -195,6 +195,14 @@ def transistors(parameters):
     return devices
 
 
+def square_side(parameters, table):
+    """Side of one MIM square in nm, on the drawing grid."""
+    side = round(cells.number(parameters, "unit_capacitor") * 1000)
+    if side % table.kit["grid"]:
+        raise ValueError(f"{parameters['name']}: unit capacitor side {side} nm is off the {table.kit['grid']} nm grid")
+    return side
+
+
 def capacitors(parameters):
     """Two MIM squares per unit of weight onto phi, and the divider's half units onto t."""
     side = round(cells.number(parameters, "unit_capacitor") * 1000)

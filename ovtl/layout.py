@@ -383,12 +383,9 @@ def crtl_blocks(parameters, table):
     width = lambda key: crtl.width(parameters, key)
     blocks = []
 
-    # plate drivers
+    # input plate drivers under the phi array
     for pin, weight in crtl.weights(parameters).items():
         blocks.append(driver_block(parameters, table, pin, plates[pin], weight, 1))
-    driven, _ = crtl.threshold_units(parameters)
-    fingers = -(-driven // 2)
-    blocks.append(driver_block(parameters, table, "VDD", threshold_plate, fingers, fingers))
 
     # enable chain, with E on the first stage
     enable = parameters["enable"]
@@ -440,6 +437,11 @@ def crtl_blocks(parameters, table):
                         Band([q, "VDD", q], [Gate("S1", out[1]), Gate(qb, keep[1])]), q))
     blocks.append(Block("output QB", Band([qb, "VSS", qb], [Gate(q, keep[0]), Gate("S1B", out[0])]),
                         Band([qb, "VDD", qb], [Gate(q, keep[1]), Gate("S2", out[1])]), qb))
+
+    # threshold plate driver under the t array
+    driven, _ = crtl.threshold_units(parameters)
+    fingers = -(-driven // 2)
+    blocks.append(driver_block(parameters, table, "VDD", threshold_plate, fingers, fingers))
     return blocks
 
 
@@ -457,12 +459,14 @@ def crtl_width(parameters, table):
     probe = Drawing(parameters["name"], 0, table)
     row = Row(probe, crtl_blocks(parameters, table))
     site = table.design["site_width"]
-    return max(snap(row.right, site), capacitors.sites(crtl_arrays(parameters), table) * site)
+    side = crtl.square_side(parameters, table)
+    return max(snap(row.right, site), capacitors.sites(crtl_arrays(parameters), table, side) * site)
 
 
 def draw_crtl(drawing, parameters):
     """The device row centred under the capacitor arrays, wired over the cell on Metal2 to Metal4."""
     table = drawing.table
+    phi, threshold_node, _, _ = crtl.nets(parameters)
     blocks = crtl_blocks(parameters, table)
     probe = Row(Drawing(drawing.name, 0, table), crtl_blocks(parameters, table))
     site = table.design["site_width"]
@@ -472,12 +476,15 @@ def draw_crtl(drawing, parameters):
     row.draw_gates()
     terminals = row.draw_metal1()
 
-    array = capacitors.draw_array(drawing, crtl_arrays(parameters), table)
+    array = capacitors.draw_array(drawing, crtl_arrays(parameters), table, side=crtl.square_side(parameters, table))
     for net, (x, y) in array.pads.items():
         terminals.append(Terminal(net, x, y, "Metal4"))
         if net in ("VDD", "VSS"):
             terminals.append(row.rail_terminal(net, x))
-    route_all(table, terminals).draw(drawing)
+    # the floating nodes run beside no switching net, and the sense nodes neither beside each other nor beside the enables
+    enable = parameters["enable"]
+    apart = [("S1", "S2"), ("S1", "SE"), ("S2", "SE"), ("S1", enable), ("S2", enable)]
+    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart).draw(drawing)
     return array
 
 

@@ -339,9 +339,12 @@ class Row:
 class Wiring:
     """Metal2 stubs from each terminal to one Metal3 track per net, found net by net."""
 
-    def __init__(self, table, obstacles2=(), obstacles3=()):
+    def __init__(self, table, obstacles2=(), obstacles3=(), quiet=(), apart=()):
         kit, design = table.kit, table.design
         self.table = table
+        self.quiet = set(quiet)
+        self.apart = {frozenset(pair) for pair in apart}
+        self.pitch = design["track_pitch"]
         self.via_half = kit["via1_size"] // 2
         self.wide2 = kit["via1_size"] + 2 * kit["metal2_over_via"]
         self.wide3 = kit["via2_size"] + 2 * kit["metal3_over_via"]
@@ -375,11 +378,21 @@ class Wiring:
             right = left + self.least3
         return left, right
 
-    def fits(self, net, track, terminals):
+    def fits(self, net, track, terminals, strict=True):
         left, right = self.segment([terminal.x for terminal in terminals])
         for other, start, end in self.segments.get(track, []):
             if other != net and start < right + self.space3 and left < end + self.space3:
                 return False
+
+        # a quiet net has only quiet nets on the tracks beside it, and a pair kept apart never runs side by side
+        for neighbour in (track - self.pitch, track + self.pitch):
+            for other, start, end in self.segments.get(neighbour, []):
+                if other == net or not (start < right and left < end):
+                    continue
+                if frozenset((net, other)) in self.apart:
+                    return False
+                if strict and (net in self.quiet) != (other in self.quiet):
+                    return False
         for terminal in terminals:
             if terminal.direction * (track - terminal.y) < 0:
                 return False
@@ -397,8 +410,12 @@ class Wiring:
 
     def route(self, net, terminals):
         cost = lambda track: (sum(abs(terminal.y - track) for terminal in terminals), track)
-        for track in sorted(self.tracks, key=cost):
-            if self.fits(net, track, terminals):
+
+        # a net that finds no track away from the quiet nets may run beside one
+        tries = [(track, True) for track in sorted(self.tracks, key=cost)]
+        tries += [(track, False) for track in sorted(self.tracks, key=cost)]
+        for track, strict in tries:
+            if self.fits(net, track, terminals, strict):
                 left, right = self.segment([terminal.x for terminal in terminals])
                 self.segments[track].append((net, left, right))
                 stubs = [self.stub(terminal.x, terminal.y, track) for terminal in terminals]
@@ -425,14 +442,15 @@ class Wiring:
                 drawing.box("Metal1", x - land_x, terminal.y - land_y, x + land_x, terminal.y + land_y)
 
 
-def route_all(table, terminals, obstacles2=(), obstacles3=()):
-    """One Metal3 track for each net of two or more terminals; the nets with most terminals go first."""
+def route_all(table, terminals, obstacles2=(), obstacles3=(), quiet=(), apart=()):
+    """One Metal3 track for each net of two or more terminals; the quiet nets go first, then those with most terminals."""
     nets = {}
     for terminal in terminals:
         nets.setdefault(terminal.net, []).append(terminal)
-    wiring = Wiring(table, obstacles2, obstacles3)
+    wiring = Wiring(table, obstacles2, obstacles3, quiet, apart)
     order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1),
-                   key=lambda net: (-len(nets[net]), -(max(t.x for t in nets[net]) - min(t.x for t in nets[net])), net))
+                   key=lambda net: (net not in wiring.quiet, -len(nets[net]),
+                                    -(max(t.x for t in nets[net]) - min(t.x for t in nets[net])), net))
     for net in order:
         wiring.route(net, nets[net])
     return wiring
