@@ -307,6 +307,15 @@ class Row:
             net = pieces["nmos"][0]
             low, high = pieces["nmos"][1], pieces["pmos"][2]
             self.metal1(column, net, column.x - self.half, low, column.x + self.half, high)
+
+            # an output pin offers the router a Via1 landing in each band, clear of the wiring in the gap
+            if net == column.pin:
+                kit = self.table.kit
+                half_width = kit["via1_size"] // 2 + kit["metal1_over_via1"]
+                half_height = kit["via1_size"] // 2 + kit["metal1_endcap_over_via1"]
+                for bottom, top in (pieces["nmos"][1:], pieces["pmos"][1:]):
+                    y = self.on_grid((bottom + top) // 2)
+                    self.metal1(column, net, column.x - half_width, y - half_height, column.x + half_width, y + half_height)
             return [] if net in RAILS else [Terminal(net, column.x, (self.table.design["nmos_top"] + self.table.design["pmos_bottom"]) // 2)]
         terminals = []
         for band, (net, low, high) in pieces.items():

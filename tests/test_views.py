@@ -168,12 +168,15 @@ def test_signal_pins_take_a_via_on_a_track(gds, table):
         for pin in [*parameters["inputs"], *parameters["outputs"]]:
             metal = abstract.net_region(pin)
 
-            # a landing that fits anywhere also fits with its bottom on a horizontal edge
+            # a landing that fits anywhere also fits with its bottom on a horizontal edge, and the
+            # endcaps of V1.c1 may take either pair of sides
             bottoms = {point.y for polygon in metal.each() for point in polygon.each_point_hull()}
+            landings = [(via_reach, via_height), (via_height // 2, 2 * via_reach)]
             assert any(
-                (db.Region(db.Box(x - via_reach, y, x + via_reach, y + via_height)) - metal).is_empty()
+                (db.Region(db.Box(x - half, y, x + half, y + height)) - metal).is_empty()
                 for x in tracks
                 for y in bottoms
+                for half, height in landings
             ), f"{name} {pin}"
 
 
