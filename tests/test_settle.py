@@ -1,0 +1,18 @@
+import pytest
+
+from benches import settle_maj3
+from ovtl import cells
+
+
+def test_allowances_by_hand():
+    # at 3.0 V delta/2 is 0.5 V and 5% of it 25 mV; a weight-1 plate moves phi by a third of its
+    # step and the threshold plate of 1.5 units moves t by half of its step
+    found = settle_maj3.allowances(cells.load("ovtl_crtl_maj3"), 3.0)
+    assert found == pytest.approx({"PA": 0.075, "PB": 0.075, "PC": 0.075, "PT": 0.05})
+
+
+def test_a_cell_without_weights_fails():
+    parameters = dict(cells.load("ovtl_crtl_maj3"))
+    del parameters["weights"]
+    with pytest.raises(ValueError, match="weights"):
+        settle_maj3.allowances(parameters, 3.0)
