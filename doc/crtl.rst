@@ -210,7 +210,7 @@ Verification
 
    * - Check
      - Where
-   * - drc, abutment, lvs, pex, lef, original
+   * - drc, abutment, lvs, pex, lef, original, logic
      - ``signoff run``, with MAJ3 against itself and every static cell in
        every flip
    * - function over every vector
@@ -223,6 +223,8 @@ Verification
      - ``reset_contact`` and ``missing_unit`` (lvs), ``worst_case_largest``
        (the worst-case unit test)
 
-The Liberty of MAJ3, with setup and hold at the failure contour, comes with
-the CRTL Liberty part. Until then ``signoff/pending`` holds its logic, liberty
-and arcs items, and the Verilog model has no specify block.
+The logic check of ``signoff run`` drives the extracted MAJ3 against its
+Verilog model and passes. The Liberty of MAJ3, with setup and hold at the
+failure contour, comes with the CRTL Liberty part. Until then
+``signoff/pending`` holds its liberty and arcs items, and the Verilog model
+has no specify block.

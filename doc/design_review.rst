@@ -1,9 +1,10 @@
 Design review
 =============
 
-This table keeps the findings of the two reviews of the OVTL plan, in the
+This table keeps the findings of the reviews of the OVTL plan, in the
 project's own words. Rows R1 to R13 come from the first review of the plan,
-and rows S1 to S3 from a second review that read the plan and the
+rows F1 and F2 from a later review of the variant that settles the plates
+in equalise, and rows S1 to S3 from a second review that read the plan and the
 specification without simulating. S1 to S3 concern parts that are not built
 yet, so none of them has been simulated here. Each holds for the plan as
 written, by the arithmetic in its row, and its fix is now part of the plan. Each row names the failing case, its
@@ -48,8 +49,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Sequences in which Q changes every cycle, each cycle judged at the end
        of E high.
-     - MAJ3 function bench (part 3), rate search and its unit test that
-       rejects a sequence whose expected Q never changes (part 6).
+     - Bench ``function_maj3`` (row ``maj3_function``) drives a sequence in
+       which Q changes every cycle and judges every cycle, and
+       ``tests/test_crtl_benches.py`` rejects a sequence whose expected Q
+       never changes; the rate search comes in part 6.
    * - R4
      - A rate search without a bracket check converges on its low end even
        when every run fails.
@@ -88,15 +91,16 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Metal5 keeps 0.12 um from every cell edge, islands 0.24 um apart, rule
        entries named as the deck reports them.
-     - The rule-table test rejects a wrong rule name (part 1); ``signoff``
-       abutment of CRTL pairs in every flip (part 3).
+     - The rule-table test rejects a wrong rule name, ``tests/test_capacitors.py``
+       rejects an island space below M5.e, and ``signoff`` abutment puts MAJ3
+       against itself and every static cell in every flip.
    * - R9
      - Half of a minimum unit capacitor breaks MIM.a and MIM.f.
      - minor
      - A unit is two equal MIM squares of at least 1.145 um, and the half
        unit is one square.
-     - A rule-table case with a capacitor under MIM.a or MIM.f, and DRC of
-       MAJ3 (part 3).
+     - ``tests/test_capacitors.py`` rejects a square under MIM.a or MIM.f,
+       and ``signoff`` drc passes MAJ3 with its 1.5 um squares.
    * - R10
      - The kit platform's Metal2 tracks have a 0.42 um pitch, so most pins on
        the 0.48 um site sit between tracks.
@@ -117,16 +121,35 @@ CG4, 5 the block, 6 the studies and AND4.
        decide.
      - fatal
      - t = (T - 1/2)/n VDD, so the nearest sums lie delta/2 either side.
-     - The CRTL benches resolve both worst-case patterns at every corner
-       (part 3).
+     - ``ovtl.study.worstcase`` finds the patterns on each side of t, bench
+       ``function_maj3`` resolves them at tt and ss, and bench ``offset_maj3``
+       in each of 30 mismatch samples at ss (row ``maj3_yield``).
    * - R13
      - A reset with the inputs static stores the input charge, so phi
        restarts at 0 V in every evaluate.
      - fatal
      - Plate drivers hold the plates at VSS during equalise and drive them
        after E rises.
-     - The MAJ3 and CG4 function benches with inputs held over many cycles
-       (parts 3 and 4).
+     - Bench ``function_maj3`` holds results of 0 and of 1 over repeated
+       cycles and judges Q and QB at the end of every E low and E high; the
+       CG4 bench comes in part 4.
+   * - F1
+     - In the variant that settles the plates in equalise, phi and t float
+       while E is low, and the mismatch of their reset leakage moves phi - t
+       by about 19 mV per ms at ss and 125 C.
+     - serious
+     - The variant is not adopted. The resets stay on through all of E low,
+       and the plates move after E rises.
+     - Bench ``function_maj3`` holds E low for 1 us in one cycle and E high
+       for 1 us in another, at each corner and again at 125 C.
+   * - F2
+     - In the same variant, a simulation that starts from its DC point with
+       E low meets t at 0 V, and Q goes high on the first evaluate.
+     - serious
+     - The variant is not adopted. With E low at DC the resets are on and
+       every plate is at VSS.
+     - Bench ``function_maj3`` starts from the DC point with E low and judges
+       from the first rising edge of E.
    * - S1
      - CG4 cells in vertically adjacent rows face each other on TopMetal1 at
        1.64 um for about 57 um, about 2 fF against about 137 fF on phi. With

@@ -2,8 +2,8 @@
 
 OVTL is a 3.3 V standard-cell library for the IHP SG13G2 process, built only
 from the thick-oxide devices `sg13_hv_nmos` and `sg13_hv_pmos`. It holds the
-static cells that OpenROAD needs and, in later parts, a family of
-charge-recycling threshold logic (CRTL) cells, so that 3.3 V control and
+static cells that OpenROAD needs and a family of charge-recycling threshold
+logic (CRTL) cells, so that 3.3 V control and
 counter logic can use wide, fast gates without a 1.2 V domain. Every cell is
 generated from Python source and the rule table `tech/rules.toml`.
 
@@ -19,11 +19,12 @@ generated from Python source and the rule table `tech/rules.toml`.
 | `ovtl_tap` | wide ntap1 to VDD and ptap1 to VSS | 4 | 9.68 um2 |
 | `ovtl_fill1` | fill of one site | 1 | 2.42 um2 |
 | `ovtl_fill2` | fill of two sites | 2 | 4.84 um2 |
+| `ovtl_crtl_maj3` | Q = (A + B + C >= 2) at the rising edge of E, QB = !Q | 78 | 188.7 um2 |
 
 The row is 5.04 um high on the 0.48 um site `ovtl_hv_site`, with every cell
 tied to both supplies under its rails. `doc/row_template.rst` gives its
-numbers and the kit rules that bound them. The cells still to come are listed
-in `signoff/pending`.
+numbers and the kit rules that bound them, and `doc/crtl.rst` describes the
+CRTL majority cell. The cells still to come are listed in `signoff/pending`.
 
 ## Building
 
