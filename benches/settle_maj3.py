@@ -19,11 +19,13 @@ def allowances(parameters, vdd):
     (T - 1/2)/n of its step, so the allowance is 5% of delta/2 scaled back by that share.
     """
     weights = crtl.weights(parameters)
-    total = sum(weights.values())
+    total = crtl.levels(parameters)
     margin = 0.05 * vdd / total / 2
     _, _, threshold_plate, plates = crtl.nets(parameters)
     driven, _ = crtl.threshold_units(parameters)
     found = {plates[pin]: margin * total / weight for pin, weight in weights.items()}
+
+    # the threshold plate also carries the bias units on phi, which move with it in common mode
     found[threshold_plate] = margin * total / (driven / 2)
     return found
 

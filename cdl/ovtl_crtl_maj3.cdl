@@ -19,12 +19,12 @@ MPGCA PC_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MPGCB PC_N C VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDC PC PC_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPDC PC PC_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
 MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
@@ -63,10 +63,14 @@ XC2 PHI PB cap_cmim w=1.5u l=1.5u m=1
 XC3 PHI PB cap_cmim w=1.5u l=1.5u m=1
 XC4 PHI PC cap_cmim w=1.5u l=1.5u m=1
 XC5 PHI PC cap_cmim w=1.5u l=1.5u m=1
-XC6 TH PT cap_cmim w=1.5u l=1.5u m=1
-XC7 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC6 PHI PT cap_cmim w=1.5u l=1.5u m=1
+XC7 PHI PT cap_cmim w=1.5u l=1.5u m=1
 XC8 TH PT cap_cmim w=1.5u l=1.5u m=1
-XC9 TH VSS cap_cmim w=1.5u l=1.5u m=1
-XC10 TH VSS cap_cmim w=1.5u l=1.5u m=1
-XC11 TH VSS cap_cmim w=1.5u l=1.5u m=1
+XC9 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC10 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC11 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC12 TH PT cap_cmim w=1.5u l=1.5u m=1
+XC13 TH VSS cap_cmim w=1.5u l=1.5u m=1
+XC14 TH VSS cap_cmim w=1.5u l=1.5u m=1
+XC15 TH VSS cap_cmim w=1.5u l=1.5u m=1
 .ENDS

@@ -28,10 +28,10 @@ MAJ3 = (
 
 @dataclass
 class Capacitors:
-    """Metal4 landing centre of each stack by net, x extent of every shape, boxes on Metal2 to
+    """Net and Metal4 landing centre of each stack, x extent of every shape, boxes on Metal2 to
     TopMetal1 by layer, and each square as its top net, bottom net and box."""
 
-    pads: dict
+    pads: list
     extent: tuple
     covered: dict
     devices: list
@@ -48,7 +48,7 @@ class Half:
     """One array drawn left of the axis, before it is placed in a cell."""
 
     shapes: list = field(default_factory=list)
-    pads: dict = field(default_factory=dict)
+    pads: list = field(default_factory=list)
     devices: list = field(default_factory=list)
 
     def box(self, layer, x0, y0, x1, y1):
@@ -164,17 +164,19 @@ def slots(arrays, table, frame):
 def validate(arrays):
     if len(arrays) != 2:
         raise ValueError(f"a CRTL cell has two capacitor arrays, not {len(arrays)}")
-    nets = [array.node for array in arrays]
+    # a plate net may own one island in each array, as the threshold plate does with bias units
+    nodes = [array.node for array in arrays]
     for array in arrays:
         if not array.islands:
             raise ValueError(f"array of {array.node} has no islands")
+        nets = [*nodes]
         for island in array.islands:
             if not isinstance(island.squares, int) or isinstance(island.squares, bool) or island.squares < 1:
                 raise ValueError(f"island {island.net} has {island.squares!r} squares")
             nets.append(island.net)
-    repeated = sorted({net for net in nets if nets.count(net) > 1})
-    if repeated:
-        raise ValueError(f"nets {', '.join(repeated)} own more than one island or node")
+        repeated = sorted({net for net in nets if nets.count(net) > 1})
+        if repeated:
+            raise ValueError(f"nets {', '.join(repeated)} own more than one island or node")
 
 
 def stack(half, table, x, y, top):
@@ -270,7 +272,7 @@ def draw_half(array, table, frame, positions):
             if top - bottom < kit["metal5_width"]:
                 raise ValueError(f"island {island.net} cannot be bridged between its squares")
             half.box("Metal5", left[2], bottom, right[0], top)
-        half.pads[island.net] = island_stack(half, table, frame, island.net, parts)
+        half.pads.append((island.net, island_stack(half, table, frame, island.net, parts)))
 
     # node stack beside the last slot, on a Metal5 landing that is not an island
     last = positions[-1].left + side
@@ -278,7 +280,7 @@ def draw_half(array, table, frame, positions):
     node_x = last + enclosure + design["island_space"] + landing
     node_y = frame.pad
     stack(half, table, node_x, node_y, "TopMetal1")
-    half.pads[array.node] = (node_x, node_y)
+    half.pads.append((array.node, (node_x, node_y)))
 
     # plate over every Vmim and the node via
     cover = kit["topmetal1_over_topvia1"]
@@ -343,13 +345,13 @@ def draw_array(drawing, arrays, table=None, pad=None, side=None):
         return x0 + shift, y0, x1 + shift, y1
 
     shapes = []
-    pads = {}
+    pads = []
     devices = []
     for mirrored, half in zip((False, True), halves):
         for layer, box in half.shapes:
             shapes.append((layer, place(box, mirrored)))
-        for net, (x, y) in half.pads.items():
-            pads[net] = place((x, y, x, y), mirrored)[:2]
+        for net, (x, y) in half.pads:
+            pads.append((net, *place((x, y, x, y), mirrored)[:2]))
         for top, bottom, box in half.devices:
             devices.append((top, bottom, place(box, mirrored)))
 

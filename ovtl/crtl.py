@@ -81,11 +81,23 @@ def nets(parameters):
     return (*names, {pin: plates[pin] for pin in inputs})
 
 
+def bias_units(parameters):
+    """Units on phi driven from E, which the divider repeats, raising phi and t alike toward mid-rail."""
+    value = parameters.get("bias_units", 0)
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise ValueError(f"{parameters['name']}: 'bias_units' = {value!r} is not a whole number")
+    return value
+
+
+def levels(parameters):
+    """Units that set delta: the weight sum and the bias units."""
+    return sum(weights(parameters).values()) + bias_units(parameters)
+
+
 def threshold_units(parameters):
-    """Half units of the divider: (T - 1/2) on the threshold plate and (n - T + 1/2) on VSS, in squares."""
-    total = sum(weights(parameters).values())
-    driven = 2 * threshold(parameters) - 1
-    return driven, 2 * total - driven
+    """Squares of the divider, (T + b - 1/2) units on the threshold plate and (n - T + 1/2) on VSS."""
+    driven = 2 * (threshold(parameters) + bias_units(parameters)) - 1
+    return driven, 2 * levels(parameters) - driven
 
 
 def inverter(name, output, gate, nmos, pmos, fingers=1):
@@ -182,7 +194,7 @@ def transistors(parameters):
 
     # the threshold plate's driver is the input drivers' gate with its data tied high, and its
     # NAND grows with the driver, since E is no data pin and the threshold plate sets the sense delay
-    fingers = math.ceil(driven / 2)
+    fingers = plate_fingers(parameters)
     devices += plate_driver(parameters, "T", "VDD", threshold_plate, fingers, fingers)
     devices += enable_chain(parameters)
     reset = width(parameters, "reset")
@@ -203,11 +215,18 @@ def square_side(parameters, table):
     return side
 
 
+def plate_fingers(parameters):
+    """Driver fingers of the threshold plate, which carries the divider's squares and the bias squares on phi."""
+    driven, _ = threshold_units(parameters)
+    return math.ceil((driven + 2 * bias_units(parameters)) / 2)
+
+
 def capacitors(parameters):
     """Two MIM squares per unit of weight onto phi, and the divider's half units onto t."""
     side = round(cells.number(parameters, "unit_capacitor") * 1000)
     phi, threshold_node, threshold_plate, plates = nets(parameters)
     driven, grounded = threshold_units(parameters)
     bottoms = [(phi, plates[pin]) for pin, weight in weights(parameters).items() for _ in range(2 * weight)]
+    bottoms += [(phi, threshold_plate)] * (2 * bias_units(parameters))
     bottoms += [(threshold_node, threshold_plate)] * driven + [(threshold_node, "VSS")] * grounded
     return [Capacitor(f"C{index}", top, bottom, side) for index, (top, bottom) in enumerate(bottoms)]

@@ -335,11 +335,6 @@ def chain(output, rail, fingers):
     return nets
 
 
-def fingers_of(width, room):
-    count = -(-width // room)
-    return count, width // count
-
-
 def driver_block(parameters, table, data, plate, fingers, gate_fingers):
     """The plate driver: inverter of its fingers onto the plate, then the NAND of E and the data pin."""
     enable = parameters["enable"]
@@ -411,21 +406,29 @@ def crtl_blocks(parameters, table):
         Band(["X1", "S1", "S2", "X2"], [Gate("S2", cross[0]), None, Gate("S1", cross[0])]),
         Band(["VDD", "S1", "S2", "VDD"], [Gate("S2", cross[1]), Gate("SE", width("equaliser")), Gate("S1", cross[1])]),
     ))
-    pair, finger = fingers_of(width("pair"), nmos_room)
-    if pair != 2:
-        raise ValueError(f"{parameters['name']}: the common-centroid pair is drawn with two fingers a side, not {pair}")
-    blocks.append(Block(
-        "pair",
-        Band(["X2", "TAIL", "X1", "TAIL", "X2"],
-             [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]),
-        Band([None] * 5, [None] * 4),
-    ))
-    tail, finger = fingers_of(width("tail"), nmos_room)
-    if tail != 2:
-        raise ValueError(f"{parameters['name']}: the tail is drawn with two fingers, not {tail}")
+    # the pair repeats the common centroid TH PHI PHI TH, and the tail takes an even number of fingers
+    pair_fingers = cells.count(parameters, "pair_fingers")
+    if pair_fingers % 2:
+        raise ValueError(f"{parameters['name']}: {pair_fingers} pair fingers a side make no common centroid")
+    finger = width("pair") // pair_fingers
+    if finger > nmos_room:
+        raise ValueError(f"{parameters['name']}: a pair finger of {finger} nm does not fit the row")
+    centroid = [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]
+    repeats = pair_fingers // 2
+    blocks.append(Block("pair", Band(["X2", "TAIL", "X1", "TAIL"] * repeats + ["X2"], centroid * repeats),
+                        Band([None] * (4 * repeats + 1), [None] * (4 * repeats))))
+
+    tail_fingers = cells.count(parameters, "tail_fingers")
+    if tail_fingers % 2:
+        raise ValueError(f"{parameters['name']}: the tail needs an even number of fingers, not {tail_fingers}")
+    finger = width("tail") // tail_fingers
+    if finger > nmos_room:
+        raise ValueError(f"{parameters['name']}: a tail finger of {finger} nm does not fit the row")
     precharge = Gate("SE", width("precharge"))
-    blocks.append(Block("tail", Band(["VSS", "TAIL", "VSS"], [Gate("SE", finger)] * 2),
-                        Band(["S1", "VDD", "S2"], [precharge, precharge])))
+    nmos_nets = ["VSS", "TAIL"] * (tail_fingers // 2) + ["VSS"]
+    pmos_nets = ["S1", "VDD", "S2"] + [None] * (tail_fingers - 2)
+    pmos_gates = [precharge, precharge] + [None] * (tail_fingers - 2)
+    blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers), Band(pmos_nets, pmos_gates)))
 
     # output latch
     q, qb = parameters["outputs"]
@@ -439,8 +442,7 @@ def crtl_blocks(parameters, table):
                         Band([qb, "VDD", qb], [Gate(q, keep[1]), Gate("S2", out[1])]), qb))
 
     # threshold plate driver under the t array
-    driven, _ = crtl.threshold_units(parameters)
-    fingers = -(-driven // 2)
+    fingers = crtl.plate_fingers(parameters)
     blocks.append(driver_block(parameters, table, "VDD", threshold_plate, fingers, fingers))
     return blocks
 
@@ -449,8 +451,12 @@ def crtl_arrays(parameters):
     phi, threshold_node, threshold_plate, plates = crtl.nets(parameters)
     driven, grounded = crtl.threshold_units(parameters)
     weights = crtl.weights(parameters)
+    islands = [capacitors.Island(plates[pin], 2 * weight) for pin, weight in weights.items()]
+    bias = crtl.bias_units(parameters)
+    if bias:
+        islands.append(capacitors.Island(threshold_plate, 2 * bias))
     return (
-        capacitors.Array(phi, tuple(capacitors.Island(plates[pin], 2 * weight) for pin, weight in weights.items())),
+        capacitors.Array(phi, tuple(islands)),
         capacitors.Array(threshold_node, (capacitors.Island(threshold_plate, driven), capacitors.Island("VSS", grounded))),
     )
 
@@ -477,7 +483,7 @@ def draw_crtl(drawing, parameters):
     terminals = row.draw_metal1()
 
     array = capacitors.draw_array(drawing, crtl_arrays(parameters), table, side=crtl.square_side(parameters, table))
-    for net, (x, y) in array.pads.items():
+    for net, x, y in array.pads:
         terminals.append(Terminal(net, x, y, "Metal4"))
         if net in ("VDD", "VSS"):
             terminals.append(row.rail_terminal(net, x))

@@ -387,7 +387,7 @@ class Wiring:
             right = left + self.least3
         return left, right
 
-    def fits(self, net, track, terminals, strict=True):
+    def fits(self, net, track, terminals, strict=True, separate=True):
         left, right = self.segment([terminal.x for terminal in terminals])
         for other, start, end in self.segments.get(track, []):
             if other != net and start < right + self.space3 and left < end + self.space3:
@@ -398,7 +398,7 @@ class Wiring:
             for other, start, end in self.segments.get(neighbour, []):
                 if other == net or not (start < right and left < end):
                     continue
-                if frozenset((net, other)) in self.apart:
+                if separate and frozenset((net, other)) in self.apart:
                     return False
                 if strict and (net in self.quiet) != (other in self.quiet):
                     return False
@@ -420,11 +420,12 @@ class Wiring:
     def route(self, net, terminals):
         cost = lambda track: (sum(abs(terminal.y - track) for terminal in terminals), track)
 
-        # a net that finds no track away from the quiet nets may run beside one
-        tries = [(track, True) for track in sorted(self.tracks, key=cost)]
-        tries += [(track, False) for track in sorted(self.tracks, key=cost)]
-        for track, strict in tries:
-            if self.fits(net, track, terminals, strict):
+        # a net that finds no track away from the quiet nets may run beside one, and last beside its pair
+        ordered = sorted(self.tracks, key=cost)
+        tries = [(track, True, True) for track in ordered] + [(track, False, True) for track in ordered]
+        tries += [(track, False, False) for track in ordered]
+        for track, strict, separate in tries:
+            if self.fits(net, track, terminals, strict, separate):
                 left, right = self.segment([terminal.x for terminal in terminals])
                 self.segments[track].append((net, left, right))
                 stubs = [self.stub(terminal.x, terminal.y, track) for terminal in terminals]

@@ -119,7 +119,8 @@ def test_plates_reach_the_landings_of_their_nets(gds, maj3):
         return netlist.probe_net(layers[layer], db.DPoint(x / 1000, y / 1000)).cluster_id
 
     _, result = maj3
-    pads = {name: net("Metal4", x, y) for name, (x, y) in result.pads.items()}
+    pads = {name: net("Metal4", x, y) for name, x, y in result.pads}
+    assert len(pads) == len(result.pads)
     assert len(set(pads.values())) == len(pads)
     for top, bottom, (x0, y0, x1, y1) in result.devices:
         assert net("MIM", (x0 + x1) // 2, (y0 + y1) // 2) == pads[top]

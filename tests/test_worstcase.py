@@ -50,6 +50,22 @@ def test_maj3_drawn():
     assert found["above"].margin == pytest.approx(VDD / 6)
 
 
+def test_maj3_drawn_with_a_bias_unit():
+    # a bias unit makes n + b = 4 levels, so phi is (sum + 1) / 4 VDD against t at 2.5 / 4 VDD
+    network = worstcase.nominal(MAJ3, 2, 1.145, bias=1)
+    found = worstcase.search(MAJ3, 2, network, VDD)
+    assert found["below"].vector == {"A": 1, "B": 0, "C": 0}
+    assert found["below"].margin == pytest.approx(-VDD / 8)
+    assert found["above"].margin == pytest.approx(VDD / 8)
+    assert network.solve([])[1] == pytest.approx(2.5 / 4)
+
+
+@pytest.mark.parametrize("bias", [-1, True, 0.5])
+def test_a_bad_bias_fails(bias):
+    with pytest.raises(worstcase.WorstCaseError, match="bias units"):
+        worstcase.nominal(MAJ3, 2, 1.145, bias=bias)
+
+
 def test_cg4_drawn():
     # t sits at 15.5 / 30 VDD. The sums of 15 and 16 lie 1/60 VDD either side. 15 needs four inputs, and the
     # first four pins come first. 16 needs at least the two eights.

@@ -163,17 +163,25 @@ def _checked(weights, threshold):
         raise WorstCaseError(f"threshold {threshold!r} is not a whole number")
 
 
-def nominal(weights, threshold, side, law=None):
+def nominal(weights, threshold, side, law=None, bias=0):
     """The drawn capacitors alone, with w units from each plate to phi, T - 1/2 units from t to the threshold plate
-    and n - T + 1/2 from t to VSS. A unit is two MIM squares of the side in um."""
+    and n - T + 1/2 from t to VSS. A unit is two MIM squares of the side in um.
+
+    Each bias unit adds a unit from phi to the threshold plate and moves one unit of the divider
+    from VSS to the threshold plate."""
     _checked(weights, threshold)
+    if isinstance(bias, bool) or not isinstance(bias, int) or bias < 0:
+        raise WorstCaseError(f"bias units {bias!r} are not a whole number")
     total = sum(weights.values())
     if not 1 <= threshold <= total:
         raise WorstCaseError(f"threshold {threshold} lies outside 1 to {total}, so t has no nominal divider")
     unit = unit_capacitance(side, law)
     plates = {pin: f"plate_{pin}" for pin in weights}
     capacitors = [("phi", plates[pin], weight * unit) for pin, weight in weights.items()]
-    capacitors += [("t", "threshold_plate", (threshold - 0.5) * unit), ("t", "vss", (total - threshold + 0.5) * unit)]
+    if bias:
+        capacitors.append(("phi", "threshold_plate", bias * unit))
+    capacitors += [("t", "threshold_plate", (threshold + bias - 0.5) * unit),
+                   ("t", "vss", (total - threshold + 0.5) * unit)]
     return Network("phi", "t", plates, "threshold_plate", capacitors)
 
 
@@ -350,7 +358,7 @@ def main(arguments=None):
             network = extracted(options.netlist, options.cell, parameters["phi_net"], parameters["threshold_net"],
                                 parameters["plates"], parameters["threshold_plate"])
         else:
-            network = nominal(weights, threshold, parameters["unit_capacitor"])
+            network = nominal(weights, threshold, parameters["unit_capacitor"], bias=parameters.get("bias_units", 0))
         found = {vdd: search(weights, threshold, network, vdd) for vdd in SUPPLIES}
         empty = [side for side, nearest in found[SUPPLIES[0]].items() if nearest is None]
         if empty:
