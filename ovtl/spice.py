@@ -59,14 +59,22 @@ def kit():
     return folder
 
 
-def header(corner):
-    """Model sections, temperature and supply, loaded as signoff loads them."""
+def header(corner, seed=None):
+    """Model sections, temperature and supply, loaded as signoff loads them.
+
+    A seed of 1 or more draws one mismatch sample, from the kit's mismatch sections as signoff takes them."""
     models = kit() / "models"
     dio = corner.process if corner.process in ("ss", "ff") else "tt"
-    sections = {"MOSlv": f"mos_{corner.process}", "MOShv": f"mos_{corner.process}", "RES": f"res_{corner.res}",
-                "CAP": f"cap_{corner.cap}", "HBT": "hbt_typ", "DIO": f"dio_{dio}"}
+    end = "_mismatch" if seed is not None else ""
+    sections = {"MOSlv": f"mos_{corner.process}{end}", "MOShv": f"mos_{corner.process}{end}", "RES": f"res_{corner.res}{end}",
+                "CAP": f"cap_{corner.cap}{end}", "HBT": f"hbt_typ{end}", "DIO": f"dio_{dio}"}
     lines = [f".lib {models}/corner{name}.lib {section}" for name, section in sections.items()]
-    lines += [f".include {models}/sg13g2_bondpad.lib", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    lines.append(f".include {models}/sg13g2_bondpad.lib")
+    if seed is not None:
+        if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+            raise SpiceError(f"seed {seed!r} is not a whole number of 1 or more")
+        lines.append(f".option seed={seed}")
+    lines += [f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 

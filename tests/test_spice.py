@@ -47,6 +47,17 @@ def test_header_loads_the_corner_sections():
     assert "cornerMOShv.lib mos_ss" in header
     assert "cornerCAP.lib cap_wcs" in header
     assert ".temp 125" in header and ".param vdd=3" in header
+    assert "mismatch" not in header and "seed" not in header
+
+
+def test_a_seed_loads_the_mismatch_sections_as_signoff_does():
+    header = spice.header(spice.corner("ss"), 7)
+    assert "cornerMOShv.lib mos_ss_mismatch" in header and "cornerMOSlv.lib mos_ss_mismatch" in header
+    assert "cornerCAP.lib cap_wcs_mismatch" in header and "cornerDIO.lib dio_ss\n" in header
+    assert ".option seed=7" in header
+    for seed in (0, -1, 1.5, True, "3"):
+        with pytest.raises(spice.SpiceError, match="seed"):
+            spice.header(spice.corner("ss"), seed)
 
 
 def test_a_failing_ngspice_run_stops(tmp_path):

@@ -1,0 +1,342 @@
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ovtl import cells, crtl, spice
+from ovtl.char import ports
+from ovtl.study import worstcase
+
+EDGE_NS = 0.1
+LOW_NS = 4.0
+HIGH_NS = 4.0
+LONG_NS = 1000.0
+RAIL = 0.1
+
+# inputs move this long after E starts to fall, well clear of both E edges
+SWITCH_NS = 1.5
+
+TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")
+TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class Setting:
+    """Models, netlist, run folder and supply, from signoff's environment or, standing alone, from the project."""
+
+    def __init__(self, cell, bench, corner_name=None, seed=None):
+        self.cell = cell
+        self.parameters = cells.load(cell)
+        if "SIGNOFF_NETLIST" in os.environ:
+            self.header_path = Path(os.environ["SIGNOFF_HEADER"])
+            self.header = f'.include "{self.header_path}"\n'
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.seed = int(os.environ["SIGNOFF_SEED"]) if os.environ.get("SIGNOFF_SEED") else None
+        else:
+            corner = spice.corner(corner_name or "tt")
+            self.header_path = None
+            self.header = spice.header(corner, seed)
+            self.netlist = spice.netlist(cell)
+            self.folder = Path("build/benches") / bench / (corner.name if seed is None else f"{corner.name}_{seed}")
+            self.vdd, self.temp, self.seed = corner.vdd, corner.temp, seed
+        self.order = ports(self.netlist, cell)
+
+    def instance(self, name, nets, cell=None, order=None):
+        order = order or self.order
+        missing = [port for port in order if port not in nets]
+        if missing:
+            raise BenchError(f"{self.cell}: no net for port {', '.join(missing)}")
+        return f"{name} {' '.join(nets[port] for port in order)} {cell or self.cell}"
+
+
+def function(weights, threshold, vector):
+    return int(sum(weights[pin] * vector[pin] for pin in weights) >= threshold)
+
+
+def patterns(setting):
+    """The vectors nearest t below and above it, from the capacitances of the netlist that is simulated."""
+    parameters = setting.parameters
+    network = worstcase.extracted(setting.netlist, setting.cell, parameters["phi_net"], parameters["threshold_net"],
+                                  parameters["plates"], parameters["threshold_plate"])
+    found = worstcase.search(crtl.weights(parameters), crtl.threshold(parameters), network, setting.vdd)
+    empty = [side for side, nearest in found.items() if nearest is None]
+    if empty:
+        raise BenchError(f"{setting.cell}: no input vector lands {' or '.join(empty)} t")
+    return found["below"].vector, found["above"].vector
+
+
+@dataclass(frozen=True)
+class Cycle:
+    """One E low, in which the inputs move to the vector, then one E high, after which Q should be q."""
+
+    vector: dict
+    q: int
+    part: str
+    low_ns: float = LOW_NS
+    high_ns: float = HIGH_NS
+
+
+@dataclass(frozen=True)
+class Timing:
+    rise: float
+    fall: float
+    settle: float
+
+
+def sequence(weights, threshold, below, above):
+    """Every input vector in cycles in which Q changes, then repeated results and the two long phases.
+
+    Each vector of Q = 1 follows all inputs low and each vector of Q = 0 follows all inputs high. The worst-case
+    pair comes first, so that a short run can time it."""
+    pins = list(weights)
+    zeros, ones = dict.fromkeys(pins, 0), dict.fromkeys(pins, 1)
+    others = [vector for vector in worstcase.vectors(pins) if vector not in (zeros, ones, below, above)]
+    highs = [vector for vector in others if function(weights, threshold, vector)]
+    lows = [vector for vector in others if not function(weights, threshold, vector)]
+
+    main = [zeros, above, zeros, ones, below]
+    for vector in lows:
+        main += [ones, vector]
+    if highs:
+        main.append(ones)
+    for vector in highs:
+        main += [zeros, vector]
+    cycles = [Cycle(vector, function(weights, threshold, vector), "main") for vector in main]
+
+    # results that repeat, with the inputs held and with the inputs moving
+    for vector in (ones, ones, below, below, zeros):
+        cycles.append(Cycle(vector, function(weights, threshold, vector), "repeat"))
+
+    # E held low for 1 us before a change of Q, then E held high for 1 us and a change after it
+    cycles += [
+        Cycle(above, function(weights, threshold, above), "long low", low_ns=LONG_NS),
+        Cycle(below, function(weights, threshold, below), "long high", high_ns=LONG_NS),
+        Cycle(above, function(weights, threshold, above), "after long high"),
+    ]
+    check(cycles, weights, threshold)
+    return cycles
+
+
+def check(cycles, weights, threshold):
+    """Refuse a sequence that could pass a cell that never resolves or never clears phi."""
+    pins = list(weights)
+    zeros, ones = dict.fromkeys(pins, 0), dict.fromkeys(pins, 1)
+    for index, cycle in enumerate(cycles):
+        if cycle.q != function(weights, threshold, cycle.vector):
+            raise BenchError(f"cycle {index + 1} expects Q = {cycle.q}, but the weights give "
+                             f"{function(weights, threshold, cycle.vector)} for {worstcase.describe(cycle.vector)}")
+        if cycle.low_ns < SWITCH_NS + EDGE_NS + 1.0 or cycle.high_ns < 1.0:
+            raise BenchError(f"cycle {index + 1} is too short for its inputs to move away from the E edges")
+
+    main = [cycle for cycle in cycles if cycle.part == "main"]
+    if len(main) < 2:
+        raise BenchError("the sequence has no main part in which Q changes")
+    for index in range(1, len(main)):
+        if main[index].q == main[index - 1].q:
+            raise BenchError(f"expected Q does not change in main cycle {index + 1} "
+                             f"({worstcase.describe(main[index].vector)} after {worstcase.describe(main[index - 1].vector)})")
+    seen = {tuple(cycle.vector.values()) for cycle in main}
+    missing = [vector for vector in worstcase.vectors(pins) if tuple(vector.values()) not in seen]
+    if missing:
+        raise BenchError(f"the main part never drives {worstcase.describe(missing[0])}")
+    for index in range(1, len(main)):
+        vector, before = main[index].vector, main[index - 1].vector
+        if vector not in (zeros, ones) and before != (ones if main[index].q == 0 else zeros):
+            raise BenchError(f"{worstcase.describe(vector)} does not follow all inputs "
+                             f"{'high' if main[index].q == 0 else 'low'}")
+
+    held = {cycle.q for before, cycle in zip(cycles, cycles[1:])
+            if cycle.part == "repeat" and cycle.q == before.q and cycle.vector == before.vector}
+    if held != {0, 1}:
+        raise BenchError("the sequence needs cycles that repeat 0 and cycles that repeat 1 with the inputs held")
+    if not any(cycle.low_ns >= LONG_NS and cycle.q != before.q for before, cycle in zip(cycles, cycles[1:])):
+        raise BenchError(f"no cycle holds E low for {LONG_NS:g} ns before Q changes")
+    if not any(cycle.high_ns >= LONG_NS and after.q != cycle.q for cycle, after in zip(cycles, cycles[1:])):
+        raise BenchError(f"no cycle holds E high for {LONG_NS:g} ns and is followed by a change of Q")
+
+
+def timeline(cycles):
+    """E edges of each cycle in ns and the time at which its result is judged again, the end of the next E low.
+
+    E starts low from the DC point, and a last E low of the usual length ends the run."""
+    edges, start = [], 0.0
+    for cycle in cycles:
+        rise = start + cycle.low_ns
+        start = rise + cycle.high_ns
+        edges.append((rise, start))
+    stop = start + LOW_NS
+    settles = [rise for rise, _ in edges[1:]] + [stop]
+    return [Timing(rise, fall, settle) for (rise, fall), settle in zip(edges, settles)], stop
+
+
+def pwl(points):
+    text = " ".join(f"{time:.6g}n {value:.6g}" for time, value in points)
+    return f"pwl({text})"
+
+
+def sources(cycles, timings, vdd, enable="e", nets=None):
+    """Source lines for E and each input. Inputs move SWITCH_NS after E starts to fall."""
+    enable_points = [(0.0, 0.0)]
+    for timing in timings:
+        enable_points += [(timing.rise, 0.0), (timing.rise + EDGE_NS, vdd),
+                          (timing.fall, vdd), (timing.fall + EDGE_NS, 0.0)]
+    lines = [f"v{enable} {enable} 0 {pwl(enable_points)}"]
+    nets = nets or {pin: pin.lower() for pin in cycles[0].vector}
+    for pin, net in nets.items():
+        level = cycles[0].vector[pin] * vdd
+        points = [(0.0, level)]
+        for cycle, before in zip(cycles[1:], timings):
+            new = cycle.vector[pin] * vdd
+            if new != level:
+                switch = before.fall + SWITCH_NS
+                points += [(switch, level), (switch + EDGE_NS, new)]
+                level = new
+        lines.append(f"v{net} {net} 0 {pwl(points)}")
+    return lines
+
+
+@dataclass(frozen=True)
+class Waves:
+    time: np.ndarray
+    q: np.ndarray
+    qb: np.ndarray
+
+
+def read_waves(path, names=("v(q)", "v(qb)")):
+    """Q and QB as ngspice's wrdata wrote them, with one time column and the vector names on top."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror or error}") from None
+    if not lines or lines[0].split() != ["time", *names]:
+        raise BenchError(f"{path}: the first line is not 'time {' '.join(names)}'")
+    rows = []
+    for place, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path}:{place}: unparsed line '{line.strip()}'") from None
+        if len(row) != len(names) + 1 or not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}:{place}: unparsed line '{line.strip()}'")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two time points")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError(f"{path}: time runs backwards")
+    return Waves(data[:, 0], data[:, 1], data[:, 2])
+
+
+def judge(cycles, timings, waves, vdd):
+    """Faults of each cycle, as (index, [text]), for the cycles with any.
+
+    Q and QB must lie within RAIL of their rails at the end of the cycle's E high and at the end of the E low
+    after it, and stay there in between. In a cycle whose result repeats the last one, they must also stay there
+    through the E high."""
+    end = waves.time[-1] * 1e9
+    if timings[-1].settle > end * (1 + 1e-9):
+        raise BenchError(f"the waveforms end at {end:.3f} ns, before the last judging point {timings[-1].settle:.3f} ns")
+    band = RAIL * vdd
+    faults = []
+    for index, (cycle, timing) in enumerate(zip(cycles, timings)):
+        problems = []
+        for name, values, bit in (("Q", waves.q, cycle.q), ("QB", waves.qb, 1 - cycle.q)):
+            rail = bit * vdd
+            for label, at in (("end of E high", timing.fall), ("end of E low", timing.settle)):
+                value = float(np.interp(at * 1e-9, waves.time, values))
+                if abs(value - rail) > band:
+                    problems.append(f"{name} = {value:.3f} V at the {label}, {at:.3f} ns")
+            windows = [(timing.fall, timing.settle)]
+            if index and cycles[index - 1].q == cycle.q:
+                windows.append((timing.rise, timing.fall))
+            for start, stop in windows:
+                time, value = excursion(waves.time, values, start * 1e-9, stop * 1e-9, rail)
+                if abs(value - rail) > band:
+                    problems.append(f"{name} leaves its rail while it should hold, {value:.3f} V at {time * 1e9:.3f} ns")
+        if problems:
+            faults.append((index, problems))
+    return faults
+
+
+def excursion(times, values, start, stop, rail):
+    """The point farthest from the rail between start and stop, ends included."""
+    inside = (times > start) & (times < stop)
+    points = [(start, float(np.interp(start, times, values))), (stop, float(np.interp(stop, times, values)))]
+    points += zip(times[inside].tolist(), values[inside].tolist())
+    return max(points, key=lambda point: abs(point[1] - rail))
+
+
+def temperatures(log_path):
+    """Every temperature that ngspice says it ran at."""
+    try:
+        text = Path(log_path).read_text()
+    except OSError as error:
+        raise BenchError(f"{log_path}: {error.strerror or error}") from None
+    return {float(value) for value in TEMPERATURE.findall(text)}
+
+
+def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
+    """The cell's subcircuit with the input pair's gates cut from phi and t and brought out as ports of their own.
+
+    Gives the text of the subcircuit CELL_probed and the ports that it adds after the cell's own: phi_gate, th_gate,
+    phi, t and the given inner nets. A deck may then tie each gate port back to its node, or drive them apart."""
+    lines = []
+    for place, line in enumerate(text.splitlines(), 1):
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"netlist line {place} continues nothing")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    starts = [index for index, line in enumerate(lines)
+              if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
+    if len(starts) != 1:
+        raise BenchError(f"the netlist has {'no' if not starts else 'more than one'} subckt {cell}")
+    start = starts[0]
+    ends = [index for index in range(start + 1, len(lines)) if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"]
+    if not ends:
+        raise BenchError(f"subckt {cell} has no .ends")
+    body = lines[start + 1:ends[0]]
+
+    inner = [phi, threshold_node, *nets]
+    gates = {phi.lower(): "phi_gate", threshold_node.lower(): "th_gate"}
+    cut, used, written = dict.fromkeys(gates, 0), set(), []
+    for line in body:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            written.append(line)
+            continue
+        connections = [word for word in words[1:] if "=" not in word]
+        used.update(net.lower() for net in connections)
+        if words[0][0].lower() in "xm" and len(connections) == 5 and connections[-1].lower() in TRANSISTORS:
+            gate = connections[1].lower()
+            if gate in gates:
+                cut[gate] += 1
+                words[2] = gates[gate]
+                line = " ".join(words)
+        written.append(line)
+    for net, count in cut.items():
+        if not count:
+            raise BenchError(f"subckt {cell}: no transistor has its gate on {net}")
+    absent = [net for net in inner if net.lower() not in used]
+    if absent:
+        raise BenchError(f"subckt {cell}: no net {', '.join(absent)}")
+
+    head = lines[start].split()
+    added = ["phi_gate", "th_gate", *inner]
+    taken = [name for name in added if name.lower() in {port.lower() for port in head[2:]}]
+    if taken:
+        raise BenchError(f"subckt {cell} already has a port {', '.join(taken)}")
+    text = "\n".join([" ".join([head[0], f"{cell}_probed", *head[2:], *added]), *written, f".ends {cell}_probed"])
+    return text + "\n", added
