@@ -66,7 +66,7 @@ def patterns(setting):
     """The vectors nearest t below and above it, from the capacitances of the netlist that is simulated."""
     parameters = setting.parameters
     network = worstcase.extracted(setting.netlist, setting.cell, parameters["phi_net"], parameters["threshold_net"],
-                                  parameters["plates"], parameters["threshold_plate"])
+                                  parameters["plates"], parameters["threshold_plate"], worstcase.bias_plates(parameters))
     found = worstcase.search(crtl.weights(parameters), crtl.threshold(parameters), network, setting.vdd)
     empty = [side for side, nearest in found.items() if nearest is None]
     if empty:

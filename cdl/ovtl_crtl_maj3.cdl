@@ -19,12 +19,18 @@ MPGCA PC_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MPGCB PC_N C VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDC PC PC_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPDC PC PC_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
-MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
-MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
+MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=3u l=0.45u ng=3
+MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=3u l=0.45u ng=3
+MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=3u l=0.4u ng=3
+MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=3u l=0.4u ng=3
+MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=3u l=0.45u ng=3
+MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=4.8u l=0.4u ng=3
+MNGUA PU_N E GU_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGUB GU_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGUA PU_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGUB PU_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDU PU PU_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDU PU PU_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
@@ -63,8 +69,8 @@ XC2 PHI PB cap_cmim w=1.5u l=1.5u m=1
 XC3 PHI PB cap_cmim w=1.5u l=1.5u m=1
 XC4 PHI PC cap_cmim w=1.5u l=1.5u m=1
 XC5 PHI PC cap_cmim w=1.5u l=1.5u m=1
-XC6 PHI PT cap_cmim w=1.5u l=1.5u m=1
-XC7 PHI PT cap_cmim w=1.5u l=1.5u m=1
+XC6 PHI PU cap_cmim w=1.5u l=1.5u m=1
+XC7 PHI PU cap_cmim w=1.5u l=1.5u m=1
 XC8 TH PT cap_cmim w=1.5u l=1.5u m=1
 XC9 TH PT cap_cmim w=1.5u l=1.5u m=1
 XC10 TH PT cap_cmim w=1.5u l=1.5u m=1

@@ -89,6 +89,16 @@ def bias_units(parameters):
     return value
 
 
+def bias_plate(parameters):
+    """The plate net of the bias units, driven from E by a driver of its own, or None without bias units."""
+    if not bias_units(parameters):
+        return None
+    name = parameters.get("bias_plate")
+    if not isinstance(name, str) or not name:
+        raise ValueError(f"{parameters['name']}: bias units need a 'bias_plate' net")
+    return name
+
+
 def levels(parameters):
     """Units that set delta: the weight sum and the bias units."""
     return sum(weights(parameters).values()) + bias_units(parameters)
@@ -196,6 +206,9 @@ def transistors(parameters):
     # NAND grows with the driver, since E is no data pin and the threshold plate sets the sense delay
     fingers = plate_fingers(parameters)
     devices += plate_driver(parameters, "T", "VDD", threshold_plate, fingers, fingers)
+    if bias_units(parameters):
+        fingers = bias_units(parameters)
+        devices += plate_driver(parameters, "U", "VDD", bias_plate(parameters), fingers, fingers)
     devices += enable_chain(parameters)
     reset = width(parameters, "reset")
     devices += [
@@ -216,9 +229,9 @@ def square_side(parameters, table):
 
 
 def plate_fingers(parameters):
-    """Driver fingers of the threshold plate, which carries the divider's squares and the bias squares on phi."""
+    """Driver fingers of the threshold plate, in proportion to its squares."""
     driven, _ = threshold_units(parameters)
-    return math.ceil((driven + 2 * bias_units(parameters)) / 2)
+    return math.ceil(driven / 2)
 
 
 def capacitors(parameters):
@@ -227,6 +240,6 @@ def capacitors(parameters):
     phi, threshold_node, threshold_plate, plates = nets(parameters)
     driven, grounded = threshold_units(parameters)
     bottoms = [(phi, plates[pin]) for pin, weight in weights(parameters).items() for _ in range(2 * weight)]
-    bottoms += [(phi, threshold_plate)] * (2 * bias_units(parameters))
+    bottoms += [(phi, bias_plate(parameters))] * (2 * bias_units(parameters))
     bottoms += [(threshold_node, threshold_plate)] * driven + [(threshold_node, "VSS")] * grounded
     return [Capacitor(f"C{index}", top, bottom, side) for index, (top, bottom) in enumerate(bottoms)]

@@ -335,10 +335,10 @@ def chain(output, rail, fingers):
     return nets
 
 
-def driver_block(parameters, table, data, plate, fingers, gate_fingers):
+def driver_block(parameters, table, name, data, plate, fingers, gate_fingers):
     """The plate driver: inverter of its fingers onto the plate, then the NAND of E and the data pin."""
     enable = parameters["enable"]
-    gated, inner = f"{plate}_N", f"G{'T' if data == 'VDD' else data}_X"
+    gated, inner = f"{plate}_N", f"G{name}_X"
     driver = crtl.width(parameters, "driver_nmos"), crtl.width(parameters, "driver_pmos")
     gate = crtl.width(parameters, "gate_nmos"), crtl.width(parameters, "gate_pmos")
     nmos_nets, pmos_nets = chain(plate, "VSS", fingers), chain(plate, "VDD", fingers)
@@ -378,9 +378,12 @@ def crtl_blocks(parameters, table):
     width = lambda key: crtl.width(parameters, key)
     blocks = []
 
-    # input plate drivers under the phi array
+    # bias and input plate drivers under the phi array
+    bias = crtl.bias_units(parameters)
+    if bias:
+        blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias, bias))
     for pin, weight in crtl.weights(parameters).items():
-        blocks.append(driver_block(parameters, table, pin, plates[pin], weight, 1))
+        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight, 1))
 
     # enable chain, with E on the first stage
     enable = parameters["enable"]
@@ -395,9 +398,10 @@ def crtl_blocks(parameters, table):
     enable_blocks[0].pin = enable
     blocks += enable_blocks
 
-    # resets of phi and t
-    reset = Gate("EB", width("reset"))
-    blocks.append(Block("resets", Band([phi, "VSS", threshold_node], [reset, reset]), Band([None] * 3, [None] * 2)))
+    # resets of phi and t under the precharge of the sense nodes
+    reset, precharge = Gate("EB", width("reset")), Gate("SE", width("precharge"))
+    blocks.append(Block("resets", Band([phi, "VSS", threshold_node], [reset, reset]),
+                        Band(["S1", "VDD", "S2"], [precharge, precharge])))
 
     # cross-coupled pair over the input pair, drawn as a common centroid
     cross = width("cross_nmos"), width("cross_pmos")
@@ -424,11 +428,9 @@ def crtl_blocks(parameters, table):
     finger = width("tail") // tail_fingers
     if finger > nmos_room:
         raise ValueError(f"{parameters['name']}: a tail finger of {finger} nm does not fit the row")
-    precharge = Gate("SE", width("precharge"))
     nmos_nets = ["VSS", "TAIL"] * (tail_fingers // 2) + ["VSS"]
-    pmos_nets = ["S1", "VDD", "S2"] + [None] * (tail_fingers - 2)
-    pmos_gates = [precharge, precharge] + [None] * (tail_fingers - 2)
-    blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers), Band(pmos_nets, pmos_gates)))
+    blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers),
+                        Band([None] * (tail_fingers + 1), [None] * tail_fingers)))
 
     # output latch
     q, qb = parameters["outputs"]
@@ -443,7 +445,7 @@ def crtl_blocks(parameters, table):
 
     # threshold plate driver under the t array
     fingers = crtl.plate_fingers(parameters)
-    blocks.append(driver_block(parameters, table, "VDD", threshold_plate, fingers, fingers))
+    blocks.append(driver_block(parameters, table, "T", "VDD", threshold_plate, fingers, fingers))
     return blocks
 
 
@@ -454,7 +456,7 @@ def crtl_arrays(parameters):
     islands = [capacitors.Island(plates[pin], 2 * weight) for pin, weight in weights.items()]
     bias = crtl.bias_units(parameters)
     if bias:
-        islands.append(capacitors.Island(threshold_plate, 2 * bias))
+        islands.insert(0, capacitors.Island(crtl.bias_plate(parameters), 2 * bias))
     return (
         capacitors.Array(phi, tuple(islands)),
         capacitors.Array(threshold_node, (capacitors.Island(threshold_plate, driven), capacitors.Island("VSS", grounded))),
@@ -472,7 +474,7 @@ def crtl_width(parameters, table):
 def draw_crtl(drawing, parameters):
     """The device row centred under the capacitor arrays, wired over the cell on Metal2 to Metal4."""
     table = drawing.table
-    phi, threshold_node, _, _ = crtl.nets(parameters)
+    phi, threshold_node, threshold_plate, plates = crtl.nets(parameters)
     blocks = crtl_blocks(parameters, table)
     probe = Row(Drawing(drawing.name, 0, table), crtl_blocks(parameters, table))
     site = table.design["site_width"]
@@ -487,10 +489,16 @@ def draw_crtl(drawing, parameters):
         terminals.append(Terminal(net, x, y, "Metal4"))
         if net in ("VDD", "VSS"):
             terminals.append(row.rail_terminal(net, x))
-    # the floating nodes run beside no switching net, and the sense nodes neither beside each other nor beside the enables
-    enable = parameters["enable"]
-    apart = [("S1", "S2"), ("S1", "SE"), ("S2", "SE"), ("S1", enable), ("S2", enable)]
-    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart).draw(drawing)
+
+    # the floating nodes run beside no switching net, and the sense nodes neither beside each other
+    # nor beside a net that moves as E rises, whose kick on one sense node would act as an offset
+    moving = [parameters["enable"], "EB", "SE", threshold_plate, *plates.values()]
+    if crtl.bias_units(parameters):
+        moving.append(crtl.bias_plate(parameters))
+    apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2") for net in moving]
+    width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
+    landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
+    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings).draw(drawing)
     return array
 
 

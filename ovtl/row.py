@@ -2,6 +2,9 @@ from dataclasses import dataclass, field
 
 RAILS = ("VDD", "VSS")
 
+# track trials of one dogleg search
+TRIALS = 20000
+
 
 def contact_row(table, bottom, top):
     """Centres of the contacts that fit in a diffusion from bottom to top."""
@@ -58,7 +61,8 @@ class Column:
 
 @dataclass(frozen=True)
 class Terminal:
-    """A point that the wiring reaches from Metal1 by Via1, or from a stack's Metal4 landing by Via3."""
+    """A point that the wiring reaches from Metal1 by Via1, from a stack's Metal4 landing by Via3, or on
+    Metal2 from another track of the same net."""
     net: str
     x: int
     y: int
@@ -346,122 +350,227 @@ class Row:
 
 
 class Wiring:
-    """Metal2 stubs from each terminal to one Metal3 track per net, found net by net."""
+    """Metal2 stubs from each terminal to horizontal tracks of its net on Metal3, or on Metal4 where Metal3
+    is full, found net by net.
 
-    def __init__(self, table, obstacles2=(), obstacles3=(), quiet=(), apart=()):
+    A net on a Metal4 track reaches it through Via2, a Metal3 landing and Via3 over each stub, and a
+    stack's Metal4 landing reaches any track by a Metal4 stub.
+    """
+
+    def __init__(self, table, quiet=(), apart=(), landings=()):
         kit, design = table.kit, table.design
         self.table = table
         self.quiet = set(quiet)
         self.apart = {frozenset(pair) for pair in apart}
         self.pitch = design["track_pitch"]
         self.via_half = kit["via1_size"] // 2
-        self.wide2 = kit["via1_size"] + 2 * kit["metal2_over_via"]
-        self.wide3 = kit["via2_size"] + 2 * kit["metal3_over_via"]
-        self.reach2 = self.via_half + kit["metal2_endcap_over_via"]
-        self.reach3 = kit["via2_size"] // 2 + kit["metal3_endcap_over_via"]
-        self.space2, self.space3 = kit["metal2_space"], kit["metal3_space"]
-        self.least2 = -(-kit["metal2_area"] * 1000 // self.wide2)
-        self.least3 = -(-kit["metal3_area"] * 1000 // self.wide3)
+        self.wide = kit["via1_size"] + 2 * kit["metal2_over_via"]
+        self.reach = self.via_half + kit["metal2_endcap_over_via"]
+        self.space = kit["metal2_space"]
+        self.least = -(-kit["metal2_area"] * 1000 // self.wide)
         height = design["row_height"]
-        self.low = design["rail_width"] // 2 + self.space2
+        self.low = design["rail_width"] // 2 + self.space
         self.high = height - self.low
-        self.tracks = list(range(design["first_track_y"], height - design["first_track_y"] + 1, design["track_pitch"]))
-        self.stubs = [(net, x, y0, y1) for net, x, y0, y1 in obstacles2]
-        self.segments = {track: [] for track in self.tracks}
-        for net, track, left, right in obstacles3:
-            self.segments.setdefault(track, []).append((net, left, right))
+        ys = range(design["first_track_y"], height - design["first_track_y"] + 1, design["track_pitch"])
+        self.tracks = [(layer, y) for layer in ("Metal3", "Metal4") for y in ys]
+        self.runs = {layer: {y: [] for y in ys} for layer in ("Metal3", "Metal4")}
+        self.stubs = []
+        self.risers = [(net, x, low, high, half) for net, x, low, high, half in landings]
         self.routes = []
 
     def stub(self, x, via, track):
-        low, high = min(via, track) - self.reach2, max(via, track) + self.reach2
-        if high - low < self.least2:
-            if high + (self.least2 - (high - low)) <= self.high:
-                high = low + self.least2
+        low, high = min(via, track) - self.reach, max(via, track) + self.reach
+        if high - low < self.least:
+            if high + (self.least - (high - low)) <= self.high:
+                high = low + self.least
             else:
-                low = high - self.least2
+                low = high - self.least
         return x, low, high
 
     def segment(self, xs):
-        left, right = min(xs) - self.reach3, max(xs) + self.reach3
-        if right - left < self.least3:
-            right = left + self.least3
+        left, right = min(xs) - self.reach, max(xs) + self.reach
+        if right - left < self.least:
+            right = left + self.least
         return left, right
 
-    def fits(self, net, track, terminals, strict=True, separate=True):
-        left, right = self.segment([terminal.x for terminal in terminals])
-        for other, start, end in self.segments.get(track, []):
-            if other != net and start < right + self.space3 and left < end + self.space3:
-                return False
+    def landing(self, x):
+        """The Metal3 piece under a Via3 where a Metal4 track meets a stub, as long as Metal3's least area needs."""
+        return x - self.least // 2, x + self.least // 2
 
-        # a quiet net has only quiet nets on the tracks beside it, and a pair kept apart never runs side by side
-        for neighbour in (track - self.pitch, track + self.pitch):
-            for other, start, end in self.segments.get(neighbour, []):
+    def crosses(self, net, layer, y, left, right):
+        for other, start, end in self.runs[layer].get(y, []):
+            if other != net and start < right + self.space and left < end + self.space:
+                return True
+        return False
+
+    def fits(self, net, track, terminals, strict=True, separate=True):
+        layer, y = track
+        left, right = self.segment([terminal.x for terminal in terminals])
+        if self.crosses(net, layer, y, left, right):
+            return False
+
+        # a quiet net has only quiet nets on the tracks beside it and over or under it, and a pair kept
+        # apart never runs so
+        other_layer = "Metal4" if layer == "Metal3" else "Metal3"
+        near = [(layer, y - self.pitch), (layer, y + self.pitch)]
+        near += [(other_layer, y + step) for step in (-self.pitch, 0, self.pitch)]
+        for near_layer, neighbour in near:
+            for other, start, end in self.runs[near_layer].get(neighbour, []):
                 if other == net or not (start < right and left < end):
                     continue
                 if separate and frozenset((net, other)) in self.apart:
                     return False
                 if strict and (net in self.quiet) != (other in self.quiet):
                     return False
+
+        # a Metal4 track passes no riser of another net
+        if layer == "Metal4":
+            for other, x, low, high, half in self.risers:
+                if other != net and left < x + half + self.space and x - half - self.space < right \
+                        and low < y + self.wide // 2 + self.space and y - self.wide // 2 - self.space < high:
+                    return False
+
         for terminal in terminals:
-            if terminal.direction * (track - terminal.y) < 0:
+            if terminal.direction * (y - terminal.y) < 0:
                 return False
-            x, low, high = self.stub(terminal.x, terminal.y, track)
+            x, low, high = self.stub(terminal.x, terminal.y, y)
             if low < self.low or high > self.high:
                 return False
             if terminal.layer == "Metal4":
+                if self.blocks_riser(net, x, low, high):
+                    return False
                 continue
+            if layer == "Metal4" and self.crosses(net, "Metal3", y, *self.landing(x)):
+                return False
             for other, other_x, other_low, other_high in self.stubs:
-                if other == net or abs(other_x - x) >= self.wide2 + self.space2:
+                if other == net or abs(other_x - x) >= self.wide + self.space:
                     continue
-                if other_low < high + self.space2 and low < other_high + self.space2:
+                if other_low < high + self.space and low < other_high + self.space:
                     return False
         return True
 
-    def route(self, net, terminals):
-        cost = lambda track: (sum(abs(terminal.y - track) for terminal in terminals), track)
+    def blocks_riser(self, net, x, low, high):
+        """True where a Metal4 riser from a stack would cross another net's Metal4 track."""
+        half = self.wide // 2
+        for y, pieces in self.runs["Metal4"].items():
+            if not (low < y + half + self.space and y - half - self.space < high):
+                continue
+            for other, start, end in pieces:
+                if other != net and start < x + half + self.space and x - half - self.space < end:
+                    return True
+        return False
 
-        # a net that finds no track away from the quiet nets may run beside one, and last beside its pair
-        ordered = sorted(self.tracks, key=cost)
-        tries = [(track, True, True) for track in ordered] + [(track, False, True) for track in ordered]
-        tries += [(track, False, False) for track in ordered]
-        for track, strict, separate in tries:
-            if self.fits(net, track, terminals, strict, separate):
-                left, right = self.segment([terminal.x for terminal in terminals])
-                self.segments[track].append((net, left, right))
-                stubs = [self.stub(terminal.x, terminal.y, track) for terminal in terminals]
-                self.stubs += [(net, *stub) for terminal, stub in zip(terminals, stubs) if terminal.layer == "Metal1"]
-                self.routes.append(Route(net, track, left, right, list(zip(terminals, stubs))))
+    def place(self, net, track, terminals):
+        layer, y = track
+        left, right = self.segment([terminal.x for terminal in terminals])
+        self.runs[layer][y].append((net, left, right))
+        stubs = [self.stub(terminal.x, terminal.y, y) for terminal in terminals]
+        for terminal, (x, low, high) in zip(terminals, stubs):
+            if terminal.layer == "Metal4":
+                self.risers.append((net, x, low, high, self.wide // 2))
+                continue
+            self.stubs.append((net, x, low, high))
+            if layer == "Metal4":
+                self.runs["Metal3"][y].append((net, *self.landing(x)))
+        self.routes.append(Route(net, track, left, right, list(zip(terminals, stubs))))
+
+    def cost(self, terminals):
+        return lambda track: (track[0] != "Metal3", sum(abs(terminal.y - track[1]) for terminal in terminals), track)
+
+    def dogleg(self, net, terminals, strict, separate, turns=3, previous=None):
+        """Tracks for the terminals in x order, the first part on one track and the rest found the same way,
+        each part joined on Metal2 to the track of the part before; None when no such route fits.
+
+        The search stops after a fixed number of trials, kept in self.trials, so that a net with many
+        terminals cannot hold the generator."""
+        if turns == 0 or self.trials <= 0:
+            return None
+        ordered = sorted(terminals, key=lambda terminal: terminal.x)
+        for split in range(1, len(ordered)):
+            for near, far in ((ordered[:split], ordered[split:]), (ordered[split:], ordered[:split])):
+                # a part of nothing but the join would be a detour
+                if all(terminal.layer == "Metal2" for terminal in near):
+                    continue
+                for first in sorted(self.tracks, key=self.cost(near)):
+                    self.trials -= 1
+                    if self.trials <= 0:
+                        return None
+                    if first == previous or not self.fits(net, first, near, strict, separate):
+                        continue
+                    # the join leaves from the terminal nearest the rest that may run either way
+                    free = [terminal for terminal in near if terminal.direction == 0]
+                    if not free:
+                        break
+                    edge = free[-1] if near[0].x < far[0].x else free[0]
+                    rest = [*far, Terminal(net, edge.x, first[1], "Metal2")]
+                    for second in sorted(self.tracks, key=self.cost(rest)):
+                        self.trials -= 1
+                        if second != first and self.fits(net, second, rest, strict, separate):
+                            return [(first, near), (second, rest)]
+
+                    # the rest takes turns of its own, on tracks held apart from this part's
+                    self.runs[first[0]][first[1]].append((net, *self.segment([terminal.x for terminal in near])))
+                    found = self.dogleg(net, rest, strict, separate, turns - 1, first)
+                    self.runs[first[0]][first[1]].pop()
+                    if found:
+                        return [(first, near), *found]
+        return None
+
+    def route(self, net, terminals):
+        """One track if one fits, else a dogleg; a net that finds neither away from the quiet nets may run
+        beside one, and last beside its pair."""
+        for strict, separate in ((True, True), (False, True), (False, False)):
+            for track in sorted(self.tracks, key=self.cost(terminals)):
+                if self.fits(net, track, terminals, strict, separate):
+                    self.place(net, track, terminals)
+                    return
+            self.trials = TRIALS
+            found = self.dogleg(net, terminals, strict, separate)
+            if found:
+                for track, part in found:
+                    self.place(net, track, part)
                 return
-        raise ValueError(f"net {net} finds no free Metal3 track")
+        raise ValueError(f"net {net} finds no free track on Metal3 or Metal4")
 
     def draw(self, drawing):
-        """Vias, stubs and tracks; a stack's landing takes a Metal4 stub and Via3 in place of Metal2 and Via2."""
-        half1, half2 = self.via_half, self.table.kit["via2_size"] // 2
-        land_x = half1 + self.table.kit["metal1_over_via1"]
-        land_y = half1 + self.table.kit["metal1_endcap_over_via1"]
+        kit = self.table.kit
+        half1, half2, half3 = self.via_half, kit["via2_size"] // 2, kit["via3_size"] // 2
+        land_x = half1 + kit["metal1_over_via1"]
+        land_y = half1 + kit["metal1_endcap_over_via1"]
+        wide = self.wide // 2
         for route in self.routes:
-            drawing.box("Metal3", route.left, route.track - self.wide3 // 2, route.right, route.track + self.wide3 // 2)
+            layer, y = route.track
+            drawing.box(layer, route.left, y - wide, route.right, y + wide)
             for terminal, (x, low, high) in route.stubs:
                 if terminal.layer == "Metal4":
-                    drawing.box("Metal4", x - self.wide2 // 2, low, x + self.wide2 // 2, high)
-                    drawing.box("Via3", x - half2, route.track - half2, x + half2, route.track + half2)
+                    drawing.box("Metal4", x - wide, low, x + wide, high)
+                    if layer == "Metal3":
+                        drawing.box("Via3", x - half3, y - half3, x + half3, y + half3)
                     continue
-                drawing.box("Metal2", x - self.wide2 // 2, low, x + self.wide2 // 2, high)
-                drawing.box("Via2", x - half2, route.track - half2, x + half2, route.track + half2)
+                drawing.box("Metal2", x - wide, low, x + wide, high)
+                drawing.box("Via2", x - half2, y - half2, x + half2, y + half2)
+                if layer == "Metal4":
+                    start, end = self.landing(x)
+                    drawing.box("Metal3", start, y - wide, end, y + wide)
+                    drawing.box("Via3", x - half3, y - half3, x + half3, y + half3)
+
+                # the join of a dogleg starts on the first track's vias
+                if terminal.layer == "Metal2":
+                    continue
                 drawing.box("Via1", x - half1, terminal.y - half1, x + half1, terminal.y + half1)
                 drawing.box("Metal1", x - land_x, terminal.y - land_y, x + land_x, terminal.y + land_y)
 
 
-def route_all(table, terminals, obstacles2=(), obstacles3=(), quiet=(), apart=()):
-    """One Metal3 track for each net of two or more terminals; the quiet nets go first, then those with most terminals."""
+def route_all(table, terminals, quiet=(), apart=(), landings=()):
+    """Tracks for each net of two or more terminals; the quiet nets go first, then those with terminals that
+    may leave in one direction only, then the longest."""
     nets = {}
     for terminal in terminals:
         nets.setdefault(terminal.net, []).append(terminal)
-    wiring = Wiring(table, obstacles2, obstacles3, quiet, apart)
+    wiring = Wiring(table, quiet, apart, landings)
     order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1),
-                   key=lambda net: (net not in wiring.quiet, -len(nets[net]),
-                                    -(max(t.x for t in nets[net]) - min(t.x for t in nets[net])), net))
+                   key=lambda net: (net not in wiring.quiet, -sum(t.direction != 0 for t in nets[net]),
+                                    min(t.x for t in nets[net]) - max(t.x for t in nets[net]), -len(nets[net]), net))
     for net in order:
         wiring.route(net, nets[net])
     return wiring
-

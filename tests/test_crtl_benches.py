@@ -24,11 +24,12 @@ X1 x2 th tail VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u
 X2 s1 s2 x1 VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=0
 X3 s2 s1 x2 VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=0
 X4 tail se VSS VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=0
-X5 phi pa cap_cmim l=1.145u w=1.145u m=2
-X6 phi pb cap_cmim l=1.145u w=1.145u m=2
-X7 phi pc cap_cmim l=1.145u w=1.145u m=2
-X8 th pt cap_cmim l=1.145u w=1.145u m=3
-X9 th VSS cap_cmim l=1.145u w=1.145u m=3
+X5 phi pa cap_cmim l=1.5u w=1.5u m=2
+X6 phi pb cap_cmim l=1.5u w=1.5u m=2
+X7 phi pc cap_cmim l=1.5u w=1.5u m=2
+X10 phi pu cap_cmim l=1.5u w=1.5u m=2
+X8 th pt cap_cmim l=1.5u w=1.5u m=5
+X9 th VSS cap_cmim l=1.5u w=1.5u m=3
 Cw0 phi VSS 1e-15
 Cw1 th VSS 1e-15
 .ends ovtl_crtl_maj3

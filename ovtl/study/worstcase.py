@@ -101,11 +101,12 @@ class Network:
 
     Net names are compared in lower case, because Magic lowers the names of inner nets."""
 
-    def __init__(self, phi, t, plates, threshold_plate, capacitors):
+    def __init__(self, phi, t, plates, threshold_plate, capacitors, bias_plates=()):
         self.phi, self.t = phi.lower(), t.lower()
         self.plates = {pin: net.lower() for pin, net in plates.items()}
         self.threshold_plate = threshold_plate.lower()
-        named = [self.phi, self.t, self.threshold_plate, *self.plates.values()]
+        self.bias_plates = [net.lower() for net in bias_plates]
+        named = [self.phi, self.t, self.threshold_plate, *self.plates.values(), *self.bias_plates]
         if len(set(named)) != len(named):
             raise WorstCaseError(f"phi, t and the plates must be different nets, not {', '.join(named)}")
 
@@ -127,6 +128,9 @@ class Network:
                 raise WorstCaseError(f"plate {net} of input {pin} has no capacitance to {self.phi}")
         if not self.between(self.t, self.threshold_plate):
             raise WorstCaseError(f"threshold plate {self.threshold_plate} has no capacitance to {self.t}")
+        for net in self.bias_plates:
+            if not self.between(self.phi, net):
+                raise WorstCaseError(f"bias plate {net} has no capacitance to {self.phi}")
         if self.total(self.phi) * self.total(self.t) <= self.between(self.phi, self.t) ** 2:
             raise WorstCaseError(f"{self.phi} and {self.t} couple only to each other")
 
@@ -138,10 +142,11 @@ class Network:
         return sum(value for pair, value in self.pairs.items() if net in pair)
 
     def solve(self, high):
-        """phi and t per volt of VDD after the plates of the high pins and the threshold plate step from 0 to VDD.
+        """phi and t per volt of VDD after the plates of the high pins, the threshold plate and the bias plates
+        step from 0 to VDD.
 
         Both nodes start at 0 with no charge and every net that is not a stepping plate stays where it is."""
-        driven = [self.plates[pin] for pin in high] + [self.threshold_plate]
+        driven = [self.plates[pin] for pin in high] + [self.threshold_plate, *self.bias_plates]
         phi_charge = sum(self.between(self.phi, net) for net in driven)
         t_charge = sum(self.between(self.t, net) for net in driven)
         phi_total, t_total, coupling = self.total(self.phi), self.total(self.t), self.between(self.phi, self.t)
@@ -167,8 +172,8 @@ def nominal(weights, threshold, side, law=None, bias=0):
     """The drawn capacitors alone, with w units from each plate to phi, T - 1/2 units from t to the threshold plate
     and n - T + 1/2 from t to VSS. A unit is two MIM squares of the side in um.
 
-    Each bias unit adds a unit from phi to the threshold plate and moves one unit of the divider
-    from VSS to the threshold plate."""
+    Each bias unit adds a unit from phi to a bias plate driven from E and moves one unit of the
+    divider from VSS to the threshold plate."""
     _checked(weights, threshold)
     if isinstance(bias, bool) or not isinstance(bias, int) or bias < 0:
         raise WorstCaseError(f"bias units {bias!r} are not a whole number")
@@ -179,10 +184,10 @@ def nominal(weights, threshold, side, law=None, bias=0):
     plates = {pin: f"plate_{pin}" for pin in weights}
     capacitors = [("phi", plates[pin], weight * unit) for pin, weight in weights.items()]
     if bias:
-        capacitors.append(("phi", "threshold_plate", bias * unit))
+        capacitors.append(("phi", "bias_plate", bias * unit))
     capacitors += [("t", "threshold_plate", (threshold + bias - 0.5) * unit),
                    ("t", "vss", (total - threshold + 0.5) * unit)]
-    return Network("phi", "t", plates, "threshold_plate", capacitors)
+    return Network("phi", "t", plates, "threshold_plate", capacitors, ["bias_plate"] if bias else [])
 
 
 def _lines(text):
@@ -243,12 +248,12 @@ def _capacitors(path, cell):
     raise WorstCaseError(f"{path}: subckt {cell} has no .ends")
 
 
-def extracted(path, cell, phi, t, plates, threshold_plate):
+def extracted(path, cell, phi, t, plates, threshold_plate, bias_plates=()):
     """The capacitances of a flat netlist that Magic wrote through signoff extract, MIM squares at typical cap_carea.
 
     MOS gate capacitance is not in the netlist and is left out, so the margins read here hold for the wiring and
     the capacitors alone."""
-    return Network(phi, t, plates, threshold_plate, _capacitors(path, cell))
+    return Network(phi, t, plates, threshold_plate, _capacitors(path, cell), bias_plates)
 
 
 @dataclass(frozen=True)
@@ -345,6 +350,15 @@ def _parameters(path):
     return parameters
 
 
+def bias_plates(parameters):
+    """The bias plate of a cell with bias units, as a list."""
+    if not parameters.get("bias_units", 0):
+        return []
+    if not isinstance(parameters.get("bias_plate"), str):
+        raise WorstCaseError("bias units need a bias_plate net")
+    return [parameters["bias_plate"]]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="the input vectors nearest t on each side of a CRTL cell")
     parser.add_argument("cell")
@@ -356,7 +370,7 @@ def main(arguments=None):
         weights, threshold = parameters["weights"], parameters["threshold"]
         if options.netlist:
             network = extracted(options.netlist, options.cell, parameters["phi_net"], parameters["threshold_net"],
-                                parameters["plates"], parameters["threshold_plate"])
+                                parameters["plates"], parameters["threshold_plate"], bias_plates(parameters))
         else:
             network = nominal(weights, threshold, parameters["unit_capacitor"], bias=parameters.get("bias_units", 0))
         found = {vdd: search(weights, threshold, network, vdd) for vdd in SUPPLIES}
