@@ -15,8 +15,9 @@ STOP_NS = 2 * PERIOD_NS + 0.0013
 def allowances(parameters, vdd):
     """Plate error in volts that moves phi or t by 5% of delta/2, from the nominal capacitances.
 
-    An input plate of weight w moves phi by w/n of its step, and the threshold plate moves t by
-    (T - 1/2)/n of its step, so the allowance is 5% of delta/2 scaled back by that share.
+    With n levels, the weight sum and the bias units, an input plate of weight w moves phi by w/n of
+    its step, the bias plate by b/n, and the threshold plate moves t by (T + b - 1/2)/n of its step,
+    so the allowance is 5% of delta/2 scaled back by that share.
     """
     weights = crtl.weights(parameters)
     total = crtl.levels(parameters)
@@ -25,8 +26,9 @@ def allowances(parameters, vdd):
     driven, _ = crtl.threshold_units(parameters)
     found = {plates[pin]: margin * total / weight for pin, weight in weights.items()}
 
-    # the threshold plate also carries the bias units on phi, which move with it in common mode
     found[threshold_plate] = margin * total / (driven / 2)
+    if crtl.bias_units(parameters):
+        found[crtl.bias_plate(parameters)] = margin * total / crtl.bias_units(parameters)
     return found
 
 

@@ -4,12 +4,13 @@ CRTL majority cell
 ``ovtl_crtl_maj3`` is the first charge-recycling threshold logic cell of the
 library. It takes its three inputs at the rising edge of E and gives
 Q = (A + B + C >= 2), held until the next rising edge, with QB = !Q. Each input
-has weight 1, so n = 3 and T = 2. The circuit follows the CRTL gate of the
-delay-model paper (Logical Effort Delay Modeling of Sense Amplifier Based
-Charge Recycling Threshold Logic Gates, section III) with the changes that the
-project's architecture makes: plate drivers, a delayed sense enable, a
-threshold half a level below T, and an output latch that drives both edges
-from the sense nodes.
+has weight 1, so the weight sum is 3 and T = 2. The circuit follows the CRTL
+gate of the delay-model paper (Logical Effort Delay Modeling of Sense
+Amplifier Based Charge Recycling Threshold Logic Gates, section III) with the
+changes that the project's architecture makes: plate drivers, a delayed sense
+enable, a threshold half a level below T, an output latch that drives both
+edges from the sense nodes, and a bias unit that lifts phi and t toward
+mid-rail.
 
 The circuit is written by ``python -m ovtl.circuit`` from
 ``cells/ovtl_crtl_maj3.toml`` and the layout by ``python -m ovtl.layout`` from
@@ -44,30 +45,45 @@ Circuit
 Each input drives the Metal5 bottom plates of its weight capacitor through a
 plate driver, the NAND of E and the input followed by an inverter. The top
 plates of all weight capacitors are joined on TopMetal1 as the floating node
-phi, so that after E rises phi = sum(C_i x_i) VDD / C_tot. The threshold node t
-has the same capacitance in the same drawing, T - 1/2 units on a threshold
-plate driven from E by the same gate type, and n - T + 1/2 units on VSS, so
-t = (T - 1/2)/n VDD before attenuation. For MAJ3 that is half of VDD, and the
-two nearest input sums, 1 and 2, lie delta/2 = VDD/6 either side of t.
+phi. One more unit on phi, the bias unit, sits on a plate driven from E by a
+driver of the same type with its data tied high. The threshold node t has the
+same capacitance in the same drawing, T - 1/2 + b units on a threshold plate
+driven from E and n - T + 1/2 units on VSS, where n is the weight sum and b the
+number of bias units. After E rises, before attenuation by the parasitics,
+
+    phi = (sum(w_i x_i) + b) / (n + b) VDD,   t = (T - 1/2 + b) / (n + b) VDD,
+
+so the two nearest input sums, 1 and 2, lie delta/2 = VDD / (2 (n + b)) either
+side of t. With b = 1 that is VDD/8, and t is at 5/8 of VDD.
+
+The bias unit is there because the parasitics of phi and t are large beside
+the few units of MAJ3. Without it the extracted cell put t near 1.1 V at tt,
+a third of VDD, where the input pair runs close to its threshold, and the
+slower E to Q edge took about 950 ps. With it t sits near 1.5 V. This is the
+bias unit of the architecture's CRTL section, counted in n for delta, here
+used to bring the attenuated t back toward mid-rail rather than a nominal t
+outside 0.4 to 0.6 VDD.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 34 48
 
    * - Block
-     - Devices (width at least length)
+     - Devices (width at the least length)
      - Role
    * - plate drivers
-     - NAND 1.0 um n and p, inverter 1.0 um n and 1.6 um p per unit of weight;
-       the threshold plate's NAND and inverter have two fingers
+     - NAND 1.0 um n and p, inverter 1.0 um n and 1.6 um p per unit of
+       weight; the threshold plate's NAND and inverter have three fingers,
+       the bias plate's one
      - hold the plates at VSS during equalise, drive them to the inputs after
        E rises
    * - weight capacitors
-     - one unit of two cap_cmim squares of 1.5 um per unit of weight
+     - one unit of two cap_cmim squares of 1.5 um per unit of weight, and one
+       bias unit
      - phi, about 7.3 fF per unit
    * - threshold divider
-     - three squares on the threshold plate, three on VSS
-     - t at half of VDD, scaled like phi
+     - five squares on the threshold plate, three on VSS
+     - t at 5/8 of VDD before attenuation
    * - resets
      - 0.5 um nMOS from phi and from t to VSS, gate EB
      - clear phi and t through all of E low
@@ -90,12 +106,12 @@ resolved, which is the role of M10 and M11 in the paper's gate, so the cell
 draws no static current in either phase. The inner nodes X1 and X2 between
 the cross-coupled nMOS and the pair are not precharged. They are reset to one
 threshold below VDD through the cross-coupled nMOS while both sense nodes are
-high, and a precharge device on them was found to add capacitance and delay
-in the schematic runs that set these sizes.
+high, and a precharge device on them added capacitance and delay in the
+schematic runs that set these sizes.
 
 Several sizes are unusual, for these reasons.
 
-* The input pair is sized for the MAJ3 margin. delta/2 is 500 mV at ss before
+* The input pair is sized for the MAJ3 margin. delta/2 is 375 mV at ss before
   attenuation, so an offset sigma of about 10 mV from two 1.0 um fingers a
   side is far inside the budget of one sixth of the margin. CG4 needs the
   1.5 um2 per device of the architecture.
@@ -107,8 +123,7 @@ Several sizes are unusual, for these reasons.
   and the threshold plate, the largest of the plates, sets the sense delay.
 * The squares are 1.5 um, the largest that two MIM rows allow in the 5.04 um
   row (TopMetal1 keeps 0.82 um from the edge and MIM.b holds the rows 0.6 um
-  apart). A smaller square left t near 1.0 V at tt on the extracted netlist,
-  where the pair runs close to its threshold.
+  apart), so that the parasitics of phi and t weigh less.
 
 Phases
 ------
@@ -150,8 +165,8 @@ The sense enable must follow the plates, so that the pair does not integrate
 their rise, and should follow them by no more than a margin. The bench
 ``benches/settle_maj3.py`` times each plate from E to the point where its
 remaining step moves phi or t by less than 5% of delta/2, and E to SE, on the
-extracted netlist. ``python -m benches.settle_maj3 --corner ss`` gave these
-figures, and ``--corner tt`` the second column.
+extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
+``--corner tt`` gave these figures at commit a57cd1d.
 
 .. list-table::
    :header-rows: 1
@@ -161,45 +176,119 @@ figures, and ``--corner tt`` the second column.
      - ss
      - tt
    * - slowest plate within 5% of delta/2 (PB)
-     - 292 ps
-     - 189 ps
+     - 293 ps
+     - 192 ps
    * - threshold plate within 5% of delta/2
-     - 280 ps
-     - 179 ps
+     - 286 ps
+     - 183 ps
    * - sense enable SE at half swing
-     - 334 ps
-     - 227 ps
+     - 353 ps
+     - 240 ps
 
-SE follows the slowest plate by 43 ps at ss. Two stages fewer would put SE at
+SE follows the slowest plate by 60 ps at ss. Two stages fewer would put SE at
 about 150 ps at ss, ahead of every plate, so four stages are kept. No second
 method checks the settling figure yet, and ``signoff/pending`` lists that.
 
 Layout
 ------
 
-The cell is 78 sites, 37.44 um, wide. The device row sets the width, with
-36 gate columns of hv devices at the 0.83 um contact pitch, and the capacitor
-arrays take 57 sites of it. Target and width are compared in
+The cell is 90 sites, 43.2 um, wide. The capacitor arrays set the width at 70
+sites, and the device row of 42 gate columns of hv devices at the 0.83 um
+contact pitch takes 42.8 um of it. The width is compared with its target in
 ``signoff/pending``.
 
-The row is a sequence of diffusion chains generated by ``ovtl.row``: the
-three input drivers under the phi array, the enable chain, the resets, the
-cross-coupled pair, the common-centroid input pair and the tail under the two
-node stacks, the output latch, and the threshold plate driver under the t
-array. Gates of one net in both bands share their poly, and a gate whose nMOS
-and pMOS differ is split into two poly contacts in the gap between the bands.
-Each net of more than one terminal runs on one Metal3 track over the cell,
-with Metal2 stubs down to its Via1 landings. The router keeps phi and t off
-tracks beside any switching net, and keeps S1 and S2 off tracks beside each
-other, SE and E. Pins sit on the site grid, gate pins on their poly contact
-pads and output pins on their drain straps.
+The row is a sequence of diffusion chains generated by ``ovtl.row``. From the
+left it holds the bias and input plate drivers under the phi array, the enable
+chain, the resets under the precharge devices, the cross-coupled pair, the
+common-centroid input pair and the tail under the two node stacks, the output
+latch, and the threshold plate driver under the t array. Gates of one net in
+both bands share their poly, and a gate whose nMOS and pMOS differ is split
+into two poly contacts in the gap between the bands.
+
+Each net of more than one terminal runs on horizontal tracks over the cell, on
+Metal3 or, where Metal3 is full, on Metal4, with Metal2 stubs down to its Via1
+landings. A net that finds no single track takes up to three tracks joined on
+Metal2 at a terminal. The router keeps phi and t off tracks beside, over or
+under any switching net, and keeps S1 and S2 off tracks beside each other and
+beside E, EB, SE and the plates, whose kick on one sense node as E rises would
+act as an offset. Where a net finds no track under these rules, the rules are
+dropped in that order for that net alone. Pins sit on the site grid, gate pins
+on their poly contact pads and output pins on their drain straps, which carry
+a free Via1 landing in each band.
 
 The capacitor arrays of ``ovtl.capacitors`` lie over the row, as
 ``doc/row_template.rst`` describes. Each island and each node ends on a
-Metal4 landing, which the row's wiring reaches from the net's Metal3 track,
-and the VSS island of the divider is tied to a VSS strap of the row in the
-same way. The LEF declares every shape on Metal2 to TopMetal1 as an
-obstruction, and the unlabelled Metal1 as well.
+Metal4 landing, which the row's wiring reaches from the net's track, and the
+VSS island of the divider is tied to a VSS strap of the row in the same way.
+The LEF declares every shape on Metal2 to TopMetal1 as an obstruction, and the
+unlabelled Metal1 as well.
+
+The extracted sense nodes are not fully alike. The netlist that
+``signoff extract`` writes at commit a57cd1d couples S2 to X1 by 1.3 fF where
+S1 couples to X2 by 0.1 fF, and phi to SE by 0.57 fF where t couples to SE by
+0.09 fF. Both favour one decision, by amounts that MAJ3's margin absorbs and
+that CG4's will not, so the CG4 layout needs a symmetric sense amplifier
+wiring.
+
+Performance
+-----------
+
+The bench ``function_maj3`` measures E to Q on the worst-case patterns with
+Q and QB each loaded by ten times the capacitance of input A, which it
+measures in the same run, h = 10 in the terms of the delay-model paper.
+``signoff sim signoff/ovtl_hv.toml function_maj3`` gave the extracted figures
+at commit a57cd1d, and the same command with ``--schematic`` the figures of
+the CDL netlist, which has no wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Netlist and corner
+     - Q rise
+     - Q fall
+     - input A
+     - load
+   * - extracted, tt
+     - 735 ps
+     - 715 ps
+     - 3.98 fF
+     - 39.8 fF
+   * - extracted, ss
+     - 1116 ps
+     - 1101 ps
+     - 3.79 fF
+     - 37.9 fF
+   * - CDL, tt
+     - 590 ps
+     - 539 ps
+     - 4.54 fF
+     - 45.4 fF
+   * - CDL, ss
+     - 877 ps
+     - 798 ps
+     - 4.35 fF
+     - 43.5 fF
+
+The two runs of the same bench agree in the order of the edges, and the
+extracted delays are 25 to 38% longer, the share of the wiring on the sense
+nodes, phi and t. The CDL input capacitance is higher because the
+schematic devices carry the kit's estimates of overlap and fringe. The slower
+extracted edge at tt, 735 ps, is 6.3 FO4 of the extracted INVX1
+(``doc/characterisation.rst``), against the target of 5 FO4.
+
+``signoff sim signoff/ovtl_hv.toml offset_maj3 --samples 30`` at commit
+a57cd1d resolved both worst-case patterns in all 30 mismatch samples at ss.
+The input-referred offset of the sense amplifier, found by a DC sweep of the
+pair with the sense nodes held at VDD, had a sigma of 13.7 mV and ranged from
+-24.5 to +31.6 mV. The worst-case margins at ss, from ``ovtl.study.worstcase``
+on the extracted netlist, are -259 and +345 mV, so one sixth of the smaller is
+43 mV. ``python -m benches.offset_maj3 --corner ss --seed 8 --cross-check``
+checked the DC sweep of sample 8 against a transient bisection of a trim on
+phi. The sweep gave +31.6 mV and the trim moved by +29.5 mV with mismatch, 7%
+apart. The same bisection finds the nominal extracted cell deciding at a trim
+of +29.4 mV, an offset of the layout that the DC sweep cannot see, and a
+difference of 6.7 mV between a previous result of 1 and of 0.
 
 Verification
 ------------
@@ -214,7 +303,9 @@ Verification
      - ``signoff run``, with MAJ3 against itself and every static cell in
        every flip
    * - function over every vector
-     - bench ``function_maj3``, specification row ``maj3_function``
+     - bench ``function_maj3``, specification row ``maj3_function``, at tt and
+       ss, with a repeated 0, a repeated 1, E low for 1 us and E high for 1 us,
+       from a DC start with E low, again at 125 C
    * - mismatch at ss
      - bench ``offset_maj3``, specification row ``maj3_yield``
    * - worst-case patterns
