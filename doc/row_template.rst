@@ -154,7 +154,10 @@ capacitor is two MIM squares, each with its own Vmim to TopMetal1. The Vmim
 is GDS layer 129/0, the layer of the kit's cmim cell, and is not TopVia1
 (125/0). The bottom plates of one input sit on one Metal5 island, and the top
 plates of one floating node are joined by one TopMetal1 plate. The second
-array is the mirror image of the first about the middle of the cell.
+array is the mirror image of the first about the middle of the cell. The
+table gives the least square, which the rule table holds. A cell may draw
+larger squares, and MAJ3 draws squares of 1.5 um, the largest whose two rows
+fit the row between the TopMetal1 keep-outs.
 
 ========================== ================ ==============================
 Item                       Value            Bound by
@@ -184,14 +187,15 @@ after an odd number of squares in either array. There a slot of one square
 is used, alternately in the top and the bottom row, and an island whose
 squares are split between such slots is bridged across the slot gap.
 
-The threshold array of MAJ3 cannot put PT on the upper row and VSS on the
-lower row, as the architecture first placed them, since that needs
-0.12 + 0.6 + 1.145 + 1.44 + 1.145 + 0.6 + 0.12 = 5.17 um of height. Drawn
-that way with the islands 0.24 um apart, the deck reports MIM.c on all six
-squares. The MAJ3 arrays use four slots instead. From the cell edge inward
-they hold two squares of PA, one of PB in the top row, one of PB in the
-bottom row and two of PC, and on the other side two squares of PT, one of PT
-in the top row, one of VSS in the bottom row and two of VSS.
+A threshold array cannot put the threshold plate on the upper row and VSS on
+the lower row, as the architecture first placed them, since with the least
+squares that needs 0.12 + 0.6 + 1.145 + 1.44 + 1.145 + 0.6 + 0.12 = 5.17 um of
+height. Drawn that way with the islands 0.24 um apart, the deck reports MIM.c
+on all six squares of a MAJ3 drawn without its bias unit. The MAJ3 arrays use
+four slots instead. From the cell edge inward they hold two squares each of
+the bias plate PU, PA, PB and PC, and on the other side two squares of PT,
+two more of PT, one of PT in the top row with one of VSS in the bottom row,
+and two of VSS.
 
 Each island is brought down by Via4 onto a Metal4 landing under one of its
 slots, off its squares, on the vertical track nearest the slot's middle.
@@ -201,7 +205,7 @@ stand side by side in the middle of the cell. The landings sit at half the
 row height, or as near it as an island of single squares allows. The wiring
 of the device row reaches each landing on Metal4 from the net's Metal3 track,
 and an island of VSS is tied in the same way to a VSS strap of the row. The
-MAJ3 arrays need 52 sites. The node stacks are not on tracks,
+MAJ3 arrays need 70 sites. The node stacks are not on tracks,
 as moving them there would take two sites more.
 
 Two gaps in the kit's decks bear on the arrays. The KLayout check of M5.e
