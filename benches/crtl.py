@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ovtl import cells, crtl, spice
-from ovtl.char import ports
+from ovtl.char import CharacteriseError, ports
 from ovtl.study import worstcase
 
 EDGE_NS = 0.1
@@ -25,6 +25,10 @@ TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 
 class BenchError(RuntimeError):
     pass
+
+
+# errors that end a CRTL bench with their message and exit status 1
+FAILURES = (spice.SpiceError, BenchError, worstcase.WorstCaseError, CharacteriseError, ValueError, KeyError, OSError)
 
 
 class Setting:

@@ -3,7 +3,6 @@ import sys
 
 from benches import crtl as bench
 from ovtl import crtl, spice
-from ovtl.char import CharacteriseError
 from ovtl.study import worstcase
 
 CELL = "ovtl_crtl_maj3"
@@ -136,8 +135,7 @@ def main():
                 for problem in problems:
                     print(f"{NAME}: {temperature:g} C, cycle {index + 1} ({cycle.part}, "
                           f"{worstcase.describe(cycle.vector)}, Q = {cycle.q}): {problem}", file=sys.stderr)
-    except (spice.SpiceError, bench.BenchError, worstcase.WorstCaseError, CharacteriseError, ValueError, KeyError,
-            OSError) as error:
+    except bench.FAILURES as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1
     print(f"errors = {errors}")

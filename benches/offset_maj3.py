@@ -6,7 +6,6 @@ from concurrent.futures import ThreadPoolExecutor
 
 from benches import crtl as bench
 from ovtl import crtl, spice
-from ovtl.char import CharacteriseError
 from ovtl.study import worstcase
 
 CELL = "ovtl_crtl_maj3"
@@ -255,8 +254,7 @@ def main():
         setting = bench.Setting(CELL, NAME, arguments.corner, arguments.seed)
         mismatch_on(setting)
         correct, values = simulate(setting)
-    except (spice.SpiceError, bench.BenchError, worstcase.WorstCaseError, CharacteriseError, ValueError, KeyError,
-            OSError) as error:
+    except bench.FAILURES as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1
     print(f"correct = {correct}")

@@ -371,6 +371,17 @@ def inverter_pairs(stages):
     return blocks
 
 
+def even_fingers(parameters, device, room):
+    """An even finger count from the cell's DEVICE_fingers and the finger width that it gives in nm."""
+    fingers = cells.count(parameters, f"{device}_fingers")
+    if fingers % 2:
+        raise ValueError(f"{parameters['name']}: the {device} needs an even number of fingers, not {fingers}")
+    finger = crtl.width(parameters, device) // fingers
+    if finger > room:
+        raise ValueError(f"{parameters['name']}: a {device} finger of {finger} nm does not fit the row")
+    return fingers, finger
+
+
 def crtl_blocks(parameters, table):
     design = table.design
     nmos_room = design["nmos_top"] - design["nmos_bottom"]
@@ -411,23 +422,13 @@ def crtl_blocks(parameters, table):
         Band(["VDD", "S1", "S2", "VDD"], [Gate("S2", cross[1]), Gate("SE", width("equaliser")), Gate("S1", cross[1])]),
     ))
     # the pair repeats the common centroid TH PHI PHI TH, and the tail takes an even number of fingers
-    pair_fingers = cells.count(parameters, "pair_fingers")
-    if pair_fingers % 2:
-        raise ValueError(f"{parameters['name']}: {pair_fingers} pair fingers a side make no common centroid")
-    finger = width("pair") // pair_fingers
-    if finger > nmos_room:
-        raise ValueError(f"{parameters['name']}: a pair finger of {finger} nm does not fit the row")
+    pair_fingers, finger = even_fingers(parameters, "pair", nmos_room)
     centroid = [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]
     repeats = pair_fingers // 2
     blocks.append(Block("pair", Band(["X2", "TAIL", "X1", "TAIL"] * repeats + ["X2"], centroid * repeats),
                         Band([None] * (4 * repeats + 1), [None] * (4 * repeats))))
 
-    tail_fingers = cells.count(parameters, "tail_fingers")
-    if tail_fingers % 2:
-        raise ValueError(f"{parameters['name']}: the tail needs an even number of fingers, not {tail_fingers}")
-    finger = width("tail") // tail_fingers
-    if finger > nmos_room:
-        raise ValueError(f"{parameters['name']}: a tail finger of {finger} nm does not fit the row")
+    tail_fingers, finger = even_fingers(parameters, "tail", nmos_room)
     nmos_nets = ["VSS", "TAIL"] * (tail_fingers // 2) + ["VSS"]
     blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers),
                         Band([None] * (tail_fingers + 1), [None] * tail_fingers)))
