@@ -480,7 +480,7 @@ def draw_crtl(drawing, parameters):
     probe = Row(Drawing(drawing.name, 0, table), crtl_blocks(parameters, table))
     site = table.design["site_width"]
     left = probe.edge + (drawing.width - probe.right) // 2 // site * site
-    row = Row(drawing, blocks, pins=[*parameters["inputs"], *parameters["outputs"]], left=left)
+    row = Row(drawing, blocks, left=left)
     row.draw_devices()
     row.draw_gates()
     terminals = row.draw_metal1()

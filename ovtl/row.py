@@ -73,23 +73,22 @@ class Terminal:
 @dataclass
 class Route:
     net: str
-    track: int
+    track: tuple
     left: int
     right: int
     stubs: list = field(default_factory=list)
 
 
 class Row:
-    """Chains of hv devices in the nMOS and pMOS bands, wired on Metal1 and over the cell on Metal2 and Metal3.
+    """Chains of hv devices in the nMOS and pMOS bands, wired on Metal1 here and over the cell by Wiring.
 
     Each block is a diffusion chain. Neighbouring blocks share a contact column where both bands
     carry the same nets, and break their diffusions elsewhere.
     """
 
-    def __init__(self, drawing, blocks, pins=(), left=None):
+    def __init__(self, drawing, blocks, left=None):
         self.drawing = drawing
         self.table = drawing.table
-        self.pins = set(pins)
         kit, design = self.table.kit, self.table.design
         self.half = kit["contact_size"] // 2
         self.step = self.half + kit["contact_to_gate"] + max(kit["nmos_length"], kit["pmos_length"]) // 2
@@ -104,10 +103,10 @@ class Row:
         for block in blocks:
             first = block.nmos.nets[0], block.pmos.nets[0]
             last = (columns[-1].nmos, columns[-1].pmos) if columns else None
+            shared = None
             if last and not block.pin and all(a == b or a is None or b is None for a, b in zip(first, last)):
                 # a band that one side leaves empty takes the other side's net
-                nets = [a if a is not None else b for a, b in zip(first, last)]
-                block.nmos.nets[0], block.pmos.nets[0] = nets
+                shared = tuple(a if a is not None else b for a, b in zip(first, last))
                 x = columns[-1].x
                 columns.pop()
             else:
@@ -116,7 +115,7 @@ class Row:
                 offset = self.pin_offset(block)
                 x += (site // 2 - (x + offset) % site) % site
             for index in range(len(block.nmos.gates) + 1):
-                nets = block.nmos.nets[index], block.pmos.nets[index]
+                nets = shared if index == 0 and shared else (block.nmos.nets[index], block.pmos.nets[index])
                 pin = block.pin if block.pin in nets else None
                 columns.append(Column("contact", x, *nets, pin=pin))
                 if index < len(block.nmos.gates):
