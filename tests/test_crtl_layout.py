@@ -1,0 +1,88 @@
+import pytest
+
+from ovtl import cells, circuit, crtl, layout, rules
+from ovtl.row import Terminal, Wiring, route_all
+
+CELL = "ovtl_crtl_maj3"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return rules.load()
+
+
+def changed(**values):
+    parameters = cells.load(CELL)
+    parameters["widths"] = dict(parameters["widths"])
+    for key, value in values.items():
+        if key in parameters["widths"]:
+            parameters["widths"][key] = value
+        else:
+            parameters[key] = value
+    return parameters
+
+
+def test_schematic_counts_by_hand(table):
+    # three inputs and one bias unit of two squares each, five squares on the threshold plate and
+    # three on VSS; three plate drivers of 6 devices, the threshold driver and the bias driver of 6,
+    # 8 enable devices, 2 resets, 10 in the sense amplifier and 12 in the latch
+    text = circuit.cdl(CELL, table)
+    squares = [line for line in text.splitlines() if "cap_cmim" in line]
+    assert len(squares) == 16
+    assert sum(" TH PT " in line for line in squares) == 5
+    assert sum(" TH VSS " in line for line in squares) == 3
+    assert sum(" PHI PU " in line for line in squares) == 2
+    assert sum(line.startswith("M") for line in text.splitlines()) == 5 * 6 + 8 + 2 + 10 + 12
+
+
+@pytest.mark.parametrize("values, message", [
+    ({"pair_fingers": 3}, "even number of fingers"),
+    ({"tail_fingers": 1}, "even number of fingers"),
+    ({"pair": 2.1, "pair_fingers": 2}, "does not fit the row"),
+    ({"sense_stages": 3}, "invert the sense enable"),
+    ({"threshold": 4}, "above the weight sum"),
+    ({"bias_units": -1}, "not a whole number"),
+    ({"bias_plate": ""}, "need a 'bias_plate'"),
+    ({"unit_capacitor": 1.502}, "off the 5 nm grid"),
+])
+def test_a_cell_past_a_limit_fails(table, values, message):
+    with pytest.raises(ValueError, match=message):
+        layout.crtl_width(changed(**values), table)
+
+
+def test_the_largest_pair_that_fits_draws(table):
+    assert layout.crtl_width(changed(pair=2.0, pair_fingers=2), table) > 0
+
+
+def test_a_square_too_large_for_two_rows_fails(table):
+    with pytest.raises(ValueError, match="do not fit a row"):
+        layout.crtl_width(changed(unit_capacitor=1.505), table)
+
+
+def test_the_threshold_sits_half_a_level_below(table):
+    # T = 2 with one bias unit: 2 + 1 - 1/2 = 2.5 units, five squares, on the threshold plate
+    driven, grounded = crtl.threshold_units(cells.load(CELL))
+    assert (driven, grounded) == (5, 3)
+
+
+def test_a_split_gate_leaves_its_column_one_way(table):
+    wiring = Wiring(table)
+    wiring.route("N", [Terminal("N", 1000, 1850, direction=-1), Terminal("N", 3000, 1850)])
+    (layer, y), = [route.track for route in wiring.routes]
+    assert y <= 1850
+
+
+def test_a_quiet_net_keeps_switching_nets_off_its_neighbours(table):
+    terminals = [Terminal("PHI", 1000, 2100), Terminal("PHI", 5000, 2100),
+                 Terminal("SE", 1000 + 830, 2100), Terminal("SE", 5000 + 830, 2100)]
+    wiring = route_all(table, terminals, quiet=["PHI"])
+    tracks = {route.net: route.track for route in wiring.routes}
+    assert tracks["PHI"][0] != tracks["SE"][0] or abs(tracks["PHI"][1] - tracks["SE"][1]) > table.design["track_pitch"]
+
+
+def test_a_net_that_finds_no_track_fails(table):
+    wiring = Wiring(table)
+    for layer, y in wiring.tracks:
+        wiring.runs[layer][y].append(("OTHER", 0, 100000))
+    with pytest.raises(ValueError, match="finds no free track"):
+        wiring.route("N", [Terminal("N", 1000, 2100), Terminal("N", 3000, 2100)])
