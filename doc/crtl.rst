@@ -56,11 +56,13 @@ number of bias units. After E rises, before attenuation by the parasitics,
 so the two nearest input sums, 1 and 2, lie delta/2 = VDD / (2 (n + b)) either
 side of t. With b = 1 that is VDD/8, and t is at 5/8 of VDD.
 
-The bias unit is there because the parasitics of phi and t are large beside
-the few units of MAJ3. Without it the extracted cell put t near 1.1 V at tt,
-a third of VDD, where the input pair runs close to its threshold, and the
-slower E to Q edge took about 950 ps. With it t sits near 1.5 V. This is the
-bias unit of the architecture's CRTL section, counted in n for delta, here
+The bias unit is there because the parasitics of phi and t, the input pair's
+gates among them, are large beside the few units of MAJ3. They attenuate t
+from half of VDD toward a third, where the input pair runs close to its
+threshold and the decision slows. ``signoff sim signoff/ovtl_hv.toml
+function_maj3`` on the layout of commit f6cff95, which had no bias unit and
+squares of 1.145 um, gave 1287 ps for the slower E to Q edge at tt. This is
+the bias unit of the architecture's CRTL section, counted in n for delta, here
 used to bring the attenuated t back toward mid-rail rather than a nominal t
 outside 0.4 to 0.6 VDD.
 
@@ -80,7 +82,7 @@ outside 0.4 to 0.6 VDD.
    * - weight capacitors
      - one unit of two cap_cmim squares of 1.5 um per unit of weight, and one
        bias unit
-     - phi, about 7.3 fF per unit
+     - phi, 7.2 fF per unit by the kit's cap_cmim model at typical
    * - threshold divider
      - five squares on the threshold plate, three on VSS
      - t at 5/8 of VDD before attenuation
@@ -112,8 +114,9 @@ schematic runs that set these sizes.
 Several sizes are unusual, for these reasons.
 
 * The input pair is sized for the MAJ3 margin. delta/2 is 375 mV at ss before
-  attenuation, so an offset sigma of about 10 mV from two 1.0 um fingers a
-  side is far inside the budget of one sixth of the margin. CG4 needs the
+  attenuation, and the kit's A_VT of 7 mV um over 0.9 um2 a side gives an
+  offset sigma of about 10 mV, far inside the budget of one sixth of the
+  margin. CG4 needs the
   1.5 um2 per device of the architecture.
 * The sense inverters are skewed, 0.3 um n against 1.0 um p, so that the
   falling sense node turns the output's pull-down on early.
@@ -185,8 +188,9 @@ extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
      - 353 ps
      - 240 ps
 
-SE follows the slowest plate by 60 ps at ss. Two stages fewer would put SE at
-about 150 ps at ss, ahead of every plate, so four stages are kept. No second
+SE follows the slowest plate by 60 ps at ss. With two stages fewer SE would
+follow E by the same two stages as the plate drivers and come ahead of the
+plates, so four stages are kept. No second
 method checks the settling figure yet, and ``signoff/pending`` lists that.
 
 Layout
