@@ -40,7 +40,7 @@ MACRO ovtl_crtl_maj3
   PIN E
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.0900 LAYER Metal1 ;
+    ANTENNAGATEAREA 7.0400 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 13.55 1.925 13.81 2.275 ;
@@ -49,7 +49,7 @@ MACRO ovtl_crtl_maj3
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.9240 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.1355 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 30.4 0.64 30.56 0.965 ;
@@ -64,7 +64,7 @@ MACRO ovtl_crtl_maj3
   PIN QB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.2115 LAYER Metal1 ;
+    ANTENNADIFFAREA 1.1355 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 32.8 1.025 32.96 1.16 ;

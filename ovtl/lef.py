@@ -75,14 +75,29 @@ class Abstract:
     def net_region(self, net):
         return db.Region([polygon for name, polygon in self.nets if name == net])
 
+    def wired(self, net):
+        """The Metal1 of a pin and all Metal1 that vias and Metal2 to Metal4 join to it."""
+        stack = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+        shapes = {layer: self.region(layer).merged() for layer in stack}
+        found = {layer: db.Region() for layer in stack}
+        found["Metal1"] = self.net_region(net)
+        count = -1
+        while count != sum(region.count() for region in found.values()):
+            count = sum(region.count() for region in found.values())
+            for lower, upper in zip(stack, stack[1:]):
+                found[upper] = shapes[upper].interacting(found[lower]) + found[upper]
+                found[lower] = shapes[lower].interacting(found[upper]) + found[lower]
+            found = {layer: region.merged() for layer, region in found.items()}
+        return found["Metal1"]
+
     def gate_area(self, net):
-        """Gate area under the poly that a contact below this net's Metal1 reaches."""
-        contacts = self.region("Cont") & self.net_region(net)
+        """Gate area under the poly that a contact below this net's wired Metal1 reaches."""
+        contacts = self.region("Cont") & self.wired(net)
         poly = self.region("GatPoly").merged().interacting(contacts)
         return (poly & self.region("Activ")).area()
 
     def diffusion_area(self, net):
-        contacts = self.region("Cont") & self.net_region(net)
+        contacts = self.region("Cont") & self.wired(net)
         diffusion = (self.region("Activ") - self.region("GatPoly")).merged()
         return diffusion.interacting(contacts).area()
 
