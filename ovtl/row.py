@@ -507,10 +507,8 @@ class Wiring:
                         if second != first and self.fits(net, second, rest, strict, separate):
                             return [(first, near), (second, rest)]
 
-                    # the rest takes turns of its own, on tracks held apart from this part's
-                    self.runs[first[0]][first[1]].append((net, *self.segment([terminal.x for terminal in near])))
+                    # the rest takes turns of its own, on any track but this part's
                     found = self.dogleg(net, rest, strict, separate, turns - 1, first)
-                    self.runs[first[0]][first[1]].pop()
                     if found:
                         return [(first, near), *found]
         return None
