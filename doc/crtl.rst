@@ -31,7 +31,7 @@ Pins
      - data, weight 1 each, sampled at the rising edge of E
    * - E
      - input
-     - enable; low is the equalise phase, high the evaluate phase
+     - enable, low for the equalise phase and high for the evaluate phase
    * - Q, QB
      - output
      - the threshold function and its complement, held through equalise
@@ -75,8 +75,8 @@ outside 0.4 to 0.6 VDD.
      - Role
    * - plate drivers
      - NAND 1.0 um n and p, inverter 1.0 um n and 1.6 um p per unit of
-       weight; the threshold plate's NAND and inverter have three fingers,
-       the bias plate's one
+       weight, with three fingers of each in the threshold plate's driver and
+       one in the bias plate's
      - hold the plates at VSS during equalise, drive them to the inputs after
        E rises
    * - weight capacitors
@@ -108,16 +108,14 @@ resolved, which is the role of M10 and M11 in the paper's gate, so the cell
 draws no static current in either phase. The inner nodes X1 and X2 between
 the cross-coupled nMOS and the pair are not precharged. They are reset to one
 threshold below VDD through the cross-coupled nMOS while both sense nodes are
-high, and a precharge device on them added capacitance and delay in the
-schematic runs that set these sizes.
+high, so a precharge device on them would only add capacitance to them.
 
 Several sizes are unusual, for these reasons.
 
 * The input pair is sized for the MAJ3 margin. delta/2 is 375 mV at ss before
   attenuation, and the kit's A_VT of 7 mV um over 0.9 um2 a side gives an
   offset sigma of about 10 mV, far inside the budget of one sixth of the
-  margin. CG4 needs the
-  1.5 um2 per device of the architecture.
+  margin. CG4 needs the 1.5 um2 per device of the architecture.
 * The sense inverters are skewed, 0.3 um n against 1.0 um p, so that the
   falling sense node turns the output's pull-down on early.
 * The precharge and equaliser devices are 0.3 um and the cross-coupled pMOS
@@ -169,7 +167,7 @@ their rise, and should follow them by no more than a margin. The bench
 ``benches/settle_maj3.py`` times each plate from E to the point where its
 remaining step moves phi or t by less than 5% of delta/2, and E to SE, on the
 extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
-``--corner tt`` gave these figures at commit a57cd1d.
+``--corner tt`` gave these figures at commit 2f80b67.
 
 .. list-table::
    :header-rows: 1
@@ -184,14 +182,17 @@ extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
    * - threshold plate within 5% of delta/2
      - 286 ps
      - 183 ps
+   * - bias plate within 5% of delta/2
+     - 269 ps
+     - 175 ps
    * - sense enable SE at half swing
      - 353 ps
      - 240 ps
 
 SE follows the slowest plate by 60 ps at ss. With two stages fewer SE would
 follow E by the same two stages as the plate drivers and come ahead of the
-plates, so four stages are kept. No second
-method checks the settling figure yet, and ``signoff/pending`` lists that.
+plates, so four stages are kept. No second method checks the settling figure
+yet, and ``signoff/pending`` lists that.
 
 Layout
 ------

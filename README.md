@@ -53,21 +53,22 @@ uses, builds the library stage by stage, runs `make check`, and prints the
 time of each stage and the open items in `signoff/pending`.
 
 The table gives the stage times of two runs of `.ci/run` on clean clones of
-commit 36fb13a with an empty HOME, on an eight-core machine, once with all
+commit 2f80b67 with an empty HOME, on an eight-core machine, once with all
 cores and once pinned to two cores (`taskset -c 0,1 .ci/run`). The Python
-packages were downloaded afresh in both runs.
+packages were downloaded afresh in both runs. The `signoff run` stage holds
+the MAJ3 function bench and 30 mismatch samples of its offset bench.
 
 | stage | all cores | two cores |
 |---|---|---|
 | system packages | 0 s | 0 s |
-| Python packages | 38 s | 33 s |
+| Python packages | 40 s | 40 s |
 | layout, CDL and LEF | 1 s | 1 s |
-| extraction | 4 s | 5 s |
-| characterisation at every corner | 47 s | 157 s |
-| Verilog from the tt Liberty | 1 s | 1 s |
-| tests | 36 s | 31 s |
-| `signoff run` | 18 s | 55 s |
-| whole run | 145 s | 283 s |
+| extraction | 6 s | 7 s |
+| characterisation at every corner | 46 s | 167 s |
+| Verilog from the tt Liberty | 2 s | 2 s |
+| tests | 32 s | 31 s |
+| `signoff run` | 167 s | 371 s |
+| whole run | 294 s | 619 s |
 
 ## Sign-off
 
