@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ovtl import cells, crtl, spice
-from ovtl.char import CharacteriseError, ports
+from ovtl.char import CharacteriseError, instance, ports
 from ovtl.study import worstcase
 
 EDGE_NS = 0.1
@@ -55,11 +55,7 @@ class Setting:
         self.order = ports(self.netlist, cell)
 
     def instance(self, name, nets, cell=None, order=None):
-        order = order or self.order
-        missing = [port for port in order if port not in nets]
-        if missing:
-            raise BenchError(f"{self.cell}: no net for port {', '.join(missing)}")
-        return f"{name} {' '.join(nets[port] for port in order)} {cell or self.cell}"
+        return instance(name, cell or self.cell, order or self.order, nets)
 
 
 def function(weights, threshold, vector):
