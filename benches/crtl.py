@@ -290,14 +290,7 @@ def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
 
     Gives the text of the subcircuit CELL_probed and the ports that it adds after the cell's own: phi_gate, th_gate,
     phi, t and the given inner nets. A deck may then tie each gate port back to its node, or drive them apart."""
-    lines = []
-    for place, line in enumerate(text.splitlines(), 1):
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"netlist line {place} continues nothing")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = [line for _, line in worstcase.joined(text)]
 
     starts = [index for index, line in enumerate(lines)
               if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]

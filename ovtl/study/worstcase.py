@@ -190,7 +190,8 @@ def nominal(weights, threshold, side, law=None, bias=0):
     return Network("phi", "t", plates, "threshold_plate", capacitors, ["bias_plate"] if bias else [])
 
 
-def _lines(text):
+def joined(text):
+    """Lines of a netlist with their continuations joined, each with the number of its first line."""
     lines = []
     for place, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
@@ -203,7 +204,7 @@ def _lines(text):
 
 
 def _capacitors(path, cell):
-    lines = _lines(_read(path))
+    lines = joined(_read(path))
     starts = [index for index, (_, line) in enumerate(lines)
               if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
     if len(starts) != 1:
