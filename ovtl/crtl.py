@@ -200,15 +200,15 @@ def transistors(parameters):
     driven, _ = threshold_units(parameters)
     devices = []
     for pin, weight in weights(parameters).items():
-        devices += plate_driver(parameters, pin, pin, plates[pin], weight)
+        devices += plate_driver(parameters, pin, pin, plates[pin], weight, gate_fingers(parameters, weight, False))
 
-    # the threshold plate's driver is the input drivers' gate with its data tied high, and its
-    # NAND grows with the driver, since E is no data pin and the threshold plate sets the sense delay
+    # the threshold plate's driver is the input drivers' gate with its data tied high
     fingers = plate_fingers(parameters)
-    devices += plate_driver(parameters, "T", "VDD", threshold_plate, fingers, fingers)
+    devices += plate_driver(parameters, "T", "VDD", threshold_plate, fingers, gate_fingers(parameters, fingers, True))
     if bias_units(parameters):
         fingers = bias_units(parameters)
-        devices += plate_driver(parameters, "U", "VDD", bias_plate(parameters), fingers, fingers)
+        devices += plate_driver(parameters, "U", "VDD", bias_plate(parameters), fingers,
+                                gate_fingers(parameters, fingers, True))
     devices += enable_chain(parameters)
     reset = width(parameters, "reset")
     devices += [
@@ -226,6 +226,18 @@ def square_side(parameters, table):
     if side % table.kit["grid"]:
         raise ValueError(f"{parameters['name']}: unit capacitor side {side} nm is off the {table.kit['grid']} nm grid")
     return side
+
+
+def gate_fingers(parameters, fingers, tied):
+    """NAND fingers of a plate driver of the given driver fingers.
+
+    With driver_fanout set, every NAND drives that many driver fingers or fewer, so the input and
+    threshold plates move alike. Without it, an input's NAND has one finger and a NAND whose data
+    is tied high has one finger per driver finger.
+    """
+    if "driver_fanout" not in parameters:
+        return fingers if tied else 1
+    return math.ceil(fingers / cells.count(parameters, "driver_fanout"))
 
 
 def plate_fingers(parameters):

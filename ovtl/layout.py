@@ -392,9 +392,11 @@ def crtl_blocks(parameters, table):
     # bias and input plate drivers under the phi array
     bias = crtl.bias_units(parameters)
     if bias:
-        blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias, bias))
+        blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias,
+                                   crtl.gate_fingers(parameters, bias, True)))
     for pin, weight in crtl.weights(parameters).items():
-        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight, 1))
+        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight,
+                                   crtl.gate_fingers(parameters, weight, False)))
 
     # enable chain, with E on the first stage
     enable = parameters["enable"]
@@ -446,7 +448,8 @@ def crtl_blocks(parameters, table):
 
     # threshold plate driver under the t array
     fingers = crtl.plate_fingers(parameters)
-    blocks.append(driver_block(parameters, table, "T", "VDD", threshold_plate, fingers, fingers))
+    blocks.append(driver_block(parameters, table, "T", "VDD", threshold_plate, fingers,
+                               crtl.gate_fingers(parameters, fingers, True)))
     return blocks
 
 
@@ -470,6 +473,21 @@ def crtl_width(parameters, table):
     site = table.design["site_width"]
     side = crtl.square_side(parameters, table)
     return max(snap(row.right, site), capacitors.sites(crtl_arrays(parameters), table, side) * site)
+
+
+def planned_tracks(parameters, table):
+    """The cell's [tracks] table, net to layer and track number from the lowest, as layer and height in nm."""
+    plan = parameters.get("tracks", {})
+    if not isinstance(plan, dict):
+        raise ValueError(f"{parameters['name']}: 'tracks' is not a table of nets")
+    design = table.design
+    tracks = {}
+    for net, place in plan.items():
+        if not (isinstance(place, list) and len(place) == 2 and place[0] in ("Metal3", "Metal4")
+                and isinstance(place[1], int) and not isinstance(place[1], bool) and place[1] >= 0):
+            raise ValueError(f"{parameters['name']}: track of {net} = {place!r} is not [Metal3 or Metal4, number]")
+        tracks[net] = (place[0], design["first_track_y"] + place[1] * design["track_pitch"])
+    return tracks
 
 
 def draw_crtl(drawing, parameters):
@@ -496,10 +514,11 @@ def draw_crtl(drawing, parameters):
     moving = [parameters["enable"], "EB", "SE", threshold_plate, *plates.values()]
     if crtl.bias_units(parameters):
         moving.append(crtl.bias_plate(parameters))
-    apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2") for net in moving]
+    apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2", phi, threshold_node) for net in moving]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
-    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings).draw(drawing)
+    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings,
+              planned=planned_tracks(parameters, table)).draw(drawing)
     return array
 
 

@@ -496,8 +496,9 @@ class Wiring:
                         return None
                     if first == previous or not self.fits(net, first, near, strict, separate):
                         continue
-                    # the join leaves from the terminal nearest the rest that may run either way
-                    free = [terminal for terminal in near if terminal.direction == 0]
+                    # the join leaves from the terminal nearest the rest that may run either way, and
+                    # never from a stack's landing, whose riser has no via down to the join
+                    free = [terminal for terminal in near if terminal.direction == 0 and terminal.layer != "Metal4"]
                     if not free:
                         break
                     edge = free[-1] if near[0].x < far[0].x else free[0]
@@ -529,6 +530,14 @@ class Wiring:
                 return
         raise ValueError(f"net {net} finds no free track on Metal3 or Metal4")
 
+    def route_on(self, net, terminals, track):
+        """A planned track, which only needs room; the plan answers for what runs beside it."""
+        if track not in self.tracks:
+            raise ValueError(f"net {net} is planned on {track[0]} at {track[1]} nm, which is no track")
+        if not self.fits(net, track, terminals, strict=False, separate=False):
+            raise ValueError(f"net {net} does not fit its planned track on {track[0]} at {track[1]} nm")
+        self.place(net, track, terminals)
+
     def draw(self, drawing):
         kit = self.table.kit
         half1, half2, half3 = self.via_half, kit["via2_size"] // 2, kit["via3_size"] // 2
@@ -558,16 +567,20 @@ class Wiring:
                 drawing.box("Metal1", x - land_x, terminal.y - land_y, x + land_x, terminal.y + land_y)
 
 
-def route_all(table, terminals, quiet=(), apart=(), landings=()):
-    """Tracks for each net of two or more terminals; the quiet nets go first, then those with terminals that
-    may leave in one direction only, then the longest."""
+def route_all(table, terminals, quiet=(), apart=(), landings=(), planned=None):
+    """Tracks for each net of two or more terminals; the nets of planned go first on their tracks, then the
+    quiet nets, then those with terminals that may leave in one direction only, then the longest."""
+    planned = planned or {}
     nets = {}
     for terminal in terminals:
         nets.setdefault(terminal.net, []).append(terminal)
     wiring = Wiring(table, quiet, apart, landings)
     order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1),
-                   key=lambda net: (net not in wiring.quiet, -sum(t.direction != 0 for t in nets[net]),
+                   key=lambda net: (net not in planned, net not in wiring.quiet, -sum(t.direction != 0 for t in nets[net]),
                                     min(t.x for t in nets[net]) - max(t.x for t in nets[net]), -len(nets[net]), net))
     for net in order:
-        wiring.route(net, nets[net])
+        if net in planned:
+            wiring.route_on(net, nets[net], planned[net])
+        else:
+            wiring.route(net, nets[net])
     return wiring

@@ -1,0 +1,214 @@
+* written by python -m ovtl.circuit from cells/ovtl_crtl_cg4.toml
+.SUBCKT ovtl_crtl_cg4 A0 B0 A1 B1 A2 B2 A3 B3 E Q QB VDD VSS
+*.PININFO A0:I B0:I A1:I B1:I A2:I B2:I A3:I B3:I E:I Q:O QB:O VDD:B VSS:B
+MNGA0A PA0_N E GA0_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA0B GA0_X A0 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA0A PA0_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA0B PA0_N A0 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDA0 PA0 PA0_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDA0 PA0 PA0_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGB0A PB0_N E GB0_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB0B GB0_X B0 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB0A PB0_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB0B PB0_N B0 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDB0 PB0 PB0_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPDB0 PB0 PB0_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGA1A PA1_N E GA1_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA1B GA1_X A1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA1A PA1_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA1B PA1_N A1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDA1 PA1 PA1_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPDA1 PA1 PA1_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNGB1A PB1_N E GB1_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB1B GB1_X B1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB1A PB1_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB1B PB1_N B1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDB1 PB1 PB1_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPDB1 PB1 PB1_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNGA2A PA2_N E GA2_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA2B GA2_X A2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA2A PA2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA2B PA2_N A2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDA2 PA2 PA2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPDA2 PA2 PA2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
+MNGB2A PB2_N E GB2_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB2B GB2_X B2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB2A PB2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB2B PB2_N B2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNDB2 PB2 PB2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPDB2 PB2 PB2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
+MNGA3A PA3_N E GA3_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MNGA3B GA3_X A3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPGA3A PA3_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPGA3B PA3_N A3 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNDA3 PA3 PA3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
+MPDA3 PA3 PA3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
+MNGB3A PB3_N E GB3_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MNGB3B GB3_X B3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPGB3A PB3_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPGB3B PB3_N B3 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNDB3 PB3 PB3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
+MPDB3 PB3 PB3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
+MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=16u l=0.45u ng=16
+MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=25.6u l=0.4u ng=16
+MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED3 ED3 ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED3 ED3 ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED4 ED4 ED3 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED4 ED4 ED3 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED5 SE ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED5 SE ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNPHI X1 PHI TAIL VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=1
+MNTH X2 TH TAIL VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=1
+MNTAIL TAIL SE VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=1
+MPPS1 S1 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPPS2 S2 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPEQ S1 SE S2 VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MNS1B S1B S1 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPS1B S1B S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNS2B S2B S2 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPS2B S2B S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPQ Q S1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNQ Q S2B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPQB QB S2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNQB QB S1B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNKQ Q QB VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPKQ Q QB VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MNKQB QB Q VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
+MPKQB QB Q VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+XC0 PHI PA0 cap_cmim w=1.15u l=1.15u m=1
+XC1 PHI PA0 cap_cmim w=1.15u l=1.15u m=1
+XC2 PHI PB0 cap_cmim w=1.15u l=1.15u m=1
+XC3 PHI PB0 cap_cmim w=1.15u l=1.15u m=1
+XC4 PHI PA1 cap_cmim w=1.15u l=1.15u m=1
+XC5 PHI PA1 cap_cmim w=1.15u l=1.15u m=1
+XC6 PHI PA1 cap_cmim w=1.15u l=1.15u m=1
+XC7 PHI PA1 cap_cmim w=1.15u l=1.15u m=1
+XC8 PHI PB1 cap_cmim w=1.15u l=1.15u m=1
+XC9 PHI PB1 cap_cmim w=1.15u l=1.15u m=1
+XC10 PHI PB1 cap_cmim w=1.15u l=1.15u m=1
+XC11 PHI PB1 cap_cmim w=1.15u l=1.15u m=1
+XC12 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC13 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC14 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC15 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC16 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC17 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC18 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC19 PHI PA2 cap_cmim w=1.15u l=1.15u m=1
+XC20 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC21 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC22 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC23 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC24 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC25 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC26 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC27 PHI PB2 cap_cmim w=1.15u l=1.15u m=1
+XC28 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC29 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC30 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC31 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC32 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC33 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC34 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC35 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC36 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC37 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC38 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC39 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC40 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC41 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC42 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC43 PHI PA3 cap_cmim w=1.15u l=1.15u m=1
+XC44 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC45 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC46 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC47 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC48 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC49 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC50 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC51 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC52 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC53 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC54 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC55 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC56 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC57 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC58 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC59 PHI PB3 cap_cmim w=1.15u l=1.15u m=1
+XC60 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC61 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC62 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC63 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC64 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC65 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC66 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC67 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC68 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC69 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC70 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC71 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC72 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC73 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC74 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC75 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC76 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC77 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC78 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC79 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC80 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC81 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC82 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC83 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC84 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC85 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC86 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC87 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC88 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC89 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC90 TH PT cap_cmim w=1.15u l=1.15u m=1
+XC91 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC92 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC93 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC94 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC95 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC96 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC97 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC98 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC99 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC100 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC101 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC102 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC103 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC104 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC105 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC106 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC107 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC108 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC109 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC110 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC111 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC112 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC113 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC114 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC115 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC116 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC117 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC118 TH VSS cap_cmim w=1.15u l=1.15u m=1
+XC119 TH VSS cap_cmim w=1.15u l=1.15u m=1
+.ENDS
