@@ -65,20 +65,24 @@ MNED3 ED3 ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED3 ED3 ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED4 ED4 ED3 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED4 ED4 ED3 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED5 SE ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED5 SE ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
-MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
-MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNED5 ED5 ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED5 ED5 ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED6 ED6 ED5 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED6 ED6 ED5 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED7 SE ED6 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED7 SE ED6 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1
+MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1
+MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=1
+MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=1
 MNPHI X1 PHI TAIL VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=1
 MNTH X2 TH TAIL VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=1
 MNTAIL TAIL SE VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=1
-MPPS1 S1 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
-MPPS2 S2 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
-MPEQ S1 SE S2 VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPPS1 S1 SE VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPPS2 S2 SE VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPEQ S1 SE S2 VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
 MNS1B S1B S1 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPS1B S1B S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNS2B S2B S2 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1

@@ -1,3 +1,4 @@
+import dataclasses
 import datetime
 from dataclasses import dataclass
 
@@ -382,6 +383,27 @@ def even_fingers(parameters, device, room):
     return fingers, finger
 
 
+def cross_block(parameters):
+    """The cross-coupled pair, each side mirrored about the equaliser, in cross_fingers fingers a side.
+
+    Each side runs from its outer edge to the middle, the nMOS from its X node and the pMOS so that
+    the sense node meets the equaliser."""
+    fingers = cells.count(parameters, "cross_fingers") if "cross_fingers" in parameters else 1
+    nmos, pmos = (crtl.width(parameters, key) // fingers for key in ("cross_nmos", "cross_pmos"))
+
+    def side(first, second, length):
+        return [first if index % 2 == 0 else second for index in range(length)]
+
+    nmos_nets, pmos_nets = [], []
+    for x_node, node in (("X1", "S1"), ("X2", "S2")):
+        nmos_nets.append(side(x_node, node, fingers + 1))
+        pmos_nets.append(side(node, "VDD", fingers + 1)[::-1])
+    nmos_gates = [Gate("S2", nmos)] * fingers + [None] + [Gate("S1", nmos)] * fingers
+    pmos_gates = [Gate("S2", pmos)] * fingers + [Gate("SE", crtl.width(parameters, "equaliser"))] + [Gate("S1", pmos)] * fingers
+    return Block("cross", Band(nmos_nets[0] + nmos_nets[1][::-1], nmos_gates),
+                 Band(pmos_nets[0] + pmos_nets[1][::-1], pmos_gates))
+
+
 def crtl_blocks(parameters, table):
     design = table.design
     nmos_room = design["nmos_top"] - design["nmos_bottom"]
@@ -394,11 +416,17 @@ def crtl_blocks(parameters, table):
     if bias:
         blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias,
                                    crtl.gate_fingers(parameters, bias, True)))
-    for pin, weight in crtl.weights(parameters).items():
-        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight,
-                                   crtl.gate_fingers(parameters, weight, False)))
+    drivers = [driver_block(parameters, table, pin, pin, plates[pin], weight, crtl.gate_fingers(parameters, weight, False))
+               for pin, weight in crtl.weights(parameters).items()]
 
-    # enable chain, with E on the first stage
+    # Enable chain, with E on the first stage. A cell may put it among the input drivers, after the driver
+    # of enable_after, to keep the delay stages away from the floating nodes' stacks in the middle.
+    weights = list(crtl.weights(parameters))
+    after = parameters.get("enable_after", weights[-1])
+    if after not in weights:
+        raise ValueError(f"{parameters['name']}: enable_after '{after}' is no weighted input")
+    place = weights.index(after) + 1
+    blocks += drivers[:place]
     enable = parameters["enable"]
     stages = [(enable, "EB", width("enable_nmos"), width("enable_pmos"))]
     previous = "EB"
@@ -409,20 +437,14 @@ def crtl_blocks(parameters, table):
         previous = output
     enable_blocks = inverter_pairs(stages)
     enable_blocks[0].pin = enable
-    blocks += enable_blocks
+    blocks += enable_blocks + drivers[place:]
 
     # resets of phi and t under the precharge of the sense nodes
     reset, precharge = Gate("EB", width("reset")), Gate("SE", width("precharge"))
     blocks.append(Block("resets", Band([phi, "VSS", threshold_node], [reset, reset]),
                         Band(["S1", "VDD", "S2"], [precharge, precharge])))
 
-    # cross-coupled pair over the input pair, drawn as a common centroid
-    cross = width("cross_nmos"), width("cross_pmos")
-    blocks.append(Block(
-        "cross",
-        Band(["X1", "S1", "S2", "X2"], [Gate("S2", cross[0]), None, Gate("S1", cross[0])]),
-        Band(["VDD", "S1", "S2", "VDD"], [Gate("S2", cross[1]), Gate("SE", width("equaliser")), Gate("S1", cross[1])]),
-    ))
+    blocks.append(cross_block(parameters))
     # the pair repeats the common centroid TH PHI PHI TH, and the tail takes an even number of fingers
     pair_fingers, finger = even_fingers(parameters, "pair", nmos_room)
     centroid = [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]
@@ -517,9 +539,34 @@ def draw_crtl(drawing, parameters):
     apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2", phi, threshold_node) for net in moving]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
+    planned = planned_tracks(parameters, table)
+    terminals += shields(parameters, table, row, terminals, planned)
     route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings,
-              planned=planned_tracks(parameters, table)).draw(drawing)
+              planned=planned).draw(drawing)
     return array
+
+
+def shields(parameters, table, row, terminals, planned):
+    """Terminals of the VSS runs on the Metal3 tracks listed in shields, which span the sense amplifier
+    and reach the VSS rail at both ends, each end on a strap of its own. Each run is named apart from VSS
+    so that it takes a track of its own, and it is added to planned."""
+    numbers = parameters.get("shields", [])
+    if not isinstance(numbers, list) or not all(isinstance(number, int) and not isinstance(number, bool)
+                                                and number >= 0 for number in numbers):
+        raise ValueError(f"{parameters['name']}: 'shields' = {numbers!r} is not a list of track numbers")
+    phi, threshold_node, _, _ = crtl.nets(parameters)
+    nets = {phi, threshold_node, "X1", "X2", "TAIL", "S1", "S2", "SE"}
+    sense = [terminal.x for terminal in terminals if terminal.net in nets and terminal.layer != "Metal4"]
+    design = table.design
+    added, taken = [], set()
+    for number in numbers:
+        net = f"VSS shield {number}"
+        planned[net] = ("Metal3", design["first_track_y"] + number * design["track_pitch"])
+        for near in (min(sense), max(sense)):
+            terminal = row.rail_terminal("VSS", near, taken)
+            taken.add(terminal.x)
+            added.append(dataclasses.replace(terminal, net=net))
+    return added
 
 
 GENERATORS = {
