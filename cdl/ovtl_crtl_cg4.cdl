@@ -25,34 +25,34 @@ MPGB1A PB1_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MPGB1B PB1_N B1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDB1 PB1 PB1_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MPDB1 PB1 PB1_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
-MNGA2A PA2_N E GA2_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGA2B GA2_X A2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPGA2A PA2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGA2B PA2_N A2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGA2A PA2_N E GA2_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MNGA2B GA2_X A2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPGA2A PA2_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPGA2B PA2_N A2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
 MNDA2 PA2 PA2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
 MPDA2 PA2 PA2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
-MNGB2A PB2_N E GB2_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGB2B GB2_X B2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPGB2A PB2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGB2B PB2_N B2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGB2A PB2_N E GB2_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MNGB2B GB2_X B2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPGB2A PB2_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPGB2B PB2_N B2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
 MNDB2 PB2 PB2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
 MPDB2 PB2 PB2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
-MNGA3A PA3_N E GA3_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MNGA3B GA3_X A3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPGA3A PA3_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPGA3B PA3_N A3 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNGA3A PA3_N E GA3_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MNGA3B GA3_X A3 VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPGA3A PA3_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MPGA3B PA3_N A3 VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
 MNDA3 PA3 PA3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
 MPDA3 PA3 PA3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
-MNGB3A PB3_N E GB3_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MNGB3B GB3_X B3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPGB3A PB3_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPGB3B PB3_N B3 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNGB3A PB3_N E GB3_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MNGB3B GB3_X B3 VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPGB3A PB3_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MPGB3B PB3_N B3 VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
 MNDB3 PB3 PB3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
 MPDB3 PB3 PB3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
-MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
-MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
+MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
+MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
+MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
 MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=16u l=0.45u ng=16
 MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=25.6u l=0.4u ng=16
 MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
@@ -65,12 +65,8 @@ MNED3 ED3 ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED3 ED3 ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED4 ED4 ED3 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED4 ED4 ED3 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED5 ED5 ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED5 ED5 ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED6 ED6 ED5 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED6 ED6 ED5 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED7 SE ED6 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED7 SE ED6 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED5 SE ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED5 SE ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1
