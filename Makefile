@@ -3,12 +3,13 @@ VENV := .venv
 RUN := $(VENV)/bin/python
 SOURCES := $(wildcard ovtl/*.py) $(wildcard cells/*.toml) tech/rules.toml
 CHARACTERISER := ovtl/char.py ovtl/spice.py $(wildcard ovtl/templates/*.j2) signoff/ovtl_hv.limits.toml
+STATIC := ovtl/study/static_cg.py ovtl/study/static_cg.toml ovtl/row.py ovtl/layout.py cells/ovtl_invx1.toml tech/rules.toml
 
 .PHONY: all views extract liberty verilog install check test clean
 
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; echo "== $(1) took $$(($$(date +%s) - start)) s"; exit $$status
 
-all: verilog install
+all: verilog install build/static.stamp
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -16,7 +17,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 views: build/views.stamp
-extract: build/extracted.stamp
+extract: build/extracted.stamp build/static.stamp
 liberty: build/lib.stamp
 verilog: build/verilog.stamp
 
@@ -33,6 +34,12 @@ KIT_CELLS := sg13g2_inv_1 sg13g2_inv_4
 build/extracted.stamp: build/views.stamp
 	signoff extract signoff/ovtl_hv.toml
 	signoff extract signoff/ovtl_hv.toml $(KIT_CELLS)
+	touch $@
+
+# the static carry-generate of bench compare_cg4, a study that is no cell of the library
+build/static.stamp: $(VENV)/ready $(STATIC)
+	$(RUN) -m ovtl.study.static_cg --out build/static
+	signoff extract signoff/static_cg.toml
 	touch $@
 
 build/lib.stamp: build/extracted.stamp $(CHARACTERISER)
@@ -54,8 +61,9 @@ install: verilog
 test: $(VENV)/ready
 	$(RUN) -m pytest -q tests
 
-check: verilog $(VENV)/ready
+check: verilog build/static.stamp $(VENV)/ready
 	@$(call timed,tests,$(RUN) -m pytest -q tests)
+	@$(call timed,signoff run of the static carry-generate,signoff run signoff/static_cg.toml)
 	@$(call timed,signoff run,signoff run signoff/ovtl_hv.toml)
 
 clean:

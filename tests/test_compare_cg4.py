@@ -1,0 +1,330 @@
+import numpy as np
+import pytest
+
+from benches import compare_cg4 as compare
+from benches import crtl as bench
+from benches import static_cg as static
+from ovtl.char import CharacteriseError
+from ovtl.study import search, static_cg
+
+CG4 = {"A0": 1, "B0": 1, "A1": 2, "B1": 2, "A2": 4, "B2": 4, "A3": 8, "B3": 8}
+ZEROS = dict.fromkeys(CG4, 0)
+ONES = dict.fromkeys(CG4, 1)
+ABOVE = ZEROS | {"A2": 1, "B2": 1, "B3": 1}
+BELOW = ONES | {"A0": 0, "A1": 0, "A2": 0, "B3": 0}
+VDD = 3.3
+
+
+# bisection
+
+def test_search_finds_the_limit_within_its_resolution():
+    point, _ = search.latest(lambda at: at <= 0.3, 0.0, 1.0, 10)
+    assert 0.3 - 1 / 1024 <= point <= 0.3
+
+
+def test_search_simulates_both_ends_first_and_counts_its_steps():
+    calls = []
+
+    def passes(at):
+        calls.append(at)
+        return at <= 0.7
+
+    search.latest(passes, -1.0, 1.0, 5)
+    assert calls[:2] == [-1.0, 1.0]
+    assert len(calls) == 2 + 5
+
+
+def test_search_gives_the_detail_of_the_last_pass():
+    point, detail = search.latest(lambda at: (at <= 0.25, f"run at {at}"), 0.0, 1.0, 2)
+    assert point == 0.25
+    assert detail == "run at 0.25"
+
+
+def test_search_at_a_limit_on_the_early_end():
+    # passes only at the early end: every step fails and the early end stands
+    point, _ = search.latest(lambda at: at <= 0.0, 0.0, 1.0, 6)
+    assert point == 0.0
+
+
+@pytest.mark.parametrize("passes, message", [
+    (lambda at: False, "early end 0 fails"),
+    (lambda at: True, "late end 1 passes"),
+    (lambda at: at > 0.5, "early end 0 fails"),
+    (lambda at: None, "not a pass or a fail"),
+    (lambda at: 1, "not a pass or a fail"),
+])
+def test_search_refuses_an_unbracketed_range(passes, message):
+    with pytest.raises(search.SearchError, match=message):
+        search.latest(passes, 0.0, 1.0, 4)
+
+
+def test_search_passes_on_a_run_that_raises():
+    def passes(at):
+        raise bench.BenchError("ngspice exited with 1")
+
+    with pytest.raises(bench.BenchError, match="exited"):
+        search.latest(passes, 0.0, 1.0, 4)
+
+
+@pytest.mark.parametrize("early, late, steps", [(0.0, 1.0, 0), (0.0, 1.0, True), (1.0, 1.0, 3), (1.0, 0.0, 3),
+                                               (0.0, float("inf"), 3)])
+def test_search_refuses_a_bad_range_or_count(early, late, steps):
+    with pytest.raises(search.SearchError):
+        search.latest(lambda at: at < 0.5, early, late, steps)
+
+
+# deciding input and edges
+
+def test_deciding_input_is_the_heaviest_that_moves_in_either_order():
+    assert compare.deciding(CG4, ZEROS, ABOVE) == "B3"
+    reordered = {pin: CG4[pin] for pin in reversed(list(CG4))}
+    assert compare.deciding(reordered, ZEROS, ABOVE) == "B3"
+    assert compare.deciding({"A": 1, "B": 2}, {"A": 0, "B": 0}, {"A": 1, "B": 1}) == "B"
+    assert compare.deciding({"B": 2, "A": 1}, {"A": 0, "B": 0}, {"A": 1, "B": 1}) == "B"
+
+
+def test_deciding_input_of_equal_weights_is_the_first():
+    assert compare.deciding(CG4, ZEROS, ZEROS | {"A3": 1, "B3": 1}) == "A3"
+
+
+def test_deciding_input_when_nothing_moves_fails():
+    with pytest.raises(bench.BenchError, match="no input moves"):
+        compare.deciding(CG4, ABOVE, ABOVE)
+
+
+def test_edges_of_the_worst_case_pair():
+    rise, fall = compare.edges(CG4, 16, BELOW, ABOVE)
+    assert (rise.name, rise.before, rise.vector, rise.pin, rise.q) == ("rise", ZEROS, ABOVE, "B3", 1)
+    assert (fall.name, fall.before, fall.vector, fall.pin, fall.q) == ("fall", ONES, BELOW, "B3", 0)
+
+
+def test_edges_refuse_swapped_patterns():
+    with pytest.raises(bench.BenchError, match="does not take Q rise"):
+        compare.edges(CG4, 16, ABOVE, BELOW)
+
+
+@pytest.mark.parametrize("offset, fits", [(-1.1, True), (-1.2, False), (1.9, True), (1.91, False)])
+def test_schedule_keeps_the_deciding_edge_in_the_timed_cycle(offset, fits):
+    # the other inputs move 1.2 ns before E rises and take 0.1 ns; E stays high 2 ns
+    if fits:
+        compare.schedule(offset)
+    else:
+        with pytest.raises(bench.BenchError, match="outside the timed cycle"):
+            compare.schedule(offset)
+
+
+# waveforms
+
+def test_crossing_interpolates_in_the_asked_direction():
+    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    values = np.array([0.0, 2.0, 0.0, 0.0, 3.0])
+    assert compare.crossing(times, values, 0.0, 1.0, True) == pytest.approx(0.5)
+    assert compare.crossing(times, values, 0.0, 1.0, False) == pytest.approx(1.5)
+    assert compare.crossing(times, values, 1.6, 1.0, True) == pytest.approx(3 + 1 / 3)
+    assert compare.crossing(times, values, 0.0, 5.0, True) is None
+    assert compare.crossing(times, values, 4.5, 1.0, True) is None
+
+
+def waves(q_points, qb_points, stop=7.0):
+    times = np.linspace(0.0, stop, 7001)
+    q = np.interp(times, *zip(*q_points))
+    qb = np.interp(times, *zip(*qb_points))
+    return bench.Waves(times * 1e-9, q, qb)
+
+
+RISE = compare.Edge("rise", ZEROS, ABOVE, "B3", 1)
+
+
+def test_judge_times_a_right_edge():
+    # E rises at 4.5 ns (50% at 4.55 ns), Q crosses the middle at 5.35 ns
+    found = compare.judge(waves([(0, 0), (5.2, 0), (5.5, VDD), (7, VDD)], [(0, VDD), (5.2, VDD), (5.5, 0), (7, 0)]),
+                          RISE, -0.3, (2.5, 4.5, 6.5), VDD)
+    assert found.correct
+    assert found.e_to_q == pytest.approx(0.8, abs=1e-3)
+    assert found.input_to_q == pytest.approx(1.1, abs=1e-3)
+
+
+def test_judge_finds_a_wrong_q():
+    found = compare.judge(waves([(0, 0), (7, 0)], [(0, VDD), (7, VDD)]), RISE, 0.3, (2.5, 4.5, 6.5), VDD)
+    assert not found.correct
+    assert found.e_to_q is None and found.input_to_q is None
+
+
+def test_judge_finds_a_q_that_crosses_and_falls_back():
+    found = compare.judge(waves([(0, 0), (5.2, 0), (5.5, 2.0), (5.8, 0), (7, 0)], [(0, VDD), (7, VDD)]),
+                          RISE, 0.3, (2.5, 4.5, 6.5), VDD)
+    assert not found.correct
+
+
+def test_judge_refuses_a_first_cycle_that_left_q_wrong():
+    with pytest.raises(bench.BenchError, match="first E high"):
+        compare.judge(waves([(0, VDD), (7, VDD)], [(0, 0), (7, 0)]), RISE, -0.3, (2.5, 4.5, 6.5), VDD)
+
+
+# the push-out limit of the search, on stub runs
+
+class Stub(compare.Timer):
+    def __init__(self, runs):
+        self.runs = runs
+        self.label = "stub"
+
+    def run(self, edge, offset):
+        return self.runs(offset)
+
+
+def test_latest_stops_at_a_push_out_of_a_tenth():
+    # right until 0.4 ns, but E to Q grows past 1.1 times the early run's from 0.2 ns
+    def runs(offset):
+        delay = 0.8 if offset < 0.2 else 0.9
+        return compare.Run(offset < 0.4, delay, offset)
+
+    latest, early = Stub(runs).latest(RISE)
+    assert early.offset == compare.EARLY_NS
+    assert 0.2 - 1.5 / 2 ** compare.STEPS <= latest.offset < 0.2
+
+
+def test_latest_refuses_a_wrong_q_with_every_input_early():
+    with pytest.raises(bench.BenchError, match="Q is wrong"):
+        Stub(lambda offset: compare.Run(False, None, offset)).latest(RISE)
+
+
+def test_latest_refuses_a_late_end_that_passes():
+    with pytest.raises(bench.BenchError, match="late end"):
+        Stub(lambda offset: compare.Run(True, 0.8, offset)).latest(RISE)
+
+
+# agreement with the schematic
+
+@pytest.mark.parametrize("extracted, schematic, agrees", [
+    (150.0, 100.0, True), (150.1, 100.0, False), (100.0, 150.0, True), (100.0, 150.1, False),
+    (200.0, 100.0, False), (100.0, 200.0, False),
+])
+def test_agreement_band(extracted, schematic, agrees):
+    if agrees:
+        compare.agreement("figure", extracted, schematic)
+    else:
+        with pytest.raises(bench.BenchError, match="outside"):
+            compare.agreement("figure", extracted, schematic)
+
+
+@pytest.mark.parametrize("extracted, schematic", [(None, 100.0), (100.0, None), (0.0, 100.0), (100.0, -1.0)])
+def test_agreement_without_figures_fails(extracted, schematic):
+    with pytest.raises(bench.BenchError, match="no positive figure"):
+        compare.agreement("figure", extracted, schematic)
+
+
+# static cases and the slowest of them
+
+def test_every_case_makes_the_output_follow_its_input():
+    found = static.cases("G0")
+    assert found[0] == static.Case("G0", (("G1", 0), ("G2", 0), ("G3", 0), ("P1", 1), ("P2", 1), ("P3", 1)))
+    assert {case.pin for case in found} == set(static_cg.INPUTS)
+    assert len(set(found)) == len(found)
+    for case in found:
+        sides = dict(case.sides)
+        assert static_cg.carry(sides | {case.pin: 1}) == 1 and static_cg.carry(sides | {case.pin: 0}) == 0
+
+
+def test_the_cases_are_every_sensitising_vector():
+    # counted by brute force: an input is sensitised where the function differs with it high and low
+    count = 0
+    for bits in range(2 ** 7):
+        vector = {pin: (bits >> index) & 1 for index, pin in enumerate(static_cg.INPUTS)}
+        count += sum(vector[pin] == 0 and static_cg.carry(vector | {pin: 1}) > static_cg.carry(vector)
+                     for pin in static_cg.INPUTS)
+    assert len(static.cases()) == count
+
+
+def cases_of(*pins):
+    return [static.Case(pin, ()) for pin in pins]
+
+
+def test_slowest_picks_the_greatest_in_either_order():
+    selected = cases_of("G0", "P3")
+    values = {"d0_rise": 3e-10, "d0_fall": 4e-10, "d1_rise": 5e-10, "d1_fall": 2e-10}
+    found = static.slowest(selected, values)
+    assert (found.case.pin, found.edge, found.delay) == ("P3", "rise", 5e-10)
+    swapped = {"d0_rise": 5e-10, "d0_fall": 2e-10, "d1_rise": 3e-10, "d1_fall": 4e-10}
+    found = static.slowest(selected, swapped)
+    assert (found.case.pin, found.edge) == ("G0", "rise")
+    found = static.slowest(cases_of("G0"), {"d0_rise": 3e-10, "d0_fall": 3.1e-10})
+    assert found.edge == "fall"
+
+
+@pytest.mark.parametrize("values", [{"d0_rise": -1e-12, "d0_fall": 1e-10}, {"d0_rise": 0.0, "d0_fall": 1e-10}])
+def test_slowest_refuses_a_delay_before_its_edge(values):
+    with pytest.raises(bench.BenchError, match="not after the input edge"):
+        static.slowest(cases_of("G0"), values)
+
+
+def test_slowest_of_nothing_fails():
+    with pytest.raises(bench.BenchError, match="no case"):
+        static.slowest([], {})
+
+
+def test_slowest_without_a_measure_fails():
+    with pytest.raises(KeyError):
+        static.slowest(cases_of("G0"), {"d0_rise": 1e-10})
+
+
+# readers
+
+CDL = """\
+* written by hand in the form of the project's CDL
+.SUBCKT inv A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+XC0 Y VSS cap_cmim w=1.15u l=1.15u m=1
+.ENDS
+"""
+
+
+def test_schematic_calls_the_kit_devices():
+    lines = static.schematic(CDL, "inv").splitlines()
+    assert "XMN0 Y A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1" in lines
+    assert "XMP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1" in lines
+    assert "XC0 Y VSS cap_cmim w=1.15u l=1.15u m=1" in lines
+
+
+@pytest.mark.parametrize("text, message", [
+    (CDL.replace(".SUBCKT inv", ".SUBCKT other"), "no subckt inv"),
+    (CDL.replace(".ENDS\n", ""), "has no .ends"),
+    (CDL.replace("XC0", "Q0"), "unparsed line 'Q0"),
+    (CDL.replace("MN0", "=MN0"), "unparsed line"),
+    ("", "no subckt inv"),
+])
+def test_schematic_refuses_a_garbled_netlist(text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        static.schematic(text, "inv", "the case")
+
+
+def test_written_schematic_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="run make"):
+        static.written_schematic(tmp_path / "absent.cdl", "inv", tmp_path)
+
+
+def test_extracted_netlist_that_is_missing_names_the_command(tmp_path):
+    with pytest.raises(bench.BenchError, match="signoff extract signoff/static_cg.toml static_cg_w1"):
+        static.extracted("static_cg_w1", tmp_path)
+
+
+def test_extracted_netlist_without_its_subcircuit_fails(tmp_path):
+    (tmp_path / "static_cg_w1.spice").write_text(".subckt other A Y VDD VSS\n.ends other\n")
+    with pytest.raises(CharacteriseError, match="no subcircuit static_cg_w1"):
+        static.extracted("static_cg_w1", tmp_path)
+
+
+def test_extracted_netlist_is_found(tmp_path):
+    (tmp_path / "static_cg_w1.spice").write_text(".subckt static_cg_w1 G0 Y VDD VSS\n.ends static_cg_w1\n")
+    assert static.extracted("static_cg_w1", tmp_path) == (tmp_path / "static_cg_w1.spice").resolve()
+
+
+def test_static_sources_hold_each_case_for_three_periods():
+    selected = static.cases("G0")[:2]
+    lines, edges, stop = static.static_sources(selected, VDD)
+    assert edges == [(2.0, 4.0), (8.0, 10.0)]
+    assert stop == 12.0
+    assert len(lines) == len(static_cg.INPUTS)
+    g0 = next(line for line in lines if line.startswith("vg0 "))
+    assert "2n 0 2.1n 3.3 4n 3.3 4.1n 0" in g0
