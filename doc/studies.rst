@@ -1,0 +1,287 @@
+Studies
+=======
+
+Carry-generate comparison
+-------------------------
+
+Design
+~~~~~~
+
+The comparison sets ``ovtl_crtl_cg4`` against a static hv CMOS gate that
+computes the same four-bit carry-generate, as in Section VI.A of Logical
+Effort Delay Modeling of Sense Amplifier Based Charge Recycling Threshold
+Logic Gates. CG4 takes A3..A0 and B3..B0 with weights 8, 4, 2 and 1 and a
+threshold of 16, so Q is the carry out of A + B. The static gate takes the
+generate and propagate signals of the four bit positions and computes
+
+    Y = G3 + P3 G2 + P3 P2 G1 + P3 P2 P1 G0
+
+in two levels of inverting gates. The paper's figure of its static gate is
+missing from the project's copy of the text, so the two levels follow the
+form that the OVTL architecture, section Settling in equalise, found the
+faster of its two schematic-level static gates. Like the paper's, the
+comparison leaves out the gates that form G and P from A and B.
+
+======= ======= ================= ===========================
+Gate    Type    Inputs a, b, c    Output
+======= ======= ================= ===========================
+X0      AOI21   G0, P1, G1        !(G0 P1 + G1)
+X1      AOI21   G2, P3, G3        !(G2 P3 + G3)
+X2      NAND2   P2, P3            !(P2 P3)
+Y       OAI21   X0, X2, X1        !((X0 + X2) X1) = carry
+======= ======= ================= ===========================
+
+In each AOI21 and OAI21 the series device of input a sits next to the
+output. Devices are ``sg13_hv_nmos`` of 0.45 um and ``sg13_hv_pmos`` of
+0.40 um, the least lengths of the library's cells, and every width is sized
+against a unit inverter with the pMOS to nMOS ratio of INVX1, 1.6.
+
+The first level is sized so that no input presents more than the input
+capacitance of CG4 that the cell stands for. X1 and X2 share P3 and so
+share one scale, at which P3 presents the full target. G0 and P1 present it
+as well, and G1, G2, G3 and P2 present less. The OAI21 is then sized by
+logical effort for the path from G0, the slowest input of the paper, into a
+load of ten weight-1 inputs of CG4. Each of the two stages of that path then
+bears the same effort, the square root of the path's logical effort of 4
+times its electrical effort. No diffusion is drawn narrower than 0.30 um,
+which the contacts need, so the parallel nMOS of X1 is wider than its
+logical effort asks.
+
+Two cells are built, one for CG4's weight-1 input and one for its weight-8
+input. The targets are the input capacitances of A0 and A3 of the extracted
+CG4 at tt, 3.99 fF and 9.69 fF, measured as in the MAJ3 function bench. The
+gate capacitance is taken as 1.84 fF per um of width, from the input
+capacitance of INVX1. The weight-8 cell's input wiring adds 2.75 fF, which
+was found from its extracted netlist and taken off its gates' share by hand
+until the measured input met the target. The targets, the wiring and the
+load live in ``ovtl/study/static_cg.toml``.
+
+================= ============= =================== ============ ============= ============
+Cell              Target (fF)   G0 at tt (fF)       Stage effort OAI21 fingers Area (um2)
+================= ============= =================== ============ ============= ============
+``static_cg_w1``  3.99          3.98                6.3          3             109.4
+``static_cg_w8``  9.69          9.69                4.8          4             142.3
+================= ============= =================== ============ ============= ============
+
+``python -m ovtl.study.static_cg`` writes the layout and CDL of both cells
+into ``build/static/``. The layout is one diffusion chain for each gate on
+the library's row template, drawn by the CRTL cell's row generator
+(``ovtl.row``), with the fingers of a gate alternately in input order and
+reversed so that they share their contact columns, and wired over the cell
+on Metal2 to Metal4. ``signoff/static_cg.toml`` describes the two cells as a
+block of kind analog. ``make`` builds them and extracts them with ``signoff
+extract signoff/static_cg.toml``, and ``make check`` runs ``signoff run
+signoff/static_cg.toml``, whose drawn checks and function benches
+``function_w1`` and ``function_w8`` judge both cells. Each function bench
+drives the 128 input vectors in Gray order, 2 ns apart, into ten weight-1
+loads, and counts the vectors after which Y lies farther than a tenth of the
+supply from the carry-generate.
+
+The bench
+~~~~~~~~~
+
+``benches/compare_cg4.py`` is a bench of ``signoff/ovtl_hv.toml`` on
+``ovtl_crtl_cg4``, so it runs on CG4's extracted netlist at tt and ss. It
+reads the static cells' netlists from ``build/extracted`` and their CDL from
+``build/static/cdl``, and stops with an error when any of them is missing.
+All loads are ten times the weight-1 input capacitance of the CG4 netlist
+under test, on Q and QB of CG4 and on Y of the static gates.
+
+CG4 is timed on its worst-case pair, the vector just above t after all
+inputs low, for Q rising, and the vector just below t after all inputs high,
+for Q falling. Each run is one cycle that sets Q to the other value and the
+timed cycle, in which the inputs move during E low and one deciding input
+moves at a set time from the rising edge of E. The deciding input is the
+heaviest input that moves, which leaves phi farthest from its level while it
+is late. Q and QB are judged at the end of each E high, within a tenth of
+the supply of their rails. A wrong Q in the first cycle, or with every input
+early, stops the bench with an error.
+
+The input to valid Q comes from a bisection of the deciding input's edge,
+from 0.3 ns before E to 1.2 ns after it. Both ends are simulated first, and
+the search stops with an error unless the early end passes and the late end
+fails. Seven steps then halve the range to 12 ps. A run passes when Q and QB
+are right and E to Q is at most 1.1 times that of the early run, the failure
+contour of row F3 of the design review. Because the plates stay at VSS
+until E rises, an input may move after E and still give the right Q, and
+the latest passing edge lies after E for Q falling.
+
+The static gates are timed over every input with every vector of the other
+six under which Y follows it, 85 cases, with an edge of 0.1 ns rising and
+then falling. The slowest input to output delay of all cases and both edges
+is the cell's figure.
+
+=================================== ===================================================
+Figure                              Measured as
+=================================== ===================================================
+``crtl_input_ff``                   charge into A0 of CG4 over a rise and a fall with E
+                                    high, over the supply, mean of the two
+``load_ff``                         ten times ``crtl_input_ff``
+``crtl_rise_ps``, ``crtl_fall_ps``  E to Q, 50% to 50%, every input 0.3 ns before E
+``crtl_delay_ps``                   the slower of the two edges
+``crtl_*_latest_edge_ps``           latest passing edge of the deciding input, from E,
+                                    positive after E
+``crtl_*_input_to_q_ps``            from that edge to Q, 50% to 50%
+``crtl_input_to_q_ps``              the longer of the two edges
+``static_delay_ps``                 slowest input to Y of ``static_cg_w1``, 50% to 50%
+``static_input_ff``                 charge into G0 of ``static_cg_w1`` over a rise and a
+                                    fall with every P high and every other G low
+``static_w8_*``                     the same two figures of ``static_cg_w8``
+``*_schematic_ps``                  the figure of the same name on the CDL netlist
+=================================== ===================================================
+
+Each kind of figure is simulated a second time on the cell's CDL netlist in
+the same run, at the same load. For CG4 the bisection of the edge with the
+longer input to valid Q is repeated on the schematic, and its early run gives
+the schematic's E to Q when that edge is also the slower one. For the static
+gate the slowest case of ``static_cg_w1`` is run on its schematic, both
+edges. The bench fails when an extracted figure lies outside 1/1.5 to 1.5
+times its schematic figure. The bench's timing of Q falling, called from a
+Python script outside signoff on commit a22a8d8 at tt with a load of
+39.89 fF, gave 857 ps on the extracted CG4 and 655 ps on its schematic, 31%
+longer, and the static gate's
+slowest delay is 10% longer extracted (below). A factor of 2, or a delay
+taken from the wrong edge, lies outside the band.
+
+Results
+~~~~~~~
+
+The figures come from ``signoff sim signoff/ovtl_hv.toml compare_cg4
+--corner tt`` and ``--corner ss``, each also run with ``--schematic``, on
+commit a22a8d8, and the FO4 delay from ``signoff sim signoff/ovtl_hv.toml
+le`` on the same commit, its ``fo4_sim_ps`` of the extracted INVX1, 116.87 ps
+at tt and 174.15 ps at ss.
+
+On the extracted CG4 of that commit the bench stops with an error at both
+corners, because Q stays low on the worst case above t (A2, B2 and B3 high)
+with every input early. The sense amplifier of the extracted CG4 still has
+the systematic offset of part 4. That run printed the static figures and
+CG4's falling edge before it stopped, and they are given in the second
+table. With ``--schematic``, signoff hands the bench CG4's schematic in
+place of its extraction. The static cells are still read from their
+extraction, and the load is ten times the schematic's weight-1 input,
+4.54 fF at tt and 4.35 fF at ss. That run is the only complete comparison at
+this commit.
+
+.. list-table:: Run with CG4's schematic (``--schematic``), static cells extracted
+   :header-rows: 1
+
+   * - Figure
+     - tt (ps)
+     - tt (FO4)
+     - ss (ps)
+     - ss (FO4)
+     - Paper (FO4)
+   * - CG4 E to Q, slower edge (Q rising)
+     - 753.9
+     - 6.45
+     - 1110.3
+     - 6.38
+     - 1.8, from the delay model
+   * - CG4 E to Q, Q falling
+     - 673.7
+     - 5.76
+     - 995.5
+     - 5.72
+     -
+   * - CG4 input to valid Q (Q rising)
+     - 788.0
+     - 6.74
+     - 1171.0
+     - 6.72
+     -
+   * - CG4 input to valid Q, Q falling
+     - 555.6
+     - 4.75
+     - 842.1
+     - 4.84
+     -
+   * - static gate, weight-1 inputs, slowest input
+     - 538.9
+     - 4.61
+     - 841.7
+     - 4.83
+     - 5.3
+   * - static gate, weight-8 inputs, slowest input
+     - 440.5
+     - 3.77
+     - 678.2
+     - 3.89
+     - 2.5
+
+.. list-table:: Run on the extracted CG4, stopped by the wrong Q
+   :header-rows: 1
+
+   * - Figure
+     - tt (ps)
+     - tt (FO4)
+     - ss (ps)
+     - ss (FO4)
+   * - CG4 E to Q, Q falling
+     - 857.2
+     - 7.33
+     - 1279.6
+     - 7.35
+   * - CG4 input to valid Q, Q falling
+     - 690.8
+     - 5.91
+     - 1000.9
+     - 5.75
+   * - static gate, weight-1 inputs, slowest input
+     - 527.5
+     - 4.51
+     - 821.5
+     - 4.72
+   * - static gate, weight-8 inputs, slowest input
+     - 429.7
+     - 3.68
+     - 662.2
+     - 3.80
+
+The latest passing edge of the deciding input was 7 ps before E for Q rising
+and 134 ps after it for Q falling on the schematic at tt, 16 ps and 192 ps
+after E at ss, and 227 ps and 333 ps after E for Q falling on the extracted
+CG4. The measured inputs of the static cells were 3.98 fF and 9.69 fF at tt
+and 3.80 fF and 9.37 fF at ss. On the schematic of ``static_cg_w1`` its
+slowest case took 492.5 ps at tt and 757.6 ps at ss with the schematic's
+load, and 480.5 ps and 737.0 ps with the extracted CG4's.
+
+The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
+204 ps, 1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4
+(1.07 ns) for the slowest input of the static gate at the weight-1 input
+capacitance, 2.5 FO4 (514 ps) at the weight-8 input capacitance, and 2.2 FO4
+(460 ps) for the slowest input of a domino gate. The weight-1 static gate
+here comes within 0.7 FO4 of the paper's, and the weight-8 gate is 1.3 FO4
+slower than the paper's. CG4 is 1.8 FO4 slower than
+the weight-1 static gate from E to Q on its schematic at tt, where the paper
+puts the CRTL gate 3.5 FO4 ahead. The CG4 of this library waits for a sense
+enable six inverter stages after E, and holds its result, so its E to Q is
+the clock to output of a register, which the static gate does not include.
+
+In seven of the eight timings of a static cell above, the slowest case is
+P3 falling, and not G0 as in the paper. P3 drives X1 and X2, which share its
+input capacitance and so come out at 0.59 times the scale of X0. In the
+eighth, the weight-8 cell at tt under the schematic run's load, the slowest
+case is G3 rising.
+
+Run time
+~~~~~~~~
+
+Every ngspice run takes one thread, and the CG4 bisections of the two edges
+run side by side. The complete run with ``--schematic`` took 79 s of CPU
+time at tt and 86 s at ss, 65 s and 69 s of wall time. The run on the
+extracted CG4 stopped after the falling edge's bisection, at 76 s of CPU
+time at tt and 72 s at ss. A run that completes on the extracted netlist
+adds the rising edge's nine runs of about 3.5 s each. ``signoff run
+signoff/static_cg.toml`` took 39 s of wall time and 68 s of CPU time with
+two cores (``-j 2``), of which 24 s for DRC.
+
+Limits of the comparison
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparison is made at tt and ss, with no pass mark. The static gates are
+driven by ideal 0.1 ns edges, and CG4's E and inputs likewise. The static
+cells are sized for the input capacitances of the CG4 of commit 4e044e6 at
+tt, and are not re-sized when CG4 changes. Only the two-level static gate is
+built, not the single complex gate or the domino gate of the paper, and
+neither energy nor area is compared.
