@@ -108,65 +108,65 @@ def written_schematic(path, cell, folder):
     return written.resolve()
 
 
-def static_sources(selected, vdd):
-    """Input sources and the times of each case's rising and falling input edge, in ns.
-
-    Each case sets its side inputs with its own input low, raises it one period later and drops it one more
-    period later."""
-    levels = {pin: [(0.0, 0.0)] for pin in static_cg.INPUTS}
-    edges = []
-    for index, case in enumerate(selected):
-        start = index * 3 * PERIOD_NS
-        vector = {**dict(case.sides), case.pin: 0}
+def sources(steps, vdd):
+    """Source lines of the inputs for (time in ns, vector) steps in time order, each input starting at its level
+    of the first step and moving on a ramp of EDGE_NS where its level changes."""
+    first = steps[0][1] if steps else {}
+    levels = {pin: [(0.0, first.get(pin, 0) * vdd)] for pin in static_cg.INPUTS}
+    for time, vector in steps:
         for pin, bit in vector.items():
             last = levels[pin][-1][1]
             if bit * vdd != last:
-                levels[pin] += [(start, last), (start + EDGE_NS, bit * vdd)]
+                levels[pin] += [(time, last), (time + EDGE_NS, bit * vdd)]
+    return [f"v{pin.lower()} {pin.lower()} 0 {bench.pwl(points)}" for pin, points in levels.items()]
+
+
+def case_steps(selected):
+    """Steps of each case, which sets its side inputs with its own input low, raises it one period later and drops
+    it one more period later, with the times of its rising and falling edge and the end, in ns."""
+    steps, edges = [], []
+    for index, case in enumerate(selected):
+        start = index * 3 * PERIOD_NS
         rise, fall = start + PERIOD_NS, start + 2 * PERIOD_NS
-        levels[case.pin] += [(rise, 0.0), (rise + EDGE_NS, vdd), (fall, vdd), (fall + EDGE_NS, 0.0)]
+        sides = dict(case.sides)
+        steps += [(start, sides | {case.pin: 0}), (rise, sides | {case.pin: 1}), (fall, sides | {case.pin: 0})]
         edges.append((rise, fall))
-    lines = [f"v{pin.lower()} {pin.lower()} 0 {bench.pwl(points)}" for pin, points in levels.items()]
-    return lines, edges, len(selected) * 3 * PERIOD_NS
+    return steps, edges, len(selected) * 3 * PERIOD_NS
 
 
-def static_deck(setting, cell, netlist, selected, load, measures, limit_ns):
+def deck(setting, cell, netlist, steps, stop, load, measures, limit_ns):
+    """One transient of the cell under the input steps, its output into load, with the measures (name to
+    statement) echoed as results."""
     order = ports(netlist, cell)
     nets = {pin: pin.lower() for pin in static_cg.INPUTS} | {static_cg.OUTPUT: "y", "VDD": "vdd", "VSS": "0"}
-    sources, edges, stop = static_sources(selected, setting.vdd)
-    lines = [f"* {cell} delays", setting.header, f".include {netlist}", "vdd vdd 0 {vdd}", *sources,
+    lines = [f"* {cell}", setting.header, f".include {netlist}", "vdd vdd 0 {vdd}", *sources(steps, setting.vdd),
              instance("x1", cell, order, nets), f"cload y 0 {load:.6g}"]
-    lines += [spice.control(f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {limit_ns:g}n", measures(edges)), ".end"]
+    lines += [spice.control(f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {limit_ns:g}n", measures), ".end"]
     return "\n".join(lines) + "\n"
 
 
 def timed(setting, netlist, cell, selected, load, label):
     """Delays in s of the output from each case's input edges into load, as dN_rise and dN_fall, in one run."""
     middle = setting.vdd / 2
-
-    def measures(edges):
-        found = {}
-        for index, (case, (rise, fall)) in enumerate(zip(selected, edges)):
-            net = case.pin.lower()
-            for edge, at in (("rise", rise), ("fall", fall)):
-                found[f"d{index}_{edge}"] = (f"tran {{name}} trig v({net}) val={middle:g} {edge}=1 td={at:.6g}n "
-                                             f"targ v(y) val={middle:g} {edge}=1 td={at:.6g}n")
-        return found
-
-    deck = static_deck(setting, cell, netlist, selected, load, measures, COARSE_NS)
-    return spice.run(setting.folder / label, deck, list(measures([(0, 0)] * len(selected))), name="delays")
+    steps, edges, stop = case_steps(selected)
+    measures = {}
+    for index, (case, (rise, fall)) in enumerate(zip(selected, edges)):
+        net = case.pin.lower()
+        for edge, at in (("rise", rise), ("fall", fall)):
+            measures[f"d{index}_{edge}"] = (f"tran {{name}} trig v({net}) val={middle:g} {edge}=1 td={at:.6g}n "
+                                            f"targ v(y) val={middle:g} {edge}=1 td={at:.6g}n")
+    text = deck(setting, cell, netlist, steps, stop, load, measures, COARSE_NS)
+    return spice.run(setting.folder / label, text, list(measures), name="delays")
 
 
 def capacitance(setting, netlist, cell, case, load, label):
     """Charge from the source of the case's input over the supply in F, the mean of its rise and fall."""
-
-    def measures(edges):
-        (rise, fall), = edges
-        net = case.pin.lower()
-        return {"charge_up": f"tran {{name}} integ i(v{net}) from={rise - 0.5:.6g}n to={fall - 0.5:.6g}n",
-                "charge_down": f"tran {{name}} integ i(v{net}) from={fall - 0.5:.6g}n to={fall + PERIOD_NS - 0.5:.6g}n"}
-
-    deck = static_deck(setting, cell, netlist, [case], load, measures, FINE_NS)
-    values = spice.run(setting.folder / label, deck, ["charge_up", "charge_down"], name="capacitance")
+    steps, ((rise, fall),), stop = case_steps([case])
+    net = case.pin.lower()
+    measures = {"charge_up": f"tran {{name}} integ i(v{net}) from={rise - 0.5:.6g}n to={fall - 0.5:.6g}n",
+                "charge_down": f"tran {{name}} integ i(v{net}) from={fall - 0.5:.6g}n to={stop - 0.5:.6g}n"}
+    text = deck(setting, cell, netlist, steps, stop, load, measures, FINE_NS)
+    values = spice.run(setting.folder / label, text, list(measures), name="capacitance")
     return (abs(values["charge_up"]) + abs(values["charge_down"])) / 2 / setting.vdd
 
 
@@ -211,27 +211,17 @@ class Setting:
 
 
 def function_errors(setting, load):
-    """Vectors, in Gray order, at whose period's end the output is not within a tenth of the supply of the function."""
-    order = ports(setting.netlist, setting.cell)
-    nets = {pin: pin.lower() for pin in static_cg.INPUTS} | {static_cg.OUTPUT: "y", "VDD": "vdd", "VSS": "0"}
+    """Vectors, in Gray order, at whose period's end the output is not within a tenth of the supply of the function,
+    with the output level, and the number of vectors."""
     count = 2 ** len(static_cg.INPUTS)
     vectors = []
     for index in range(count):
         code = index ^ (index >> 1)
         vectors.append({pin: (code >> bit) & 1 for bit, pin in enumerate(static_cg.INPUTS)})
-    levels = {pin: [(0.0, 0.0)] for pin in static_cg.INPUTS}
-    for index, vector in enumerate(vectors):
-        start = index * PERIOD_NS
-        for pin, bit in vector.items():
-            last = levels[pin][-1][1]
-            if bit * setting.vdd != last:
-                levels[pin] += [(start, last), (start + EDGE_NS, bit * setting.vdd)]
-    lines = [f"* {setting.cell} function", setting.header, f".include {setting.netlist}", "vdd vdd 0 {vdd}"]
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {bench.pwl(points)}" for pin, points in levels.items()]
-    lines += [instance("x1", setting.cell, order, nets), f"cload y 0 {load:.6g}"]
+    steps = [(index * PERIOD_NS, vector) for index, vector in enumerate(vectors)]
     measures = {f"y{index}": f"tran {{name}} find v(y) at={(index + 1) * PERIOD_NS - 0.01:.6g}n" for index in range(count)}
-    lines += [spice.control(f"tran {STEP_NS}n {count * PERIOD_NS + OFF_GRID_NS:.6g}n 0 {FINE_NS * 5:g}n", measures), ".end"]
-    values = spice.run(setting.folder / "function", "\n".join(lines) + "\n", list(measures), name="function")
+    text = deck(setting, setting.cell, setting.netlist, steps, count * PERIOD_NS, load, measures, COARSE_NS)
+    values = spice.run(setting.folder / "function", text, list(measures), name="function")
     errors = []
     for index, vector in enumerate(vectors):
         wanted = static_cg.carry(vector) * setting.vdd

@@ -5,6 +5,11 @@ def size(nanometres):
     return f"{nanometres / 1000:g}u"
 
 
+def transistor_line(name, drain, gate, source, bulk, model, width, length, fingers):
+    """A CDL transistor line, widths and lengths in nm."""
+    return f"{name} {drain} {gate} {source} {bulk} {model} m=1 w={size(width)} l={size(length)} ng={fingers}"
+
+
 def pair(number, drain, gate, fingers, nmos, pmos, table):
     """One inverter stage: an nMOS to VSS and a pMOS to VDD, widths per finger in nm."""
     return [
@@ -59,8 +64,7 @@ def cdl(name, table=None):
         f".SUBCKT {name} {' '.join(ports(parameters))}",
         f"*.PININFO {pininfo}",
     ]
-    for device, drain, gate, source, bulk, model, width, length, fingers in devices(parameters, table):
-        lines.append(f"{device} {drain} {gate} {source} {bulk} {model} m=1 w={size(width)} l={size(length)} ng={fingers}")
+    lines += [transistor_line(*device) for device in devices(parameters, table)]
     if parameters["function"] == "crtl":
         for capacitor in crtl.capacitors(parameters):
             side = size(capacitor.side)

@@ -320,11 +320,20 @@ def test_extracted_netlist_is_found(tmp_path):
     assert static.extracted("static_cg_w1", tmp_path) == (tmp_path / "static_cg_w1.spice").resolve()
 
 
-def test_static_sources_hold_each_case_for_three_periods():
+def test_case_steps_hold_each_case_for_three_periods():
     selected = static.cases("G0")[:2]
-    lines, edges, stop = static.static_sources(selected, VDD)
+    steps, edges, stop = static.case_steps(selected)
     assert edges == [(2.0, 4.0), (8.0, 10.0)]
     assert stop == 12.0
+    assert [time for time, _ in steps] == [0.0, 2.0, 4.0, 6.0, 8.0, 10.0]
+    lines = static.sources(steps, VDD)
     assert len(lines) == len(static_cg.INPUTS)
     g0 = next(line for line in lines if line.startswith("vg0 "))
-    assert "2n 0 2.1n 3.3 4n 3.3 4.1n 0" in g0
+    assert g0 == "vg0 g0 0 pwl(0n 0 2n 0 2.1n 3.3 4n 3.3 4.1n 0)"
+
+
+def test_sources_move_only_the_inputs_that_change():
+    steps = [(0.0, dict.fromkeys(static_cg.INPUTS, 0) | {"P1": 1}), (2.0, dict.fromkeys(static_cg.INPUTS, 0))]
+    lines = {line.split()[0]: line for line in static.sources(steps, VDD)}
+    assert lines["vp1"] == "vp1 p1 0 pwl(0n 3.3 2n 3.3 2.1n 0)"
+    assert lines["vg0"] == "vg0 g0 0 pwl(0n 0)"

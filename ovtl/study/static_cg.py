@@ -296,9 +296,9 @@ def cdl(name, parameters=None, table=None):
     pininfo = " ".join(f"{port}:{'I' if port in INPUTS else 'O' if port == OUTPUT else 'B'}" for port in PORTS)
     lines = [f"* written by python -m ovtl.study.static_cg from {PARAMETERS.name}",
              f".SUBCKT {name} {' '.join(PORTS)}", f"*.PININFO {pininfo}"]
-    for device in transistors(NETWORK, gates):
-        lines.append(f"{device.name} {device.drain} {device.gate} {device.source} {device.bulk} {device.model} m=1 "
-                     f"w={circuit.size(device.width)} l={circuit.size(lengths[device.model])} ng={device.fingers}")
+    lines += [circuit.transistor_line(device.name, device.drain, device.gate, device.source, device.bulk, device.model,
+                                      device.width, lengths[device.model], device.fingers)
+              for device in transistors(NETWORK, gates)]
     lines.append(".ENDS")
     return "\n".join(lines) + "\n"
 
