@@ -17,8 +17,8 @@ EDGE_NS = bench.EDGE_NS
 STEP_NS = 0.002
 FINE_NS = 0.01
 
-# The delay runs leave the step to ngspice's error control, which is 15 times faster. On static_cg_w1 at tt the
-# slowest delay moved by 0.07 ps against a step limit of 10 ps, but the input charge moved by 4%, so the
+# The delay runs leave the step to ngspice's error control, which is about 12 times faster. On static_cg_w1 at
+# tt the slowest delay moved by 0.07 ps against a step limit of 10 ps, but the input charge moved by 4%, so the
 # capacitance runs keep the fine limit.
 COARSE_NS = 0.1
 OFF_GRID_NS = 0.0013

@@ -148,8 +148,8 @@ Results
 
 The figures come from ``signoff sim signoff/ovtl_hv.toml compare_cg4
 --corner tt`` and ``--corner ss``, each also run with ``--schematic``, on
-commit a22a8d8, and the FO4 delay from ``signoff sim signoff/ovtl_hv.toml
-le`` on the same commit, its ``fo4_sim_ps`` of the extracted INVX1, 116.87 ps
+commit b496e4d, and the FO4 delay from ``signoff sim signoff/ovtl_hv.toml
+le`` on commit a22a8d8, whose INVX1 is the same, its ``fo4_sim_ps`` of the extracted INVX1, 116.87 ps
 at tt and 174.15 ps at ss.
 
 On the extracted CG4 of that commit the bench stops with an error at both
@@ -243,8 +243,8 @@ and 134 ps after it for Q falling on the schematic at tt, 16 ps and 192 ps
 after E at ss, and 227 ps and 333 ps after E for Q falling on the extracted
 CG4. The measured inputs of the static cells were 3.98 fF and 9.69 fF at tt
 and 3.80 fF and 9.37 fF at ss. On the schematic of ``static_cg_w1`` its
-slowest case took 492.5 ps at tt and 757.6 ps at ss with the schematic's
-load, and 480.5 ps and 737.0 ps with the extracted CG4's.
+slowest case took 491.9 ps at tt and 757.6 ps at ss with the schematic's
+load, and 478.0 ps and 737.0 ps with the extracted CG4's.
 
 The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
 204 ps, 1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4
@@ -268,13 +268,15 @@ Run time
 ~~~~~~~~
 
 Every ngspice run takes one thread, and the CG4 bisections of the two edges
-run side by side. The complete run with ``--schematic`` took 79 s of CPU
-time at tt and 86 s at ss, 65 s and 69 s of wall time. The run on the
-extracted CG4 stopped after the falling edge's bisection, at 76 s of CPU
-time at tt and 72 s at ss. A run that completes on the extracted netlist
-adds the rising edge's nine runs of about 3.5 s each. ``signoff run
-signoff/static_cg.toml`` took 39 s of wall time and 68 s of CPU time with
-two cores (``-j 2``), of which 24 s for DRC.
+run side by side. The complete run with ``--schematic`` took 87 s of CPU
+time at tt and 87 s at ss, 68 s of wall time at each. The run on the
+extracted CG4 stopped after the falling edge's bisection, at 87 s of CPU
+time at tt and 87 s at ss. A run that completes on the extracted netlist
+also bisects the rising edge, about nine runs of 3.5 s, and repeats one
+bisection on the schematic, about nine runs of 2 s, so it should take about
+130 s of CPU time a corner, which no run has shown yet. ``signoff run
+signoff/static_cg.toml`` took 38 s of wall time and 75 s of CPU time with
+two cores (``-j 2``), of which 29 s for DRC.
 
 Limits of the comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~
