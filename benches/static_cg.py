@@ -222,12 +222,17 @@ def function_errors(setting, load):
     measures = {f"y{index}": f"tran {{name}} find v(y) at={(index + 1) * PERIOD_NS - 0.01:.6g}n" for index in range(count)}
     text = deck(setting, setting.cell, setting.netlist, steps, count * PERIOD_NS, load, measures, COARSE_NS)
     values = spice.run(setting.folder / "function", text, list(measures), name="function")
+    return wrong(vectors, values, setting.vdd), count
+
+
+def wrong(vectors, values, vdd):
+    """(vector, level) of each vector whose output level yN lies farther than RAIL of the supply from its rail."""
     errors = []
     for index, vector in enumerate(vectors):
-        wanted = static_cg.carry(vector) * setting.vdd
-        if abs(values[f"y{index}"] - wanted) > bench.RAIL * setting.vdd:
-            errors.append((vector, values[f"y{index}"]))
-    return errors, count
+        level = values[f"y{index}"]
+        if abs(level - static_cg.carry(vector) * vdd) > bench.RAIL * vdd:
+            errors.append((vector, level))
+    return errors
 
 
 def main():

@@ -156,6 +156,14 @@ def test_judge_finds_a_q_that_crosses_and_falls_back():
     assert not found.correct
 
 
+@pytest.mark.parametrize("final, correct", [(VDD - 0.3299, True), (VDD - 0.3301, False)])
+def test_judge_at_the_rail_band(final, correct):
+    # Q must end within a tenth of the supply of its rail, 0.33 V at 3.3 V
+    found = compare.judge(waves([(0, 0), (5.2, 0), (5.5, final), (7, final)], [(0, VDD), (5.2, VDD), (5.5, 0), (7, 0)]),
+                          RISE, -0.3, (2.5, 4.5, 6.5), VDD)
+    assert found.correct == correct
+
+
 def test_judge_refuses_a_first_cycle_that_left_q_wrong():
     with pytest.raises(bench.BenchError, match="first E high"):
         compare.judge(waves([(0, VDD), (7, VDD)], [(0, 0), (7, 0)]), RISE, -0.3, (2.5, 4.5, 6.5), VDD)
@@ -181,6 +189,16 @@ def test_latest_stops_at_a_push_out_of_a_tenth():
     latest, early = Stub(runs).latest(RISE)
     assert early.offset == compare.EARLY_NS
     assert 0.2 - 1.5 / 2 ** compare.STEPS <= latest.offset < 0.2
+
+
+@pytest.mark.parametrize("late_delay, limit", [(0.88, 0.4), (0.8801, 0.2)])
+def test_latest_at_the_push_out_limit(late_delay, limit):
+    # from 0.2 ns E to Q is late_delay against 0.8 ns early: 0.88 is 1.1 times, which passes, and just past it fails
+    def runs(offset):
+        return compare.Run(offset < 0.4, 0.8 if offset < 0.2 else late_delay, offset)
+
+    latest, _ = Stub(runs).latest(RISE)
+    assert limit - 1.5 / 2 ** compare.STEPS <= latest.offset < limit
 
 
 def test_latest_refuses_a_wrong_q_with_every_input_early():
@@ -265,6 +283,22 @@ def test_slowest_of_nothing_fails():
 def test_slowest_without_a_measure_fails():
     with pytest.raises(KeyError):
         static.slowest(cases_of("G0"), {"d0_rise": 1e-10})
+
+
+# function of the static cells
+
+def test_wrong_levels_at_the_rail_band():
+    # G3 high gives a carry of 1, all low gives 0; each level is judged against a tenth of the supply
+    high = dict.fromkeys(static_cg.INPUTS, 0) | {"G3": 1}
+    low = dict.fromkeys(static_cg.INPUTS, 0)
+    vectors = [high, low, high, low]
+    values = {"y0": VDD - 0.3299, "y1": 0.3299, "y2": VDD - 0.3301, "y3": 0.3301}
+    assert static.wrong(vectors, values, VDD) == [(high, VDD - 0.3301), (low, 0.3301)]
+
+
+def test_wrong_without_a_level_fails():
+    with pytest.raises(KeyError):
+        static.wrong([dict.fromkeys(static_cg.INPUTS, 0)], {}, VDD)
 
 
 # readers
