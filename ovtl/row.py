@@ -549,6 +549,19 @@ class Wiring:
         for route in self.routes:
             layer, y = route.track
             drawing.box(layer, route.left, y - wide, route.right, y + wide)
+
+            # Metal3 landings of one Metal4 track closer than Metal3's spacing are drawn as one
+            landings = []
+            for terminal, (x, low, high) in sorted(route.stubs, key=lambda stub: stub[1][0]):
+                if layer == "Metal4" and terminal.layer != "Metal4":
+                    start, end = self.landing(x)
+                    if landings and start < landings[-1][1] + self.space:
+                        landings[-1][1] = max(landings[-1][1], end)
+                    else:
+                        landings.append([start, end])
+            for start, end in landings:
+                drawing.box("Metal3", start, y - wide, end, y + wide)
+
             for terminal, (x, low, high) in route.stubs:
                 if terminal.layer == "Metal4":
                     drawing.box("Metal4", x - wide, low, x + wide, high)
@@ -558,8 +571,6 @@ class Wiring:
                 drawing.box("Metal2", x - wide, low, x + wide, high)
                 drawing.box("Via2", x - half2, y - half2, x + half2, y + half2)
                 if layer == "Metal4":
-                    start, end = self.landing(x)
-                    drawing.box("Metal3", start, y - wide, end, y + wide)
                     drawing.box("Via3", x - half3, y - half3, x + half3, y + half3)
 
                 # the join of a dogleg starts on the first track's vias
