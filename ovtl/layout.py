@@ -1,4 +1,3 @@
-import dataclasses
 import datetime
 from dataclasses import dataclass
 
@@ -539,34 +538,9 @@ def draw_crtl(drawing, parameters):
     apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2", phi, threshold_node) for net in moving]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
-    planned = planned_tracks(parameters, table)
-    terminals += shields(parameters, table, row, terminals, planned)
     route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings,
-              planned=planned).draw(drawing)
+              planned=planned_tracks(parameters, table)).draw(drawing)
     return array
-
-
-def shields(parameters, table, row, terminals, planned):
-    """Terminals of the VSS runs on the Metal3 tracks listed in shields, which span the sense amplifier
-    and reach the VSS rail at both ends, each end on a strap of its own. Each run is named apart from VSS
-    so that it takes a track of its own, and it is added to planned."""
-    numbers = parameters.get("shields", [])
-    if not isinstance(numbers, list) or not all(isinstance(number, int) and not isinstance(number, bool)
-                                                and number >= 0 for number in numbers):
-        raise ValueError(f"{parameters['name']}: 'shields' = {numbers!r} is not a list of track numbers")
-    phi, threshold_node, _, _ = crtl.nets(parameters)
-    nets = {phi, threshold_node, "X1", "X2", "TAIL", "S1", "S2", "SE"}
-    sense = [terminal.x for terminal in terminals if terminal.net in nets and terminal.layer != "Metal4"]
-    design = table.design
-    added, taken = [], set()
-    for number in numbers:
-        net = f"VSS shield {number}"
-        planned[net] = ("Metal3", design["first_track_y"] + number * design["track_pitch"])
-        for near in (min(sense), max(sense)):
-            terminal = row.rail_terminal("VSS", near, taken)
-            taken.add(terminal.x)
-            added.append(dataclasses.replace(terminal, net=net))
-    return added
 
 
 GENERATORS = {

@@ -336,13 +336,11 @@ class Row:
     def on_grid(self, value):
         return value - value % self.table.kit["grid"]
 
-    def rail_terminal(self, net, near, taken=()):
-        """A terminal on the rail strap of the contact column of net nearest to near, other than those at
-        the x positions in taken."""
+    def rail_terminal(self, net, near):
+        """A terminal on the rail strap of the contact column of net nearest to near."""
         band = "nmos" if net == "VSS" else "pmos"
         spans = self.contact_spans(band)
-        found = [column for column in self.columns
-                 if column.kind == "contact" and getattr(column, band) == net and column.x not in taken]
+        found = [column for column in self.columns if column.kind == "contact" and getattr(column, band) == net]
         if not found:
             raise ValueError(f"{self.drawing.name}: no {net} strap to tie a stack to")
         column = min(found, key=lambda column: abs(column.x - near))
