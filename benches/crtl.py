@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,9 @@ RAIL = 0.1
 
 # inputs move this long after E starts to fall, well clear of both E edges
 SWITCH_NS = 1.5
+
+# inputs keep at least this far from both E edges
+GUARD_NS = 0.5
 
 TRANSISTORS = ("sg13_hv_nmos", "sg13_hv_pmos")
 TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
@@ -63,15 +67,49 @@ def function(weights, threshold, vector):
 
 
 def patterns(setting):
-    """The vectors nearest t below and above it, from the capacitances of the netlist that is simulated."""
+    """The vector of Q = 0 whose phi comes nearest t from below and the vector of Q = 1 nearest from above, from the
+    capacitances of the netlist that is simulated.
+
+    Where the netlist puts a vector on the wrong side of t, as a layout with a swapped weight does, the vector that
+    lies farthest beyond t takes its place, so that the simulation goes on and counts the errors. Ties go as in
+    ovtl.study.worstcase.search, to the fewest inputs high and then to the earliest."""
     parameters = setting.parameters
+    weights, threshold = crtl.weights(parameters), crtl.threshold(parameters)
     network = worstcase.extracted(setting.netlist, setting.cell, parameters["phi_net"], parameters["threshold_net"],
                                   parameters["plates"], parameters["threshold_plate"], worstcase.bias_plates(parameters))
-    found = worstcase.search(crtl.weights(parameters), crtl.threshold(parameters), network, setting.vdd)
-    empty = [side for side, nearest in found.items() if nearest is None]
-    if empty:
-        raise BenchError(f"{setting.cell}: no input vector lands {' or '.join(empty)} t")
-    return found["below"].vector, found["above"].vector
+    pins = list(weights)
+    sides = {0: [], 1: []}
+    for vector in worstcase.vectors(pins):
+        phi, t = network.solve([pin for pin in pins if vector[pin]])
+        q = function(weights, threshold, vector)
+        sides[q].append((phi - t if q else t - phi, vector))
+
+    found = {}
+    for q, name in ((0, "below"), (1, "above")):
+        if not sides[q]:
+            raise BenchError(f"{setting.cell}: no input vector lands {name} t")
+        least = min(margin for margin, _ in sides[q])
+        ties = [vector for margin, vector in sides[q] if margin - least <= worstcase.TIE * abs(least)]
+        found[q] = min(ties, key=lambda vector: (sum(vector.values()),
+                                                 [index for index, pin in enumerate(pins) if vector[pin]]))
+        beyond = [vector for margin, vector in sides[q] if margin <= 0]
+        if beyond:
+            print(f"{setting.cell}: the netlist's capacitances put {len(beyond)} vectors of Q = {q} on the wrong side "
+                  f"of t, the farthest {worstcase.describe(found[q])}", file=sys.stderr)
+    return found[0], found[1]
+
+
+@dataclass(frozen=True)
+class Phases:
+    """One cycle's E low and E high, and the time after E starts to fall at which the inputs move, in ns."""
+
+    low_ns: float
+    high_ns: float
+    switch_ns: float
+
+
+# MAJ3's cycle, which its offset bench shares
+PHASES = Phases(LOW_NS, HIGH_NS, SWITCH_NS)
 
 
 @dataclass(frozen=True)
@@ -92,88 +130,122 @@ class Timing:
     settle: float
 
 
-def sequence(weights, threshold, below, above):
-    """Every input vector in cycles in which Q changes, then repeated results and the two long phases.
+def distance(weights, threshold, vector):
+    """How far the weighted sum of the vector lies from t, in units of weight."""
+    return abs(sum(weights[pin] * vector[pin] for pin in weights) - threshold + 0.5)
 
-    Each vector of Q = 1 follows all inputs low and each vector of Q = 0 follows all inputs high. The worst-case
-    pair comes first, so that a short run can time it."""
+
+def sequence(weights, threshold, below, above, phases=PHASES, runs=1):
+    """Runs of cycles, each an ngspice job of its own that starts from the DC point with E low.
+
+    The main runs drive every input vector after a vector of the other result, so that Q changes in every cycle.
+    The worst-case pattern below t follows all inputs high and the one above t all inputs low. The worst-case pair
+    comes first, so that a short run can time it. The vectors nearest t then follow the vectors farthest from it on
+    the other side, or all inputs high or low where one result has fewer vectors. The main cycles are shared out
+    among the given number of runs, and each run after the first starts with all inputs high or low. The last run
+    holds the repeated results and the two long phases."""
     pins = list(weights)
     zeros, ones = dict.fromkeys(pins, 0), dict.fromkeys(pins, 1)
+
+    def cycle(vector, part, low_ns=phases.low_ns, high_ns=phases.high_ns):
+        return Cycle(vector, function(weights, threshold, vector), part, low_ns, high_ns)
+
+    # farthest highs first, nearest lows first
     others = [vector for vector in worstcase.vectors(pins) if vector not in (zeros, ones, below, above)]
     highs = [vector for vector in others if function(weights, threshold, vector)]
     lows = [vector for vector in others if not function(weights, threshold, vector)]
+    highs.sort(key=lambda vector: -distance(weights, threshold, vector))
+    lows.sort(key=lambda vector: distance(weights, threshold, vector))
+    highs = [ones] * (len(lows) - len(highs)) + highs
+    lows += [zeros] * (len(highs) - len(lows))
 
     main = [zeros, above, zeros, ones, below]
-    for vector in lows:
-        main += [ones, vector]
-    if highs:
-        main.append(ones)
-    for vector in highs:
-        main += [zeros, vector]
-    cycles = [Cycle(vector, function(weights, threshold, vector), "main") for vector in main]
+    for high, low in zip(highs, lows):
+        main += [high, low]
+    size = math.ceil(len(main) / runs)
+    parts = [main[start:start + size] for start in range(0, len(main), size)]
+    for part in parts[1:]:
+        part.insert(0, zeros if function(weights, threshold, part[0]) else ones)
+    cycles = [[cycle(vector, "main") for vector in part] for part in parts]
 
-    # results that repeat, with the inputs held and with the inputs moving
-    for vector in (ones, ones, below, below, zeros):
-        cycles.append(Cycle(vector, function(weights, threshold, vector), "repeat"))
-
-    # E held low for 1 us before a change of Q, then E held high for 1 us and a change after it
-    cycles += [
-        Cycle(above, function(weights, threshold, above), "long low", low_ns=LONG_NS),
-        Cycle(below, function(weights, threshold, below), "long high", high_ns=LONG_NS),
-        Cycle(above, function(weights, threshold, above), "after long high"),
-    ]
-    check(cycles, weights, threshold)
+    # results that repeat, with the inputs held and with the inputs moving, then E held low for 1 us before a
+    # change of Q and E held high for 1 us before another
+    hold = [cycle(vector, "repeat") for vector in (zeros, above, ones, ones, below, below, zeros)]
+    hold += [cycle(above, "long low", low_ns=LONG_NS), cycle(below, "long high", high_ns=LONG_NS),
+             cycle(above, "after long high")]
+    cycles.append(hold)
+    check(cycles, weights, threshold, below, above, phases)
     return cycles
 
 
-def check(cycles, weights, threshold):
+def check(runs, weights, threshold, below, above, phases=PHASES):
     """Refuse a sequence that could pass a cell that never resolves or never clears phi."""
     pins = list(weights)
     zeros, ones = dict.fromkeys(pins, 0), dict.fromkeys(pins, 1)
-    for index, cycle in enumerate(cycles):
-        if cycle.q != function(weights, threshold, cycle.vector):
-            raise BenchError(f"cycle {index + 1} expects Q = {cycle.q}, but the weights give "
-                             f"{function(weights, threshold, cycle.vector)} for {worstcase.describe(cycle.vector)}")
-        if cycle.low_ns < SWITCH_NS + EDGE_NS + 1.0 or cycle.high_ns < 1.0:
-            raise BenchError(f"cycle {index + 1} is too short for its inputs to move away from the E edges")
+    for name, vector, q in (("below", below, 0), ("above", above, 1)):
+        if function(weights, threshold, vector) != q:
+            raise BenchError(f"the worst-case pattern {name} t, {worstcase.describe(vector)}, gives Q = {1 - q}")
+    if phases.switch_ns < EDGE_NS + GUARD_NS or phases.low_ns < phases.switch_ns + EDGE_NS + GUARD_NS:
+        raise BenchError(f"inputs that move {phases.switch_ns:g} ns into an E low of {phases.low_ns:g} ns "
+                         f"come within {GUARD_NS:g} ns of an E edge")
+    if not runs or any(len(run) < 2 for run in runs):
+        raise BenchError("every run needs two cycles or more")
 
-    main = [cycle for cycle in cycles if cycle.part == "main"]
-    if len(main) < 2:
+    for number, run in enumerate(runs, 1):
+        for index, cycle in enumerate(run, 1):
+            where = f"run {number}, cycle {index}"
+            if set(cycle.vector) != set(pins) or any(bit not in (0, 1) for bit in cycle.vector.values()):
+                raise BenchError(f"{where}: {worstcase.describe(cycle.vector)} is not a vector of 0 and 1 "
+                                 f"on {' '.join(pins)}")
+            if cycle.q != function(weights, threshold, cycle.vector):
+                raise BenchError(f"{where} expects Q = {cycle.q}, but the weights give "
+                                 f"{function(weights, threshold, cycle.vector)} for {worstcase.describe(cycle.vector)}")
+            if cycle.low_ns < phases.low_ns or cycle.high_ns < phases.high_ns:
+                raise BenchError(f"{where} is shorter than the cycle of {phases.low_ns:g} ns low "
+                                 f"and {phases.high_ns:g} ns high")
+
+    # every vector after one of the other result, the worst-case pair after all inputs high or low
+    followed, changes = set(), 0
+    for number, run in enumerate(runs, 1):
+        main = [cycle for cycle in run if cycle.part == "main"]
+        for index, (before, cycle) in enumerate(zip(main, main[1:]), 2):
+            if cycle.q == before.q:
+                raise BenchError(f"expected Q does not change in run {number}, main cycle {index} "
+                                 f"({worstcase.describe(cycle.vector)} after {worstcase.describe(before.vector)})")
+            for pattern, extreme, level in ((below, ones, "high"), (above, zeros, "low")):
+                if cycle.vector == pattern and before.vector != extreme:
+                    raise BenchError(f"{worstcase.describe(cycle.vector)} does not follow all inputs {level} "
+                                     f"in run {number}, main cycle {index}")
+            followed.add(tuple(cycle.vector[pin] for pin in pins))
+            changes += 1
+    if not changes:
         raise BenchError("the sequence has no main part in which Q changes")
-    for index in range(1, len(main)):
-        if main[index].q == main[index - 1].q:
-            raise BenchError(f"expected Q does not change in main cycle {index + 1} "
-                             f"({worstcase.describe(main[index].vector)} after {worstcase.describe(main[index - 1].vector)})")
-    seen = {tuple(cycle.vector.values()) for cycle in main}
-    missing = [vector for vector in worstcase.vectors(pins) if tuple(vector.values()) not in seen]
+    missing = [vector for vector in worstcase.vectors(pins) if tuple(vector.values()) not in followed]
     if missing:
-        raise BenchError(f"the main part never drives {worstcase.describe(missing[0])}")
-    for index in range(1, len(main)):
-        vector, before = main[index].vector, main[index - 1].vector
-        if vector not in (zeros, ones) and before != (ones if main[index].q == 0 else zeros):
-            raise BenchError(f"{worstcase.describe(vector)} does not follow all inputs "
-                             f"{'high' if main[index].q == 0 else 'low'}")
+        raise BenchError(f"the main part never drives {worstcase.describe(missing[0])} "
+                         "after a vector of the other result")
 
-    held = {cycle.q for before, cycle in zip(cycles, cycles[1:])
-            if cycle.part == "repeat" and cycle.q == before.q and cycle.vector == before.vector}
+    pairs = [pair for run in runs for pair in zip(run, run[1:])]
+    held = {cycle.q for before, cycle in pairs if cycle.part == "repeat" and cycle.q == before.q
+            and cycle.vector == before.vector}
     if held != {0, 1}:
         raise BenchError("the sequence needs cycles that repeat 0 and cycles that repeat 1 with the inputs held")
-    if not any(cycle.low_ns >= LONG_NS and cycle.q != before.q for before, cycle in zip(cycles, cycles[1:])):
+    if not any(cycle.low_ns >= LONG_NS and cycle.q != before.q for before, cycle in pairs):
         raise BenchError(f"no cycle holds E low for {LONG_NS:g} ns before Q changes")
-    if not any(cycle.high_ns >= LONG_NS and after.q != cycle.q for cycle, after in zip(cycles, cycles[1:])):
+    if not any(cycle.high_ns >= LONG_NS and after.q != cycle.q for cycle, after in pairs):
         raise BenchError(f"no cycle holds E high for {LONG_NS:g} ns and is followed by a change of Q")
 
 
-def timeline(cycles):
+def timeline(cycles, last_low_ns=LOW_NS):
     """E edges of each cycle in ns and the time at which its result is judged again, the end of the next E low.
 
-    E starts low from the DC point, and a last E low of the usual length ends the run."""
+    E starts low from the DC point, and a last E low of the given length ends the run."""
     edges, start = [], 0.0
     for cycle in cycles:
         rise = start + cycle.low_ns
         start = rise + cycle.high_ns
         edges.append((rise, start))
-    stop = start + LOW_NS
+    stop = start + last_low_ns
     settles = [rise for rise, _ in edges[1:]] + [stop]
     return [Timing(rise, fall, settle) for (rise, fall), settle in zip(edges, settles)], stop
 
@@ -183,8 +255,8 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def sources(cycles, timings, vdd, enable="e", nets=None):
-    """Source lines for E and each input. Inputs move SWITCH_NS after E starts to fall."""
+def sources(cycles, timings, vdd, enable="e", nets=None, switch_ns=SWITCH_NS):
+    """Source lines for E and each input. Inputs move switch_ns after E starts to fall."""
     enable_points = [(0.0, 0.0)]
     for timing in timings:
         enable_points += [(timing.rise, 0.0), (timing.rise + EDGE_NS, vdd),
@@ -197,7 +269,7 @@ def sources(cycles, timings, vdd, enable="e", nets=None):
         for cycle, before in zip(cycles[1:], timings):
             new = cycle.vector[pin] * vdd
             if new != level:
-                switch = before.fall + SWITCH_NS
+                switch = before.fall + switch_ns
                 points += [(switch, level), (switch + EDGE_NS, new)]
                 level = new
         lines.append(f"v{net} {net} 0 {pwl(points)}")

@@ -1,12 +1,16 @@
+import collections
 import dataclasses
 import itertools
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import crtl as bench
-from benches import function_maj3, offset_maj3
-from ovtl import spice
+from benches import function_cg4, function_maj3, offset_maj3
+from ovtl import cells, crtl, spice
+from ovtl.study import worstcase
 
 MAJ3 = {"A": 1, "B": 1, "C": 1}
 BELOW = {"A": 0, "B": 0, "C": 1}
@@ -36,42 +40,101 @@ Cw1 th VSS 1e-15
 """
 
 
+CG4 = {"A0": 1, "B0": 1, "A1": 2, "B1": 2, "A2": 4, "B2": 4, "A3": 8, "B3": 8}
+CG4_BELOW = {"A0": 1, "B0": 0, "A1": 1, "B1": 0, "A2": 1, "B2": 0, "A3": 1, "B3": 0}
+CG4_ABOVE = {"A0": 0, "B0": 0, "A1": 0, "B1": 0, "A2": 0, "B2": 0, "A3": 1, "B3": 1}
+CG4_NETLIST = Path(__file__).parent / "cases" / "crtl" / "ovtl_crtl_cg4.spice"
+
+CELLS = {
+    "maj3": (MAJ3, 2, BELOW, ABOVE, function_maj3.PLAN),
+    "cg4": (CG4, 16, CG4_BELOW, CG4_ABOVE, function_cg4.PLAN),
+}
+
+
 def maj3_sequence():
     return bench.sequence(MAJ3, 2, BELOW, ABOVE)
 
 
+def cell_sequence(cell):
+    weights, threshold, below, above, plan = CELLS[cell]
+    return bench.sequence(weights, threshold, below, above, plan.phases, plan.runs)
+
+
+def cell_check(cell, runs, phases=None):
+    weights, threshold, below, above, plan = CELLS[cell]
+    bench.check(runs, weights, threshold, below, above, phases or plan.phases)
+
+
+def vector_sum(weights, vector):
+    return sum(weights[pin] * vector[pin] for pin in weights)
+
+
 # sequence
 
-def test_q_changes_in_every_main_cycle_over_every_vector():
-    main = [cycle for cycle in maj3_sequence() if cycle.part == "main"]
-    assert all(after.q != before.q for before, after in zip(main, main[1:]))
-    assert {tuple(cycle.vector.values()) for cycle in main} == set(itertools.product((0, 1), repeat=3))
+@pytest.mark.parametrize("cell", CELLS)
+def test_q_changes_in_every_main_cycle_over_every_vector(cell):
+    weights, threshold, below, above, _ = CELLS[cell]
+    ones, zeros = dict.fromkeys(weights, 1), dict.fromkeys(weights, 0)
+    followed = set()
+    for run in cell_sequence(cell):
+        main = [cycle for cycle in run if cycle.part == "main"]
+        assert all(after.q != before.q for before, after in zip(main, main[1:]))
+        followed |= {tuple(after.vector.values()) for before, after in zip(main, main[1:])}
 
-    # each T - 1 pattern after all ones, each T pattern after all zeros
-    for before, after in zip(main, main[1:]):
-        if sum(after.vector.values()) == 1:
-            assert before.vector == ONES
-        if sum(after.vector.values()) == 2:
-            assert before.vector == ZEROS
+        # the worst-case patterns after all ones and all zeros, each run from an extreme
+        for before, after in zip(main, main[1:]):
+            if after.vector == below:
+                assert before.vector == ones
+            if after.vector == above:
+                assert before.vector == zeros
+        assert run[0].vector in (zeros, ones)
+    assert followed == set(itertools.product((0, 1), repeat=len(weights)))
 
 
-def test_the_sequence_repeats_both_results_and_holds_e_for_1_us():
-    cycles = maj3_sequence()
-    held = {after.q for before, after in zip(cycles, cycles[1:])
+def test_cg4_splits_its_main_cycles_into_two_runs_with_few_fillers():
+    runs = cell_sequence("cg4")
+    main = [[cycle for cycle in run if cycle.part == "main"] for run in runs]
+    assert [len(cycles) for cycles in main] == [137, 137, 0]
+
+    # 136 vectors of Q = 0 against 120 of Q = 1 take 16 more cycles of all inputs high, the worst-case pair leads
+    # with one more of all inputs low, and the second run starts with all inputs low before a vector of Q = 1
+    counts = collections.Counter(tuple(cycle.vector.values()) for cycles in main for cycle in cycles)
+    assert sum(counts.values()) == 256 + 18
+    assert counts[(1,) * 8] == 17 and counts[(0,) * 8] == 3
+    assert main[1][0].vector == dict.fromkeys(CG4, 0) and main[1][1].q == 1
+
+    # the nearest vectors of Q = 0 follow the farthest of Q = 1
+    first = main[0][5:11]
+    assert [vector_sum(CG4, cycle.vector) for cycle in first] == [30, 15, 30, 15, 30, 15]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_the_sequence_repeats_both_results_and_holds_e_for_1_us(cell):
+    weights, threshold, *_ = CELLS[cell]
+    runs = cell_sequence(cell)
+    pairs = [pair for run in runs for pair in zip(run, run[1:])]
+    held = {after.q for before, after in pairs
             if after.part == "repeat" and after.q == before.q and after.vector == before.vector}
     assert held == {0, 1}
-    assert any(cycle.low_ns == 1000 and cycle.q != before.q for before, cycle in zip(cycles, cycles[1:]))
-    assert any(cycle.high_ns == 1000 and after.q != cycle.q for cycle, after in zip(cycles, cycles[1:]))
-    assert all(cycle.q == int(sum(cycle.vector.values()) >= 2) for cycle in cycles)
+    assert any(cycle.low_ns == 1000 and cycle.q != before.q for before, cycle in pairs)
+    assert any(cycle.high_ns == 1000 and after.q != cycle.q for cycle, after in pairs)
+    assert all(cycle.q == int(vector_sum(weights, cycle.vector) >= threshold) for run in runs for cycle in run)
+
+
+def test_cg4_takes_its_own_cycle_and_maj3_the_long_one():
+    cg4 = [cycle for run in cell_sequence("cg4") for cycle in run if cycle.part == "main"]
+    assert {(cycle.low_ns, cycle.high_ns) for cycle in cg4} == {(2.0, 2.2)}
+    maj3 = [cycle for run in maj3_sequence() for cycle in run if cycle.part == "main"]
+    assert {(cycle.low_ns, cycle.high_ns) for cycle in maj3} == {(4.0, 4.0)}
 
 
 def test_a_sequence_whose_q_never_changes_is_refused():
     # a threshold above the weight sum leaves Q at 0 for every vector
-    with pytest.raises(bench.BenchError, match="does not change"):
+    with pytest.raises(bench.BenchError, match="gives Q = 0"):
         bench.sequence(MAJ3, 4, BELOW, ABOVE)
-    steady = [bench.Cycle(BELOW, 0, "main")] * 8 + maj3_sequence()[14:]
+    steady = [[bench.Cycle(BELOW, 0, "main")] * 8, *maj3_sequence()[1:]]
     with pytest.raises(bench.BenchError, match="does not change"):
-        bench.check(steady, MAJ3, 2)
+        cell_check("maj3", steady)
 
 
 @pytest.mark.parametrize("drop, message", [
@@ -79,30 +142,149 @@ def test_a_sequence_whose_q_never_changes_is_refused():
     (lambda cycle: cycle.low_ns >= 1000, "holds E low"),
     (lambda cycle: cycle.high_ns >= 1000, "holds E high"),
 ])
-def test_a_sequence_without_repeats_or_long_phases_is_refused(drop, message):
+@pytest.mark.parametrize("cell", CELLS)
+def test_a_sequence_without_repeats_or_long_phases_is_refused(cell, drop, message):
+    runs = [[cycle for cycle in run if not drop(cycle)] for run in cell_sequence(cell)]
     with pytest.raises(bench.BenchError, match=message):
-        bench.check([cycle for cycle in maj3_sequence() if not drop(cycle)], MAJ3, 2)
+        cell_check(cell, runs)
+
+
+def test_a_vector_left_out_is_refused():
+    runs = cell_sequence("cg4")
+
+    # the last two main cycles of the second run, a vector of each result
+    runs[1] = runs[1][:-2]
+    with pytest.raises(bench.BenchError, match="never drives"):
+        cell_check("cg4", runs)
+
+
+def test_a_vector_that_only_starts_a_run_is_refused():
+    runs = cell_sequence("cg4")
+    first = runs[1][1]
+    runs[1] = runs[1][1:]
+    assert not any(cycle.vector == first.vector for run in (runs[0], runs[1][1:]) for cycle in run)
+    with pytest.raises(bench.BenchError, match="never drives"):
+        cell_check("cg4", runs)
+
+
+@pytest.mark.parametrize("pattern", ["below", "above"])
+def test_a_worst_case_pattern_after_another_vector_is_refused(pattern):
+    runs = cell_sequence("cg4")
+    target = CG4_BELOW if pattern == "below" else CG4_ABOVE
+    index = next(index for index, cycle in enumerate(runs[0]) if cycle.vector == target)
+
+    # a vector of the same result as the extreme it replaces
+    other = dict.fromkeys(CG4, 1) | {"A0": 0} if pattern == "below" else dict.fromkeys(CG4, 0) | {"A0": 1}
+    runs[0][index - 1] = dataclasses.replace(runs[0][index - 1], vector=other)
+    with pytest.raises(bench.BenchError, match=f"does not follow all inputs {'high' if pattern == 'below' else 'low'}"):
+        cell_check("cg4", runs)
+
+
+def test_a_worst_case_pattern_on_the_wrong_side_is_refused():
+    with pytest.raises(bench.BenchError, match="worst-case pattern above t"):
+        bench.sequence(CG4, 16, CG4_BELOW, CG4_BELOW, function_cg4.PLAN.phases, 2)
 
 
 def test_an_expected_q_that_the_weights_do_not_give_is_refused():
-    cycles = maj3_sequence()
-    cycles[3] = dataclasses.replace(cycles[3], q=1 - cycles[3].q)
+    runs = maj3_sequence()
+    runs[0][3] = dataclasses.replace(runs[0][3], q=1 - runs[0][3].q)
     with pytest.raises(bench.BenchError, match="but the weights give"):
-        bench.check(cycles, MAJ3, 2)
+        cell_check("maj3", runs)
 
 
-def test_inputs_move_only_while_e_is_low():
-    cycles = maj3_sequence()
-    timings, stop = bench.timeline(cycles)
-    lines = bench.sources(cycles, timings, VDD)
-    edges = [(timing.rise, timing.rise + bench.EDGE_NS, timing.fall, timing.fall + bench.EDGE_NS) for timing in timings]
-    for line in lines[1:]:
-        times = [float(word.rstrip("n")) for word in line.split("(")[1].rstrip(")").split()[0::2]]
-        for time in times[1:]:
-            low = [fall_end for _, _, _, fall_end in edges if fall_end < time]
-            rise = [rise for rise, _, _, _ in edges if rise > time]
-            assert low and rise and time - low[-1] >= 1 and rise[0] - time >= 1
-    assert stop == timings[-1].settle
+@pytest.mark.parametrize("vector", [
+    {pin: bit for pin, bit in CG4_ABOVE.items() if pin != "B3"},
+    CG4_ABOVE | {"C": 1},
+    CG4_ABOVE | {"B3": 2},
+    CG4_ABOVE | {"B3": "1"},
+])
+def test_a_garbled_vector_is_refused(vector):
+    runs = cell_sequence("cg4")
+    runs[0][1] = dataclasses.replace(runs[0][1], vector=vector)
+    with pytest.raises(bench.BenchError, match="is not a vector of 0 and 1"):
+        cell_check("cg4", runs)
+
+
+def test_a_run_of_one_cycle_is_refused():
+    runs = cell_sequence("cg4")
+    with pytest.raises(bench.BenchError, match="two cycles or more"):
+        cell_check("cg4", [*runs, runs[0][:1]])
+    with pytest.raises(bench.BenchError, match="two cycles or more"):
+        cell_check("cg4", [])
+
+
+@pytest.mark.parametrize("switch, low, fails", [
+    (0.65, 2.0, False),
+    (0.55, 2.0, True),
+    (1.35, 2.0, False),
+    (1.45, 2.0, True),
+])
+def test_inputs_too_near_an_e_edge_are_refused(switch, low, fails):
+    phases = bench.Phases(low, 2.2, switch)
+    runs = [[dataclasses.replace(cycle, low_ns=max(cycle.low_ns, low)) for cycle in run] for run in cell_sequence("cg4")]
+    if fails:
+        with pytest.raises(bench.BenchError, match="within 0.5 ns of an E edge"):
+            cell_check("cg4", runs, phases)
+    else:
+        cell_check("cg4", runs, phases)
+
+
+@pytest.mark.parametrize("field, value", [("low_ns", 1.9), ("high_ns", 2.1)])
+def test_a_cycle_shorter_than_the_plan_is_refused(field, value):
+    runs = cell_sequence("cg4")
+    runs[0][7] = dataclasses.replace(runs[0][7], **{field: value})
+    with pytest.raises(bench.BenchError, match="run 1, cycle 8 is shorter"):
+        cell_check("cg4", runs)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_inputs_move_only_while_e_is_low(cell):
+    phases = CELLS[cell][4].phases
+    for cycles in cell_sequence(cell):
+        timings, stop = bench.timeline(cycles, phases.low_ns)
+        lines = bench.sources(cycles, timings, VDD, switch_ns=phases.switch_ns)
+        edges = [(timing.rise, timing.rise + bench.EDGE_NS, timing.fall, timing.fall + bench.EDGE_NS)
+                 for timing in timings]
+        for line in lines[1:]:
+            times = [float(word.rstrip("n")) for word in line.split("(")[1].rstrip(")").split()[0::2]]
+            for time in times[1:]:
+                low = [fall_end for _, _, _, fall_end in edges if fall_end <= time]
+                rise = [rise for rise, _, _, _ in edges if rise > time]
+                assert low and rise and time - low[-1] >= 0.5 - 1e-9 and rise[0] - time >= 0.5 - 1e-9
+        assert stop == timings[-1].settle == timings[-1].fall + phases.low_ns
+
+
+# the expected values against a swapped weight (design review R7)
+
+def test_every_swap_of_two_unequal_cg4_weights_changes_an_expected_vector():
+    parameters = cells.load("ovtl_crtl_cg4")
+    weights, threshold = crtl.weights(parameters), crtl.threshold(parameters)
+    assert weights == CG4 and threshold == 16
+    truth = worstcase.truth(weights, threshold)
+    swaps = 0
+    for first, second in itertools.combinations(weights, 2):
+        swapped = weights | {first: weights[second], second: weights[first]}
+        changed = sum(a != b for a, b in zip(truth, worstcase.truth(swapped, threshold)))
+        if weights[first] == weights[second]:
+            assert changed == 0
+        else:
+            assert changed, f"swapping {first} and {second} changes no expected value"
+            swaps += 1
+    assert swaps == 24
+
+
+def test_the_planted_swap_escapes_the_worst_case_pair_of_the_layout():
+    # A0 = 1 and A3 = 0 move the sum from 9 to 15 across T, and A0 = 0 and A3 = 1 from 16 to 22, for 28 settings
+    # each of the other six inputs
+    swapped = CG4 | {"A0": 8, "A3": 1}
+    truth, faulty = worstcase.truth(CG4, 16), worstcase.truth(swapped, 16)
+    assert sum(a != b for a, b in zip(truth, faulty)) == 56
+
+    # the pair that signoff extract gave for the layout of commit 4e044e6, at tt and ss
+    below = {"A0": 0, "B0": 1, "A1": 0, "B1": 1, "A2": 0, "B2": 1, "A3": 1, "B3": 0}
+    above = {"A0": 0, "B0": 0, "A1": 0, "B1": 0, "A2": 1, "B2": 1, "A3": 0, "B3": 1}
+    for vector in (below, above):
+        assert bench.function(swapped, 16, vector) == bench.function(CG4, 16, vector)
 
 
 # judge
@@ -126,8 +308,13 @@ def waves(cycles, timings, stale=None, glitch=None, wrong_qb=None, delay=1.0):
     return bench.Waves(time * 1e-9, q * VDD, qb * VDD)
 
 
+def maj3_cycles():
+    """MAJ3's runs one after another, which the judge takes as one run."""
+    return [cycle for run in maj3_sequence() for cycle in run]
+
+
 def faulted(**planted):
-    cycles = maj3_sequence()
+    cycles = maj3_cycles()
     timings, _ = bench.timeline(cycles)
     return [index for index, _ in bench.judge(cycles, timings, waves(cycles, timings, **planted), VDD)]
 
@@ -145,18 +332,18 @@ def test_an_excursion_between_the_judging_points_is_an_error():
 
 
 def test_an_excursion_in_the_e_high_of_a_repeated_result_is_an_error():
-    cycles = maj3_sequence()
+    cycles = maj3_cycles()
     repeat = next(index for index, cycle in enumerate(cycles)
                   if cycle.part == "repeat" and cycle.q == cycles[index - 1].q)
     assert faulted(glitch=repeat) == [repeat]
 
 
 def test_a_wrong_qb_is_an_error():
-    assert faulted(wrong_qb=10) == [10]
+    assert faulted(wrong_qb=6) == [6]
 
 
 def test_a_q_that_never_resolves_fails_every_cycle():
-    cycles = maj3_sequence()
+    cycles = maj3_cycles()
     timings, _ = bench.timeline(cycles)
     time = np.array([0.0, timings[-1].settle * 1e-9])
     middle = np.full(2, VDD / 2)
@@ -164,7 +351,7 @@ def test_a_q_that_never_resolves_fails_every_cycle():
 
 
 def test_waves_that_end_early_fail():
-    cycles = maj3_sequence()
+    cycles = maj3_cycles()
     timings, _ = bench.timeline(cycles)
     early = waves(cycles, timings)
     cut = early.time < timings[-1].settle * 1e-9 - 1e-9
@@ -207,9 +394,9 @@ def test_missing_or_garbled_waves_fail(tmp_path, text, message):
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    """signoff's environment for one run at ss, with a netlist written by hand."""
+    """signoff's environment for one run at ss, with netlists written by hand."""
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST)
+    netlist.write_text(NETLIST + CG4_NETLIST.read_text())
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
     for key, value in {"NETLIST": netlist, "HEADER": header, "DIR": tmp_path / "run", "VDD": "3.0", "TEMP": "125",
@@ -219,21 +406,23 @@ def signoff_run(tmp_path, monkeypatch):
 
 
 def fake_ngspice(monkeypatch, logs, waves_text):
-    """spice.run that reads the given log text for each run name and writes the given waves."""
+    """spice.run that reads the given log text for each run name, and writes the waves that waves_text gives for the
+    run number in the deck's title."""
 
     def run(folder, deck, expected, name="deck", minutes=20):
         folder.mkdir(parents=True, exist_ok=True)
         log = logs[name]
         (folder / f"{name}.log").write_text(log)
         if waves_text is not None and "wrdata waves.txt" in deck:
-            (folder / "waves.txt").write_text(waves_text)
+            number = int(re.search(r", run (\d+)$", deck.splitlines()[0]).group(1))
+            (folder / "waves.txt").write_text(waves_text(number))
         return spice.parse(log, expected)
 
     monkeypatch.setattr(spice, "run", run)
 
 
-def wrdata(cycles, **planted):
-    timings, _ = bench.timeline(cycles)
+def wrdata(cycles, last_low_ns, **planted):
+    timings, _ = bench.timeline(cycles, last_low_ns)
     planted_waves = waves(cycles, timings, **planted)
     scale = 3.0 / VDD
     rows = [f" {time:.10e} {q * scale:.10e} {qb * scale:.10e}"
@@ -242,43 +431,114 @@ def wrdata(cycles, **planted):
 
 
 CAPACITANCE = "result charge_up -1.2e-14\nresult charge_down 1.2e-14\n"
-DELAYS = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nresult q_rise 1.1e-09\nresult q_fall 2.2e-09\n"
+DELAYS = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nresult q_rise 1.1e-09\nresult q_fall 1.2e-09\n"
 
 
-def function_run(signoff_run, monkeypatch, capsys, log=DELAYS, text="good", **planted):
-    setting = bench.Setting(function_maj3.CELL, function_maj3.NAME)
-    cycles = bench.sequence(MAJ3, 2, *bench.patterns(setting))
-    waves_text = {"good": wrdata(cycles, **planted), "none": None}.get(text, text)
-    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": log}, waves_text)
-    monkeypatch.setattr("sys.argv", ["function_maj3"])
-    status = function_maj3.main()
+def function_run(signoff_run, monkeypatch, capsys, log=DELAYS, text="good", module=function_maj3, planted_run=1,
+                 **planted):
+    """One run of a function bench on the hand-written netlists, with faults planted in one of its runs."""
+    plan = module.PLAN
+    setting = bench.Setting(plan.cell, plan.name)
+    weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
+    runs = bench.sequence(weights, threshold, *bench.patterns(setting), plan.phases, plan.runs)
+
+    def waves_text(number):
+        if text != "good":
+            return text
+        return wrdata(runs[number - 1], plan.phases.low_ns, **(planted if number == planted_run else {}))
+
+    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": log}, None if text == "none" else waves_text)
+    monkeypatch.setattr("sys.argv", [plan.name])
+    status = module.main()
     return status, capsys.readouterr()
 
 
-def test_the_function_bench_prints_its_figures(signoff_run, monkeypatch, capsys):
-    status, printed = function_run(signoff_run, monkeypatch, capsys)
+@pytest.mark.parametrize("module, cycles", [(function_maj3, 19), (function_cg4, 284)])
+def test_the_function_bench_prints_its_figures(signoff_run, monkeypatch, capsys, module, cycles):
+    status, printed = function_run(signoff_run, monkeypatch, capsys, module=module)
     assert status == 0
-    assert "errors = 0\n" in printed.out and "q_rise_ps = 1100.0\n" in printed.out
-    assert "input_ff = 4.0000\n" in printed.out
+    assert printed.out == (f"errors = 0\ncycles = {cycles}\nq_rise_ps = 1100.0\nq_fall_ps = 1200.0\n"
+                           "input_ff = 4.0000\n")
 
 
-def test_the_function_bench_counts_a_stale_cycle(signoff_run, monkeypatch, capsys):
-    status, printed = function_run(signoff_run, monkeypatch, capsys, stale=6)
+@pytest.mark.parametrize("delay, given", [(2.1e-09, True), (2.3e-09, False)])
+def test_a_delay_past_the_e_high_of_the_timed_cycle_is_not_given(signoff_run, monkeypatch, capsys, delay, given):
+    log = DELAYS.replace("q_rise 1.1e-09", f"q_rise {delay:g}")
+    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, module=function_cg4)
+    assert status == 0 and "errors = 0\n" in printed.out and "q_fall_ps = 1200.0\n" in printed.out
+    assert ("q_rise_ps = " in printed.out) == given
+    assert ("Q does not rise within the E high of run 1, cycle 2" in printed.err) != given
+
+
+@pytest.mark.parametrize("module, run, index", [
+    (function_maj3, 1, 6),
+    (function_maj3, 2, 7),
+    (function_cg4, 1, 6),
+    (function_cg4, 2, 6),
+    (function_cg4, 3, 7),
+])
+def test_the_function_bench_counts_a_stale_cycle(signoff_run, monkeypatch, capsys, module, run, index):
+    status, printed = function_run(signoff_run, monkeypatch, capsys, module=module, planted_run=run, stale=index)
     assert status == 0 and "errors = 1\n" in printed.out
-    assert "cycle 7" in printed.err
+    assert f"125 C, run {run}, cycle {index + 1} (" in printed.err
+
+
+def test_the_cg4_bench_takes_its_expected_values_from_the_nominal_weights(signoff_run, monkeypatch, capsys):
+    """A cell whose A0 and A3 trade weights, as the planted swapped_weight fault draws it, gives errors."""
+    plan = function_cg4.PLAN
+    runs = cell_sequence("cg4")
+    swapped = CG4 | {"A0": 8, "A3": 1}
+
+    def waves_text(number):
+        cycles = [dataclasses.replace(cycle, q=bench.function(swapped, 16, cycle.vector)) for cycle in runs[number - 1]]
+        return wrdata(cycles, plan.phases.low_ns)
+
+    monkeypatch.setattr(bench, "patterns", lambda setting: (CG4_BELOW, CG4_ABOVE))
+    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": DELAYS}, waves_text)
+    monkeypatch.setattr("sys.argv", [plan.name])
+    status, printed = function_cg4.main(), capsys.readouterr()
+    assert status == 0
+    errors = int(re.search(r"^errors = (\d+)$", printed.out, re.M).group(1))
+    assert errors >= sum(a != b for a, b in zip(worstcase.truth(CG4, 16), worstcase.truth(swapped, 16)))
+
+
+def test_the_worst_case_pair_goes_to_the_farthest_beyond_t_in_a_netlist_with_a_swapped_weight(signoff_run):
+    # A0 and A3 trade their capacitors, so that a vector of Q = 0 lands above t
+    netlist = signoff_run / "cells.spice"
+    text = netlist.read_text()
+    text = text.replace("phi pa0 cap_cmim l=1.15u w=1.15u m=2", "phi pa0 cap_cmim l=1.15u w=1.15u m=16")
+    text = text.replace("phi pa3 cap_cmim l=1.15u w=1.15u m=16", "phi pa3 cap_cmim l=1.15u w=1.15u m=2")
+    netlist.write_text(text)
+    below, above = bench.patterns(bench.Setting(function_cg4.PLAN.cell, function_cg4.PLAN.name))
+
+    # drawn, A0 counts 8 and A3 counts 1, so a sum of 15 with A0 high and A3 low lies 7 units above t and a sum of
+    # 16 with A3 high and A0 low 7 units below it
+    assert vector_sum(CG4, below) == 15 and below["A0"] == 1 and below["A3"] == 0
+    assert vector_sum(CG4, above) == 16 and above["A3"] == 1 and above["A0"] == 0
+
+
+@pytest.mark.parametrize("cell", ["ovtl_crtl_maj3", "ovtl_crtl_cg4"])
+def test_the_worst_case_pair_agrees_with_the_search_on_a_sound_netlist(signoff_run, cell):
+    setting = bench.Setting(cell, "function")
+    parameters = setting.parameters
+    network = worstcase.extracted(setting.netlist, cell, parameters["phi_net"], parameters["threshold_net"],
+                                  parameters["plates"], parameters["threshold_plate"], worstcase.bias_plates(parameters))
+    found = worstcase.search(crtl.weights(parameters), crtl.threshold(parameters), network, setting.vdd)
+    assert bench.patterns(setting) == (found["below"].vector, found["above"].vector)
 
 
 @pytest.mark.parametrize("log, text", [
-    (DELAYS.replace("result q_fall 2.2e-09\n", ""), "good"),
-    (DELAYS.replace("2.2e-09", ""), "good"),
-    (DELAYS.replace("2.2e-09", "2.2ns"), "good"),
+    (DELAYS.replace("result q_fall 1.2e-09\n", ""), "good"),
+    (DELAYS.replace("1.2e-09", ""), "good"),
+    (DELAYS.replace("1.2e-09", "1.2ns"), "good"),
     (DELAYS + "doAnalyses: TRAN:  Timestep too small; time = 7.3e-07\n", "good"),
     (DELAYS.replace("TEMP = 125", "TEMP = 27"), "good"),
     (DELAYS, "none"),
     (DELAYS, GOOD.replace("3.3e+00 0.0e+00", "3.3e+00 garbled")),
 ])
-def test_the_function_bench_fails_on_a_missing_or_garbled_result(signoff_run, monkeypatch, capsys, log, text):
-    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, text=text)
+@pytest.mark.parametrize("module", [function_maj3, function_cg4])
+def test_the_function_bench_fails_on_a_missing_or_garbled_result(signoff_run, monkeypatch, capsys, log, text, module):
+    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, text=text, module=module)
     assert status == 1
     assert "errors" not in printed.out
 
