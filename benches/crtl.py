@@ -348,6 +348,19 @@ def excursion(times, values, start, stop, rail):
     return max(points, key=lambda point: abs(point[1] - rail))
 
 
+def crossing(times, values, level, start, stop, rising):
+    """The first time between start and stop at which the values pass level in the given direction, interpolated
+    linearly, or None where they do not."""
+    inside = (times >= start) & (times <= stop)
+    points = [(start, float(np.interp(start, times, values)))]
+    points += zip(times[inside].tolist(), values[inside].tolist())
+    points.append((stop, float(np.interp(stop, times, values))))
+    for (time, value), (next_time, next_value) in zip(points, points[1:]):
+        if (value < level <= next_value) if rising else (value > level >= next_value):
+            return time + (level - value) / (next_value - value) * (next_time - time)
+    return None
+
+
 def temperatures(log_path):
     """Every temperature that ngspice says it ran at."""
     try:

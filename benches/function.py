@@ -82,8 +82,9 @@ def timed_cycles(cycles, below, above):
 
 
 def simulate(setting, plan, number, cycles, load, temperature, timed=None):
-    """One ngspice run of one part of the sequence at one temperature: the delays of the timed cycles if asked,
-    then the whole part."""
+    """One ngspice run of one part of the sequence at one temperature: the timed cycles with a fine step limit if
+    asked, then the whole part. Gives the faults of the part and the delay of each timed edge, None where Q does
+    not pass half the supply within the timed cycle's E high."""
     weights = crtl.weights(setting.parameters)
     timings, stop = bench.timeline(cycles, plan.phases.low_ns)
     lines = [f"* {setting.cell} function at {temperature:g} C, run {number}", setting.header]
@@ -95,32 +96,36 @@ def simulate(setting, plan, number, cycles, load, temperature, timed=None):
     lines.append(setting.instance("x1", nets(setting)))
     lines += [f"cq q 0 {load:.6g}", f"cqb qb 0 {load:.6g}"]
 
-    control, expected = [".control", "set wr_singlescale", "set wr_vecnames"], []
-    middle = setting.vdd / 2
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
     if timed:
         last = max(timed.values())
-        control.append(f"tran {STEP_NS}n {timings[last].fall + OFF_GRID_NS:.6g}n 0 {FINE_NS}n")
-        for edge, index in timed.items():
-            at = timings[index].rise
-            control.append(f"meas tran q_{edge} trig v(e) val={middle:g} rise=1 td={at:.6g}n "
-                           f"targ v(q) val={middle:g} {edge}=1 td={at:.6g}n")
-            control.append(f"echo result q_{edge} $&q_{edge}")
-            expected.append(f"q_{edge}")
-        control.append("destroy all")
+        control += [f"tran {STEP_NS}n {timings[last].fall + OFF_GRID_NS:.6g}n 0 {FINE_NS}n",
+                    "wrdata timed.txt v(q) v(qb)", "destroy all"]
     long = any(max(cycle.low_ns, cycle.high_ns) >= bench.LONG_NS for cycle in cycles)
     limit = COARSE_NS if long else plan.limit_ns
     control += [f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {limit:g}n", "wrdata waves.txt v(q) v(qb)", ".endc"]
     lines += [*control, ".end"]
 
     folder = setting.folder / f"function_{temperature:g}C_{number}"
-    (folder / "waves.txt").unlink(missing_ok=True)
-    values = spice.run(folder, "\n".join(lines) + "\n", expected, name="function")
+    for name in ("timed.txt", "waves.txt"):
+        (folder / name).unlink(missing_ok=True)
+    spice.run(folder, "\n".join(lines) + "\n", [], name="function")
     ran = bench.temperatures(folder / "function.log")
     if ran != {temperature}:
         raise bench.BenchError(f"{folder}: ngspice ran at {', '.join(f'{value:g}' for value in sorted(ran)) or 'no'} C, "
                                f"not {temperature:g} C")
     faults = bench.judge(cycles, timings, bench.read_waves(folder / "waves.txt"), setting.vdd)
-    return faults, values
+
+    # E crosses half the supply halfway up its ramp
+    delays = {}
+    if timed:
+        waves = bench.read_waves(folder / "timed.txt")
+        for edge, index in timed.items():
+            timing = timings[index]
+            passed = bench.crossing(waves.time, waves.q, setting.vdd / 2, timing.rise * 1e-9, timing.fall * 1e-9,
+                                    edge == "rise")
+            delays[edge] = None if passed is None else passed - (timing.rise + bench.EDGE_NS / 2) * 1e-9
+    return faults, delays
 
 
 def main(plan):
@@ -151,13 +156,10 @@ def main(plan):
                                    timed if (temperature, number) == jobs[0] else None)
                        for temperature, number in jobs]
             results = [job.result() for job in started]
-        # a delay past the timed cycle's E high belongs to a later cycle, and the errors count the cycle that failed
-        delays = {}
+        # a Q that fails to change in a timed cycle is counted among the errors, and has no delay
+        delays = results[0][1]
         for edge, index in timed.items():
-            delay = results[0][1][f"q_{edge}"]
-            if delay < runs[0][index].high_ns * 1e-9:
-                delays[edge] = delay
-            else:
+            if delays[edge] is None:
                 print(f"{plan.name}: Q does not {edge} within the E high of run 1, cycle {index + 1}, "
                       f"so q_{edge}_ps is not given", file=sys.stderr)
 
@@ -177,7 +179,7 @@ def main(plan):
     print(f"errors = {errors}")
     print(f"cycles = {judged}")
     for edge in ("rise", "fall"):
-        if edge in delays:
+        if delays[edge] is not None:
             print(f"q_{edge}_ps = {delays[edge] * 1e12:.1f}")
     print(f"input_ff = {capacitance * 1e15:.4f}")
     return 0

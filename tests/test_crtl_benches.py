@@ -359,6 +359,21 @@ def test_waves_that_end_early_fail():
         bench.judge(cycles, timings, bench.Waves(early.time[cut], early.q[cut], early.qb[cut]), VDD)
 
 
+@pytest.mark.parametrize("start, stop, rising, expected", [
+    (0.0, 4.0, True, 1.5),
+    (0.0, 4.0, False, 3.375),
+    (1.6, 4.0, True, None),
+    (0.0, 1.4, True, None),
+    (1.2, 1.8, True, 1.5),
+    (2.0, 4.0, False, 3.375),
+])
+def test_a_crossing_is_the_first_in_its_direction_within_the_window(start, stop, rising, expected):
+    times = np.array([0.0, 1.0, 2.0, 3.0, 3.5, 4.0])
+    values = np.array([0.0, 0.0, 3.0, 3.0, 1.0, 1.0])
+    found = bench.crossing(times, values, 1.5, start, stop, rising)
+    assert found == pytest.approx(expected) if expected is not None else found is None
+
+
 # reading waves
 
 GOOD = " time v(q) v(qb)\n 0.0e+00 0.0e+00 3.3e+00\n 1.0e-09 3.3e+00 0.0e+00\n"
@@ -405,17 +420,18 @@ def signoff_run(tmp_path, monkeypatch):
     return tmp_path
 
 
-def fake_ngspice(monkeypatch, logs, waves_text):
-    """spice.run that reads the given log text for each run name, and writes the waves that waves_text gives for the
-    run number in the deck's title."""
+def fake_ngspice(monkeypatch, logs, waves_text, written=("timed.txt", "waves.txt")):
+    """spice.run that reads the given log text for each run name, and writes each written file that the deck asks
+    for with the text that waves_text gives for the run number in the deck's title and the file's name."""
 
     def run(folder, deck, expected, name="deck", minutes=20):
         folder.mkdir(parents=True, exist_ok=True)
         log = logs[name]
         (folder / f"{name}.log").write_text(log)
-        if waves_text is not None and "wrdata waves.txt" in deck:
-            number = int(re.search(r", run (\d+)$", deck.splitlines()[0]).group(1))
-            (folder / "waves.txt").write_text(waves_text(number))
+        for file in re.findall(r"^wrdata (\S+)", deck, re.M):
+            if file in written:
+                number = int(re.search(r", run (\d+)$", deck.splitlines()[0]).group(1))
+                (folder / file).write_text(waves_text(number, file))
         return spice.parse(log, expected)
 
     monkeypatch.setattr(spice, "run", run)
@@ -431,23 +447,25 @@ def wrdata(cycles, last_low_ns, **planted):
 
 
 CAPACITANCE = "result charge_up -1.2e-14\nresult charge_down 1.2e-14\n"
-DELAYS = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\nresult q_rise 1.1e-09\nresult q_fall 1.2e-09\n"
+LOG = "Doing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+GARBLED = GOOD.replace("3.3e+00 0.0e+00", "3.3e+00 garbled")
 
 
-def function_run(signoff_run, monkeypatch, capsys, log=DELAYS, text="good", module=function_maj3, planted_run=1,
-                 **planted):
-    """One run of a function bench on the hand-written netlists, with faults planted in one of its runs."""
+def function_run(signoff_run, monkeypatch, capsys, log=LOG, module=function_maj3, planted_run=1,
+                 written=("timed.txt", "waves.txt"), garbled=(), **planted):
+    """One run of a function bench on the hand-written netlists, with faults planted in one of its runs. The timed
+    cycles get the waves of the whole run."""
     plan = module.PLAN
     setting = bench.Setting(plan.cell, plan.name)
     weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
     runs = bench.sequence(weights, threshold, *bench.patterns(setting), plan.phases, plan.runs)
 
-    def waves_text(number):
-        if text != "good":
-            return text
+    def waves_text(number, file):
+        if file in garbled:
+            return GARBLED
         return wrdata(runs[number - 1], plan.phases.low_ns, **(planted if number == planted_run else {}))
 
-    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": log}, None if text == "none" else waves_text)
+    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": log}, waves_text, written)
     monkeypatch.setattr("sys.argv", [plan.name])
     status = module.main()
     return status, capsys.readouterr()
@@ -457,17 +475,19 @@ def function_run(signoff_run, monkeypatch, capsys, log=DELAYS, text="good", modu
 def test_the_function_bench_prints_its_figures(signoff_run, monkeypatch, capsys, module, cycles):
     status, printed = function_run(signoff_run, monkeypatch, capsys, module=module)
     assert status == 0
-    assert printed.out == (f"errors = 0\ncycles = {cycles}\nq_rise_ps = 1100.0\nq_fall_ps = 1200.0\n"
+    assert printed.out == (f"errors = 0\ncycles = {cycles}\nq_rise_ps = 1000.0\nq_fall_ps = 1000.0\n"
                            "input_ff = 4.0000\n")
 
 
-@pytest.mark.parametrize("delay, given", [(2.1e-09, True), (2.3e-09, False)])
-def test_a_delay_past_the_e_high_of_the_timed_cycle_is_not_given(signoff_run, monkeypatch, capsys, delay, given):
-    log = DELAYS.replace("q_rise 1.1e-09", f"q_rise {delay:g}")
-    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, module=function_cg4)
-    assert status == 0 and "errors = 0\n" in printed.out and "q_fall_ps = 1200.0\n" in printed.out
-    assert ("q_rise_ps = " in printed.out) == given
-    assert ("Q does not rise within the E high of run 1, cycle 2" in printed.err) != given
+@pytest.mark.parametrize("delay, given", [(2.1, True), (2.2, False)])
+def test_a_q_that_misses_the_e_high_of_the_timed_cycle_has_no_delay(signoff_run, monkeypatch, capsys, delay, given):
+    # Q passes half the supply 50 ps into its ramp, and E 50 ps into its own
+    status, printed = function_run(signoff_run, monkeypatch, capsys, module=function_cg4, delay=delay)
+    assert status == 0
+    assert ("errors = 0\n" in printed.out) == given
+    for edge, cycle in (("rise", 2), ("fall", 5)):
+        assert (f"q_{edge}_ps = {delay * 1000:.1f}\n" in printed.out) == given
+        assert (f"Q does not {edge} within the E high of run 1, cycle {cycle}" in printed.err) != given
 
 
 @pytest.mark.parametrize("module, run, index", [
@@ -494,7 +514,8 @@ def test_the_cg4_bench_takes_its_expected_values_from_the_nominal_weights(signof
         return wrdata(cycles, plan.phases.low_ns)
 
     monkeypatch.setattr(bench, "patterns", lambda setting: (CG4_BELOW, CG4_ABOVE))
-    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": DELAYS}, waves_text)
+    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": LOG},
+                 lambda number, file: waves_text(number))
     monkeypatch.setattr("sys.argv", [plan.name])
     status, printed = function_cg4.main(), capsys.readouterr()
     assert status == 0
@@ -527,18 +548,20 @@ def test_the_worst_case_pair_agrees_with_the_search_on_a_sound_netlist(signoff_r
     assert bench.patterns(setting) == (found["below"].vector, found["above"].vector)
 
 
-@pytest.mark.parametrize("log, text", [
-    (DELAYS.replace("result q_fall 1.2e-09\n", ""), "good"),
-    (DELAYS.replace("1.2e-09", ""), "good"),
-    (DELAYS.replace("1.2e-09", "1.2ns"), "good"),
-    (DELAYS + "doAnalyses: TRAN:  Timestep too small; time = 7.3e-07\n", "good"),
-    (DELAYS.replace("TEMP = 125", "TEMP = 27"), "good"),
-    (DELAYS, "none"),
-    (DELAYS, GOOD.replace("3.3e+00 0.0e+00", "3.3e+00 garbled")),
+@pytest.mark.parametrize("log, written, garbled", [
+    (LOG + "doAnalyses: TRAN:  Timestep too small; time = 7.3e-07\n", ("timed.txt", "waves.txt"), ()),
+    (LOG.replace("TEMP = 125", "TEMP = 27"), ("timed.txt", "waves.txt"), ()),
+    (LOG, (), ()),
+    (LOG, ("waves.txt",), ()),
+    (LOG, ("timed.txt",), ()),
+    (LOG, ("timed.txt", "waves.txt"), ("waves.txt",)),
+    (LOG, ("timed.txt", "waves.txt"), ("timed.txt",)),
 ])
 @pytest.mark.parametrize("module", [function_maj3, function_cg4])
-def test_the_function_bench_fails_on_a_missing_or_garbled_result(signoff_run, monkeypatch, capsys, log, text, module):
-    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, text=text, module=module)
+def test_the_function_bench_fails_on_a_missing_or_garbled_result(signoff_run, monkeypatch, capsys, log, written,
+                                                                 garbled, module):
+    status, printed = function_run(signoff_run, monkeypatch, capsys, log=log, module=module, written=written,
+                                   garbled=garbled)
     assert status == 1
     assert "errors" not in printed.out
 
