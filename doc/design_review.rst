@@ -49,10 +49,11 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Sequences in which Q changes every cycle, each cycle judged at the end
        of E high.
-     - Bench ``function_maj3`` (row ``maj3_function``) drives a sequence in
-       which Q changes every cycle and judges every cycle, and
+     - Benches ``function_maj3`` and ``function_cg4`` (rows
+       ``maj3_function`` and ``cg4_function``) drive sequences in which Q
+       changes in every main cycle and judge every cycle, and
        ``tests/test_crtl_benches.py`` rejects a sequence whose expected Q
-       never changes; the rate search comes in part 6.
+       does not change; the rate search comes in part 6.
    * - R4
      - A rate search without a bracket check converges on its low end even
        when every run fails.
@@ -83,8 +84,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - A CG4 function bench over all 256 vectors, expected values from the
        nominal weights, and two ``[[fault]]`` entries for the patch.
-     - ``signoff`` faults check, and a pytest case that every swap of unequal
-       weights changes an expected vector (part 4).
+     - Bench ``function_cg4`` over all 256 vectors on ``$SIGNOFF_NETLIST``
+       (row ``cg4_function``), the faults ``swapped_weight_lvs`` and
+       ``swapped_weight_bench`` of ``signoff``'s faults check, and the pytest
+       case that every swap of unequal weights changes an expected vector.
    * - R8
      - Metal5 keep-outs of half the minimum space leave wide islands 0.21 um
        apart across abutment, which breaks M5.e.
@@ -130,9 +133,9 @@ CG4, 5 the block, 6 the studies and AND4.
      - fatal
      - Plate drivers hold the plates at VSS during equalise and drive them
        after E rises.
-     - Bench ``function_maj3`` holds results of 0 and of 1 over repeated
-       cycles and judges Q and QB at the end of every E low and E high; the
-       CG4 bench comes in part 4.
+     - Benches ``function_maj3`` and ``function_cg4`` hold results of 0 and
+       of 1 over repeated cycles and judge Q and QB at the end of every E low
+       and E high.
    * - F1
      - In the variant that settles the plates in equalise, phi and t float
        while E is low, and the mismatch of their reset leakage moves phi - t
@@ -140,16 +143,17 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - The variant is not adopted. The resets stay on through all of E low,
        and the plates move after E rises.
-     - Bench ``function_maj3`` holds E low for 1 us in one cycle and E high
-       for 1 us in another, at each corner and again at 125 C.
+     - Benches ``function_maj3`` and ``function_cg4`` hold E low for 1 us
+       in one cycle and E high for 1 us in another, at each corner and again
+       at 125 C.
    * - F2
      - In the same variant, a simulation that starts from its DC point with
        E low meets t at 0 V, and Q goes high on the first evaluate.
      - serious
      - The variant is not adopted. With E low at DC the resets are on and
        every plate is at VSS.
-     - Bench ``function_maj3`` starts from the DC point with E low and judges
-       from the first rising edge of E.
+     - Benches ``function_maj3`` and ``function_cg4`` start each run from
+       the DC point with E low and judge from its first rising edge of E.
    * - S1
      - CG4 cells in vertically adjacent rows face each other on TopMetal1 at
        1.64 um for about 57 um, about 2 fF against about 137 fF on phi. With
@@ -177,4 +181,4 @@ CG4, 5 the block, 6 the studies and AND4.
      - Q and QB are also judged at the end of every E low, the sequences add
        cycles that repeat 0 and repeat 1, and any excursion beyond 10% of the
        rails fails.
-     - The CRTL function benches (part 3).
+     - The CRTL function benches (parts 3 and 4).

@@ -1,0 +1,243 @@
+CRTL function benches
+=====================
+
+The function benches ``function_maj3`` and ``function_cg4`` drive every
+input vector of a CRTL cell on the netlist that ``signoff`` extracts, and
+count the cycles in which Q or QB differs from the threshold function of the
+cell's nominal weights. Each prints its count as ``errors``, which the
+specification rows ``maj3_function`` and ``cg4_function`` hold at zero.
+
+The sequence and the judge are shared in ``benches/crtl.py``, and the bench
+itself in ``benches/function.py``. The two entry points
+``benches/function_maj3.py`` and ``benches/function_cg4.py`` hold only the
+cell's plan: its cycle, the number of main runs and their step limit.
+``signoff`` runs each once per corner, and the bench runs the sequence at the
+corner's temperature and again at 125 C where the corner is cooler.
+
+Sequence
+--------
+
+The sequence is cut into runs. Each run is an ngspice job of its own that
+starts from the DC point with E low, and each is judged from its own first
+rising edge of E. At most two jobs run at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Cycles
+   * - main
+     - Every input vector after a vector of the other result, so that Q
+       changes in every cycle. The first run opens with all inputs low, the
+       worst-case pattern above t, all inputs low, all inputs high and the
+       worst-case pattern below t, so that the pair is timed early. The
+       vectors nearest t then follow the vectors farthest from t on the other
+       side. Where one result has fewer vectors, the nearest vectors of the
+       other follow all inputs high or all inputs low. A later main run
+       starts with all inputs low or high, whichever is of the other result.
+   * - hold
+     - All inputs low, the pattern above t, all inputs high twice, the
+       pattern below t twice and all inputs low, so that 1 and 0 each repeat
+       with the inputs held and with the inputs moving. Then the pattern
+       above t after an E low of 1 us, the pattern below t with an E high of
+       1 us, and the pattern above t after it.
+
+The worst-case patterns are the vector of Q = 0 whose phi comes nearest t
+and the vector of Q = 1 nearest t on the other side, from the capacitances of
+the netlist that is simulated. Where the netlist puts vectors on the wrong
+side of t, the vector farthest beyond t takes the pattern's place and the
+bench notes it, so that the simulation goes on and counts the errors. The
+expected Q of every cycle comes from the weights and threshold of the cell's
+parameter file alone.
+
+The sequence is refused before any simulation if the expected Q does not
+change in a main cycle, if a vector is never driven after one of the other
+result, if a worst-case pattern follows anything but all inputs high (below
+t) or all inputs low (above t), if the repeats or the long phases are
+missing, if a vector is not one of 0 and 1 on every weighted pin, or if the
+inputs would move within 0.5 ns of an E edge.
+
+Cycle lengths
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 17 12 23
+
+   * - Bench
+     - E low
+     - E high
+     - Inputs move after E falls
+     - Main runs
+     - Step limit of the main runs
+   * - ``function_maj3``
+     - 4.0 ns
+     - 4.0 ns
+     - 1.5 ns
+     - 1
+     - 0.5 ns
+   * - ``function_cg4``
+     - 2.0 ns
+     - 2.2 ns
+     - 0.8 ns
+     - 2
+     - 50 ps
+
+The hold run takes a step limit of 0.5 ns, so that its two 1 us phases stay
+cheap, and is judged on levels only. The E to Q delays come from a short run
+of the first cycles of the first main run with a 10 ps step limit.
+
+The CG4 cycle was chosen from a probe run of the first 13 cycles of the
+sequence at ss on the extracted netlist of commit 4e044e6, which wrote the
+sense enable, the sense nodes, phi and t as well and is not kept in the
+repository. At ss the sense enable rose 0.56 ns after E, and Q passed half
+the supply 1.24 to 1.33 ns and 90% of its swing at most 1.63 ns after E. An
+E high of 2.2 ns leaves about 0.5 ns for a longer sense delay. After E falls,
+the sense node that fell in the decision undershoots to about -0.7 V and
+returns to the level of the other sense node through the 0.3 um precharge
+and equaliser devices about 2.1 ns after E falls. With an E low of 1.5 ns it was still
+1.4 V short when E rose, which carries the last result into the next
+decision. The E low of 2.0 ns, and the 0.56 ns of sense delay after the next
+rise, let both sense nodes meet before the precharge is released.
+
+The main runs of CG4 take 50 ps rather than 20 ps as their step limit.
+``python -m benches.function_cg4 --corner ss`` on the code of commit d0bfab0
+(which differed only in how it printed the delays), once as committed and
+once with ``limit_ns = 0.02`` in its plan, found the same 18 errors in the
+same cycles, and Q and QB agreed within 2.2 mV at every
+judging point of the main runs.
+
+Judging
+-------
+
+Q and QB must lie within 10% of the supply of their rails at the end of each
+cycle's E high and at the end of the E low after it, and stay there between
+the two. Where the result repeats that of the cycle before, they must also
+stay there through the E high. Each cycle that breaks any of these counts as
+one error, and the bench lists each break on its standard error with the
+temperature, run, cycle, vector and expected Q.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Figure
+     - Meaning
+   * - ``errors``
+     - cycles with any break, over every run and temperature
+   * - ``cycles``
+     - cycles judged, over every run and temperature
+   * - ``q_rise_ps``, ``q_fall_ps``
+     - E to Q at half the supply, on the pattern above t after all inputs
+       low and on the pattern below t after all inputs high, with Q and QB
+       each loaded by ten times the input capacitance of a weight-1 input, at
+       the corner's own temperature; left out, with a note, where Q does not
+       pass half the supply within that cycle's E high
+   * - ``input_ff``
+     - input capacitance of the first weight-1 input with E high, from the
+       charge of one rise and one fall
+
+A bench that cannot finish fails with its reason and prints no figures: an
+ngspice error, a run at another temperature, missing or garbled waveforms, or
+waveforms that end before the last judging point.
+
+Results
+-------
+
+``signoff sim signoff/ovtl_hv.toml BENCH --corner CORNER`` at commit 5c49164
+gave these figures. The CPU time is that of the whole command, with the
+machine shared with other work at a load average of 4 to 8 on its eight
+cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 9 9 11 11 12 11
+
+   * - Bench
+     - Corner
+     - errors
+     - cycles
+     - Q rise
+     - Q fall
+     - input
+     - CPU time
+   * - ``function_maj3``
+     - ss
+     - 0
+     - 19
+     - 1116.4 ps
+     - 1100.7 ps
+     - 3.788 fF
+     - 30 s
+   * - ``function_maj3``
+     - tt
+     - 0
+     - 38
+     - 734.8 ps
+     - 715.3 ps
+     - 3.981 fF
+     - 42 s
+   * - ``function_cg4``
+     - ss
+     - 18
+     - 284
+     - not given
+     - 1277.4 ps
+     - 3.796 fF
+     - 387 s
+   * - ``function_cg4``
+     - tt
+     - 38
+     - 568
+     - not given
+     - 854.3 ps
+     - 3.989 fF
+     - 736 s
+
+The same commands at commit d0bfab0 took 349 s for CG4 at ss and 645 s at
+tt, and the direct run of ``python -m benches.function_cg4 --corner ss``
+above took 262 s at a lower load. The MAJ3 delays equal those of the earlier single-run
+bench, whose timed cycles were the same.
+
+CG4 misses its row at this commit. At both corners and at 125 C, Q stays low
+in every cycle that drives one of the 15 vectors of sum 16, the pattern above
+t among them: run 1, cycle 2 and run 2, cycles 110 to 136 of the main runs,
+and cycles 2 and 8 of the hold run (after all inputs low, and after the E low
+of 1 us). Cycle 3 of the hold run, all inputs high with Q = 1 repeated,
+counts as well, since Q rises in its E high. At tt cycle 10 of the hold run,
+the pattern above t after the E high of 1 us, fails too, where at ss it
+passes. Every vector of Q = 0 and every other vector of Q = 1 resolves. The
+pattern is that of an offset of the sense amplifier against the decision
+above t, and ``signoff/pending`` holds the row until it is fixed.
+
+Swapped-weight fault
+--------------------
+
+``tests/faults/swapped_weight.patch`` makes the layout generator draw A0 with
+the plate driver and capacitor island of weight 8 and A3 with those of
+weight 1, and leaves ``cells/ovtl_crtl_cg4.toml`` and the CDL alone. The
+swap changes the expected Q of 56 of the 256 vectors, and neither pattern of
+the worst-case pair of the unfaulted layout. Two ``[[fault]]`` entries plant
+it, ``swapped_weight_lvs`` for ``lvs:ovtl_crtl_cg4`` and
+``swapped_weight_bench`` for ``spec:cg4_function``.
+
+The patch was applied by hand to a copy of the tree with this bench, and the
+views rebuilt with ``make views``. ``signoff extract`` then refused CG4
+(the NAND and driver of A0 drawn at the widths of weight 8) and wrote no
+``build/extracted/ovtl_crtl_cg4.spice``. ``signoff sim`` still writes the
+netlist that the benches simulate, in
+``build/signoff/CONFIGURATION/netlists/ovtl_crtl_cg4.spice``, and copies it to
+each run's folder as ``$SIGNOFF_NETLIST``. By the source of ``signoff``, that
+netlist is written whenever all ports are extracted, LVS or not, and the
+faults check simulates the same one. On the copy, with the benches of commit
+5c49164,
+``signoff sim signoff/ovtl_hv.toml function_cg4 --corner ss`` found 28
+vectors of each result on the wrong side of t in the netlist's capacitances
+and counted 230 errors in 284 cycles. The input capacitance of A0 was
+9.65 fF, as A0 now drives the gate of weight 8, so the outputs carried 2.5
+times their usual load and were slow as well as wrong.
+
+Because ``cg4_function`` misses its row without the fault too, the faults
+check cannot see the bench turn it from pass to fail until the offset is
+fixed, and ``signoff/pending`` lists ``swapped_weight_bench`` until then.
