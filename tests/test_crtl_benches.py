@@ -538,6 +538,28 @@ def test_the_worst_case_pair_goes_to_the_farthest_beyond_t_in_a_netlist_with_a_s
     assert vector_sum(CG4, above) == 16 and above["A3"] == 1 and above["A0"] == 0
 
 
+@pytest.mark.parametrize("change, message", [
+    (("X9 phi pa3 cap_cmim", "X9 th pa3 cap_cmim"), "plate pa3 of input A3 has no capacitance to phi"),
+    (("X9 phi pa3 cap_cmim l=1.15u", "X9 phi pa3 cap_cmim l=wide"), "unparsed MIM capacitor"),
+    ((".subckt ovtl_crtl_cg4", ".subckt other_cg4"), "no subcircuit ovtl_crtl_cg4"),
+])
+def test_the_cg4_bench_fails_on_a_garbled_netlist(signoff_run, monkeypatch, capsys, change, message):
+    netlist = signoff_run / "cells.spice"
+    netlist.write_text(netlist.read_text().replace(*change))
+    fake_ngspice(monkeypatch, {"capacitance": CAPACITANCE, "function": LOG}, lambda number, file: GOOD)
+    monkeypatch.setattr("sys.argv", [function_cg4.PLAN.name])
+    status, printed = function_cg4.main(), capsys.readouterr()
+    assert status == 1 and printed.out == ""
+    assert message in printed.err
+
+
+def test_the_cg4_bench_fails_without_its_netlist(signoff_run, monkeypatch, capsys):
+    (signoff_run / "cells.spice").unlink()
+    monkeypatch.setattr("sys.argv", [function_cg4.PLAN.name])
+    status, printed = function_cg4.main(), capsys.readouterr()
+    assert status == 1 and printed.out == "" and "cells.spice" in printed.err
+
+
 @pytest.mark.parametrize("cell", ["ovtl_crtl_maj3", "ovtl_crtl_cg4"])
 def test_the_worst_case_pair_agrees_with_the_search_on_a_sound_netlist(signoff_run, cell):
     setting = bench.Setting(cell, "function")
