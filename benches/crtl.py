@@ -183,13 +183,18 @@ def pwl(points):
     return f"pwl({text})"
 
 
+def enable_source(timings, vdd, net="e", shift=0.0):
+    """The source line of E, with every edge moved by shift ns."""
+    points = [(0.0, 0.0)]
+    for timing in timings:
+        points += [(timing.rise + shift, 0.0), (timing.rise + shift + EDGE_NS, vdd),
+                   (timing.fall + shift, vdd), (timing.fall + shift + EDGE_NS, 0.0)]
+    return f"v{net} {net} 0 {pwl(points)}"
+
+
 def sources(cycles, timings, vdd, enable="e", nets=None):
     """Source lines for E and each input. Inputs move SWITCH_NS after E starts to fall."""
-    enable_points = [(0.0, 0.0)]
-    for timing in timings:
-        enable_points += [(timing.rise, 0.0), (timing.rise + EDGE_NS, vdd),
-                          (timing.fall, vdd), (timing.fall + EDGE_NS, 0.0)]
-    lines = [f"v{enable} {enable} 0 {pwl(enable_points)}"]
+    lines = [enable_source(timings, vdd, enable)]
     nets = nets or {pin: pin.lower() for pin in cycles[0].vector}
     for pin, net in nets.items():
         level = cycles[0].vector[pin] * vdd
@@ -285,11 +290,30 @@ def temperatures(log_path):
     return {float(value) for value in TEMPERATURE.findall(text)}
 
 
-def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
-    """The cell's subcircuit with the input pair's gates cut from phi and t and brought out as ports of their own.
+@dataclass(frozen=True)
+class Cut:
+    """Transistors whose gates move onto a port of their own: those with the gate on a net, those with a channel
+    end on a net, or those with both. Net names are compared in lower case, as Magic lowers inner nets."""
 
-    Gives the text of the subcircuit CELL_probed and the ports that it adds after the cell's own: phi_gate, th_gate,
-    phi, t and the given inner nets. A deck may then tie each gate port back to its node, or drive them apart."""
+    port: str
+    gate: str | None = None
+    channel: str | None = None
+
+    def takes(self, drain, gate, source):
+        return ((self.gate is None or gate.lower() == self.gate.lower()) and
+                (self.channel is None or self.channel.lower() in (drain.lower(), source.lower())))
+
+    def describe(self):
+        parts = [f"its gate on {self.gate.lower()}" if self.gate else "",
+                 f"its channel on {self.channel.lower()}" if self.channel else ""]
+        return " and ".join(part for part in parts if part)
+
+
+def rewired(text, cell, cuts, name, nets=()):
+    """The cell's subcircuit, renamed, with the gates of each cut brought out onto the cut's port.
+
+    Gives the text of the subcircuit and the ports that it adds after the cell's own: the ports of the cuts, then
+    the given inner nets. A deck may then tie each port back to its net, or drive it apart."""
     lines = [line for _, line in worstcase.joined(text)]
 
     starts = [index for index, line in enumerate(lines)
@@ -302,9 +326,7 @@ def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
         raise BenchError(f"subckt {cell} has no .ends")
     body = lines[start + 1:ends[0]]
 
-    inner = [phi, threshold_node, *nets]
-    gates = {phi.lower(): "phi_gate", threshold_node.lower(): "th_gate"}
-    cut, used, written = dict.fromkeys(gates, 0), set(), []
+    count, used, written = [0] * len(cuts), set(), []
     for line in body:
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -313,23 +335,31 @@ def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
         connections = [word for word in words[1:] if "=" not in word]
         used.update(net.lower() for net in connections)
         if words[0][0].lower() in "xm" and len(connections) == 5 and connections[-1].lower() in TRANSISTORS:
-            gate = connections[1].lower()
-            if gate in gates:
-                cut[gate] += 1
-                words[2] = gates[gate]
-                line = " ".join(words)
+            for index, cut in enumerate(cuts):
+                if cut.takes(*connections[:3]):
+                    count[index] += 1
+                    words[2] = cut.port
+                    line = " ".join(words)
+                    break
         written.append(line)
-    for net, count in cut.items():
-        if not count:
-            raise BenchError(f"subckt {cell}: no transistor has its gate on {net}")
-    absent = [net for net in inner if net.lower() not in used]
+    for cut, taken in zip(cuts, count):
+        if not taken:
+            raise BenchError(f"subckt {cell}: no transistor has {cut.describe()}")
+    absent = [net for net in nets if net.lower() not in used]
     if absent:
         raise BenchError(f"subckt {cell}: no net {', '.join(absent)}")
 
     head = lines[start].split()
-    added = ["phi_gate", "th_gate", *inner]
-    taken = [name for name in added if name.lower() in {port.lower() for port in head[2:]}]
+    added = [cut.port for cut in cuts] + list(nets)
+    taken = [port for port in added if port.lower() in {each.lower() for each in head[2:]}]
     if taken:
         raise BenchError(f"subckt {cell} already has a port {', '.join(taken)}")
-    text = "\n".join([" ".join([head[0], f"{cell}_probed", *head[2:], *added]), *written, f".ends {cell}_probed"])
+    text = "\n".join([" ".join([head[0], name, *head[2:], *added]), *written, f".ends {name}"])
     return text + "\n", added
+
+
+def probed(text, cell, phi, threshold_node, nets=("S1", "S2", "SE")):
+    """The cell's subcircuit CELL_probed with the input pair's gates cut from phi and t onto the ports phi_gate
+    and th_gate, and phi, t and the given inner nets brought out after them."""
+    cuts = [Cut("phi_gate", gate=phi), Cut("th_gate", gate=threshold_node)]
+    return rewired(text, cell, cuts, f"{cell}_probed", [phi, threshold_node, *nets])

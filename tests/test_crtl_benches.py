@@ -1,12 +1,13 @@
 import dataclasses
 import itertools
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from benches import crtl as bench
-from benches import function_maj3, offset_maj3
-from ovtl import spice
+from benches import function_maj3, offset, offset_cg4, offset_maj3, skew_cg4
+from ovtl import cells, spice
 
 MAJ3 = {"A": 1, "B": 1, "C": 1}
 BELOW = {"A": 0, "B": 0, "C": 1}
@@ -223,6 +224,7 @@ def fake_ngspice(monkeypatch, logs, waves_text):
 
     def run(folder, deck, expected, name="deck", minutes=20):
         folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
         log = logs[name]
         (folder / f"{name}.log").write_text(log)
         if waves_text is not None and "wrdata waves.txt" in deck:
@@ -353,3 +355,165 @@ def test_the_pair_gates_are_cut_from_phi_and_t():
 def test_a_netlist_without_the_pair_or_its_nets_fails(change, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.probed(NETLIST.replace(*change), "ovtl_crtl_maj3", "PHI", "TH")
+
+
+def test_a_channel_cut_takes_only_the_devices_on_that_net():
+    cut = bench.Cut("held", channel="x1")
+    text, added = bench.rewired(NETLIST, "ovtl_crtl_maj3", [cut], "maj3_cut")
+    assert added == ["held"]
+    assert "X0 x1 held tail VSS" in text and "X2 s1 held x1 VSS" in text
+    assert "X1 x2 th tail VSS" in text and text.splitlines()[0].endswith(" VSS held")
+
+
+def test_a_cut_on_gate_and_channel_needs_both():
+    with pytest.raises(bench.BenchError, match="no transistor has its gate on phi and its channel on s1"):
+        bench.rewired(NETLIST, "ovtl_crtl_maj3", [bench.Cut("cut", gate="PHI", channel="S1")], "maj3_cut")
+
+
+def test_a_cut_onto_a_port_that_exists_fails():
+    with pytest.raises(bench.BenchError, match="already has a port Q"):
+        bench.rewired(NETLIST, "ovtl_crtl_maj3", [bench.Cut("Q", gate="PHI")], "maj3_cut")
+
+
+@pytest.mark.parametrize("shift", [-0.05, 0.05])
+def test_a_shifted_enable_moves_every_edge_and_nothing_else(shift):
+    cycles = maj3_sequence()[:4]
+    timings, _ = bench.timeline(cycles)
+
+    def points(line):
+        words = line.split("(")[1].rstrip(")").split()
+        return [(float(time.rstrip("n")), float(value)) for time, value in zip(words[0::2], words[1::2])]
+
+    drawn, shifted = points(bench.enable_source(timings, VDD)), points(bench.enable_source(timings, VDD, "es", shift))
+    assert shifted[0] == drawn[0] == (0.0, 0.0)
+    assert all(moved == pytest.approx((time + shift, value)) for (time, value), moved in zip(drawn[1:], shifted[1:]))
+    assert bench.enable_source(timings, VDD, "es", shift).startswith("ves es 0 pwl(")
+
+
+# CG4: offset and threshold plate skew
+
+CG4_NETLIST = Path(__file__).resolve().parent / "cases" / "crtl" / "ovtl_crtl_cg4.spice"
+
+
+@pytest.fixture
+def cg4_run(tmp_path, monkeypatch):
+    """signoff's environment for one CG4 run at ss, with a netlist written by hand."""
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
+    for key, value in {"NETLIST": CG4_NETLIST, "HEADER": header, "DIR": tmp_path / "run", "VDD": "3.0", "TEMP": "125",
+                       "SEED": ""}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    return tmp_path
+
+
+def test_the_cg4_offset_bench_prints_its_figures(cg4_run, monkeypatch, capsys):
+    fake_ngspice(monkeypatch, {"offset": OFFSET}, None)
+    monkeypatch.setattr("sys.argv", ["offset_cg4"])
+    assert offset_cg4.main() == 0
+    printed = capsys.readouterr()
+    assert printed.out == "correct = 1\noffset_mv = -12.500\n" and printed.err.startswith("offset_cg4: ")
+    probed = (cg4_run / "run" / "ovtl_crtl_cg4_probed.spice").read_text()
+    assert "X0 x1 phi_gate tail VSS" in probed and "X1 x2 th_gate tail VSS" in probed
+    deck = (cg4_run / "run" / "run" / "offset.sp").read_text()
+    assert "x1 a0 b0 a1 b1 a2 b2 a3 b3 e q qb vdd 0 phi_gate th_gate phi th s1 s2 se ovtl_crtl_cg4_probed" in deck
+
+
+def test_a_wrong_cg4_decision_above_t_is_not_correct(cg4_run, monkeypatch, capsys):
+    fake_ngspice(monkeypatch, {"offset": OFFSET.replace("result q_above 3.0", "result q_above 0.0")}, None)
+    monkeypatch.setattr("sys.argv", ["offset_cg4"])
+    assert offset_cg4.main() == 0
+    assert "correct = 0\n" in capsys.readouterr().out
+
+
+def cross_values(offset, after_high, after_low):
+    """Results of one cross-check run, the trims bracketing their decisions."""
+    return {"offset": offset, "after_high": after_high, "after_low": after_low, "common": 1.1,
+            "after_high_low_prior": 2.9, "after_high_high_prior": 2.9, "after_high_low_end": 0.1,
+            "after_high_high_end": 2.9, "after_low_low_prior": 0.1, "after_low_high_prior": 0.1,
+            "after_low_low_end": 0.1, "after_low_high_end": 2.9}
+
+
+@pytest.mark.parametrize("sample, message", [
+    (cross_values(-0.0153, 0.0087, 0.0083), None),
+    # the trim moves by 9.9 mV and the sweep by 15.3 mV, just over 40% apart
+    (cross_values(-0.0153, 0.0143, 0.0143), "more than 40% apart"),
+    # the trim moves by 4.9 mV, just under the least that tells a factor of two
+    (cross_values(-0.0049, 0.0193, 0.0193), "too little"),
+    (cross_values(-0.0153, 0.0087, 0.0083) | {"after_low_high_end": 1.5}, "does not bracket"),
+])
+def test_the_cross_check_compares_what_mismatch_adds(monkeypatch, capsys, sample, message):
+    nominal = cross_values(0.0, 0.0243, 0.0241)
+    monkeypatch.setattr(bench, "Setting", lambda cell, name, corner, seed=None: dataclasses.make_dataclass(
+        "Setting", ["seed", "vdd"])(seed, 3.0))
+    monkeypatch.setattr(offset, "simulate", lambda setting, check: (1, sample if setting.seed else nominal))
+    if message is None:
+        offset.cross_check("ovtl_crtl_cg4", "offset_cg4", "ss", 19)
+        printed = capsys.readouterr()
+        assert "sweep_mismatch_mv = -15.300\n" in printed.out and "trim_mismatch_mv = -15.700\n" in printed.out
+        assert printed.err == "offset_cg4: the two methods agree within 40%\n"
+    else:
+        with pytest.raises(bench.BenchError, match=message):
+            offset.cross_check("ovtl_crtl_cg4", "offset_cg4", "ss", 19)
+
+
+def test_the_threshold_nand_is_cut_from_e():
+    parameters = cells.load("ovtl_crtl_cg4")
+    assert skew_cg4.gated_net(parameters) == "PT_N" and skew_cg4.enable_fingers(parameters) == 8
+    text, added = skew_cg4.skewed(CG4_NETLIST.read_text(), parameters)
+    assert added == [skew_cg4.PORT] and text.splitlines()[0].endswith("VDD VSS threshold_enable")
+    cut = [line.split()[0] for line in text.splitlines() if line.split()[2:3] == [skew_cg4.PORT]]
+    assert cut == ["X9", "X11", "X13", "X15", "X17", "X19", "X21", "X23"]
+    assert not [line for line in text.splitlines()[1:] if line.split()[2:3] == ["E"] and "pt_n" in line.split()[1:4]]
+
+
+def test_a_finger_of_the_threshold_nand_that_is_not_found_fails():
+    text = CG4_NETLIST.read_text().replace("X23 VDD E pt_n", "X23 VDD E pa0")
+    with pytest.raises(bench.BenchError, match="7 transistors .* where the circuit draws 8"):
+        skew_cg4.skewed(text, cells.load("ovtl_crtl_cg4"))
+
+
+def test_devices_count_their_multiplier():
+    assert skew_cg4.devices("X9 pt_n E gt_x VSS sg13_hv_nmos w=1u l=0.45u m=4") == 4
+    assert skew_cg4.devices("X9 pt_n E gt_x VSS sg13_hv_nmos w=1u l=0.45u") == 1
+
+
+def skew_log(early=(3.0, 0.0, 0.0, 3.0), late=(3.0, 0.0, 0.0, 3.0)):
+    lines = []
+    for label, levels in (("early", early), ("late", late), ("aligned", (3.0, 0.0, 0.0, 0.0))):
+        for index, level in enumerate(levels):
+            lines += [f"result q_{label}_{index} {level}", f"result qb_{label}_{index} {3.0 - level}"]
+    return "\n".join(lines) + "\n"
+
+
+def skew_run(monkeypatch, capsys, log):
+    fake_ngspice(monkeypatch, {"skew": log}, None)
+    monkeypatch.setattr("sys.argv", ["skew_cg4"])
+    status = skew_cg4.main()
+    return status, capsys.readouterr()
+
+
+@pytest.mark.parametrize("early, late, figures", [
+    ((3.0, 0.0, 0.0, 3.0), (3.0, 0.0, 0.0, 3.0), "correct_early = 1\ncorrect_late = 1\ncorrect = 1\n"),
+    ((3.0, 0.0, 0.0, 0.0), (3.0, 0.0, 0.0, 3.0), "correct_early = 0\ncorrect_late = 1\ncorrect = 0\n"),
+    ((3.0, 0.0, 0.0, 3.0), (3.0, 0.0, 0.0, 0.0), "correct_early = 1\ncorrect_late = 0\ncorrect = 0\n"),
+    # Q 10% of VDD off its rail is still a decision, and just past it is not
+    ((2.7, 0.0, 0.3, 3.0), (3.0, 0.0, 0.0, 3.0), "correct_early = 1\ncorrect_late = 1\ncorrect = 1\n"),
+    ((2.699, 0.0, 0.0, 3.0), (3.0, 0.0, 0.301, 3.0), "correct_early = 0\ncorrect_late = 0\ncorrect = 0\n"),
+])
+def test_the_skew_bench_judges_each_skew(cg4_run, monkeypatch, capsys, early, late, figures):
+    status, printed = skew_run(monkeypatch, capsys, skew_log(early, late))
+    assert status == 0
+    assert printed.out == figures + "correct_aligned = 0\n"
+    deck = (cg4_run / "run" / "run" / "skew.sp").read_text()
+    assert "xearly a0 b0 a1 b1 a2 b2 a3 b3 e q_early qb_early vdd 0 e_early ovtl_crtl_cg4_skewed" in deck
+    assert "ve_early e_early 0 pwl(0n 0 3.95n 0 4.05n 3 7.95n 3 8.05n 0" in deck
+
+
+@pytest.mark.parametrize("log", [
+    skew_log().replace("result q_late_3 3.0\n", ""),
+    skew_log().replace("result q_late_3 3.0", "result q_late_3"),
+    skew_log().replace("result q_early_1 0.0", "result q_early_1 low"),
+])
+def test_the_skew_bench_fails_on_a_missing_or_garbled_result(cg4_run, monkeypatch, capsys, log):
+    status, printed = skew_run(monkeypatch, capsys, log)
+    assert status == 1 and printed.out == ""
