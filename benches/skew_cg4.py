@@ -16,6 +16,9 @@ SKEWS = {"early": -0.05, "late": 0.05, "aligned": 0.0}
 JUDGED = ("early", "late")
 PORT = "threshold_enable"
 
+# each copy's threshold plate must cross half swing this close to its skew after the aligned copy's
+SHIFT_TOLERANCE = 0.2
+
 
 def gated_net(parameters):
     """The net between the threshold plate's NAND and its driver, from the cell's circuit."""
@@ -92,6 +95,13 @@ def deck(setting, cycles, timings, path, added):
                 name = f"{output}_{label}_{index}"
                 control.append(f"meas tran {name} find v({output}_{label}) at={timing.fall:.6g}n")
                 expected.append(name)
+
+    # the threshold plate's rise in the last cycle, to show that each copy's plate moves by its skew
+    plate = crtl.nets(parameters)[2].lower()
+    for label in SKEWS:
+        name = f"plate_{label}"
+        control.append(f"meas tran {name} when v(x{label}.{plate})={setting.vdd / 2:g} rise=1 td={timings[-1].rise:.6g}n")
+        expected.append(name)
     control += [f"echo result {name} $&{name}" for name in expected]
     lines += [".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n", expected
@@ -105,6 +115,17 @@ def decided(cycles, values, label, vdd):
                    for index, cycle in enumerate(cycles)))
 
 
+def shifts(values):
+    """How far each copy's threshold plate rises after the aligned copy's, in ns, checked against its skew."""
+    found = {}
+    for label, skew in SKEWS.items():
+        found[label] = (values[f"plate_{label}"] - values["plate_aligned"]) * 1e9
+        if abs(found[label] - skew) > SHIFT_TOLERANCE * max(abs(value) for value in SKEWS.values()):
+            raise bench.BenchError(f"the threshold plate of the {label} copy rises {found[label] * 1e3:+.1f} ps "
+                                   f"after the aligned copy's, not {skew * 1e3:+.0f} ps")
+    return found
+
+
 def simulate(setting):
     text, added = skewed(setting.netlist.read_text(), setting.parameters)
     setting.folder.mkdir(parents=True, exist_ok=True)
@@ -113,7 +134,8 @@ def simulate(setting):
     cycles, timings = cycles_of(setting)
     lines, expected = deck(setting, cycles, timings, path.resolve(), added)
     values = spice.run(setting.folder / "run", lines, expected, name="skew")
-    return cycles, {label: decided(cycles, values, label, setting.vdd) for label in SKEWS}, values
+    moved = shifts(values)
+    return cycles, {label: decided(cycles, values, label, setting.vdd) for label in SKEWS}, values, moved
 
 
 def main():
@@ -122,7 +144,7 @@ def main():
     arguments = parser.parse_args()
     try:
         setting = bench.Setting(CELL, NAME, arguments.corner)
-        cycles, results, values = simulate(setting)
+        cycles, results, values, moved = simulate(setting)
     except bench.FAILURES as error:
         print(f"{NAME}: {error}", file=sys.stderr)
         return 1
@@ -132,8 +154,8 @@ def main():
     print(f"correct_aligned = {results['aligned']}")
     for label, shift in SKEWS.items():
         levels = ", ".join(f"{values[f'q_{label}_{index}']:.2f} V" for index in range(len(cycles)))
-        print(f"{NAME}: threshold plate {shift * 1e3:+.0f} ps, Q at {levels} where "
-              f"{', '.join(str(cycle.q) for cycle in cycles)} is expected", file=sys.stderr)
+        print(f"{NAME}: threshold plate {shift * 1e3:+.0f} ps (its rise {moved[label] * 1e3:+.1f} ps), Q at {levels} "
+              f"where {', '.join(str(cycle.q) for cycle in cycles)} is expected", file=sys.stderr)
     return 0
 
 

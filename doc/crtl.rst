@@ -164,10 +164,16 @@ Sense delay
 
 The sense enable must follow the plates, so that the pair does not integrate
 their rise, and should follow them by no more than a margin. The bench
-``benches/settle_maj3.py`` times each plate from E to the point where its
-remaining step moves phi or t by less than 5% of delta/2, and E to SE, on the
-extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
-``--corner tt`` gave these figures at commit 2f80b67.
+``benches/settle.py`` drives every input high and times, on the extracted
+netlist, E to SE and each plate from E to the point where its remaining step
+moves phi or t by less than 5% of delta/2. The plates are timed on a second
+copy of the cell on the same E, whose sense enable driver has its gates cut
+onto a source of their own, so that its sense amplifier fires in the first
+cycle but not in the measured one. A pair that fires before a plate has
+settled moves phi and t, and that kick would reach the plates through the
+capacitors and count as their settling. ``python -m benches.settle --cell
+ovtl_crtl_maj3 --corner ss`` and ``--corner tt`` gave these figures at
+commit 4b46a86.
 
 .. list-table::
    :header-rows: 1
@@ -177,22 +183,44 @@ extracted netlist. ``python -m benches.settle_maj3 --corner ss`` and
      - ss
      - tt
    * - slowest plate within 5% of delta/2 (PB)
-     - 293 ps
-     - 192 ps
+     - 301 ps
+     - 194 ps
    * - threshold plate within 5% of delta/2
-     - 286 ps
+     - 290 ps
      - 183 ps
    * - bias plate within 5% of delta/2
-     - 269 ps
+     - 270 ps
      - 175 ps
+   * - t within 5% of delta/2
+     - 303 ps
+     - 193 ps
+   * - phi within 5% of delta/2
+     - 357 ps
+     - 237 ps
    * - sense enable SE at half swing
      - 353 ps
      - 240 ps
 
-SE follows the slowest plate by 60 ps at ss. With two stages fewer SE would
-follow E by the same two stages as the plate drivers and come ahead of the
-plates, so four stages are kept. No second method checks the settling figure
-yet, and ``signoff/pending`` lists that.
+SE follows the slowest plate by 52 ps at ss. The remaining steps of all four
+plates add on phi, so phi itself comes within 5% of delta/2 only 5 ps after
+SE at ss and 3 ps before it at tt. With two stages fewer SE would follow E by
+the same two stages as the plate drivers and come ahead of the plates, so
+four stages are kept. The figures of commit 2f80b67, which timed the plates
+of the cell whose sense amplifier fires, were up to 8 ps shorter, because SE
+lifted phi and the plates with it as it rose.
+
+The same run checks the plate times by a second measurement. t and phi are
+timed to the point where they lie within 5% of delta/2 of their levels 1.5 ns
+after E. That share is taken of each node's simulated step, so that the
+attenuation by the parasitics cancels, and each time is read as an absolute
+crossing against the E edge that the deck draws, with no trigger shared with
+the plate times. SE is read the same way. The final levels are read 1.5 ns
+after E, not at the end of E high, because with the sense enable held low
+phi and t drift by a few mV for nanoseconds, as the pair charges its
+floating tail. The bench fails when the threshold plate and t, or the two
+readings of SE, lie more than 10% apart. At ss the threshold plate and t lie
+4.7% apart. The test ``tests/test_settle.py`` holds the shares of delta/2 by
+hand and the limits of both comparisons.
 
 Layout
 ------

@@ -75,8 +75,8 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Tail and precharge release on the delayed sense enable, after the
        slowest plate has settled at ss.
-     - A CG4 bench at ss that skews the threshold plate by 50 ps either way
-       (part 4).
+     - Bench ``skew_cg4`` and the project's specification row
+       ``cg4_skew`` at ss. The ff corner comes with the block (part 5).
    * - R7
      - The swapped-weight fault escapes a bench on the worst-case pair and
        one whose expected values come from extraction.

@@ -477,11 +477,12 @@ def test_devices_count_their_multiplier():
     assert skew_cg4.devices("X9 pt_n E gt_x VSS sg13_hv_nmos w=1u l=0.45u") == 1
 
 
-def skew_log(early=(3.0, 0.0, 0.0, 3.0), late=(3.0, 0.0, 0.0, 3.0)):
+def skew_log(early=(3.0, 0.0, 0.0, 3.0), late=(3.0, 0.0, 0.0, 3.0), plates=(28.15e-9, 28.25e-9, 28.2e-9)):
     lines = []
     for label, levels in (("early", early), ("late", late), ("aligned", (3.0, 0.0, 0.0, 0.0))):
         for index, level in enumerate(levels):
             lines += [f"result q_{label}_{index} {level}", f"result qb_{label}_{index} {3.0 - level}"]
+    lines += [f"result plate_{label} {time}" for label, time in zip(("early", "late", "aligned"), plates)]
     return "\n".join(lines) + "\n"
 
 
@@ -517,3 +518,20 @@ def test_the_skew_bench_judges_each_skew(cg4_run, monkeypatch, capsys, early, la
 def test_the_skew_bench_fails_on_a_missing_or_garbled_result(cg4_run, monkeypatch, capsys, log):
     status, printed = skew_run(monkeypatch, capsys, log)
     assert status == 1 and printed.out == ""
+
+
+@pytest.mark.parametrize("plates, fails", [
+    # 10 ps is a fifth of the 50 ps skew: just inside, then just past, for each copy and either sense
+    ((28.1599e-9, 28.25e-9, 28.2e-9), False),
+    ((28.1601e-9, 28.25e-9, 28.2e-9), True),
+    ((28.15e-9, 28.2401e-9, 28.2e-9), False),
+    ((28.15e-9, 28.2399e-9, 28.2e-9), True),
+    ((28.15e-9, 28.26e-9, 28.2e-9), False),
+    ((28.15e-9, 28.2601e-9, 28.2e-9), True),
+    # the copies swapped, so the early plate comes late
+    ((28.25e-9, 28.15e-9, 28.2e-9), True),
+])
+def test_a_threshold_plate_that_does_not_move_by_its_skew_fails(cg4_run, monkeypatch, capsys, plates, fails):
+    status, printed = skew_run(monkeypatch, capsys, skew_log(plates=plates))
+    assert status == (1 if fails else 0)
+    assert ("not" in printed.err and printed.out == "") if fails else printed.out.startswith("correct_early = 1")
