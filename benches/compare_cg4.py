@@ -7,7 +7,7 @@ import numpy as np
 
 from benches import crtl as bench
 from benches import static_cg as static
-from benches.function_maj3 import input_capacitance
+from benches.function import input_capacitance
 from ovtl import crtl, spice
 from ovtl.cells import ROOT
 from ovtl.char import instance, ports

@@ -128,6 +128,26 @@ def simulate(setting, plan, number, cycles, load, temperature, timed=None):
     return faults, delays
 
 
+def run_jobs(setting, plan, runs, jobs, load, timed):
+    """Results of the jobs, in order, as (faults, delays), and the number of jobs dropped.
+
+    Once a run has errors the jobs not yet started are dropped, since a count above zero already fails the
+    row. The pool starts jobs in order, so the runs simulated are the first ones of jobs."""
+    with ThreadPoolExecutor(JOBS) as pool:
+        started = [pool.submit(simulate, setting, plan, number, runs[number - 1], load, temperature,
+                               timed if index == 0 else None)
+                   for index, (temperature, number) in enumerate(jobs)]
+        results = []
+        for job in started:
+            if job.cancelled():
+                break
+            results.append(job.result())
+            if results[-1][0]:
+                for later in started:
+                    later.cancel()
+    return results, len(started) - len(results)
+
+
 def main(plan):
     parser = argparse.ArgumentParser(description=f"function of {plan.cell} over every input vector, "
                                                  "and its E to Q delays")
@@ -147,15 +167,16 @@ def main(plan):
         capacitance = input_capacitance(setting, unit[0])
         load = LOAD * capacitance
 
-        # at ss the corner is already hot, so the sequence runs once there; the delays come from the corner's own
-        # temperature
-        jobs = [(temperature, number) for temperature in dict.fromkeys([setting.temp, HOT])
-                for number in range(1, len(runs) + 1)]
-        with ThreadPoolExecutor(JOBS) as pool:
-            started = [pool.submit(simulate, setting, plan, number, runs[number - 1], load, temperature,
-                                   timed if (temperature, number) == jobs[0] else None)
-                       for temperature, number in jobs]
-            results = [job.result() for job in started]
+        # The last run, with the repeats and the two long phases, runs again at 125 C where the corner is cooler.
+        # The delays come from the corner's own temperature.
+        jobs = [(setting.temp, number) for number in range(1, len(runs) + 1)]
+        if HOT != setting.temp:
+            jobs.append((HOT, len(runs)))
+        results, skipped = run_jobs(setting, plan, runs, jobs, load, timed)
+        if skipped:
+            print(f"{plan.name}: {skipped} of {len(jobs)} runs were not simulated, since an earlier run had "
+                  f"errors, so errors counts only the runs simulated", file=sys.stderr)
+            jobs = jobs[:len(results)]
         # a Q that fails to change in a timed cycle is counted among the errors, and has no delay
         delays = results[0][1]
         for edge, index in timed.items():

@@ -123,7 +123,7 @@ def test_the_sequence_repeats_both_results_and_holds_e_for_1_us(cell):
 
 def test_cg4_takes_its_own_cycle_and_maj3_the_long_one():
     cg4 = [cycle for run in cell_sequence("cg4") for cycle in run if cycle.part == "main"]
-    assert {(cycle.low_ns, cycle.high_ns) for cycle in cg4} == {(2.0, 2.2)}
+    assert {(cycle.low_ns, cycle.high_ns) for cycle in cg4} == {(1.5, 2.5)}
     maj3 = [cycle for run in maj3_sequence() for cycle in run if cycle.part == "main"]
     assert {(cycle.low_ns, cycle.high_ns) for cycle in maj3} == {(4.0, 4.0)}
 
@@ -229,7 +229,7 @@ def test_inputs_too_near_an_e_edge_are_refused(switch, low, fails):
         cell_check("cg4", runs, phases)
 
 
-@pytest.mark.parametrize("field, value", [("low_ns", 1.9), ("high_ns", 2.1)])
+@pytest.mark.parametrize("field, value", [("low_ns", 1.4), ("high_ns", 2.4)])
 def test_a_cycle_shorter_than_the_plan_is_refused(field, value):
     runs = cell_sequence("cg4")
     runs[0][7] = dataclasses.replace(runs[0][7], **{field: value})
@@ -480,7 +480,7 @@ def test_the_function_bench_prints_its_figures(signoff_run, monkeypatch, capsys,
                            "input_ff = 4.0000\n")
 
 
-@pytest.mark.parametrize("delay, given", [(2.1, True), (2.2, False)])
+@pytest.mark.parametrize("delay, given", [(2.4, True), (2.5, False)])
 def test_a_q_that_misses_the_e_high_of_the_timed_cycle_has_no_delay(signoff_run, monkeypatch, capsys, delay, given):
     # Q passes half the supply 50 ps into its ramp, and E 50 ps into its own
     status, printed = function_run(signoff_run, monkeypatch, capsys, module=function_cg4, delay=delay)
@@ -681,7 +681,7 @@ def test_a_cut_onto_a_port_that_exists_fails():
 
 @pytest.mark.parametrize("shift", [-0.05, 0.05])
 def test_a_shifted_enable_moves_every_edge_and_nothing_else(shift):
-    cycles = maj3_sequence()[:4]
+    cycles = maj3_sequence()[0][:4]
     timings, _ = bench.timeline(cycles)
 
     def points(line):
@@ -699,9 +699,21 @@ def test_a_shifted_enable_moves_every_edge_and_nothing_else(shift):
 CG4_CUT = Path(__file__).resolve().parent / "cases" / "crtl" / "ovtl_crtl_cg4_cut.spice"
 
 
+def case_parameters(name):
+    """CG4's parameters with the NAND of the threshold plate in the four fingers of the case netlist."""
+    parameters = LOAD(name)
+    if name == "ovtl_crtl_cg4":
+        parameters["driver_fanout"] = 4
+    return parameters
+
+
+LOAD = cells.load
+
+
 @pytest.fixture
 def cg4_run(tmp_path, monkeypatch):
     """signoff's environment for one CG4 run at ss, with a netlist written by hand."""
+    monkeypatch.setattr(cells, "load", case_parameters)
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
     for key, value in {"NETLIST": CG4_CUT, "HEADER": header, "DIR": tmp_path / "run", "VDD": "3.0", "TEMP": "125",
@@ -761,7 +773,7 @@ def test_the_cross_check_compares_what_mismatch_adds(monkeypatch, capsys, sample
 
 
 def test_the_threshold_nand_is_cut_from_e():
-    parameters = cells.load("ovtl_crtl_cg4")
+    parameters = case_parameters("ovtl_crtl_cg4")
     assert skew_cg4.gated_net(parameters) == "PT_N" and skew_cg4.enable_fingers(parameters) == 8
     text, added = skew_cg4.skewed(CG4_CUT.read_text(), parameters)
     assert added == [skew_cg4.PORT] and text.splitlines()[0].endswith("VDD VSS threshold_enable")
@@ -773,7 +785,7 @@ def test_the_threshold_nand_is_cut_from_e():
 def test_a_finger_of_the_threshold_nand_that_is_not_found_fails():
     text = CG4_CUT.read_text().replace("X23 VDD E pt_n", "X23 VDD E pa0")
     with pytest.raises(bench.BenchError, match="7 transistors .* where the circuit draws 8"):
-        skew_cg4.skewed(text, cells.load("ovtl_crtl_cg4"))
+        skew_cg4.skewed(text, case_parameters("ovtl_crtl_cg4"))
 
 
 def test_devices_count_their_multiplier():
