@@ -57,16 +57,12 @@ MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=16u l=0.45u ng=16
 MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=25.6u l=0.4u ng=16
 MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED3 ED3 ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED3 ED3 ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED4 ED4 ED3 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED4 ED4 ED3 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED5 SE ED4 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED5 SE ED4 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=0.8u l=0.45u ng=1
+MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.3u l=0.4u ng=1
+MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=0.8u l=0.45u ng=1
+MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.3u l=0.4u ng=1
+MNED3 SE ED2 VSS VSS sg13_hv_nmos m=1 w=0.8u l=0.45u ng=1
+MPED3 SE ED2 VDD VDD sg13_hv_pmos m=1 w=1.3u l=0.4u ng=1
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1
