@@ -1,34 +1,58 @@
-CRTL majority cell
-==================
+CRTL cells
+==========
 
-``ovtl_crtl_maj3`` is the first charge-recycling threshold logic cell of the
-library. It takes its three inputs at the rising edge of E and gives
-Q = (A + B + C >= 2), held until the next rising edge, with QB = !Q. Each input
-has weight 1, so the weight sum is 3 and T = 2. The circuit follows the CRTL
-gate of the delay-model paper (Logical Effort Delay Modeling of Sense
-Amplifier Based Charge Recycling Threshold Logic Gates, section III) with the
-changes that the project's architecture makes: plate drivers, a delayed sense
-enable, a threshold half a level below T, an output latch that drives both
-edges from the sense nodes, and a bias unit that lifts phi and t toward
-mid-rail.
+The library has two charge-recycling threshold logic cells. Each takes its
+inputs at the rising edge of E and gives Q = (sum of w_i x_i >= T), held until
+the next rising edge, with QB = !Q. ``ovtl_crtl_maj3`` is the majority of
+three inputs of weight 1, and ``ovtl_crtl_cg4`` is the carry out of a 4-bit
+addition, A + B >= 16, with the weights 1, 1, 2, 2, 4, 4, 8, 8 on A0, B0 to A3,
+B3. The circuit follows the CRTL gate of the delay-model paper (Logical Effort
+Delay Modeling of Sense Amplifier Based Charge Recycling Threshold Logic
+Gates, section III) with the changes that the project's architecture makes:
+plate drivers, a delayed sense enable, a threshold half a level below T, an
+output latch that drives both edges from the sense nodes, and in MAJ3 a bias
+unit that lifts phi and t toward mid-rail.
 
-The circuit is written by ``python -m ovtl.circuit`` from
-``cells/ovtl_crtl_maj3.toml`` and the layout by ``python -m ovtl.layout`` from
-the same file, so sizes are changed in one place.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 10 10 15 15
+
+   * - Cell
+     - Inputs and weights
+     - T
+     - Bias units
+     - Width
+     - Area
+   * - ``ovtl_crtl_maj3``
+     - A, B, C of weight 1
+     - 2
+     - 1
+     - 90 sites, 43.2 um
+     - 217.7 um2
+   * - ``ovtl_crtl_cg4``
+     - A0, B0 of 1, A1, B1 of 2, A2, B2 of 4, A3, B3 of 8
+     - 16
+     - 0
+     - 267 sites, 128.16 um
+     - 645.9 um2
+
+The circuit is written by ``python -m ovtl.circuit`` from the cell's file in
+``cells/`` and the layout by ``python -m ovtl.layout`` from the same file, so
+sizes are changed in one place.
 
 Pins
 ----
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 12 78
+   :widths: 26 12 62
 
    * - Pin
      - Direction
      - Use
-   * - A, B, C
+   * - A, B, C (MAJ3), A0 to B3 (CG4)
      - input
-     - data, weight 1 each, sampled at the rising edge of E
+     - data, sampled at the rising edge of E
    * - E
      - input
      - enable, low for the equalise phase and high for the evaluate phase
@@ -53,10 +77,13 @@ number of bias units. After E rises, before attenuation by the parasitics,
 
     phi = (sum(w_i x_i) + b) / (n + b) VDD,   t = (T - 1/2 + b) / (n + b) VDD,
 
-so the two nearest input sums, 1 and 2, lie delta/2 = VDD / (2 (n + b)) either
-side of t. With b = 1 that is VDD/8, and t is at 5/8 of VDD.
+so the two nearest input sums, T - 1 and T, lie delta/2 = VDD / (2 (n + b))
+either side of t. In MAJ3, with n = 3 and b = 1, that is VDD/8, and t is at
+5/8 of VDD. In CG4, with n = 30 and no bias unit, delta/2 is VDD/60, 55 mV at
+3.3 V and 50 mV at 3.0 V, and t is at 15.5/30 of VDD, inside the 0.4 to 0.6
+VDD that needs no bias unit.
 
-The bias unit is there because the parasitics of phi and t, the input pair's
+MAJ3's bias unit is there because the parasitics of phi and t, the input pair's
 gates among them, are large beside the few units of MAJ3. They attenuate t
 from half of VDD toward a third, where the input pair runs close to its
 threshold and the decision slows. ``signoff sim signoff/ovtl_hv.toml
@@ -102,6 +129,40 @@ outside 0.4 to 0.6 VDD.
        p, keeper inverters 0.3 um
      - hold Q and QB at full swing, each edge one stage after the sense node
 
+These are MAJ3's devices. CG4 has the same blocks, and these of its sizes
+differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 48
+
+   * - Block
+     - CG4 devices (width at the least length)
+     - Reason
+   * - plate drivers
+     - each NAND finger drives two driver fingers, so the weight-8 drivers
+       have four NAND fingers and the threshold plate's driver, of 16
+       fingers, has eight
+     - the weight-8 and threshold plates settle within 430 ps at ss
+   * - weight capacitors and divider
+     - squares of 1.15 um, 31 on the threshold plate and 29 on VSS
+     - 120 squares in the width of the device row
+   * - resets
+     - 1.0 um
+     - phi and t return to VSS within E low after their undershoot
+   * - enable chain
+     - E to EB 1.0/1.6 um, then three stages of 0.8/1.3 um to SE
+     - SE 44 ps after the slowest plate at ss
+   * - sense amplifier
+     - input pair of eight 1.0 um fingers a side, tail of four 1.0 um
+       fingers, cross-coupled 4.0 um nMOS and 2.0 um pMOS in four fingers a
+       side, precharge 1.0 um, equaliser 0.5 um
+     - offset sigma within one sixth of the margin, and a decision that
+       holds its own against the larger pair
+   * - output latch
+     - as MAJ3
+     -
+
 The cross-coupled nMOS stand in series with the input pair, as in a
 StrongARM latch. The side that falls cuts its own branch once the pair has
 resolved, which is the role of M10 and M11 in the paper's gate, so the cell
@@ -112,19 +173,36 @@ high, so a precharge device on them would only add capacitance to them.
 
 Several sizes are unusual, for these reasons.
 
-* The input pair is sized for the MAJ3 margin. delta/2 is 375 mV at ss before
+* MAJ3's input pair is sized for its margin. delta/2 is 375 mV at ss before
   attenuation, and the kit's A_VT of 7 mV um over 0.9 um2 a side gives an
   offset sigma of about 10 mV, far inside the budget of one sixth of the
-  margin. CG4 needs the 1.5 um2 per device of the architecture.
+  margin. CG4's pair has 3.6 um2 a side, above the 1.5 um2 per device of the
+  architecture, for an offset sigma of about 5 mV from the pair against its
+  budget of 7.5 mV.
+* CG4's cross-coupled pair is four times MAJ3's. In a probe run of the
+  extracted cell at ss with MAJ3's 1.0 um and 0.5 um devices over the 8 um
+  pair, both sense nodes fell together to about 1.3 V and stayed there for
+  half a nanosecond on a pattern near t.
+* CG4's precharge and equaliser are 1.0 um and 0.5 um. The sense node that
+  fell swings below VSS after E falls, and in a probe run at ss with MAJ3's
+  0.3 um devices it was still 1.4 V short of the other one after 1.5 ns of E
+  low, which favoured the previous result.
+* CG4's NANDs drive two driver fingers each, where MAJ3's input NANDs drive
+  one. The heavier data inputs that this gives are the price of plates that
+  settle within 430 ps at ss; input A3 presents 19.6 fF at tt against 4.0 fF
+  for A0.
 * The sense inverters are skewed, 0.3 um n against 1.0 um p, so that the
   falling sense node turns the output's pull-down on early.
 * The precharge and equaliser devices are 0.3 um and the cross-coupled pMOS
   0.5 um, to keep the sense nodes light.
-* The threshold plate's NAND grows with its driver, since E is not a data pin
-  and the threshold plate, the largest of the plates, sets the sense delay.
-* The squares are 1.5 um, the largest that two MIM rows allow in the 5.04 um
-  row (TopMetal1 keeps 0.82 um from the edge and MIM.b holds the rows 0.6 um
-  apart), so that the parasitics of phi and t weigh less.
+* MAJ3's threshold plate NAND grows with its driver, since E is not a data
+  pin and the threshold plate, the largest of the plates, sets the sense
+  delay.
+* MAJ3's squares are 1.5 um, the largest that two MIM rows allow in the
+  5.04 um row (TopMetal1 keeps 0.82 um from the edge and MIM.b holds the rows
+  0.6 um apart), so that the parasitics of phi and t weigh less. CG4's are
+  1.15 um, within 5 nm of the least that MIM.a and MIM.f allow, because its 120
+  squares set its width.
 
 Phases
 ------
@@ -172,8 +250,8 @@ onto a source of their own, so that its sense amplifier fires in the first
 cycle but not in the measured one. A pair that fires before a plate has
 settled moves phi and t, and that kick would reach the plates through the
 capacitors and count as their settling. ``python -m benches.settle --cell
-ovtl_crtl_maj3 --corner ss`` and ``--corner tt`` gave these figures at
-commit 4b46a86.
+ovtl_crtl_maj3 --corner ss`` and ``--corner tt`` gave these figures of MAJ3
+at commit 4b46a86.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +287,50 @@ four stages are kept. The figures of commit 2f80b67, which timed the plates
 of the cell whose sense amplifier fires, were up to 8 ps shorter, because SE
 lifted phi and the plates with it as it rose.
 
+For CG4 the same command with ``--cell ovtl_crtl_cg4`` gave these figures at
+commit 65080e4. The allowance of a plate is 5% of delta/2 over the share of
+the plate in phi or t, so the weight-8 plates may miss their level by
+9.4 mV and the threshold plate, which carries 15.5 of the 30 units, by
+4.8 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Event after E rises
+     - ss
+     - tt
+   * - weight-1 plates, the slower of the two
+     - XXSS1
+     - XXTT1
+   * - weight-2 plates
+     - XXSS2
+     - XXTT2
+   * - weight-4 plates
+     - XXSS4
+     - XXTT4
+   * - weight-8 plates
+     - XXSS8
+     - XXTT8
+   * - threshold plate, the slowest
+     - XXSST
+     - XXTTT
+   * - t within 5% of delta/2
+     - XXSSt
+     - XXTTt
+   * - phi within 5% of delta/2
+     - XXSSphi
+     - XXTTphi
+   * - sense enable SE at half swing
+     - XXSSSE
+     - XXTTSE
+
+SE follows the threshold plate by 44 ps at ss, close to MAJ3's 52 ps. With
+six stages of 1.0/1.6 um it followed by 166 ps, and with four such stages by
+16 ps, so the three delay stages are made lighter instead. MAJ3's figure of
+at least a margin before SE and no more than needed is met the same way at
+tt, where the chain and the plates scale alike.
+
 The same run checks the plate times by a second measurement. t and phi are
 timed to the point where they lie within 5% of delta/2 of their levels 1.5 ns
 after E. That share is taken of each node's simulated step, so that the
@@ -225,10 +347,12 @@ hand and the limits of both comparisons.
 Layout
 ------
 
-The cell is 90 sites, 43.2 um, wide. The capacitor arrays set the width at 70
+MAJ3 is 90 sites, 43.2 um, wide. Its capacitor arrays set the width at 70
 sites, and the device row of 42 gate columns of hv devices at the 0.83 um
-contact pitch takes 42.8 um of it. The width is compared with its target in
-``signoff/pending``.
+contact pitch takes 42.8 um of it. CG4 is 267 sites, 128.16 um, wide, set by
+its arrays, whose 60 squares a side take 64 slots with the island gaps, and
+its device row of 135 gate columns takes 122.1 um of it. Both widths are compared with their
+targets in ``signoff/pending``.
 
 The row is a sequence of diffusion chains generated by ``ovtl.row``. From the
 left it holds the bias and input plate drivers under the phi array, the enable
@@ -256,12 +380,64 @@ VSS island of the divider is tied to a VSS strap of the row in the same way.
 The LEF declares every shape on Metal2 to TopMetal1 as an obstruction, and the
 unlabelled Metal1 as well.
 
-The extracted sense nodes are not fully alike. The netlist that
+MAJ3's extracted sense nodes are not fully alike. The netlist that
 ``signoff extract`` writes at commit a57cd1d couples S2 to X1 by 1.3 fF where
 S1 couples to X2 by 0.1 fF, and phi to SE by 0.57 fF where t couples to SE by
-0.09 fF. Both favour one decision, by amounts that MAJ3's margin absorbs and
-that CG4's will not, so the CG4 layout needs a symmetric sense amplifier
-wiring.
+0.09 fF. Both favour one decision, by amounts that MAJ3's margin absorbs.
+
+CG4's margin does not absorb them. The floating nodes carry the gates of the
+input pair, so a kick into phi or t after the sense enable rises acts on the
+decision directly, and X1 and X2 swing by about 2 V as the pair conducts. A
+first layout with the router's own track choice, not committed, ran phi
+beside E for 19 um, 4.2 fF. At commit 4e044e6, with phi, X1, the tail, X2 and
+t on the five lowest tracks, the stubs of phi crossed X1 and the tail while
+those of t crossed X2 only. The transient trim of the offset bench then found
+the nominal cell deciding at phi 24.2 mV above t, the worst-case margins at
+ss were -66.7 and +17.1 mV, and the pattern above t resolved wrongly in every
+run of the function, offset and skew benches. CG4 therefore names the tracks
+of its sense amplifier in the table ``[tracks]`` of its parameter file, and
+the router places those nets first, on their tracks, before all others.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Track
+     - Net
+     - Why
+   * - Metal3 0, 1, 2
+     - X1, TAIL, X2
+     - the X nodes mirrored about the tail, whose terminals lie in the same
+       diffusion row
+   * - Metal3 3
+     - none
+     - keeps the X nodes off the floating nodes
+   * - Metal3 4, 5
+     - phi, t
+     - side by side, so that each sees the other and an empty track
+   * - Metal3 6
+     - none
+     - keeps the sense nodes off the floating nodes
+   * - Metal3 7, 8, 9
+     - S1, SE, S2
+     - the sense nodes mirrored about the sense enable, which moves both
+       alike
+   * - Metal4 8
+     - E
+     - over SE, where E, quiet by the time SE rises, loads both sense nodes
+       alike
+   * - Metal3 1, left of the tail
+     - EB
+     - below the resets' gates and off phi and t
+
+With this plan, at commit 65080e4, the transient trim finds the nominal
+extracted cell deciding at XXTRIM mV, the worst-case margins are -44.1 and
++36.5 mV at ss, and phi and t carry 153.5 and 153.7 fF. What remains uneven is
+second-neighbour coupling across the empty tracks. phi couples to X2 by
+1.06 fF and t to X1 by 0.20 fF, t couples to S1 by 1.61 fF and phi to S2 by
+0.10 fF, and X2 carries 0.95 fF more than X1. A Metal4 track passes the
+Metal3 landings of its stubs, and where two landings of one net fall closer
+than Metal3's spacing they are drawn as one piece.
 
 Performance
 -----------
@@ -323,6 +499,50 @@ apart. The same bisection finds the nominal extracted cell deciding at a trim
 of +29.4 mV, an offset of the layout that the DC sweep cannot see, and a
 difference of 6.7 mV between a previous result of 1 and of 0.
 
+CG4 is measured by the same benches. ``function_cg4`` loads Q and QB by ten
+times the capacitance of input A0, and ``compare_cg4`` runs the CDL netlist
+beside the extracted one. ``signoff run signoff/ovtl_hv.toml`` at commit
+XXCOMMIT gave these figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Netlist and corner
+     - Q rise
+     - Q fall
+     - input A0
+     - load
+   * - extracted, tt
+     - XXTTR
+     - XXTTF
+     - XXTTA
+     - XXTTL
+   * - extracted, ss
+     - XXSSR
+     - XXSSF
+     - XXSSA
+     - XXSSL
+   * - CDL, tt, slower edge
+     - XXCTT
+     -
+     -
+     -
+   * - CDL, ss, slower edge
+     - XXCSS
+     -
+     -
+     -
+
+XXPERF
+
+The same run resolved both worst-case patterns of CG4 in XXCORRECT of 30
+mismatch samples at ss, with an offset sigma of XXSIGMA mV by the DC sweep,
+ranging from XXLOW to XXHIGH mV, against the row's 7.5 mV.
+``python -m benches.offset_cg4 --corner ss --seed XXSEED --cross-check`` at
+the same commit gave a sweep of XXSWEEP mV and a trim that moved by XXTRIMM
+mV with mismatch, and the nominal cell decides at a trim of XXTRIM mV.
+
 Verification
 ------------
 
@@ -333,19 +553,28 @@ Verification
    * - Check
      - Where
    * - drc, abutment, lvs, pex, lef, original, logic
-     - ``signoff run``, with MAJ3 against itself and every static cell in
-       every flip
+     - ``signoff run``, with each CRTL cell against itself and every other
+       cell in every flip
    * - function over every vector
-     - bench ``function_maj3``, specification row ``maj3_function``, at tt and
-       ss, with a repeated 0, a repeated 1, E low for 1 us and E high for 1 us,
-       from a DC start with E low, again at 125 C
+     - benches ``function_maj3`` and ``function_cg4``, specification rows
+       ``maj3_function`` and ``cg4_function``, at tt and ss, with a repeated
+       0, a repeated 1, E low for 1 us and E high for 1 us, from a DC start
+       with E low, the long phases again at 125 C (``doc/function_benches.rst``)
    * - mismatch at ss
-     - bench ``offset_maj3``, specification row ``maj3_yield``
+     - benches ``offset_maj3`` and ``offset_cg4``, specification rows
+       ``maj3_yield``, ``cg4_yield`` and ``cg4_offset``
+   * - threshold plate skew of 50 ps either way
+     - bench ``skew_cg4``, the project's specification row ``cg4_skew`` at ss
+   * - sense delay
+     - ``benches/settle.py``, which ``signoff run`` does not run, figures above
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
+   * - carry-generate comparison
+     - bench ``compare_cg4`` (``doc/studies.rst``)
    * - planted faults
      - ``reset_contact`` and ``missing_unit`` (lvs), ``worst_case_largest``
-       (the worst-case unit test)
+       (the worst-case unit test), ``swapped_weight_lvs`` and
+       ``swapped_weight_bench`` (lvs and row ``cg4_function``)
 
 The logic check of ``signoff run`` drives the extracted MAJ3 against its
 Verilog model and passes. The Liberty of MAJ3, with setup and hold at the

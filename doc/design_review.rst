@@ -3,8 +3,8 @@ Design review
 
 This table keeps the findings of the reviews of the OVTL plan, in the
 project's own words. Rows R1 to R13 come from the first review of the plan,
-rows F1 and F2 from a later review of the variant that settles the plates
-in equalise, and rows S1 to S3 from a second review that read the plan and the
+rows F1 to F5 from a later review of the variant that settles the plates
+in equalise and of the CRTL Liberty, and rows S1 to S3 from a second review that read the plan and the
 specification without simulating. S1 to S3 concern parts that are not built
 yet, so none of them has been simulated here. Each holds for the plan as
 written, by the arithmetic in its row, and its fix is now part of the plan. Each row names the failing case, its
@@ -68,8 +68,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Offset sigma at most one sixth of the margin, an input pair of at
        least 1.5 um2 per device as a common centroid.
-     - Specification rows ``maj3_yield``, ``cg4_yield`` and ``cg4_offset``
-       over 30 mismatch samples (parts 3 and 4).
+     - Benches ``offset_maj3`` and ``offset_cg4`` over 30 mismatch samples at
+       ss, specification rows ``maj3_yield``, ``cg4_yield`` and
+       ``cg4_offset``. The planted patch that narrows CG4's pair to 1 um is not
+       built, and ``signoff/pending`` lists it.
    * - R6
      - With the tail switched by E, a threshold plate 25 ps late flips the
        CG4 worst case at ss.
@@ -154,6 +156,31 @@ CG4, 5 the block, 6 the studies and AND4.
        every plate is at VSS.
      - Benches ``function_maj3`` and ``function_cg4`` start each run from
        the DC point with E low and judge from its first rising edge of E.
+   * - F3
+     - Setup, hold and pulse widths taken where the cell is safe, at 5% of
+       delta/2, leave it working 30% short of them, so ``signoff``'s arcs
+       check cannot pass.
+     - serious
+     - Constraints at the failure contour, a wrong Q or a 10% push-out of E
+       to Q, by a bracketed bisection with each pin's deciding pattern.
+     - ``signoff``'s arcs check on MAJ3 and CG4 at tt and ss (part 5).
+   * - F4
+     - The carry-generate comparison on E to Q alone credits CG4 with the
+       settling of its plates, which the static gate's delay includes.
+     - minor
+     - ``compare_cg4`` prints the input-to-valid-Q time beside E to Q, and
+       the static gate is timed from its input edge.
+     - Bench ``compare_cg4`` at tt and ss, whose CDL run checks each figure
+       kind once (``doc/studies.rst``). The check by hand against the
+       Liberty file's setup and E to Q waits for the CRTL Liberty (part 5).
+   * - F5
+     - A constraint that carries a five-sigma offset margin need not fail
+       30% short of itself, as ``signoff``'s arcs check expects.
+     - serious
+     - Such a constraint is named in ``[models] differs`` with its reason,
+       and a bench shows the nominal cell failing at its nominal contour and
+       the offset cell working at the published value.
+     - That bench and the arcs check (part 5).
    * - S1
      - CG4 cells in vertically adjacent rows face each other on TopMetal1 at
        1.64 um for about 57 um, about 2 fF against about 137 fF on phi. With

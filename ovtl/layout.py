@@ -415,17 +415,11 @@ def crtl_blocks(parameters, table):
     if bias:
         blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias,
                                    crtl.gate_fingers(parameters, bias, True)))
-    drivers = [driver_block(parameters, table, pin, pin, plates[pin], weight, crtl.gate_fingers(parameters, weight, False))
-               for pin, weight in crtl.weights(parameters).items()]
+    for pin, weight in crtl.weights(parameters).items():
+        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight,
+                                   crtl.gate_fingers(parameters, weight, False)))
 
-    # Enable chain, with E on the first stage. A cell may put it among the input drivers, after the driver
-    # of enable_after, to keep the delay stages away from the floating nodes' stacks in the middle.
-    weights = list(crtl.weights(parameters))
-    after = parameters.get("enable_after", weights[-1])
-    if after not in weights:
-        raise ValueError(f"{parameters['name']}: enable_after '{after}' is no weighted input")
-    place = weights.index(after) + 1
-    blocks += drivers[:place]
+    # enable chain, with E on the first stage
     enable = parameters["enable"]
     stages = [(enable, "EB", width("enable_nmos"), width("enable_pmos"))]
     previous = "EB"
@@ -436,7 +430,7 @@ def crtl_blocks(parameters, table):
         previous = output
     enable_blocks = inverter_pairs(stages)
     enable_blocks[0].pin = enable
-    blocks += enable_blocks + drivers[place:]
+    blocks += enable_blocks
 
     # resets of phi and t under the precharge of the sense nodes
     reset, precharge = Gate("EB", width("reset")), Gate("SE", width("precharge"))
