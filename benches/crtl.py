@@ -112,6 +112,18 @@ class Phases:
 PHASES = Phases(LOW_NS, HIGH_NS, SWITCH_NS)
 
 
+def worst_case_cycles(setting, part):
+    """All inputs high, the worst case below t, all inputs low, the worst case above t, so that Q changes in
+    every cycle, with their timings."""
+    weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
+    below, above = patterns(setting)
+    pins = list(weights)
+    vectors = [dict.fromkeys(pins, 1), below, dict.fromkeys(pins, 0), above]
+    cycles = [Cycle(vector, function(weights, threshold, vector), part) for vector in vectors]
+    timings, _ = timeline(cycles)
+    return cycles, timings
+
+
 @dataclass(frozen=True)
 class Cycle:
     """One E low, in which the inputs move to the vector, then one E high, after which Q should be q."""

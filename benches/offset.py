@@ -149,13 +149,8 @@ def bisection(setting, timings, label, kick):
 
 
 def cycles_of(setting):
-    """All inputs high, the worst case below t, all inputs low, the worst case above t: each judged cycle changes Q."""
-    weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
-    below, above = bench.patterns(setting)
-    pins = list(weights)
-    vectors = [dict.fromkeys(pins, 1), below, dict.fromkeys(pins, 0), above]
-    cycles = [bench.Cycle(vector, bench.function(weights, threshold, vector), "offset") for vector in vectors]
-    timings, _ = bench.timeline(cycles)
+    """The worst-case cycles of benches.crtl, and the cycles judged in them."""
+    cycles, timings = bench.worst_case_cycles(setting, "offset")
     return cycles, timings, {"below": 1, "above": 3}
 
 

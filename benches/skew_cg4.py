@@ -66,17 +66,6 @@ def nets(setting, label):
     return table | {q: f"q_{label}", qb: f"qb_{label}", "VDD": "vdd", "VSS": "0", PORT: f"e_{label}"}
 
 
-def cycles_of(setting):
-    """All inputs high, the worst case below t, all inputs low, the worst case above t: Q changes in every cycle."""
-    weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
-    below, above = bench.patterns(setting)
-    pins = list(weights)
-    vectors = [dict.fromkeys(pins, 1), below, dict.fromkeys(pins, 0), above]
-    cycles = [bench.Cycle(vector, bench.function(weights, threshold, vector), "skew") for vector in vectors]
-    timings, _ = bench.timeline(cycles)
-    return cycles, timings
-
-
 def deck(setting, cycles, timings, path, added):
     """One copy of the cell for each skew, on the same E and inputs, each with its own threshold plate enable."""
     parameters = setting.parameters
@@ -131,7 +120,7 @@ def simulate(setting):
     setting.folder.mkdir(parents=True, exist_ok=True)
     path = setting.folder / f"{setting.cell}_skewed.spice"
     path.write_text(text)
-    cycles, timings = cycles_of(setting)
+    cycles, timings = bench.worst_case_cycles(setting, "skew")
     lines, expected = deck(setting, cycles, timings, path.resolve(), added)
     values = spice.run(setting.folder / "run", lines, expected, name="skew")
     moved = shifts(values)

@@ -288,10 +288,10 @@ of the cell whose sense amplifier fires, were up to 8 ps shorter, because SE
 lifted phi and the plates with it as it rose.
 
 For CG4 the same command with ``--cell ovtl_crtl_cg4`` gave these figures at
-commit 65080e4. The allowance of a plate is 5% of delta/2 over the share of
-the plate in phi or t, so the weight-8 plates may miss their level by
-9.4 mV and the threshold plate, which carries 15.5 of the 30 units, by
-4.8 mV.
+commit 87b2c88, whose CG4 is that of commit 65080e4. The allowance of a plate
+is 5% of delta/2 over the share of the plate in phi or t, so the weight-8
+plates may miss their level by 9.4 mV and the threshold plate, which carries
+15.5 of the 30 units, by 4.8 mV.
 
 .. list-table::
    :header-rows: 1
@@ -301,35 +301,35 @@ the plate in phi or t, so the weight-8 plates may miss their level by
      - ss
      - tt
    * - weight-1 plates, the slower of the two
-     - XXSS1
-     - XXTT1
+     - 201 ps
+     - 133 ps
    * - weight-2 plates
-     - XXSS2
-     - XXTT2
+     - 308 ps
+     - 203 ps
    * - weight-4 plates
-     - XXSS4
-     - XXTT4
+     - 327 ps
+     - 215 ps
    * - weight-8 plates
-     - XXSS8
-     - XXTT8
+     - 372 ps
+     - 243 ps
    * - threshold plate, the slowest
-     - XXSST
-     - XXTTT
+     - 428 ps
+     - 276 ps
    * - t within 5% of delta/2
-     - XXSSt
-     - XXTTt
+     - 433 ps
+     - 278 ps
    * - phi within 5% of delta/2
-     - XXSSphi
-     - XXTTphi
+     - 433 ps
+     - 282 ps
    * - sense enable SE at half swing
-     - XXSSSE
-     - XXTTSE
+     - 472 ps
+     - 320 ps
 
-SE follows the threshold plate by 44 ps at ss, close to MAJ3's 52 ps. With
-six stages of 1.0/1.6 um it followed by 166 ps, and with four such stages by
-16 ps, so the three delay stages are made lighter instead. MAJ3's figure of
-at least a margin before SE and no more than needed is met the same way at
-tt, where the chain and the plates scale alike.
+SE follows the threshold plate by 44 ps at ss and at tt, close to MAJ3's
+52 ps at ss. With six stages of 1.0/1.6 um it followed by 166 ps at ss, and
+with four such stages, in a probe run, by about 16 ps, so the three delay
+stages are made lighter instead. phi and t come within 5% of delta/2 of
+their levels 39 ps before SE at ss.
 
 The same run checks the plate times by a second measurement. t and phi are
 timed to the point where they lie within 5% of delta/2 of their levels 1.5 ns
@@ -430,8 +430,8 @@ the router places those nets first, on their tracks, before all others.
      - EB
      - below the resets' gates and off phi and t
 
-With this plan, at commit 65080e4, the transient trim finds the nominal
-extracted cell deciding at XXTRIM mV, the worst-case margins are -44.1 and
+With this plan, at commit 87b2c88, the transient trim finds the nominal
+extracted cell deciding at -1.9 mV, the worst-case margins are -44.1 and
 +36.5 mV at ss, and phi and t carry 153.5 and 153.7 fF. What remains uneven is
 second-neighbour coupling across the empty tracks. phi couples to X2 by
 1.06 fF and t to X1 by 0.20 fF, t couples to S1 by 1.61 fF and phi to S2 by
@@ -502,7 +502,7 @@ difference of 6.7 mV between a previous result of 1 and of 0.
 CG4 is measured by the same benches. ``function_cg4`` loads Q and QB by ten
 times the capacitance of input A0, and ``compare_cg4`` runs the CDL netlist
 beside the extracted one. ``signoff run signoff/ovtl_hv.toml`` at commit
-XXCOMMIT gave these figures.
+65080e4 gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -514,34 +514,43 @@ XXCOMMIT gave these figures.
      - input A0
      - load
    * - extracted, tt
-     - XXTTR
-     - XXTTF
-     - XXTTA
-     - XXTTL
+     - 1011.7 ps
+     - 840.5 ps
+     - 3.99 fF
+     - 39.9 fF
    * - extracted, ss
-     - XXSSR
-     - XXSSF
-     - XXSSA
-     - XXSSL
+     - 1562.1 ps
+     - 1290.1 ps
+     - 3.80 fF
+     - 38.0 fF
    * - CDL, tt, slower edge
-     - XXCTT
+     - 692.1 ps
      -
      -
      -
    * - CDL, ss, slower edge
-     - XXCSS
+     - 1058.6 ps
      -
      -
      -
 
-XXPERF
+The extracted delays are 46% longer than the schematic's at tt and 48% at
+ss, where MAJ3's were 25 to 38% longer. In probe runs of the extracted cell
+at ss, phi - t fell from about 40 mV at the sense enable to near zero within
+300 ps as X1 and X2 fell, the kickback of the pair through its gates and the
+wiring of the floating nodes, and the sense nodes parted slowly after it.
+The slower extracted edge at tt, 1011.7 ps, is 8.7 FO4 of
+the extracted INVX1, and ``doc/studies.rst`` sets it against the static
+carry-generate.
 
-The same run resolved both worst-case patterns of CG4 in XXCORRECT of 30
-mismatch samples at ss, with an offset sigma of XXSIGMA mV by the DC sweep,
-ranging from XXLOW to XXHIGH mV, against the row's 7.5 mV.
-``python -m benches.offset_cg4 --corner ss --seed XXSEED --cross-check`` at
-the same commit gave a sweep of XXSWEEP mV and a trim that moved by XXTRIMM
-mV with mismatch, and the nominal cell decides at a trim of XXTRIM mV.
+The same run resolved both worst-case patterns of CG4 in all 30 mismatch
+samples at ss, with an offset sigma of 5.08 mV by the DC sweep,
+ranging from -16.9 to +7.8 mV, against the row's 7.5 mV.
+``python -m benches.offset_cg4 --corner ss --seed 10 --cross-check`` at
+commit 87b2c88 checked the DC sweep of sample 10, the largest offset of the
+run, against the transient trim. The sweep gave -16.9 mV and the trim moved
+by -17.0 mV with mismatch, and the nominal cell decides at a trim of
+-1.9 mV, with 1.7 mV between a previous result of 1 and of 0.
 
 Verification
 ------------
@@ -576,8 +585,8 @@ Verification
        (the worst-case unit test), ``swapped_weight_lvs`` and
        ``swapped_weight_bench`` (lvs and row ``cg4_function``)
 
-The logic check of ``signoff run`` drives the extracted MAJ3 against its
-Verilog model and passes. The Liberty of MAJ3, with setup and hold at the
-failure contour, comes with the CRTL Liberty part. Until then
-``signoff/pending`` holds its liberty and arcs items, and the Verilog model
-has no specify block.
+The logic check of ``signoff run`` drives each extracted CRTL cell against
+its Verilog model, and both pass at commit 65080e4. The Liberty of the CRTL
+cells, with setup and hold at the failure contour, comes with the CRTL
+Liberty part. Until then ``signoff/pending`` holds their liberty and arcs
+items, and the Verilog models have no specify block.

@@ -11,8 +11,9 @@ The sequence and the judge are shared in ``benches/crtl.py``, and the bench
 itself in ``benches/function.py``. The two entry points
 ``benches/function_maj3.py`` and ``benches/function_cg4.py`` hold only the
 cell's plan: its cycle, the number of main runs and their step limit.
-``signoff`` runs each once per corner, and the bench runs the sequence at the
-corner's temperature and again at 125 C where the corner is cooler.
+``signoff`` runs each once per corner. The bench runs the sequence at the
+corner's temperature, and its hold run, with the repeats and the two long
+phases, again at 125 C where the corner is cooler.
 
 Sequence
 --------
@@ -78,9 +79,9 @@ Cycle lengths
      - 1
      - 0.5 ns
    * - ``function_cg4``
-     - 2.0 ns
-     - 2.2 ns
-     - 0.8 ns
+     - 1.5 ns
+     - 2.5 ns
+     - 0.6 ns
      - 2
      - 50 ps
 
@@ -88,18 +89,17 @@ The hold run takes a step limit of 0.5 ns, so that its two 1 us phases stay
 cheap, and is judged on levels only. The E to Q delays come from a short run
 of the first cycles of the first main run with a 10 ps step limit.
 
-The CG4 cycle was chosen from a probe run of the first 13 cycles of the
-sequence at ss on the extracted netlist of commit 4e044e6, which wrote the
-sense enable, the sense nodes, phi and t as well and is not kept in the
-repository. At ss the sense enable rose 0.56 ns after E, and Q passed half
-the supply 1.24 to 1.33 ns and 90% of its swing at most 1.63 ns after E. An
-E high of 2.2 ns leaves about 0.5 ns for a longer sense delay. After E falls,
-the sense node that fell in the decision undershoots to about -0.7 V and
-returns to the level of the other sense node through the 0.3 um precharge
-and equaliser devices about 2.1 ns after E falls. With an E low of 1.5 ns it was still
-1.4 V short when E rose, which carries the last result into the next
-decision. The E low of 2.0 ns, and the 0.56 ns of sense delay after the next
-rise, let both sense nodes meet before the precharge is released.
+The CG4 cycle follows from the cell's own delays. At ss, on the layout of
+commit 65080e4, Q passes half the supply 1.56 ns after E on its slower edge,
+which leaves 0.94 ns of the E high for Q to reach its rail. After E falls,
+the sense node that fell in the decision undershoots below VSS and must
+return to the level of the other before the next sense enable. A probe run
+of the first 13 cycles at ss on the layout of commit 4e044e6, whose
+precharge and equaliser were 0.3 um, found it still 1.4 V short after an E
+low of 1.5 ns, which carried the last result into the next decision. With
+CG4's precharge of 1.0 um and equaliser of 0.5 um the bench passes at both
+corners with an E low of 1.5 ns, and the inputs move 0.6 ns after E falls,
+0.8 ns before E rises.
 
 The main runs of CG4 take 50 ps rather than 20 ps as their step limit.
 ``python -m benches.function_cg4 --corner ss`` on the code of commit d0bfab0
@@ -142,13 +142,18 @@ A bench that cannot finish fails with its reason and prints no figures: an
 ngspice error, a run at another temperature, missing or garbled waveforms, or
 waveforms that end before the last judging point.
 
+Once a run has errors, the runs not yet started are dropped, since a count
+above zero already fails the row, and the bench says so on its standard
+error. Its ``errors`` then counts the runs simulated only. The pool starts
+the runs in order, so these are the first ones. This keeps the faults check
+of ``swapped_weight_bench`` from simulating the whole sequence twice.
+
 Results
 -------
 
-``signoff sim signoff/ovtl_hv.toml BENCH --corner CORNER`` at commit 5c49164
-gave these figures. The CPU time is that of the whole command, with the
-machine shared with other work at a load average of 4 to 8 on its eight
-cores.
+``signoff run signoff/ovtl_hv.toml`` at commit 65080e4 gave these figures.
+The CPU time is that of ``signoff sim signoff/ovtl_hv.toml BENCH --corner
+CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
 
 .. list-table::
    :header-rows: 1
@@ -169,47 +174,35 @@ cores.
      - 1116.4 ps
      - 1100.7 ps
      - 3.788 fF
-     - 30 s
+     - XXM3SS
    * - ``function_maj3``
      - tt
      - 0
-     - 38
+     - 29
      - 734.8 ps
      - 715.3 ps
      - 3.981 fF
-     - 42 s
+     - XXM3TT
    * - ``function_cg4``
      - ss
-     - 18
+     - 0
      - 284
-     - not given
-     - 1277.4 ps
-     - 3.796 fF
-     - 387 s
+     - 1562.1 ps
+     - 1290.1 ps
+     - 3.795 fF
+     - XXCGSS
    * - ``function_cg4``
      - tt
-     - 38
-     - 568
-     - not given
-     - 854.3 ps
-     - 3.989 fF
-     - 736 s
+     - 0
+     - 294
+     - 1011.7 ps
+     - 840.5 ps
+     - 3.991 fF
+     - XXCGTT
 
-The same commands at commit d0bfab0 took 349 s for CG4 at ss and 645 s at
-tt, and the direct run of ``python -m benches.function_cg4 --corner ss``
-above took 262 s at a lower load. The MAJ3 delays equal those of the earlier single-run
-bench, whose timed cycles were the same.
-
-CG4 misses its row at this commit. At both corners and at 125 C, Q stays low
-in every cycle that drives one of the 15 vectors of sum 16, the pattern above
-t among them: run 1, cycle 2 and run 2, cycles 110 to 136 of the main runs,
-and cycles 2 and 8 of the hold run (after all inputs low, and after the E low
-of 1 us). Cycle 3 of the hold run, all inputs high with Q = 1 repeated,
-counts as well, since Q rises in its E high. At tt cycle 10 of the hold run,
-the pattern above t after the E high of 1 us, fails too, where at ss it
-passes. Every vector of Q = 0 and every other vector of Q = 1 resolves. The
-pattern is that of an offset of the sense amplifier against the decision
-above t, and ``signoff/pending`` holds the row until it is fixed.
+At tt the hold run, of 10 cycles, runs a second time at 125 C, which gives
+the 10 cycles more than at ss. The MAJ3 delays equal those of the earlier
+single-run bench, whose timed cycles were the same.
 
 Swapped-weight fault
 --------------------

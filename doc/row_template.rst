@@ -156,8 +156,8 @@ is GDS layer 129/0, the layer of the kit's cmim cell, and is not TopVia1
 plates of one floating node are joined by one TopMetal1 plate. The second
 array is the mirror image of the first about the middle of the cell. The
 table gives the least square, which the rule table holds. A cell may draw
-larger squares, and MAJ3 draws squares of 1.5 um, the largest whose two rows
-fit the row between the TopMetal1 keep-outs.
+larger squares. MAJ3 draws squares of 1.5 um, the largest whose two rows
+fit the row between the TopMetal1 keep-outs, and CG4 squares of 1.15 um.
 
 ========================== ================ ==============================
 Item                       Value            Bound by
@@ -205,8 +205,8 @@ stand side by side in the middle of the cell. The landings sit at half the
 row height, or as near it as an island of single squares allows. The wiring
 of the device row reaches each landing on Metal4 from the net's Metal3 track,
 and an island of VSS is tied in the same way to a VSS strap of the row. The
-MAJ3 arrays need 70 sites. The node stacks are not on tracks,
-as moving them there would take two sites more.
+MAJ3 arrays need 70 sites and the CG4 arrays 267. The node stacks are not on
+tracks, as moving them there would take two sites more.
 
 Two gaps in the kit's decks bear on the arrays. The KLayout check of M5.e
 does not report two wide plates that face each other closer than 0.24 um,

@@ -49,19 +49,23 @@ logical effort asks.
 
 Two cells are built, one for CG4's weight-1 input and one for its weight-8
 input. The targets are the input capacitances of A0 and A3 of the extracted
-CG4 at tt, 3.99 fF and 9.69 fF, measured as in the MAJ3 function bench. The
-gate capacitance is taken as 1.84 fF per um of width, from the input
-capacitance of INVX1. The weight-8 cell's input wiring adds 2.75 fF, which
-was found from its extracted netlist and taken off its gates' share by hand
-until the measured input met the target. The targets, the wiring and the
-load live in ``ovtl/study/static_cg.toml``.
+CG4 at tt, 3.99 fF and 19.58 fF, measured as in the function benches. A3 is
+this heavy because each NAND finger of CG4's plate drivers drives two
+driver fingers (``doc/crtl.rst``). The gate capacitance is taken as 1.84 fF
+per um of width, from the input capacitance of INVX1. The weight-8 cell's
+input wiring is taken off its gates' share, and was set from its extracted
+netlist until the measured input came nearest the target. Its first-level
+widths move in steps, and every wiring share from 4.4 to 5.6 fF gives the
+same cell, whose G0 presents 20.6 fF at tt in the bench, 5% above the
+target. The targets, the wiring and the load live in
+``ovtl/study/static_cg.toml``.
 
-================= ============= =================== ============ ============= ============
-Cell              Target (fF)   G0 at tt (fF)       Stage effort OAI21 fingers Area (um2)
-================= ============= =================== ============ ============= ============
-``static_cg_w1``  3.99          3.98                6.3          3             109.4
-``static_cg_w8``  9.69          9.69                4.8          4             142.3
-================= ============= =================== ============ ============= ============
+================= ============= =================== ============
+Cell              Target (fF)   G0 at tt (fF)       Area (um2)
+================= ============= =================== ============
+``static_cg_w1``  3.99          3.98                109.4
+``static_cg_w8``  19.58         20.64               XXW8AREA
+================= ============= =================== ============
 
 ``python -m ovtl.study.static_cg`` writes the layout and CDL of both cells
 into ``build/static/``. The layout is one diffusion chain for each gate on
@@ -136,34 +140,22 @@ longer input to valid Q is repeated on the schematic, and its early run gives
 the schematic's E to Q when that edge is also the slower one. For the static
 gate the slowest case of ``static_cg_w1`` is run on its schematic, both
 edges. The bench fails when an extracted figure lies outside 1/1.5 to 1.5
-times its schematic figure. The bench's timing of Q falling, called from a
-Python script outside signoff on commit a22a8d8 at tt with a load of
-39.89 fF, gave 857 ps on the extracted CG4 and 655 ps on its schematic, 31%
-longer, and the static gate's
-slowest delay is 10% longer extracted (below). A factor of 2, or a delay
-taken from the wrong edge, lies outside the band.
+times its schematic figure. A factor of 2, or a delay taken from the wrong
+edge, lies outside the band. The extracted CG4's slower E to Q at ss is
+1.496 times its schematic's (below), close to the edge of the band, so a
+layout that adds wiring to the sense amplifier may stop this bench before
+any other check.
 
 Results
 ~~~~~~~
 
-The figures come from ``signoff sim signoff/ovtl_hv.toml compare_cg4
---corner tt`` and ``--corner ss``, each also run with ``--schematic``, on
-commit b496e4d, and the FO4 delay from ``signoff sim signoff/ovtl_hv.toml
-le`` on commit a22a8d8, whose INVX1 is the same, its ``fo4_sim_ps`` of the extracted INVX1, 116.87 ps
-at tt and 174.15 ps at ss.
+The figures come from ``signoff run signoff/ovtl_hv.toml`` at commit
+65080e4, which ran ``compare_cg4`` at tt and ss on the extracted CG4, and the
+FO4 delay from the bench ``le`` in the same run, the ``fo4_sim_ps`` of the
+extracted INVX1, 116.87 ps at tt and 174.15 ps at ss. The load is ten times
+CG4's weight-1 input, 39.9 fF at tt and 38.0 fF at ss.
 
-On the extracted CG4 of that commit the bench stops with an error at both
-corners, because Q stays low on the worst case above t (A2, B2 and B3 high)
-with every input early. The sense amplifier of the extracted CG4 still has
-the systematic offset of part 4. That run printed the static figures and
-CG4's falling edge before it stopped, and they are given in the second
-table. With ``--schematic``, signoff hands the bench CG4's schematic in
-place of its extraction. The static cells are still read from their
-extraction, and the load is ten times the schematic's weight-1 input,
-4.54 fF at tt and 4.35 fF at ss. That run is the only complete comparison at
-this commit.
-
-.. list-table:: Run with CG4's schematic (``--schematic``), static cells extracted
+.. list-table:: CG4 and the static gates, extracted
    :header-rows: 1
 
    * - Figure
@@ -173,117 +165,103 @@ this commit.
      - ss (FO4)
      - Paper (FO4)
    * - CG4 E to Q, slower edge (Q rising)
-     - 753.9
-     - 6.45
-     - 1110.3
-     - 6.38
+     - 1009.6
+     - 8.64
+     - 1584.1
+     - 9.10
      - 1.8, from the delay model
    * - CG4 E to Q, Q falling
-     - 673.7
-     - 5.76
-     - 995.5
-     - 5.72
+     - 843.9
+     - 7.22
+     - 1315.8
+     - 7.56
      -
-   * - CG4 input to valid Q (Q rising)
-     - 788.0
-     - 6.74
-     - 1171.0
-     - 6.72
+   * - CG4 input to valid Q, the longer (Q rising)
+     - 976.9
+     - 8.36
+     - 1583.7
+     - 9.09
      -
    * - CG4 input to valid Q, Q falling
-     - 555.6
-     - 4.75
-     - 842.1
-     - 4.84
+     - 709.1
+     - 6.07
+     - 1121.6
+     - 6.44
      -
-   * - static gate, weight-1 inputs, slowest input
-     - 538.9
-     - 4.61
-     - 841.7
-     - 4.83
-     - 5.3
-   * - static gate, weight-8 inputs, slowest input
-     - 440.5
-     - 3.77
-     - 678.2
-     - 3.89
-     - 2.5
-
-.. list-table:: Run on the extracted CG4, stopped by the wrong Q
-   :header-rows: 1
-
-   * - Figure
-     - tt (ps)
-     - tt (FO4)
-     - ss (ps)
-     - ss (FO4)
-   * - CG4 E to Q, Q falling
-     - 857.2
-     - 7.33
-     - 1279.6
-     - 7.35
-   * - CG4 input to valid Q, Q falling
-     - 690.8
-     - 5.91
-     - 1000.9
-     - 5.75
    * - static gate, weight-1 inputs, slowest input
      - 527.5
      - 4.51
      - 821.5
      - 4.72
+     - 5.3
    * - static gate, weight-8 inputs, slowest input
-     - 429.7
-     - 3.68
-     - 662.2
-     - 3.80
+     - 355.0
+     - 3.04
+     - 542.2
+     - 3.11
+     - 2.5
 
-The latest passing edge of the deciding input was 7 ps before E for Q rising
-and 134 ps after it for Q falling on the schematic at tt, 16 ps and 192 ps
-after E at ss, and 227 ps and 333 ps after E for Q falling on the extracted
-CG4. The measured inputs of the static cells were 3.98 fF and 9.69 fF at tt
-and 3.80 fF and 9.37 fF at ss. On the schematic of ``static_cg_w1`` its
-slowest case took 491.9 ps at tt and 757.6 ps at ss with the schematic's
-load, and 478.0 ps and 737.0 ps with the extracted CG4's.
+.. list-table:: The same figures on the schematics, in the same run
+   :header-rows: 1
+
+   * - Figure
+     - tt (ps)
+     - ss (ps)
+     - extracted over schematic
+   * - CG4 E to Q, slower edge
+     - 692.1
+     - 1058.6
+     - 1.46 and 1.50
+   * - CG4 input to valid Q, the longer
+     - 726.4
+     - 1114.9
+     - 1.34 and 1.42
+   * - static gate, weight-1 inputs, slowest case
+     - 478.0
+     - 737.0
+     - 1.10 and 1.11
+
+Every figure lies inside the band of 1/1.5 to 1.5 times its schematic one,
+and the order of the edges is the same on both netlists. The latest passing
+edge of the deciding input, B3, was 98 ps after E for Q rising and 169 ps
+after E for Q falling at tt, and 16 ps and 263 ps after E at ss. The
+measured inputs of the static cells were 3.98 fF and 20.64 fF at tt and
+3.80 fF and 19.97 fF at ss.
 
 The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
 204 ps, 1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4
 (1.07 ns) for the slowest input of the static gate at the weight-1 input
 capacitance, 2.5 FO4 (514 ps) at the weight-8 input capacitance, and 2.2 FO4
 (460 ps) for the slowest input of a domino gate. The weight-1 static gate
-here comes within 0.7 FO4 of the paper's, and the weight-8 gate is 1.3 FO4
-slower than the paper's. CG4 is 1.8 FO4 slower than
-the weight-1 static gate from E to Q on its schematic at tt, where the paper
-puts the CRTL gate 3.5 FO4 ahead. The CG4 of this library waits for a sense
-enable six inverter stages after E, and holds its result, so its E to Q is
-the clock to output of a register, which the static gate does not include.
+here comes within 0.8 FO4 of the paper's, and the weight-8 gate within
+0.6 FO4. CG4 is 4.1 FO4 slower than the weight-1 static gate from E to Q at
+tt, where the paper puts the CRTL gate 3.5 FO4 ahead, and its input to valid
+Q is no shorter. The CG4 of this library moves its plates only after E
+rises, waits for a sense enable that follows the slowest plate, and holds its
+result, so its E to Q is the clock to output of a register, which the static
+gate does not include. The project's specification reports both figures
+without a bound, and ``signoff/pending`` holds the issue's target of CG4
+faster than the static gate.
 
-In seven of the eight timings of a static cell above, the slowest case is
-P3 falling, and not G0 as in the paper. P3 drives X1 and X2, which share its
-input capacitance and so come out at 0.59 times the scale of X0. In the
-eighth, the weight-8 cell at tt under the schematic run's load, the slowest
-case is G3 rising.
+In all four timings of a static cell above, the slowest case is P3 falling,
+and not G0 as in the paper. P3 drives X1 and X2, which share its input
+capacitance and so come out at 0.59 times the scale of X0.
 
 Run time
 ~~~~~~~~
 
 Every ngspice run takes one thread, and the CG4 bisections of the two edges
-run side by side. The complete run with ``--schematic`` took 87 s of CPU
-time at tt and 87 s at ss, 68 s of wall time at each. The run on the
-extracted CG4 stopped after the falling edge's bisection, at 87 s of CPU
-time at tt and 87 s at ss. A run that completes on the extracted netlist
-also bisects the rising edge, about nine runs of 3.5 s, and repeats one
-bisection on the schematic, about nine runs of 2 s, so it should take about
-130 s of CPU time a corner, which no run has shown yet. ``signoff run
-signoff/static_cg.toml`` took 38 s of wall time and 75 s of CPU time with
-two cores (``-j 2``), of which 29 s for DRC.
+run side by side. ``signoff sim signoff/ovtl_hv.toml compare_cg4`` at commit
+XXCMPCOMMIT took XXCMPTT of CPU time at tt and XXCMPSS at ss.
+``signoff run signoff/static_cg.toml`` took 38 s of wall time and 75 s of CPU
+time with two cores (``-j 2``), of which 29 s for DRC, at commit b496e4d.
 
 Limits of the comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The comparison is made at tt and ss, with no pass mark. The static gates are
 driven by ideal 0.1 ns edges, and CG4's E and inputs likewise. The static
-cells are sized for the input capacitances of the CG4 of commit 4e044e6 at
+cells are sized for the input capacitances of the CG4 of commit 65080e4 at
 tt, and are not re-sized when CG4 changes. Only the two-level static gate is
 built, not the single complex gate or the domino gate of the paper, and
 neither energy nor area is compared.

@@ -20,11 +20,12 @@ generated from Python source and the rule table `tech/rules.toml`.
 | `ovtl_fill1` | fill of one site | 1 | 2.42 um2 |
 | `ovtl_fill2` | fill of two sites | 2 | 4.84 um2 |
 | `ovtl_crtl_maj3` | Q = (A + B + C >= 2) at the rising edge of E, QB = !Q | 90 | 217.7 um2 |
+| `ovtl_crtl_cg4` | Q = (A0 + B0 + 2 (A1 + B1) + 4 (A2 + B2) + 8 (A3 + B3) >= 16) at the rising edge of E, the carry out of a 4-bit sum, QB = !Q | 267 | 645.9 um2 |
 
 The row is 5.04 um high on the 0.48 um site `ovtl_hv_site`, with every cell
 tied to both supplies under its rails. `doc/row_template.rst` gives its
 numbers and the kit rules that bound them, `doc/crtl.rst` describes the
-CRTL majority cell, and `doc/function_benches.rst` the benches that judge the
+CRTL cells, and `doc/function_benches.rst` the benches that judge the
 function of the CRTL cells. The cells still to come are listed in
 `signoff/pending`.
 
