@@ -93,12 +93,14 @@ the bias unit of the architecture's CRTL section, counted in n for delta, here
 used to bring the attenuated t back toward mid-rail rather than a nominal t
 outside 0.4 to 0.6 VDD.
 
+The blocks of the circuit and MAJ3's devices are these.
+
 .. list-table::
    :header-rows: 1
    :widths: 18 34 48
 
    * - Block
-     - Devices (width at the least length)
+     - MAJ3 devices (width at the least length)
      - Role
    * - plate drivers
      - NAND 1.0 um n and p, inverter 1.0 um n and 1.6 um p per unit of
@@ -129,8 +131,7 @@ outside 0.4 to 0.6 VDD.
        p, keeper inverters 0.3 um
      - hold Q and QB at full swing, each edge one stage after the sense node
 
-These are MAJ3's devices. CG4 has the same blocks, and these of its sizes
-differ.
+CG4 has the same blocks, and these of its sizes differ.
 
 .. list-table::
    :header-rows: 1

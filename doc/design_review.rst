@@ -3,14 +3,15 @@ Design review
 
 This table keeps the findings of the reviews of the OVTL plan, in the
 project's own words. Rows R1 to R13 come from the first review of the plan,
-rows F1 to F5 from a later review of the variant that settles the plates
-in equalise and of the CRTL Liberty, and rows S1 to S3 from a second review that read the plan and the
-specification without simulating. S1 to S3 concern parts that are not built
-yet, so none of them has been simulated here. Each holds for the plan as
-written, by the arithmetic in its row, and its fix is now part of the plan. Each row names the failing case, its
-severity, the fix, and the test or run that covers it. Where that test
-belongs to a later part of the build order, the row names the part, and
-``signoff/pending`` holds a row for it until it exists.
+rows F1 to F5 from a later review of the variant that settles the plates in
+equalise and of the CRTL Liberty, and rows S1 to S3 from a second review that
+read the plan and the specification without simulating. Each row names the
+failing case, its severity, the fix, and the test or run that covers it.
+Where that test belongs to a later part of the build order, the row names
+the part, and ``signoff/pending`` holds a row for it until it exists. S1 and
+S2 concern parts that are not built yet, so neither has been simulated here.
+Each holds for the plan as written, by the arithmetic in its row, and its
+fix is now part of the plan.
 
 The parts are numbered as in the build order: 1 the rule table, row template
 and first cells, 2 the static cells and characteriser, 3 CRTL MAJ3, 4 CRTL
@@ -208,4 +209,6 @@ CG4, 5 the block, 6 the studies and AND4.
      - Q and QB are also judged at the end of every E low, the sequences add
        cycles that repeat 0 and repeat 1, and any excursion beyond 10% of the
        rails fails.
-     - The CRTL function benches (parts 3 and 4).
+     - Benches ``function_maj3`` and ``function_cg4``, which judge Q and QB
+       at the end of every E high and E low, between the two, and through
+       the E high of a repeated result (``doc/function_benches.rst``).

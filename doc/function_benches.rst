@@ -215,22 +215,21 @@ the worst-case pair of the unfaulted layout. Two ``[[fault]]`` entries plant
 it, ``swapped_weight_lvs`` for ``lvs:ovtl_crtl_cg4`` and
 ``swapped_weight_bench`` for ``spec:cg4_function``.
 
-The patch was applied by hand to a copy of the tree with this bench, and the
-views rebuilt with ``make views``. ``signoff extract`` then refused CG4
-(the NAND and driver of A0 drawn at the widths of weight 8) and wrote no
-``build/extracted/ovtl_crtl_cg4.spice``. ``signoff sim`` still writes the
+The patch was applied with ``patch -p1`` to a copy of the tree and the views
+rebuilt with ``make views``. ``signoff extract`` then refused CG4 (the NAND
+and driver of A0 drawn at the widths of weight 8) and wrote no
+``build/extracted/ovtl_crtl_cg4.spice``. ``signoff sim`` still wrote the
 netlist that the benches simulate, in
-``build/signoff/CONFIGURATION/netlists/ovtl_crtl_cg4.spice``, and copies it to
-each run's folder as ``$SIGNOFF_NETLIST``. By the source of ``signoff``, that
-netlist is written whenever all ports are extracted, LVS or not, and the
-faults check simulates the same one. On the copy, with the benches of commit
-5c49164,
-``signoff sim signoff/ovtl_hv.toml function_cg4 --corner ss`` found 28
-vectors of each result on the wrong side of t in the netlist's capacitances
-and counted 230 errors in 284 cycles. The input capacitance of A0 was
-9.65 fF, as A0 now drives the gate of weight 8, so the outputs carried 2.5
-times their usual load and were slow as well as wrong.
+``build/signoff/CONFIGURATION/netlists/ovtl_crtl_cg4.spice``, and gave it to
+each run as ``$SIGNOFF_NETLIST``. On the copy, with the benches of commit
+5c49164, ``signoff sim signoff/ovtl_hv.toml function_cg4 --corner ss`` found
+28 vectors of each result on the wrong side of t in the netlist's
+capacitances and counted 230 errors in 284 cycles. The input capacitance of
+A0 was 9.65 fF, as A0 then drove the gates of weight 8, so the outputs
+carried 2.5 times their usual load and were slow as well as wrong.
 
-Because ``cg4_function`` misses its row without the fault too, the faults
-check cannot see the bench turn it from pass to fail until the offset is
-fixed, and ``signoff/pending`` lists ``swapped_weight_bench`` until then.
+``signoff run signoff/ovtl_hv.toml --only faults`` at commit 87b2c88 caught
+both entries. Under ``swapped_weight_bench`` the row ``cg4_function`` counted
+240 errors at tt and 233 at ss, where the clean copy counts none. The check
+runs the row on the clean copy as well as on the faulted one, so this fault
+costs two runs of the bench at each corner.
