@@ -152,8 +152,9 @@ Results
 -------
 
 ``signoff run signoff/ovtl_hv.toml`` at commit 65080e4 gave these figures.
-The CPU time is that of ``signoff sim signoff/ovtl_hv.toml BENCH --corner
-CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
+The CPU time is the user and system time of ``signoff sim
+signoff/ovtl_hv.toml BENCH --corner CORNER`` at commit 2c47fcd, with the run
+kept to six of the eight cores while other work used the rest.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +175,7 @@ CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
      - 1116.4 ps
      - 1100.7 ps
      - 3.788 fF
-     - XXM3SS
+     - 32 s
    * - ``function_maj3``
      - tt
      - 0
@@ -182,7 +183,7 @@ CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
      - 734.8 ps
      - 715.3 ps
      - 3.981 fF
-     - XXM3TT
+     - 35 s
    * - ``function_cg4``
      - ss
      - 0
@@ -190,7 +191,7 @@ CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
      - 1562.1 ps
      - 1290.1 ps
      - 3.795 fF
-     - XXCGSS
+     - 303 s
    * - ``function_cg4``
      - tt
      - 0
@@ -198,7 +199,7 @@ CORNER`` at commit XXFBCOMMIT, on the eight-core machine with no other work.
      - 1011.7 ps
      - 840.5 ps
      - 3.991 fF
-     - XXCGTT
+     - 290 s
 
 At tt the hold run, of 10 cycles, runs a second time at 125 C, which gives
 the 10 cycles more than at ss. The MAJ3 delays equal those of the earlier

@@ -64,7 +64,7 @@ target. The targets, the wiring and the load live in
 Cell              Target (fF)   G0 at tt (fF)       Area (um2)
 ================= ============= =================== ============
 ``static_cg_w1``  3.99          3.98                109.4
-``static_cg_w8``  19.58         20.64               XXW8AREA
+``static_cg_w8``  19.58         20.64               229.0
 ================= ============= =================== ============
 
 ``python -m ovtl.study.static_cg`` writes the layout and CDL of both cells
@@ -252,7 +252,7 @@ Run time
 
 Every ngspice run takes one thread, and the CG4 bisections of the two edges
 run side by side. ``signoff sim signoff/ovtl_hv.toml compare_cg4`` at commit
-XXCMPCOMMIT took XXCMPTT of CPU time at tt and XXCMPSS at ss.
+2c47fcd took 115 s of CPU time at tt and 121 s at ss.
 ``signoff run signoff/static_cg.toml`` took 38 s of wall time and 75 s of CPU
 time with two cores (``-j 2``), of which 29 s for DRC, at commit b496e4d.
 
