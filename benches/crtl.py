@@ -112,15 +112,16 @@ class Phases:
 PHASES = Phases(LOW_NS, HIGH_NS, SWITCH_NS)
 
 
-def worst_case_cycles(setting, part):
+def worst_case_cycles(setting, part, phases=PHASES):
     """All inputs high, the worst case below t, all inputs low, the worst case above t, so that Q changes in
     every cycle, with their timings."""
     weights, threshold = crtl.weights(setting.parameters), crtl.threshold(setting.parameters)
     below, above = patterns(setting)
     pins = list(weights)
     vectors = [dict.fromkeys(pins, 1), below, dict.fromkeys(pins, 0), above]
-    cycles = [Cycle(vector, function(weights, threshold, vector), part) for vector in vectors]
-    timings, _ = timeline(cycles)
+    cycles = [Cycle(vector, function(weights, threshold, vector), part, phases.low_ns, phases.high_ns)
+              for vector in vectors]
+    timings, _ = timeline(cycles, phases.low_ns)
     return cycles, timings
 
 

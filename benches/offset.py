@@ -41,7 +41,7 @@ def nets(setting, added):
     return table | {port: port.lower() for port in added}
 
 
-def circuit(setting, cycles, timings):
+def circuit(setting, cycles, timings, phases=bench.PHASES):
     """The deck up to its control block.
 
     The pair's gates are cut from phi and t in a copy of the netlist written to the run folder (benches.crtl.probed),
@@ -60,7 +60,7 @@ def circuit(setting, cycles, timings):
     lines = [f"* {setting.cell} offset", setting.header, f".include {path.resolve()}", "vdd vdd 0 {vdd}"]
 
     # E follows the sequence, and vhold lifts it to VDD for the sweep
-    lines += bench.sources(cycles, timings, setting.vdd, enable="held", nets=inputs)
+    lines += bench.sources(cycles, timings, setting.vdd, enable="held", nets=inputs, switch_ns=phases.switch_ns)
     lines += [f"vhold {enable} held 0"]
     lines.append(setting.instance("x1", table, f"{setting.cell}_probed", setting.order + added))
 
@@ -73,7 +73,7 @@ def circuit(setting, cycles, timings):
               "vs1 vdd s1_held 0", f"rs1 s1_held s1 {drawn('rs1')}", "vs2 vdd s2_held 0", f"rs2 s2_held s2 {drawn('rs2')}"]
 
     # the trim: phi's gates at t + kick + trim, the kick setting Q before the cycle that decides on the trim
-    kick_end = timings[0].fall + bench.SWITCH_NS
+    kick_end = timings[0].fall + phases.switch_ns
     lines += [f"vkick_shape kick_shape 0 pwl(0 1 {kick_end:.6g}n 1 {kick_end + bench.EDGE_NS:.6g}n 0)",
               "vkick_level kick_level 0 0", f"bkick kicked {threshold_node} v=v(kick_shape)*v(kick_level)",
               "vtrim trimmed kicked 0", f"rtrim trimmed phi_gate {drawn('rtrim')}"]
@@ -148,14 +148,14 @@ def bisection(setting, timings, label, kick):
     return lines, expected
 
 
-def cycles_of(setting):
+def cycles_of(setting, phases=bench.PHASES):
     """The worst-case cycles of benches.crtl, and the cycles judged in them."""
-    cycles, timings = bench.worst_case_cycles(setting, "offset")
+    cycles, timings = bench.worst_case_cycles(setting, "offset", phases)
     return cycles, timings, {"below": 1, "above": 3}
 
 
-def simulate(setting, check=False):
-    cycles, timings, judged = cycles_of(setting)
+def simulate(setting, check=False, phases=bench.PHASES):
+    cycles, timings, judged = cycles_of(setting, phases)
     control, expected = decisions(setting, timings, judged)
     swept, names = sweep(setting)
     control += swept
@@ -165,7 +165,7 @@ def simulate(setting, check=False):
             lines, names = bisection(setting, timings, label, kick)
             control += lines
             expected += names
-    lines = circuit(setting, cycles, timings) + [".control", *control, ".endc", ".end"]
+    lines = circuit(setting, cycles, timings, phases) + [".control", *control, ".endc", ".end"]
     values = spice.run(setting.folder / "run", "\n".join(lines) + "\n", expected, name="offset")
 
     band = bench.RAIL * setting.vdd
@@ -200,14 +200,14 @@ def trimmed(setting, values):
     return (values["after_high"] + values["after_low"]) / 2
 
 
-def cross_check(cell, name, corner, seed):
+def cross_check(cell, name, corner, seed, phases=bench.PHASES):
     """The DC-sweep offset of one sample against the transient trim, less the trim of the cell without mismatch.
 
     The transient sees a systematic offset of the drawn cell that a DC sweep cannot (coupling into the sense nodes
     while they are released), so both methods are compared on what mismatch adds."""
     settings = [bench.Setting(cell, name, corner, seed), bench.Setting(cell, name, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (_, sample), (_, nominal) = pool.map(lambda setting: simulate(setting, check=True), settings)
+        (_, sample), (_, nominal) = pool.map(lambda setting: simulate(setting, check=True, phases=phases), settings)
     by_sweep = sample["offset"] - nominal["offset"]
     by_trim = trimmed(settings[0], sample) - trimmed(settings[1], nominal)
     figures = {
@@ -231,7 +231,7 @@ def cross_check(cell, name, corner, seed):
     print(f"{name}: the two methods agree within {AGREEMENT:.0%}", file=sys.stderr)
 
 
-def main(cell, name):
+def main(cell, name, phases=bench.PHASES):
     parser = argparse.ArgumentParser(description=f"worst-case decisions and offset of {cell} in one mismatch sample")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--seed", type=int, help="mismatch sample when run outside signoff")
@@ -242,11 +242,11 @@ def main(cell, name):
         if arguments.cross_check:
             if arguments.seed is None or "SIGNOFF_NETLIST" in os.environ:
                 raise bench.BenchError("--cross-check runs outside signoff, with a --seed")
-            cross_check(cell, name, arguments.corner, arguments.seed)
+            cross_check(cell, name, arguments.corner, arguments.seed, phases)
             return 0
         setting = bench.Setting(cell, name, arguments.corner, arguments.seed)
         mismatch_on(setting)
-        correct, values = simulate(setting)
+        correct, values = simulate(setting, phases=phases)
     except bench.FAILURES as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

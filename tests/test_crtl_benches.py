@@ -761,7 +761,7 @@ def test_the_cross_check_compares_what_mismatch_adds(monkeypatch, capsys, sample
     nominal = cross_values(0.0, 0.0243, 0.0241)
     monkeypatch.setattr(bench, "Setting", lambda cell, name, corner, seed=None: dataclasses.make_dataclass(
         "Setting", ["seed", "vdd"])(seed, 3.0))
-    monkeypatch.setattr(offset, "simulate", lambda setting, check: (1, sample if setting.seed else nominal))
+    monkeypatch.setattr(offset, "simulate", lambda setting, check, phases: (1, sample if setting.seed else nominal))
     if message is None:
         offset.cross_check("ovtl_crtl_cg4", "offset_cg4", "ss", 19)
         printed = capsys.readouterr()
