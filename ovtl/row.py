@@ -585,6 +585,9 @@ def route_all(table, terminals, quiet=(), apart=(), landings=(), planned=None):
     nets = {}
     for terminal in terminals:
         nets.setdefault(terminal.net, []).append(terminal)
+    unknown = sorted(net for net in planned if net not in nets)
+    if unknown:
+        raise ValueError(f"planned nets {', '.join(unknown)} have no terminals")
     wiring = Wiring(table, quiet, apart, landings)
     order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1),
                    key=lambda net: (net not in planned, net not in wiring.quiet, -sum(t.direction != 0 for t in nets[net]),

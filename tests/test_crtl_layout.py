@@ -97,3 +97,78 @@ def test_antenna_gate_area_of_e_by_hand(tmp_path, table):
     abstract = lef.Abstract(tmp_path / f"{CELL}.gds", CELL)
     assert abstract.gate_area("E") == pytest.approx(1.09e6 + 7 * 0.85e6)
     assert abstract.gate_area("A") == pytest.approx(0.85e6)
+
+
+def cg4(**values):
+    parameters = cells.load("ovtl_crtl_cg4")
+    parameters.update(values)
+    return parameters
+
+
+def test_nand_fingers_follow_the_driver_fanout():
+    # MAJ3 has no fanout: one finger for an input, one a driver finger where the data is tied high
+    assert [crtl.gate_fingers(cells.load(CELL), 3, tied) for tied in (False, True)] == [1, 3]
+    parameters = cg4()
+    assert parameters["driver_fanout"] == 2
+    assert [crtl.gate_fingers(parameters, fingers, False) for fingers in (1, 2, 3, 8, 16)] == [1, 1, 2, 4, 8]
+    with pytest.raises(ValueError, match="driver_fanout"):
+        crtl.gate_fingers(cg4(driver_fanout=0), 8, False)
+
+
+@pytest.mark.parametrize("fingers, nmos, pmos", [
+    (1, ["X1", "S1", "S2", "X2"], ["VDD", "S1", "S2", "VDD"]),
+    (2, ["X1", "S1", "X1", "X2", "S2", "X2"], ["S1", "VDD", "S1", "S2", "VDD", "S2"]),
+])
+def test_the_cross_coupled_pair_mirrors_about_the_equaliser(fingers, nmos, pmos):
+    block = layout.cross_block(changed(cross_fingers=fingers))
+    assert block.nmos.nets == nmos and block.pmos.nets == pmos
+    gates = [gate.net if gate else None for gate in block.nmos.gates]
+    assert gates == ["S2"] * fingers + [None] + ["S1"] * fingers
+    assert [gate.net for gate in block.pmos.gates] == ["S2"] * fingers + ["SE"] + ["S1"] * fingers
+
+
+def test_cg4_plans_its_sense_amplifier_on_tracks(table):
+    planned = layout.planned_tracks(cells.load("ovtl_crtl_cg4"), table)
+    first, pitch = table.design["first_track_y"], table.design["track_pitch"]
+    assert planned["X1"] == ("Metal3", first) and planned["E"] == ("Metal4", first + 8 * pitch)
+    assert planned["S1"][1] - planned["SE"][1] == planned["SE"][1] - planned["S2"][1] == -pitch
+
+
+@pytest.mark.parametrize("place", [["Metal2", 1], ["Metal3", -1], ["Metal3", 1.5], ["Metal3"], "Metal3 1"])
+def test_a_garbled_track_plan_fails(table, place):
+    with pytest.raises(ValueError, match="is not"):
+        layout.planned_tracks(cg4(tracks={"X1": place}), table)
+
+
+def test_a_planned_net_goes_first_on_its_track(table):
+    terminals = [Terminal("N", 1000, 2100), Terminal("N", 5000, 2100)]
+    wiring = route_all(table, terminals, planned={"N": ("Metal4", 4410)})
+    assert [route.track for route in wiring.routes] == [("Metal4", 4410)]
+
+
+@pytest.mark.parametrize("planned, message", [
+    ({"N": ("Metal3", 4411)}, "which is no track"),
+    ({"M": ("Metal3", 630)}, "have no terminals"),
+])
+def test_a_plan_off_the_tracks_or_the_nets_fails(table, planned, message):
+    terminals = [Terminal("N", 1000, 2100), Terminal("N", 5000, 2100)]
+    with pytest.raises(ValueError, match=message):
+        route_all(table, terminals, planned=planned)
+
+
+def test_a_planned_track_that_is_taken_fails(table):
+    terminals = [Terminal("N", 1000, 2100), Terminal("N", 5000, 2100),
+                 Terminal("M", 2000, 2100), Terminal("M", 6000, 2100)]
+    with pytest.raises(ValueError, match="does not fit its planned track"):
+        route_all(table, terminals, planned={"N": ("Metal3", 2310), "M": ("Metal3", 2310)})
+
+
+def test_close_landings_of_a_metal4_track_merge(table):
+    # stubs 600 nm apart leave Metal3 landings closer than Metal3's space, drawn as one piece; stubs
+    # 3 um apart keep two
+    drawing = layout.Drawing("probe", 20000, table)
+    wiring = Wiring(table)
+    wiring.place("N", ("Metal4", 4410), [Terminal("N", x, 2100) for x in (1000, 1600, 4600)])
+    wiring.draw(drawing)
+    pieces = [polygon for polygon in drawing.cell.polygons if (polygon.layer, polygon.datatype) == layout.LAYERS["Metal3"]]
+    assert len(pieces) == 2
