@@ -172,7 +172,7 @@ CG4, 5 the block, 6 the studies and AND4.
      - ``compare_cg4`` prints the input-to-valid-Q time beside E to Q, and
        the static gate is timed from its input edge.
      - Bench ``compare_cg4`` at tt and ss, whose CDL run checks each figure
-       kind once (``doc/studies.rst``). The check by hand against the
+       kind once (``doc/studies.rst``). The check at one point against the
        Liberty file's setup and E to Q waits for the CRTL Liberty (part 5).
    * - F5
      - A constraint that carries a five-sigma offset margin need not fail

@@ -304,7 +304,7 @@ def test_wrong_without_a_level_fails():
 # readers
 
 CDL = """\
-* written by hand in the form of the project's CDL
+* written for the tests in the form of the project's CDL
 .SUBCKT inv A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1

@@ -20,7 +20,7 @@ ONES = dict.fromkeys(MAJ3, 1)
 VDD = 3.3
 
 NETLIST = """\
-* ovtl_crtl_maj3, written by hand in the form that Magic writes
+* ovtl_crtl_maj3, written for the tests in the form that Magic writes
 .subckt ovtl_crtl_maj3 A B C E Q QB VDD VSS
 X0 x1 phi tail VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=1u l=0.45u pre_layout=0
 X1 x2 th tail VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u
@@ -409,7 +409,7 @@ def test_missing_or_garbled_waves_fail(tmp_path, text, message):
 
 @pytest.fixture
 def signoff_run(tmp_path, monkeypatch):
-    """signoff's environment for one run at ss, with netlists written by hand."""
+    """signoff's environment for one run at ss, with netlists written for the tests."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST + CG4_NETLIST.read_text())
     header = tmp_path / "header.spice"
@@ -712,7 +712,7 @@ LOAD = cells.load
 
 @pytest.fixture
 def cg4_run(tmp_path, monkeypatch):
-    """signoff's environment for one CG4 run at ss, with a netlist written by hand."""
+    """signoff's environment for one CG4 run at ss, with a netlist written for the tests."""
     monkeypatch.setattr(cells, "load", case_parameters)
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")

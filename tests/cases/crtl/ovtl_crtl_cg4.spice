@@ -1,4 +1,4 @@
-* ovtl_crtl_cg4, written by hand in the form that Magic writes, with the drawn capacitors and the input pair
+* ovtl_crtl_cg4, written for the tests in the form that Magic writes, with the drawn capacitors and the input pair
 .subckt ovtl_crtl_cg4 A0 B0 A1 B1 A2 B2 A3 B3 E Q QB VDD VSS
 X0 x1 phi tail VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u w=8u l=0.45u pre_layout=0
 X1 x2 th tail VSS sg13_hv_nmos ad=0.19p pd=1.38u as=0.19p ps=1.38u

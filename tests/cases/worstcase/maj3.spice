@@ -1,4 +1,4 @@
-* maj3, written by hand in the form that Magic writes
+* maj3, written for the tests in the form that Magic writes
 .subckt maj3 A B C E Q VDD VSS
 X0 pa A VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0
 X1 pb B VSS VSS sg13_hv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.45u pre_layout=0
