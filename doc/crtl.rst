@@ -150,7 +150,8 @@ CG4 has the same blocks, and these of its sizes differ.
      - 120 squares in the width of the device row
    * - resets
      - 1.0 um
-     - phi and t return to VSS within E low after their undershoot
+     - clear the larger phi and t within the E low of 1.5 ns of the CG4
+       function bench
    * - enable chain
      - E to EB 1.0/1.6 um, then three stages of 0.8/1.3 um to SE
      - SE 44 ps after the slowest plate at ss
