@@ -57,23 +57,31 @@ off by `signoff run signoff/static_cg.toml`, which `make check` runs too.
 uses, builds the library stage by stage, runs `make check`, and prints the
 time of each stage and the open items in `signoff/pending`.
 
-The table gives the stage times of two runs of `.ci/run` on clean clones of
-commit 2f80b67 with an empty HOME, on an eight-core machine, once with all
-cores and once pinned to two cores (`taskset -c 0,1 .ci/run`). The Python
-packages were downloaded afresh in both runs. The `signoff run` stage holds
-the MAJ3 function bench and 30 mismatch samples of its offset bench.
+The table gives the stage times of two runs of `.ci/run` on clean clones with
+an empty HOME, on an eight-core machine: commit 306644b pinned to two cores
+(`taskset -c 0,1 .ci/run`), and commit c467b20 with all cores. The commits
+between them change tests, documents and comments, and make the router
+refuse a planned net with no terminals; the views they build are the same.
+The Python packages were downloaded afresh in both runs. The `signoff run`
+stage holds the function benches of MAJ3 and CG4, 30 mismatch samples of
+each offset bench, the skew and comparison benches, the logic check of both
+CRTL cells, and the faults, among them the CG4 function bench on the copy
+with swapped weights. The other six cores were busy with other work during
+the two-core run. An earlier two-core run of commit 2c47fcd, before CG4's
+offset bench took CG4's own cycle, took 2289 s.
 
 | stage | all cores | two cores |
 |---|---|---|
 | system packages | 0 s | 0 s |
-| Python packages | 40 s | 40 s |
+| Python packages | 31 s | 49 s |
 | layout, CDL and LEF | 1 s | 1 s |
-| extraction | 6 s | 7 s |
-| characterisation at every corner | 46 s | 167 s |
+| extraction, static carry-generate included | 8 s | 12 s |
+| characterisation at every corner | 43 s | 210 s |
 | Verilog from the tt Liberty | 2 s | 2 s |
-| tests | 32 s | 31 s |
-| `signoff run` | 167 s | 371 s |
-| whole run | 294 s | 619 s |
+| tests | 32 s | 44 s |
+| `signoff run` of the static carry-generate | 15 s | 37 s |
+| `signoff run` | 949 s | 2315 s |
+| whole run | 1081 s | 2670 s |
 
 ## Sign-off
 
