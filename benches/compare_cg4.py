@@ -80,22 +80,6 @@ def edges(weights, threshold, below, above):
     return found
 
 
-def crossing(times, values, start, level, rising):
-    """The first time after start at which values cross level in the given direction, or None."""
-    after = np.nonzero(times >= start)[0]
-    if not len(after):
-        return None
-    first = max(after[0], 1)
-    for index in range(first, len(times)):
-        low, high = values[index - 1], values[index]
-        if (rising and low < level <= high) or (not rising and low > level >= high):
-            fraction = (level - low) / (high - low)
-            time = times[index - 1] + fraction * (times[index] - times[index - 1])
-            if time >= start:
-                return float(time)
-    return None
-
-
 @dataclass(frozen=True)
 class Run:
     """One timed run: whether both cycles gave the right Q and QB, and the timed cycle's E to Q in ns."""
@@ -155,7 +139,7 @@ def judge(waves, edge, offset, times, vdd):
         level = float(np.interp(fall * 1e-9, waves.time, values))
         correct = correct and abs(level - bit * vdd) <= band
     middle = (rise + bench.EDGE_NS / 2) * 1e-9
-    found = crossing(waves.time, waves.q, middle, vdd / 2, bool(edge.q))
+    found = bench.crossing(waves.time, waves.q, vdd / 2, middle, waves.time[-1], bool(edge.q))
     e_to_q = None if found is None else (found - middle) * 1e9
     return Run(correct and e_to_q is not None, e_to_q, offset)
 

@@ -116,13 +116,14 @@ def test_schedule_keeps_the_deciding_edge_in_the_timed_cycle(offset, fits):
 # waveforms
 
 def test_crossing_interpolates_in_the_asked_direction():
+    # the bench times Q with the shared crossing of benches.crtl, from a start to the end of the waves
     times = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     values = np.array([0.0, 2.0, 0.0, 0.0, 3.0])
-    assert compare.crossing(times, values, 0.0, 1.0, True) == pytest.approx(0.5)
-    assert compare.crossing(times, values, 0.0, 1.0, False) == pytest.approx(1.5)
-    assert compare.crossing(times, values, 1.6, 1.0, True) == pytest.approx(3 + 1 / 3)
-    assert compare.crossing(times, values, 0.0, 5.0, True) is None
-    assert compare.crossing(times, values, 4.5, 1.0, True) is None
+    assert bench.crossing(times, values, 1.0, 0.0, 4.0, True) == pytest.approx(0.5)
+    assert bench.crossing(times, values, 1.0, 0.0, 4.0, False) == pytest.approx(1.5)
+    assert bench.crossing(times, values, 1.0, 1.6, 4.0, True) == pytest.approx(3 + 1 / 3)
+    assert bench.crossing(times, values, 5.0, 0.0, 4.0, True) is None
+    assert bench.crossing(times, values, 1.0, 4.5, 4.0, True) is None
 
 
 def waves(q_points, qb_points, stop=7.0):
