@@ -37,8 +37,10 @@ MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED3 SE ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPED3 SE ED2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNSEA SE ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
+MNSEB SE EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
+MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
@@ -50,6 +52,8 @@ MNTH X2 TH TAIL VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
 MNTAIL TAIL SE VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
 MPPS1 S1 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
 MPPS2 S2 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPPX1 X1 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
+MPPX2 X2 SE VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
 MPEQ S1 SE S2 VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1
 MNS1B S1B S1 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPS1B S1B S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1

@@ -7,7 +7,7 @@ MACRO ovtl_crtl_maj3
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN ovtl_crtl_maj3 0 0 ;
-  SIZE 43.2 BY 5.04 ;
+  SIZE 49.92 BY 5.04 ;
   SYMMETRY X Y ;
   SITE ovtl_hv_site ;
   PIN A
@@ -52,13 +52,13 @@ MACRO ovtl_crtl_maj3
     ANTENNADIFFAREA 1.1355 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 30.4 0.64 30.56 0.965 ;
-        RECT 30.375 0.965 30.585 1.255 ;
-        RECT 30.4 1.255 30.56 2.085 ;
-        RECT 30.375 2.085 30.585 2.375 ;
-        RECT 30.4 2.375 30.56 3.505 ;
-        RECT 30.375 3.505 30.585 3.795 ;
-        RECT 30.4 3.795 30.56 4.29 ;
+        RECT 37.12 0.64 37.28 0.965 ;
+        RECT 37.095 0.965 37.305 1.255 ;
+        RECT 37.12 1.255 37.28 2.085 ;
+        RECT 37.095 2.085 37.305 2.375 ;
+        RECT 37.12 2.375 37.28 3.505 ;
+        RECT 37.095 3.505 37.305 3.795 ;
+        RECT 37.12 3.795 37.28 4.29 ;
     END
   END Q
   PIN QB
@@ -67,13 +67,13 @@ MACRO ovtl_crtl_maj3
     ANTENNADIFFAREA 1.1355 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
-        RECT 32.8 1.025 32.96 1.16 ;
-        RECT 32.775 1.16 32.985 1.45 ;
-        RECT 32.8 1.45 32.96 2.085 ;
-        RECT 32.775 2.085 32.985 2.375 ;
-        RECT 32.8 2.375 32.96 3.005 ;
-        RECT 32.775 3.005 32.985 3.295 ;
-        RECT 32.8 3.295 32.96 3.435 ;
+        RECT 39.52 1.025 39.68 1.16 ;
+        RECT 39.495 1.16 39.705 1.45 ;
+        RECT 39.52 1.45 39.68 2.085 ;
+        RECT 39.495 2.085 39.705 2.375 ;
+        RECT 39.52 2.375 39.68 3.005 ;
+        RECT 39.495 3.005 39.705 3.295 ;
+        RECT 39.52 3.295 39.68 3.435 ;
     END
   END QB
   PIN VDD
@@ -83,16 +83,17 @@ MACRO ovtl_crtl_maj3
     PORT
       LAYER Metal1 ;
         RECT 1.375 1.925 1.635 2.275 ;
-        RECT 37.825 1.925 38.085 2.275 ;
-        RECT 40.315 1.925 40.575 2.275 ;
-        RECT 41.145 1.925 41.405 2.275 ;
+        RECT 44.545 1.925 44.805 2.275 ;
+        RECT 47.035 1.925 47.295 2.275 ;
+        RECT 47.865 1.925 48.125 2.275 ;
         RECT 1.425 2.275 1.585 4.82 ;
-        RECT 37.875 2.275 38.035 4.82 ;
-        RECT 40.365 2.275 40.525 4.82 ;
-        RECT 41.195 2.275 41.355 4.82 ;
-        RECT 18.355 2.87 18.515 4.82 ;
-        RECT 31.23 2.87 31.39 4.82 ;
-        RECT 33.63 2.87 33.79 4.82 ;
+        RECT 44.595 2.275 44.755 4.82 ;
+        RECT 47.085 2.275 47.245 4.82 ;
+        RECT 47.915 2.275 48.075 4.82 ;
+        RECT 26.845 2.87 27.005 4.82 ;
+        RECT 30.165 2.87 30.325 3.81 ;
+        RECT 37.95 2.87 38.11 4.82 ;
+        RECT 40.35 2.87 40.51 3.81 ;
         RECT 1.01 2.88 1.17 4.82 ;
         RECT 2.67 2.88 2.83 4.82 ;
         RECT 4.065 2.88 4.225 4.82 ;
@@ -101,17 +102,23 @@ MACRO ovtl_crtl_maj3
         RECT 9.085 2.88 9.245 4.82 ;
         RECT 10.785 2.88 10.945 4.82 ;
         RECT 12.445 2.88 12.605 4.82 ;
-        RECT 29.015 2.88 29.175 4.82 ;
-        RECT 37.46 2.88 37.62 4.82 ;
-        RECT 39.12 2.88 39.28 4.82 ;
-        RECT 40.78 2.88 40.94 4.82 ;
-        RECT 42.44 2.88 42.6 4.82 ;
-        RECT 19.695 2.97 19.855 4.82 ;
-        RECT 22.185 2.97 22.345 4.82 ;
+        RECT 16.695 2.88 16.855 4.82 ;
+        RECT 20.015 2.88 20.175 4.82 ;
+        RECT 35.335 2.88 35.495 4.82 ;
+        RECT 44.18 2.88 44.34 4.82 ;
+        RECT 45.84 2.88 46 4.82 ;
+        RECT 47.5 2.88 47.66 4.82 ;
+        RECT 49.16 2.88 49.32 4.82 ;
+        RECT 31.505 2.97 31.665 4.82 ;
+        RECT 33.995 2.97 34.155 4.82 ;
         RECT 14.015 3.01 14.175 4.82 ;
         RECT 16.185 3.01 16.345 4.82 ;
-        RECT 35.8 3.01 35.96 4.82 ;
-        RECT 0 4.82 43.2 5.26 ;
+        RECT 42.52 3.01 42.68 4.82 ;
+        RECT 30.14 3.81 30.35 4.1 ;
+        RECT 40.325 3.81 40.535 4.1 ;
+        RECT 30.165 4.1 30.325 4.82 ;
+        RECT 40.35 4.1 40.51 4.82 ;
+        RECT 0 4.82 49.92 5.26 ;
     END
   END VDD
   PIN VSS
@@ -120,24 +127,32 @@ MACRO ovtl_crtl_maj3
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 43.2 0.22 ;
+        RECT 0 -0.22 49.92 0.22 ;
         RECT 1.01 0.22 1.17 1.58 ;
         RECT 4.065 0.22 4.225 1.58 ;
         RECT 7.425 0.22 7.585 1.58 ;
         RECT 10.785 0.22 10.945 1.58 ;
         RECT 14.015 0.22 14.175 1.58 ;
-        RECT 16.185 0.22 16.345 1.58 ;
-        RECT 18.355 0.22 18.515 1.49 ;
-        RECT 26.015 0.22 26.175 0.645 ;
+        RECT 16.185 0.22 16.345 0.645 ;
+        RECT 17.525 0.22 17.685 1.49 ;
+        RECT 19.185 0.22 19.345 1.49 ;
+        RECT 21.355 0.22 21.515 0.6 ;
         RECT 27.675 0.22 27.835 1.58 ;
-        RECT 29.015 0.22 29.175 1.59 ;
-        RECT 31.23 0.22 31.39 1.59 ;
-        RECT 33.63 0.22 33.79 1.59 ;
-        RECT 35.8 0.22 35.96 1.58 ;
-        RECT 37.46 0.22 37.62 1.58 ;
-        RECT 40.78 0.22 40.94 1.58 ;
-        RECT 25.99 0.645 26.2 0.935 ;
-        RECT 26.015 0.935 26.175 1.58 ;
+        RECT 29.335 0.22 29.495 1.58 ;
+        RECT 35.335 0.22 35.495 0.65 ;
+        RECT 37.95 0.22 38.11 0.65 ;
+        RECT 40.35 0.22 40.51 1.59 ;
+        RECT 42.52 0.22 42.68 1.58 ;
+        RECT 44.18 0.22 44.34 1.58 ;
+        RECT 47.5 0.22 47.66 1.58 ;
+        RECT 21.33 0.6 21.54 0.89 ;
+        RECT 16.16 0.645 16.37 0.935 ;
+        RECT 35.31 0.65 35.52 0.94 ;
+        RECT 37.925 0.65 38.135 0.94 ;
+        RECT 21.355 0.89 21.515 1.49 ;
+        RECT 16.185 0.935 16.345 1.58 ;
+        RECT 35.335 0.94 35.495 1.59 ;
+        RECT 37.95 0.94 38.11 1.59 ;
     END
   END VSS
   OBS
@@ -157,79 +172,86 @@ MACRO ovtl_crtl_maj3
       RECT 13.185 0.64 13.345 2.085 ;
       RECT 14.845 0.64 15.005 2.085 ;
       RECT 15.355 0.64 15.515 2.085 ;
-      RECT 17.015 0.64 17.175 2.085 ;
-      RECT 19.695 0.64 19.855 0.965 ;
-      RECT 20.525 0.64 20.685 2.085 ;
-      RECT 21.355 0.64 21.515 2.085 ;
-      RECT 22.185 0.64 22.345 0.965 ;
-      RECT 23.015 0.64 23.175 0.965 ;
-      RECT 23.845 0.64 24.005 0.965 ;
-      RECT 24.675 0.64 24.835 0.965 ;
-      RECT 25.505 0.64 25.665 0.965 ;
-      RECT 26.845 0.64 27.005 0.965 ;
-      RECT 34.46 0.64 34.62 0.965 ;
-      RECT 34.97 0.64 35.13 2.085 ;
-      RECT 36.63 0.64 36.79 2.085 ;
-      RECT 38.29 0.64 38.45 0.965 ;
-      RECT 39.12 0.64 39.28 0.965 ;
-      RECT 39.95 0.64 40.11 0.965 ;
-      RECT 41.61 0.64 41.77 0.965 ;
-      RECT 42.44 0.64 42.6 0.965 ;
-      RECT 17.525 0.925 17.685 1.06 ;
-      RECT 19.185 0.925 19.345 1.06 ;
+      RECT 22.695 0.64 22.855 0.965 ;
+      RECT 23.525 0.64 23.685 0.965 ;
+      RECT 24.355 0.64 24.515 0.965 ;
+      RECT 25.185 0.64 25.345 0.965 ;
+      RECT 26.015 0.64 26.175 2.085 ;
+      RECT 28.505 0.64 28.665 0.965 ;
+      RECT 31.505 0.64 31.665 0.965 ;
+      RECT 32.335 0.64 32.495 2.085 ;
+      RECT 33.165 0.64 33.325 2.085 ;
+      RECT 33.995 0.64 34.155 0.965 ;
+      RECT 41.18 0.64 41.34 0.965 ;
+      RECT 41.69 0.64 41.85 2.085 ;
+      RECT 43.35 0.64 43.51 2.085 ;
+      RECT 45.01 0.64 45.17 0.965 ;
+      RECT 45.84 0.64 46 0.965 ;
+      RECT 46.67 0.64 46.83 0.965 ;
+      RECT 48.33 0.64 48.49 0.965 ;
+      RECT 49.16 0.64 49.32 0.965 ;
+      RECT 16.695 0.925 16.855 1.06 ;
+      RECT 18.355 0.925 18.515 2.085 ;
+      RECT 20.015 0.925 20.175 1.06 ;
+      RECT 20.525 0.925 20.685 1.06 ;
+      RECT 22.185 0.925 22.345 1.06 ;
       RECT 2.645 0.965 2.855 1.255 ;
       RECT 5.7 0.965 5.91 1.255 ;
       RECT 9.06 0.965 9.27 1.255 ;
       RECT 12.42 0.965 12.63 1.255 ;
-      RECT 19.67 0.965 19.88 1.255 ;
-      RECT 22.16 0.965 22.37 1.255 ;
-      RECT 22.99 0.965 23.2 1.255 ;
-      RECT 23.82 0.965 24.03 1.255 ;
-      RECT 24.65 0.965 24.86 1.255 ;
-      RECT 25.48 0.965 25.69 1.255 ;
-      RECT 26.82 0.965 27.03 1.255 ;
-      RECT 34.435 0.965 34.645 1.255 ;
-      RECT 38.265 0.965 38.475 1.255 ;
-      RECT 39.095 0.965 39.305 1.255 ;
-      RECT 39.925 0.965 40.135 1.255 ;
-      RECT 41.585 0.965 41.795 1.255 ;
-      RECT 42.415 0.965 42.625 1.255 ;
-      RECT 28.185 1.025 28.345 2.085 ;
-      RECT 29.845 1.025 30.005 2.085 ;
-      RECT 32.06 1.025 32.22 1.16 ;
-      RECT 17.5 1.06 17.71 1.35 ;
-      RECT 19.16 1.06 19.37 1.35 ;
-      RECT 32.035 1.16 32.245 1.45 ;
+      RECT 22.67 0.965 22.88 1.255 ;
+      RECT 23.5 0.965 23.71 1.255 ;
+      RECT 24.33 0.965 24.54 1.255 ;
+      RECT 25.16 0.965 25.37 1.255 ;
+      RECT 28.48 0.965 28.69 1.255 ;
+      RECT 31.48 0.965 31.69 1.255 ;
+      RECT 33.97 0.965 34.18 1.255 ;
+      RECT 41.155 0.965 41.365 1.255 ;
+      RECT 44.985 0.965 45.195 1.255 ;
+      RECT 45.815 0.965 46.025 1.255 ;
+      RECT 46.645 0.965 46.855 1.255 ;
+      RECT 48.305 0.965 48.515 1.255 ;
+      RECT 49.135 0.965 49.345 1.255 ;
+      RECT 34.505 1.025 34.665 2.085 ;
+      RECT 36.165 1.025 36.325 2.085 ;
+      RECT 38.78 1.025 38.94 1.16 ;
+      RECT 16.67 1.06 16.88 1.35 ;
+      RECT 19.99 1.06 20.2 1.35 ;
+      RECT 20.5 1.06 20.71 1.35 ;
+      RECT 22.16 1.06 22.37 1.35 ;
+      RECT 38.755 1.16 38.965 1.45 ;
       RECT 2.67 1.255 2.83 1.58 ;
       RECT 5.725 1.255 5.885 1.58 ;
       RECT 9.085 1.255 9.245 1.58 ;
       RECT 12.445 1.255 12.605 1.58 ;
-      RECT 19.695 1.255 19.855 1.58 ;
-      RECT 22.185 1.255 22.345 1.58 ;
-      RECT 23.015 1.255 23.175 1.58 ;
-      RECT 23.845 1.255 24.005 1.58 ;
-      RECT 24.675 1.255 24.835 1.58 ;
-      RECT 25.505 1.255 25.665 1.58 ;
-      RECT 26.845 1.255 27.005 1.58 ;
-      RECT 34.46 1.255 34.62 2.085 ;
-      RECT 38.29 1.255 38.45 1.58 ;
-      RECT 39.12 1.255 39.28 1.58 ;
-      RECT 39.95 1.255 40.11 1.58 ;
-      RECT 41.61 1.255 41.77 1.58 ;
-      RECT 42.44 1.255 42.6 1.58 ;
-      RECT 17.525 1.35 17.685 1.49 ;
-      RECT 19.185 1.35 19.345 1.49 ;
-      RECT 32.06 1.45 32.22 2.085 ;
-      RECT 17.89 1.675 18.15 2.025 ;
-      RECT 18.72 1.675 18.98 2.025 ;
-      RECT 22.55 1.675 22.81 2.025 ;
-      RECT 23.38 1.675 23.64 2.025 ;
-      RECT 24.21 1.675 24.47 2.025 ;
-      RECT 25.04 1.675 25.3 2.025 ;
-      RECT 26.38 1.675 26.64 2.025 ;
-      RECT 27.21 1.675 27.47 2.025 ;
-      RECT 30.765 1.675 31.025 2.025 ;
-      RECT 33.995 1.675 34.255 2.025 ;
+      RECT 22.695 1.255 22.855 1.58 ;
+      RECT 23.525 1.255 23.685 1.58 ;
+      RECT 24.355 1.255 24.515 1.58 ;
+      RECT 25.185 1.255 25.345 1.58 ;
+      RECT 28.505 1.255 28.665 1.58 ;
+      RECT 31.505 1.255 31.665 1.58 ;
+      RECT 33.995 1.255 34.155 1.58 ;
+      RECT 41.18 1.255 41.34 2.085 ;
+      RECT 45.01 1.255 45.17 1.58 ;
+      RECT 45.84 1.255 46 1.58 ;
+      RECT 46.67 1.255 46.83 1.58 ;
+      RECT 48.33 1.255 48.49 1.58 ;
+      RECT 49.16 1.255 49.32 1.58 ;
+      RECT 16.695 1.35 16.855 1.49 ;
+      RECT 20.015 1.35 20.175 1.49 ;
+      RECT 20.525 1.35 20.685 1.49 ;
+      RECT 22.185 1.35 22.345 1.49 ;
+      RECT 38.78 1.45 38.94 2.085 ;
+      RECT 20.89 1.675 21.15 2.025 ;
+      RECT 21.72 1.675 21.98 2.025 ;
+      RECT 23.06 1.675 23.32 2.025 ;
+      RECT 23.89 1.675 24.15 2.025 ;
+      RECT 24.72 1.675 24.98 2.025 ;
+      RECT 25.55 1.675 25.81 2.025 ;
+      RECT 28.04 1.675 28.3 2.025 ;
+      RECT 28.87 1.675 29.13 2.025 ;
+      RECT 37.485 1.675 37.745 2.025 ;
+      RECT 40.715 1.675 40.975 2.025 ;
       RECT 0.545 1.925 0.805 2.275 ;
       RECT 2.205 1.925 2.465 2.275 ;
       RECT 3.6 1.925 3.86 2.275 ;
@@ -240,19 +262,22 @@ MACRO ovtl_crtl_maj3
       RECT 11.98 1.925 12.24 2.275 ;
       RECT 14.38 1.925 14.64 2.275 ;
       RECT 15.72 1.925 15.98 2.275 ;
-      RECT 16.55 1.925 16.81 2.275 ;
-      RECT 20.06 1.925 20.32 2.275 ;
-      RECT 21.72 1.925 21.98 2.275 ;
-      RECT 28.55 1.925 28.81 2.275 ;
-      RECT 29.38 1.925 29.64 2.275 ;
-      RECT 31.595 1.925 31.855 2.275 ;
-      RECT 33.165 1.925 33.425 2.275 ;
-      RECT 35.335 1.925 35.595 2.275 ;
-      RECT 36.165 1.925 36.425 2.275 ;
-      RECT 36.995 1.925 37.255 2.275 ;
-      RECT 38.655 1.925 38.915 2.275 ;
-      RECT 39.485 1.925 39.745 2.275 ;
-      RECT 41.975 1.925 42.235 2.275 ;
+      RECT 17.06 1.925 17.32 2.275 ;
+      RECT 17.89 1.925 18.15 2.275 ;
+      RECT 18.72 1.925 18.98 2.275 ;
+      RECT 19.55 1.925 19.81 2.275 ;
+      RECT 31.87 1.925 32.13 2.275 ;
+      RECT 33.53 1.925 33.79 2.275 ;
+      RECT 34.87 1.925 35.13 2.275 ;
+      RECT 35.7 1.925 35.96 2.275 ;
+      RECT 38.315 1.925 38.575 2.275 ;
+      RECT 39.885 1.925 40.145 2.275 ;
+      RECT 42.055 1.925 42.315 2.275 ;
+      RECT 42.885 1.925 43.145 2.275 ;
+      RECT 43.715 1.925 43.975 2.275 ;
+      RECT 45.375 1.925 45.635 2.275 ;
+      RECT 46.205 1.925 46.465 2.275 ;
+      RECT 48.695 1.925 48.955 2.275 ;
       RECT 0.155 2.085 0.365 2.375 ;
       RECT 3.21 2.085 3.42 2.375 ;
       RECT 6.57 2.085 6.78 2.375 ;
@@ -260,15 +285,16 @@ MACRO ovtl_crtl_maj3
       RECT 13.16 2.085 13.37 2.375 ;
       RECT 14.82 2.085 15.03 2.375 ;
       RECT 15.33 2.085 15.54 2.375 ;
-      RECT 16.99 2.085 17.2 2.375 ;
-      RECT 20.5 2.085 20.71 2.375 ;
-      RECT 21.33 2.085 21.54 2.375 ;
-      RECT 28.16 2.085 28.37 2.375 ;
-      RECT 29.82 2.085 30.03 2.375 ;
-      RECT 32.035 2.085 32.245 2.375 ;
-      RECT 34.435 2.085 34.645 2.375 ;
-      RECT 34.945 2.085 35.155 2.375 ;
-      RECT 36.605 2.085 36.815 2.375 ;
+      RECT 18.33 2.085 18.54 2.375 ;
+      RECT 25.99 2.085 26.2 2.375 ;
+      RECT 32.31 2.085 32.52 2.375 ;
+      RECT 33.14 2.085 33.35 2.375 ;
+      RECT 34.48 2.085 34.69 2.375 ;
+      RECT 36.14 2.085 36.35 2.375 ;
+      RECT 38.755 2.085 38.965 2.375 ;
+      RECT 41.155 2.085 41.365 2.375 ;
+      RECT 41.665 2.085 41.875 2.375 ;
+      RECT 43.325 2.085 43.535 2.375 ;
       RECT 0.18 2.375 0.34 4.29 ;
       RECT 3.235 2.375 3.395 4.29 ;
       RECT 6.595 2.375 6.755 4.29 ;
@@ -276,201 +302,243 @@ MACRO ovtl_crtl_maj3
       RECT 13.185 2.375 13.345 4.29 ;
       RECT 14.845 2.375 15.005 4.29 ;
       RECT 15.355 2.375 15.515 4.29 ;
-      RECT 17.015 2.375 17.175 4.29 ;
-      RECT 20.525 2.375 20.685 3.435 ;
-      RECT 21.355 2.375 21.515 3.435 ;
-      RECT 28.185 2.375 28.345 3.82 ;
-      RECT 29.845 2.375 30.005 3.82 ;
-      RECT 32.06 2.375 32.22 3.005 ;
-      RECT 34.46 2.375 34.62 3.505 ;
-      RECT 34.97 2.375 35.13 4.29 ;
-      RECT 36.63 2.375 36.79 4.29 ;
-      RECT 17.89 2.435 18.15 2.785 ;
-      RECT 18.72 2.435 18.98 2.785 ;
-      RECT 20.89 2.435 21.15 2.785 ;
-      RECT 30.765 2.435 31.025 2.785 ;
-      RECT 33.995 2.435 34.255 2.785 ;
-      RECT 17.525 2.87 17.685 3.005 ;
-      RECT 19.185 2.87 19.345 3.005 ;
+      RECT 18.355 2.375 18.515 3.82 ;
+      RECT 26.015 2.375 26.175 3.435 ;
+      RECT 32.335 2.375 32.495 3.435 ;
+      RECT 33.165 2.375 33.325 3.435 ;
+      RECT 34.505 2.375 34.665 3.82 ;
+      RECT 36.165 2.375 36.325 3.82 ;
+      RECT 38.78 2.375 38.94 3.005 ;
+      RECT 41.18 2.375 41.34 3.505 ;
+      RECT 41.69 2.375 41.85 4.29 ;
+      RECT 43.35 2.375 43.51 4.29 ;
+      RECT 26.38 2.435 26.64 2.785 ;
+      RECT 27.21 2.435 27.47 2.785 ;
+      RECT 29.7 2.435 29.96 2.785 ;
+      RECT 30.53 2.435 30.79 2.785 ;
+      RECT 32.7 2.435 32.96 2.785 ;
+      RECT 37.485 2.435 37.745 2.785 ;
+      RECT 40.715 2.435 40.975 2.785 ;
+      RECT 27.675 2.87 27.835 3.005 ;
+      RECT 29.335 2.87 29.495 3.005 ;
+      RECT 30.995 2.87 31.155 3.005 ;
       RECT 1.84 2.88 2 3.205 ;
       RECT 4.895 2.88 5.055 3.205 ;
       RECT 8.255 2.88 8.415 3.205 ;
       RECT 11.615 2.88 11.775 3.205 ;
-      RECT 38.29 2.88 38.45 3.205 ;
-      RECT 39.95 2.88 40.11 3.205 ;
-      RECT 41.61 2.88 41.77 3.205 ;
-      RECT 17.5 3.005 17.71 3.295 ;
-      RECT 19.16 3.005 19.37 3.295 ;
-      RECT 32.035 3.005 32.245 3.295 ;
+      RECT 17.525 2.88 17.685 3.205 ;
+      RECT 19.185 2.88 19.345 3.205 ;
+      RECT 45.01 2.88 45.17 3.205 ;
+      RECT 46.67 2.88 46.83 3.205 ;
+      RECT 48.33 2.88 48.49 3.205 ;
+      RECT 27.65 3.005 27.86 3.295 ;
+      RECT 29.31 3.005 29.52 3.295 ;
+      RECT 30.97 3.005 31.18 3.295 ;
+      RECT 38.755 3.005 38.965 3.295 ;
       RECT 1.815 3.205 2.025 3.495 ;
       RECT 4.87 3.205 5.08 3.495 ;
       RECT 8.23 3.205 8.44 3.495 ;
       RECT 11.59 3.205 11.8 3.495 ;
-      RECT 38.265 3.205 38.475 3.495 ;
-      RECT 39.925 3.205 40.135 3.495 ;
-      RECT 41.585 3.205 41.795 3.495 ;
-      RECT 17.525 3.295 17.685 3.435 ;
-      RECT 19.185 3.295 19.345 3.435 ;
-      RECT 32.06 3.295 32.22 3.435 ;
+      RECT 17.5 3.205 17.71 3.495 ;
+      RECT 19.16 3.205 19.37 3.495 ;
+      RECT 44.985 3.205 45.195 3.495 ;
+      RECT 46.645 3.205 46.855 3.495 ;
+      RECT 48.305 3.205 48.515 3.495 ;
+      RECT 27.675 3.295 27.835 3.435 ;
+      RECT 29.335 3.295 29.495 3.435 ;
+      RECT 30.995 3.295 31.155 3.435 ;
+      RECT 38.78 3.295 38.94 3.435 ;
       RECT 1.84 3.495 2 3.82 ;
       RECT 4.895 3.495 5.055 3.82 ;
       RECT 8.255 3.495 8.415 3.82 ;
       RECT 11.615 3.495 11.775 3.82 ;
-      RECT 38.29 3.495 38.45 3.82 ;
-      RECT 39.95 3.495 40.11 3.82 ;
-      RECT 41.61 3.495 41.77 3.82 ;
-      RECT 34.435 3.505 34.645 3.795 ;
-      RECT 34.46 3.795 34.62 4.29 ;
+      RECT 17.525 3.495 17.685 3.82 ;
+      RECT 19.185 3.495 19.345 3.82 ;
+      RECT 45.01 3.495 45.17 3.82 ;
+      RECT 46.67 3.495 46.83 3.82 ;
+      RECT 48.33 3.495 48.49 3.82 ;
+      RECT 41.155 3.505 41.365 3.795 ;
+      RECT 41.18 3.795 41.34 4.29 ;
     LAYER Metal2 ;
-      RECT 2.235 0.485 2.435 2.245 ;
-      RECT 5.29 0.485 5.49 2.245 ;
-      RECT 8.65 0.485 8.85 2.245 ;
-      RECT 12.01 0.485 12.21 2.245 ;
-      RECT 13.58 0.485 13.78 2.245 ;
-      RECT 38.685 0.485 38.885 2.245 ;
-      RECT 39.515 0.485 39.715 2.245 ;
-      RECT 42.005 0.485 42.205 2.245 ;
-      RECT 25.995 0.645 26.195 2.455 ;
-      RECT 13.165 0.905 13.365 2.375 ;
-      RECT 14.41 0.905 14.61 2.245 ;
-      RECT 17.92 0.905 18.12 1.995 ;
-      RECT 18.75 0.905 18.95 1.995 ;
-      RECT 22.165 0.905 22.365 1.625 ;
-      RECT 25.485 0.905 25.685 1.625 ;
-      RECT 29.825 0.905 30.025 2.375 ;
-      RECT 30.795 0.905 30.995 1.995 ;
-      RECT 38.27 0.905 38.47 1.625 ;
-      RECT 39.93 0.905 40.13 1.625 ;
-      RECT 41.59 0.905 41.79 1.625 ;
+      RECT 21.335 0.485 21.535 1.205 ;
+      RECT 37.1 0.485 37.3 2.375 ;
+      RECT 38.76 0.485 38.96 2.375 ;
+      RECT 39.915 0.485 40.115 2.245 ;
+      RECT 16.165 0.645 16.365 3.715 ;
+      RECT 35.315 0.65 35.515 1.37 ;
+      RECT 37.93 0.65 38.13 2.455 ;
+      RECT 22.675 0.905 22.875 1.625 ;
+      RECT 25.995 0.905 26.195 2.375 ;
+      RECT 33.975 0.905 34.175 1.625 ;
+      RECT 36.145 0.905 36.345 2.375 ;
+      RECT 37.515 0.905 37.715 1.995 ;
+      RECT 38.345 0.905 38.545 2.245 ;
+      RECT 39.5 0.905 39.7 2.375 ;
+      RECT 41.16 0.905 41.36 2.375 ;
+      RECT 44.99 0.905 45.19 1.625 ;
+      RECT 46.65 0.905 46.85 1.625 ;
+      RECT 48.31 0.905 48.51 1.625 ;
       RECT 2.65 0.965 2.85 2.035 ;
       RECT 5.705 0.965 5.905 2.035 ;
-      RECT 9.065 0.965 9.265 2.455 ;
+      RECT 9.065 0.965 9.265 2.035 ;
       RECT 12.425 0.965 12.625 2.455 ;
-      RECT 19.675 0.965 19.875 3.295 ;
-      RECT 22.995 0.965 23.195 4.135 ;
-      RECT 23.825 0.965 24.025 3.295 ;
-      RECT 24.655 0.965 24.855 4.135 ;
-      RECT 26.825 0.965 27.025 4.135 ;
-      RECT 39.1 0.965 39.3 2.455 ;
-      RECT 42.42 0.965 42.62 2.455 ;
-      RECT 17.505 1.06 17.705 2.035 ;
-      RECT 19.165 1.06 19.365 1.78 ;
-      RECT 22.58 1.325 22.78 2.045 ;
-      RECT 25.07 1.325 25.27 2.045 ;
-      RECT 28.165 1.325 28.365 2.375 ;
-      RECT 34.025 1.325 34.225 2.045 ;
-      RECT 23.41 1.705 23.61 2.425 ;
-      RECT 24.24 1.705 24.44 2.425 ;
-      RECT 26.41 1.705 26.61 2.875 ;
-      RECT 27.24 1.705 27.44 2.875 ;
+      RECT 23.505 0.965 23.705 1.685 ;
+      RECT 24.335 0.965 24.535 2.035 ;
+      RECT 25.165 0.965 25.365 1.685 ;
+      RECT 28.485 0.965 28.685 1.685 ;
+      RECT 31.485 0.965 31.685 2.035 ;
+      RECT 45.82 0.965 46.02 2.455 ;
+      RECT 49.14 0.965 49.34 2.455 ;
+      RECT 16.675 1.06 16.875 4.555 ;
+      RECT 19.995 1.06 20.195 4.555 ;
+      RECT 20.505 1.06 20.705 2.875 ;
+      RECT 22.165 1.06 22.365 3.295 ;
+      RECT 13.165 1.325 13.365 2.375 ;
+      RECT 14.41 1.325 14.61 2.245 ;
+      RECT 17.09 1.325 17.29 2.245 ;
+      RECT 19.58 1.325 19.78 2.245 ;
+      RECT 20.92 1.325 21.12 2.045 ;
+      RECT 21.75 1.325 21.95 2.045 ;
+      RECT 34.485 1.325 34.685 2.375 ;
+      RECT 40.745 1.325 40.945 2.045 ;
+      RECT 23.09 1.705 23.29 3.295 ;
+      RECT 23.92 1.705 24.12 2.875 ;
+      RECT 24.75 1.705 24.95 2.875 ;
+      RECT 25.58 1.705 25.78 3.295 ;
+      RECT 28.07 1.705 28.27 4.555 ;
+      RECT 28.9 1.705 29.1 4.555 ;
       RECT 0.575 1.745 0.775 2.465 ;
       RECT 1.82 1.745 2.02 3.495 ;
       RECT 3.63 1.745 3.83 2.465 ;
       RECT 4.875 1.745 5.075 3.495 ;
-      RECT 6.575 1.745 6.775 2.465 ;
-      RECT 14.825 1.745 15.025 2.465 ;
-      RECT 15.75 1.745 15.95 2.465 ;
-      RECT 31.625 1.745 31.825 2.465 ;
-      RECT 32.78 1.745 32.98 2.465 ;
-      RECT 34.44 1.745 34.64 2.465 ;
-      RECT 6.99 1.955 7.19 2.675 ;
+      RECT 6.99 1.745 7.19 2.465 ;
+      RECT 8.235 1.745 8.435 3.495 ;
+      RECT 9.935 1.745 10.135 2.465 ;
+      RECT 27.655 1.745 27.855 3.295 ;
+      RECT 41.67 1.745 41.87 2.465 ;
+      RECT 43.33 1.745 43.53 2.465 ;
+      RECT 2.235 1.955 2.435 4.555 ;
+      RECT 5.29 1.955 5.49 4.555 ;
+      RECT 8.65 1.955 8.85 4.555 ;
       RECT 10.35 1.955 10.55 2.675 ;
-      RECT 16.58 1.955 16.78 2.675 ;
-      RECT 20.09 1.955 20.29 3.715 ;
-      RECT 21.75 1.955 21.95 4.555 ;
-      RECT 28.58 1.955 28.78 4.555 ;
-      RECT 29.41 1.955 29.61 3.715 ;
-      RECT 33.195 1.955 33.395 2.675 ;
-      RECT 35.365 1.955 35.565 2.675 ;
-      RECT 36.195 1.955 36.395 2.675 ;
-      RECT 37.025 1.955 37.225 2.675 ;
+      RECT 12.01 1.955 12.21 4.555 ;
+      RECT 13.58 1.955 13.78 4.555 ;
+      RECT 15.75 1.955 15.95 2.875 ;
+      RECT 17.92 1.955 18.12 2.675 ;
+      RECT 18.75 1.955 18.95 2.675 ;
+      RECT 31.9 1.955 32.1 3.715 ;
+      RECT 33.56 1.955 33.76 2.875 ;
+      RECT 34.9 1.955 35.1 2.875 ;
+      RECT 35.73 1.955 35.93 3.715 ;
+      RECT 42.085 1.955 42.285 2.675 ;
+      RECT 42.915 1.955 43.115 2.675 ;
+      RECT 43.745 1.955 43.945 2.675 ;
+      RECT 45.405 1.955 45.605 4.555 ;
+      RECT 46.235 1.955 46.435 4.555 ;
+      RECT 48.725 1.955 48.925 4.555 ;
       RECT 0.16 2.085 0.36 2.805 ;
       RECT 3.215 2.085 3.415 2.875 ;
-      RECT 9.935 2.085 10.135 3.295 ;
+      RECT 6.575 2.085 6.775 3.295 ;
+      RECT 14.825 2.085 15.025 2.875 ;
       RECT 15.335 2.085 15.535 2.805 ;
-      RECT 16.995 2.085 17.195 2.875 ;
-      RECT 20.505 2.085 20.705 4.555 ;
-      RECT 21.335 2.085 21.535 3.715 ;
-      RECT 30.38 2.085 30.58 2.805 ;
-      RECT 32.04 2.085 32.24 2.805 ;
-      RECT 34.95 2.085 35.15 2.875 ;
-      RECT 36.61 2.085 36.81 2.875 ;
-      RECT 8.235 2.165 8.435 3.495 ;
+      RECT 18.335 2.085 18.535 4.555 ;
+      RECT 32.315 2.085 32.515 2.875 ;
+      RECT 33.145 2.085 33.345 3.715 ;
       RECT 11.595 2.165 11.795 3.495 ;
-      RECT 38.27 2.165 38.47 3.495 ;
-      RECT 39.93 2.165 40.13 3.495 ;
-      RECT 41.59 2.165 41.79 3.495 ;
-      RECT 17.92 2.465 18.12 3.185 ;
-      RECT 18.75 2.465 18.95 3.185 ;
-      RECT 20.92 2.465 21.12 3.185 ;
-      RECT 30.795 2.465 30.995 4.555 ;
-      RECT 34.025 2.465 34.225 3.715 ;
-      RECT 17.505 3.005 17.705 4.555 ;
+      RECT 44.99 2.165 45.19 3.495 ;
+      RECT 46.65 2.165 46.85 3.495 ;
+      RECT 48.31 2.165 48.51 3.495 ;
+      RECT 26.41 2.465 26.61 4.555 ;
+      RECT 27.24 2.465 27.44 4.555 ;
+      RECT 29.73 2.465 29.93 4.555 ;
+      RECT 30.56 2.465 30.76 4.555 ;
+      RECT 32.73 2.465 32.93 4.555 ;
+      RECT 37.515 2.465 37.715 3.185 ;
+      RECT 40.745 2.465 40.945 3.715 ;
+      RECT 30.975 2.585 31.175 3.305 ;
+      RECT 17.505 3.005 17.705 3.725 ;
       RECT 19.165 3.005 19.365 3.725 ;
+      RECT 29.315 3.005 29.515 3.725 ;
+      RECT 30.145 3.005 30.345 4.1 ;
+      RECT 40.33 3.81 40.53 4.53 ;
     LAYER Metal3 ;
-      RECT 2.19 0.53 42.25 0.73 ;
-      RECT 13.12 0.95 18.995 1.15 ;
-      RECT 22.12 0.95 25.73 1.15 ;
-      RECT 29.78 0.95 31.04 1.15 ;
-      RECT 38.225 0.95 41.835 1.15 ;
-      RECT 19.12 1.37 25.315 1.57 ;
-      RECT 28.12 1.37 34.27 1.57 ;
+      RECT 21.29 0.53 34.22 0.73 ;
+      RECT 37.055 0.53 40.16 0.73 ;
+      RECT 22.63 0.95 34.22 1.15 ;
+      RECT 35.055 0.95 35.775 1.15 ;
+      RECT 36.1 0.95 37.76 1.15 ;
+      RECT 38.3 0.95 41.405 1.15 ;
+      RECT 44.945 0.95 48.555 1.15 ;
+      RECT 13.12 1.37 21.995 1.57 ;
+      RECT 23.46 1.37 28.73 1.57 ;
+      RECT 34.44 1.37 40.99 1.57 ;
       RECT 0.53 1.79 2.895 1.99 ;
       RECT 3.585 1.79 5.95 1.99 ;
-      RECT 6.53 1.79 12.385 1.99 ;
-      RECT 14.78 1.79 15.995 1.99 ;
-      RECT 17.46 1.79 24.485 1.99 ;
-      RECT 31.58 1.79 34.685 1.99 ;
-      RECT 0.115 2.21 6.625 2.41 ;
-      RECT 6.945 2.21 9.31 2.41 ;
+      RECT 6.945 1.79 9.31 1.99 ;
+      RECT 9.89 1.79 21.505 1.99 ;
+      RECT 22.63 1.79 34.22 1.99 ;
+      RECT 37.055 1.79 43.575 1.99 ;
+      RECT 0.115 2.21 9.985 2.41 ;
       RECT 10.305 2.21 12.67 2.41 ;
-      RECT 15.29 2.21 16.825 2.41 ;
-      RECT 25.055 2.21 26.24 2.41 ;
-      RECT 30.335 2.21 33.44 2.41 ;
-      RECT 35.32 2.21 42.665 2.41 ;
-      RECT 3.17 2.63 9.505 2.83 ;
-      RECT 16.95 2.63 27.485 2.83 ;
-      RECT 33.695 2.63 36.855 2.83 ;
-      RECT 9.89 3.05 18.145 3.25 ;
-      RECT 19.63 3.05 24.07 3.25 ;
-      RECT 19.12 3.47 34.27 3.67 ;
-      RECT 22.95 3.89 27.07 4.09 ;
-      RECT 17.46 4.31 31.04 4.51 ;
+      RECT 15.29 2.21 18.995 2.41 ;
+      RECT 20.46 2.21 40.99 2.41 ;
+      RECT 42.04 2.21 49.385 2.41 ;
+      RECT 3.17 2.63 12.865 2.83 ;
+      RECT 14.78 2.63 15.995 2.83 ;
+      RECT 20.46 2.63 26.775 2.83 ;
+      RECT 29.27 2.63 40.99 2.83 ;
+      RECT 6.53 3.05 15.745 3.25 ;
+      RECT 17.46 3.05 19.41 3.25 ;
+      RECT 20.46 3.05 26.775 3.25 ;
+      RECT 29.27 3.05 40.99 3.25 ;
+      RECT 16.12 3.47 26.775 3.67 ;
+      RECT 29.27 3.47 40.99 3.67 ;
+      RECT 29.27 3.89 40.99 4.09 ;
+      RECT 1.975 4.31 2.695 4.51 ;
+      RECT 5.03 4.31 5.75 4.51 ;
+      RECT 8.39 4.31 9.11 4.51 ;
+      RECT 11.75 4.31 12.47 4.51 ;
+      RECT 13.32 4.31 14.04 4.51 ;
+      RECT 16.63 4.31 32.975 4.51 ;
+      RECT 45.145 4.31 46.695 4.51 ;
+      RECT 48.465 4.31 49.185 4.51 ;
     LAYER Metal4 ;
-      RECT 23.17 1.325 23.37 2.27 ;
-      RECT 12.14 1.745 12.34 2.27 ;
-      RECT 19.83 1.745 20.03 2.27 ;
-      RECT 6.38 2.165 6.58 2.885 ;
-      RECT 25.1 2.165 25.3 2.885 ;
-      RECT 6.335 2.27 6.38 2.77 ;
-      RECT 6.58 2.27 6.625 2.77 ;
-      RECT 9.215 2.27 9.505 2.77 ;
-      RECT 12.095 2.27 12.385 2.77 ;
-      RECT 17.855 2.27 18.145 2.77 ;
-      RECT 19.785 2.27 20.075 2.77 ;
-      RECT 23.125 2.27 23.415 2.77 ;
-      RECT 25.055 2.27 25.1 2.77 ;
-      RECT 25.3 2.27 25.345 2.77 ;
-      RECT 33.695 2.27 33.985 2.77 ;
-      RECT 9.26 2.77 9.46 3.095 ;
-      RECT 17.9 2.77 18.1 3.295 ;
-      RECT 33.74 2.77 33.94 3.095 ;
+      RECT 28.46 0.905 28.66 0.95 ;
+      RECT 28.415 0.95 35.56 1.15 ;
+      RECT 28.46 1.15 28.66 2.27 ;
+      RECT 21.26 1.745 21.46 2.27 ;
+      RECT 37.1 1.745 37.3 2.27 ;
+      RECT 9.74 2.165 9.94 2.885 ;
+      RECT 9.695 2.27 9.74 2.77 ;
+      RECT 9.94 2.27 9.985 2.77 ;
+      RECT 12.575 2.27 12.865 2.77 ;
+      RECT 15.455 2.27 15.745 2.77 ;
+      RECT 21.215 2.27 21.505 2.77 ;
+      RECT 23.145 2.27 23.435 2.77 ;
+      RECT 26.485 2.27 26.775 2.77 ;
+      RECT 28.415 2.27 28.705 2.77 ;
+      RECT 37.055 2.27 37.345 2.77 ;
+      RECT 12.62 2.77 12.82 3.095 ;
+      RECT 15.5 2.77 15.7 3.295 ;
+      RECT 23.19 2.77 23.39 3.095 ;
+      RECT 26.53 2.77 26.73 3.295 ;
+      RECT 2.19 4.31 48.97 4.51 ;
     LAYER Metal5 ;
-      RECT 4.92 0.12 7.62 4.92 ;
-      RECT 7.86 0.12 10.56 4.92 ;
-      RECT 13.74 0.12 16.44 2.82 ;
-      RECT 16.68 0.12 19.38 4.92 ;
-      RECT 23.82 0.12 26.52 4.92 ;
-      RECT 26.52 0.12 29.46 2.82 ;
-      RECT 32.64 0.12 38.28 2.22 ;
-      RECT 19.62 2.21 20.24 2.83 ;
-      RECT 22.96 2.21 23.58 2.83 ;
-      RECT 10.8 2.22 13.74 2.82 ;
-      RECT 29.7 2.22 38.28 4.92 ;
-      RECT 10.8 2.82 13.5 4.92 ;
+      RECT 8.28 0.12 10.98 4.92 ;
+      RECT 11.22 0.12 13.92 4.92 ;
+      RECT 17.1 0.12 19.8 2.82 ;
+      RECT 20.04 0.12 22.74 4.92 ;
+      RECT 27.18 0.12 29.88 4.92 ;
+      RECT 29.88 0.12 32.82 2.82 ;
+      RECT 36 0.12 41.64 2.22 ;
+      RECT 22.98 2.21 23.6 2.83 ;
+      RECT 26.32 2.21 26.94 2.83 ;
+      RECT 14.16 2.22 17.1 2.82 ;
+      RECT 33.06 2.22 41.64 4.92 ;
+      RECT 14.16 2.82 16.86 4.92 ;
     LAYER TopMetal1 ;
-      RECT 5.64 0.84 20.56 4.2 ;
-      RECT 22.64 0.84 37.56 4.2 ;
+      RECT 9 0.84 23.92 4.2 ;
+      RECT 26 0.84 40.92 4.2 ;
   END
 END ovtl_crtl_maj3
 

@@ -62,6 +62,10 @@ def width(parameters, key):
     return round(value * 1000)
 
 
+def reset_fingers(parameters):
+    return cells.count(parameters, "reset_fingers") if "reset_fingers" in parameters else 1
+
+
 def sense_stages(parameters):
     value = cells.count(parameters, "sense_stages")
     if value % 2:
@@ -127,6 +131,17 @@ def nand(name, output, first, second, nmos, pmos, fingers=1):
     ]
 
 
+def nor(name, output, early, late, nmos, pmos):
+    """Two fingers of each device, widths in total. The pMOS of the late input sits next to the output, so the
+    inner node is charged before it turns on."""
+    return [
+        Transistor(f"MN{name}A", output, late, "VSS", NMOS, nmos, 2),
+        Transistor(f"MN{name}B", output, early, "VSS", NMOS, nmos, 2),
+        Transistor(f"MP{name}A", output, late, f"{name}_X", PMOS, pmos, 2),
+        Transistor(f"MP{name}B", f"{name}_X", early, "VDD", PMOS, pmos, 2),
+    ]
+
+
 def plate_driver(parameters, name, data, plate, fingers, gate_fingers=1):
     """A NAND of E and the data pin, then an inverter sized by weight onto the plate."""
     enable = parameters["enable"]
@@ -139,20 +154,28 @@ def plate_driver(parameters, name, data, plate, fingers, gate_fingers=1):
 
 
 def enable_chain(parameters):
-    """E to EB, then on to the sense enable SE through the delay stages."""
+    """E to EB, then on through the delay stages to the sense enable SE.
+
+    The last stage is a NOR with EB, so that SE rises as many stages after E as the chain is long but falls two
+    stages after E, which gives the precharge and the tail all of E low."""
     enable = parameters["enable"]
     devices = inverter("EB", "EB", enable, width(parameters, "enable_nmos"), width(parameters, "enable_pmos"))
     previous = "EB"
     stages = sense_stages(parameters)
-    for stage in range(1, stages):
-        output = "SE" if stage == stages - 1 else f"ED{stage}"
-        devices += inverter(f"ED{stage}", output, previous, width(parameters, "delay_nmos"), width(parameters, "delay_pmos"))
-        previous = output
-    return devices
+    for stage in range(1, stages - 1):
+        devices += inverter(f"ED{stage}", f"ED{stage}", previous, width(parameters, "delay_nmos"),
+                            width(parameters, "delay_pmos"))
+        previous = f"ED{stage}"
+    sense = width(parameters, "sense_nmos"), width(parameters, "sense_pmos")
+    if previous == "EB":
+        return devices + inverter("SE", "SE", previous, *sense)
+    return devices + nor("SE", "SE", "EB", previous, *sense)
 
 
 def sense_amplifier(parameters, phi, threshold_node):
     """Cross-coupled pair over the input pair, tail and precharge on the sense enable.
+
+    The inner nodes X1 and X2 are precharged with the sense nodes, so that no decision starts from the last one.
 
     The cross-coupled nMOS stand in series with the input pair, so the side that falls cuts
     its own branch once the pair has resolved, which is the role of M10 and M11 in the paper's gate.
@@ -170,6 +193,8 @@ def sense_amplifier(parameters, phi, threshold_node):
         Transistor("MNTAIL", "TAIL", "SE", "VSS", NMOS, width(parameters, "tail")),
         Transistor("MPPS1", "S1", "SE", "VDD", PMOS, precharge),
         Transistor("MPPS2", "S2", "SE", "VDD", PMOS, precharge),
+        Transistor("MPPX1", "X1", "SE", "VDD", PMOS, width(parameters, "inner_precharge")),
+        Transistor("MPPX2", "X2", "SE", "VDD", PMOS, width(parameters, "inner_precharge")),
         Transistor("MPEQ", "S1", "SE", "S2", PMOS, width(parameters, "equaliser")),
     ]
 
@@ -210,10 +235,10 @@ def transistors(parameters):
         devices += plate_driver(parameters, "U", "VDD", bias_plate(parameters), fingers,
                                 gate_fingers(parameters, fingers, True))
     devices += enable_chain(parameters)
-    reset = width(parameters, "reset")
+    reset, fingers = width(parameters, "reset"), reset_fingers(parameters)
     devices += [
-        Transistor("MNRPHI", phi, "EB", "VSS", NMOS, reset),
-        Transistor("MNRTH", threshold_node, "EB", "VSS", NMOS, reset),
+        Transistor("MNRPHI", phi, "EB", "VSS", NMOS, reset, fingers),
+        Transistor("MNRTH", threshold_node, "EB", "VSS", NMOS, reset, fingers),
     ]
     devices += sense_amplifier(parameters, phi, threshold_node)
     devices += output_latch(parameters)

@@ -1,10 +1,11 @@
+import dataclasses
 import datetime
 from dataclasses import dataclass
 
 import gdstk
 
 from ovtl import capacitors, cells, crtl, rules
-from ovtl.row import Band, Block, Gate, Row, Terminal, contact_row, route_all
+from ovtl.row import Band, Block, Gate, Row, Terminal, Wiring, contact_row, route_all
 from ovtl.layers import LAYERS
 
 
@@ -354,6 +355,18 @@ def driver_block(parameters, table, name, data, plate, fingers, gate_fingers):
     return Block(f"driver {plate}", Band(nmos_nets, nmos_gates), Band(pmos_nets, pmos_gates), pin)
 
 
+def empty_band(gates):
+    return Band([None] * (gates + 1), [None] * gates)
+
+
+def nor_block(output, early, late, nmos, pmos):
+    """The NOR of ovtl.crtl.nor in two fingers mirrored about the output, the series pMOS of the late input next
+    to it."""
+    gates = [early, late, late, early]
+    return Block(f"nor {output}", Band([output, "VSS", output, "VSS", output], [Gate(net, nmos // 2) for net in gates]),
+                 Band(["VDD", f"{output}_X", output, f"{output}_X", "VDD"], [Gate(net, pmos // 2) for net in gates]))
+
+
 def inverter_pairs(stages):
     """Inverters given as (input, output, nMOS, pMOS) in pairs that share their rail column."""
     blocks = []
@@ -419,36 +432,48 @@ def crtl_blocks(parameters, table):
         blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight,
                                    crtl.gate_fingers(parameters, weight, False)))
 
-    # enable chain, with E on the first stage
+    # enable chain, with E on the first stage and the sense enable's NOR last
     enable = parameters["enable"]
     stages = [(enable, "EB", width("enable_nmos"), width("enable_pmos"))]
     previous = "EB"
-    count = crtl.sense_stages(parameters)
-    for stage in range(1, count):
-        output = "SE" if stage == count - 1 else f"ED{stage}"
-        stages.append((previous, output, width("delay_nmos"), width("delay_pmos")))
-        previous = output
+    for stage in range(1, crtl.sense_stages(parameters) - 1):
+        stages.append((previous, f"ED{stage}", width("delay_nmos"), width("delay_pmos")))
+        previous = f"ED{stage}"
+    sense = width("sense_nmos"), width("sense_pmos")
+    if previous == "EB":
+        stages.append((previous, "SE", *sense))
     enable_blocks = inverter_pairs(stages)
     enable_blocks[0].pin = enable
     blocks += enable_blocks
+    if previous != "EB":
+        blocks.append(nor_block("SE", "EB", previous, *sense))
 
-    # resets of phi and t under the precharge of the sense nodes
-    reset, precharge = Gate("EB", width("reset")), Gate("SE", width("precharge"))
-    blocks.append(Block("resets", Band([phi, "VSS", threshold_node], [reset, reset]),
-                        Band(["S1", "VDD", "S2"], [precharge, precharge])))
+    # resets of phi and t beside the input pair
+    fingers = crtl.reset_fingers(parameters)
+    reset = Gate("EB", width("reset") // fingers)
+    side = chain(phi, "VSS", fingers)
+    blocks.append(Block("resets", Band(side + chain(threshold_node, "VSS", fingers)[::-1][1:], [reset] * 2 * fingers),
+                        empty_band(2 * fingers)))
 
-    blocks.append(cross_block(parameters))
     # the pair repeats the common centroid TH PHI PHI TH, and the tail takes an even number of fingers
     pair_fingers, finger = even_fingers(parameters, "pair", nmos_room)
     centroid = [Gate(threshold_node, finger), Gate(phi, finger), Gate(phi, finger), Gate(threshold_node, finger)]
     repeats = pair_fingers // 2
     blocks.append(Block("pair", Band(["X2", "TAIL", "X1", "TAIL"] * repeats + ["X2"], centroid * repeats),
-                        Band([None] * (4 * repeats + 1), [None] * (4 * repeats))))
+                        empty_band(4 * repeats)))
+
+    # the inner nodes' precharge shares the pair's last X2 column
+    inner = Gate("SE", width("inner_precharge"))
+    blocks.append(Block("inner precharge", empty_band(2), Band(["X2", "VDD", "X1"], [inner, inner])))
 
     tail_fingers, finger = even_fingers(parameters, "tail", nmos_room)
     nmos_nets = ["VSS", "TAIL"] * (tail_fingers // 2) + ["VSS"]
-    blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers),
-                        Band([None] * (tail_fingers + 1), [None] * tail_fingers)))
+    blocks.append(Block("tail", Band(nmos_nets, [Gate("SE", finger)] * tail_fingers), empty_band(tail_fingers)))
+
+    # the sense nodes' precharge shares its S1 column with the cross-coupled pair
+    precharge = Gate("SE", width("precharge"))
+    blocks.append(Block("precharge", empty_band(2), Band(["S2", "VDD", "S1"], [precharge, precharge])))
+    blocks.append(cross_block(parameters))
 
     # output latch
     q, qb = parameters["outputs"]
@@ -490,19 +515,69 @@ def crtl_width(parameters, table):
     return max(snap(row.right, site), capacitors.sites(crtl_arrays(parameters), table, side) * site)
 
 
+def track(parameters, table, net, place):
+    """A [layer, number] of the cell's file as layer and height in nm."""
+    if not (isinstance(place, list) and len(place) == 2 and place[0] in ("Metal3", "Metal4")
+            and isinstance(place[1], int) and not isinstance(place[1], bool) and place[1] >= 0):
+        raise ValueError(f"{parameters['name']}: track of {net} = {place!r} is not [Metal3 or Metal4, number]")
+    design = table.design
+    return place[0], design["first_track_y"] + place[1] * design["track_pitch"]
+
+
 def planned_tracks(parameters, table):
     """The cell's [tracks] table, net to layer and track number from the lowest, as layer and height in nm."""
     plan = parameters.get("tracks", {})
     if not isinstance(plan, dict):
         raise ValueError(f"{parameters['name']}: 'tracks' is not a table of nets")
-    design = table.design
-    tracks = {}
-    for net, place in plan.items():
-        if not (isinstance(place, list) and len(place) == 2 and place[0] in ("Metal3", "Metal4")
-                and isinstance(place[1], int) and not isinstance(place[1], bool) and place[1] >= 0):
-            raise ValueError(f"{parameters['name']}: track of {net} = {place!r} is not [Metal3 or Metal4, number]")
-        tracks[net] = (place[0], design["first_track_y"] + place[1] * design["track_pitch"])
-    return tracks
+    return {net: track(parameters, table, net, place) for net, place in plan.items()}
+
+
+@dataclass(frozen=True)
+class Shield:
+    """A supply run on a track beside the nets that it guards, as long as they run."""
+    net: str
+    track: tuple
+    beside: tuple
+
+
+def shields(parameters, table):
+    """The cell's [[shields]], each a supply, a track and the nets that it lies beside."""
+    entries = parameters.get("shields", [])
+    if not isinstance(entries, list):
+        raise ValueError(f"{parameters['name']}: 'shields' is not a list of tables")
+    found = []
+    for entry in entries:
+        if not isinstance(entry, dict) or set(entry) != {"net", "track", "beside"}:
+            raise ValueError(f"{parameters['name']}: a shield needs net, track and beside, not {entry!r}")
+        if entry["net"] not in ("VDD", "VSS"):
+            raise ValueError(f"{parameters['name']}: a shield on {entry['net']!r} is on no supply")
+        beside = entry["beside"]
+        if not isinstance(beside, list) or not beside or not all(isinstance(net, str) for net in beside):
+            raise ValueError(f"{parameters['name']}: shield beside {beside!r} names no nets")
+        found.append(Shield(entry["net"], track(parameters, table, entry["net"], entry["track"]), tuple(beside)))
+    return found
+
+
+def shield_terminals(row, wiring, shields, terminals, planned, spans):
+    """The terminal of each shield, on the rail strap of its supply nearest the middle of the nets it guards, each
+    strap used once by a shield or a tied island. Each shield is named apart from its supply, so that it keeps its
+    own track, is added to planned, and spans the runs of the nets it guards, as spans gives them or else as their
+    terminals do."""
+    added, taken = [], {terminal.x for terminal in terminals if terminal.net in ("VDD", "VSS")}
+    for number, shield in enumerate(shields):
+        guarded = []
+        for net in shield.beside:
+            xs = [terminal.x for terminal in terminals if terminal.net == net]
+            if not xs:
+                raise ValueError(f"{row.drawing.name}: shield beside {net}, which has no terminals")
+            guarded.append(spans.get(net, wiring.segment(xs)))
+        name = f"{shield.net} shield {number}"
+        planned[name] = shield.track
+        spans[name] = min(left for left, _ in guarded), max(right for _, right in guarded)
+        terminal = row.rail_terminal(shield.net, sum(spans[name]) // 2, taken)
+        taken.add(terminal.x)
+        added.append(dataclasses.replace(terminal, net=name))
+    return added
 
 
 def draw_crtl(drawing, parameters):
@@ -524,17 +599,26 @@ def draw_crtl(drawing, parameters):
         if net in ("VDD", "VSS"):
             terminals.append(row.rail_terminal(net, x))
 
-    # the floating nodes run beside no switching net, and the sense nodes neither beside each other
-    # nor beside a net that moves as E rises, whose kick on one sense node would act as an offset
-    moving = [parameters["enable"], "EB", "SE", threshold_plate, *plates.values()]
+    # The floating nodes run beside no switching net, and no pair of the sense amplifier runs beside a net that
+    # moves as E rises, whose kick on one side would act as an offset. S1 and S2 never run side by side.
+    moving = [parameters["enable"], "EB", "SE", "SE_X", threshold_plate, *plates.values()]
+    moving += [f"ED{stage}" for stage in range(1, crtl.sense_stages(parameters) - 1)]
     if crtl.bias_units(parameters):
         moving.append(crtl.bias_plate(parameters))
-    apart = [("S1", "S2")] + [(node, net) for node in ("S1", "S2", phi, threshold_node) for net in moving]
+    pairs = ("S1", "S2", "X1", "X2", phi, threshold_node)
+    apart = [("S1", "S2")] + [(node, net) for node in pairs for net in moving]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
-    route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings,
-              planned=planned_tracks(parameters, table)).draw(drawing)
-    return array
+    # both nets of a pair run over the same span, so that each carries the same wiring
+    planned, spans, probe = planned_tracks(parameters, table), {}, Wiring(table)
+    for pair in (("S1", "S2"), ("X1", "X2"), (phi, threshold_node)):
+        span = probe.segment([terminal.x for terminal in terminals if terminal.net in pair])
+        spans.update(dict.fromkeys(pair, span))
+    terminals += shield_terminals(row, probe, shields(parameters, table), terminals, planned, spans)
+    wiring = route_all(table, terminals, quiet=[phi, threshold_node], apart=apart, landings=landings,
+                       planned=planned, spans=spans)
+    wiring.draw(drawing)
+    return wiring
 
 
 GENERATORS = {

@@ -336,11 +336,13 @@ class Row:
     def on_grid(self, value):
         return value - value % self.table.kit["grid"]
 
-    def rail_terminal(self, net, near):
-        """A terminal on the rail strap of the contact column of net nearest to near."""
-        band = "nmos" if net == "VSS" else "pmos"
+    def rail_terminal(self, net, near, taken=()):
+        """A terminal on the rail strap of the contact column of net nearest to near, other than those at the x
+        positions in taken, in a column whose other band carries no net that needs a stub of its own."""
+        band, other = ("nmos", "pmos") if net == "VSS" else ("pmos", "nmos")
         spans = self.contact_spans(band)
-        found = [column for column in self.columns if column.kind == "contact" and getattr(column, band) == net]
+        found = [column for column in self.columns if column.kind == "contact" and getattr(column, band) == net
+                 and column.x not in taken and getattr(column, other) in (None, *RAILS)]
         if not found:
             raise ValueError(f"{self.drawing.name}: no {net} strap to tie a stack to")
         column = min(found, key=lambda column: abs(column.x - near))
@@ -386,8 +388,11 @@ class Wiring:
                 low = high - self.least
         return x, low, high
 
-    def segment(self, xs):
+    def segment(self, xs, span=None):
+        """The run over the terminals at xs, and over span (left, right) where one is given."""
         left, right = min(xs) - self.reach, max(xs) + self.reach
+        if span:
+            left, right = min(left, span[0]), max(right, span[1])
         if right - left < self.least:
             right = left + self.least
         return left, right
@@ -402,9 +407,9 @@ class Wiring:
                 return True
         return False
 
-    def fits(self, net, track, terminals, strict=True, separate=True):
+    def fits(self, net, track, terminals, strict=True, separate=True, span=None):
         layer, y = track
-        left, right = self.segment([terminal.x for terminal in terminals])
+        left, right = self.segment([terminal.x for terminal in terminals], span)
         if self.crosses(net, layer, y, left, right):
             return False
 
@@ -459,9 +464,9 @@ class Wiring:
                     return True
         return False
 
-    def place(self, net, track, terminals):
+    def place(self, net, track, terminals, span=None):
         layer, y = track
-        left, right = self.segment([terminal.x for terminal in terminals])
+        left, right = self.segment([terminal.x for terminal in terminals], span)
         self.runs[layer][y].append((net, left, right))
         stubs = [self.stub(terminal.x, terminal.y, y) for terminal in terminals]
         for terminal, (x, low, high) in zip(terminals, stubs):
@@ -530,13 +535,13 @@ class Wiring:
                 return
         raise ValueError(f"net {net} finds no free track on Metal3 or Metal4")
 
-    def route_on(self, net, terminals, track):
+    def route_on(self, net, terminals, track, span=None):
         """A planned track, which only needs room; the plan answers for what runs beside it."""
         if track not in self.tracks:
             raise ValueError(f"net {net} is planned on {track[0]} at {track[1]} nm, which is no track")
-        if not self.fits(net, track, terminals, strict=False, separate=False):
+        if not self.fits(net, track, terminals, strict=False, separate=False, span=span):
             raise ValueError(f"net {net} does not fit its planned track on {track[0]} at {track[1]} nm")
-        self.place(net, track, terminals)
+        self.place(net, track, terminals, span)
 
     def draw(self, drawing):
         kit = self.table.kit
@@ -578,10 +583,11 @@ class Wiring:
                 drawing.box("Metal1", x - land_x, terminal.y - land_y, x + land_x, terminal.y + land_y)
 
 
-def route_all(table, terminals, quiet=(), apart=(), landings=(), planned=None):
+def route_all(table, terminals, quiet=(), apart=(), landings=(), planned=None, spans=None):
     """Tracks for each net of two or more terminals; the nets of planned go first on their tracks, then the
-    quiet nets, then those with terminals that may leave in one direction only, then the longest."""
-    planned = planned or {}
+    quiet nets, then those with terminals that may leave in one direction only, then the longest. A planned net
+    with a span (left, right) runs over it at least, and may have a single terminal."""
+    planned, spans = planned or {}, spans or {}
     nets = {}
     for terminal in terminals:
         nets.setdefault(terminal.net, []).append(terminal)
@@ -589,12 +595,12 @@ def route_all(table, terminals, quiet=(), apart=(), landings=(), planned=None):
     if unknown:
         raise ValueError(f"planned nets {', '.join(unknown)} have no terminals")
     wiring = Wiring(table, quiet, apart, landings)
-    order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1),
+    order = sorted((net for net, found in nets.items() if len({(t.x, t.y) for t in found}) > 1 or net in spans),
                    key=lambda net: (net not in planned, net not in wiring.quiet, -sum(t.direction != 0 for t in nets[net]),
                                     min(t.x for t in nets[net]) - max(t.x for t in nets[net]), -len(nets[net]), net))
     for net in order:
         if net in planned:
-            wiring.route_on(net, nets[net], planned[net])
+            wiring.route_on(net, nets[net], planned[net], spans.get(net))
         else:
             wiring.route(net, nets[net])
     return wiring

@@ -32,7 +32,7 @@ def test_schematic_counts_by_hand(table):
     assert sum(" TH PT " in line for line in squares) == 5
     assert sum(" TH VSS " in line for line in squares) == 3
     assert sum(" PHI PU " in line for line in squares) == 2
-    assert sum(line.startswith("M") for line in text.splitlines()) == 5 * 6 + 8 + 2 + 10 + 12
+    assert sum(line.startswith("M") for line in text.splitlines()) == 5 * 6 + 6 + 4 + 2 + 12 + 12
 
 
 @pytest.mark.parametrize("values, message", [
@@ -127,11 +127,57 @@ def test_the_cross_coupled_pair_mirrors_about_the_equaliser(fingers, nmos, pmos)
     assert [gate.net for gate in block.pmos.gates] == ["S2"] * fingers + ["SE"] + ["S1"] * fingers
 
 
-def test_cg4_plans_its_sense_amplifier_on_tracks(table):
-    planned = layout.planned_tracks(cells.load("ovtl_crtl_cg4"), table)
-    first, pitch = table.design["first_track_y"], table.design["track_pitch"]
-    assert planned["X1"] == ("Metal3", first) and planned["E"] == ("Metal4", first + 8 * pitch)
-    assert planned["S1"][1] - planned["SE"][1] == planned["SE"][1] - planned["S2"][1] == -pitch
+PAIRS = ("S1", "S2", "X1", "X2", "PHI", "TH")
+ENABLES = ("E", "EB", "ED1", "ED2", "SE", "SE_X")
+
+
+def covered(runs, left, right):
+    """True where the runs, as (left, right), cover left to right without a gap."""
+    reach = left
+    for start, end in sorted(runs):
+        if start > reach:
+            break
+        reach = max(reach, end)
+    return reach >= right
+
+
+@pytest.mark.parametrize("cell", ["ovtl_crtl_maj3", "ovtl_crtl_cg4"])
+def test_each_pair_runs_beside_a_supply_and_clear_of_the_enables(table, cell):
+    parameters = cells.load(cell)
+    drawing = layout.Drawing(cell, layout.cell_width(parameters, table), table)
+    wiring = layout.draw_crtl(drawing, parameters)
+    pitch = table.design["track_pitch"]
+    runs = [(route.net, *route.track, route.left, route.right) for route in wiring.routes]
+    for net, layer, y, left, right in runs:
+        if net not in PAIRS:
+            continue
+        supplies = {side: [(start, end) for other, other_layer, other_y, start, end in runs
+                           if other.split()[0] in ("VDD", "VSS") and other_layer == layer and other_y == y + side * pitch]
+                    for side in (-1, 1)}
+        assert any(covered(found, left, right) for found in supplies.values()), f"{net} on {layer} at {y} nm"
+        for other, other_layer, other_y, start, end in runs:
+            near = abs(other_y - y) <= pitch and (other_layer, other_y) != (layer, y)
+            if other in ENABLES and near and start < right and left < end:
+                raise AssertionError(f"{other} on {other_layer} at {other_y} nm runs beside {net} on {layer} at {y} nm")
+
+
+def test_a_shield_spans_the_nets_it_lies_beside(table):
+    terminals = [Terminal("N", 1000, 2100), Terminal("N", 9000, 2100), Terminal("VSS shield 0", 5000, 800)]
+    wiring = route_all(table, terminals, planned={"N": ("Metal3", 2310), "VSS shield 0": ("Metal3", 1890)},
+                       spans={"VSS shield 0": Wiring(table).segment([1000, 9000])})
+    runs = {route.net: (route.left, route.right) for route in wiring.routes}
+    assert runs["VSS shield 0"] == runs["N"]
+
+
+@pytest.mark.parametrize("entry, message", [
+    ({"net": "VDD", "track": ["Metal3", 1]}, "needs net, track and beside"),
+    ({"net": "E", "track": ["Metal3", 1], "beside": ["S1"]}, "on no supply"),
+    ({"net": "VSS", "track": ["Metal3", 1], "beside": []}, "names no nets"),
+    ({"net": "VSS", "track": ["Metal5", 1], "beside": ["S1"]}, "is not"),
+])
+def test_a_garbled_shield_fails(table, entry, message):
+    with pytest.raises(ValueError, match=message):
+        layout.shields(cg4(shields=[entry]), table)
 
 
 @pytest.mark.parametrize("place", [["Metal2", 1], ["Metal3", -1], ["Metal3", 1.5], ["Metal3"], "Metal3 1"])
