@@ -125,9 +125,9 @@ def sweep(setting):
     return lines, ["common", "common_swept", "offset"]
 
 
-def bisection(setting, timings, label, kick):
+def bisection(setting, timings, label, kick, trim=TRIM, steps=STEPS):
     """Control lines that bisect the trim at which the second cycle's decision flips, after a first cycle that the
-    kick decides. Both ends of the range are simulated first."""
+    kick decides, over -trim to +trim in V. Both ends of the range are simulated first."""
     prior, decided = timings[1].rise, timings[1].fall
     middle = setting.vdd / 2
 
@@ -136,10 +136,10 @@ def bisection(setting, timings, label, kick):
                 f"meas tran prior find v(q) at={prior:.6g}n", f"meas tran decided find v(q) at={decided:.6g}n"]
 
     lines = ["alter vhold dc = 0", *mode("trim"), f"alter vkick_level dc = {kick:g}"]
-    for end, trim in (("low", -TRIM), ("high", TRIM)):
-        lines += run(f"{trim:g}")
+    for end, level in (("low", -trim), ("high", trim)):
+        lines += run(f"{level:g}")
         lines += [f"echo result {label}_{end}_prior $&prior", f"echo result {label}_{end}_end $&decided", "destroy all"]
-    lines += ["setplot const", f"let low = {-TRIM:g}", f"let high = {TRIM:g}", f"repeat {STEPS}",
+    lines += ["setplot const", f"let low = {-trim:g}", f"let high = {trim:g}", f"repeat {steps}",
               "setplot const", "let middle = (low + high) / 2", *run("$&middle"), "set decision = $&decided",
               "setplot const", f"if $decision > {middle:g}", "let high = middle", "else", "let low = middle", "end",
               "destroy all", "end",
@@ -187,7 +187,7 @@ def mismatch_on(setting):
         raise bench.BenchError(f"{setting.header_path}: sample {setting.seed}, but no hv MOS mismatch section is loaded")
 
 
-def trimmed(setting, values):
+def trimmed(setting, values, trim=TRIM):
     """The trim at which the decision flips, the mean of the two earlier results, after checking the brackets."""
     high, low = (1 - bench.RAIL) * setting.vdd, bench.RAIL * setting.vdd
     for label, was_high in (("after_high", True), ("after_low", False)):
@@ -196,7 +196,7 @@ def trimmed(setting, values):
             if not (before > high if was_high else before < low):
                 raise bench.BenchError(f"{label}: the kick left Q at {before:.3f} V before the trimmed cycle")
         if not (values[f"{label}_low_end"] < low and values[f"{label}_high_end"] > high):
-            raise bench.BenchError(f"{label}: a trim of -{TRIM * 1e3:g} to +{TRIM * 1e3:g} mV does not bracket the decision")
+            raise bench.BenchError(f"{label}: a trim of -{trim * 1e3:g} to +{trim * 1e3:g} mV does not bracket the decision")
     return (values["after_high"] + values["after_low"]) / 2
 
 
