@@ -1,0 +1,323 @@
+import difflib
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from benches import crtl as bench
+from benches import memory, memory_cg4, memory_maj3
+from ovtl import spice
+
+CASE = Path(__file__).parent / "cases" / "memory" / "ovtl_crtl_maj3.spice"
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ovtl_hv.limits.toml"
+CELL = "ovtl_crtl_maj3"
+VDD = 3.0
+
+
+def found(text=None):
+    return memory.couplings(text or CASE.read_text(), CELL, "PHI", "TH")
+
+
+def limit(row):
+    with LIMITS.open("rb") as file:
+        rows = tomllib.load(file)["spec"]
+    return next(entry["max"] for entry in rows if entry["name"] == row)
+
+
+# the coupling finder
+
+def test_couplings_of_phi_and_t_to_the_inner_nets_are_found_in_either_order():
+    assert [(each.floating, each.inner, each.names) for each in found()] == [
+        ("phi", "x1", ("Cw1",)), ("phi", "x2", ("Cw3",)), ("th", "s1", ("Cw4",))]
+    assert [each.farads for each in found()] == pytest.approx([2.01e-16, 3e-16, 5e-16])
+
+
+@pytest.mark.parametrize("value, taken", [("2.01e-16", True), ("1.99e-16", False), ("2e-16", False),
+                                          ("0.2f", False), ("0.201f", True)])
+def test_a_coupling_is_taken_only_above_0_2_ff(value, taken):
+    text = CASE.read_text().replace("Cw1 phi x1 2.01e-16", f"Cw1 phi x1 {value}")
+    assert any(each.names == ("Cw1",) for each in found(text)) == taken
+
+
+@pytest.mark.parametrize("line", ["Cw1 phi x1 2.01e-16", "Cw1 x1 phi 2.01e-16", "Cw1 X1 PHI 2.01e-16"])
+def test_the_order_and_case_of_the_terminals_do_not_matter(line):
+    text = CASE.read_text().replace("Cw1 phi x1 2.01e-16", line)
+    assert ("phi", "x1", ("Cw1",)) in [(each.floating, each.inner, each.names) for each in found(text)]
+
+
+def test_couplings_to_other_nets_are_left_alone():
+    names = {name for each in found() for name in each.names}
+    assert not names & {"Cw0", "Cw5", "Cw6", "Cw8"}
+
+
+def test_capacitors_on_one_pair_add_up():
+    text = CASE.read_text().replace("Cw1 phi x1 2.01e-16", "Cw1 phi x1 1.5e-16\nCw9 x1 phi 1.5e-16")
+    coupling = next(each for each in found(text) if each.inner == "x1")
+    assert coupling.names == ("Cw1", "Cw9") and coupling.farads == pytest.approx(3e-16)
+    written = memory.moved(text, CELL, coupling)
+    assert "Cw1 phi VSS 1.5e-16\n" in written and "Cw9 VSS phi 1.5e-16\n" in written
+
+
+def test_a_netlist_without_couplings_gives_none():
+    text = re.sub(r"^Cw[1-7] .*\n", "", CASE.read_text(), flags=re.M)
+    assert found(text) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (("Cw5 phi tail 1e-15", "Cw5 phi tail"), "unparsed capacitor"),
+    (("Cw5 phi tail 1e-15", "Cw5 phi tail 1e-15 2"), "unparsed capacitor"),
+    (("Cw5 phi tail 1e-15", "Cw5 phi tail 1e-1x5"), "is not a number"),
+    (("Cw5 phi tail 1e-15", "Cw5 phi tail -1e-15"), "capacitor Cw5 of"),
+    ((r"\bx2\b", "x3"), "no net x2"),
+    ((r"\bphi\b", "fi"), "no net phi"),
+    ((r"\.subckt ovtl_crtl_maj3", ".subckt ovtl_crtl_cg4"), "no subckt ovtl_crtl_maj3"),
+    ((r"\.ends ovtl_crtl_maj3", ""), "no .ends"),
+])
+def test_a_garbled_netlist_fails(change, message):
+    with pytest.raises(bench.BenchError, match=message):
+        found(re.sub(*change, CASE.read_text()))
+
+
+def test_a_continuation_of_nothing_fails():
+    with pytest.raises(Exception, match="continues nothing"):
+        found("+ w=1u\n" + CASE.read_text())
+
+
+# the copy writer
+
+@pytest.mark.parametrize("name, before, after", [
+    ("Cw1", "Cw1 phi x1 2.01e-16", "Cw1 phi VSS 2.01e-16"),
+    ("Cw3", "Cw3 x2 phi 3e-16", "Cw3 VSS phi 3e-16"),
+    ("Cw4", "Cw4 S1 TH 0.5f", "Cw4 VSS TH 0.5f"),
+])
+def test_the_chosen_capacitor_moves_to_vss_and_nothing_else_changes(name, before, after):
+    text = CASE.read_text()
+    coupling = next(each for each in found() if each.names == (name,))
+    written = memory.moved(text, CELL, coupling)
+    changed = [line for line in difflib.ndiff(text.splitlines(), written.splitlines()) if line[:1] in "+-"]
+    assert changed == [f"- {before}", f"+ {after}"]
+    assert written.endswith("\n") and len(written.splitlines()) == len(text.splitlines())
+
+    # the capacitor of the same name in another subckt stays
+    assert ".subckt other A Q VDD VSS\nX0 x1 phi tail VSS" in written and "Cw1 phi x1 5e-16\n" in written
+
+
+@pytest.mark.parametrize("coupling, message", [
+    (memory.Coupling("phi", "x1", ("Cw99",), 3e-16), "no capacitor Cw99"),
+    (memory.Coupling("phi", "x1", ("Cw5",), 1e-15), "does not join phi to x1"),
+    (memory.Coupling("th", "x2", ("Cw3",), 3e-16), "does not join th to x2"),
+])
+def test_a_coupling_named_but_not_found_fails(coupling, message):
+    with pytest.raises(bench.BenchError, match=message):
+        memory.moved(CASE.read_text(), CELL, coupling)
+
+
+def test_a_capacitor_over_two_lines_is_not_moved():
+    text = CASE.read_text().replace("Cw1 phi x1 2.01e-16", "Cw1 phi x1\n+ 2.01e-16")
+    coupling = next(each for each in found(text) if each.names == ("Cw1",))
+    with pytest.raises(bench.BenchError, match="does not join phi to x1 on one line"):
+        memory.moved(text, CELL, coupling)
+
+
+# the memory figure
+
+@pytest.mark.parametrize("after_high, after_low, figure", [
+    (0.0020, -0.0031, 5.1), (-0.0031, 0.0020, 5.1), (0.0020, -0.0029, 4.9), (-0.0029, 0.0020, 4.9)])
+def test_the_memory_is_the_absolute_difference(after_high, after_low, figure):
+    assert memory.memory(after_high, after_low) * 1e3 == pytest.approx(figure)
+
+
+# the bench with ngspice replaced
+
+@pytest.fixture
+def signoff_run(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
+    for key, value in {"NETLIST": CASE, "HEADER": header, "DIR": tmp_path / "run", "VDD": VDD, "TEMP": "125",
+                       "SEED": ""}.items():
+        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+    monkeypatch.setattr("sys.argv", ["memory_maj3"])
+    return tmp_path
+
+
+def stub(monkeypatch, trims=(0.002, -0.0031), wrong=(), fails=None, drops=None):
+    """spice.run that answers each deck with a decided cell and the given trims. wrong names (copy, case) pairs
+    whose second decision comes out the other way; fails names a run whose simulation raises, and drops one
+    whose result goes missing."""
+    decks = {}
+
+    def run(folder, deck, expected, name="deck", minutes=20):
+        decks[folder] = deck
+        where = folder.parent.name
+        if where == fails:
+            raise spice.SpiceError(f"{folder}: ngspice exited with 1")
+        values = {}
+        for result in expected:
+            if name == "memory":
+                label = "after_high" if result.startswith("after_high") else "after_low"
+                level = VDD if label == "after_high" else 0.0
+                values[result] = {"low_prior": level, "high_prior": level, "low_end": 0.0,
+                                  "high_end": VDD}.get(result[len(label) + 1:], trims[label == "after_low"])
+                continue
+            output, rest = result.split("_", 1)
+            case, when = rest.rsplit("_", 1)
+            q = int(case.endswith("after_high")) if when == "first" else int(case.startswith("above"))
+            if when == "second" and (where, case) in wrong:
+                q = 1 - q
+            values[result] = (q if output == "q" else 1 - q) * VDD
+        if where == drops:
+            values.pop(expected[-1])
+        return values
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def figures(out):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", out, re.M)}
+
+
+def test_the_bench_prints_its_figures(signoff_run, monkeypatch, capsys):
+    decks = stub(monkeypatch)
+    assert memory_maj3.main() == 0
+    printed = capsys.readouterr()
+    assert figures(printed.out) == {"memory_mv": 5.1, "trim_after_high_mv": 2.0, "trim_after_low_mv": -3.1,
+                                    "decoupled_copies": 4, "decoupled_correct": 1}
+    assert printed.err == ("memory_maj3: couplings above 0.2 fF moved to VSS, each in a copy of its own: "
+                           "phi to x1, 0.201 fF (Cw1), phi to x2, 0.300 fF (Cw3), th to s1, 0.500 fF (Cw4)\n")
+
+    # each copy moves its own coupling, and the netlist as it is runs as well
+    run = signoff_run / "run"
+    assert (run / "decoupled" / "copy_1" / "netlist.spice").read_text().count("Cw1 phi VSS 2.01e-16\n") == 1
+    assert "Cw3 VSS phi 3e-16" in (run / "decoupled" / "copy_2" / "netlist.spice").read_text()
+    assert "Cw4 VSS TH 0.5f" in (run / "decoupled" / "copy_3" / "netlist.spice").read_text()
+    assert not (run / "decoupled" / "copy_0" / "netlist.spice").exists()
+    assert f".include {CASE}\n" in decks[run / "decoupled" / "copy_0" / "run"]
+
+
+def test_four_instances_share_one_e_with_their_own_inputs(signoff_run, monkeypatch):
+    decks = stub(monkeypatch)
+    memory_maj3.main()
+    deck = decks[signoff_run / "run" / "decoupled" / "copy_1" / "run"]
+    instances = [line for line in deck.splitlines() if line.startswith("x")]
+    assert instances == [f"x{case} a_{case} b_{case} c_{case} e q_{case} qb_{case} vdd 0 ovtl_crtl_maj3"
+                         for case in ("below_after_high", "below_after_low", "above_after_high", "above_after_low")]
+    assert sum(line.startswith("ve e 0 pwl(") for line in deck.splitlines()) == 1
+
+    # E rises at 4 ns and 12 ns, and is judged as it falls
+    assert "meas tran q_above_after_low_second find v(q_above_after_low) at=16n" in deck
+    assert "meas tran qb_below_after_high_first find v(qb_below_after_high) at=8n" in deck
+
+
+@pytest.mark.parametrize("trims, figure", [((0.002, -0.0031), 5.1), ((-0.0031, 0.002), 5.1),
+                                           ((0.002, -0.0029), 4.9), ((-0.0029, 0.002), 4.9)])
+def test_the_printed_memory_is_judged_as_the_spec_row_would(signoff_run, monkeypatch, capsys, trims, figure):
+    stub(monkeypatch, trims)
+    assert memory_maj3.main() == 0
+    printed = figures(capsys.readouterr().out)["memory_mv"]
+    assert printed == pytest.approx(figure)
+    for row in ("maj3_memory", "cg4_memory"):
+        assert (printed <= limit(row)) == (figure < 5)
+
+
+def test_a_wrong_decision_in_one_copy_is_not_correct(signoff_run, monkeypatch, capsys):
+    stub(monkeypatch, wrong={("copy_2", "above_after_low")})
+    assert memory_maj3.main() == 0
+    printed = capsys.readouterr()
+    assert figures(printed.out)["decoupled_correct"] == 0
+    assert printed.err.splitlines()[1:] == ["memory_maj3: phi to x2, 0.300 fF (Cw3) moved to VSS: above after low, "
+                                            "second decision: Q = 0.000 V and QB = 3.000 V where Q = 1 is expected"]
+
+
+def test_a_wrong_decision_on_the_netlist_as_it_is_is_not_correct(signoff_run, monkeypatch, capsys):
+    stub(monkeypatch, wrong={("copy_0", "below_after_high")})
+    assert memory_maj3.main() == 0
+    printed = capsys.readouterr()
+    assert figures(printed.out)["decoupled_correct"] == 0
+    assert printed.err.splitlines()[1].startswith("memory_maj3: the netlist as it is: below after high, second")
+
+
+def test_a_netlist_without_couplings_runs_as_it_is(signoff_run, monkeypatch, capsys):
+    netlist = signoff_run / "cells.spice"
+    netlist.write_text(re.sub(r"^Cw[1-7] .*\n", "", CASE.read_text(), flags=re.M))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    decks = stub(monkeypatch)
+    assert memory_maj3.main() == 0
+    printed = capsys.readouterr()
+    assert figures(printed.out)["decoupled_copies"] == 1 and printed.err.endswith("each in a copy of its own: none\n")
+    assert sorted(folder.parent.name for folder in decks) == ["after_high", "after_low", "copy_0"]
+
+
+@pytest.mark.parametrize("where", ["after_high", "after_low", "copy_0", "copy_3"])
+def test_a_simulation_that_fails_fails_the_bench(signoff_run, monkeypatch, capsys, where):
+    stub(monkeypatch, fails=where)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "ngspice exited with 1" in printed.err
+
+
+@pytest.mark.parametrize("where", ["after_high", "after_low", "copy_0", "copy_3"])
+def test_a_missing_result_fails_the_bench(signoff_run, monkeypatch, capsys, where):
+    stub(monkeypatch, drops=where)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "no result" in printed.err
+
+
+def test_a_failed_measure_in_the_log_fails_the_bench(signoff_run, monkeypatch, capsys):
+    def run(folder, deck, expected, name="deck", minutes=20):
+        return spice.parse("result after_high_low_prior\n", expected)
+
+    monkeypatch.setattr(spice, "run", run)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "measurement after_high_low_prior failed" in printed.err
+
+
+def test_trims_that_the_range_does_not_bracket_fail(signoff_run, monkeypatch, capsys):
+    stub(monkeypatch)
+    original = spice.run
+
+    def run(folder, deck, expected, name="deck", minutes=20):
+        values = original(folder, deck, expected, name, minutes)
+        if "after_low_high_end" in values:
+            values["after_low_high_end"] = 0.0
+        return values
+
+    monkeypatch.setattr(spice, "run", run)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "after_low: a trim of -50 to +50 mV does not bracket the decision" in printed.err
+
+
+def test_a_garbled_netlist_fails_the_bench(signoff_run, monkeypatch, capsys):
+    netlist = signoff_run / "cells.spice"
+    netlist.write_text(CASE.read_text().replace("Cw4 S1 TH 0.5f", "Cw4 S1 TH"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    stub(monkeypatch)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "unparsed capacitor" in printed.err
+
+
+def test_a_mismatch_sample_is_refused(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    stub(monkeypatch)
+    assert memory_maj3.main() == 1
+    assert "nominal netlist, not on mismatch sample 3" in capsys.readouterr().err
+
+
+def test_the_bisection_resolves_0_2_mv_and_simulates_both_ends_first(signoff_run, monkeypatch):
+    decks = stub(monkeypatch)
+    memory_maj3.main()
+    deck = decks[signoff_run / "run" / "after_high" / "run"]
+    assert memory.TRIM * 2 / 2 ** memory.STEPS < 0.2e-3
+    assert re.findall(r"^alter vtrim dc = (\S+)$", deck, re.M)[:2] == ["-0.05", "0.05"]
+    assert f"repeat {memory.STEPS}" in deck and "alter vkick_level dc = 0.5" in deck
+
+
+def test_cg4_takes_the_cycle_of_its_function_bench(monkeypatch):
+    monkeypatch.setattr(memory, "main", lambda cell, name, phases: (cell, name, phases))
+    cell, name, phases = memory_cg4.main()
+    assert (cell, name, phases.low_ns) == ("ovtl_crtl_cg4", "memory_cg4", 1.5)
