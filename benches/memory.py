@@ -1,5 +1,6 @@
 import argparse
 import copy
+import dataclasses
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,15 +20,15 @@ RAIL_NET = "VSS"
 LEAST_F = 0.2e-15
 TOLERANCE = 1e-9
 
-# A range of -50 to +50 mV in 9 steps leaves a bracket of 0.195 mV around each trim. Each step is a transient of
-# two cycles, so the range is kept to what the cells need: MAJ3's trims reach +40 mV at tt.
-TRIM = 0.05
-STEPS = 9
+# Each step of the trim's bisection is a transient of two cycles, so a cell's span of trims takes only the steps that
+# bring the bracket within this.
+RESOLUTION = 0.2e-3
 
 # ngspice jobs at once, as in the function bench
 JOBS = 2
 
-LABELS = {"after_high": offset.KICK, "after_low": -offset.KICK}
+# the input level of the first cycle, which sets the previous Q
+FIRST = {"after_high": 1, "after_low": 0}
 
 
 @dataclass(frozen=True)
@@ -143,13 +144,28 @@ def simulated(folder, deck, expected, name):
     return values
 
 
-def trim_run(setting, cycles, timings, phases, label):
-    """One bisection of the transient trim after the first cycle's kick sets Q, in its own folder."""
+def steps(span):
+    """Bisection steps that bring the span within RESOLUTION."""
+    low, high = span
+    if not high > low:
+        raise bench.BenchError(f"the span of trims {low * 1e3:g} to {high * 1e3:g} mV is empty")
+    return max(1, math.ceil(math.log2((high - low) / RESOLUTION)))
+
+
+def trim_run(setting, cycles, timings, phases, span, label):
+    """One bisection of the trim on phi's gates, in its own folder, at which the worst case below t flips after a
+    first cycle of all inputs high or all low.
+
+    The trim is a source in series between phi and the gates of its half of the pair, so phi keeps their load and
+    what the last cycle left on phi, t and the sense amplifier all reach the decision. The kick is not used."""
     own = copy.copy(setting)
     own.folder = setting.folder / label
-    control, expected = offset.bisection(own, timings, label, LABELS[label], TRIM, STEPS)
-    lines = offset.circuit(own, cycles, timings, phases) + [".control", *control, ".endc", ".end"]
-    return simulated(own.folder / "run", "\n".join(lines) + "\n", expected, "memory")
+    bit = FIRST[label]
+    first = dataclasses.replace(cycles[0], vector=dict.fromkeys(cycles[0].vector, bit), q=bit)
+    control, expected = offset.bisection(own, timings, label, 0.0, span, steps(span))
+    lines = offset.circuit(own, [first, *cycles[1:]], timings, phases, reference=setting.parameters["phi_net"])
+    return simulated(own.folder / "run", "\n".join(lines + [".control", *control, ".endc", ".end"]) + "\n",
+                     expected, "memory")
 
 
 def cases(below, above):
@@ -217,7 +233,7 @@ def decoupled_run(setting, judged, phases, index, coupling):
     return faults(simulated(folder / "run", deck, expected, "decoupled"), judged, setting.vdd)
 
 
-def measure(setting, phases):
+def measure(setting, phases, span):
     """The two trims and the faults of each copy, all runs in one pool."""
     if setting.seed is not None:
         raise bench.BenchError(f"the memory is measured on the nominal netlist, not on mismatch sample {setting.seed}")
@@ -227,7 +243,7 @@ def measure(setting, phases):
     found = couplings(setting.netlist.read_text(), setting.cell, parameters["phi_net"], parameters["threshold_net"])
     copies = [None, *found]
 
-    tasks = [lambda label=label: trim_run(setting, cycles, timings, phases, label) for label in LABELS]
+    tasks = [lambda label=label: trim_run(setting, cycles, timings, phases, span, label) for label in FIRST]
     tasks += [lambda index=index, coupling=coupling: decoupled_run(setting, judged, phases, index, coupling)
               for index, coupling in enumerate(copies)]
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
@@ -240,18 +256,18 @@ def measure(setting, phases):
             raise
 
     values = results[0] | results[1]
-    offset.trimmed(setting, values, TRIM)
+    offset.trimmed(setting, values, span)
     return values, list(zip(copies, results[2:]))
 
 
-def main(cell, name, phases=bench.PHASES):
+def main(cell, name, phases, span):
     parser = argparse.ArgumentParser(description=f"memory of the previous decision of {cell}, and its decisions "
                                                  "with each coupling of phi or t to the sense amplifier moved to VSS")
     parser.add_argument("--corner", help="corner when run outside signoff")
     arguments = parser.parse_args()
     try:
         setting = bench.Setting(cell, name, arguments.corner)
-        values, copies = measure(setting, phases)
+        values, copies = measure(setting, phases, span)
     except bench.FAILURES as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

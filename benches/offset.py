@@ -41,12 +41,13 @@ def nets(setting, added):
     return table | {port: port.lower() for port in added}
 
 
-def circuit(setting, cycles, timings, phases=bench.PHASES):
+def circuit(setting, cycles, timings, phases=bench.PHASES, reference=None):
     """The deck up to its control block.
 
     The pair's gates are cut from phi and t in a copy of the netlist written to the run folder (benches.crtl.probed),
     and tied back through resistors. One run then measures the cell as drawn, and after alter the same mismatch
-    sample with the gates driven by the sweep or by the trim."""
+    sample with the gates driven by the sweep or by the trim. The trim drives phi's gates from t, or from the
+    reference net given."""
     parameters = setting.parameters
     text, added = bench.probed(setting.netlist.read_text(), setting.cell, parameters["phi_net"], parameters["threshold_net"])
     path = setting.folder / f"{setting.cell}_probed.spice"
@@ -72,10 +73,11 @@ def circuit(setting, cycles, timings, phases=bench.PHASES):
               f"rswept swept phi_gate {drawn('rswept')}", f"rcommon common th_gate {drawn('rcommon')}",
               "vs1 vdd s1_held 0", f"rs1 s1_held s1 {drawn('rs1')}", "vs2 vdd s2_held 0", f"rs2 s2_held s2 {drawn('rs2')}"]
 
-    # the trim: phi's gates at t + kick + trim, the kick setting Q before the cycle that decides on the trim
+    # the trim: phi's gates at t (or the reference) + kick + trim, the kick setting Q before the cycle that decides
     kick_end = timings[0].fall + phases.switch_ns
+    base = table[reference] if reference else threshold_node
     lines += [f"vkick_shape kick_shape 0 pwl(0 1 {kick_end:.6g}n 1 {kick_end + bench.EDGE_NS:.6g}n 0)",
-              "vkick_level kick_level 0 0", f"bkick kicked {threshold_node} v=v(kick_shape)*v(kick_level)",
+              "vkick_level kick_level 0 0", f"bkick kicked {base} v=v(kick_shape)*v(kick_level)",
               "vtrim trimmed kicked 0", f"rtrim trimmed phi_gate {drawn('rtrim')}"]
     return lines
 
@@ -125,9 +127,9 @@ def sweep(setting):
     return lines, ["common", "common_swept", "offset"]
 
 
-def bisection(setting, timings, label, kick, trim=TRIM, steps=STEPS):
+def bisection(setting, timings, label, kick, span=(-TRIM, TRIM), steps=STEPS):
     """Control lines that bisect the trim at which the second cycle's decision flips, after a first cycle that the
-    kick decides, over -trim to +trim in V. Both ends of the range are simulated first."""
+    kick decides, over the span of trims in V. Both ends of the span are simulated first."""
     prior, decided = timings[1].rise, timings[1].fall
     middle = setting.vdd / 2
 
@@ -136,10 +138,10 @@ def bisection(setting, timings, label, kick, trim=TRIM, steps=STEPS):
                 f"meas tran prior find v(q) at={prior:.6g}n", f"meas tran decided find v(q) at={decided:.6g}n"]
 
     lines = ["alter vhold dc = 0", *mode("trim"), f"alter vkick_level dc = {kick:g}"]
-    for end, level in (("low", -trim), ("high", trim)):
+    for end, level in zip(("low", "high"), span):
         lines += run(f"{level:g}")
         lines += [f"echo result {label}_{end}_prior $&prior", f"echo result {label}_{end}_end $&decided", "destroy all"]
-    lines += ["setplot const", f"let low = {-trim:g}", f"let high = {trim:g}", f"repeat {steps}",
+    lines += ["setplot const", f"let low = {span[0]:g}", f"let high = {span[1]:g}", f"repeat {steps}",
               "setplot const", "let middle = (low + high) / 2", *run("$&middle"), "set decision = $&decided",
               "setplot const", f"if $decision > {middle:g}", "let high = middle", "else", "let low = middle", "end",
               "destroy all", "end",
@@ -187,16 +189,17 @@ def mismatch_on(setting):
         raise bench.BenchError(f"{setting.header_path}: sample {setting.seed}, but no hv MOS mismatch section is loaded")
 
 
-def trimmed(setting, values, trim=TRIM):
+def trimmed(setting, values, span=(-TRIM, TRIM)):
     """The trim at which the decision flips, the mean of the two earlier results, after checking the brackets."""
     high, low = (1 - bench.RAIL) * setting.vdd, bench.RAIL * setting.vdd
     for label, was_high in (("after_high", True), ("after_low", False)):
         for end in ("low", "high"):
             before = values[f"{label}_{end}_prior"]
             if not (before > high if was_high else before < low):
-                raise bench.BenchError(f"{label}: the kick left Q at {before:.3f} V before the trimmed cycle")
+                raise bench.BenchError(f"{label}: the first cycle left Q at {before:.3f} V before the trimmed cycle")
         if not (values[f"{label}_low_end"] < low and values[f"{label}_high_end"] > high):
-            raise bench.BenchError(f"{label}: a trim of -{trim * 1e3:g} to +{trim * 1e3:g} mV does not bracket the decision")
+            raise bench.BenchError(f"{label}: a trim of {span[0] * 1e3:+g} to {span[1] * 1e3:+g} mV does not bracket "
+                                   "the decision")
     return (values["after_high"] + values["after_low"]) / 2
 
 

@@ -141,7 +141,7 @@ def signoff_run(tmp_path, monkeypatch):
     return tmp_path
 
 
-def stub(monkeypatch, trims=(0.002, -0.0031), wrong=(), fails=None, drops=None):
+def stub(monkeypatch, trims=(0.3051, 0.3), wrong=(), fails=None, drops=None):
     """spice.run that answers each deck with a decided cell and the given trims. wrong names (copy, case) pairs
     whose second decision comes out the other way; fails names a run whose simulation raises, and drops one
     whose result goes missing."""
@@ -182,7 +182,7 @@ def test_the_bench_prints_its_figures(signoff_run, monkeypatch, capsys):
     decks = stub(monkeypatch)
     assert memory_maj3.main() == 0
     printed = capsys.readouterr()
-    assert figures(printed.out) == {"memory_mv": 5.1, "trim_after_high_mv": 2.0, "trim_after_low_mv": -3.1,
+    assert figures(printed.out) == {"memory_mv": 5.1, "trim_after_high_mv": 305.1, "trim_after_low_mv": 300.0,
                                     "decoupled_copies": 4, "decoupled_correct": 1}
     assert printed.err == ("memory_maj3: couplings above 0.2 fF moved to VSS, each in a copy of its own: "
                            "phi to x1, 0.201 fF (Cw1), phi to x2, 0.300 fF (Cw3), th to s1, 0.500 fF (Cw4)\n")
@@ -210,8 +210,8 @@ def test_four_instances_share_one_e_with_their_own_inputs(signoff_run, monkeypat
     assert "meas tran qb_below_after_high_first find v(qb_below_after_high) at=8n" in deck
 
 
-@pytest.mark.parametrize("trims, figure", [((0.002, -0.0031), 5.1), ((-0.0031, 0.002), 5.1),
-                                           ((0.002, -0.0029), 4.9), ((-0.0029, 0.002), 4.9)])
+@pytest.mark.parametrize("trims, figure", [((0.3051, 0.3), 5.1), ((0.3, 0.3051), 5.1),
+                                           ((0.3049, 0.3), 4.9), ((0.3, 0.3049), 4.9)])
 def test_the_printed_memory_is_judged_as_the_spec_row_would(signoff_run, monkeypatch, capsys, trims, figure):
     stub(monkeypatch, trims)
     assert memory_maj3.main() == 0
@@ -288,7 +288,7 @@ def test_trims_that_the_range_does_not_bracket_fail(signoff_run, monkeypatch, ca
     monkeypatch.setattr(spice, "run", run)
     assert memory_maj3.main() == 1
     printed = capsys.readouterr()
-    assert printed.out == "" and "after_low: a trim of -50 to +50 mV does not bracket the decision" in printed.err
+    assert printed.out == "" and "after_low: a trim of +200 to +400 mV does not bracket the decision" in printed.err
 
 
 def test_a_garbled_netlist_fails_the_bench(signoff_run, monkeypatch, capsys):
@@ -308,16 +308,34 @@ def test_a_mismatch_sample_is_refused(signoff_run, monkeypatch, capsys):
     assert "nominal netlist, not on mismatch sample 3" in capsys.readouterr().err
 
 
-def test_the_bisection_resolves_0_2_mv_and_simulates_both_ends_first(signoff_run, monkeypatch):
+@pytest.mark.parametrize("span, count", [((0.0, 0.2), 10), ((0.2, 0.4), 10), ((0.0, 0.1), 9), ((0.0, 0.205), 11)])
+def test_the_bisection_takes_the_steps_that_resolve_0_2_mv(span, count):
+    assert memory.steps(span) == count
+    assert (span[1] - span[0]) / 2 ** count <= memory.RESOLUTION < (span[1] - span[0]) / 2 ** (count - 1)
+
+
+@pytest.mark.parametrize("span", [(0.2, 0.2), (0.4, 0.2)])
+def test_an_empty_span_fails(span):
+    with pytest.raises(bench.BenchError, match="is empty"):
+        memory.steps(span)
+
+
+@pytest.mark.parametrize("label, level", [("after_high", "3"), ("after_low", "0")])
+def test_the_trim_is_in_series_with_phi_after_a_first_cycle_of_all_inputs_high_or_low(signoff_run, monkeypatch,
+                                                                                     label, level):
     decks = stub(monkeypatch)
     memory_maj3.main()
-    deck = decks[signoff_run / "run" / "after_high" / "run"]
-    assert memory.TRIM * 2 / 2 ** memory.STEPS < 0.2e-3
-    assert re.findall(r"^alter vtrim dc = (\S+)$", deck, re.M)[:2] == ["-0.05", "0.05"]
-    assert f"repeat {memory.STEPS}" in deck and "alter vkick_level dc = 0.5" in deck
+    deck = decks[signoff_run / "run" / label / "run"]
+    assert re.findall(r"^alter vtrim dc = (\S+)$", deck, re.M)[:2] == ["0.2", "0.4"]
+    assert "repeat 10" in deck and "alter vkick_level dc = 0" in deck
+    assert "bkick kicked phi v=" in deck and "bkick kicked th " not in deck
+    starts = [line for line in deck.splitlines() if re.match(r"v[abc] [abc] 0 pwl\(0n ", line)]
+    assert len(starts) == 3 and all(re.match(rf"v[abc] [abc] 0 pwl\(0n {level}[ )]", line) for line in starts)
 
 
 def test_cg4_takes_the_cycle_of_its_function_bench(monkeypatch):
-    monkeypatch.setattr(memory, "main", lambda cell, name, phases: (cell, name, phases))
-    cell, name, phases = memory_cg4.main()
-    assert (cell, name, phases.low_ns) == ("ovtl_crtl_cg4", "memory_cg4", 1.5)
+    monkeypatch.setattr(memory, "main", lambda cell, name, phases, span: (cell, name, phases, span))
+    cell, name, phases, span = memory_cg4.main()
+    assert (cell, name, phases.low_ns, span) == ("ovtl_crtl_cg4", "memory_cg4", 1.5, (0.0, 0.2))
+    cell, name, phases, span = memory_maj3.main()
+    assert (cell, name, phases.low_ns, span) == ("ovtl_crtl_maj3", "memory_maj3", 4.0, (0.2, 0.4))
