@@ -554,6 +554,125 @@ run, against the transient trim. The sweep gave -16.9 mV and the trim moved
 by -17.0 mV with mismatch, and the nominal cell decides at a trim of
 -1.9 mV, with 1.7 mV between a previous result of 1 and of 0.
 
+Memory and decoupling
+---------------------
+
+The benches ``memory_maj3`` and ``memory_cg4``, both in
+``benches/memory.py``, hold the rows ``maj3_memory``, ``cg4_memory``,
+``maj3_decoupled`` and ``cg4_decoupled`` at tt and ss on the nominal
+netlist. Each bench runs at most two ngspice jobs at once and exits with an
+error, printing no figures, on an ngspice error, a failed or missing
+measurement, a garbled capacitor line or a netlist without phi, t, X1, X2,
+S1 or S2.
+
+The memory is found with the trim bisection of the offset bench. The gates
+of phi's half of the input pair are cut from phi and driven from it through
+a source in series that carries the trim, so phi keeps the load of those
+gates and whatever the last cycle left on phi, t and the sense amplifier
+reaches the decision. A first cycle of all inputs high or all inputs low,
+from a DC start with E low, sets the previous Q. The worst case below t
+follows after the cell's shortest E low, 1.5 ns for CG4 (the cycle of
+``function_cg4``) and 4 ns for MAJ3. The bisection simulates both ends of
+the cell's span of trims first, and stops with an error unless they bracket
+the decision. Each trim holds the worst case's distance below t as well as
+the offset, and the distance cancels in ``memory_mv``, the absolute
+difference of the two trims.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 20 30
+
+   * - Cell
+     - Span of trims
+     - Steps
+     - Final bracket
+   * - MAJ3
+     - +200 to +400 mV
+     - 10
+     - 0.195 mV
+   * - CG4
+     - 0 to +200 mV
+     - 10
+     - 0.195 mV
+
+The offset bench's own trim drives phi's gates from t and sets the previous
+Q by a kick of 0.5 V on them. Both gates then follow t, and a residue left on
+phi by its reset cannot reach the decision. That form, at commit 2670fce,
+gave a memory of 2.7 mV at tt and 9.6 mV at ss for CG4, and 8.0 and 6.4 mV
+for MAJ3.
+
+The decoupled case reads every capacitor of the cell's subcircuit and takes
+each coupling of more than 0.2 fF between phi or t and X1, X2, S1 or S2,
+capacitors on the same two nets counting as one. Each coupling gets a copy
+of the netlist in which its X or S terminal is moved to VSS, and the
+netlist as it is runs as well. A run holds four instances of the cell on one
+E, each with its own inputs: all inputs high or all low in the first cycle,
+then one of the two worst-case patterns. Q and QB must lie within 10% of the
+supply of their rails at the end of both E highs. ``decoupled_copies``
+counts the runs, the netlist as it is included, and the bench lists each
+failing case on its standard error.
+
+``python -m benches.memory_CELL --corner CORNER`` at commit 8c220bb, on the
+layout of commit 5ef0038, gave these figures. The CPU time is the user and
+system time of the command on the shared eight-core machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 14 14 10 12 12
+
+   * - Cell
+     - Corner
+     - memory_mv
+     - Trim after Q = 1
+     - Trim after Q = 0
+     - Copies
+     - Decoupled
+     - CPU time
+   * - MAJ3
+     - tt
+     - 0.976
+     - 316.895 mV
+     - 317.871 mV
+     - 4
+     - 1
+     - 58 s
+   * - MAJ3
+     - ss
+     - 0.391
+     - 295.605 mV
+     - 295.996 mV
+     - 4
+     - 1
+     - 58 s
+   * - CG4
+     - tt
+     - 24.414
+     - 52.637 mV
+     - 77.051 mV
+     - 7
+     - 0
+     - 191 s
+   * - CG4
+     - ss
+     - 7.031
+     - 60.059 mV
+     - 67.090 mV
+     - 7
+     - 0
+     - 176 s
+
+MAJ3 couples phi to X1 by 0.420 fF, and t to X1 and X2 by 0.225 and
+0.881 fF. CG4 couples phi to X1 and X2 by 0.313 and 1.057 fF, and t to S1,
+S2, X1 and X2 by 1.608, 0.247, 0.202 and 0.274 fF. CG4 misses both rows at
+both corners. Its one failing decoupled case, at tt and at ss, is the copy
+with phi's 1.057 fF to X2 moved to VSS, in which the worst case above t
+after a first cycle with Q low leaves Q at VSS. Timed from the files of
+the run folders, CG4's seven decoupled runs took 117 s at tt and 116 s at
+ss, and its two bisections 77 s and 58 s. ``signoff sim
+signoff/ovtl_hv.toml memory_cg4 --corner ss`` and ``signoff sim
+signoff/ovtl_hv.toml memory_maj3 --corner tt`` at the same commit printed
+the same figures, and judged CG4's two rows missed and MAJ3's met.
+
 Verification
 ------------
 
@@ -574,6 +693,11 @@ Verification
    * - mismatch at ss
      - benches ``offset_maj3`` and ``offset_cg4``, specification rows
        ``maj3_yield``, ``cg4_yield`` and ``cg4_offset``
+   * - memory of the previous decision, and couplings of phi and t to the
+       sense amplifier moved to VSS
+     - benches ``memory_maj3`` and ``memory_cg4``, specification rows
+       ``maj3_memory``, ``cg4_memory``, ``maj3_decoupled`` and
+       ``cg4_decoupled``, at tt and ss
    * - threshold plate skew of 50 ps either way
      - bench ``skew_cg4``, the project's specification row ``cg4_skew`` at ss
    * - sense delay
