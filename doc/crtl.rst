@@ -243,17 +243,22 @@ Sense delay
 -----------
 
 The sense enable must follow the plates, so that the pair does not integrate
-their rise, and should follow them by no more than a margin. The bench
-``benches/settle.py`` drives every input high and times, on the extracted
+their rise, and should follow them by no more than a margin. The benches
+``settle_maj3`` and ``settle_cg4`` of ``signoff run``, whose shared code is
+``benches/settle.py``, drive every input high and time, on the extracted
 netlist, E to SE and each plate from E to the point where its remaining step
-moves phi or t by less than 5% of delta/2. The plates are timed on a second
-copy of the cell on the same E, whose sense enable driver has its gates cut
-onto a source of their own, so that its sense amplifier fires in the first
-cycle but not in the measured one. A pair that fires before a plate has
-settled moves phi and t, and that kick would reach the plates through the
-capacitors and count as their settling. ``python -m benches.settle --cell
-ovtl_crtl_maj3 --corner ss`` and ``--corner tt`` gave these figures of MAJ3
-at commit 4b46a86.
+moves phi or t by less than 5% of delta/2. Their figure
+``sense_after_plates_ps``, SE less the slowest plate, is held to at least 0 ps
+at ss by the locked rows ``maj3_settle`` and ``cg4_settle``. The plates are
+timed on a second copy of the cell on the same E, whose sense enable driver
+has its gates cut onto a source of their own, so that its sense amplifier
+fires in the first cycle but not in the measured one. A pair that fires
+before a plate has settled moves phi and t, and that kick would reach the
+plates through the capacitors and count as their settling. ``python -m
+benches.settle_maj3 --corner ss`` and ``--corner tt`` gave these figures of
+MAJ3 at commit 14d7ab1. They equal, to the table's rounding, the figures that
+the earlier command ``python -m benches.settle --cell ovtl_crtl_maj3`` gave at
+commit 4b46a86.
 
 .. list-table::
    :header-rows: 1
@@ -289,11 +294,12 @@ four stages are kept. The figures of commit 2f80b67, which timed the plates
 of the cell whose sense amplifier fires, were up to 8 ps shorter, because SE
 lifted phi and the plates with it as it rose.
 
-For CG4 the same command with ``--cell ovtl_crtl_cg4`` gave these figures at
-commit 87b2c88, whose CG4 is that of commit 65080e4. The allowance of a plate
-is 5% of delta/2 over the share of the plate in phi or t, so the weight-8
-plates may miss their level by 9.4 mV and the threshold plate, which carries
-15.5 of the 30 units, by 4.8 mV.
+For CG4, ``python -m benches.settle_cg4`` gave these figures at commit
+14d7ab1, equal to the table's rounding to those of commit 87b2c88, whose CG4
+is that of commit 65080e4. The allowance of a plate is 5% of delta/2 over the
+share of the plate in phi or t, so the weight-8 plates may miss their level by
+9.4 mV and the threshold plate, which carries 15.5 of the 30 units, by
+4.8 mV.
 
 .. list-table::
    :header-rows: 1
@@ -343,8 +349,65 @@ after E, not at the end of E high, because with the sense enable held low
 phi and t drift by a few mV for nanoseconds, as the pair charges its
 floating tail. The bench fails when the threshold plate and t, or the two
 readings of SE, lie more than 10% apart. At ss the threshold plate and t lie
-4.7% apart. The test ``tests/test_settle.py`` holds the shares of delta/2 by
-hand and the limits of both comparisons.
+4.7% apart.
+
+A second ngspice run checks the plate times against another simulation. It
+drives the held copy alone, with all inputs low in the first cycle and the
+worst-case pattern above t of ``benches.crtl.patterns`` in the second, and
+times phi from E to the point where it lies within 5% of delta/2 of its level
+1.5 ns after E. The share is taken of that pattern's step of phi, 1/120 of it
+for MAJ3's A, C and bias plate and 1/640 for CG4's sum of 16 on A2, B2 and
+B3. The bench fails when this time and the slowest plate's lie more than 25%
+apart, which refuses a plate time that is off by a factor of 2 or read from
+the wrong edge. A bound of 10% would fail MAJ3, whose phi adds the remaining
+steps of three plates of weight 1 and comes after its slowest plate, which is
+not among them. The runs of commit 14d7ab1 that gave the tables above gave
+these times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 25 25 20
+
+   * - Cell
+     - Corner
+     - Slowest plate
+     - phi on the pattern
+     - Apart
+   * - MAJ3
+     - ss
+     - 301.2 ps (PB)
+     - 361.6 ps
+     - +20.1%
+   * - MAJ3
+     - tt
+     - 194.4 ps (PB)
+     - 227.7 ps
+     - +17.1%
+   * - CG4
+     - ss
+     - 427.8 ps (PT)
+     - 428.5 ps
+     - +0.2%
+   * - CG4
+     - tt
+     - 276.0 ps (PT)
+     - 275.9 ps
+     - 0.0%
+
+The planted fault ``sense_stages`` cuts CG4's ``sense_stages`` from 4 to 2,
+the fault of row P4 of the design review. Its build copies the faulted CDL
+over the committed one, as that fault changed both views. Against the
+committed CDL the extracted netlist loses its inner net names, and the bench
+stops without a figure, which ``signoff`` does not count as a catch. On a
+copy of commit 14d7ab1 with the patch applied and the CDL copied, ``make
+views extract`` and ``python -m benches.settle_cg4 --corner ss`` gave SE at
+300.3 ps and the threshold plate, still the slowest, at 430.0 ps, so
+``sense_after_plates_ps`` is -129.7 ps and row ``cg4_settle`` fails. phi on
+the pattern came at 430.1 ps there.
+
+The test ``tests/test_settle.py`` holds the shares of delta/2 by hand, the
+limits of all three comparisons, and the fault patch against the parameter
+file.
 
 Layout
 ------
@@ -577,7 +640,9 @@ Verification
    * - threshold plate skew of 50 ps either way
      - bench ``skew_cg4``, the project's specification row ``cg4_skew`` at ss
    * - sense delay
-     - ``benches/settle.py``, which ``signoff run`` does not run, figures above
+     - benches ``settle_maj3`` and ``settle_cg4``, specification rows
+       ``maj3_settle`` and ``cg4_settle`` at ss, with phi timed again on the
+       worst-case pattern above t in a second run
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison
@@ -585,7 +650,8 @@ Verification
    * - planted faults
      - ``reset_contact`` and ``missing_unit`` (lvs), ``worst_case_largest``
        (the worst-case unit test), ``swapped_weight_lvs`` and
-       ``swapped_weight_bench`` (lvs and row ``cg4_function``)
+       ``swapped_weight_bench`` (lvs and row ``cg4_function``),
+       ``sense_stages`` (row ``cg4_settle``)
 
 The logic check of ``signoff run`` drives each extracted CRTL cell against
 its Verilog model, and both pass at commit 65080e4. The Liberty of the CRTL
