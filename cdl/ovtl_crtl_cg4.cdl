@@ -55,16 +55,16 @@ MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
 MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
 MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=16u l=0.45u ng=16
 MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=25.6u l=0.4u ng=16
-MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=0.8u l=0.45u ng=1
-MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.3u l=0.4u ng=1
-MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=0.8u l=0.45u ng=1
-MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.3u l=0.4u ng=1
-MNSEA SE ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
-MNSEB SE EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
-MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=2.6u l=0.4u ng=2
-MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=2.6u l=0.4u ng=2
+MNEB EB E VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPEB EB E VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNSEA SE ED2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=4
+MNSEB SE EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=4
+MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=5.2u l=0.4u ng=4
+MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=5.2u l=0.4u ng=4
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1

@@ -43,10 +43,10 @@ MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
 MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
-MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
-MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
-MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPS2 S2 S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNS1 S1 S2 X1 VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
+MNS2 S2 S1 X2 VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
 MNPHI X1 PHI TAIL VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
 MNTH X2 TH TAIL VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
 MNTAIL TAIL SE VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=1
@@ -59,9 +59,9 @@ MNS1B S1B S1 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPS1B S1B S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNS2B S2B S2 VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPS2B S2B S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPQ Q S1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MPQ Q S1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNQ Q S2B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPQB QB S2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MPQB QB S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNQB QB S1B VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MNKQ Q QB VSS VSS sg13_hv_nmos m=1 w=0.3u l=0.45u ng=1
 MPKQ Q QB VDD VDD sg13_hv_pmos m=1 w=0.3u l=0.4u ng=1

@@ -62,6 +62,19 @@ def width(parameters, key):
     return round(value * 1000)
 
 
+def enable_fingers(parameters):
+    """Fingers of the inverter from E to EB, whose widths are per finger."""
+    return cells.count(parameters, "enable_fingers") if "enable_fingers" in parameters else 1
+
+
+def sense_fingers(parameters):
+    """Fingers of each input of the sense enable's NOR, an even number, 2 unless the cell gives more."""
+    value = cells.count(parameters, "sense_fingers") if "sense_fingers" in parameters else 2
+    if value % 2:
+        raise ValueError(f"{parameters['name']}: the sense enable's NOR needs an even number of fingers, not {value}")
+    return value
+
+
 def reset_fingers(parameters):
     return cells.count(parameters, "reset_fingers") if "reset_fingers" in parameters else 1
 
@@ -131,14 +144,14 @@ def nand(name, output, first, second, nmos, pmos, fingers=1):
     ]
 
 
-def nor(name, output, early, late, nmos, pmos):
-    """Two fingers of each device, widths in total. The pMOS of the late input sits next to the output, so the
+def nor(name, output, early, late, nmos, pmos, fingers):
+    """Widths in total over the fingers of each device. The pMOS of the late input sits next to the output, so the
     inner node is charged before it turns on."""
     return [
-        Transistor(f"MN{name}A", output, late, "VSS", NMOS, nmos, 2),
-        Transistor(f"MN{name}B", output, early, "VSS", NMOS, nmos, 2),
-        Transistor(f"MP{name}A", output, late, f"{name}_X", PMOS, pmos, 2),
-        Transistor(f"MP{name}B", f"{name}_X", early, "VDD", PMOS, pmos, 2),
+        Transistor(f"MN{name}A", output, late, "VSS", NMOS, nmos, fingers),
+        Transistor(f"MN{name}B", output, early, "VSS", NMOS, nmos, fingers),
+        Transistor(f"MP{name}A", output, late, f"{name}_X", PMOS, pmos, fingers),
+        Transistor(f"MP{name}B", f"{name}_X", early, "VDD", PMOS, pmos, fingers),
     ]
 
 
@@ -159,7 +172,8 @@ def enable_chain(parameters):
     The last stage is a NOR with EB, so that SE rises as many stages after E as the chain is long but falls two
     stages after E, which gives the precharge and the tail all of E low."""
     enable = parameters["enable"]
-    devices = inverter("EB", "EB", enable, width(parameters, "enable_nmos"), width(parameters, "enable_pmos"))
+    devices = inverter("EB", "EB", enable, width(parameters, "enable_nmos"), width(parameters, "enable_pmos"),
+                       enable_fingers(parameters))
     previous = "EB"
     stages = sense_stages(parameters)
     for stage in range(1, stages - 1):
@@ -169,7 +183,7 @@ def enable_chain(parameters):
     sense = width(parameters, "sense_nmos"), width(parameters, "sense_pmos")
     if previous == "EB":
         return devices + inverter("SE", "SE", previous, *sense)
-    return devices + nor("SE", "SE", "EB", previous, *sense)
+    return devices + nor("SE", "SE", "EB", previous, *sense, sense_fingers(parameters))
 
 
 def sense_amplifier(parameters, phi, threshold_node):

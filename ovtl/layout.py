@@ -359,12 +359,15 @@ def empty_band(gates):
     return Band([None] * (gates + 1), [None] * gates)
 
 
-def nor_block(output, early, late, nmos, pmos):
-    """The NOR of ovtl.crtl.nor in two fingers mirrored about the output, the series pMOS of the late input next
-    to it."""
-    gates = [early, late, late, early]
-    return Block(f"nor {output}", Band([output, "VSS", output, "VSS", output], [Gate(net, nmos // 2) for net in gates]),
-                 Band(["VDD", f"{output}_X", output, f"{output}_X", "VDD"], [Gate(net, pmos // 2) for net in gates]))
+def nor_block(output, early, late, nmos, pmos, fingers):
+    """The NOR of ovtl.crtl.nor, its fingers mirrored in pairs about the output, the series pMOS of the late input
+    next to it."""
+    repeats = fingers // 2
+    gates = [early, late, late, early] * repeats
+    return Block(f"nor {output}",
+                 Band([output, "VSS"] * 2 * repeats + [output], [Gate(net, nmos // fingers) for net in gates]),
+                 Band(["VDD", f"{output}_X", output, f"{output}_X"] * repeats + ["VDD"],
+                      [Gate(net, pmos // fingers) for net in gates]))
 
 
 def inverter_pairs(stages):
@@ -434,19 +437,19 @@ def crtl_blocks(parameters, table):
 
     # enable chain, with E on the first stage and the sense enable's NOR last
     enable = parameters["enable"]
-    stages = [(enable, "EB", width("enable_nmos"), width("enable_pmos"))]
-    previous = "EB"
+    fingers = crtl.enable_fingers(parameters)
+    blocks.append(Block("inverter EB", Band(chain("EB", "VSS", fingers), [Gate(enable, width("enable_nmos"))] * fingers),
+                        Band(chain("EB", "VDD", fingers), [Gate(enable, width("enable_pmos"))] * fingers), enable))
+    stages, previous = [], "EB"
     for stage in range(1, crtl.sense_stages(parameters) - 1):
         stages.append((previous, f"ED{stage}", width("delay_nmos"), width("delay_pmos")))
         previous = f"ED{stage}"
     sense = width("sense_nmos"), width("sense_pmos")
     if previous == "EB":
         stages.append((previous, "SE", *sense))
-    enable_blocks = inverter_pairs(stages)
-    enable_blocks[0].pin = enable
-    blocks += enable_blocks
+    blocks += inverter_pairs(stages)
     if previous != "EB":
-        blocks.append(nor_block("SE", "EB", previous, *sense))
+        blocks.append(nor_block("SE", "EB", previous, *sense, crtl.sense_fingers(parameters)))
 
     # resets of phi and t beside the input pair
     fingers = crtl.reset_fingers(parameters)
