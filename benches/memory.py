@@ -68,14 +68,10 @@ def body(lines, cell):
     raise bench.BenchError(f"subckt {cell} has no .ends")
 
 
-def couplings(text, cell, phi, threshold_node, least=LEAST_F):
-    """Every coupling of more than least F between phi or t and an inner net, in the order of the netlist.
-
-    Capacitors that join the same two nets add up to one coupling. Net names are compared in lower case, as Magic
-    lowers inner nets, and phi, t and every inner net must be in the subcircuit."""
-    floating = {phi.lower(), threshold_node.lower()}
-    inner = {net.lower() for net in INNER}
-    found, nets = {}, set()
+def capacitors(text, cell):
+    """The capacitors of the cell's subcircuit as (name, net, net, F), nets in lower case as Magic lowers inner
+    nets, and the set of every net that the subcircuit names."""
+    found, nets = [], set()
     for place, line in body(worstcase.joined(text), cell):
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -92,18 +88,51 @@ def couplings(text, cell, phi, threshold_node, least=LEAST_F):
             raise bench.BenchError(f"line {place}: {error} in '{line.strip()}'") from None
         if not (math.isfinite(value) and value >= 0):
             raise bench.BenchError(f"line {place}: capacitor {words[0]} of {value!r} F")
+        found.append((words[0], words[1].lower(), words[2].lower(), value))
+    return found, nets
 
-        first, second = words[1].lower(), words[2].lower()
+
+def couplings(text, cell, phi, threshold_node, least=LEAST_F):
+    """Every coupling of more than least F between phi or t and an inner net, in the order of the netlist.
+
+    Capacitors that join the same two nets add up to one coupling, and phi, t and every inner net must be in the
+    subcircuit."""
+    floating = {phi.lower(), threshold_node.lower()}
+    inner = {net.lower() for net in INNER}
+    found = {}
+    capacitors_found, nets = capacitors(text, cell)
+    for name, first, second, value in capacitors_found:
         for one, other in ((first, second), (second, first)):
             if one in floating and other in inner:
                 names, total = found.get((one, other), ((), 0.0))
-                found[(one, other)] = ((*names, words[0]), total + value)
+                found[(one, other)] = ((*names, name), total + value)
 
     absent = sorted(net for net in floating | inner if net not in nets)
     if absent:
         raise bench.BenchError(f"subckt {cell} has no net {', '.join(absent)}")
     return [Coupling(one, other, names, total) for (one, other), (names, total) in found.items()
             if total > least * (1 + TOLERANCE)]
+
+
+def wiring(text, cell, nets, least=LEAST_F):
+    """For each of the given nets, its wiring capacitance, the sum of every capacitor on it, and its couplings of
+    more than least F to other nets, largest first, all in F."""
+    found, named = capacitors(text, cell)
+    wanted = [net.lower() for net in nets]
+    absent = [net for net in wanted if net not in named]
+    if absent:
+        raise bench.BenchError(f"subckt {cell} has no net {', '.join(absent)}")
+    table = {}
+    for net in wanted:
+        pairs = {}
+        for _, first, second, value in found:
+            if net in (first, second) and first != second:
+                other = second if first == net else first
+                pairs[other] = pairs.get(other, 0.0) + value
+        above = sorted(((other, value) for other, value in pairs.items() if value > least * (1 + TOLERANCE)),
+                       key=lambda pair: (-pair[1], pair[0]))
+        table[net] = (sum(pairs.values()), above)
+    return table
 
 
 def moved(text, cell, coupling):

@@ -218,3 +218,46 @@ def test_close_landings_of_a_metal4_track_merge(table):
     wiring.draw(drawing)
     pieces = [polygon for polygon in drawing.cell.polygons if (polygon.layer, polygon.datatype) == layout.LAYERS["Metal3"]]
     assert len(pieces) == 2
+
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_the_sense_enable_nor_mirrors_its_fingers_about_the_output(fingers):
+    block = layout.nor_block("SE", "EB", "ED2", 2000, 5200, fingers)
+    assert [gate.net for gate in block.nmos.gates] == ["EB", "ED2", "ED2", "EB"] * (fingers // 2)
+    assert block.nmos.nets == ["SE", "VSS"] * fingers + ["SE"]
+    assert block.pmos.nets == ["VDD", "SE_X", "SE", "SE_X"] * (fingers // 2) + ["VDD"]
+    assert {gate.width for gate in block.pmos.gates} == {5200 // fingers}
+
+
+def test_the_sense_enable_nor_has_the_late_pmos_next_to_its_output():
+    devices = {device.name: device for device in crtl.transistors(cells.load("ovtl_crtl_cg4"))}
+    late, early = devices["MPSEA"], devices["MPSEB"]
+    assert (late.drain, late.gate, late.source) == ("SE", "ED2", "SE_X")
+    assert (early.drain, early.gate, early.source) == ("SE_X", "EB", "VDD")
+    assert late.fingers == 4 and late.width == 5200
+
+
+def test_an_odd_nor_finger_count_fails():
+    with pytest.raises(ValueError, match="even number of fingers"):
+        crtl.transistors(cg4(sense_fingers=3))
+
+
+def test_two_sense_stages_take_an_inverter_for_the_sense_enable():
+    devices = {device.name for device in crtl.transistors(cg4(sense_stages=2))}
+    assert {"MNSE", "MPSE"} <= devices and "MPSEA" not in devices
+
+
+def test_the_inner_nodes_are_precharged_on_the_sense_enable():
+    devices = {device.name: device for device in crtl.transistors(cells.load(CELL))}
+    for node in ("X1", "X2"):
+        device = devices[f"MPP{node}"]
+        assert (device.drain, device.gate, device.source, device.model) == (node, "SE", "VDD", crtl.PMOS)
+
+
+def test_a_shield_takes_a_strap_whose_other_band_needs_no_stub(table):
+    parameters = cells.load(CELL)
+    drawing = layout.Drawing(CELL, layout.cell_width(parameters, table), table)
+    row = layout.Row(drawing, layout.crtl_blocks(parameters, table))
+    terminal = row.rail_terminal("VSS", 0)
+    column, = [column for column in row.columns if column.x == terminal.x and column.kind == "contact"]
+    assert column.nmos == "VSS" and column.pmos in (None, "VDD", "VSS")

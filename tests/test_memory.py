@@ -339,3 +339,24 @@ def test_cg4_takes_the_cycle_of_its_function_bench(monkeypatch):
     assert (cell, name, phases.low_ns, span) == ("ovtl_crtl_cg4", "memory_cg4", 1.5, (0.0, 0.2))
     cell, name, phases, span = memory_maj3.main()
     assert (cell, name, phases.low_ns, span) == ("ovtl_crtl_maj3", "memory_maj3", 4.0, (0.2, 0.4))
+
+
+def test_the_wiring_of_a_net_adds_every_capacitor_on_it():
+    # phi: 1 fF to VSS, 0.201 to x1, 0.3 to x2 and 1 to tail, by hand; x1 takes 0.201 from phi and 1 from s1
+    table = memory.wiring(CASE.read_text(), CELL, ["PHI", "x1"])
+    total, above = table["phi"]
+    assert total == pytest.approx(2.501e-15)
+    assert above == [("tail", pytest.approx(1e-15)), ("vss", pytest.approx(1e-15)), ("x2", pytest.approx(3e-16)),
+                     ("x1", pytest.approx(2.01e-16))]
+    assert [other for other, _ in table["x1"][1]] == ["s1", "phi"]
+
+
+@pytest.mark.parametrize("least, taken", [(2.00e-16, ["s1", "phi"]), (2.02e-16, ["s1"])])
+def test_a_coupling_of_the_wiring_table_is_listed_only_above_the_least(least, taken):
+    _, above = memory.wiring(CASE.read_text(), CELL, ["x1"], least)["x1"]
+    assert [other for other, _ in above] == taken
+
+
+def test_the_wiring_of_a_missing_net_fails():
+    with pytest.raises(bench.BenchError, match="has no net nowhere"):
+        memory.wiring(CASE.read_text(), CELL, ["nowhere"])
