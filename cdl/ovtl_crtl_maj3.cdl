@@ -31,16 +31,16 @@ MPGUA PU_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MPGUB PU_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDU PU PU_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPDU PU PU_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
-MNEB EB E VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MPEB EB E VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNEB EB E VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPEB EB E VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
 MNED1 ED1 EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED1 ED1 EB VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNED2 ED2 ED1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPED2 ED2 ED1 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
 MNSEA SE ED2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
 MNSEB SE EB VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=2
-MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1

@@ -604,12 +604,16 @@ def draw_crtl(drawing, parameters):
 
     # The floating nodes run beside no switching net, and no pair of the sense amplifier runs beside a net that
     # moves as E rises, whose kick on one side would act as an offset. S1 and S2 never run side by side.
-    moving = [parameters["enable"], "EB", "SE", "SE_X", threshold_plate, *plates.values()]
-    moving += [f"ED{stage}" for stage in range(1, crtl.sense_stages(parameters) - 1)]
+    enables = ["EB", "SE", "SE_X", *(f"ED{stage}" for stage in range(1, crtl.sense_stages(parameters) - 1))]
+    driven = [threshold_plate, *plates.values()]
     if crtl.bias_units(parameters):
-        moving.append(crtl.bias_plate(parameters))
+        driven.append(crtl.bias_plate(parameters))
+    moving = [parameters["enable"], *enables, *driven]
     pairs = ("S1", "S2", "X1", "X2", phi, threshold_node)
     apart = [("S1", "S2")] + [(node, net) for node in pairs for net in moving]
+
+    # the enable chain's kick on a plate as E rises would delay the plate's settling, which the sense enable awaits
+    apart += [(plate, net) for plate in driven for net in enables]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
     # both nets of a pair run over the same span, so that each carries the same wiring

@@ -89,13 +89,13 @@ def test_a_net_that_finds_no_track_fails(table):
 
 
 def test_antenna_gate_area_of_e_by_hand(tmp_path, table):
-    # E reaches the E inverter (1.0 by 0.45 and 1.6 by 0.40 um) and the NAND fingers of the three
+    # E reaches the two fingers of the E inverter (1.0 by 0.45 and 1.6 by 0.40 um) and the NAND fingers of the three
     # input drivers, the three of the threshold driver and the one of the bias driver (1.0 by 0.45
     # and 1.0 by 0.40 um each) through the wiring over the cell
     from ovtl import lef
     layout.write(CELL, tmp_path, table)
     abstract = lef.Abstract(tmp_path / f"{CELL}.gds", CELL)
-    assert abstract.gate_area("E") == pytest.approx(1.09e6 + 7 * 0.85e6)
+    assert abstract.gate_area("E") == pytest.approx(2 * 1.09e6 + 7 * 0.85e6)
     assert abstract.gate_area("A") == pytest.approx(0.85e6)
 
 
