@@ -119,16 +119,20 @@ The blocks of the circuit and MAJ3's devices are these.
      - 0.5 um nMOS from phi and from t to VSS, gate EB
      - clear phi and t through all of E low
    * - enable chain
-     - E to EB 1.0/1.6 um, then three stages of 1.0/1.6 um to SE
-     - make EB for the resets and the sense enable SE four stages after E
+     - E to EB in two fingers of 1.0/1.6 um, two inverters of 1.0/1.6 um to
+       ED2, then a NOR of EB and ED2 to SE, 1.0 um n and 3.2 um p in two
+       fingers an input
+     - make EB for the resets, and the sense enable SE, which rises four
+       stages after E and falls two stages after it
    * - sense amplifier
-     - cross-coupled 1.0 um nMOS and 0.5 um pMOS, input pair of two 1.0 um
-       fingers a side as a common centroid, tail of two 1.0 um fingers on SE,
-       precharge and equaliser 0.3 um pMOS on SE
+     - cross-coupled 2.0 um nMOS and 1.0 um pMOS in two fingers a side,
+       input pair of two 1.0 um fingers a side as a common centroid, tail of
+       two 1.0 um fingers on SE, precharge of S1, S2, X1 and X2 and the
+       equaliser 0.3 um pMOS on SE
      - compare phi with t and regenerate on the sense nodes S1 and S2
    * - output latch
-     - inverters 0.3/1.0 um from S1 and S2, output devices 1.0 um n and 1.6 um
-       p, keeper inverters 0.3 um
+     - inverters 0.3/1.0 um from S1 and S2, output devices 1.0 um n and p,
+       keeper inverters 0.3 um
      - hold Q and QB at full swing, each edge one stage after the sense node
 
 CG4 has the same blocks, and these of its sizes differ.
@@ -149,29 +153,46 @@ CG4 has the same blocks, and these of its sizes differ.
      - squares of 1.15 um, 31 on the threshold plate and 29 on VSS
      - 120 squares in the width of the device row
    * - resets
-     - 1.0 um
+     - 2.0 um in two fingers
      - clear the larger phi and t within the E low of 1.5 ns of the CG4
-       function bench
+       function bench, so that no residue of the last decision remains
    * - enable chain
-     - E to EB 1.0/1.6 um, then three stages of 0.8/1.3 um to SE
-     - SE 44 ps after the slowest plate at ss
+     - as MAJ3, with the NOR 2.0 um n and 5.2 um p in four fingers an input
+     - SE 50 ps after the slowest plate at ss
    * - sense amplifier
      - input pair of eight 1.0 um fingers a side, tail of four 1.0 um
        fingers, cross-coupled 4.0 um nMOS and 2.0 um pMOS in four fingers a
-       side, precharge 1.0 um, equaliser 0.5 um
+       side, precharge of S1, S2, X1 and X2 1.0 um, equaliser 0.5 um
      - offset sigma within one sixth of the margin, and a decision that
        holds its own against the larger pair
    * - output latch
-     - as MAJ3
+     - output devices 1.0 um n and 1.6 um p
      -
 
 The cross-coupled nMOS stand in series with the input pair, as in a
 StrongARM latch. The side that falls cuts its own branch once the pair has
 resolved, which is the role of M10 and M11 in the paper's gate, so the cell
 draws no static current in either phase. The inner nodes X1 and X2 between
-the cross-coupled nMOS and the pair are not precharged. They are reset to one
-threshold below VDD through the cross-coupled nMOS while both sense nodes are
-high, so a precharge device on them would only add capacitance to them.
+the cross-coupled nMOS and the pair are precharged to VDD with the sense
+nodes. Left to the cross-coupled nMOS, they kept the last decision: on the
+extracted CG4 of commit 5ef0038 at tt, X1 stood 0.57 V above X2 when E rose
+after a cycle with Q low, and the wrong sense node led for the first 150 ps.
+
+The sense enable is the output of a NOR of EB and the last delay stage, so
+that it rises as late as the chain is long but falls two stages after E. The
+precharge of S1, S2, X1 and X2, the equaliser and the tail all hang on SE, so
+they are released together after the plates have settled and start
+equalising as soon as E falls. With the NOR, SE of CG4 falls 308 ps after E
+at ss, against 454 ps for the chain of four inverters of commit 5ef0038, and
+the precharge, the equaliser and the resets of phi and t have the rest of the
+1.5 ns E low of CG4's benches to settle. The pMOS of the late input sits next
+to SE, so that the inner node of the series pair is charged while EB is low
+and SE rises as fast as an inverter would. CG4's resets of phi and t are
+2.0 um, twice their old width. In a review copy of the extracted CG4 the
+memory at ss was 9.4 mV with 1 um resets and 2.2 mV with 2 um resets, and
+``memory_cg4`` on the cell of commit 5ef0038 gave 7.0 mV at ss with 1 um
+resets and 1.5 ns of E low. No tail reset was added, since the memory rows
+pass without it.
 
 Several sizes are unusual, for these reasons.
 
@@ -195,8 +216,14 @@ Several sizes are unusual, for these reasons.
   for A0.
 * The sense inverters are skewed, 0.3 um n against 1.0 um p, so that the
   falling sense node turns the output's pull-down on early.
-* The precharge and equaliser devices are 0.3 um and the cross-coupled pMOS
-  0.5 um, to keep the sense nodes light.
+* MAJ3's precharge and equaliser devices are 0.3 um, to keep the sense nodes
+  light.
+* MAJ3's output pull-ups are 1.0 um, not 1.6 um, and its cross-coupled pair
+  is twice as wide as before. Each sense node carries the gate of one output
+  pull-up, whose overlap capacitance depends on the output's level, so the
+  last result loads one sense node more than the other. With 1.6 um
+  pull-ups and the old cross-coupled pair, ``memory_maj3`` gave 6.3 mV at
+  tt against the row's 5 mV on the cell with the precharged inner nodes.
 * MAJ3's threshold plate NAND grows with its driver, since E is not a data
   pin and the threshold plate, the largest of the plates, sets the sense
   delay.
