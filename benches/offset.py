@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import os
 import re
 import sys
@@ -12,19 +13,24 @@ STEP_NS = 0.002
 LIMIT_NS = 0.02
 OFF_GRID_NS = 0.0013
 
+# the run starts from its DC point with E low, where the resets have already settled, so the first E low is short
+FIRST_LOW_NS = 0.5
+
 # resistors that tie the pair's gates to their drivers, altered between the analyses of one run
 OPEN = "1e12"
 CLOSED = "1e-3"
 LINKS = ("rphi", "rth", "rswept", "rcommon", "rs1", "rs2", "rtrim")
 MODES = {
     "drawn": ("rphi", "rth"),
-    "sweep": ("rswept", "rcommon", "rs1", "rs2"),
+    # phi and t follow the gates in the sweep, where they load only ideal sources. Left on the off resets alone,
+    # they stall the sweep's operating points in gmin and source stepping.
+    "sweep": ("rphi", "rth", "rswept", "rcommon", "rs1", "rs2"),
     "trim": ("rth", "rtrim"),
 }
 
-# DC sweep of phi's gates against t's, in V
-SWEEP = 0.25
-SWEEP_STEP = 0.0005
+# DC sweep of phi's gates against t's, in V; an offset outside it fails the run
+SWEEP = 0.1
+SWEEP_STEP = 0.002
 
 # cross-check by a transient bisection of a trim on phi's gates, in V
 TRIM = 0.15
@@ -89,15 +95,15 @@ def mode(name):
     return [f"alter {link} = {CLOSED if link in MODES[name] else OPEN}" for link in LINKS]
 
 
-def transient(stop):
-    return f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {LIMIT_NS}n"
+def transient(stop, limit_ns=LIMIT_NS):
+    return f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {limit_ns:g}n"
 
 
-def decisions(setting, timings, judged):
+def decisions(setting, timings, judged, limit_ns=LIMIT_NS):
     """Control lines that run the sequence and read Q and QB at the end of E high of each judged cycle, and t when
     the sense enable rises in it."""
     threshold_node = setting.parameters["threshold_net"].lower()
-    lines = [transient(timings[max(judged.values())].fall)]
+    lines = [transient(timings[max(judged.values())].fall, limit_ns)]
     expected = []
     for label, index in judged.items():
         timing = timings[index]
@@ -115,24 +121,37 @@ def sweep(setting):
     of the pair draw equal currents from their sense nodes held at VDD, as at the start of a decision."""
     lines = ["echo result common $&common", "alter vcommon dc = $&common", f"alter vhold dc = {setting.vdd:g}"]
     lines += mode("sweep")
-    lines += [f"dc vdifference {-SWEEP:g} {SWEEP:g} {SWEEP_STEP:g}",
+    # one step below the range, as ngspice's meas when finds no crossing in the first step of a DC sweep
+    lines += [f"dc vdifference {-SWEEP - SWEEP_STEP:g} {SWEEP:g} {SWEEP_STEP:g}",
               "meas dc common_swept find v(common) at=0",
               "let unbalance = i(vs1) - i(vs2)",
-              "meas dc offset when unbalance=0",
-              "echo result common_swept $&common_swept",
-              "echo result offset $&offset",
-              "destroy all"]
-    return lines, ["common", "common_swept", "offset"]
+              f"meas dc unbalance_low find unbalance at={-SWEEP:g}",
+              f"meas dc unbalance_high find unbalance at={SWEEP:g}",
+              "meas dc offset when unbalance=0"]
+    names = ["common", "common_swept", "unbalance_low", "unbalance_high", "offset"]
+    lines += [f"echo result {name} $&{name}" for name in names[1:]]
+    lines.append("destroy all")
+    return lines, names
 
 
-def bisection(setting, timings, label, kick):
+def bracketed(values):
+    """The offset, after checking that the currents change sign across the sweep and the crossing lies inside it."""
+    low, high, found = values["unbalance_low"], values["unbalance_high"], values["offset"]
+    if not low * high < 0 or not -SWEEP < found < SWEEP:
+        raise bench.BenchError(f"the sweep of {-SWEEP * 1e3:g} to +{SWEEP * 1e3:g} mV does not bracket the offset: "
+                               f"the current difference is {low:.3e} A at its low end and {high:.3e} A at its high "
+                               f"end, with a crossing at {found * 1e3:.3f} mV")
+    return found
+
+
+def bisection(setting, timings, label, kick, limit_ns=LIMIT_NS):
     """Control lines that bisect the trim at which the second cycle's decision flips, after a first cycle that the
     kick decides. Both ends of the range are simulated first."""
     prior, decided = timings[1].rise, timings[1].fall
     middle = setting.vdd / 2
 
     def run(trim_text):
-        return [f"alter vtrim dc = {trim_text}", transient(decided),
+        return [f"alter vtrim dc = {trim_text}", transient(decided, limit_ns),
                 f"meas tran prior find v(q) at={prior:.6g}n", f"meas tran decided find v(q) at={decided:.6g}n"]
 
     lines = ["alter vhold dc = 0", *mode("trim"), f"alter vkick_level dc = {kick:g}"]
@@ -149,20 +168,22 @@ def bisection(setting, timings, label, kick):
 
 
 def cycles_of(setting, phases=bench.PHASES):
-    """The worst-case cycles of benches.crtl, and the cycles judged in them."""
-    cycles, timings = bench.worst_case_cycles(setting, "offset", phases)
+    """The worst-case cycles of benches.crtl with a short first E low, their timings, and the cycles judged in them."""
+    cycles, _ = bench.worst_case_cycles(setting, "offset", phases)
+    cycles = [dataclasses.replace(cycles[0], low_ns=FIRST_LOW_NS), *cycles[1:]]
+    timings, _ = bench.timeline(cycles, phases.low_ns)
     return cycles, timings, {"below": 1, "above": 3}
 
 
-def simulate(setting, check=False, phases=bench.PHASES):
+def simulate(setting, check=False, phases=bench.PHASES, limit_ns=LIMIT_NS):
     cycles, timings, judged = cycles_of(setting, phases)
-    control, expected = decisions(setting, timings, judged)
+    control, expected = decisions(setting, timings, judged, limit_ns)
     swept, names = sweep(setting)
     control += swept
     expected += names
     if check:
         for label, kick in (("after_high", KICK), ("after_low", -KICK)):
-            lines, names = bisection(setting, timings, label, kick)
+            lines, names = bisection(setting, timings, label, kick, limit_ns)
             control += lines
             expected += names
     lines = circuit(setting, cycles, timings, phases) + [".control", *control, ".endc", ".end"]
@@ -175,6 +196,7 @@ def simulate(setting, check=False, phases=bench.PHASES):
     if abs(values["common_swept"] - values["common"]) > 1e-6:
         raise bench.BenchError(f"the sweep ran at a common level of {values['common_swept']:.4f} V, "
                                f"not at t = {values['common']:.4f} V")
+    bracketed(values)
     return int(correct), values
 
 
@@ -200,14 +222,14 @@ def trimmed(setting, values):
     return (values["after_high"] + values["after_low"]) / 2
 
 
-def cross_check(cell, name, corner, seed, phases=bench.PHASES):
+def cross_check(cell, name, corner, seed, phases=bench.PHASES, limit_ns=LIMIT_NS):
     """The DC-sweep offset of one sample against the transient trim, less the trim of the cell without mismatch.
 
     The transient sees a systematic offset of the drawn cell that a DC sweep cannot (coupling into the sense nodes
     while they are released), so both methods are compared on what mismatch adds."""
     settings = [bench.Setting(cell, name, corner, seed), bench.Setting(cell, name, corner)]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        (_, sample), (_, nominal) = pool.map(lambda setting: simulate(setting, check=True, phases=phases), settings)
+        (_, sample), (_, nominal) = pool.map(lambda setting: simulate(setting, True, phases, limit_ns), settings)
     by_sweep = sample["offset"] - nominal["offset"]
     by_trim = trimmed(settings[0], sample) - trimmed(settings[1], nominal)
     figures = {
@@ -231,7 +253,7 @@ def cross_check(cell, name, corner, seed, phases=bench.PHASES):
     print(f"{name}: the two methods agree within {AGREEMENT:.0%}", file=sys.stderr)
 
 
-def main(cell, name, phases=bench.PHASES):
+def main(cell, name, phases=bench.PHASES, limit_ns=LIMIT_NS):
     parser = argparse.ArgumentParser(description=f"worst-case decisions and offset of {cell} in one mismatch sample")
     parser.add_argument("--corner", help="corner when run outside signoff")
     parser.add_argument("--seed", type=int, help="mismatch sample when run outside signoff")
@@ -242,11 +264,11 @@ def main(cell, name, phases=bench.PHASES):
         if arguments.cross_check:
             if arguments.seed is None or "SIGNOFF_NETLIST" in os.environ:
                 raise bench.BenchError("--cross-check runs outside signoff, with a --seed")
-            cross_check(cell, name, arguments.corner, arguments.seed, phases)
+            cross_check(cell, name, arguments.corner, arguments.seed, phases, limit_ns)
             return 0
         setting = bench.Setting(cell, name, arguments.corner, arguments.seed)
         mismatch_on(setting)
-        correct, values = simulate(setting, phases=phases)
+        correct, values = simulate(setting, phases=phases, limit_ns=limit_ns)
     except bench.FAILURES as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1

@@ -598,6 +598,8 @@ result qb_above 0.0
 result t_above 1.1
 result common 1.1
 result common_swept 1.1
+result unbalance_low -5.0e-05
+result unbalance_high 5.0e-05
 result offset -0.0125
 """
 
@@ -615,6 +617,8 @@ def test_the_offset_bench_prints_its_figures(signoff_run, monkeypatch, capsys):
     assert printed.out == "correct = 1\noffset_mv = -12.500\n"
     probed = (signoff_run / "run" / "ovtl_crtl_maj3_probed.spice").read_text()
     assert "X0 x1 phi_gate tail VSS" in probed and "X1 x2 th_gate tail VSS" in probed
+    deck = (signoff_run / "run" / "run" / "offset.sp").read_text().splitlines()
+    assert "tran 0.002n 28.5013n 0 0.02n" in deck and "dc vdifference -0.102 0.1 0.002" in deck
 
 
 def test_a_wrong_decision_is_not_correct(signoff_run, monkeypatch, capsys):
@@ -626,10 +630,72 @@ def test_a_wrong_decision_is_not_correct(signoff_run, monkeypatch, capsys):
     OFFSET.replace("result offset -0.0125\n", ""),
     OFFSET.replace("-0.0125", ""),
     OFFSET.replace("result common_swept 1.1", "result common_swept 0"),
+    OFFSET.replace("result unbalance_low -5.0e-05\n", ""),
+    OFFSET.replace("result unbalance_high 5.0e-05", "result unbalance_high 5.0e-05A"),
 ])
 def test_the_offset_bench_fails_on_a_missing_or_garbled_result(signoff_run, monkeypatch, capsys, log):
     status, printed = offset_run(monkeypatch, capsys, log)
     assert status == 1 and printed.out == ""
+
+
+def swept(low, high, found):
+    return (OFFSET.replace("unbalance_low -5.0e-05", f"unbalance_low {low}")
+            .replace("unbalance_high 5.0e-05", f"unbalance_high {high}").replace("offset -0.0125", f"offset {found}"))
+
+
+@pytest.mark.parametrize("log, printed_offset", [
+    pytest.param(swept("-1e-6", "9.9e-5", "-0.0995"), "-99.500", id="inside low"),
+    pytest.param(swept("-9.9e-5", "1e-6", "0.0995"), "99.500", id="inside high"),
+    pytest.param(swept("9.9e-5", "-1e-6", "0.0995"), "99.500", id="inside high, falling"),
+    pytest.param(swept("1e-6", "9.9e-5", "-0.1005"), None, id="past low"),
+    pytest.param(swept("-9.9e-5", "-1e-6", "0.1005"), None, id="past high"),
+    pytest.param(swept("-1e-6", "9.9e-5", "-0.1005"), None, id="crossing past low"),
+    pytest.param(swept("-9.9e-5", "1e-6", "0.1005"), None, id="crossing past high"),
+    pytest.param(swept("-1e-6", "-9.9e-5", "-0.0125"), None, id="ends below zero"),
+    pytest.param(swept("1e-6", "9.9e-5", "0.0125"), None, id="ends above zero"),
+    pytest.param(swept("0", "9.9e-5", "-0.0995"), None, id="end at zero"),
+])
+def test_an_offset_outside_the_sweep_fails(signoff_run, monkeypatch, capsys, log, printed_offset):
+    status, printed = offset_run(monkeypatch, capsys, log)
+    if printed_offset:
+        assert status == 0 and printed.out == f"correct = 1\noffset_mv = {printed_offset}\n"
+    else:
+        assert status == 1 and printed.out == "" and "does not bracket the offset" in printed.err
+
+
+PAIR = Path(__file__).parent / "cases" / "crtl" / "balanced_pair.spice"
+
+
+@pytest.mark.parametrize("shift, found", [(-0.0995, True), (0.0995, True), (-0.1005, False), (0.1005, False)])
+def test_ngspice_finds_an_offset_just_inside_the_sweep_and_fails_just_outside(tmp_path, shift, found):
+    lines, expected = offset.sweep(dataclasses.make_dataclass("Setting", ["vdd"])(3.0))
+    deck = "\n".join([f"* balanced at {shift} V", f".include {PAIR}", f".param shift={shift}", ".control",
+                      "let common = 1.5", *lines, ".endc", ".end"]) + "\n"
+    if found:
+        values = spice.run(tmp_path / "run", deck, expected, name="offset")
+        assert offset.bracketed(values) == pytest.approx(shift, abs=1e-5)
+    else:
+        with pytest.raises((spice.SpiceError, bench.BenchError)):
+            offset.bracketed(spice.run(tmp_path / "run", deck, expected, name="offset"))
+
+
+def test_phi_and_t_follow_the_gates_only_in_the_sweep():
+    closed = {name: {line.split()[1] for line in offset.mode(name) if line.endswith(f"= {offset.CLOSED}")}
+              for name in offset.MODES}
+    assert closed == {"drawn": {"rphi", "rth"}, "sweep": {"rphi", "rth", "rswept", "rcommon", "rs1", "rs2"},
+                      "trim": {"rth", "rtrim"}}
+
+
+def test_only_the_first_e_low_is_cut(signoff_run):
+    setting = bench.Setting("ovtl_crtl_maj3", "offset_maj3")
+    cycles, timings, judged = offset.cycles_of(setting)
+    drawn, _ = bench.worst_case_cycles(setting, "offset")
+    assert [cycle.low_ns for cycle in cycles] == [offset.FIRST_LOW_NS, bench.LOW_NS, bench.LOW_NS, bench.LOW_NS]
+    assert [cycle.vector for cycle in cycles] == [cycle.vector for cycle in drawn]
+    assert timings[0].rise == offset.FIRST_LOW_NS
+    assert [(timing.fall - timing.rise, timing.rise - before.fall) for before, timing in zip(timings, timings[1:])] \
+        == [(bench.HIGH_NS, bench.LOW_NS)] * 3
+    assert (cycles[judged["below"] - 1].vector, cycles[judged["above"] - 1].vector) == (ONES, ZEROS)
 
 
 def test_a_sample_without_mismatch_models_fails(signoff_run, monkeypatch, capsys):
@@ -732,6 +798,8 @@ def test_the_cg4_offset_bench_prints_its_figures(cg4_run, monkeypatch, capsys):
     assert "X0 x1 phi_gate tail VSS" in probed and "X1 x2 th_gate tail VSS" in probed
     deck = (cg4_run / "run" / "run" / "offset.sp").read_text()
     assert "x1 a0 b0 a1 b1 a2 b2 a3 b3 e q qb vdd 0 phi_gate th_gate phi th s1 s2 se ovtl_crtl_cg4_probed" in deck
+    lines = deck.splitlines()
+    assert "tran 0.002n 15.0013n 0 0.05n" in lines and "meas tran q_above find v(q) at=15n" in lines
 
 
 def test_a_wrong_cg4_decision_above_t_is_not_correct(cg4_run, monkeypatch, capsys):
@@ -761,7 +829,8 @@ def test_the_cross_check_compares_what_mismatch_adds(monkeypatch, capsys, sample
     nominal = cross_values(0.0, 0.0243, 0.0241)
     monkeypatch.setattr(bench, "Setting", lambda cell, name, corner, seed=None: dataclasses.make_dataclass(
         "Setting", ["seed", "vdd"])(seed, 3.0))
-    monkeypatch.setattr(offset, "simulate", lambda setting, check, phases: (1, sample if setting.seed else nominal))
+    monkeypatch.setattr(offset, "simulate",
+                        lambda setting, check, phases, limit_ns: (1, sample if setting.seed else nominal))
     if message is None:
         offset.cross_check("ovtl_crtl_cg4", "offset_cg4", "ss", 19)
         printed = capsys.readouterr()
