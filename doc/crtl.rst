@@ -553,6 +553,140 @@ commit 87b2c88 checked the DC sweep of sample 10, the largest offset of the
 run, against the transient trim. The sweep gave -16.9 mV and the trim moved
 by -17.0 mV with mismatch, and the nominal cell decides at a trim of
 -1.9 mV, with 1.7 mV between a previous result of 1 and of 0.
+At commit cd4f5f9 the same command gave -16.95 mV by the sweep and a trim
+that moved by -17.18 mV with mismatch, against -16.95 and -17.14 mV at
+commit dbed734. For MAJ3,
+``python -m benches.offset_maj3 --corner ss --seed 8 --cross-check`` gave
++31.64 mV by the sweep and a trim that moved by +29.48 mV with mismatch at
+both commits.
+
+Offset benches
+--------------
+
+Each run of ``offset_maj3`` or ``offset_cg4`` is one ngspice job on one
+mismatch sample, written by ``benches/offset.py``. The gates of the input
+pair are cut from phi and t and tied back through resistors, which the run
+alters between its two analyses. A transient of the four worst-case cycles of
+``benches/crtl.py`` judges the decision on the pattern below t after all
+inputs high and on the pattern above t after all inputs low, at the end of
+each E high, and reads t when the sense enable rises in each. A DC sweep of
+phi's gates against t's at the mean of the two levels of t, with the sense
+nodes held at VDD, then gives the offset as the gate difference at which the
+two sides draw equal currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Setting
+     - ``offset_maj3``
+     - ``offset_cg4``
+   * - first E low
+     - 0.5 ns
+     - 0.5 ns
+   * - E low and E high of the later cycles
+     - 4.0 and 4.0 ns
+     - 1.5 and 2.5 ns
+   * - end of the transient
+     - 28.5 ns
+     - 15.0 ns
+   * - step limit of the transient
+     - 20 ps
+     - 50 ps
+   * - DC sweep
+     - -100 to +100 mV in 2 mV steps
+     - -100 to +100 mV in 2 mV steps
+
+The run starts from its DC point with E low, where the resets have already
+settled, so its first E low is only 0.5 ns. During the sweep phi and t are
+tied to the gates. Left on their reset devices alone, which are off with E
+high, they sent ngspice into gmin and source stepping at some points of the
+sweep and slowed the others, and that took most of CG4's run. In sample 2 of
+CG4 at ss the former sweep of 1001 points took 4986 Newton iterations, and
+2059 with phi and t tied. The sweep starts one step below its range, because
+ngspice's ``meas when`` finds no crossing in the first step of a DC sweep. A run fails where the current difference has the same sign at
+both ends of the sweep, where the crossing lies outside them, or where
+ngspice finds none. In sample 3 at ss, CG4's offset moves by 0.4 uV for
+1 mV of t at the sense enable and MAJ3's by 7 uV, so only CG4 takes the
+coarser step limit. In probe runs of samples 1 to 8 at ss, a 50 ps limit
+moved MAJ3's offsets by up to 32 uV and CG4's by up to 1.5 uV.
+
+``python -m benches.offset_maj3 --corner ss --seed N`` and the same for
+``offset_cg4``, for samples 1 to 30 at ss and 1 to 5 at tt, on the code of
+commits dbed734 (before) and cd4f5f9 (after), run three at a time on the
+shared eight-core machine, gave these figures. The CPU time is that of the
+bench's process and its ngspice job together, the median over the samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 16 16 16 16
+
+   * - Bench and corner
+     - Samples
+     - CPU time before
+     - CPU time after
+     - Largest change of the offset
+     - Correct before and after
+   * - ``offset_maj3``, ss
+     - 30
+     - 6.6 s
+     - 3.9 s
+     - 0.3 uV
+     - 30 and 30
+   * - ``offset_maj3``, tt
+     - 5
+     - 5.1 s
+     - 3.5 s
+     - 0.2 uV
+     - 5 and 5
+   * - ``offset_cg4``, ss
+     - 30
+     - 25.1 s
+     - 5.6 s
+     - 1.9 uV
+     - 30 and 30
+   * - ``offset_cg4``, tt
+     - 5
+     - 11.9 s
+     - 5.7 s
+     - 1.9 uV
+     - 5 and 5
+
+The 30 samples of both benches at ss took 939 s of CPU time before and
+282 s after. Their offset sigma is 13.69 mV for MAJ3 and 5.09 mV for CG4 at
+both commits. The deck of sample 3 at ss, run by hand five times with the
+sweep or the transient left out, shows where the time goes. The start-up is
+the time of a deck with neither analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Part, CPU time
+     - MAJ3 before
+     - MAJ3 after
+     - CG4 before
+     - CG4 after
+   * - ngspice start-up
+     - 0.5 s
+     - 0.5 s
+     - 0.9 s
+     - 1.0 s
+   * - transient
+     - 2.9 s
+     - 1.8 s
+     - 4.0 s
+     - 3.2 s
+   * - DC sweep
+     - 2.2 s
+     - 0.1 s
+     - 30.1 s
+     - 0.6 s
+   * - whole deck
+     - 5.6 s
+     - 2.7 s
+     - 33.0 s
+     - 5.1 s
 
 Verification
 ------------
