@@ -920,3 +920,12 @@ def test_a_threshold_plate_that_does_not_move_by_its_skew_fails(cg4_run, monkeyp
     status, printed = skew_run(monkeypatch, capsys, skew_log(plates=plates))
     assert status == (1 if fails else 0)
     assert ("not" in printed.err and printed.out == "") if fails else printed.out.startswith("correct_early = 1")
+
+
+def test_the_cross_check_bisects_the_full_span_at_the_cells_step_limit(signoff_run):
+    # the cross-check's trims run from -TRIM to +TRIM with the step limit that the samples use
+    setting = bench.Setting("ovtl_crtl_maj3", "offset_maj3")
+    _, timings, _ = offset.cycles_of(setting)
+    lines, _ = offset.bisection(setting, timings, "after_high", offset.KICK, limit_ns=0.05)
+    assert f"let low = {-offset.TRIM:g}" in lines and f"let high = {offset.TRIM:g}" in lines
+    assert all(line.endswith(" 0.05n") for line in lines if line.startswith("tran "))
