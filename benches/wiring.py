@@ -13,8 +13,8 @@ def rows(cell, nets=NETS):
     """The list-table rows of doc/crtl.rst: each net, its wiring capacitance and its couplings above 0.2 fF."""
     table = memory.wiring(spice.netlist(cell).read_text(), cell, nets)
     lines = []
-    for net, (total, above) in table.items():
-        couplings = ", ".join(f"{other} {value * 1e15:.2f}" for other, value in above)
+    for net, (total, above) in zip(nets, table.values()):
+        couplings = ", ".join(f"{other.upper()} {value * 1e15:.2f}" for other, value in above)
         lines += [f"   * - {net}", f"     - {total * 1e15:.2f}", f"     - {couplings}"]
     return lines
 
