@@ -5,8 +5,10 @@ This table keeps the findings of the reviews of the OVTL plan, in the
 project's own words. Rows R1 to R13 come from the first review of the plan,
 rows F1 to F5 from a later review of the variant that settles the plates in
 equalise and of the CRTL Liberty, and rows S1 to S3 from a second review that
-read the plan and the specification without simulating. Each row names the
-failing case, its severity, the fix, and the test or run that covers it.
+read the plan and the specification without simulating. Rows P1 to P4 come
+from probes of the landed CRTL cells, and rows V1 to V6 from the review of the
+sense-amplifier change that answers them. Each row names the failing case, its
+severity, the fix, and the test or run that covers it.
 Where that test belongs to a later part of the build order, the row names
 the part, and ``signoff/pending`` holds a row for it until it exists. S1 and
 S2 concern parts that are not built yet, so neither has been simulated here.
@@ -212,3 +214,105 @@ CG4, 5 the block, 6 the studies and AND4.
      - Benches ``function_maj3`` and ``function_cg4``, which judge Q and QB
        at the end of every E high and E low, between the two, and through
        the E high of a repeated result (``doc/function_benches.rst``).
+   * - P1
+     - X1 and X2 are not reset, so the sense amplifier carries the last
+       decision into the next. On the extracted CG4 of commit 5ef0038 at tt,
+       X1 stood 0.57 V above X2 when E rose after a cycle with Q low, and
+       with the 1.06 fF coupling of phi to X2 moved to VSS the Q-rising worst
+       case came out wrong as the second decision after a DC start.
+     - serious
+     - X1 and X2 are precharged to VDD with S1 and S2, and the memory rows
+       hold the memory within 5 mV and the decisions independent of each
+       coupling of phi or t to the inner nodes.
+     - Benches ``memory_maj3`` and ``memory_cg4``, locked rows
+       ``maj3_memory``, ``cg4_memory``, ``maj3_decoupled`` and
+       ``cg4_decoupled``. First run on the cells of commit 5ef0038, at commit
+       8c220bb: CG4 gave a memory of 24.4 mV at tt and 7.0 mV at ss, and
+       ``decoupled_correct`` of 0 at both corners, failing in the copy with
+       phi's 1.06 fF coupling to X2 moved to VSS, where Q ended at 0 V on the
+       Q-rising worst case after a first cycle with Q low. MAJ3 gave 1.0 and
+       0.4 mV and passed.
+   * - P2
+     - The sense enable ran between S1 and S2 and coupled 6.4 and 6.0 fF into
+       them, and S1 coupled 5.5 fF to S2, so the resolution took 473 ps at
+       tt against 247 ps on the schematic.
+     - serious
+     - The pairs of the sense amplifier run as matched pairs beside supply
+       runs, with no enable net beside them. The targets are S1 to S2 within
+       1 fF and each sense node's wiring within 10 fF.
+     - ``tests/test_crtl_layout.py`` checks on both cells that every pair net
+       has a supply run beside it over its whole run and no enable net beside,
+       over or under it. The wiring of both cells is in ``doc/crtl.rst``
+       (``python -m benches.wiring``). The sense enable now couples 0.44 to
+       0.70 fF to a sense node. S1 to S2 (1.6 and 3.0 fF) and the wiring of
+       the sense nodes (10.0 to 14.9 fF) miss their targets and are open in
+       ``signoff/pending``.
+   * - P3
+     - OpenROAD stopped at pin access for MAJ3's E and CG4's A2, B2, A3, B3
+       and E, whose Metal1 pads lie under Metal2 rectangles that the LEF
+       declares as obstructions.
+     - serious
+     - Every pin gets an access point that the router can use, and the OBS
+       drawing of the CRTL cells is chosen for routing time.
+     - The pin-access test of the CRTL Liberty part, open in
+       ``signoff/pending``.
+   * - P4
+     - A random fault draw cut ``sense_stages`` from 4 to 2 in both views of
+       MAJ3 and CG4, so that the sense enable came 114 and 130 ps before the
+       slowest plate at ss, and every check that ran passed.
+     - serious
+     - The settle benches join ``signoff run`` with rows that hold the sense
+       enable after the slowest plate at ss, and the survivor becomes a
+       planted fault.
+     - Benches ``settle_maj3`` and ``settle_cg4``, locked rows
+       ``maj3_settle`` and ``cg4_settle``, and the fault ``sense_stages``,
+       which fails ``cg4_settle`` with the sense enable 129.7 ps before the
+       threshold plate.
+   * - V1
+     - A memory row on the signed difference passes the landed CG4's
+       -24.4 mV at tt.
+     - serious
+     - The row is on the absolute difference.
+     - ``tests/test_memory.py`` judges memories of +5.1 and -5.1 mV against
+       the locked limit, and both fail.
+   * - V2
+     - The precharge alone left a memory of 10.3 mV at ss with 1.5 ns of E
+       low, because the losing sense node and phi - t had not recovered.
+     - serious
+     - The sense enable ends in a NOR with EB, so that the precharge, the
+       equaliser and the tail start two stages after E falls, and CG4's
+       resets of phi and t are 2 um. No tail reset is needed.
+     - ``memory_cg4`` at the 1.5 ns E low of CG4's benches: 3.3 mV at tt and
+       2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.5 mV. The
+       memory at the Liberty's minimum E low comes with the CRTL Liberty
+       part.
+   * - V3
+     - A trim cross-check on the nominal netlist, whose DC offset is zero,
+       cannot catch a factor of 2 or a swapped sign.
+     - serious
+     - The cross-check runs at one fixed mismatch sample whose DC offset
+       exceeds 5 mV, at one corner per cell, on what mismatch adds.
+     - ``python -m benches.offset_cg4 --corner ss --seed 10 --cross-check``
+       and the same of MAJ3 with seed 8 (``doc/crtl.rst``), and the offset
+       bench's tests.
+   * - V4
+     - A resolution limit of 1.25 times the schematic fails even with the
+       couplings of P2 removed, because 18 fF of wiring per sense node
+       remains.
+     - serious
+     - A wiring bound of 10 fF per sense node, and a target of 1.35 times the
+       schematic's resolution at an equal phi - t at the sense enable.
+     - RESOLUTION_FIGURES
+   * - V5
+     - A build order that put AND4 before the routed block went against the
+       requirements, which put the central cells and the routed block first.
+     - serious
+     - The block with the ff corner comes before AND4.
+     - The build order of the architecture, and the part numbers of
+       ``signoff/pending``.
+   * - V6
+     - The budget table mixed the stage time of one commit with bench times
+       of another.
+     - minor
+     - The stage is measured again on two cores after each cut.
+     - BUDGET_FIGURES
