@@ -169,7 +169,8 @@ def measure(cell, corner_name, difference):
     runs go at once, each in its own folder."""
     if not (math.isfinite(difference) and difference > 0):
         raise bench.BenchError(f"a difference of {difference * 1e3:g} mV: it must be a positive number")
-    setting = bench.Setting(cell, NAME, corner_name)
+    # a folder of its own for each cell, so that both cells can run at once
+    setting = bench.Setting(cell, f"{NAME}/{cell}", corner_name)
     phases = PHASES[cell]
     runs, timings = cycles_of(setting, phases)
     schematic = static_cg.written_schematic(SCHEMATICS / f"{cell}.cdl", cell, setting.folder / "schematic")

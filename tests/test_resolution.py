@@ -172,7 +172,7 @@ def test_both_views_drive_the_pair_alike_from_t(standalone, monkeypatch, capsys)
 
 def test_the_pair_is_cut_in_both_netlists_and_nothing_else(standalone, monkeypatch, capsys):
     bench_run(monkeypatch, capsys)
-    folder = standalone / "build" / "benches" / "resolution" / "tt"
+    folder = standalone / "build" / "benches" / "resolution" / CELL / "tt"
     extracted = (folder / "extracted" / f"{CELL}_probed.spice").read_text()
     schematic = (folder / "schematic" / f"{CELL}_probed.spice").read_text()
     assert extracted.count(" phi_gate tail VSS") == 2 and extracted.count(" th_gate tail VSS") == 2
