@@ -617,6 +617,72 @@ run, against the transient trim. The sweep gave -16.9 mV and the trim moved
 by -17.0 mV with mismatch, and the nominal cell decides at a trim of
 -1.9 mV, with 1.7 mV between a previous result of 1 and of 0.
 
+Resolution
+----------
+
+The resolution time of the sense amplifier is the time from the sense enable
+crossing VDD/2 to S1 and S2 lying VDD/2 apart. The sense-amplifier issue sets
+a target of at most 1.35 times the schematic's at an equal phi - t at the
+sense enable, at tt and ss. ``python -m benches.resolution --cell CELL
+--corner CORNER`` measures it in the extracted netlist and in the CDL
+netlist. It stands alone and is not part of ``signoff run``.
+
+In both netlists the input pair's gates are cut from phi and t. The gates of
+t stay on t, and the gates of phi follow phi in a first cycle and t plus a
+fixed difference from the E low before the measured cycle. Both netlists
+therefore decide on the same phi - t. The kickback of the pair moves the
+gates of both sides alike, so the fall of phi - t after the sense enable that
+the Performance section describes is left out, and the bench times the sense
+nodes, the inner nodes and the sense enable. The difference is
+40 mV for CG4 and 280 mV for MAJ3, each between the cell's two worst cases at
+the sense enable. Each sign is measured after a first cycle of the other
+result, phi above t after all inputs low and phi below t after all inputs
+high, with the inputs of the measured cycle on that side's worst-case
+pattern. The bench reads phi - t back at the sense enable and stops with
+status 1 where it differs from the difference by more than 0.1 mV, where a
+measurement is missing, where S1 and S2 never part by VDD/2, where either
+decision is wrong or where ngspice fails. Otherwise it prints the ratio of
+extracted to schematic for each sign, the greater of the two, and
+``within_target``, which is 1 where that ratio meets the target.
+
+The bench at commit 28614c5, on the cells of commit 87c0d76, gave these
+times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 18
+
+   * - Cell and corner
+     - Extracted, above and below
+     - CDL, above and below
+     - Worse ratio
+   * - CG4, tt
+     - 361.7 and 372.1 ps
+     - 235.2 and 241.8 ps
+     - 1.539, below
+   * - CG4, ss
+     - 614.7 and 638.5 ps
+     - 381.2 and 394.8 ps
+     - 1.617, below
+   * - MAJ3, tt
+     - 266.6 and 349.5 ps
+     - 161.3 and 179.7 ps
+     - 1.945, below
+   * - MAJ3, ss
+     - 413.9 and 602.3 ps
+     - 248.2 and 285.3 ps
+     - 2.111, below
+
+Neither cell meets the target at either corner. Summed over the capacitor
+lines of the extracted netlists of commit 87c0d76, CG4's S1 and S2 carry
+14.1 and 14.9 fF and couple to each other by 3.0 fF, where the architecture
+allows 10 fF and 1 fF. MAJ3's carry 10.0 and 10.6 fF and couple by 1.6 fF,
+beside a cross-coupled pair of half CG4's width and an input pair of a
+quarter. The same bench with ``--difference-mv 32``, CG4's smaller worst
+case, gave a worse ratio of 1.545 at tt and 1.620 at ss, and with
+``--difference-mv 260`` MAJ3's was 1.933 and 2.075, so the ratio hardly
+depends on the difference.
+
 Memory and decoupling
 ---------------------
 
@@ -771,6 +837,9 @@ Verification
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison
      - bench ``compare_cg4`` (``doc/studies.rst``)
+   * - resolution time, extracted against schematic
+     - ``python -m benches.resolution`` at tt and ss, standalone, not in
+       ``signoff run``
    * - planted faults
      - ``reset_contact`` and ``missing_unit`` (lvs), ``worst_case_largest``
        (the worst-case unit test), ``swapped_weight_lvs`` and
