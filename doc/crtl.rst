@@ -885,8 +885,8 @@ decision is wrong or where ngspice fails. Otherwise it prints the ratio of
 extracted to schematic for each sign, the greater of the two, and
 ``within_target``, which is 1 where that ratio meets the target.
 
-The bench at commit 28614c5, on the cells of commit 87c0d76, gave these
-times.
+The bench gave these times on the cells of commit 586c0b4, in runs after the
+merge of the bench into it.
 
 .. list-table::
    :header-rows: 1
@@ -905,23 +905,23 @@ times.
      - 381.2 and 394.8 ps
      - 1.617, below
    * - MAJ3, tt
-     - 266.6 and 349.5 ps
-     - 161.3 and 179.7 ps
-     - 1.945, below
+     - 267.2 and 346.2 ps
+     - 161.6 and 178.6 ps
+     - 1.938, below
    * - MAJ3, ss
-     - 413.9 and 602.3 ps
-     - 248.2 and 285.3 ps
-     - 2.111, below
+     - 412.4 and 597.4 ps
+     - 245.3 and 282.2 ps
+     - 2.117, below
 
-Neither cell meets the target at either corner. Summed over the capacitor
-lines of the extracted netlists of commit 87c0d76, CG4's S1 and S2 carry
-14.1 and 14.9 fF and couple to each other by 3.0 fF, where the architecture
-allows 10 fF and 1 fF. MAJ3's carry 10.0 and 10.6 fF and couple by 1.6 fF,
-beside a cross-coupled pair of half CG4's width and an input pair of a
-quarter. The same bench with ``--difference-mv 32``, CG4's smaller worst
-case, gave a worse ratio of 1.545 at tt and 1.620 at ss, and with
-``--difference-mv 260`` MAJ3's was 1.933 and 2.075, so the ratio hardly
-depends on the difference.
+Neither cell meets the target at either corner, and both misses are open in
+``signoff/pending``. The sense nodes carry more wiring than the 10 fF that the
+architecture allows and couple to each other by more than 1 fF (Layout
+above), and MAJ3's sense nodes are light beside their wiring, with a
+cross-coupled pair of half CG4's width and an input pair of a quarter. On
+the cells of commit 87c0d76, the same bench with ``--difference-mv 32``,
+CG4's smaller worst case, gave a worse ratio of 1.545 at tt and 1.620 at ss,
+and with ``--difference-mv 260`` MAJ3's was 1.933 and 2.075, so the ratio
+hardly depends on the difference.
 
 Memory and decoupling
 ---------------------

@@ -302,7 +302,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - A wiring bound of 10 fF per sense node, and a target of 1.35 times the
        schematic's resolution at an equal phi - t at the sense enable.
-     - RESOLUTION_FIGURES
+     - ``python -m benches.resolution`` (``doc/crtl.rst``): CG4's extracted
+       resolution is 1.54 times the schematic's at tt and 1.62 at ss, MAJ3's
+       1.94 and 2.12, so the target is open in ``signoff/pending``, with the
+       wiring bound.
    * - V5
      - A build order that put AND4 before the routed block went against the
        requirements, which put the central cells and the routed block first.
