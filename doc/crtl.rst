@@ -281,90 +281,90 @@ timed on a second copy of the cell on the same E, whose sense enable driver
 has its gates cut onto a source of their own, so that its sense amplifier
 fires in the first cycle but not in the measured one. A pair that fires
 before a plate has settled moves phi and t, and that kick would reach the
-plates through the capacitors and count as their settling. ``python -m
-benches.settle_maj3 --corner ss`` and ``--corner tt`` gave these figures of
-MAJ3 at commit 14d7ab1. They equal, to the table's rounding, the figures that
-the earlier command ``python -m benches.settle --cell ovtl_crtl_maj3`` gave at
-commit 4b46a86.
+plates through the capacitors and count as their settling. ``signoff run`` at
+commit e176e85 gave the figures at ss, and ``python -m benches.settle_maj3
+--corner tt`` and ``python -m benches.settle_cg4 --corner tt`` at the same
+commit those at tt, on the cells of commit 586c0b4.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Event after E rises
+   * - MAJ3, event after E rises
      - ss
      - tt
-   * - slowest plate within 5% of delta/2 (PB)
-     - 301 ps
-     - 194 ps
-   * - threshold plate within 5% of delta/2
-     - 290 ps
-     - 183 ps
-   * - bias plate within 5% of delta/2
-     - 270 ps
-     - 175 ps
+   * - input plate C, the slowest
+     - 323 ps
+     - 207 ps
+   * - input plates A and B
+     - 235 and 252 ps
+     - 153 and 164 ps
+   * - threshold plate
+     - 318 ps
+     - 200 ps
+   * - bias plate
+     - 310 ps
+     - 199 ps
    * - t within 5% of delta/2
-     - 303 ps
-     - 193 ps
+     - 311 ps
+     - 197 ps
    * - phi within 5% of delta/2
-     - 357 ps
-     - 237 ps
+     - 327 ps
+     - 210 ps
    * - sense enable SE at half swing
-     - 353 ps
-     - 240 ps
+     - 395 ps
+     - 265 ps
 
-SE follows the slowest plate by 52 ps at ss. The remaining steps of all four
-plates add on phi, so phi itself comes within 5% of delta/2 only 5 ps after
-SE at ss and 3 ps before it at tt. With two stages fewer SE would follow E by
+SE follows the slowest plate by 72 ps at ss and 58 ps at tt. At commit
+87c0d76, before the plates were kept off the tracks beside the enable chain,
+C ran beside EB for 12 um with a coupling of 2.0 fF, and EB's fall as E rose
+kicked it so that it settled at 410 ps at ss, 153 ps after plate B. The figures of commit 2f80b67, which timed the plates of the cell
+whose sense amplifier fires, were up to 8 ps shorter, because SE lifted phi
+and the plates with it as it rose. With two stages fewer SE would follow E by
 the same two stages as the plate drivers and come ahead of the plates, so
-four stages are kept. The figures of commit 2f80b67, which timed the plates
-of the cell whose sense amplifier fires, were up to 8 ps shorter, because SE
-lifted phi and the plates with it as it rose.
+four stages are kept.
 
-For CG4, ``python -m benches.settle_cg4`` gave these figures at commit
-14d7ab1, equal to the table's rounding to those of commit 87b2c88, whose CG4
-is that of commit 65080e4. The allowance of a plate is 5% of delta/2 over the
-share of the plate in phi or t, so the weight-8 plates may miss their level by
-9.4 mV and the threshold plate, which carries 15.5 of the 30 units, by
-4.8 mV.
+For CG4 the allowance of a plate is 5% of delta/2 over the share of the plate
+in phi or t, so the weight-8 plates may miss their level by 9.4 mV and the
+threshold plate, which carries 15.5 of the 30 units, by 4.8 mV.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
 
-   * - Event after E rises
+   * - CG4, event after E rises
      - ss
      - tt
    * - weight-1 plates, the slower of the two
-     - 201 ps
-     - 133 ps
+     - 217 ps
+     - 142 ps
    * - weight-2 plates
-     - 308 ps
-     - 203 ps
+     - 300 ps
+     - 198 ps
    * - weight-4 plates
-     - 327 ps
-     - 215 ps
+     - 344 ps
+     - 226 ps
    * - weight-8 plates
-     - 372 ps
-     - 243 ps
+     - 387 ps
+     - 252 ps
    * - threshold plate, the slowest
-     - 428 ps
-     - 276 ps
+     - 429 ps
+     - 277 ps
    * - t within 5% of delta/2
-     - 433 ps
-     - 278 ps
+     - 413 ps
+     - 266 ps
    * - phi within 5% of delta/2
-     - 433 ps
-     - 282 ps
+     - 429 ps
+     - 280 ps
    * - sense enable SE at half swing
-     - 472 ps
-     - 320 ps
+     - 480 ps
+     - 327 ps
 
-SE follows the threshold plate by 44 ps at ss and at tt, close to MAJ3's
-52 ps at ss. With six stages of 1.0/1.6 um it followed by 166 ps at ss, and
-with four such stages, in a probe run, by about 16 ps, so the three delay
-stages are made lighter instead. phi and t come within 5% of delta/2 of
-their levels 39 ps before SE at ss.
+SE follows the threshold plate by 50 ps at ss and at tt. The NOR that ends
+the chain, with the precharge of X1 and X2 on it, first put SE 191 ps after
+the threshold plate at ss, mostly because EB, which also drives the wider
+resets, fell 70 ps later than before. EB therefore has two fingers, the delay
+stages are 1.0/1.6 um, and the NOR has four fingers an input.
 
 The same run checks the plate times by a second measurement. t and phi are
 timed to the point where they lie within 5% of delta/2 of their levels 1.5 ns
@@ -376,7 +376,7 @@ after E, not at the end of E high, because with the sense enable held low
 phi and t drift by a few mV for nanoseconds, as the pair charges its
 floating tail. The bench fails when the threshold plate and t, or the two
 readings of SE, lie more than 10% apart. At ss the threshold plate and t lie
-4.7% apart.
+3.9% apart in CG4 and 2.0% in MAJ3.
 
 A second ngspice run checks the plate times against another simulation. It
 drives the held copy alone, with all inputs low in the first cycle and the
@@ -388,8 +388,7 @@ B3. The bench fails when this time and the slowest plate's lie more than 25%
 apart, which refuses a plate time that is off by a factor of 2 or read from
 the wrong edge. A bound of 10% would fail MAJ3, whose phi adds the remaining
 steps of three plates of weight 1 and comes after its slowest plate, which is
-not among them. The runs of commit 14d7ab1 that gave the tables above gave
-these times.
+not among them. The runs that gave the tables above gave these times.
 
 .. list-table::
    :header-rows: 1
@@ -402,24 +401,26 @@ these times.
      - Apart
    * - MAJ3
      - ss
-     - 301.2 ps (PB)
-     - 361.6 ps
-     - +20.1%
+     - 323.0 ps (PC)
+     - 395.5 ps
+     - +22.4%
    * - MAJ3
      - tt
-     - 194.4 ps (PB)
-     - 227.7 ps
-     - +17.1%
+     - 207.1 ps (PC)
+     - 245.4 ps
+     - +18.5%
    * - CG4
      - ss
-     - 427.8 ps (PT)
-     - 428.5 ps
-     - +0.2%
+     - 429.3 ps (PT)
+     - 432.6 ps
+     - +0.8%
    * - CG4
      - tt
-     - 276.0 ps (PT)
-     - 275.9 ps
-     - 0.0%
+     - 276.8 ps (PT)
+     - 278.3 ps
+     - +0.5%
+
+MAJ3's figure at ss lies within 3% of the bound.
 
 The planted fault ``sense_stages`` cuts CG4's ``sense_stages`` from 4 to 2,
 the fault of row P4 of the design review. Its build copies the faulted CDL
@@ -613,121 +614,80 @@ and the unlabelled Metal1 as well.
 Performance
 -----------
 
-The bench ``function_maj3`` measures E to Q on the worst-case patterns with
-Q and QB each loaded by ten times the capacitance of input A, which it
-measures in the same run, h = 10 in the terms of the delay-model paper.
-``signoff sim signoff/ovtl_hv.toml function_maj3`` gave the extracted figures
-at commit a57cd1d, and the same command with ``--schematic`` the figures of
-the CDL netlist, which has no wiring.
+The benches ``function_maj3`` and ``function_cg4`` measure E to Q on the
+worst-case patterns with Q and QB each loaded by ten times the capacitance of
+input A or A0, which they measure in the same run, h = 10 in the terms of the
+delay-model paper. ``compare_cg4`` runs CG4's CDL netlist beside the extracted
+one. ``signoff run signoff/ovtl_hv.toml`` at commit e176e85, on the cells of
+commit 586c0b4, gave these figures.
 
 .. list-table::
    :header-rows: 1
    :widths: 28 18 18 18 18
 
-   * - Netlist and corner
+   * - Cell, netlist and corner
      - Q rise
      - Q fall
-     - input A
+     - input
      - load
-   * - extracted, tt
-     - 735 ps
-     - 715 ps
+   * - MAJ3, extracted, tt
+     - 944 ps
+     - 875 ps
      - 3.98 fF
      - 39.8 fF
-   * - extracted, ss
-     - 1116 ps
-     - 1101 ps
+   * - MAJ3, extracted, ss
+     - 1454 ps
+     - 1383 ps
      - 3.79 fF
      - 37.9 fF
-   * - CDL, tt
-     - 590 ps
-     - 539 ps
-     - 4.54 fF
-     - 45.4 fF
-   * - CDL, ss
-     - 877 ps
-     - 798 ps
-     - 4.35 fF
-     - 43.5 fF
-
-The two runs of the same bench agree in the order of the edges, and the
-extracted delays are 25 to 38% longer, the share of the wiring on the sense
-nodes, phi and t. The CDL input capacitance is higher because the
-schematic devices carry the kit's estimates of overlap and fringe. The slower
-extracted edge at tt, 735 ps, is 6.3 FO4 of the extracted INVX1
-(``doc/characterisation.rst``), against the target of 5 FO4.
-
-``signoff sim signoff/ovtl_hv.toml offset_maj3 --samples 30`` at commit
-a57cd1d resolved both worst-case patterns in all 30 mismatch samples at ss.
-The input-referred offset of the sense amplifier, found by a DC sweep of the
-pair with the sense nodes held at VDD, had a sigma of 13.7 mV and ranged from
--24.5 to +31.6 mV. The worst-case margins at ss, from ``ovtl.study.worstcase``
-on the extracted netlist, are -259 and +345 mV, so one sixth of the smaller is
-43 mV. ``python -m benches.offset_maj3 --corner ss --seed 8 --cross-check``
-checked the DC sweep of sample 8 against a transient bisection of a trim on
-phi. The sweep gave +31.6 mV and the trim moved by +29.5 mV with mismatch, 7%
-apart. The same bisection finds the nominal extracted cell deciding at a trim
-of +29.4 mV, an offset of the layout that the DC sweep cannot see, and a
-difference of 6.7 mV between a previous result of 1 and of 0.
-
-CG4 is measured by the same benches. ``function_cg4`` loads Q and QB by ten
-times the capacitance of input A0, and ``compare_cg4`` runs the CDL netlist
-beside the extracted one. ``signoff run signoff/ovtl_hv.toml`` at commit
-65080e4 gave these figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Netlist and corner
-     - Q rise
-     - Q fall
-     - input A0
-     - load
-   * - extracted, tt
-     - 1011.7 ps
-     - 840.5 ps
-     - 3.99 fF
-     - 39.9 fF
-   * - extracted, ss
-     - 1562.1 ps
-     - 1290.1 ps
-     - 3.80 fF
-     - 38.0 fF
-   * - CDL, tt, slower edge
-     - 692.1 ps
+   * - CG4, extracted, tt
+     - 942 ps
+     - 870 ps
+     - 3.97 fF
+     - 39.7 fF
+   * - CG4, extracted, ss
+     - 1488 ps
+     - 1365 ps
+     - 3.77 fF
+     - 37.7 fF
+   * - CG4, CDL, tt, slower edge
+     - 717 ps
      -
      -
      -
-   * - CDL, ss, slower edge
-     - 1058.6 ps
+   * - CG4, CDL, ss, slower edge
+     - 1089 ps
      -
      -
      -
 
-The extracted delays are 46% longer than the schematic's at tt and 48% at
-ss, where MAJ3's were 25 to 38% longer. In probe runs of the extracted cell
-at ss, phi - t fell from about 40 mV at the sense enable to near zero within
-300 ps as X1 and X2 fell, the kickback of the pair through its gates and the
-wiring of the floating nodes, and the sense nodes parted slowly after it.
-The slower extracted edge at tt, 1011.7 ps, is 8.7 FO4 of
-the extracted INVX1, and ``doc/studies.rst`` sets it against the static
-carry-generate.
+CG4's slower edge at tt fell from 1011.7 ps at commit 65080e4 to 942 ps, as
+the sense enable no longer runs between the sense nodes. It is 1.31 times its
+CDL figure at tt and 1.37 at ss, against the targets of 750 ps, 1150 ps and
+1.15 times, which ``signoff/pending`` holds open. MAJ3's slower edge at tt
+rose from 735 ps at commit a57cd1d to 944 ps, 8.1 FO4 of the extracted INVX1
+(``doc/characterisation.rst``) against the target of 5 FO4. Its inner nodes
+now start each decision at VDD and must fall below the sense nodes before
+these part, and its output pull-ups are narrower for the memory row. Part of
+the difference between the two netlists is the resolution of the sense
+amplifier, which the section Resolution compares at an equal phi - t.
+``doc/studies.rst`` sets CG4 against the static carry-generate.
 
-The same run resolved both worst-case patterns of CG4 in all 30 mismatch
-samples at ss, with an offset sigma of 5.08 mV by the DC sweep,
-ranging from -16.9 to +7.8 mV, against the row's 7.5 mV.
-``python -m benches.offset_cg4 --corner ss --seed 10 --cross-check`` at
-commit 87b2c88 checked the DC sweep of sample 10, the largest offset of the
-run, against the transient trim. The sweep gave -16.9 mV and the trim moved
-by -17.0 mV with mismatch, and the nominal cell decides at a trim of
--1.9 mV, with 1.7 mV between a previous result of 1 and of 0.
-At commit cd4f5f9 the same command gave -16.95 mV by the sweep and a trim
-that moved by -17.18 mV with mismatch, against -16.95 and -17.14 mV at
-commit dbed734. For MAJ3,
-``python -m benches.offset_maj3 --corner ss --seed 8 --cross-check`` gave
-+31.64 mV by the sweep and a trim that moved by +29.48 mV with mismatch at
-both commits.
+The same run resolved both worst-case patterns of both cells in all 30
+mismatch samples at ss. CG4's input-referred offset, by the DC sweep of the
+offset bench, had a sigma of 5.44 mV against the row's 7.5 mV. The transient
+trim cross-checks the DC sweep at one sample of each cell whose offset exceeds
+5 mV, the largest of the run, on what mismatch adds to the nominal cell. At
+commit e176e85 on the cells of commit 586c0b4, ``python -m benches.offset_cg4
+--corner ss --seed 19 --cross-check`` gave +12.77 mV by the sweep and a trim
+that moved by +13.18 mV with mismatch, 3% apart, and ``python -m
+benches.offset_maj3 --corner ss --seed 3 --cross-check`` gave +21.45 mV and
++20.69 mV. The nominal cells decide at a trim on phi of +4.5 mV (CG4) and
+-7.4 mV (MAJ3), an offset of the layout that the DC sweep cannot see. The
+samples of the same seed have other offsets on the cells before commit
+9443b1f (-16.9 mV for CG4's sample 10 and +31.6 mV for MAJ3's sample 8),
+because the kit's mismatch draws follow the order of the devices in the
+netlist, and the new devices changed it.
 
 Offset benches
 --------------
@@ -1042,6 +1002,54 @@ signoff/ovtl_hv.toml memory_cg4 --corner ss`` and ``signoff sim
 signoff/ovtl_hv.toml memory_maj3 --corner tt`` at the same commit printed
 the same figures, and judged CG4's two rows missed and MAJ3's met.
 
+On the cells with the precharged inner nodes, the NOR of the sense enable
+and CG4's 2 um resets, ``signoff run`` at commit e176e85 on the cells of
+commit 586c0b4 gave these figures, and all four rows pass at both corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 14 18 18 12 14
+
+   * - Cell
+     - Corner
+     - memory_mv
+     - Trim after Q = 1
+     - Trim after Q = 0
+     - Copies
+     - Decoupled
+   * - MAJ3
+     - tt
+     - 3.516
+     - 260.840 mV
+     - 257.324 mV
+     - 3
+     - 1
+   * - MAJ3
+     - ss
+     - 2.344
+     - 245.020 mV
+     - 242.676 mV
+     - 3
+     - 1
+   * - CG4
+     - tt
+     - 3.320
+     - 59.082 mV
+     - 55.762 mV
+     - 3
+     - 1
+   * - CG4
+     - ss
+     - 2.148
+     - 52.832 mV
+     - 50.684 mV
+     - 3
+     - 1
+
+In both cells phi couples to X1 and t to X2 above 0.2 fF, by 0.23 and 0.47 fF
+in MAJ3 and by 0.87 and 0.47 fF in CG4, and no coupling of phi or t to a
+sense node exceeds 0.2 fF.
+
 Verification
 ------------
 
@@ -1073,6 +1081,10 @@ Verification
      - benches ``settle_maj3`` and ``settle_cg4``, specification rows
        ``maj3_settle`` and ``cg4_settle`` at ss, with phi timed again on the
        worst-case pattern above t in a second run
+   * - differential wiring of the sense amplifier
+     - ``tests/test_crtl_layout.py``, a supply run beside every pair net over
+       its whole run and no enable net beside, over or under it, in both
+       cells, and ``python -m benches.wiring`` for the table above
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison
@@ -1083,11 +1095,16 @@ Verification
    * - planted faults
      - ``reset_contact`` and ``missing_unit`` (lvs), ``worst_case_largest``
        (the worst-case unit test), ``swapped_weight_lvs`` and
-       ``swapped_weight_bench`` (lvs and row ``cg4_function``),
+       ``swapped_weight_bench`` (lvs and the project's row
+       ``cg4_function_tt``, the locked row ``cg4_function`` at tt alone),
        ``sense_stages`` (row ``cg4_settle``)
 
 The logic check of ``signoff run`` drives each extracted CRTL cell against
-its Verilog model, and both pass at commit 65080e4. The Liberty of the CRTL
+its Verilog model, one input vector every 3 ns, and both pass at commit
+e176e85. Until the CRTL Liberty gives the cells' pulse widths,
+``signoff/ovtl_hv.toml`` sets that step for them, above the 2.5 ns of E high
+and the 1.5 ns of E low in which CG4's function bench finds Q at its rail and
+the cell ready again at ss. The Liberty of the CRTL
 cells, with setup and hold at the failure contour, comes with the CRTL
 Liberty part. Until then ``signoff/pending`` holds their liberty and arcs
 items, and the Verilog models have no specify block.

@@ -283,7 +283,7 @@ CG4, 5 the block, 6 the studies and AND4.
        equaliser and the tail start two stages after E falls, and CG4's
        resets of phi and t are 2 um. No tail reset is needed.
      - ``memory_cg4`` at the 1.5 ns E low of CG4's benches: 3.3 mV at tt and
-       2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.5 mV. The
+       2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.3 mV. The
        memory at the Liberty's minimum E low comes with the CRTL Liberty
        part.
    * - V3
