@@ -150,10 +150,11 @@ Results
 ~~~~~~~
 
 The figures come from ``signoff run signoff/ovtl_hv.toml`` at commit
-65080e4, which ran ``compare_cg4`` at tt and ss on the extracted CG4, and the
-FO4 delay from the bench ``le`` in the same run, the ``fo4_sim_ps`` of the
-extracted INVX1, 116.87 ps at tt and 174.15 ps at ss. The load is ten times
-CG4's weight-1 input, 39.9 fF at tt and 38.0 fF at ss.
+e176e85, on the CG4 of commit 586c0b4 with its precharged inner nodes and
+differential wiring, which ran ``compare_cg4`` at tt and ss on the extracted
+CG4, and the FO4 delay from the bench ``le`` in the same run, the
+``fo4_sim_ps`` of the extracted INVX1, 116.87 ps at tt and 174.15 ps at ss.
+The load is ten times CG4's weight-1 input, 39.7 fF at tt and 37.7 fF at ss.
 
 .. list-table:: CG4 and the static gates, extracted
    :header-rows: 1
@@ -165,39 +166,39 @@ CG4's weight-1 input, 39.9 fF at tt and 38.0 fF at ss.
      - ss (FO4)
      - Paper (FO4)
    * - CG4 E to Q, slower edge (Q rising)
-     - 1009.6
-     - 8.64
-     - 1584.1
-     - 9.10
+     - 942.0
+     - 8.06
+     - 1488.3
+     - 8.55
      - 1.8, from the delay model
    * - CG4 E to Q, Q falling
-     - 843.9
-     - 7.22
-     - 1315.8
-     - 7.56
+     - 870.0
+     - 7.44
+     - 1365.4
+     - 7.84
      -
    * - CG4 input to valid Q, the longer (Q rising)
-     - 976.9
-     - 8.36
-     - 1583.7
-     - 9.09
+     - 828.5
+     - 7.09
+     - 1326.8
+     - 7.62
      -
    * - CG4 input to valid Q, Q falling
-     - 709.1
-     - 6.07
-     - 1121.6
-     - 6.44
+     - 722.6
+     - 6.18
+     - 1136.1
+     - 6.52
      -
    * - static gate, weight-1 inputs, slowest input
-     - 527.5
+     - 526.9
      - 4.51
-     - 821.5
-     - 4.72
+     - 820.8
+     - 4.71
      - 5.3
    * - static gate, weight-8 inputs, slowest input
-     - 355.0
+     - 354.8
      - 3.04
-     - 542.2
+     - 541.8
      - 3.11
      - 2.5
 
@@ -209,24 +210,26 @@ CG4's weight-1 input, 39.9 fF at tt and 38.0 fF at ss.
      - ss (ps)
      - extracted over schematic
    * - CG4 E to Q, slower edge
-     - 692.1
-     - 1058.6
-     - 1.46 and 1.50
+     - 717.2
+     - 1088.9
+     - 1.31 and 1.37
    * - CG4 input to valid Q, the longer
-     - 726.4
-     - 1114.9
-     - 1.34 and 1.42
+     - 616.4
+     - 954.1
+     - 1.34 and 1.39
    * - static gate, weight-1 inputs, slowest case
-     - 478.0
-     - 737.0
+     - 477.5
+     - 736.2
      - 1.10 and 1.11
 
 Every figure lies inside the band of 1/1.5 to 1.5 times its schematic one,
-and the order of the edges is the same on both netlists. The latest passing
-edge of the deciding input, B3, was 98 ps after E for Q rising and 169 ps
-after E for Q falling at tt, and 16 ps and 263 ps after E at ss. The
-measured inputs of the static cells were 3.98 fF and 20.64 fF at tt and
-3.80 fF and 19.97 fF at ss.
+and the order of the edges is the same on both netlists. At commit 65080e4,
+before the sense amplifier's change, CG4's slower E to Q edge was 1009.6 ps
+at tt and 1584.1 ps at ss, 1.46 and 1.50 times its schematic's, at the edge
+of the band. The latest passing edge of the deciding input, B3, was 169 ps
+after E for Q rising and 192 ps after E for Q falling at tt, and 251 ps and
+286 ps after E at ss. The measured inputs of the static cells were 3.98 fF
+and 20.64 fF at tt and 3.80 fF and 19.97 fF at ss.
 
 The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
 204 ps, 1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4
@@ -234,7 +237,7 @@ The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
 capacitance, 2.5 FO4 (514 ps) at the weight-8 input capacitance, and 2.2 FO4
 (460 ps) for the slowest input of a domino gate. The weight-1 static gate
 here comes within 0.8 FO4 of the paper's, and the weight-8 gate within
-0.6 FO4. CG4 is 4.1 FO4 slower than the weight-1 static gate from E to Q at
+0.6 FO4. CG4 is 3.6 FO4 slower than the weight-1 static gate from E to Q at
 tt, where the paper puts the CRTL gate 3.5 FO4 ahead, and its input to valid
 Q is no shorter. The CG4 of this library moves its plates only after E
 rises, waits for a sense enable that follows the slowest plate, and holds its
