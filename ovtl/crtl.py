@@ -180,10 +180,16 @@ def enable_chain(parameters):
         devices += inverter(f"ED{stage}", f"ED{stage}", previous, width(parameters, "delay_nmos"),
                             width(parameters, "delay_pmos"))
         previous = f"ED{stage}"
-    sense = width(parameters, "sense_nmos"), width(parameters, "sense_pmos")
+    nmos, pmos, fingers = width(parameters, "sense_nmos"), width(parameters, "sense_pmos"), sense_fingers(parameters)
     if previous == "EB":
-        return devices + inverter("SE", "SE", previous, *sense)
-    return devices + nor("SE", "SE", "EB", previous, *sense, sense_fingers(parameters))
+        return devices + inverter("SE", "SE", previous, *sense_inverter(nmos, pmos, fingers), fingers)
+    return devices + nor("SE", "SE", "EB", previous, nmos, pmos, fingers)
+
+
+def sense_inverter(nmos, pmos, fingers):
+    """Widths per finger of an inverter as strong as the NOR of the sense enable, whose series pMOS of twice the
+    width act as one, for a chain of two stages."""
+    return nmos // fingers, pmos // 2 // fingers
 
 
 def sense_amplifier(parameters, phi, threshold_node):

@@ -444,12 +444,14 @@ def crtl_blocks(parameters, table):
     for stage in range(1, crtl.sense_stages(parameters) - 1):
         stages.append((previous, f"ED{stage}", width("delay_nmos"), width("delay_pmos")))
         previous = f"ED{stage}"
-    sense = width("sense_nmos"), width("sense_pmos")
-    if previous == "EB":
-        stages.append((previous, "SE", *sense))
     blocks += inverter_pairs(stages)
-    if previous != "EB":
-        blocks.append(nor_block("SE", "EB", previous, *sense, crtl.sense_fingers(parameters)))
+    nmos, pmos, fingers = width("sense_nmos"), width("sense_pmos"), crtl.sense_fingers(parameters)
+    if previous == "EB":
+        nmos, pmos = crtl.sense_inverter(nmos, pmos, fingers)
+        blocks.append(Block("inverter SE", Band(chain("SE", "VSS", fingers), [Gate(previous, nmos)] * fingers),
+                            Band(chain("SE", "VDD", fingers), [Gate(previous, pmos)] * fingers)))
+    else:
+        blocks.append(nor_block("SE", "EB", previous, nmos, pmos, fingers))
 
     # resets of phi and t beside the input pair
     fingers = crtl.reset_fingers(parameters)

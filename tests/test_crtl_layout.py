@@ -242,9 +242,12 @@ def test_an_odd_nor_finger_count_fails():
         crtl.transistors(cg4(sense_fingers=3))
 
 
-def test_two_sense_stages_take_an_inverter_for_the_sense_enable():
-    devices = {device.name for device in crtl.transistors(cg4(sense_stages=2))}
-    assert {"MNSE", "MPSE"} <= devices and "MPSEA" not in devices
+def test_two_sense_stages_take_an_inverter_for_the_sense_enable(table):
+    # CG4's NOR of 2.0 um n and 5.2 um p in four fingers becomes an inverter of four fingers of 0.5 and 0.65 um
+    devices = {device.name: device for device in crtl.transistors(cg4(sense_stages=2))}
+    assert "MPSEA" not in devices
+    assert (devices["MNSE"].width, devices["MPSE"].width, devices["MNSE"].fingers) == (2000, 2600, 4)
+    assert layout.crtl_width(cg4(sense_stages=2), table) > 0
 
 
 def test_the_inner_nodes_are_precharged_on_the_sense_enable():
