@@ -27,14 +27,14 @@ unit that lifts phi and t toward mid-rail.
      - A, B, C of weight 1
      - 2
      - 1
-     - 90 sites, 43.2 um
-     - 217.7 um2
+     - 108 sites, 51.84 um
+     - 261.3 um2
    * - ``ovtl_crtl_cg4``
      - A0, B0 of 1, A1, B1 of 2, A2, B2 of 4, A3, B3 of 8
      - 16
      - 0
-     - 267 sites, 128.16 um
-     - 645.9 um2
+     - 279 sites, 133.92 um
+     - 675.0 um2
 
 The circuit is written by ``python -m ovtl.circuit`` from the cell's file in
 ``cells/`` and the layout by ``python -m ovtl.layout`` from the same file, so
@@ -426,12 +426,13 @@ The planted fault ``sense_stages`` cuts CG4's ``sense_stages`` from 4 to 2,
 the fault of row P4 of the design review. Its build copies the faulted CDL
 over the committed one, as that fault changed both views. Against the
 committed CDL the extracted netlist loses its inner net names, and the bench
-stops without a figure, which ``signoff`` does not count as a catch. On a
-copy of commit 14d7ab1 with the patch applied and the CDL copied, ``make
-views extract`` and ``python -m benches.settle_cg4 --corner ss`` gave SE at
-300.3 ps and the threshold plate, still the slowest, at 430.0 ps, so
-``sense_after_plates_ps`` is -129.7 ps and row ``cg4_settle`` fails. phi on
-the pattern came at 430.1 ps there.
+stops without a figure, which ``signoff`` does not count as a catch. With
+two stages the sense enable is an inverter from EB of the NOR's fingers, as
+strong as the NOR. On a copy of commit b8ff41a with the patch applied and the
+CDL copied, ``make views``, ``signoff extract`` and ``python -m
+benches.settle_cg4 --corner ss`` gave SE at 218.5 ps and the threshold plate,
+still the slowest, at 429.5 ps, so ``sense_after_plates_ps`` is -211.0 ps and
+row ``cg4_settle`` fails. phi on the pattern came at 420.9 ps there.
 
 The test ``tests/test_settle.py`` holds the shares of delta/2 by hand, the
 limits of all three comparisons, and the fault patch against the parameter

@@ -266,8 +266,8 @@ CG4, 5 the block, 6 the studies and AND4.
        planted fault.
      - Benches ``settle_maj3`` and ``settle_cg4``, locked rows
        ``maj3_settle`` and ``cg4_settle``, and the fault ``sense_stages``,
-       which fails ``cg4_settle`` with the sense enable 129.7 ps before the
-       threshold plate.
+       which fails ``cg4_settle`` with the sense enable 211.0 ps before the
+       threshold plate at ss.
    * - V1
      - A memory row on the signed difference passes the landed CG4's
        -24.4 mV at tt.
