@@ -292,9 +292,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - The cross-check runs at one fixed mismatch sample whose DC offset
        exceeds 5 mV, at one corner per cell, on what mismatch adds.
-     - ``python -m benches.offset_cg4 --corner ss --seed 10 --cross-check``
-       and the same of MAJ3 with seed 8 (``doc/crtl.rst``), and the offset
-       bench's tests.
+     - ``python -m benches.offset_cg4 --corner ss --seed 19 --cross-check``,
+       12.77 mV by the sweep against 13.18 mV by the trim, and the same of
+       MAJ3 with seed 3, 21.45 against 20.69 mV (``doc/crtl.rst``), and the
+       offset bench's tests.
    * - V4
      - A resolution limit of 1.25 times the schematic fails even with the
        couplings of P2 removed, because 18 fF of wiring per sense node
