@@ -170,7 +170,7 @@ def enable_chain(parameters):
     """E to EB, then on through the delay stages to the sense enable SE.
 
     The last stage is a NOR with EB, so that SE rises as many stages after E as the chain is long but falls two
-    stages after E, which gives the precharge and the tail all of E low."""
+    stages after E, which starts the precharge early in E low."""
     enable = parameters["enable"]
     devices = inverter("EB", "EB", enable, width(parameters, "enable_nmos"), width(parameters, "enable_pmos"),
                        enable_fingers(parameters))
