@@ -269,8 +269,10 @@ CG4, 5 the block, 6 the studies and AND4.
        which fails ``cg4_settle`` with the sense enable 211.0 ps before the
        threshold plate at ss.
    * - V1
-     - A memory row on the signed difference passes the landed CG4's
-       -24.4 mV at tt.
+     - A memory row on the signed difference passes the landed CG4, whose
+       trims after a previous Q of 1 and of 0 were 52.6 and 77.1 mV at tt in
+       ``memory_cg4`` at commit 8c220bb on the cells of commit 5ef0038, a
+       signed difference of -24.4 mV.
      - serious
      - The row is on the absolute difference.
      - ``tests/test_memory.py`` judges memories of +5.1 and -5.1 mV against
