@@ -264,3 +264,10 @@ def test_a_shield_takes_a_strap_whose_other_band_needs_no_stub(table):
     terminal = row.rail_terminal("VSS", 0)
     column, = [column for column in row.columns if column.x == terminal.x and column.kind == "contact"]
     assert column.nmos == "VSS" and column.pmos in (None, "VDD", "VSS")
+
+
+def test_a_shield_beside_a_net_without_terminals_fails(table):
+    parameters = cg4(shields=[{"net": "VSS", "track": ["Metal3", 0], "beside": ["NOWHERE"]}])
+    drawing = layout.Drawing("ovtl_crtl_cg4", layout.cell_width(parameters, table), table)
+    with pytest.raises(ValueError, match="beside NOWHERE, which has no terminals"):
+        layout.draw_crtl(drawing, parameters)
