@@ -321,4 +321,7 @@ CG4, 5 the block, 6 the studies and AND4.
        of another.
      - minor
      - The stage is measured again on two cores after each cut.
-     - BUDGET_FIGURES
+     - ``.ci/run`` on a clean clone of commit b8ff41a pinned to two cores
+       took 1521 s, of which 1349 s in ``signoff run``, against 2886 s and
+       2593 s for commit 5ef0038 in the issue's run (the README's stage
+       table).

@@ -57,31 +57,35 @@ off by `signoff run signoff/static_cg.toml`, which `make check` runs too.
 uses, builds the library stage by stage, runs `make check`, and prints the
 time of each stage and the open items in `signoff/pending`.
 
-The table gives the stage times of two runs of `.ci/run` on clean clones with
-an empty HOME, on an eight-core machine: commit 306644b pinned to two cores
-(`taskset -c 0,1 .ci/run`), and commit c467b20 with all cores. The commits
-between them change tests, documents and comments, and make the router
-refuse a planned net with no terminals; the views they build are the same.
-The Python packages were downloaded afresh in both runs. The `signoff run`
-stage holds the function benches of MAJ3 and CG4, 30 mismatch samples of
-each offset bench, the skew and comparison benches, the logic check of both
-CRTL cells, and the faults, among them the CG4 function bench on the copy
-with swapped weights. The other six cores were busy with other work during
-the two-core run. An earlier two-core run of commit 2c47fcd, before CG4's
-offset bench took CG4's own cycle, took 2289 s.
+The table gives the stage times of one run of `.ci/run` on a clean clone of
+commit b8ff41a with an empty HOME, pinned to two cores of an eight-core
+machine (`taskset -c 0,1 .ci/run`), and those of commit 306644b, the last
+before the sense-amplifier change, run the same way. The Python packages were
+downloaded afresh in both runs. The `signoff run` stage holds the function
+benches of MAJ3 and CG4, 30 mismatch samples of each offset bench, the memory,
+settle, skew and comparison benches, the logic check of both CRTL cells, and
+the faults. Between the two runs, each offset sample lost most of its DC
+sweep's time, the logic check steps the CRTL cells every 3 ns instead of
+signoff's default of 6 ns, and the swapped-weight fault judges the CG4
+function bench at tt alone. The other six cores were mostly idle during the
+run of commit b8ff41a and busy with other work during that of 306644b.
 
-| stage | all cores | two cores |
+| stage | commit 306644b | commit b8ff41a |
 |---|---|---|
 | system packages | 0 s | 0 s |
-| Python packages | 31 s | 49 s |
+| Python packages | 49 s | 24 s |
 | layout, CDL and LEF | 1 s | 1 s |
-| extraction, static carry-generate included | 8 s | 12 s |
-| characterisation at every corner | 43 s | 210 s |
-| Verilog from the tt Liberty | 2 s | 2 s |
-| tests | 32 s | 44 s |
-| `signoff run` of the static carry-generate | 15 s | 37 s |
-| `signoff run` | 949 s | 2315 s |
-| whole run | 1081 s | 2670 s |
+| extraction, static carry-generate included | 12 s | 8 s |
+| characterisation at every corner | 210 s | 103 s |
+| Verilog from the tt Liberty | 2 s | 1 s |
+| tests | 44 s | 18 s |
+| `signoff run` of the static carry-generate | 37 s | 17 s |
+| `signoff run` | 2315 s | 1349 s |
+| whole run | 2670 s | 1521 s |
+
+Inside the `signoff run` of commit b8ff41a, the checks took these times, several
+of them at once: abutment 183 s, arcs 532 s, logic 774 s, spec 1144 s and the
+faults 204 s after them.
 
 ## Sign-off
 
