@@ -201,6 +201,12 @@ kept to six of the eight cores while other work used the rest.
      - 3.991 fF
      - 290 s
 
+After the sense-amplifier change, the ``signoff run`` of the two-core CI run
+of commit b8ff41a, on the cells of commit 586c0b4, gave no errors in the same
+numbers of cycles, with Q rising and falling in 944.3 and 875.1 ps for MAJ3
+at tt, 1454.1 and 1383.3 ps at ss, and 941.5 and 868.9 ps for CG4 at tt,
+1488.5 and 1364.9 ps at ss. ``doc/crtl.rst`` gives the reasons.
+
 At tt the hold run, of 10 cycles, runs a second time at 125 C, which gives
 the 10 cycles more than at ss. The MAJ3 delays equal those of the earlier
 single-run bench, whose timed cycles were the same.
@@ -214,7 +220,8 @@ weight 1, and leaves ``cells/ovtl_crtl_cg4.toml`` and the CDL alone. The
 swap changes the expected Q of 56 of the 256 vectors, and neither pattern of
 the worst-case pair of the unfaulted layout. Two ``[[fault]]`` entries plant
 it, ``swapped_weight_lvs`` for ``lvs:ovtl_crtl_cg4`` and
-``swapped_weight_bench`` for ``spec:cg4_function``.
+``swapped_weight_bench`` for ``spec:cg4_function_tt``, the project's row that
+holds the locked row ``cg4_function`` at tt alone.
 
 The patch was applied with ``patch -p1`` to a copy of the tree and the views
 rebuilt with ``make views``. ``signoff extract`` then refused CG4 (the NAND
@@ -232,5 +239,6 @@ carried 2.5 times their usual load and were slow as well as wrong.
 ``signoff run signoff/ovtl_hv.toml --only faults`` at commit 87b2c88 caught
 both entries. Under ``swapped_weight_bench`` the row ``cg4_function`` counted
 240 errors at tt and 233 at ss, where the clean copy counts none. The check
-runs the row on the clean copy as well as on the faulted one, so this fault
-costs two runs of the bench at each corner.
+runs the row on the clean copy as well as on the faulted one, so the fault
+now names the row at tt alone and costs two runs of the bench at one corner.
+In the two-core CI run of commit b8ff41a it counted 195 errors at tt.
