@@ -359,6 +359,12 @@ def empty_band(gates):
     return Band([None] * (gates + 1), [None] * gates)
 
 
+def fingered_inverter(name, output, gate, nmos, pmos, fingers, pin=None):
+    """An inverter of the given fingers, widths per finger, that ends on its rails."""
+    return Block(name, Band(chain(output, "VSS", fingers), [Gate(gate, nmos)] * fingers),
+                 Band(chain(output, "VDD", fingers), [Gate(gate, pmos)] * fingers), pin)
+
+
 def nor_block(output, early, late, nmos, pmos, fingers):
     """The NOR of ovtl.crtl.nor, its fingers mirrored in pairs about the output, the series pMOS of the late input
     next to it."""
@@ -437,9 +443,8 @@ def crtl_blocks(parameters, table):
 
     # enable chain, with E on the first stage and the sense enable's NOR last
     enable = parameters["enable"]
-    fingers = crtl.enable_fingers(parameters)
-    blocks.append(Block("inverter EB", Band(chain("EB", "VSS", fingers), [Gate(enable, width("enable_nmos"))] * fingers),
-                        Band(chain("EB", "VDD", fingers), [Gate(enable, width("enable_pmos"))] * fingers), enable))
+    blocks.append(fingered_inverter("inverter EB", "EB", enable, width("enable_nmos"), width("enable_pmos"),
+                                    crtl.enable_fingers(parameters), enable))
     stages, previous = [], "EB"
     for stage in range(1, crtl.sense_stages(parameters) - 1):
         stages.append((previous, f"ED{stage}", width("delay_nmos"), width("delay_pmos")))
@@ -448,8 +453,7 @@ def crtl_blocks(parameters, table):
     nmos, pmos, fingers = width("sense_nmos"), width("sense_pmos"), crtl.sense_fingers(parameters)
     if previous == "EB":
         nmos, pmos = crtl.sense_inverter(nmos, pmos, fingers)
-        blocks.append(Block("inverter SE", Band(chain("SE", "VSS", fingers), [Gate(previous, nmos)] * fingers),
-                            Band(chain("SE", "VDD", fingers), [Gate(previous, pmos)] * fingers)))
+        blocks.append(fingered_inverter("inverter SE", "SE", previous, nmos, pmos, fingers))
     else:
         blocks.append(nor_block("SE", "EB", previous, nmos, pmos, fingers))
 
@@ -611,16 +615,17 @@ def draw_crtl(drawing, parameters):
     if crtl.bias_units(parameters):
         driven.append(crtl.bias_plate(parameters))
     moving = [parameters["enable"], *enables, *driven]
-    pairs = ("S1", "S2", "X1", "X2", phi, threshold_node)
-    apart = [("S1", "S2")] + [(node, net) for node in pairs for net in moving]
+    pairs = (("S1", "S2"), ("X1", "X2"), (phi, threshold_node))
+    apart = [("S1", "S2")] + [(node, net) for pair in pairs for node in pair for net in moving]
 
     # the enable chain's kick on a plate as E rises would delay the plate's settling, which the sense enable awaits
     apart += [(plate, net) for plate in driven for net in enables]
     width, length = table.design["landing_width"] // 2, table.design["landing_length"] // 2
     landings = [(net, x, y - length, y + length, width) for net, x, y in array.pads]
+
     # both nets of a pair run over the same span, so that each carries the same wiring
     planned, spans, probe = planned_tracks(parameters, table), {}, Wiring(table)
-    for pair in (("S1", "S2"), ("X1", "X2"), (phi, threshold_node)):
+    for pair in pairs:
         span = probe.segment([terminal.x for terminal in terminals if terminal.net in pair])
         spans.update(dict.fromkeys(pair, span))
     terminals += shield_terminals(row, probe, shields(parameters, table), terminals, planned, spans)
