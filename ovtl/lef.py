@@ -90,6 +90,11 @@ class Abstract:
             found = {layer: region.merged() for layer, region in found.items()}
         return found["Metal1"]
 
+    def stub(self, net):
+        """The Metal2 that a Via1 joins to the labelled Metal1 of a pin."""
+        vias = self.region("Via1").interacting(self.net_region(net))
+        return self.region("Metal2").merged().interacting(vias)
+
     def gate_area(self, net):
         """Gate area under the poly that a contact below this net's wired Metal1 reaches."""
         contacts = self.region("Cont") & self.wired(net)
@@ -102,7 +107,88 @@ class Abstract:
         return diffusion.interacting(contacts).area()
 
 
-def macro(name, gds, table):
+def clearance(table):
+    """Half the width of a strip that holds a Metal2 wire clear of the wires beside it.
+
+    Metal2 to Metal4 share the kit's width and spacing, so the strip serves all three layers.
+    """
+    kit = table.kit
+    return kit["metal2_width"] // 2 + kit["metal2_space"]
+
+
+def columns(bound, table):
+    """x of the vertical tracks inside bound, on the centres of the sites."""
+    pitch = table.design["site_width"]
+    first = pitch // 2 + -(-(bound.left - pitch // 2) // pitch) * pitch
+    return range(first, bound.right + 1, pitch)
+
+
+def pin_channels(abstract, pin, shapes, table):
+    """Metal2 strips from a signal pin's Via1 landing to the top or bottom of the cell that no other Metal2 crosses."""
+    half = clearance(table)
+    stub = abstract.stub(pin)
+    landing = (stub if not stub.is_empty() else abstract.net_region(pin)).bbox()
+    centre = (landing.left + landing.right) // 2
+    x = min(columns(abstract.size, table), key=lambda track: abs(track - centre))
+    others = shapes - stub
+    found = db.Region()
+    for low, high in ((landing.bottom, abstract.size.top), (abstract.size.bottom, landing.top)):
+        channel = db.Region(db.Box(x - half, low, x + half, high))
+        if (others & channel).is_empty():
+            found += channel
+    if found.is_empty():
+        raise ValueError(f"{abstract.cell.name}: pin {pin} has no free Metal2 column to an edge of the cell")
+    return found
+
+
+# how each layer of a CRTL cell is obstructed, chosen with benches/probe_route.py (doc/crtl.rst, Obstructions)
+DRAWING = {"Metal1": "pins", "Metal2": "closed", "Metal3": "closed", "Metal4": "block", "Metal5": "block",
+           "TopMetal1": "block"}
+
+
+def blocks(abstract, signals, table):
+    """Obstructions of a CRTL cell, drawn per layer as DRAWING says.
+
+    A pins layer is blocked over its shapes but for each signal pin and its spacing. A drawn layer keeps its
+    shapes, a closed layer fills every gap between them that cannot take a wire, and a block layer is the
+    box of its shapes. The column from each signal pin to a cell edge stays open on Metal2.
+    """
+    design, kit = table.design, table.kit
+    unlabelled = db.Region([polygon for net, polygon in abstract.nets if net is None]).merged()
+    layers = [("Metal1", unlabelled, design["pin_height"])]
+    layers += [(layer, abstract.region(layer).merged(), design["landing_width"]) for layer in UPPER]
+    half = clearance(table)
+    drawn = []
+    for layer, shapes, widest in layers:
+        if shapes.is_empty():
+            continue
+        if DRAWING.get(layer) not in ("pins", "drawn", "closed", "block"):
+            raise ValueError(f"{layer}: no obstruction drawing {DRAWING.get(layer)!r}")
+        if DRAWING[layer] == "drawn":
+            block = shapes.dup()
+        elif DRAWING[layer] == "closed":
+            # one nm short of the clearance, so that a gap of exactly a wire and its spacings stays open
+            block = shapes.sized(half - 1).sized(-(half - 1))
+        else:
+            block = db.Region(shapes.bbox())
+        if layer in ("Metal5", "TopMetal1"):
+            drawn.append((layer, block, None))
+            continue
+
+        # a block carries the width of the widest wire under it, so the router spaces its wires as these need
+        if not shapes.sized(-(widest // 2 + 1)).is_empty():
+            raise ValueError(f"{abstract.cell.name}: {layer} is wider than {um(widest)} um under its block")
+        if DRAWING[layer] == "pins":
+            for pin in signals:
+                block -= abstract.net_region(pin).sized(kit["metal1_space"])
+        if layer == "Metal2":
+            for pin in signals:
+                block -= pin_channels(abstract, pin, shapes, table)
+        drawn.append((layer, block, widest))
+    return drawn
+
+
+def macro(name, gds, table, exact=False):
     parameters = cells.load(name)
     abstract = Abstract(gds, name)
     size = abstract.size
@@ -125,6 +211,10 @@ def macro(name, gds, table):
     for pin in pins:
         if pin not in named:
             raise ValueError(f"{name}: pin {pin} has no labelled Metal1")
+
+    # the Metal2 over a pin pad takes its Via1, so it joins the pin and the router lands on it
+    signals = [*parameters["inputs"], *parameters["outputs"]]
+    stubs = {pin: abstract.stub(pin) for pin in signals}
     for pin in pins:
         lines.append(f"  PIN {pin}")
         if pin in parameters["inputs"]:
@@ -136,22 +226,36 @@ def macro(name, gds, table):
         else:
             use = "POWER" if pin == "VDD" else "GROUND"
             lines += ["    DIRECTION INOUT ;", f"    USE {use} ;", "    SHAPE ABUTMENT ;"]
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for box in rectangles(abstract.net_region(pin)):
-            lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
+        shapes = [("Metal1", abstract.net_region(pin))]
+        if pin in signals:
+            shapes.append(("Metal2", stubs[pin]))
+        lines.append("    PORT")
+        for layer, region in shapes:
+            if region.is_empty():
+                continue
+            lines.append(f"      LAYER {layer} ;")
+            for box in rectangles(region):
+                lines.append(f"        RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines += ["    END", f"  END {pin}"]
 
     unknown = sorted(net for net in named if net is not None and net not in pins)
     if unknown:
         raise ValueError(f"{name}: labels {unknown} are not pins of the cell")
-    # unlabelled Metal1 and every wire above it are obstructions
-    obstructions = [("Metal1", db.Region([polygon for net, polygon in abstract.nets if net is None]))]
-    obstructions += [(layer, abstract.region(layer)) for layer in UPPER]
-    obstructions = [(layer, region) for layer, region in obstructions if not region.is_empty()]
+    if parameters["function"] == "crtl" and not exact:
+        obstructions = blocks(abstract, signals, table)
+    else:
+        obstructions = [("Metal1", db.Region([polygon for net, polygon in abstract.nets if net is None]), None)]
+        pinned = db.Region()
+        for region in stubs.values():
+            pinned += region
+        obstructions.append(("Metal2", abstract.region("Metal2") - pinned, None))
+        obstructions += [(layer, abstract.region(layer), None) for layer in UPPER[1:]]
+    obstructions = [entry for entry in obstructions if not entry[1].is_empty()]
     if obstructions:
         lines.append("  OBS")
-        for layer, region in obstructions:
-            lines.append(f"    LAYER {layer} ;")
+        for layer, region, width in obstructions:
+            rule = f" DESIGNRULEWIDTH {um(width)}" if width else ""
+            lines.append(f"    LAYER {layer}{rule} ;")
             for box in rectangles(region):
                 lines.append(f"      RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;")
         lines.append("  END")
@@ -175,14 +279,17 @@ def site(table):
     ])
 
 
-def cell_lef(name, gds, table):
-    return "\n".join(header(f"python -m ovtl.lef from build/gds/{name}.gds") + macro(name, gds, table) + ["", "END LIBRARY", ""])
+def cell_lef(name, gds, table, exact=False):
+    command = f"python -m ovtl.lef{' --exact' if exact else ''} from build/gds/{name}.gds"
+    return "\n".join(header(command) + macro(name, gds, table, exact) + ["", "END LIBRARY", ""])
 
 
 def main():
     parser = argparse.ArgumentParser(description="write the LEF abstracts of OVTL cells from their GDS")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"))
     parser.add_argument("--out", type=Path, default=Path("build/lef"))
+    parser.add_argument("--exact", action="store_true",
+                        help="draw every shape of a CRTL cell as an obstruction, as the static cells are drawn")
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
     table = rules.load()
@@ -192,7 +299,7 @@ def main():
     print(path)
     for name in arguments.cells or cells.names():
         path = arguments.out / f"{name}.lef"
-        path.write_text(cell_lef(name, arguments.gds / f"{name}.gds", table))
+        path.write_text(cell_lef(name, arguments.gds / f"{name}.gds", table, arguments.exact))
         print(path)
 
 
