@@ -73,7 +73,7 @@ def figures(text):
 
 def run(lef, folder, seed=SEED):
     table = rules.load()
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     text, nets = netlist(seed)
     (folder / "probe.v").write_text(text)

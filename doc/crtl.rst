@@ -609,8 +609,92 @@ Metal4 landing, which the row's wiring reaches from the net's track, and the
 VSS island of the divider is tied to a VSS strap of the row in the same way.
 A Metal4 track passes the Metal3 landings of its stubs, and where two
 landings of one net fall closer than Metal3's spacing they are drawn as one
-piece. The LEF declares every shape on Metal2 to TopMetal1 as an obstruction,
-and the unlabelled Metal1 as well.
+piece. The LEF's obstructions are described below.
+
+Obstructions
+------------
+
+``python -m ovtl.lef`` writes each signal pin's port as its Metal1 pad and,
+where a Via1 joins the pad to Metal2, that Metal2 stub as well, so that the
+router lands on the stub. At commit 5ef0038 the stubs of MAJ3's E and of
+CG4's A2, B2, A3, B3 and E were obstructions over their pads, and OpenROAD
+found no access point for these pins. The static cells carry no stubs on
+their pins, and their obstructions are every shape as drawn. The
+obstructions of the CRTL cells are drawn per layer for routing time, as the
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Layer
+     - Obstruction of MAJ3 and CG4
+   * - Metal1
+     - the box of the unlabelled Metal1, less each signal pin grown by the
+       Metal1 spacing
+   * - Metal2
+     - the shapes with every gap narrower than a wire and its two spacings
+       (0.62 um) filled, less the column from each signal pin to a cell edge
+       that no other Metal2 crosses
+   * - Metal3
+     - the shapes with the same gaps filled
+   * - Metal4
+     - the box of its shapes
+   * - Metal5, TopMetal1
+     - the box of its shapes, which the arrays own
+
+Metal1 to Metal4 carry ``DESIGNRULEWIDTH``, the widest wire under them (the
+gate pad height on Metal1, the landing width above), so that the router
+spaces its wires from a block as the wires under it need. The writer fails
+when a wider shape lies under a block, or when a signal pin finds no free
+Metal2 column to either edge.
+
+The drawing was chosen with ``python -m benches.probe_route``, which places a
+fixed-seed netlist (seed 15) of 4 CG4, 8 MAJ3 and 38 static cells, 48 nets
+with one E net from a buffer, in nine rows of 201.6 um at a placement density
+of 0.7, and routes it on Metal2 to Metal5 with the project's tracks on one
+thread. The runs below differ only in the LEF of the CRTL cells, and each was
+run on this machine while other work shared it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 32
+
+   * - LEF of the CRTL cells
+     - Detailed routing
+     - Result
+   * - every shape drawn, stubs in the ports (``python -m ovtl.lef --exact``)
+     - 631 s
+     - no violation, 1:48 of it in pin access
+   * - Metal1 as in the table, Metal2 to Metal4 drawn
+     - 214 s
+     - no violation, 21 iterations
+   * - Metal1 as in the table, Metal2 a block open on its free tracks and
+       pin columns, Metal3 and Metal4 blocks
+     - stopped after about 270 s
+     - 49 violations, mostly Metal2 shorts between nets
+   * - the table above
+     - 62 s
+     - no violation, 8 iterations
+
+The second and third drawings were written by the same writer with its
+table ``DRAWING`` set to them, in a working copy. The unlabelled Metal1 drawn
+shape by shape cost most of the pin access, and the Metal4 strips of the
+enable net, which cross each cell, drew the last shorts of the first two
+runs. Blocking Metal3 whole left too little room for the nets that leave the
+CRTL pins on Metal2. A second run of the chosen drawing gave the same route in
+83 s with the machine's load near 8, and seed 16 routed in 36 s with no
+violation.
+
+The pin-access test ``tests/test_pin_access.py`` runs OpenROAD's
+``pin_access`` through ``ovtl/openroad.py`` and ``ovtl/pin_access.tcl`` on
+one row holding every cell of ``cells/`` in N and then in FN, the two
+orientations that a row of orientation N holds, with the kit's tech LEF and
+the tracks of ``tech/rules.toml``. It fails on any pin without an access
+point, on the LEF of commit 5ef0038 kept in ``tests/cases/pin_access``, and
+on a missing openroad, a failed run or an incomplete log. It took 8 s of CPU
+on one core (``taskset -c 0 python -m pytest tests/test_pin_access.py``),
+and ``python -m ovtl.openroad`` runs the same check on ``build/lef``.
 
 Performance
 -----------
@@ -1086,6 +1170,9 @@ Verification
      - ``tests/test_crtl_layout.py``, a supply run beside every pair net over
        its whole run and no enable net beside, over or under it, in both
        cells, and ``python -m benches.wiring`` for the table above
+   * - pin access in N and FN
+     - ``tests/test_pin_access.py``, and ``python -m benches.probe_route``
+       for the routing time, standalone
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison

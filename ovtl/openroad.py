@@ -105,7 +105,7 @@ def read_access(text, names):
 def pin_access(lef, folder, names=None):
     """Run OpenROAD's pin access on one row of every cell in N and FN from the LEF in folder lef."""
     names = list(names or cells.names())
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "tracks.tcl").write_text(tracks())
     environment = {
