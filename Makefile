@@ -2,7 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 RUN := $(VENV)/bin/python
 SOURCES := $(wildcard ovtl/*.py) $(wildcard cells/*.toml) tech/rules.toml
-CHARACTERISER := ovtl/char.py ovtl/spice.py $(wildcard ovtl/templates/*.j2) signoff/ovtl_hv.limits.toml
+CHARACTERISER := ovtl/char.py ovtl/char_crtl.py ovtl/spice.py ovtl/study/search.py ovtl/study/worstcase.py \
+	benches/crtl.py $(wildcard ovtl/templates/*.j2) signoff/ovtl_hv.limits.toml
 STATIC := ovtl/study/static_cg.py ovtl/study/static_cg.toml ovtl/row.py ovtl/layout.py cells/ovtl_invx1.toml tech/rules.toml
 
 .PHONY: all views extract liberty verilog install check test clean
@@ -46,7 +47,7 @@ build/lib.stamp: build/extracted.stamp $(CHARACTERISER)
 	$(RUN) -m ovtl.char --out build/lib --runs build/char
 	touch $@
 
-build/verilog.stamp: build/lib.stamp
+build/verilog.stamp: build/lib.stamp ovtl/verilog.py
 	$(RUN) -m ovtl.verilog --liberty build/lib/ovtl_hv_tt.lib --out build/verilog
 	touch $@
 

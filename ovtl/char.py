@@ -1,7 +1,7 @@
 import argparse
 import os
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
@@ -380,11 +380,18 @@ def main():
     parser.add_argument("--workers", type=int, default=os.cpu_count())
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
-    # the CRTL cells are characterised as flip-flops in a later part
-    names = arguments.cells or [name for name in cells.names() if cells.load(name)["function"] != "crtl"]
+    # imported here, as the CRTL characteriser builds on this module
+    from ovtl import char_crtl
+
+    names = arguments.cells or cells.names()
+    clocked = [name for name in names if cells.load(name)["function"] == "crtl"]
+    static = [name for name in names if name not in clocked]
     started = time.monotonic()
-    with ProcessPoolExecutor(arguments.workers) as pool:
-        records = characterise(names, arguments.corners, arguments.runs.resolve(), arguments.netlists, pool)
+    runs = arguments.runs.resolve()
+    with ProcessPoolExecutor(arguments.workers) as pool, ThreadPoolExecutor(1) as side:
+        waiting = side.submit(char_crtl.characterise, clocked, arguments.corners, runs, arguments.netlists, pool)
+        records = characterise(static, arguments.corners, runs, arguments.netlists, pool)
+        records |= waiting.result()
     arguments.out.mkdir(parents=True, exist_ok=True)
     for corner_name in arguments.corners:
         corner = spice.corner(corner_name)

@@ -1,7 +1,10 @@
 import math
 import os
+import queue
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -14,6 +17,7 @@ RESULT = re.compile(r"^result (\S+)(?: (\S+))?$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such command|"
                    r"unable to open|undefined parameter|too (few|many) parameters|could not find a valid modelname|"
                    r"is not a valid .* line", re.I)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
 FAILED_MEASURE = re.compile(r"\bmeas(ure)?\b.*\bfailed|^\s*error: measure", re.I)
 
 
@@ -166,3 +170,90 @@ def run(folder, deck, expected, name="deck", minutes=20):
         return parse(log, expected)
     except SpiceError as error:
         raise SpiceError(f"{path}: {error}") from None
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps its parsed circuit for a series of analyses.
+
+    Each call of send runs a list of commands and gives their results as run would. Parsing a large extracted
+    netlist takes about a third of a short transient, which a bisection would otherwise pay at every step."""
+
+    def __init__(self, folder, deck, name="session", minutes=20):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        start_file(self.folder)
+        self.path = self.folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = (self.folder / f"{name}.log").open("w")
+        self.seconds = minutes * 60
+        self.count = 0
+        environment = {**os.environ, "OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(self.folder)}
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=self.folder, env=environment,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT, text=True, bufsize=1)
+        except FileNotFoundError:
+            raise SpiceError("ngspice is not on PATH") from None
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def send(self, commands, expected):
+        """Run the commands and give the results that they echo as 'result NAME VALUE'."""
+        self.count += 1
+        marker = f"finished {self.count}"
+        text = "".join(f"{command}\n" for command in [*commands, f"echo {marker}"])
+        try:
+            self.process.stdin.write(text)
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SpiceError(f"{self.path}: ngspice has stopped") from None
+        output, deadline = [], time.monotonic() + self.seconds
+        while True:
+            try:
+                line = self.lines.get(timeout=max(deadline - time.monotonic(), 0.001))
+            except queue.Empty:
+                self.close(kill=True)
+                raise SpiceError(f"{self.path}: ngspice ran over {self.seconds / 60:g} minutes") from None
+            if line is None:
+                raise SpiceError(f"{self.path}: ngspice exited before '{marker}'")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            # the pipe mode echoes each command after its prompt, which is no output of the command
+            if not PROMPT.match(line):
+                output.append(line)
+        self.log.flush()
+        try:
+            return parse("".join(output), expected)
+        except SpiceError as error:
+            raise SpiceError(f"{self.path}, call {self.count}: {error}") from None
+
+    def close(self, kill=False):
+        if self.process.poll() is None:
+            if kill:
+                self.process.kill()
+            else:
+                try:
+                    self.process.stdin.write("quit\n")
+                    self.process.stdin.flush()
+                except (BrokenPipeError, OSError):
+                    pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+        self.log.close()
+        if not kill and self.process.returncode:
+            raise SpiceError(f"{self.path}: ngspice exited with {self.process.returncode}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        self.close(kill=kind is not None)

@@ -13,6 +13,8 @@ LIBERTY = Path("build/lib/ovtl_hv_tt.lib")
 SPECIFY_SLEW_NS = 0.1
 SPECIFY_FANOUT = 4
 
+CONSTRAINTS = ("setup_rising", "hold_rising")
+
 
 def nearest(values, target):
     return min(range(len(values)), key=lambda index: abs(values[index] - target))
@@ -28,20 +30,32 @@ def read_library(path):
         raise ValueError(f"{path}: not readable Liberty ({error})") from None
 
 
-def delays(library, name):
-    """(input, output, rise, fall) in ns of each arc of a cell, taken from its Liberty tables."""
+def library_cell(library, name):
     found = [group for group in library.get_groups("cell") if group.args and group.args[0] == name]
     if len(found) != 1:
         raise ValueError(f"Liberty has {len(found)} cells {name}")
-    cell = found[0]
+    return found[0]
+
+
+def capacitance(cell, name, pin):
+    pins = [group for group in cell.get_groups("pin") if group.args[0] == pin]
+    if len(pins) != 1 or pins[0]["capacitance"] is None:
+        raise ValueError(f"{name}: no capacitance of pin {pin}")
+    return float(pins[0]["capacitance"])
+
+
+def delays(library, name, load_pin=None):
+    """(input, output, rise, fall) in ns of each arc of a cell, taken from its Liberty tables.
+
+    The load is four times the capacitance of the arc's input, or of load_pin where given."""
+    cell = library_cell(library, name)
     arcs = []
     for output in cell.get_groups("pin"):
         for timing in output.get_groups("timing"):
+            if str(timing["timing_type"]) in CONSTRAINTS:
+                continue
             related = str(timing["related_pin"]).strip('"')
-            pins = [pin for pin in cell.get_groups("pin") if pin.args[0] == related]
-            if len(pins) != 1 or pins[0]["capacitance"] is None:
-                raise ValueError(f"{name}: no capacitance of pin {related}")
-            load = SPECIFY_FANOUT * float(pins[0]["capacitance"])
+            load = SPECIFY_FANOUT * capacitance(cell, name, load_pin or related)
             entries = []
             for kind in ("cell_rise", "cell_fall"):
                 found_tables = timing.get_groups(kind)
@@ -58,11 +72,49 @@ def delays(library, name):
     return arcs
 
 
+def scalar(timing, kind, name, pin):
+    tables = timing.get_groups(kind)
+    if len(tables) != 1:
+        raise ValueError(f"{name}: no {kind} of pin {pin}")
+    values = tables[0].get_array("values")
+    if values.size != 1:
+        raise ValueError(f"{name}: the {kind} of pin {pin} is not one value")
+    return float(values.flat[0])
+
+
+def constraints(library, name, enable):
+    """(pin, setup rise, setup fall, hold rise, hold fall) in ns of each data pin clocked on enable, and E's least
+    high and low pulse widths, from the Liberty file."""
+    cell = library_cell(library, name)
+    found, pulses = [], None
+    for pin in cell.get_groups("pin"):
+        label = pin.args[0]
+        if label == enable:
+            if pin["min_pulse_width_high"] is None or pin["min_pulse_width_low"] is None:
+                raise ValueError(f"{name}: no pulse widths of {enable}")
+            pulses = (float(pin["min_pulse_width_high"]), float(pin["min_pulse_width_low"]))
+            continue
+        checks = {str(timing["timing_type"]): timing for timing in pin.get_groups("timing")
+                  if str(timing["timing_type"]) in CONSTRAINTS}
+        if not checks:
+            continue
+        if set(checks) != set(CONSTRAINTS):
+            raise ValueError(f"{name}: pin {label} has {', '.join(sorted(checks))} but not both setup and hold")
+        for timing in checks.values():
+            if str(timing["related_pin"]).strip('"') != enable:
+                raise ValueError(f"{name}: a constraint of pin {label} is not related to {enable}")
+        found.append((label, *(scalar(checks[kind], edge, name, label)
+                               for kind in CONSTRAINTS for edge in ("rise_constraint", "fall_constraint"))))
+    if pulses is None:
+        raise ValueError(f"{name}: no pin {enable}")
+    return found, pulses
+
+
 def model(name, library=None):
     parameters = cells.load(name)
     function = parameters["function"]
     ports = [*parameters["inputs"], *parameters["outputs"]]
-    source = f"cells/{name}.toml" if function == "crtl" else f"cells/{name}.toml and the tt Liberty"
+    source = f"cells/{name}.toml and the tt Liberty" if parameters["inputs"] else f"cells/{name}.toml"
     lines = [
         f"// written by python -m ovtl.verilog from {source}",
         "`timescale 1ns/1ps",
@@ -76,19 +128,9 @@ def model(name, library=None):
     elif function in CONSTANTS:
         lines.append(f"  assign {parameters['outputs'][0]} = {CONSTANTS[function]};")
     elif function == "crtl":
-        # the Liberty of the CRTL cells comes later, so this model has no specify block yet
-        q, qb = parameters["outputs"]
-        total = " + ".join(f"{weight} * {pin}" for pin, weight in crtl.weights(parameters).items())
-        lines += [
-            "  reg state;",
-            f"  always @(posedge {parameters['enable']}) state <= ({total}) >= {crtl.threshold(parameters)};",
-            f"  assign {q} = state;",
-            f"  assign {qb} = ~state;",
-            "endmodule",
-            "`endcelldefine",
-            "",
-        ]
-        return "\n".join(lines)
+        if library is None:
+            raise ValueError(f"{name}: a CRTL model needs the Liberty for its delays and constraints")
+        return "\n".join(lines + register(name, parameters, library))
     elif function not in ("tap", "fill"):
         raise ValueError(f"{name}: no Verilog model for function '{function}'")
     if parameters["inputs"] and parameters["outputs"]:
@@ -100,6 +142,32 @@ def model(name, library=None):
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def register(name, parameters, library):
+    """A positive-edge register of the threshold function, with the delays, setup, hold and pulse widths of the
+    Liberty file. Setup and hold are the rise and fall constraints of each data pin, which may be negative."""
+    q, qb = parameters["outputs"]
+    enable = parameters["enable"]
+    weights = crtl.weights(parameters)
+    total = " + ".join(f"{weight} * {pin}" for pin, weight in weights.items())
+    unit = next(pin for pin, weight in weights.items() if weight == min(weights.values()))
+    lines = [
+        "  reg state;",
+        f"  always @(posedge {enable}) state <= ({total}) >= {crtl.threshold(parameters)};",
+        f"  assign {q} = state;",
+        f"  assign {qb} = ~state;",
+        "  specify",
+    ]
+    for source, target, rise, fall in delays(library, name, unit):
+        lines.append(f"    ({source} => {target}) = ({rise:.3f}, {fall:.3f});")
+    checks, (high, low) = constraints(library, name, enable)
+    for pin, setup_rise, setup_fall, hold_rise, hold_fall in checks:
+        lines.append(f"    $setuphold(posedge {enable}, posedge {pin}, {setup_rise:.3f}, {hold_rise:.3f});")
+        lines.append(f"    $setuphold(posedge {enable}, negedge {pin}, {setup_fall:.3f}, {hold_fall:.3f});")
+    lines += [f"    $width(posedge {enable}, {high:.3f});", f"    $width(negedge {enable}, {low:.3f});",
+              "  endspecify", "endmodule", "`endcelldefine", ""]
+    return lines
 
 
 def write(name, folder, liberty=LIBERTY):

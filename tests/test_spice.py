@@ -79,3 +79,29 @@ def test_repeated_runs_number_their_results():
     assert lines[0] == ".control" and lines[-1] == ".endc"
     assert lines.index("alter c1 = 2e-15") > lines.index("echo result delay_0 $&delay")
     assert "meas tran delay trig v(a) val=1 rise=1 targ v(y) val=1 fall=1" in lines
+
+
+DIVIDER = "* divider\nv1 a 0 3\nr1 a b 1k\nr2 b 0 2k\n.end\n"
+
+
+def test_a_session_keeps_its_circuit_between_analyses(tmp_path):
+    with spice.Session(tmp_path / "session", DIVIDER) as session:
+        first = session.send(["op", "let v = v(b)", "echo result v $&v"], ["v"])
+        second = session.send(["alter v1 dc = 6", "op", "let v = v(b)", "echo result v $&v"], ["v"])
+    assert first["v"] == pytest.approx(2.0)
+    assert second["v"] == pytest.approx(4.0)
+
+
+def test_a_session_stops_on_an_error_or_a_missing_result(tmp_path):
+    with spice.Session(tmp_path / "session", DIVIDER) as session:
+        with pytest.raises(spice.SpiceError, match="missing results: w"):
+            session.send(["op", "let v = v(b)", "echo result v $&v"], ["v", "w"])
+        with pytest.raises(spice.SpiceError):
+            session.send(["op", "let v = v(nowhere)", "echo result v $&v"], ["v"])
+
+
+def test_a_session_whose_ngspice_has_quit_stops(tmp_path):
+    session = spice.Session(tmp_path / "session", DIVIDER)
+    with pytest.raises(spice.SpiceError, match="exited|stopped"):
+        session.send(["quit"], [])
+    session.close(kill=True)

@@ -1,0 +1,6 @@
+import sys
+
+from benches import contour
+
+if __name__ == "__main__":
+    sys.exit(contour.main("ovtl_crtl_cg4"))

@@ -1,0 +1,706 @@
+import functools
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from benches import crtl as bench
+from ovtl import cells, char, crtl, rules, spice
+from ovtl.study import search, worstcase
+
+# E to Q tables, slews 20 to 80% in ns and loads in fF
+E_SLEWS_NS = (0.05, 0.2, 0.8)
+LOADS_FF = (2.5, 10, 40)
+
+# Constraints and pulse widths are found with the fastest E edge of the tables and a slow data edge, so that a
+# data pin's max_transition covers the nets that a router gives it. The load is the middle one of the tables.
+CONSTRAINT_E_SLEW_NS = E_SLEWS_NS[0]
+DATA_SLEW_NS = 0.4
+CONSTRAINT_LOAD_FF = LOADS_FF[1]
+
+# failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
+PUSH_OUT = 0.1
+OFFSET_SIGMAS = 5
+STEPS = 5
+
+# search ranges in ns, the relaxed end first
+SETUP_RANGE = (-1.0, 0.8)
+HOLD_RANGE = (2.0, -0.2)
+PULSE_RANGE = (3.0, 0.1)
+
+# cycle of the runs in ns: the first E low follows a DC start, where phi and t are already reset
+FIRST_LOW_NS = 0.5
+LOW_NS = 1.5
+HIGH_NS = {"tt": 1.5, "ss": 2.0}
+LAST_LOW_NS = 0.5
+SWITCH_NS = 0.2
+
+# The tables take a fine step limit. A search's runs are judged on levels and on a 10% push-out, which the
+# coarse limit resolves, and take less than half the time.
+STEP_NS = 0.002
+LIMIT_NS = 0.02
+SEARCH_LIMIT_NS = 0.05
+OFF_GRID_NS = 0.0013
+
+RAIL = 0.1
+
+
+class CharacteriseError(char.CharacteriseError):
+    pass
+
+
+@dataclass(frozen=True)
+class Clocked:
+    """A CRTL cell as the characteriser sees it, read once from its parameter file."""
+
+    name: str
+    weights: dict
+    threshold: int
+    enable: str
+    q: str
+    qb: str
+    phi: str
+    threshold_net: str
+    sigma_mv: float
+
+    @classmethod
+    def load(cls, name):
+        parameters = cells.load(name)
+        if parameters["function"] != "crtl":
+            raise CharacteriseError(f"{name} is not a CRTL cell")
+        q, qb = parameters["outputs"]
+        return cls(name, crtl.weights(parameters), crtl.threshold(parameters), parameters["enable"], q, qb,
+                   parameters["phi_net"], parameters["threshold_net"], cells.number(parameters, "offset_sigma_mv"))
+
+    @property
+    def pins(self):
+        return list(self.weights)
+
+    def value(self, vector):
+        return int(sum(self.weights[pin] * vector[pin] for pin in self.pins) >= self.threshold)
+
+
+def next_state(weights, threshold):
+    """The threshold function as a Liberty expression, expanded on the heaviest input first."""
+    items = sorted(weights.items(), key=lambda item: -item[1])
+
+    @functools.lru_cache(None)
+    def part(index, need):
+        if need <= 0:
+            return "1"
+        if need > sum(weight for _, weight in items[index:]):
+            return "0"
+        pin, weight = items[index]
+        taken, left = part(index + 1, need - weight), part(index + 1, need)
+        term = pin if taken == "1" else f"{pin}&({taken})" if "|" in taken else f"{pin}&{taken}"
+        return term if left == "0" else f"{term}|{left}"
+
+    return part(0, threshold)
+
+
+def deciding(cell, network, pin):
+    """The other inputs for each result of a pin's deciding patterns, as {q: vector with the pin at q}.
+
+    A pattern decides when the pin alone sets Q. For each result the pattern whose phi lies nearest t on that
+    result's side is taken, from the capacitances of the netlist that is simulated."""
+    others = [pin_ for pin_ in cell.pins if pin_ != pin]
+    found = {}
+    for q in (0, 1):
+        best = None
+        for bits in worstcase.vectors(others):
+            vector = {**bits, pin: q}
+            if cell.value({**bits, pin: 1}) != 1 or cell.value({**bits, pin: 0}) != 0:
+                continue
+            phi, t = network.solve([name for name in cell.pins if vector[name]])
+            margin = phi - t if q else t - phi
+            key = (margin, sum(vector.values()))
+            if best is None or key < best[0]:
+                best = (key, vector)
+        if best is None:
+            raise CharacteriseError(f"{cell.name}: no pattern in which {pin} decides")
+        found[q] = best[1]
+    return found
+
+
+@dataclass(frozen=True)
+class Cycle:
+    vector: dict
+    low_ns: float
+    high_ns: float
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input edge placed against a cycle's E: its 50% point at_ns after E's 50% point, to level. The cycle's
+    result is that of the new level where the edge decides it (setup), else that of the old one (hold)."""
+
+    pin: str
+    cycle: int
+    at_ns: float
+    level: int
+    decides: bool
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    """The cycles of one run, each judged on the result of its vector, the cycles timed for E to Q, and a moved
+    input edge. Inputs move switch_ns after E has fallen, or before it where switch_ns is negative."""
+
+    cycles: tuple
+    timed: tuple
+    edge: Edge | None = None
+    switch_ns: float = SWITCH_NS
+
+
+@dataclass(frozen=True)
+class Run:
+    """What one run measured: the faults of its cycles, and E to Q and E to QB of each timed cycle in ns."""
+
+    faults: list
+    delays: dict
+    slews: dict = field(default_factory=dict)
+    energy: dict = field(default_factory=dict)
+
+
+def ramp(slew):
+    return slew / (char.UPPER - char.LOWER)
+
+
+def timeline(stimulus, e_slew):
+    """E rise and fall starts of each cycle, and the end of the run, in ns."""
+    full = ramp(e_slew)
+    edges, start = [], 0.0
+    for cycle in stimulus.cycles:
+        rise = start + cycle.low_ns
+        fall = rise + cycle.high_ns
+        start = fall + full
+        edges.append((rise, fall))
+    return edges, start + LAST_LOW_NS
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.6g}n {value:.6g}" for time, value in points) + ")"
+
+
+def input_points(cell, stimulus, edges, vdd, e_slew):
+    """Set-points of each input: moved in the E low before each cycle, and the moved edge where the stimulus has one."""
+    full_e, full_data = ramp(e_slew), ramp(DATA_SLEW_NS)
+    points = {}
+    for pin in cell.pins:
+        level = stimulus.cycles[0].vector[pin]
+        track = [(0.0, level * vdd)]
+        for index, cycle in enumerate(stimulus.cycles[1:], 1):
+            new = cycle.vector[pin]
+            if stimulus.edge and stimulus.edge.pin == pin and stimulus.edge.cycle == index:
+                new = 1 - stimulus.edge.level
+            if new != level:
+                at = edges[index - 1][1] + full_e + stimulus.switch_ns
+                track += [(at, level * vdd), (at + full_data, new * vdd)]
+                level = new
+        if stimulus.edge and stimulus.edge.pin == pin:
+            rise = edges[stimulus.edge.cycle][0]
+            middle = rise + full_e / 2 + stimulus.edge.at_ns
+            start = middle - full_data / 2
+            if start <= track[-1][0]:
+                raise CharacteriseError(f"the edge of {pin} at {stimulus.edge.at_ns:g} ns comes before its input "
+                                        "has settled from the last cycle")
+            track += [(start, level * vdd), (start + full_data, stimulus.edge.level * vdd)]
+        points[pin] = track
+    return points
+
+
+def expected(cell, stimulus):
+    """Q of each cycle: its vector's result, or, where the moved edge comes after E, the result before the edge."""
+    values = []
+    for index, cycle in enumerate(stimulus.cycles):
+        vector = dict(cycle.vector)
+        if stimulus.edge and stimulus.edge.cycle == index:
+            vector[stimulus.edge.pin] = stimulus.edge.level if stimulus.edge.decides else 1 - stimulus.edge.level
+        values.append(cell.value(vector))
+    return values
+
+
+def judge(cell, stimulus, edges, stop, waves, vdd, e_slew, expected_q):
+    """Faults and the E to Q and E to QB delays of the timed cycles.
+
+    Q and QB must sit within RAIL of the rails of the cycle's result at the end of the E low after it. A timed
+    cycle must pass half the supply on both outputs between E's 50% point and that end."""
+    end = waves.time[-1] * 1e9
+    if stop > end * (1 + 1e-9):
+        raise CharacteriseError(f"the waveforms end at {end:.3f} ns, before the run's end {stop:.3f} ns")
+    full = ramp(e_slew)
+    band = RAIL * vdd
+    faults, delays = [], {}
+    for index, (rise, _) in enumerate(edges):
+        settle = edges[index + 1][0] if index + 1 < len(edges) else stop
+        q = expected_q[index]
+        for name, values, bit in (("Q", waves.q, q), ("QB", waves.qb, 1 - q)):
+            value = float(np.interp(settle * 1e-9, waves.time, values))
+            if abs(value - bit * vdd) > band:
+                faults.append(f"cycle {index + 1}: {name} = {value:.3f} V at {settle:.3f} ns, expected {bit}")
+        if index in stimulus.timed:
+            if index == 0 or expected_q[index - 1] == q:
+                raise CharacteriseError(f"timed cycle {index + 1} does not change Q")
+            middle = rise + full / 2
+            for name, values, rising in (("Q", waves.q, q == 1), ("QB", waves.qb, q == 0)):
+                passed = bench.crossing(waves.time, values, vdd / 2, middle * 1e-9, settle * 1e-9, rising)
+                delays[(index, name)] = None if passed is None else passed * 1e9 - middle
+                if passed is None:
+                    faults.append(f"cycle {index + 1}: {name} does not pass half the supply")
+    return faults, delays
+
+
+def output_slews(waves, edges, stimulus, vdd, expected_q):
+    slews = {}
+    for index in stimulus.timed:
+        start = edges[index][0] * 1e-9
+        settle = (edges[index + 1][0] if index + 1 < len(edges) else waves.time[-1] * 1e9) * 1e-9
+        q = expected_q[index]
+        for name, values, rising in (("Q", waves.q, q == 1), ("QB", waves.qb, q == 0)):
+            levels = (char.LOWER, char.UPPER) if rising else (char.UPPER, char.LOWER)
+            first = bench.crossing(waves.time, values, levels[0] * vdd, start, settle, rising)
+            second = bench.crossing(waves.time, values, levels[1] * vdd, start, settle, rising)
+            if first is None or second is None:
+                raise CharacteriseError(f"cycle {index + 1}: {name} does not pass 20% and 80% of the supply")
+            slews[(index, name)] = (second - first) * 1e9
+    return slews
+
+
+class Bench:
+    """Runs of one CRTL cell on its extracted netlist, with the sense amplifier's input pair cut from phi so that
+    an input offset can be put in series with phi's gates."""
+
+    def __init__(self, cell, header, netlist, folder, vdd, corner_name):
+        self.cell = cell
+        self.header = header
+        self.vdd = vdd
+        self.corner_name = corner_name
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.order = char.ports(netlist, cell.name)
+        text, self.added = bench.probed(Path(netlist).read_text(), cell.name, cell.phi, cell.threshold_net, ())
+        # every job of a pool writes the same text, so a rename keeps a reader from a half-written file
+        self.netlist = self.folder / f"{cell.name}_probed.spice"
+        partial = self.folder / f"{cell.name}_probed.{os.getpid()}"
+        partial.write_text(text)
+        os.replace(partial, self.netlist)
+        self.network = worstcase.extracted(netlist, cell.name, *self.network_nets())
+        self.high_ns = HIGH_NS.get(corner_name, max(HIGH_NS.values()))
+
+    @classmethod
+    def at_corner(cls, cell, corner_name, folder, netlist_folder=spice.EXTRACTED):
+        corner = spice.corner(corner_name)
+        return cls(cell, spice.header(corner), spice.netlist(cell.name, netlist_folder),
+                   Path(folder) / cell.name / corner_name, corner.vdd, corner_name)
+
+    @classmethod
+    def under(cls, cell, setting, corner_name):
+        """The runs of a bench, on the netlist, models and folder of its benches.crtl.Setting."""
+        return cls(cell, setting.header, setting.netlist, setting.folder, setting.vdd, corner_name)
+
+    def network_nets(self):
+        parameters = cells.load(self.cell.name)
+        return (parameters["phi_net"], parameters["threshold_net"], parameters["plates"],
+                parameters["threshold_plate"], worstcase.bias_plates(parameters))
+
+    def nets(self):
+        cell = self.cell
+        nets = {pin: pin.lower() for pin in [*cell.pins, cell.enable]}
+        nets |= {cell.q: "q", cell.qb: "qb", "VDD": "vdd", "VSS": "0"}
+        return nets | {port: port.lower() for port in self.added}
+
+    def sources(self, stimulus, e_slew):
+        """The set-points of E and of every input, by source name."""
+        cell, vdd, nets = self.cell, self.vdd, self.nets()
+        edges, _ = timeline(stimulus, e_slew)
+        full = ramp(e_slew)
+        points = [(0.0, 0.0)]
+        for rise, fall in edges:
+            points += [(rise, 0.0), (rise + full, vdd), (fall, vdd), (fall + full, 0.0)]
+        found = {f"v{nets[cell.enable]}": points}
+        for pin, track in input_points(cell, stimulus, edges, vdd, e_slew).items():
+            found[f"v{nets[pin]}"] = track
+        return found
+
+    def circuit(self, stimulus, load_ff, e_slew, name):
+        """The deck up to its control block, with the offset source at zero."""
+        nets = self.nets()
+        lines = [f"* {self.cell.name} at {self.corner_name}, {name}", self.header,
+                 f".include {self.netlist.resolve()}", "vdd vdd 0 {vdd}"]
+        for source, points in self.sources(stimulus, e_slew).items():
+            lines.append(f"{source} {source[1:]} 0 {pwl(points)}")
+        phi_gate, threshold_gate, phi, threshold_node = (nets[port] for port in self.added[:4])
+        lines += [f"voffset {phi_gate} {phi} 0", f"vthreshold {threshold_gate} {threshold_node} 0"]
+        lines.append(char.instance("x1", f"{self.cell.name}_probed", self.order + self.added, nets))
+        lines += [f"cq q 0 {load_ff:.6g}f", f"cqb qb 0 {load_ff:.6g}f"]
+        return lines
+
+    def analysis(self, stimulus, e_slew, limit_ns, waves):
+        """Control lines of one transient that writes Q and QB to waves and measures the supply's charge in each
+        timed cycle, from its E rise to the next."""
+        edges, stop = timeline(stimulus, e_slew)
+        lines = [f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {limit_ns}n", f"wrdata {waves} v(q) v(qb)"]
+        names = []
+        for index in stimulus.timed:
+            end = edges[index + 1][0] if index + 1 < len(edges) else stop
+            lines.append(f"meas tran charge_{index} integ i(vdd) from={edges[index][0]:.6g}n to={end:.6g}n")
+            names.append(f"charge_{index}")
+        lines += [f"echo result {label} $&{label}" for label in names]
+        return lines, names
+
+    def run(self, stimulus, offset_mv, load_ff, e_slew, name, limit_ns=LIMIT_NS):
+        """Simulate one stimulus in a run of its own and judge it. A run that ngspice cannot finish is an error."""
+        folder = self.folder / name
+        (folder / "waves.txt").unlink(missing_ok=True)
+        analysis, names = self.analysis(stimulus, e_slew, limit_ns, "waves.txt")
+        # the offset is set by alter, as in a session, so that both give it alike
+        lines = self.circuit(stimulus, load_ff, e_slew, name) + [
+            ".control", "set wr_singlescale", "set wr_vecnames", f"alter voffset dc = {offset_mv / 1000:.6g}",
+            *analysis, ".endc", ".end"]
+        values = spice.run(folder, "\n".join(lines) + "\n", names, name="run")
+        return self.verdict(stimulus, e_slew, folder / "waves.txt", values)
+
+    def verdict(self, stimulus, e_slew, path, values):
+        edges, stop = timeline(stimulus, e_slew)
+        waves = bench.read_waves(path)
+        expected_q = expected(self.cell, stimulus)
+        faults, delays = judge(self.cell, stimulus, edges, stop, waves, self.vdd, e_slew, expected_q)
+        slews, energy = {}, {}
+        if not faults:
+            slews = output_slews(waves, edges, stimulus, self.vdd, expected_q)
+            # leakage over one cycle is below 1e-5 pJ, so it is not taken off
+            energy = {index: -values[f"charge_{index}"] * self.vdd * 1e12 for index in stimulus.timed}
+        return Run(faults, delays, slews, energy)
+
+
+class Sweep:
+    """The runs of one search in one ngspice session, which parses the netlist once. Each run alters E, the
+    inputs and the offset and simulates again."""
+
+    def __init__(self, runs, first, offset_mv, load_ff, e_slew, name, limit_ns=SEARCH_LIMIT_NS):
+        self.runs, self.offset_mv, self.load_ff, self.e_slew, self.limit_ns = runs, offset_mv, load_ff, e_slew, limit_ns
+        self.folder = runs.folder / name
+        self.count = 0
+        deck = "\n".join(runs.circuit(first, load_ff, e_slew, name) + [".end"]) + "\n"
+        self.session = spice.Session(self.folder, deck, name="sweep")
+        self.session.send(["set wr_singlescale", "set wr_vecnames",
+                           f"alter voffset dc = {offset_mv / 1000:.6g}"], [])
+
+    def run(self, stimulus):
+        self.count += 1
+        waves = f"waves_{self.count}.txt"
+        (self.folder / waves).unlink(missing_ok=True)
+        commands = [f"alter @{source}[pwl] = [ {' '.join(f'{time * 1e-9:.6g} {value:.6g}' for time, value in points)} ]"
+                    for source, points in self.runs.sources(stimulus, self.e_slew).items()]
+        analysis, names = self.runs.analysis(stimulus, self.e_slew, self.limit_ns, waves)
+        values = self.session.send([*commands, *analysis, "destroy all"], names)
+        return self.runs.verdict(stimulus, self.e_slew, self.folder / waves, values)
+
+    def close(self):
+        self.session.close()
+
+
+def worst(cell, network):
+    """The vector of each result whose phi lies nearest t, as {q: vector}."""
+    found = {}
+    for vector in worstcase.vectors(cell.pins):
+        q = cell.value(vector)
+        phi, t = network.solve([pin for pin in cell.pins if vector[pin]])
+        key = (phi - t if q else t - phi, sum(vector.values()))
+        if q not in found or key < found[q][0]:
+            found[q] = (key, vector)
+    if set(found) != {0, 1}:
+        raise CharacteriseError(f"{cell.name}: its function has one result only")
+    return {q: vector for q, (_, vector) in found.items()}
+
+
+@dataclass(frozen=True)
+class Search:
+    """One constraint: its kind (setup, hold, high or low), the pin and the data edge's level after it."""
+
+    kind: str
+    pin: str | None = None
+    level: int | None = None
+
+    @property
+    def label(self):
+        if self.pin is None:
+            return f"pulse_{self.kind}"
+        return f"{self.kind}_{self.pin}_{'rise' if self.level else 'fall'}"
+
+
+def stimulus(cell, network, wanted, point, high_ns):
+    """The run of one search at one point, in ns: the data edge's time against E, or the pulse width."""
+    zeros, ones = dict.fromkeys(cell.pins, 0), dict.fromkeys(cell.pins, 1)
+    if wanted.kind in ("setup", "hold"):
+        patterns = deciding(cell, network, wanted.pin)
+        # setup takes the new level's pattern, hold the old one's
+        decided = wanted.level if wanted.kind == "setup" else 1 - wanted.level
+        test = patterns[decided]
+        before = ones if decided == 0 else zeros
+        cycles = (Cycle(before, FIRST_LOW_NS, high_ns), Cycle(test, LOW_NS, high_ns))
+        return Stimulus(cycles, (1,), Edge(wanted.pin, 1, point, wanted.level, wanted.kind == "setup"))
+    below, above = worst(cell, network)[0], worst(cell, network)[1]
+    if wanted.kind == "high":
+        cycles = (Cycle(zeros, FIRST_LOW_NS, high_ns), Cycle(above, LOW_NS, point), Cycle(ones, LOW_NS, point),
+                  Cycle(below, LOW_NS, point))
+        return Stimulus(cycles, (1, 3))
+    if wanted.kind == "low":
+        # inputs move as E falls, since a short E low has no room for them
+        cycles = (Cycle(zeros, FIRST_LOW_NS, high_ns), Cycle(above, point, high_ns), Cycle(ones, point, high_ns),
+                  Cycle(below, point, high_ns))
+        return Stimulus(cycles, (1, 3), switch_ns=-ramp(CONSTRAINT_E_SLEW_NS))
+    raise CharacteriseError(f"no search of kind {wanted.kind!r}")
+
+
+def contour(run_at, wanted, relaxed, tight, steps=STEPS):
+    """The constraint at the failure contour of one search, by a bracketed bisection of a fixed number of steps.
+
+    run_at(point) simulates the search's run at one point and gives a Run. The relaxed end is simulated first
+    and sets the reference E to Q and E to QB; a point fails on any fault or on either delay of a timed cycle
+    pushed out by more than PUSH_OUT. Setup and hold are the data edge's time against E, the pulse widths their
+    length, each given as the constraint's own sign."""
+    reference = {}
+
+    def passes(point):
+        found = run_at(point)
+        if not isinstance(found, Run):
+            raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns gave no result")
+        if found.faults:
+            return False
+        if not reference:
+            if not found.delays:
+                raise CharacteriseError(f"{wanted.label}: the relaxed run times no cycle")
+            reference.update(found.delays)
+            return True
+        for key, delay in found.delays.items():
+            if key not in reference:
+                raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns times {key}, the relaxed run not")
+            if delay is None or delay > (1 + PUSH_OUT) * reference[key]:
+                return False
+        return True
+
+    # the bisection wants the passing end lower, so hold and pulse widths search their negatives
+    sign = 1 if wanted.kind == "setup" else -1
+    try:
+        point, _ = search.latest(lambda value: passes(sign * value), sign * relaxed, sign * tight, steps)
+    except search.SearchError as error:
+        raise CharacteriseError(f"{wanted.label}: {error}") from None
+    # setup is how long before E the data must settle
+    return -point if wanted.kind == "setup" else sign * point
+
+
+def worse(first, second):
+    """The larger of the two offset directions' constraints, which is the worse whichever came first."""
+    for value in (first, second):
+        if not isinstance(value, float | int) or isinstance(value, bool) or not math.isfinite(value):
+            raise CharacteriseError(f"a constraint of {value!r} is not a number")
+    return max(first, second)
+
+
+def searches(cell):
+    found = [Search(kind, pin, level) for pin in cell.pins for kind in ("setup", "hold") for level in (1, 0)]
+    return found + [Search("high"), Search("low")]
+
+
+RANGES = {"setup": SETUP_RANGE, "hold": HOLD_RANGE, "high": PULSE_RANGE, "low": PULSE_RANGE}
+
+
+def run_search(job):
+    """One constraint with an adverse offset in one direction, in ns."""
+    name, corner_name, wanted, direction, folder, netlist_folder = job
+    cell = Clocked.load(name)
+    runs = Bench.at_corner(cell, corner_name, folder, netlist_folder)
+    offset = direction * OFFSET_SIGMAS * cell.sigma_mv
+    relaxed, tight = RANGES[wanted.kind]
+    sweep = Sweep(runs, stimulus(cell, runs.network, wanted, relaxed, runs.high_ns), offset, CONSTRAINT_LOAD_FF,
+                  CONSTRAINT_E_SLEW_NS, f"{wanted.label}_{'plus' if direction > 0 else 'minus'}")
+    try:
+        found = contour(lambda point: sweep.run(stimulus(cell, runs.network, wanted, point, runs.high_ns)),
+                        wanted, relaxed, tight)
+    except BaseException:
+        sweep.session.close(kill=True)
+        raise
+    sweep.close()
+    return found
+
+
+def run_table(job):
+    """E to Q and E to QB delays and slews in ns and the cycle's internal energy in pJ, at one E slew and load,
+    for Q rising and Q falling, on the nominal cell."""
+    name, corner_name, slew, load, folder, netlist_folder = job
+    cell = Clocked.load(name)
+    runs = Bench.at_corner(cell, corner_name, folder, netlist_folder)
+    below, above = worst(cell, runs.network)[0], worst(cell, runs.network)[1]
+    zeros, ones = dict.fromkeys(cell.pins, 0), dict.fromkeys(cell.pins, 1)
+    high = runs.high_ns
+    cycles = (Cycle(zeros, FIRST_LOW_NS, high), Cycle(above, LOW_NS, high), Cycle(ones, LOW_NS, high),
+              Cycle(below, LOW_NS, high))
+    found = runs.run(Stimulus(cycles, (1, 3)), 0.0, load, slew, f"table_{slew:g}_{load:g}")
+    if found.faults:
+        raise CharacteriseError(f"{name} at {corner_name}, E slew {slew} ns, load {load} fF: {'; '.join(found.faults)}")
+    results = {}
+    for index, edge in ((1, "rise"), (3, "fall")):
+        # the output that rises charges its load from the supply
+        energy = found.energy[index] - load * 1e-15 * runs.vdd ** 2 * 1e12
+        for pin, pin_edge in ((cell.q, edge), (cell.qb, "fall" if edge == "rise" else "rise")):
+            results[(pin, pin_edge, slew, load)] = {
+                "delay": found.delays[(index, "Q" if pin == cell.q else "QB")],
+                "slew": found.slews[(index, "Q" if pin == cell.q else "QB")],
+                "energy": energy / 2,
+            }
+    return results
+
+
+# a pin's capacitance from the charge of one pulse, each input in turn with E high, then E with the inputs low
+PULSE_NS = 2.0
+
+
+def run_pins(job):
+    """Rise and fall capacitance of every input in pF, charge over the swing of the source that drives it."""
+    name, corner_name, folder, netlist_folder = job
+    cell = Clocked.load(name)
+    corner = spice.corner(corner_name)
+    netlist = spice.netlist(name, netlist_folder)
+    order = char.ports(netlist, name)
+    full = ramp(DATA_SLEW_NS)
+    nets = {pin: pin.lower() for pin in [*cell.pins, cell.enable]} | {cell.q: "q", cell.qb: "qb", "VDD": "vdd", "VSS": "0"}
+    lines = [f"* {name} pin capacitance at {corner_name}", spice.header(corner), f".include {netlist}",
+             "vdd vdd 0 {vdd}", char.instance("x1", name, order, nets)]
+
+    def pulse(start):
+        return [(start, 0.0), (start + full, corner.vdd), (start + PULSE_NS, corner.vdd), (start + PULSE_NS + full, 0.0)]
+
+    measures, starts = {}, {}
+    for index, pin in enumerate(cell.pins):
+        starts[pin] = (2 * index + 1) * PULSE_NS
+        lines.append(f"v{nets[pin]} {nets[pin]} 0 {pwl([(0.0, 0.0), *pulse(starts[pin])])}")
+    data_end = (2 * len(cell.pins) + 1) * PULSE_NS
+    starts[cell.enable] = data_end + PULSE_NS
+    enable = [(0.0, 0.0), (PULSE_NS / 2, 0.0), (PULSE_NS / 2 + full, corner.vdd), (data_end, corner.vdd),
+              (data_end + full, 0.0), *pulse(starts[cell.enable])]
+    lines.append(f"v{nets[cell.enable]} {nets[cell.enable]} 0 {pwl(enable)}")
+    for pin, start in starts.items():
+        source = f"v{nets[pin]}"
+        measures[f"up_{pin}"] = f"tran {{name}} integ i({source}) from={start - 0.1:.6g}n to={start + PULSE_NS - 0.1:.6g}n"
+        measures[f"down_{pin}"] = (f"tran {{name}} integ i({source}) from={start + PULSE_NS - 0.1:.6g}n "
+                                   f"to={start + 2 * PULSE_NS - 0.1:.6g}n")
+    stop = starts[cell.enable] + 2 * PULSE_NS
+    lines += [spice.control(f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {LIMIT_NS}n", measures), ".end"]
+    values = spice.run(Path(folder) / name / corner_name / "pins", "\n".join(lines) + "\n", list(measures), name="pins")
+    return {pin: {"rise": abs(values[f"up_{pin}"]) / corner.vdd * 1e12,
+                  "fall": abs(values[f"down_{pin}"]) / corner.vdd * 1e12} for pin in starts}
+
+
+def run_leakage(job):
+    """Supply power in pW with E low and the inputs low, holding Q at 0 and at 1, as set by a nodeset."""
+    name, corner_name, folder, netlist_folder = job
+    cell = Clocked.load(name)
+    corner = spice.corner(corner_name)
+    netlist = spice.netlist(name, netlist_folder)
+    order = char.ports(netlist, name)
+    found = []
+    for q in (0, 1):
+        nets = {pin: "0" for pin in [*cell.pins, cell.enable]} | {cell.q: "q", cell.qb: "qb", "VDD": "vdd", "VSS": "0"}
+        lines = [f"* {name} leakage at {corner_name} holding Q = {q}", spice.header(corner), f".include {netlist}",
+                 "vdd vdd 0 {vdd}", char.instance("x1", name, order, nets),
+                 f".nodeset v(q)={q * corner.vdd:g} v(qb)={(1 - q) * corner.vdd:g}",
+                 ".control", "op", "let current = i(vdd)", "let level = v(q)",
+                 "echo result current $&current", "echo result level $&level", ".endc", ".end"]
+        values = spice.run(Path(folder) / name / corner_name / f"leakage_{q}", "\n".join(lines) + "\n",
+                           ["current", "level"], name="leakage")
+        level = values["level"] / corner.vdd
+        if abs(level - q) > RAIL:
+            raise CharacteriseError(f"{name} at {corner_name}: Q at {level:.2f} of the supply when held at {q}")
+        when = f"!{cell.enable} & {cell.q if q else '!' + cell.q}"
+        found.append({"when": when, "power": round(-values["current"] * corner.vdd * 1e12, char.LEAKAGE_DIGITS) + 0.0})
+    return found
+
+
+def characterise(names, corner_names, folder, netlist_folder, pool=None):
+    """Records of every CRTL cell at every corner, for the Liberty template."""
+    table = rules.load()
+    described = {name: Clocked.load(name) for name in names}
+    grid = [(slew, load) for slew in E_SLEWS_NS for load in LOADS_FF]
+    jobs = {
+        "table": [(name, corner, slew, load, folder, netlist_folder)
+                  for name in names for corner in corner_names for slew, load in grid],
+        "search": [(name, corner, wanted, direction, folder, netlist_folder)
+                   for name in names for corner in corner_names for wanted in searches(described[name])
+                   for direction in (1, -1)],
+        "pins": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
+        "leakage": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
+    }
+    functions = {"table": run_table, "search": run_search, "pins": run_pins, "leakage": run_leakage}
+
+    # the searches take longest, so they start first
+    order = ["search", "table", "pins", "leakage"]
+    flat = [(kind, job) for kind in order for job in jobs[kind]]
+    if pool:
+        futures = [(kind, job, pool.submit(functions[kind], job)) for kind, job in flat]
+        done = [(kind, job, future.result()) for kind, job, future in futures]
+    else:
+        done = [(kind, job, functions[kind](job)) for kind, job in flat]
+
+    tables, constraints, capacitance, leakage = {}, {}, {}, {}
+    for kind, job, result in done:
+        key = (job[0], job[1])
+        if kind == "table":
+            tables.setdefault(key, {}).update(result)
+        elif kind == "search":
+            constraints.setdefault(key, {}).setdefault(job[2], []).append(result)
+        elif kind == "pins":
+            capacitance[key] = result
+        else:
+            leakage[key] = result
+
+    records = {}
+    for name in names:
+        cell = described[name]
+        parameters = cells.load(name)
+        for corner_name in corner_names:
+            key = (name, corner_name)
+            found = {wanted: worse(*values) for wanted, values in constraints[key].items()}
+            lines = [f"{wanted.label} {values[0]:.4f} {values[1]:.4f} {found[wanted]:.4f}"
+                     for wanted, values in constraints[key].items()]
+            summary = Path(folder) / name / corner_name / "constraints.txt"
+            summary.write_text("search plus_offset_ns minus_offset_ns kept_ns\n" + "\n".join(lines) + "\n")
+            records[key] = record(cell, char.area(parameters, table), tables[key], found, capacitance[key], leakage[key])
+    return records
+
+
+def record(cell, area, tables, constraints, capacitance, leakage):
+    """One cell's record for the Liberty template."""
+    inputs = []
+    for pin in [*cell.pins, cell.enable]:
+        entry = {
+            "name": pin,
+            "rise_capacitance": capacitance[pin]["rise"],
+            "fall_capacitance": capacitance[pin]["fall"],
+            "capacitance": (capacitance[pin]["rise"] + capacitance[pin]["fall"]) / 2,
+        }
+        if pin == cell.enable:
+            entry |= {"clock": True, "max_transition": max(E_SLEWS_NS),
+                      "pulse_high": constraints[Search("high")], "pulse_low": constraints[Search("low")]}
+        else:
+            entry |= {"max_transition": DATA_SLEW_NS, "constraints": [
+                {"related": cell.enable, "kind": f"{kind}_rising",
+                 "rise": constraints[Search(kind, pin, 1)], "fall": constraints[Search(kind, pin, 0)]}
+                for kind in ("setup", "hold")]}
+        inputs.append(entry)
+    outputs = []
+    for pin, function in ((cell.q, "IQ"), (cell.qb, "IQN")):
+        grid = {}
+        for edge in ("rise", "fall"):
+            grid[f"cell_{edge}"] = [[tables[(pin, edge, slew, load)]["delay"] for load in LOADS_FF] for slew in E_SLEWS_NS]
+            grid[f"{edge}_transition"] = [[tables[(pin, edge, slew, load)]["slew"] for load in LOADS_FF]
+                                          for slew in E_SLEWS_NS]
+            grid[f"{edge}_power"] = [[tables[(pin, edge, slew, load)]["energy"] for load in LOADS_FF] for slew in E_SLEWS_NS]
+        outputs.append({"name": pin, "function": function, "related": cell.enable, "sense": "non_unate",
+                        "timing_type": "rising_edge", "max_capacitance": max(LOADS_FF) / 1000,
+                        "slews": list(E_SLEWS_NS), "loads": [load / 1000 for load in LOADS_FF], "tables": grid})
+    return {"name": cell.name, "area": area, "ff": {"clock": cell.enable, "next_state": next_state(cell.weights, cell.threshold)},
+            "leakage": leakage, "cell_leakage": sum(entry["power"] for entry in leakage) / len(leakage),
+            "inputs": inputs, "outputs": outputs}

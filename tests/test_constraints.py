@@ -1,0 +1,171 @@
+import numpy as np
+import pytest
+
+from benches import crtl as bench
+from ovtl import char_crtl
+from ovtl.char_crtl import Cycle, Edge, Run, Search, Stimulus
+
+SETUP = Search("setup", "A", 1)
+HOLD = Search("hold", "A", 0)
+HIGH = Search("high")
+REFERENCE = {(1, "Q"): 0.7, (1, "QB"): 0.6}
+
+
+def contour(run_at, wanted=SETUP):
+    relaxed, tight = char_crtl.RANGES[wanted.kind]
+    return char_crtl.contour(run_at, wanted, relaxed, tight, steps=8)
+
+
+def working(delays=REFERENCE):
+    return Run([], dict(delays))
+
+
+def failing():
+    return Run(["cycle 2: Q = 0.000 V at 7.000 ns, expected 1"], {(1, "Q"): None, (1, "QB"): None})
+
+
+def test_stub_passing_everywhere_raises():
+    with pytest.raises(char_crtl.CharacteriseError, match="passes"):
+        contour(lambda point: working())
+
+
+def test_stub_failing_everywhere_raises():
+    with pytest.raises(char_crtl.CharacteriseError, match="fails"):
+        contour(lambda point: failing())
+
+
+def test_stub_that_raises_stops_the_search():
+    def broken(point):
+        raise char_crtl.spice.SpiceError("ngspice exited with 1")
+
+    with pytest.raises(char_crtl.spice.SpiceError):
+        contour(broken)
+
+
+def test_stub_without_a_result_raises():
+    with pytest.raises(char_crtl.CharacteriseError, match="no result"):
+        contour(lambda point: None)
+
+
+def test_setup_contour_is_found_on_the_passing_side():
+    found = contour(lambda point: working() if point <= 0.25 else failing())
+    assert 0.25 - 1.8 / 2 ** 8 <= -found <= 0.25
+
+
+def test_hold_contour_is_found_on_the_passing_side():
+    found = contour(lambda point: working() if point >= 0.6 else failing(), HOLD)
+    assert 0.6 <= found <= 0.6 + 2.2 / 2 ** 8
+
+
+def test_push_out_just_past_the_limit_fails():
+    def run_at(point):
+        if point < -0.9:
+            return working()
+        stretch = 1.099 if point <= 0.1 else 1.101
+        return working({key: value * stretch for key, value in REFERENCE.items()})
+
+    assert -contour(run_at) == pytest.approx(0.1, abs=1.8 / 2 ** 8)
+
+
+def test_push_out_of_qb_alone_fails():
+    def run_at(point):
+        delays = dict(REFERENCE)
+        if point > -0.3:
+            delays[(1, "QB")] = 0.6 * 1.2
+        return working(delays)
+
+    assert -contour(run_at) == pytest.approx(-0.3, abs=1.8 / 2 ** 8)
+
+
+def test_pulse_width_contour():
+    found = contour(lambda width: working() if width >= 1.2 else failing(), HIGH)
+    assert 1.2 <= found <= 1.2 + 2.9 / 2 ** 8
+
+
+def test_worse_direction_is_kept_in_either_order():
+    assert char_crtl.worse(0.31, 0.42) == 0.42
+    assert char_crtl.worse(0.42, 0.31) == 0.42
+    assert char_crtl.worse(-0.2, -0.1) == -0.1
+    assert char_crtl.worse(-0.1, -0.2) == -0.1
+
+
+def test_worse_of_a_missing_direction_fails():
+    with pytest.raises(char_crtl.CharacteriseError):
+        char_crtl.worse(0.3, None)
+    with pytest.raises(char_crtl.CharacteriseError):
+        char_crtl.worse(float("nan"), 0.3)
+
+
+class Majority:
+    name = "majority"
+    pins = ["A", "B", "C"]
+    weights = {"A": 1, "B": 1, "C": 1}
+    threshold = 2
+
+    def value(self, vector):
+        return int(sum(vector.values()) >= 2)
+
+
+ZEROS = {"A": 0, "B": 0, "C": 0}
+ABOVE = {"A": 1, "B": 0, "C": 1}
+
+
+def waves_of(times, q):
+    q = np.array(q, dtype=float)
+    return bench.Waves(np.array(times) * 1e-9, q, 3.3 - q)
+
+
+def judged(q_values, times):
+    stimulus = Stimulus((Cycle(ZEROS, 0.5, 2.0), Cycle(ABOVE, 1.5, 2.0)), (1,))
+    edges, stop = char_crtl.timeline(stimulus, 0.05)
+    expected = char_crtl.expected(Majority(), stimulus)
+    return char_crtl.judge(Majority(), stimulus, edges, stop, waves_of(times, q_values), 3.3, 0.05, expected)
+
+
+def test_waveform_that_resolves_passes():
+    # E's second rise starts at 4.083 ns and passes half the supply at 4.125 ns, Q at 4.8 ns
+    faults, delays = judged([0, 0, 0, 3.3, 3.3], [0, 4.0, 4.7, 4.9, 8.0])
+    assert faults == []
+    assert delays[(1, "Q")] == pytest.approx(0.675, abs=0.001)
+
+
+def test_stale_q_is_a_fail():
+    faults, delays = judged([0, 0, 0], [0, 4.0, 8.0])
+    assert any("expected 1" in fault for fault in faults)
+    assert delays[(1, "Q")] is None
+
+
+def test_q_that_returns_before_the_end_of_e_low_is_a_fail():
+    faults, _ = judged([0, 0, 3.3, 3.3, 0, 0], [0, 4.0, 4.9, 6.0, 6.5, 8.0])
+    assert faults
+
+
+def test_bench_whose_expected_q_never_changes_is_rejected():
+    stimulus = Stimulus((Cycle(ABOVE, 0.5, 2.0), Cycle(ABOVE, 1.5, 2.0)), (1,))
+    edges, stop = char_crtl.timeline(stimulus, 0.05)
+    expected = char_crtl.expected(Majority(), stimulus)
+    with pytest.raises(char_crtl.CharacteriseError, match="does not change Q"):
+        char_crtl.judge(Majority(), stimulus, edges, stop, waves_of([0, 8.0], [3.3, 3.3]), 3.3, 0.05, expected)
+
+
+def test_short_waveform_is_an_error():
+    with pytest.raises(char_crtl.CharacteriseError, match="before the run's end"):
+        judged([0, 3.3], [0, 5.0])
+
+
+def test_setup_edge_decides_and_hold_edge_does_not():
+    below = {"A": 0, "B": 1, "C": 0}
+    setup = Stimulus((Cycle(ZEROS, 0.5, 2.0), Cycle(below, 1.5, 2.0)), (1,), Edge("A", 1, 0.2, 1, True))
+    hold = Stimulus((Cycle(ZEROS, 0.5, 2.0), Cycle(below, 1.5, 2.0)), (1,), Edge("A", 1, 0.2, 1, False))
+    assert char_crtl.expected(Majority(), setup) == [0, 1]
+    assert char_crtl.expected(Majority(), hold) == [0, 0]
+
+
+def test_next_state_of_the_majority_and_of_cg4():
+    assert char_crtl.next_state({"A": 1, "B": 1, "C": 1}, 2) == "A&(B|C)|B&C"
+    weights = {"A0": 1, "B0": 1, "A1": 2, "B1": 2, "A2": 4, "B2": 4, "A3": 8, "B3": 8}
+    text = char_crtl.next_state(weights, 16)
+    for number in range(256):
+        bits = {pin: (number >> index) & 1 for index, pin in enumerate(weights)}
+        expression = text.replace("&", " and ").replace("|", " or ")
+        assert eval(expression, {}, bits) == (sum(weights[pin] * bits[pin] for pin in weights) >= 16)
