@@ -12,6 +12,11 @@ LIBERTY = "lib/ovtl_hv_{corner}.lib"
 # E low this far short of its Liberty pulse width must fail on the toggling sequence (row R3)
 SHORT = 0.7
 
+# Constraint kinds that signoff/ovtl_hv.toml names in [models] differs, because the adverse offset that they carry
+# keeps the nominal cell working 30% short of them (row F5). For each, the bench shows the nominal cell failing at
+# its own contour and the cell with the offset working at the published value, on the kind's largest constraint.
+CARRY_OFFSET = ("setup", "hold")
+
 
 def published(cell, corner_name, root=Path(".")):
     """Setup and hold of every data pin and E's pulse widths from the corner's Liberty file, as {Search: ns}."""
@@ -27,35 +32,61 @@ def published(cell, corner_name, root=Path(".")):
     return found
 
 
-def judged(runs, wanted, point, offset_mv, label, reference=None):
-    """Whether the cell works at one point of a search, and the run's delays."""
-    chosen = char_crtl.stimulus(runs.cell, runs.network, wanted, point, runs.high_ns)
-    found = runs.run(chosen, offset_mv, char_crtl.CONSTRAINT_LOAD_FF, char_crtl.CONSTRAINT_E_SLEW_NS, label,
-                     char_crtl.SEARCH_LIMIT_NS)
-    if found.faults:
-        return False, found
-    if reference is not None:
-        for key, delay in found.delays.items():
-            if delay is None or delay > (1 + char_crtl.PUSH_OUT) * reference.delays[key]:
-                return False, found
-    return True, found
-
-
 def short_low(runs, widths):
-    """1 when the nominal cell works at E low's Liberty pulse width and fails 30% short of it."""
+    """1 when the nominal cell works with E low at its Liberty pulse width and fails 30% short of it, each against
+    the search's relaxed run."""
     wanted = Search("low")
-    works, reference = judged(runs, wanted, widths[wanted], 0.0, "low_published")
-    if not works:
-        print(f"{runs.cell.name}: the nominal cell fails at E low of {widths[wanted]:.3f} ns: "
-              f"{'; '.join(reference.faults)}", file=sys.stderr)
-        return 0
-    short = SHORT * widths[wanted]
-    fails = not judged(runs, wanted, short, 0.0, "low_short", reference)[0]
+    searcher = char_crtl.Searcher(runs, "short_low")
+    try:
+        works = searcher.works(wanted, 1, 0, widths[wanted])
+        fails = not searcher.works(wanted, 1, 0, SHORT * widths[wanted])
+    finally:
+        searcher.close()
     print(f"low_published_ns = {widths[wanted]:.4f}")
-    print(f"low_short_ns = {short:.4f}")
+    if not works:
+        print(f"{runs.cell.name}: the nominal cell fails with E low at its Liberty pulse width", file=sys.stderr)
     if not fails:
-        print(f"{runs.cell.name}: the nominal cell still works with E low for {short:.3f} ns", file=sys.stderr)
-    return int(fails)
+        print(f"{runs.cell.name}: the nominal cell still works with E low at 70% of it", file=sys.stderr)
+    return int(works and fails)
+
+
+def largest(widths, kind):
+    """The search of a kind whose published constraint is the largest, the first of equals in pin order."""
+    found = [(value, wanted) for wanted, value in widths.items() if wanted.kind == kind]
+    if not found:
+        raise bench.BenchError(f"no constraint of kind {kind}")
+    return max(found, key=lambda pair: pair[0])[1]
+
+
+def offset_margin(runs, widths, kind):
+    """The nominal contour and the published value of the kind's largest constraint, and whether the nominal cell
+    fails at its contour and the cell with an adverse offset works at the published value.
+
+    The offset is the largest of the characteriser's steps at which the relaxed run works, as in the search."""
+    wanted = largest(widths, kind)
+    published_value = widths[wanted]
+    relaxed, tight = char_crtl.RANGES[wanted.kind]
+    searcher = char_crtl.Searcher(runs, f"margin_{wanted.label}")
+    try:
+        nominal = searcher.bisect(wanted, 1, 0, relaxed, tight, char_crtl.STEPS)
+        # one step of the bisection past the contour, toward a shorter constraint
+        step = abs(tight - relaxed) / 2 ** char_crtl.STEPS
+        fails = not searcher.works(wanted, 1, 0, nominal - step)
+        direction = char_crtl.adverse(wanted)
+        offset_works = 0
+        for sigmas in char_crtl.OFFSET_STEPS:
+            if searcher.works(wanted, direction, sigmas, relaxed_value(wanted)):
+                offset_works = int(searcher.works(wanted, direction, sigmas, published_value))
+                break
+    finally:
+        searcher.close()
+    return wanted, nominal, published_value, sigmas, int(fails), offset_works
+
+
+def relaxed_value(wanted):
+    """The relaxed end of a search's range as a constraint."""
+    relaxed, _ = char_crtl.RANGES[wanted.kind]
+    return -relaxed if wanted.kind == "setup" else relaxed
 
 
 def main(name):
@@ -70,8 +101,16 @@ def main(name):
         runs = char_crtl.Bench.under(cell, setting, corner_name)
         widths = published(cell, corner_name)
         failing = short_low(runs, widths)
+        margins = [offset_margin(runs, widths, kind) for kind in CARRY_OFFSET]
     except (*bench.FAILURES, char_crtl.CharacteriseError) as error:
         print(f"contour_{name}: {error}", file=sys.stderr)
         return 1
     print(f"short_low_fails = {failing}")
+    for wanted, nominal, published_value, sigmas, fails, works in margins:
+        print(f"contour_{name}: the largest {wanted.kind} is {wanted.label}", file=sys.stderr)
+        print(f"{wanted.kind}_nominal_ns = {nominal:.4f}")
+        print(f"{wanted.kind}_published_ns = {published_value:.4f}")
+        print(f"{wanted.kind}_offset_sigmas = {sigmas:g}")
+        print(f"{wanted.kind}_nominal_fails_past_contour = {fails}")
+        print(f"{wanted.kind}_offset_works_at_published = {works}")
     return 0

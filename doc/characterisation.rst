@@ -98,6 +98,93 @@ solution is checked against the function before the file is written, and
 their leakage is below the resolution of 0.001 pW. The fill and tap cells
 are written with their area and supply pins only.
 
+CRTL cells
+----------
+
+Liberty describes each CRTL cell as a flip-flop clocked on E. Its ``ff``
+group has the threshold function of the nominal weights as ``next_state``,
+written as a sum of products expanded on the heaviest input first, and Q and
+QB are the state and its complement. E carries ``clock : true`` and the
+least high and low pulse widths, each data pin a ``setup_rising`` and a
+``hold_rising`` group with a scalar rise and fall constraint, and Q and QB a
+``rising_edge`` arc from E. The characteriser of the CRTL cells is
+``ovtl.char_crtl``, which ``ovtl.char`` runs in the same process pool.
+
+=========================== ===============================================
+Index of the E to Q tables  Values
+=========================== ===============================================
+E transition                0.05, 0.2 and 0.8 ns
+output capacitance          2.5, 10 and 40 fF on Q and on QB
+=========================== ===============================================
+
+Every run drives the toggling worst-case sequence from the DC point with E
+low, so that Q changes in each timed cycle. A table run drives all inputs
+low, the worst case above t, all inputs high and the worst case below t, and
+times Q rising in the second cycle and Q falling in the fourth. The worst
+cases are the vectors whose phi lies nearest t on each side, from the
+capacitances of the extracted netlist. The internal energy of a cycle is the
+supply's charge from its E rise to the next, times the supply, less the
+C V^2 of the output that rises. It is given half to Q and half to QB, since
+both outputs switch in every such cycle. The tables are run on the nominal
+cell.
+
+Constraints
+-----------
+
+Setup and hold of each data pin and the two pulse widths of E are found
+where the cell fails (rows F3 and S2 of the design review). A run fails when
+Q or QB is more than 10% of the supply from its rail at the end of the E
+low after a cycle, or when E to Q or E to QB of a timed cycle is more than
+10% longer than in the same search's relaxed run. Each search is a bisection
+of a fixed number of steps between a relaxed end and a tight end. Both ends
+are simulated first, and the search stops with an error unless the relaxed
+end works and the tight end fails. A non-zero ngspice exit or a missing
+measurement stops the build.
+
+A pin's setup and hold run with its deciding pattern, the other inputs set so
+that the pin alone decides Q, taken with phi nearest t on the side of the
+result that the cycle should give. The cycle before it has all inputs high
+before a decision of 0 and all inputs low before a decision of 1. Setup moves
+the pin's new level toward E and expects its result. Hold moves the pin away
+from its level after E and expects the result of the old level. The pulse
+width searches run four cycles, all inputs low, the worst case above t, all
+inputs high and the worst case below t, with E high or E low of the searched
+width before each of the last three. For E low the inputs move as E falls.
+
+============================== ==================================
+Condition of the searches      Value
+============================== ==================================
+E transition                   0.05 ns
+data transition                0.4 ns, the data pins' max_transition
+load on Q and QB               10 fF
+setup range                    0.6 ns before E to 0.6 ns after it
+hold range                     1.2 ns to 0 ns after E
+pulse width range              2.5 ns to 0.1 ns
+steps                          5, a resolution of 37.5 ps for
+                               setup and hold and 75 ps for the
+                               pulse widths
+============================== ==================================
+
+The sense amplifier's input pair is cut from phi in a copy of the netlist,
+and a voltage source in series with phi's gates adds an input offset of five
+sigma of the cell's offset bench (the ``offset_sigma_mv`` of its parameter
+file). The direction that works against the cycle's result is searched first:
+phi's gates lower where the cycle decides 1. The cell is then run with the
+other direction at the value found, and where it fails there, that direction
+is searched too and the worse of the two is kept. Where the relaxed run fails
+with the full offset, the cell's static margin is smaller than five sigma,
+and the search takes the largest offset of 4.5, 4, 3.5, 3, 2 and 1 sigma at
+which the relaxed run works. Such constraints are listed in
+``signoff/pending``.
+
+The searches of one kind and data edge run as a chain over the pins, from
+the heaviest weight down, in one ngspice session that parses the netlist
+once. After the first pin, a search first bisects a range of four of the
+full range's last steps around the last pin's result, with a relaxed run at
+the full range's relaxed end for its reference, and takes the full range
+where that range does not bracket the contour. Each chain writes its results
+to ``build/char/CELL/CORNER/constraints.txt``.
+
 Verilog delays
 --------------
 
@@ -106,6 +193,14 @@ delay for each arc, as a rise and a fall delay in ns. The delay is the tt
 table entry at the input transition nearest 0.1 ns and at the load nearest
 four times the capacitance of the arc's input pin. For INVX1 that is the
 entry at 20 fF, close to a fanout of four.
+
+The model of a CRTL cell is a register that takes the threshold function of
+its nominal weights at the rising edge of E. Its E to Q and E to QB delays
+are the tt table entries at the E transition nearest 0.1 ns and at the load
+nearest four times the capacitance of a weight-1 input. Each data pin has
+one ``$setuphold`` check for its rising edge and one for its falling edge,
+with the rise and fall constraints of the tt file, which may be negative,
+and E has a ``$width`` check for each pulse width.
 
 Logical-effort calibration
 --------------------------

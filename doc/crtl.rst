@@ -1188,11 +1188,8 @@ Verification
        ``sense_stages`` (row ``cg4_settle``)
 
 The logic check of ``signoff run`` drives each extracted CRTL cell against
-its Verilog model, one input vector every 3 ns, and both pass at commit
-e176e85. Until the CRTL Liberty gives the cells' pulse widths,
-``signoff/ovtl_hv.toml`` sets that step for them, above the 2.5 ns of E high
-and the 1.5 ns of E low in which CG4's function bench finds Q at its rail and
-the cell ready again at ss. The Liberty of the CRTL
-cells, with setup and hold at the failure contour, comes with the CRTL
-Liberty part. Until then ``signoff/pending`` holds their liberty and arcs
-items, and the Verilog models have no specify block.
+its Verilog model. ``signoff/ovtl_hv.toml`` sets its step for the CRTL
+cells to 3 ns, since the step that ``signoff`` takes from the Liberty files
+made the check of CG4 simulate 3.5 us at ss. The Liberty files, with setup
+and hold at the failure contour, are described in
+``doc/characterisation.rst``.

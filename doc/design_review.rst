@@ -56,14 +56,21 @@ CG4, 5 the block, 6 the studies and AND4.
        ``maj3_function`` and ``cg4_function``) drive sequences in which Q
        changes in every main cycle and judge every cycle, and
        ``tests/test_crtl_benches.py`` rejects a sequence whose expected Q
-       does not change; the rate search comes in part 6.
+       does not change. The constraint searches of ``ovtl.char_crtl`` drive
+       the toggling worst-case sequence, ``tests/test_constraints.py``
+       rejects a timed cycle whose expected Q does not change, and the rows
+       ``maj3_short_low`` and ``cg4_short_low`` hold that E low at 70% of
+       the Liberty pulse width fails, at tt and ss. The rate search comes in
+       part 6.
    * - R4
      - A rate search without a bracket check converges on its low end even
        when every run fails.
      - serious
      - Both ends simulated first, an error unless the low end passes and the
        high end fails, an ngspice error is an error.
-     - pytest of the rate search with stub simulators (part 6).
+     - ``tests/test_constraints.py`` for the constraint searches, with stub
+       simulators that pass everywhere, fail everywhere or raise, and a
+       stale Q judged a fail. The rate search and its tests come in part 6.
    * - R5
      - An input pair of 1 by 0.45 um has an offset sigma of 14.8 mV against
        a CG4 margin of 47 mV at ss, so about one CG4 in a thousand decides
@@ -166,7 +173,8 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Constraints at the failure contour, a wrong Q or a 10% push-out of E
        to Q, by a bracketed bisection with each pin's deciding pattern.
-     - ``signoff``'s arcs check on MAJ3 and CG4 at tt and ss (part 5).
+     - ``signoff``'s arcs check on MAJ3 and CG4 at tt and ss, on the
+       constraints of ``ovtl.char_crtl`` (``doc/characterisation.rst``).
    * - F4
      - The carry-generate comparison on E to Q alone credits CG4 with the
        settling of its plates, which the static gate's delay includes.
@@ -202,7 +210,12 @@ CG4, 5 the block, 6 the studies and AND4.
      - Every such search runs with an adverse input offset of five sigma in
        each direction, and also requires the E to Q delay within 10% of its
        value with relaxed timing.
-     - The constraint and rate searches of the CRTL cells (parts 3 and 6).
+     - The constraint searches of ``ovtl.char_crtl``, with five sigma of the
+       offset bench's figure against the deciding pattern in each direction
+       (``doc/characterisation.rst``). At ss the static margin of CG4's
+       worst patterns is smaller than five sigma, and ``signoff/pending``
+       lists the constraints that carry less. The rate search comes in
+       part 6.
    * - S3
      - The benches judge Q only at the end of E high and change Q every
        cycle, so a latch disturbed during equalise, or a pulse on Q when the
@@ -254,8 +267,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - serious
      - Every pin gets an access point that the router can use, and the OBS
        drawing of the CRTL cells is chosen for routing time.
-     - The pin-access test of the CRTL Liberty part, open in
-       ``signoff/pending``.
+     - ``tests/test_pin_access.py`` on one row of every cell in N and FN,
+       which fails on the LEF of commit 5ef0038 kept in
+       ``tests/cases/pin_access``, and the routing probe
+       ``benches.probe_route`` for the OBS drawing (``doc/crtl.rst``).
    * - P4
      - A random fault draw cut ``sense_stages`` from 4 to 2 in both views of
        MAJ3 and CG4, so that the sense enable came 114 and 130 ps before the

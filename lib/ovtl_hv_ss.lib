@@ -28,6 +28,14 @@ library (ovtl_hv_ss) {
   default_operating_conditions : ovtl_hv_ss;
   voltage_map (VDD, 3);
   voltage_map (VSS, 0);
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+  }
   lu_table_template (delay_8x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -177,6 +185,677 @@ library (ovtl_hv_ss) {
             "0.145797, 0.142753, 0.139781, 0.136971, 0.134842, 0.133543, 0.132942", \
             "0.17643, 0.172748, 0.168867, 0.16487, 0.161471, 0.159067, 0.157579", \
             "0.207174, 0.203022, 0.198422, 0.193405, 0.188888, 0.185375, 0.183069" \
+          );
+        }
+      }
+    }
+  }
+  cell (ovtl_crtl_cg4) {
+    area : 674.9568;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 5452.65;
+    leakage_power () {
+      when : "!E & !Q";
+      value : 5466.3;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!E & Q";
+      value : 5439;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "E";
+      next_state : "A3&(B3|A2&(B2|A1&(B1|A0&B0)|B1&A0&B0)|B2&(A1&(B1|A0&B0)|B1&A0&B0))|B3&(A2&(B2|A1&(B1|A0&B0)|B1&A0&B0)|B2&(A1&(B1|A0&B0)|B1&A0&B0))";
+    }
+    pin (A0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00377865;
+      rise_capacitance : 0.0037768;
+      fall_capacitance : 0.0037805;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.1875");
+        }
+        fall_constraint (scalar) {
+          values ("-0.3");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.5625");
+        }
+        fall_constraint (scalar) {
+          values ("0.675");
+        }
+      }
+    }
+    pin (B0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0038043;
+      rise_capacitance : 0.00380607;
+      fall_capacitance : 0.00380253;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.1875");
+        }
+        fall_constraint (scalar) {
+          values ("-0.3");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.6");
+        }
+        fall_constraint (scalar) {
+          values ("0.675");
+        }
+      }
+    }
+    pin (A1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0037888;
+      rise_capacitance : 0.00379137;
+      fall_capacitance : 0.00378623;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-6.93889e-18");
+        }
+        fall_constraint (scalar) {
+          values ("-0.2625");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.6");
+        }
+        fall_constraint (scalar) {
+          values ("0.7125");
+        }
+      }
+    }
+    pin (B1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00379363;
+      rise_capacitance : 0.00379657;
+      fall_capacitance : 0.0037907;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-1.38778e-17");
+        }
+        fall_constraint (scalar) {
+          values ("-0.2625");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.6");
+        }
+        fall_constraint (scalar) {
+          values ("0.7125");
+        }
+      }
+    }
+    pin (A2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00926302;
+      rise_capacitance : 0.00927153;
+      fall_capacitance : 0.0092545;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0375");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.6375");
+        }
+        fall_constraint (scalar) {
+          values ("0.75");
+        }
+      }
+    }
+    pin (B2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00926237;
+      rise_capacitance : 0.00927143;
+      fall_capacitance : 0.0092533;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0375");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.6375");
+        }
+        fall_constraint (scalar) {
+          values ("0.75");
+        }
+      }
+    }
+    pin (A3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0178709;
+      rise_capacitance : 0.0179179;
+      fall_capacitance : 0.0178239;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.1125");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.675");
+        }
+        fall_constraint (scalar) {
+          values ("0.9375");
+        }
+      }
+    }
+    pin (B3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.019258;
+      rise_capacitance : 0.0192801;
+      fall_capacitance : 0.0192359;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("0.0375");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.675");
+        }
+        fall_constraint (scalar) {
+          values ("0.825");
+        }
+      }
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.108361;
+      rise_capacitance : 0.10834;
+      fall_capacitance : 0.108382;
+      max_transition : 0.8;
+      min_pulse_width_high : 1.15;
+      min_pulse_width_low : 0.475;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.20346, 1.2718, 1.50285", \
+            "1.24892, 1.31726, 1.54829", \
+            "1.37205, 1.4406, 1.67209" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.19772, 0.251953, 0.488629", \
+            "0.197639, 0.251926, 0.488601", \
+            "0.198961, 0.253376, 0.488775" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.18107, 1.22456, 1.37336", \
+            "1.22777, 1.2713, 1.42015", \
+            "1.35425, 1.39786, 1.54691" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0814898, 0.123473, 0.304947", \
+            "0.0815994, 0.1234, 0.305006", \
+            "0.082128, 0.123668, 0.305679" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "2.87664, 2.87792, 2.88599", \
+            "2.90278, 2.9041, 2.91212", \
+            "3.46978, 3.47134, 3.4794" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "2.76516, 2.76737, 2.77672", \
+            "2.82599, 2.82821, 2.83796", \
+            "3.45921, 3.46128, 3.47148" \
+          );
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.19739, 1.26481, 1.49662", \
+            "1.24415, 1.31172, 1.54352", \
+            "1.37214, 1.44046, 1.67326" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.178795, 0.230819, 0.464638", \
+            "0.179026, 0.23094, 0.464659", \
+            "0.18059, 0.232677, 0.464994" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.21178, 1.26021, 1.41475", \
+            "1.25725, 1.30569, 1.46017", \
+            "1.37922, 1.42796, 1.58235" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0790124, 0.121167, 0.29822", \
+            "0.0788792, 0.121186, 0.298219", \
+            "0.0795003, 0.121179, 0.29885" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "2.76516, 2.76737, 2.77672", \
+            "2.82599, 2.82821, 2.83796", \
+            "3.45921, 3.46128, 3.47148" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "2.87664, 2.87792, 2.88599", \
+            "2.90278, 2.9041, 2.91212", \
+            "3.46978, 3.47134, 3.4794" \
+          );
+        }
+      }
+    }
+  }
+  cell (ovtl_crtl_maj3) {
+    area : 261.2736;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 1367.24;
+    leakage_power () {
+      when : "!E & !Q";
+      value : 1380.88;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!E & Q";
+      value : 1353.59;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "E";
+      next_state : "A&(B|C)|B&C";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0037931;
+      rise_capacitance : 0.0037917;
+      fall_capacitance : 0.0037945;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.2625");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4875");
+        }
+        fall_constraint (scalar) {
+          values ("0.4875");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00379875;
+      rise_capacitance : 0.00380063;
+      fall_capacitance : 0.00379687;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.2625");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4875");
+        }
+        fall_constraint (scalar) {
+          values ("0.4875");
+        }
+      }
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00380745;
+      rise_capacitance : 0.0038097;
+      fall_capacitance : 0.0038052;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.2625");
+        }
+        fall_constraint (scalar) {
+          values ("-0.225");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4875");
+        }
+        fall_constraint (scalar) {
+          values ("0.45");
+        }
+      }
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0420027;
+      rise_capacitance : 0.0420007;
+      fall_capacitance : 0.0420047;
+      max_transition : 0.8;
+      min_pulse_width_high : 1.15;
+      min_pulse_width_low : 0.55;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.07026, 1.15388, 1.47138", \
+            "1.11011, 1.19371, 1.51117", \
+            "1.19134, 1.2749, 1.59249" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.189608, 0.272468, 0.628811", \
+            "0.189958, 0.272494, 0.628989", \
+            "0.189477, 0.272505, 0.629115" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.18661, 1.23202, 1.38412", \
+            "1.23059, 1.276, 1.42803", \
+            "1.31948, 1.36485, 1.51675" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.101788, 0.143308, 0.330288", \
+            "0.101689, 0.14341, 0.330327", \
+            "0.10266, 0.143595, 0.330694" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.05003, 1.05274, 1.06636", \
+            "1.06487, 1.06756, 1.08114", \
+            "1.2808, 1.28345, 1.29685" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.946549, 0.949618, 0.955363", \
+            "0.968809, 0.971925, 0.979305", \
+            "1.19629, 1.19947, 1.20998" \
+          );
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.28575, 1.37965, 1.70872", \
+            "1.32987, 1.42381, 1.75283", \
+            "1.41968, 1.51432, 1.84388" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.15789, 0.255221, 0.617523", \
+            "0.157952, 0.255385, 0.617086", \
+            "0.157179, 0.255678, 0.617373" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.01258, 1.05828, 1.2111", \
+            "1.05269, 1.09841, 1.25144", \
+            "1.13371, 1.17937, 1.33276" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0976517, 0.14016, 0.327413", \
+            "0.097176, 0.140492, 0.327331", \
+            "0.0974726, 0.140586, 0.327289" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.946549, 0.949618, 0.955363", \
+            "0.968809, 0.971925, 0.979305", \
+            "1.19629, 1.19947, 1.20998" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.05003, 1.05274, 1.06636", \
+            "1.06487, 1.06756, 1.08114", \
+            "1.2808, 1.28345, 1.29685" \
           );
         }
       }
@@ -507,6 +1186,7 @@ library (ovtl_hv_ss) {
       function : "1";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 0.08;
     }
   }
   cell (ovtl_tielo) {
@@ -529,6 +1209,7 @@ library (ovtl_hv_ss) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 0.08;
     }
   }
 }

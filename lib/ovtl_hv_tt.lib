@@ -28,6 +28,14 @@ library (ovtl_hv_tt) {
   default_operating_conditions : ovtl_hv_tt;
   voltage_map (VDD, 3.3);
   voltage_map (VSS, 0);
+  lu_table_template (delay_3x3) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+  }
+  power_lut_template (energy_3x3) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+  }
   lu_table_template (delay_8x7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -177,6 +185,677 @@ library (ovtl_hv_tt) {
             "0.241939, 0.236785, 0.231121, 0.225067, 0.219641, 0.215344, 0.212573", \
             "0.309218, 0.303238, 0.29622, 0.28805, 0.280284, 0.273525, 0.26864", \
             "0.375966, 0.369418, 0.361413, 0.351529, 0.341725, 0.333005, 0.326216" \
+          );
+        }
+      }
+    }
+  }
+  cell (ovtl_crtl_cg4) {
+    area : 674.9568;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 44.1985;
+    leakage_power () {
+      when : "!E & !Q";
+      value : 44.349;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!E & Q";
+      value : 44.048;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "E";
+      next_state : "A3&(B3|A2&(B2|A1&(B1|A0&B0)|B1&A0&B0)|B2&(A1&(B1|A0&B0)|B1&A0&B0))|B3&(A2&(B2|A1&(B1|A0&B0)|B1&A0&B0)|B2&(A1&(B1|A0&B0)|B1&A0&B0))";
+    }
+    pin (A0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00396126;
+      rise_capacitance : 0.00395882;
+      fall_capacitance : 0.0039637;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.15");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.375");
+        }
+        fall_constraint (scalar) {
+          values ("0.375");
+        }
+      }
+    }
+    pin (B0) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00398633;
+      rise_capacitance : 0.00398618;
+      fall_capacitance : 0.00398648;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.15");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.375");
+        }
+        fall_constraint (scalar) {
+          values ("0.375");
+        }
+      }
+    }
+    pin (A1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00397126;
+      rise_capacitance : 0.00397218;
+      fall_capacitance : 0.00397033;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.075");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.375");
+        }
+        fall_constraint (scalar) {
+          values ("0.375");
+        }
+      }
+    }
+    pin (B1) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00397617;
+      rise_capacitance : 0.00397736;
+      fall_capacitance : 0.00397497;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.075");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.375");
+        }
+        fall_constraint (scalar) {
+          values ("0.375");
+        }
+      }
+    }
+    pin (A2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00963348;
+      rise_capacitance : 0.00963776;
+      fall_capacitance : 0.00962921;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4125");
+        }
+        fall_constraint (scalar) {
+          values ("0.45");
+        }
+      }
+    }
+    pin (B2) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00963289;
+      rise_capacitance : 0.00963764;
+      fall_capacitance : 0.00962815;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4125");
+        }
+        fall_constraint (scalar) {
+          values ("0.45");
+        }
+      }
+    }
+    pin (A3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0186205;
+      rise_capacitance : 0.0186405;
+      fall_capacitance : 0.0186004;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4125");
+        }
+        fall_constraint (scalar) {
+          values ("0.45");
+        }
+      }
+    }
+    pin (B3) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.0199995;
+      rise_capacitance : 0.0200123;
+      fall_capacitance : 0.0199867;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0");
+        }
+        fall_constraint (scalar) {
+          values ("-0.15");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.4125");
+        }
+        fall_constraint (scalar) {
+          values ("0.4875");
+        }
+      }
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.110854;
+      rise_capacitance : 0.110827;
+      fall_capacitance : 0.110882;
+      max_transition : 0.8;
+      min_pulse_width_high : 0.7;
+      min_pulse_width_low : 0.7;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.743653, 0.789206, 0.940928", \
+            "0.783751, 0.829152, 0.981139", \
+            "0.863813, 0.908973, 1.06123" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.126637, 0.160953, 0.315235", \
+            "0.127036, 0.161472, 0.315346", \
+            "0.128304, 0.163349, 0.315474" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.734171, 0.764276, 0.868421", \
+            "0.774934, 0.805211, 0.909394", \
+            "0.857545, 0.888117, 0.992487" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.054685, 0.0822443, 0.204747", \
+            "0.0545225, 0.0824401, 0.204926", \
+            "0.0541684, 0.0828515, 0.206046" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "3.56181, 3.56469, 3.57761", \
+            "3.73586, 3.7388, 3.75177", \
+            "5.11782, 5.12051, 5.13378" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "3.54139, 3.54446, 3.55996", \
+            "3.71781, 3.72116, 3.73666", \
+            "5.09466, 5.09749, 5.11261" \
+          );
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.739756, 0.784025, 0.934694", \
+            "0.781235, 0.825413, 0.976198", \
+            "0.866473, 0.911257, 1.06301" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.115512, 0.148519, 0.300018", \
+            "0.115602, 0.148728, 0.29989", \
+            "0.117763, 0.151134, 0.300032" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.753306, 0.786578, 0.893877", \
+            "0.792968, 0.826545, 0.93385", \
+            "0.870866, 0.904703, 1.01203" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0539465, 0.080483, 0.200045", \
+            "0.0528634, 0.0807401, 0.199911", \
+            "0.0534652, 0.0799182, 0.200849" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "3.54139, 3.54446, 3.55996", \
+            "3.71781, 3.72116, 3.73666", \
+            "5.09466, 5.09749, 5.11261" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "3.56181, 3.56469, 3.57761", \
+            "3.73586, 3.7388, 3.75177", \
+            "5.11782, 5.12051, 5.13378" \
+          );
+        }
+      }
+    }
+  }
+  cell (ovtl_crtl_maj3) {
+    area : 261.2736;
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    cell_leakage_power : 12.246;
+    leakage_power () {
+      when : "!E & !Q";
+      value : 12.396;
+      related_pg_pin : VDD;
+    }
+    leakage_power () {
+      when : "!E & Q";
+      value : 12.096;
+      related_pg_pin : VDD;
+    }
+    ff (IQ, IQN) {
+      clocked_on : "E";
+      next_state : "A&(B|C)|B&C";
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00397527;
+      rise_capacitance : 0.00397206;
+      fall_capacitance : 0.00397848;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.1875");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1125");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.3375");
+        }
+        fall_constraint (scalar) {
+          values ("0.2625");
+        }
+      }
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00398058;
+      rise_capacitance : 0.00398036;
+      fall_capacitance : 0.00398079;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.1875");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1125");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.3375");
+        }
+        fall_constraint (scalar) {
+          values ("0.2625");
+        }
+      }
+    }
+    pin (C) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00398905;
+      rise_capacitance : 0.00398955;
+      fall_capacitance : 0.00398855;
+      max_transition : 0.4;
+      timing () {
+        related_pin : "E";
+        timing_type : setup_rising;
+        rise_constraint (scalar) {
+          values ("-0.15");
+        }
+        fall_constraint (scalar) {
+          values ("-0.1125");
+        }
+      }
+      timing () {
+        related_pin : "E";
+        timing_type : hold_rising;
+        rise_constraint (scalar) {
+          values ("0.3375");
+        }
+        fall_constraint (scalar) {
+          values ("0.2625");
+        }
+      }
+    }
+    pin (E) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      clock : true;
+      capacitance : 0.0433109;
+      rise_capacitance : 0.0433036;
+      fall_capacitance : 0.0433182;
+      max_transition : 0.8;
+      min_pulse_width_high : 0.7;
+      min_pulse_width_low : 0.325;
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.679168, 0.734148, 0.942264", \
+            "0.70906, 0.764065, 0.972164", \
+            "0.754063, 0.808857, 1.0169" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.127659, 0.177279, 0.40284", \
+            "0.12724, 0.177703, 0.402715", \
+            "0.12556, 0.176903, 0.402242" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.737206, 0.76852, 0.874917", \
+            "0.767902, 0.799391, 0.905713", \
+            "0.820918, 0.852347, 0.958772" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0687275, 0.0970091, 0.224906", \
+            "0.0691327, 0.0971303, 0.225099", \
+            "0.0696792, 0.0974226, 0.225611" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.28526, 1.28925, 1.30806", \
+            "1.36291, 1.367, 1.38579", \
+            "1.88504, 1.88892, 1.9076" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.20199, 1.20645, 1.22385", \
+            "1.28331, 1.2878, 1.30537", \
+            "1.75407, 1.75878, 1.77674" \
+          );
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "IQN";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 0.04;
+      timing () {
+        related_pin : "E";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.797234, 0.857163, 1.06955", \
+            "0.828061, 0.888145, 1.10062", \
+            "0.882392, 0.943576, 1.15688" \
+          );
+        }
+        rise_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.103405, 0.162621, 0.392194", \
+            "0.102172, 0.163603, 0.392313", \
+            "0.10286, 0.163397, 0.391967" \
+          );
+        }
+        cell_fall (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.644108, 0.67578, 0.78336", \
+            "0.67419, 0.705725, 0.813252", \
+            "0.718494, 0.749872, 0.857291" \
+          );
+        }
+        fall_transition (delay_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "0.0650512, 0.0944603, 0.222404", \
+            "0.0656829, 0.0940439, 0.22239", \
+            "0.065682, 0.0941783, 0.222594" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "E";
+        rise_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.20199, 1.20645, 1.22385", \
+            "1.28331, 1.2878, 1.30537", \
+            "1.75407, 1.75878, 1.77674" \
+          );
+        }
+        fall_power (energy_3x3) {
+          index_1 ("0.05, 0.2, 0.8");
+          index_2 ("0.0025, 0.01, 0.04");
+          values ( \
+            "1.28526, 1.28925, 1.30806", \
+            "1.36291, 1.367, 1.38579", \
+            "1.88504, 1.88892, 1.9076" \
           );
         }
       }
@@ -507,6 +1186,7 @@ library (ovtl_hv_tt) {
       function : "1";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 0.08;
     }
   }
   cell (ovtl_tielo) {
@@ -529,6 +1209,7 @@ library (ovtl_hv_tt) {
       function : "0";
       related_power_pin : VDD;
       related_ground_pin : VSS;
+      max_capacitance : 0.08;
     }
   }
 }

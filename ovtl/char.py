@@ -309,6 +309,10 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
                 expression, sense = LOGIC[each["function"]]
                 source = each["inputs"][0] if each["inputs"] else ""
                 record["outputs"] = [{"name": pin, "function": expression.format(input=source)} for pin in each["outputs"]]
+                if not each["inputs"]:
+                    # a tie output holds a level, and takes the largest load of a one-finger cell's tables
+                    for pin in record["outputs"]:
+                        pin["max_capacitance"] = max(LOADS_FF) * drive(each) / 1000
             if name in timed:
                 arc(record, each["inputs"][0], results[(name, corner_name)], indices[name], corner, sense)
             records[(name, corner_name)] = record
@@ -365,6 +369,8 @@ def liberty(library, corner, records):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["number"] = number
+    # an area is a product of grid multiples, which six digits would round
+    environment.filters["exact"] = lambda value: f"{value:.10g}" if isinstance(value, float | int) else number(value)
     sizes = sorted({(len(pin["slews"]), len(pin["loads"])) for record in records for pin in record["outputs"] if "tables" in pin})
     return environment.get_template("liberty.lib.j2").render(
         library=library, corner=corner, cells=records, sizes=sizes, table=table_text,
@@ -388,9 +394,10 @@ def main():
     static = [name for name in names if name not in clocked]
     started = time.monotonic()
     runs = arguments.runs.resolve()
+    # the static cells' jobs go first, so that their second round of index points overlaps the CRTL searches
     with ProcessPoolExecutor(arguments.workers) as pool, ThreadPoolExecutor(1) as side:
-        waiting = side.submit(char_crtl.characterise, clocked, arguments.corners, runs, arguments.netlists, pool)
-        records = characterise(static, arguments.corners, runs, arguments.netlists, pool)
+        waiting = side.submit(characterise, static, arguments.corners, runs, arguments.netlists, pool)
+        records = char_crtl.characterise(clocked, arguments.corners, runs, arguments.netlists, pool)
         records |= waiting.result()
     arguments.out.mkdir(parents=True, exist_ok=True)
     for corner_name in arguments.corners:

@@ -1,6 +1,7 @@
 import functools
 import math
 import os
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -23,22 +24,28 @@ CONSTRAINT_LOAD_FF = LOADS_FF[1]
 # failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
 PUSH_OUT = 0.1
 OFFSET_SIGMAS = 5
+
+# Where the cell fails even with relaxed timing against the full offset, its static margin is smaller than the
+# offset, and the search takes the largest of these offsets, in sigma, at which the relaxed run works. The
+# summary of the searches gives the offset of each constraint.
+OFFSET_STEPS = (5, 4.5, 4, 3.5, 3, 2, 1, 0)
 STEPS = 5
 
 # search ranges in ns, the relaxed end first
-SETUP_RANGE = (-1.0, 0.8)
-HOLD_RANGE = (2.0, -0.2)
-PULSE_RANGE = (3.0, 0.1)
+SETUP_RANGE = (-0.6, 0.6)
+HOLD_RANGE = (1.2, 0.0)
+PULSE_RANGE = (2.5, 0.1)
 
 # cycle of the runs in ns: the first E low follows a DC start, where phi and t are already reset
-FIRST_LOW_NS = 0.5
-LOW_NS = 1.5
-HIGH_NS = {"tt": 1.5, "ss": 2.0}
+FIRST_LOW_NS = 0.3
+LOW_NS = 1.2
+HIGH_NS = {"tt": 1.3, "ss": 1.8}
 LAST_LOW_NS = 0.5
-SWITCH_NS = 0.2
+SWITCH_NS = 0.1
 
-# The tables take a fine step limit. A search's runs are judged on levels and on a 10% push-out, which the
-# coarse limit resolves, and take less than half the time.
+# The tables take a fine step limit, since a coarse one widens a 54 ps output slew of CG4 to 69 ps. A search's
+# runs are judged on levels and on a 10% push-out, which the coarse limit resolves, and take less than half
+# the time.
 STEP_NS = 0.002
 LIMIT_NS = 0.02
 SEARCH_LIMIT_NS = 0.05
@@ -49,6 +56,10 @@ RAIL = 0.1
 
 class CharacteriseError(char.CharacteriseError):
     pass
+
+
+class RelaxedFailure(CharacteriseError):
+    """The cell fails at the relaxed end of a search, so no timing makes it work."""
 
 
 @dataclass(frozen=True)
@@ -283,9 +294,9 @@ class Bench:
         text, self.added = bench.probed(Path(netlist).read_text(), cell.name, cell.phi, cell.threshold_net, ())
         # every job of a pool writes the same text, so a rename keeps a reader from a half-written file
         self.netlist = self.folder / f"{cell.name}_probed.spice"
-        partial = self.folder / f"{cell.name}_probed.{os.getpid()}"
-        partial.write_text(text)
-        os.replace(partial, self.netlist)
+        with tempfile.NamedTemporaryFile("w", dir=self.folder, suffix=".partial", delete=False) as partial:
+            partial.write(text)
+        os.replace(partial.name, self.netlist)
         self.network = worstcase.extracted(netlist, cell.name, *self.network_nets())
         self.high_ns = HIGH_NS.get(corner_name, max(HIGH_NS.values()))
 
@@ -376,30 +387,30 @@ class Bench:
 
 
 class Sweep:
-    """The runs of one search in one ngspice session, which parses the netlist once. Each run alters E, the
-    inputs and the offset and simulates again."""
+    """Runs in one ngspice session, which parses the netlist once. Each run alters E, the inputs and the offset
+    and simulates again."""
 
-    def __init__(self, runs, first, offset_mv, load_ff, e_slew, name, limit_ns=SEARCH_LIMIT_NS):
-        self.runs, self.offset_mv, self.load_ff, self.e_slew, self.limit_ns = runs, offset_mv, load_ff, e_slew, limit_ns
+    def __init__(self, runs, first, load_ff, e_slew, name, limit_ns=SEARCH_LIMIT_NS):
+        self.runs, self.load_ff, self.e_slew, self.limit_ns = runs, load_ff, e_slew, limit_ns
         self.folder = runs.folder / name
         self.count = 0
         deck = "\n".join(runs.circuit(first, load_ff, e_slew, name) + [".end"]) + "\n"
         self.session = spice.Session(self.folder, deck, name="sweep")
-        self.session.send(["set wr_singlescale", "set wr_vecnames",
-                           f"alter voffset dc = {offset_mv / 1000:.6g}"], [])
+        self.session.send(["set wr_singlescale", "set wr_vecnames"], [])
 
-    def run(self, stimulus):
+    def run(self, stimulus, offset_mv):
         self.count += 1
         waves = f"waves_{self.count}.txt"
         (self.folder / waves).unlink(missing_ok=True)
         commands = [f"alter @{source}[pwl] = [ {' '.join(f'{time * 1e-9:.6g} {value:.6g}' for time, value in points)} ]"
                     for source, points in self.runs.sources(stimulus, self.e_slew).items()]
+        commands.append(f"alter voffset dc = {offset_mv / 1000:.6g}")
         analysis, names = self.runs.analysis(stimulus, self.e_slew, self.limit_ns, waves)
         values = self.session.send([*commands, *analysis, "destroy all"], names)
         return self.runs.verdict(stimulus, self.e_slew, self.folder / waves, values)
 
-    def close(self):
-        self.session.close()
+    def close(self, kill=False):
+        self.session.close(kill)
 
 
 def worst(cell, network):
@@ -455,32 +466,41 @@ def stimulus(cell, network, wanted, point, high_ns):
     raise CharacteriseError(f"no search of kind {wanted.kind!r}")
 
 
-def contour(run_at, wanted, relaxed, tight, steps=STEPS):
+def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None):
     """The constraint at the failure contour of one search, by a bracketed bisection of a fixed number of steps.
 
-    run_at(point) simulates the search's run at one point and gives a Run. The relaxed end is simulated first
-    and sets the reference E to Q and E to QB; a point fails on any fault or on either delay of a timed cycle
-    pushed out by more than PUSH_OUT. Setup and hold are the data edge's time against E, the pulse widths their
-    length, each given as the constraint's own sign."""
-    reference = {}
+    run_at(point) simulates the search's run at one point and gives a Run. The reference point, the relaxed end
+    unless another is given, is simulated first and sets the reference E to Q and E to QB; a point fails on any
+    fault or on either delay of a timed cycle pushed out by more than PUSH_OUT. Setup and hold are the data edge's
+    time against E, the pulse widths their length, each given as the constraint's own sign."""
+    delays, done = {}, {}
+
+    # the relaxed end is both the reference and the bisection's first end, and runs once
+    def judged(point):
+        if point not in done:
+            done[point] = run_at(point)
+            if not isinstance(done[point], Run):
+                raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns gave no result")
+        return done[point]
 
     def passes(point):
-        found = run_at(point)
-        if not isinstance(found, Run):
-            raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns gave no result")
+        found = judged(point)
         if found.faults:
             return False
-        if not reference:
-            if not found.delays:
-                raise CharacteriseError(f"{wanted.label}: the relaxed run times no cycle")
-            reference.update(found.delays)
-            return True
         for key, delay in found.delays.items():
-            if key not in reference:
+            if key not in delays:
                 raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns times {key}, the relaxed run not")
-            if delay is None or delay > (1 + PUSH_OUT) * reference[key]:
+            if delay is None or delay > (1 + PUSH_OUT) * delays[key]:
                 return False
         return True
+
+    first = judged(relaxed if reference is None else reference)
+    if first.faults:
+        raise RelaxedFailure(f"{wanted.label}: the relaxed run fails, so the range does not bracket the "
+                             f"contour: {'; '.join(first.faults)}")
+    if not first.delays:
+        raise CharacteriseError(f"{wanted.label}: the relaxed run times no cycle")
+    delays.update(first.delays)
 
     # the bisection wants the passing end lower, so hold and pulse widths search their negatives
     sign = 1 if wanted.kind == "setup" else -1
@@ -500,31 +520,138 @@ def worse(first, second):
     return max(first, second)
 
 
-def searches(cell):
-    found = [Search(kind, pin, level) for pin in cell.pins for kind in ("setup", "hold") for level in (1, 0)]
-    return found + [Search("high"), Search("low")]
+def chains(cell):
+    """The searches of a cell in chains that run in turn: for each kind and data edge the pins from the heaviest
+    weight down, so that each search can start from the last one's result, and each pulse width alone."""
+    pins = sorted(cell.pins, key=lambda pin: -cell.weights[pin])
+    found = [[Search(kind, pin, level) for pin in pins] for kind in ("setup", "hold") for level in (1, 0)]
+    return found + [[Search("high")], [Search("low")]]
 
 
 RANGES = {"setup": SETUP_RANGE, "hold": HOLD_RANGE, "high": PULSE_RANGE, "low": PULSE_RANGE}
 
+# A search that follows another of its chain first bisects a range of 2 ** NARROW_STEPS of the full range's last
+# steps around the last result, or of 2 ** TWIN_STEPS after a pin of equal weight, and takes the full range where
+# that does not bracket the contour.
+NARROW_STEPS = 2
+TWIN_STEPS = 1
 
-def run_search(job):
-    """One constraint with an adverse offset in one direction, in ns."""
-    name, corner_name, wanted, direction, folder, netlist_folder = job
-    cell = Clocked.load(name)
-    runs = Bench.at_corner(cell, corner_name, folder, netlist_folder)
-    offset = direction * OFFSET_SIGMAS * cell.sigma_mv
+
+def adverse(wanted):
+    """The offset direction that works against the result of the search's cycle, which is searched first: phi's
+    gates lower where the cycle decides Q = 1. The pulse widths time both results, so either can be the worse."""
+    if wanted.kind in ("setup", "hold"):
+        decided = wanted.level if wanted.kind == "setup" else 1 - wanted.level
+        return -1 if decided else 1
+    return -1
+
+
+def narrowed(wanted, prior, steps=NARROW_STEPS):
+    """A range of 2 ** steps of the full range's last steps centred on prior, in the search's own terms."""
     relaxed, tight = RANGES[wanted.kind]
-    sweep = Sweep(runs, stimulus(cell, runs.network, wanted, relaxed, runs.high_ns), offset, CONSTRAINT_LOAD_FF,
-                  CONSTRAINT_E_SLEW_NS, f"{wanted.label}_{'plus' if direction > 0 else 'minus'}")
+    step = abs(tight - relaxed) / 2 ** STEPS
+    # prior is a constraint; setup is searched as the data edge's time, which is its negative
+    point = -prior if wanted.kind == "setup" else prior
+    toward = 1 if tight > relaxed else -1
+    half = step * 2 ** steps / 2
+    return point - toward * half, point + toward * half
+
+
+class Searcher:
+    """The searches of one chain of one cell at one corner, in one ngspice session."""
+
+    def __init__(self, runs, label):
+        self.cell = runs.cell
+        self.runs = runs
+        self.label = label
+        self.session = None
+
+    def stimulus(self, wanted, point):
+        return stimulus(self.cell, self.runs.network, wanted, point, self.runs.high_ns)
+
+    def run(self, wanted, point, offset_mv):
+        chosen = self.stimulus(wanted, point)
+        if self.session is None:
+            self.session = Sweep(self.runs, chosen, CONSTRAINT_LOAD_FF, CONSTRAINT_E_SLEW_NS, self.label)
+        return self.session.run(chosen, offset_mv)
+
+    def close(self, kill=False):
+        if self.session is not None:
+            self.session.close(kill)
+
+    def search(self, wanted, direction, prior=None, steps=NARROW_STEPS):
+        """The constraint with the offset in one direction and the offset in sigma that it carries."""
+        for sigmas in OFFSET_STEPS:
+            try:
+                return self.at_offset(wanted, direction, sigmas, prior, steps), sigmas
+            except RelaxedFailure:
+                continue
+        raise CharacteriseError(f"{wanted.label}: the cell fails with relaxed timing even without an offset")
+
+    def at_offset(self, wanted, direction, sigmas, prior, steps):
+        """The constraint from a narrowed range where a prior is given and it brackets the contour, else from the
+        full range."""
+        relaxed, tight = RANGES[wanted.kind]
+        if prior is not None:
+            near_relaxed, near_tight = narrowed(wanted, prior, steps)
+            if (near_relaxed - relaxed) * (tight - relaxed) > 0 and (tight - near_tight) * (tight - relaxed) > 0:
+                try:
+                    return self.bisect(wanted, direction, sigmas, near_relaxed, near_tight, steps, relaxed)
+                except RelaxedFailure:
+                    raise
+                except CharacteriseError as error:
+                    if "bracket" not in str(error):
+                        raise
+        return self.bisect(wanted, direction, sigmas, relaxed, tight, STEPS)
+
+    def bisect(self, wanted, direction, sigmas, relaxed, tight, steps, reference=None):
+        offset = direction * sigmas * self.cell.sigma_mv
+        return contour(lambda point: self.run(wanted, point, offset), wanted, relaxed, tight, steps, reference)
+
+    def works(self, wanted, direction, sigmas, value):
+        """Whether the cell with the offset in one direction works at a constraint, against its own relaxed run."""
+        relaxed, _ = RANGES[wanted.kind]
+        offset = direction * sigmas * self.cell.sigma_mv
+        reference = self.run(wanted, relaxed, offset)
+        if reference.faults:
+            return False
+        found = self.run(wanted, -value if wanted.kind == "setup" else value, offset)
+        if found.faults:
+            return False
+        return all(delay is not None and delay <= (1 + PUSH_OUT) * reference.delays[key]
+                   for key, delay in found.delays.items())
+
+
+def kept(first, second):
+    """The constraint of a search: the first direction's, or the worse of both where the second was searched
+    because the cell failed at the first's value."""
+    return first if second is None else worse(first, second)
+
+
+def run_chain(job):
+    """The constraints of one chain, as [(search, first direction, its value and offset in sigma, the other's
+    value and offset or None, kept)].
+
+    The other direction is searched only where the cell fails at the first direction's value with it, since
+    otherwise its contour lies no further out."""
+    name, corner_name, chain, folder, netlist_folder = job
+    searcher = Searcher(Bench.at_corner(Clocked.load(name), corner_name, folder, netlist_folder), chain[0].label)
+    results, prior, previous = [], None, None
     try:
-        found = contour(lambda point: sweep.run(stimulus(cell, runs.network, wanted, point, runs.high_ns)),
-                        wanted, relaxed, tight)
+        for wanted in chain:
+            direction = adverse(wanted)
+            twin = previous is not None and searcher.cell.weights[previous.pin] == searcher.cell.weights[wanted.pin]
+            value, sigmas = searcher.search(wanted, direction, prior, TWIN_STEPS if twin else NARROW_STEPS)
+            other = None
+            if not searcher.works(wanted, -direction, sigmas, value):
+                other = searcher.search(wanted, -direction, value)
+            results.append((wanted, direction, (value, sigmas), other, kept(value, other and other[0])))
+            prior, previous = value, wanted
     except BaseException:
-        sweep.session.close(kill=True)
+        searcher.close(kill=True)
         raise
-    sweep.close()
-    return found
+    searcher.close()
+    return results
 
 
 def run_table(job):
@@ -594,8 +721,12 @@ def run_pins(job):
                   "fall": abs(values[f"down_{pin}"]) / corner.vdd * 1e12} for pin in starts}
 
 
+PULL_OHMS = 1e4
+
+
 def run_leakage(job):
-    """Supply power in pW with E low and the inputs low, holding Q at 0 and at 1, as set by a nodeset."""
+    """Supply power in pW with E low and the inputs low, holding Q at 0 and at 1, which a resistor to the level
+    sets."""
     name, corner_name, folder, netlist_folder = job
     cell = Clocked.load(name)
     corner = spice.corner(corner_name)
@@ -606,7 +737,9 @@ def run_leakage(job):
         nets = {pin: "0" for pin in [*cell.pins, cell.enable]} | {cell.q: "q", cell.qb: "qb", "VDD": "vdd", "VSS": "0"}
         lines = [f"* {name} leakage at {corner_name} holding Q = {q}", spice.header(corner), f".include {netlist}",
                  "vdd vdd 0 {vdd}", char.instance("x1", name, order, nets),
-                 f".nodeset v(q)={q * corner.vdd:g} v(qb)={(1 - q) * corner.vdd:g}",
+                 # The keeper's symmetric point is a solution too, which a nodeset alone can reach. Q is pulled to
+                 # its level from a source of its own, so the pull draws nothing from VDD.
+                 f"rpull q held {PULL_OHMS:g}", f"vheld held 0 {q * corner.vdd:g}",
                  ".control", "op", "let current = i(vdd)", "let level = v(q)",
                  "echo result current $&current", "echo result level $&level", ".endc", ".end"]
         values = spice.run(Path(folder) / name / corner_name / f"leakage_{q}", "\n".join(lines) + "\n",
@@ -627,13 +760,12 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
     jobs = {
         "table": [(name, corner, slew, load, folder, netlist_folder)
                   for name in names for corner in corner_names for slew, load in grid],
-        "search": [(name, corner, wanted, direction, folder, netlist_folder)
-                   for name in names for corner in corner_names for wanted in searches(described[name])
-                   for direction in (1, -1)],
+        "search": [(name, corner, chain, folder, netlist_folder)
+                   for name in names for corner in corner_names for chain in chains(described[name])],
         "pins": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
         "leakage": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
     }
-    functions = {"table": run_table, "search": run_search, "pins": run_pins, "leakage": run_leakage}
+    functions = {"table": run_table, "search": run_chain, "pins": run_pins, "leakage": run_leakage}
 
     # the searches take longest, so they start first
     order = ["search", "table", "pins", "leakage"]
@@ -650,7 +782,7 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
         if kind == "table":
             tables.setdefault(key, {}).update(result)
         elif kind == "search":
-            constraints.setdefault(key, {}).setdefault(job[2], []).append(result)
+            constraints.setdefault(key, []).extend(result)
         elif kind == "pins":
             capacitance[key] = result
         else:
@@ -662,11 +794,13 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
         parameters = cells.load(name)
         for corner_name in corner_names:
             key = (name, corner_name)
-            found = {wanted: worse(*values) for wanted, values in constraints[key].items()}
-            lines = [f"{wanted.label} {values[0]:.4f} {values[1]:.4f} {found[wanted]:.4f}"
-                     for wanted, values in constraints[key].items()]
+            found = {wanted: value for wanted, _, _, _, value in constraints[key]}
+            lines = [f"{wanted.label} {'plus' if direction > 0 else 'minus'} {first[0]:.4f} {first[1]:g} "
+                     f"{'works - ' if other is None else f'{other[0]:.4f} {other[1]:g}'} {value:.4f}"
+                     for wanted, direction, first, other, value in constraints[key]]
             summary = Path(folder) / name / corner_name / "constraints.txt"
-            summary.write_text("search plus_offset_ns minus_offset_ns kept_ns\n" + "\n".join(lines) + "\n")
+            summary.write_text("search first_direction first_ns first_sigmas other_ns other_sigmas kept_ns\n"
+                               + "\n".join(lines) + "\n")
             records[key] = record(cell, char.area(parameters, table), tables[key], found, capacitance[key], leakage[key])
     return records
 

@@ -11,8 +11,12 @@ HIGH = Search("high")
 REFERENCE = {(1, "Q"): 0.7, (1, "QB"): 0.6}
 
 
+# ranges of these cases, independent of the characteriser's own
+RANGES = {"setup": (-1.0, 0.8), "hold": (2.0, -0.2), "high": (3.0, 0.1)}
+
+
 def contour(run_at, wanted=SETUP):
-    relaxed, tight = char_crtl.RANGES[wanted.kind]
+    relaxed, tight = RANGES[wanted.kind]
     return char_crtl.contour(run_at, wanted, relaxed, tight, steps=8)
 
 
@@ -169,3 +173,80 @@ def test_next_state_of_the_majority_and_of_cg4():
         bits = {pin: (number >> index) & 1 for index, pin in enumerate(weights)}
         expression = text.replace("&", " and ").replace("|", " or ")
         assert eval(expression, {}, bits) == (sum(weights[pin] * bits[pin] for pin in weights) >= 16)
+
+
+def test_relaxed_end_runs_once_and_sets_the_reference():
+    points = []
+
+    def run_at(point):
+        points.append(point)
+        return working() if point <= 0.25 else failing()
+
+    contour(run_at)
+    assert points.count(-1.0) == 1 and points[0] == -1.0
+
+
+def test_narrowed_search_takes_its_reference_at_the_relaxed_end():
+    points = []
+
+    def run_at(point):
+        points.append(point)
+        stretch = 1.0 if point <= -0.9 else 1.05 if point <= 0.25 else 1.2
+        return working({key: value * stretch for key, value in REFERENCE.items()})
+
+    found = char_crtl.contour(run_at, SETUP, 0.0, 0.4, 2, reference=-1.0)
+    assert points[0] == -1.0
+    assert -found == pytest.approx(0.2)
+
+
+def test_narrowed_range_brackets_the_last_result():
+    relaxed, tight = char_crtl.narrowed(SETUP, -0.2)
+    assert relaxed < 0.2 < tight
+    relaxed, tight = char_crtl.narrowed(HOLD, 0.6)
+    assert relaxed > 0.6 > tight
+    full = abs(char_crtl.HOLD_RANGE[1] - char_crtl.HOLD_RANGE[0])
+    assert abs(relaxed - tight) == pytest.approx(full / 2 ** char_crtl.STEPS * 2 ** char_crtl.NARROW_STEPS)
+
+
+def test_kept_constraint_is_the_worse_where_both_were_searched():
+    assert char_crtl.kept(0.3, None) == 0.3
+    assert char_crtl.kept(0.3, 0.4) == 0.4
+    assert char_crtl.kept(0.4, 0.3) == 0.4
+
+
+def test_adverse_direction_works_against_the_decided_result():
+    assert char_crtl.adverse(Search("setup", "A", 1)) == -1
+    assert char_crtl.adverse(Search("setup", "A", 0)) == 1
+    assert char_crtl.adverse(Search("hold", "A", 1)) == 1
+    assert char_crtl.adverse(Search("hold", "A", 0)) == -1
+
+
+def test_published_constraints_come_from_the_corner_liberty():
+    from benches import contour
+
+    cell = char_crtl.Clocked.load("ovtl_crtl_maj3")
+    found = contour.published(cell, "tt", char_crtl.cells.ROOT)
+    assert set(found) >= {Search("high"), Search("low"), Search("setup", "A", 1), Search("hold", "C", 0)}
+
+
+def test_published_constraints_of_a_missing_liberty_fail(tmp_path):
+    from benches import contour
+
+    cell = char_crtl.Clocked.load("ovtl_crtl_maj3")
+    with pytest.raises(ValueError):
+        contour.published(cell, "nokit", tmp_path)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "ovtl_hv_tt.lib").write_text("library (x) { cell (y) { area : ; ")
+    with pytest.raises(ValueError):
+        contour.published(cell, "tt", tmp_path)
+
+
+def test_largest_constraint_is_kept_in_either_order():
+    from benches import contour
+
+    first, second = Search("hold", "A", 1), Search("hold", "B", 0)
+    assert contour.largest({first: 0.3, second: 0.4}, "hold") == second
+    assert contour.largest({second: 0.4, first: 0.3}, "hold") == second
+    assert contour.largest({first: 0.5, second: 0.4}, "hold") == first
+    with pytest.raises(contour.bench.BenchError):
+        contour.largest({first: 0.3}, "setup")

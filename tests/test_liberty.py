@@ -22,15 +22,16 @@ def library_cells():
 
 
 def tables(library):
+    """The delay, transition and energy tables, without the scalar constraints."""
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                if str(group["timing_type"]) in verilog.CONSTRAINTS:
+                    continue
                 for table in group.groups:
                     yield cell.args[0], table
 
 
-# a listed miss: the CRTL cells join the Liberty with their flip-flop models in part 5
-@pytest.mark.xfail(strict=True, reason="ovtl_crtl_maj3 has no Liberty yet, see signoff/pending")
 def test_every_library_cell_is_described(library):
     _, parsed = library
     assert sorted(cell.args[0] for cell in parsed.get_groups("cell")) == sorted(library_cells())
@@ -60,12 +61,14 @@ def test_tables_fit_their_indices(library):
         loads = table.get_array("index_2")[0]
         values = table.get_array("values")
         assert values.shape == (len(slews), len(loads)), name
-        assert len(slews) >= 7 and len(loads) >= 7, name
+        # the CRTL cells take small E tables, which the sign-off budget holds
+        least = 3 if cells.load(name)["function"] == "crtl" else 7
+        assert len(slews) >= least and len(loads) >= least, name
         assert numpy.all(numpy.diff(slews) > 0) and numpy.all(numpy.diff(loads) > 0), name
         if table.group_name.startswith("cell_") or table.group_name.endswith("_transition"):
             assert numpy.all(numpy.diff(values, axis=1) > 0), f"{name} {table.group_name} does not grow with load"
         count += 1
-    assert count == 3 * 6
+    assert count == 3 * 6 + 2 * 2 * 6
 
 
 def test_every_input_has_a_capacitance(library):
@@ -73,7 +76,9 @@ def test_every_input_has_a_capacitance(library):
     for cell in parsed.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             if str(pin["direction"]) == "input":
-                assert 0.001 < float(pin["capacitance"]) < 0.05, cell.args[0]
+                # E of CG4 drives every plate driver and the enable chain
+                largest = 0.2 if pin["clock"] is not None else 0.05
+                assert 0.001 < float(pin["capacitance"]) < largest, cell.args[0]
 
 
 def test_tie_cells_hold_constants(library):
@@ -140,3 +145,47 @@ def test_leakage_is_never_negative(library):
             assert float(group["value"]) >= 0, cell.args[0]
     slow_gate = parsed.get_group("cell", "ovtl_invx4")
     assert float(slow_gate["cell_leakage_power"]) > 0
+
+
+def clocked_library(pin_b_hold="hold_rising", high="0.7"):
+    constraint = ('timing () {{ related_pin : "E"; timing_type : {kind}; rise_constraint (scalar) {{ values ("{rise}"); }}'
+                  ' fall_constraint (scalar) {{ values ("{fall}"); }} }}')
+    a = constraint.format(kind="setup_rising", rise=-0.2, fall=-0.1) + constraint.format(kind="hold_rising", rise=0.3, fall=0.4)
+    b = constraint.format(kind="setup_rising", rise=-0.25, fall=-0.15) + constraint.format(kind=pin_b_hold, rise=0.35, fall=0.45)
+    return parse_liberty(f"""library (small) {{
+  cell (ovtl_crtl_maj3) {{
+    pin (A) {{ direction : input; capacitance : 0.004; {a} }}
+    pin (B) {{ direction : input; capacitance : 0.004; {b} }}
+    pin (E) {{ direction : input; clock : true; capacitance : 0.02; min_pulse_width_high : {high};
+               min_pulse_width_low : 0.4; }}
+  }}
+}}""")
+
+
+def test_constraints_are_read_pin_by_pin_and_edge_by_edge():
+    checks, pulses = verilog.constraints(clocked_library(), "ovtl_crtl_maj3", "E")
+    assert checks == [("A", -0.2, -0.1, 0.3, 0.4), ("B", -0.25, -0.15, 0.35, 0.45)]
+    assert pulses == (0.7, 0.4)
+
+
+def test_a_pin_with_setup_and_no_hold_fails():
+    with pytest.raises(ValueError, match="not both setup and hold"):
+        verilog.constraints(clocked_library(pin_b_hold="setup_falling"), "ovtl_crtl_maj3", "E")
+
+
+def test_a_clock_without_pulse_widths_fails():
+    text = 'library (x) { cell (ovtl_crtl_maj3) { pin (E) { direction : input; clock : true; } } }'
+    with pytest.raises(ValueError, match="no pulse widths"):
+        verilog.constraints(parse_liberty(text), "ovtl_crtl_maj3", "E")
+
+
+def test_committed_crtl_models_carry_the_tt_constraints():
+    parsed = parse_liberty((ROOT / "lib" / "ovtl_hv_tt.lib").read_text())
+    for name in ("ovtl_crtl_maj3", "ovtl_crtl_cg4"):
+        text = (ROOT / "verilog" / f"{name}.v").read_text()
+        checks, (high, low) = verilog.constraints(parsed, name, "E")
+        for pin, setup_rise, setup_fall, hold_rise, hold_fall in checks:
+            assert f"$setuphold(posedge E, posedge {pin}, {setup_rise:.3f}, {hold_rise:.3f});" in text
+            assert f"$setuphold(posedge E, negedge {pin}, {setup_fall:.3f}, {hold_fall:.3f});" in text
+        assert f"$width(posedge E, {high:.3f});" in text and f"$width(negedge E, {low:.3f});" in text
+        assert "always @(posedge E)" in text

@@ -1,4 +1,4 @@
-// written by python -m ovtl.verilog from cells/ovtl_crtl_cg4.toml
+// written by python -m ovtl.verilog from cells/ovtl_crtl_cg4.toml and the tt Liberty
 `timescale 1ns/1ps
 `celldefine
 module ovtl_crtl_cg4 (A0, B0, A1, B1, A2, B2, A3, B3, E, Q, QB);
@@ -17,5 +17,27 @@ module ovtl_crtl_cg4 (A0, B0, A1, B1, A2, B2, A3, B3, E, Q, QB);
   always @(posedge E) state <= (1 * A0 + 1 * B0 + 2 * A1 + 2 * B1 + 4 * A2 + 4 * B2 + 8 * A3 + 8 * B3) >= 16;
   assign Q = state;
   assign QB = ~state;
+  specify
+    (E => Q) = (0.789, 0.764);
+    (E => QB) = (0.784, 0.787);
+    $setuphold(posedge E, posedge A0, -0.150, 0.375);
+    $setuphold(posedge E, negedge A0, -0.150, 0.375);
+    $setuphold(posedge E, posedge B0, -0.150, 0.375);
+    $setuphold(posedge E, negedge B0, -0.150, 0.375);
+    $setuphold(posedge E, posedge A1, -0.075, 0.375);
+    $setuphold(posedge E, negedge A1, -0.150, 0.375);
+    $setuphold(posedge E, posedge B1, -0.075, 0.375);
+    $setuphold(posedge E, negedge B1, -0.150, 0.375);
+    $setuphold(posedge E, posedge A2, -0.000, 0.412);
+    $setuphold(posedge E, negedge A2, -0.150, 0.450);
+    $setuphold(posedge E, posedge B2, -0.000, 0.412);
+    $setuphold(posedge E, negedge B2, -0.150, 0.450);
+    $setuphold(posedge E, posedge A3, -0.000, 0.412);
+    $setuphold(posedge E, negedge A3, -0.150, 0.450);
+    $setuphold(posedge E, posedge B3, -0.000, 0.412);
+    $setuphold(posedge E, negedge B3, -0.150, 0.487);
+    $width(posedge E, 0.700);
+    $width(negedge E, 0.700);
+  endspecify
 endmodule
 `endcelldefine

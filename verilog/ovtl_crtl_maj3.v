@@ -1,4 +1,4 @@
-// written by python -m ovtl.verilog from cells/ovtl_crtl_maj3.toml
+// written by python -m ovtl.verilog from cells/ovtl_crtl_maj3.toml and the tt Liberty
 `timescale 1ns/1ps
 `celldefine
 module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
@@ -12,5 +12,17 @@ module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
   always @(posedge E) state <= (1 * A + 1 * B + 1 * C) >= 2;
   assign Q = state;
   assign QB = ~state;
+  specify
+    (E => Q) = (0.734, 0.769);
+    (E => QB) = (0.857, 0.676);
+    $setuphold(posedge E, posedge A, -0.188, 0.338);
+    $setuphold(posedge E, negedge A, -0.113, 0.263);
+    $setuphold(posedge E, posedge B, -0.188, 0.338);
+    $setuphold(posedge E, negedge B, -0.113, 0.263);
+    $setuphold(posedge E, posedge C, -0.150, 0.338);
+    $setuphold(posedge E, negedge C, -0.113, 0.263);
+    $width(posedge E, 0.700);
+    $width(negedge E, 0.325);
+  endspecify
 endmodule
 `endcelldefine

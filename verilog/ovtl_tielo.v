@@ -1,4 +1,4 @@
-// written by python -m ovtl.verilog from cells/ovtl_tielo.toml and the tt Liberty
+// written by python -m ovtl.verilog from cells/ovtl_tielo.toml
 `timescale 1ns/1ps
 `celldefine
 module ovtl_tielo (LO);
