@@ -1,4 +1,6 @@
 import argparse
+import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -8,7 +10,7 @@ import numpy as np
 from benches import crtl as bench
 from benches import static_cg as static
 from benches.function import input_capacitance
-from ovtl import crtl, spice
+from ovtl import cells, char, char_crtl, crtl, spice, verilog
 from ovtl.cells import ROOT
 from ovtl.char import instance, ports
 from ovtl.study import search, static_cg, worstcase
@@ -45,6 +47,18 @@ PUSH_OUT = 1.1
 # 1/1.5 to 1.5 holds these and refuses a factor of 2. Each figure is compared with the same edge on the schematic,
 # and a delay taken from the wrong E edge or on the wrong sense of Q is a whole phase (2 ns) away or absent.
 AGREEMENT = 1.5
+
+# Row F4: the bench's figures against the Liberty file's at the bench's E slew (20 to 80% of its E ramp) and load.
+# E to Q is the same measurement on the same netlist, and the two edges of Q differ by 8%. The Liberty's setup carries
+# an adverse offset and a slower data edge, so its input to valid Q may be longer than the bench's, by at most
+# PESSIMISM, and shorter by no more than one step of the setup search.
+LIBERTY = ROOT / "lib" / "ovtl_hv_{corner}.lib"
+E_SLEW_NS = bench.EDGE_NS * (char.UPPER - char.LOWER)
+DELAY_AGREEMENT = 0.02
+PESSIMISM = 0.25
+SETUP_STEP_NS = (char_crtl.SETUP_RANGE[1] - char_crtl.SETUP_RANGE[0]) / 2 ** char_crtl.STEPS
+DECIDED = re.compile(r"^compare_cg4: Q (rise|fall) is decided by (\S+) (rising|falling)$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 @dataclass(frozen=True)
@@ -207,6 +221,9 @@ def crtl_figures(setting, load):
         except bench.FAILURES as error:
             return None, error
 
+    for edge in timed:
+        print(f"{NAME}: Q {edge.name} is decided by {edge.pin} {'rising' if edge.vector[edge.pin] else 'falling'}",
+              file=sys.stderr)
     with ThreadPoolExecutor(max_workers=2) as pool:
         found = dict(zip([edge.name for edge in timed], pool.map(attempt, timed)))
     for edge in timed:
@@ -261,6 +278,111 @@ def static_figures(setting, load):
         agreement(f"{first}_delay_ps {found.case.pin} {edge}", extracted[edge], values[f"d0_{edge}"])
     figures[f"{first}_delay_schematic_ps"] = values[f"d0_{found.edge}"] * 1e12
     return figures, {prefix: found for prefix, (found, _) in slowest.items()}
+
+
+def interpolated(table, slew, load):
+    """A Liberty table's value at one E slew and load, in its own units, bilinear between its index points. A point
+    outside the index is refused rather than extrapolated."""
+    slews = [float(value) for value in table.get_array("index_1")[0]]
+    loads = [float(value) for value in table.get_array("index_2")[0]]
+    values = table.get_array("values")
+    if values.shape != (len(slews), len(loads)):
+        raise bench.BenchError(f"a table of {values.shape} values on an index of {len(slews)} by {len(loads)}")
+    found = []
+    for index, point, name in ((slews, slew, "E slew"), (loads, load, "load")):
+        if index != sorted(index) or len(set(index)) != len(index) or len(index) < 2:
+            raise bench.BenchError(f"the {name} index {index} does not rise")
+        if not index[0] <= point <= index[-1]:
+            raise bench.BenchError(f"{name} {point:g} lies outside the table's {index[0]:g} to {index[-1]:g}")
+        upper = min(max(1, next(number for number, value in enumerate(index) if value >= point)), len(index) - 1)
+        found.append((upper, (point - index[upper - 1]) / (index[upper] - index[upper - 1])))
+    (row, across), (column, along) = found
+    corners = values[row - 1:row + 1, column - 1:column + 1].astype(float)
+    value = ((1 - across) * ((1 - along) * corners[0, 0] + along * corners[0, 1]) +
+             across * ((1 - along) * corners[1, 0] + along * corners[1, 1]))
+    if not math.isfinite(value):
+        raise bench.BenchError(f"the table gives {value!r}")
+    return float(value)
+
+
+def by_liberty(library, pin, rising, q_rising, load_ff, e_slew_ns=E_SLEW_NS, cell=CELL):
+    """The setup of the data pin's edge and E to Q of Q's edge from a parsed Liberty file, in ns, the delay at the
+    given E slew and load."""
+    parameters = cells.load(cell)
+    q = parameters["outputs"][0]
+    checks, _ = verilog.constraints(library, cell, parameters["enable"])
+    setups = {label: (setup_rise, setup_fall) for label, setup_rise, setup_fall, _, _ in checks}
+    if pin not in setups:
+        raise bench.BenchError(f"{cell}: the Liberty gives no setup of pin {pin}")
+    setup = setups[pin][0 if rising else 1]
+
+    groups = [timing for output in verilog.library_cell(library, cell).get_groups("pin") if output.args[0] == q
+              for timing in output.get_groups("timing")
+              if str(timing["related_pin"]).strip('"') == parameters["enable"]
+              and str(timing["timing_type"]) == "rising_edge"]
+    if len(groups) != 1:
+        raise bench.BenchError(f"{cell}: the Liberty has {len(groups)} rising_edge arcs from "
+                               f"{parameters['enable']} to {q}")
+    kind = "cell_rise" if q_rising else "cell_fall"
+    tables = groups[0].get_groups(kind)
+    if len(tables) != 1:
+        raise bench.BenchError(f"{cell}: the arc to {q} has {len(tables)} {kind} tables")
+    delay = interpolated(tables[0], e_slew_ns, load_ff / 1000)
+    if not math.isfinite(setup):
+        raise bench.BenchError(f"{cell}: the setup of {pin} is {setup!r}")
+    return setup, delay
+
+
+def read_output(text):
+    """The figures a run of the bench printed, as {name: value}, and the deciding input of each edge of Q, as
+    {edge: (pin, rising)}. A line of figures that does not parse is refused."""
+    figures, deciding = {}, {}
+    for line in text.splitlines():
+        if match := DECIDED.match(line):
+            deciding[match.group(1)] = (match.group(2), match.group(3) == "rising")
+        elif match := FIGURE.match(line):
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise bench.BenchError(f"unparsed figure '{line.strip()}'") from None
+        elif " = " in line:
+            raise bench.BenchError(f"unparsed figure '{line.strip()}'")
+    return figures, deciding
+
+
+def against_liberty(figures, deciding, library):
+    """The Liberty's E to Q and setup plus E to Q of each edge of Q at the bench's load, in ps, after checking them
+    against the bench's figures: E to Q within DELAY_AGREEMENT, input to valid Q no more than one setup step shorter
+    and no more than PESSIMISM longer, and the same edge of Q the later from its input."""
+    if set(deciding) != {"rise", "fall"}:
+        raise bench.BenchError(f"the bench's output names the deciding input of {sorted(deciding) or 'no edge'}, "
+                               "not of both edges")
+    wanted = ["load_ff"] + [f"crtl_{edge}_{kind}" for edge in ("rise", "fall") for kind in ("ps", "input_to_q_ps")]
+    missing = [name for name in wanted if name not in figures]
+    if missing:
+        raise bench.BenchError(f"the bench's output has no {', '.join(missing)}")
+
+    found, misses = {}, []
+    for edge, (pin, rising) in deciding.items():
+        setup, delay = by_liberty(library, pin, rising, edge == "rise", figures["load_ff"])
+        found[f"{edge}_ps"] = delay * 1e3
+        found[f"{edge}_input_to_q_ps"] = (setup + delay) * 1e3
+        measured, published = figures[f"crtl_{edge}_ps"], delay * 1e3
+        if abs(published - measured) > DELAY_AGREEMENT * measured:
+            misses.append(f"E to Q as Q {edge}s is {published:.1f} ps in the Liberty against {measured:.1f} ps")
+        measured, published = figures[f"crtl_{edge}_input_to_q_ps"], (setup + delay) * 1e3
+        if not measured - SETUP_STEP_NS * 1e3 <= published <= (1 + PESSIMISM) * measured:
+            misses.append(f"input to valid Q as Q {edge}s, {pin} {'rising' if rising else 'falling'}, is "
+                          f"{published:.1f} ps in the Liberty ({setup * 1e3:.1f} ps setup) against {measured:.1f} ps")
+    later = {source: max(("rise", "fall"), key=lambda edge: values[edge])
+             for source, values in (("bench", {edge: figures[f"crtl_{edge}_input_to_q_ps"] for edge in ("rise", "fall")}),
+                                    ("Liberty", {edge: found[f"{edge}_input_to_q_ps"] for edge in ("rise", "fall")}))}
+    if later["bench"] != later["Liberty"]:
+        misses.append(f"input to valid Q is longer as Q {later['bench']}s in the bench and as Q {later['Liberty']}s "
+                      "in the Liberty")
+    if misses:
+        raise bench.BenchError("; ".join(misses))
+    return found
 
 
 def report(figures):

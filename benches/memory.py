@@ -2,13 +2,16 @@ import argparse
 import copy
 import dataclasses
 import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 from benches import crtl as bench
 from benches import offset
-from ovtl import crtl, spice
+from ovtl import cells, crtl, spice, verilog
+from ovtl.cells import ROOT
 from ovtl.study import worstcase
 
 # inner nets of the sense amplifier, as ovtl.crtl names them
@@ -29,6 +32,9 @@ JOBS = 2
 
 # the input level of the first cycle, which sets the previous Q
 FIRST = {"after_high": 1, "after_low": 0}
+
+# E low of every cycle after the first is the least pulse width of E low in the Liberty file of the corner
+LIBERTY = ROOT / "lib" / "ovtl_hv_{corner}.lib"
 
 
 @dataclass(frozen=True)
@@ -289,14 +295,43 @@ def measure(setting, phases, span):
     return values, list(zip(copies, results[2:]))
 
 
+def corner_name(standing_alone):
+    """The corner that signoff runs the bench at, or the one given on the command line."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        if not os.environ.get("SIGNOFF_CORNER"):
+            raise bench.BenchError("signoff gave no SIGNOFF_CORNER, so no Liberty file can be chosen")
+        return os.environ["SIGNOFF_CORNER"]
+    return standing_alone or "tt"
+
+
+def shortest_low(cell, corner):
+    """min_pulse_width_low of E from the corner's Liberty file, in ns."""
+    path = Path(str(LIBERTY).format(corner=corner))
+    enable = cells.load(cell)["enable"]
+    _, (_, low) = verilog.constraints(verilog.read_library(path), cell, enable)
+    if not math.isfinite(low) or low <= bench.EDGE_NS:
+        raise bench.BenchError(f"{path}: E low of {cell} of {low!r} ns leaves no time between E's edges of "
+                               f"{bench.EDGE_NS:g} ns")
+    return low
+
+
+def at_liberty_width(phases, low_ns):
+    """The cell's cycle with E low at the Liberty width. The inputs move as E starts to fall, as in the Liberty's
+    search of E low, since a short E low leaves them no room after E."""
+    return dataclasses.replace(phases, low_ns=low_ns, switch_ns=0.0)
+
+
 def main(cell, name, phases, span):
     parser = argparse.ArgumentParser(description=f"memory of the previous decision of {cell}, and its decisions "
-                                                 "with each coupling of phi or t to the sense amplifier moved to VSS")
+                                                 "with each coupling of phi or t to the sense amplifier moved to VSS, "
+                                                 "with E low at its Liberty pulse width")
     parser.add_argument("--corner", help="corner when run outside signoff")
     arguments = parser.parse_args()
     try:
+        corner = corner_name(arguments.corner)
+        low_ns = shortest_low(cell, corner)
         setting = bench.Setting(cell, name, arguments.corner)
-        values, copies = measure(setting, phases, span)
+        values, copies = measure(setting, at_liberty_width(phases, low_ns), span)
     except bench.FAILURES as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
@@ -309,6 +344,7 @@ def main(cell, name, phases, span):
         for fault in found:
             print(f"{name}: {where}: {fault}", file=sys.stderr)
     high, low = values["after_high"], values["after_low"]
+    print(f"e_low_ns = {low_ns:.4f}")
     print(f"memory_mv = {memory(high, low) * 1e3:.3f}")
     print(f"trim_after_high_mv = {high * 1e3:.3f}")
     print(f"trim_after_low_mv = {low * 1e3:.3f}")

@@ -10,6 +10,7 @@ from benches import memory, memory_cg4, memory_maj3
 from ovtl import spice
 
 CASE = Path(__file__).parent / "cases" / "memory" / "ovtl_crtl_maj3.spice"
+LIBRARIES = Path(__file__).parent / "cases" / "memory" / "lib"
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "ovtl_hv.limits.toml"
 CELL = "ovtl_crtl_maj3"
 VDD = 3.0
@@ -135,9 +136,10 @@ def signoff_run(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
     header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
     for key, value in {"NETLIST": CASE, "HEADER": header, "DIR": tmp_path / "run", "VDD": VDD, "TEMP": "125",
-                       "SEED": ""}.items():
+                       "SEED": "", "CORNER": "ss"}.items():
         monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
     monkeypatch.setattr("sys.argv", ["memory_maj3"])
+    monkeypatch.setattr(memory, "LIBERTY", LIBRARIES / "ovtl_hv_{corner}.lib")
     return tmp_path
 
 
@@ -182,8 +184,8 @@ def test_the_bench_prints_its_figures(signoff_run, monkeypatch, capsys):
     decks = stub(monkeypatch)
     assert memory_maj3.main() == 0
     printed = capsys.readouterr()
-    assert figures(printed.out) == {"memory_mv": 5.1, "trim_after_high_mv": 305.1, "trim_after_low_mv": 300.0,
-                                    "decoupled_copies": 4, "decoupled_correct": 1}
+    assert figures(printed.out) == {"e_low_ns": 0.731, "memory_mv": 5.1, "trim_after_high_mv": 305.1,
+                                    "trim_after_low_mv": 300.0, "decoupled_copies": 4, "decoupled_correct": 1}
     assert printed.err == ("memory_maj3: couplings above 0.2 fF moved to VSS, each in a copy of its own: "
                            "phi to x1, 0.201 fF (Cw1), phi to x2, 0.300 fF (Cw3), th to s1, 0.500 fF (Cw4)\n")
 
@@ -205,9 +207,10 @@ def test_four_instances_share_one_e_with_their_own_inputs(signoff_run, monkeypat
                          for case in ("below_after_high", "below_after_low", "above_after_high", "above_after_low")]
     assert sum(line.startswith("ve e 0 pwl(") for line in deck.splitlines()) == 1
 
-    # E rises at 4 ns and 12 ns, and is judged as it falls
-    assert "meas tran q_above_after_low_second find v(q_above_after_low) at=16n" in deck
-    assert "meas tran qb_below_after_high_first find v(qb_below_after_high) at=8n" in deck
+    # E rises after 0.731 ns, the width of the ss case's Liberty, and again 0.731 ns after its fall at 4.731 ns,
+    # and is judged as it falls
+    assert "meas tran qb_below_after_high_first find v(qb_below_after_high) at=4.731n" in deck
+    assert "meas tran q_above_after_low_second find v(q_above_after_low) at=9.462n" in deck
 
 
 @pytest.mark.parametrize("trims, figure", [((0.3051, 0.3), 5.1), ((0.3, 0.3051), 5.1),
@@ -360,3 +363,99 @@ def test_a_coupling_of_the_wiring_table_is_listed_only_above_the_least(least, ta
 def test_the_wiring_of_a_missing_net_fails():
     with pytest.raises(bench.BenchError, match="has no net nowhere"):
         memory.wiring(CASE.read_text(), CELL, ["nowhere"])
+
+
+# E low from the Liberty file
+
+def enable_points(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    words = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return [(float(time[:-1]), float(value)) for time, value in zip(words[::2], words[1::2])]
+
+
+@pytest.mark.parametrize("corner, width", [("ss", 0.731), ("tt", 0.912)])
+def test_e_low_is_the_liberty_width_of_the_corner(signoff_run, monkeypatch, capsys, corner, width):
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    decks = stub(monkeypatch)
+    assert memory_maj3.main() == 0
+    assert figures(capsys.readouterr().out)["e_low_ns"] == width
+
+    # the trim's E: a first E low of 0.5 ns after the DC point, then the width, 50% to 50%
+    points = enable_points(decks[signoff_run / "run" / "after_high" / "run"], "vheld")
+    rises = [time for (time, value), (_, after) in zip(points, points[1:]) if value == 0 and after > 0]
+    falls = [time for (time, value), (_, after) in zip(points, points[1:]) if value > 0 and after == 0]
+    assert rises[:2] == pytest.approx([0.5, 4.5 + width])
+    assert falls[0] == pytest.approx(4.5)
+
+    # the inputs move as E starts to fall
+    deck = decks[signoff_run / "run" / "after_high" / "run"]
+    moves = {time for source in ("va", "vb", "vc") for time, _ in enable_points(deck, source)[1::2]}
+    assert 4.5 in moves and moves <= set(falls)
+
+    decoupled = enable_points(decks[signoff_run / "run" / "decoupled" / "copy_0" / "run"], "ve")
+    assert [time for time, _ in decoupled[:4]] == pytest.approx([0.0, width, width + 0.1, width + 4.0])
+
+
+def test_cg4_reads_its_own_cell(signoff_run, monkeypatch, capsys):
+    assert memory.shortest_low("ovtl_crtl_cg4", "ss") == 1.093
+    assert memory.shortest_low("ovtl_crtl_maj3", "ss") == 0.731
+
+
+LIBERTY = (LIBRARIES / "ovtl_hv_ss.lib").read_text()
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "No such file"),
+    (LIBERTY[:LIBERTY.index("  cell (ovtl_crtl_cg4)")], "not readable Liberty"),
+    ("", "not readable Liberty"),
+    (LIBERTY.replace("cell (ovtl_crtl_maj3)", "cell (ovtl_crtl_maj5)"), "0 cells ovtl_crtl_maj3"),
+    (LIBERTY.replace("min_pulse_width_low : 0.731;\n", "", 1), "no pulse widths of E"),
+    (LIBERTY.replace("pin (E)", "pin (EN)", 1), "no pin E"),
+    (LIBERTY.replace("0.731", "0.7x1"), "0.7x1"),
+    (LIBERTY.replace("0.731", "0.1"), "0.1 ns leaves no time"),
+    (LIBERTY.replace("0.731", "0"), "0.0 ns leaves no time"),
+    (LIBERTY.replace("0.731", "-0.5"), "-0.5 ns leaves no time"),
+])
+def test_a_missing_or_garbled_liberty_stops_the_bench(signoff_run, monkeypatch, capsys, text, message):
+    folder = signoff_run / "lib"
+    folder.mkdir()
+    if text is not None:
+        (folder / "ovtl_hv_ss.lib").write_text(text)
+    monkeypatch.setattr(memory, "LIBERTY", folder / "ovtl_hv_{corner}.lib")
+    decks = stub(monkeypatch)
+    assert memory_maj3.main() == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and message in printed.err
+    assert not decks
+
+
+def test_a_width_just_past_the_edges_runs(signoff_run, monkeypatch, capsys):
+    folder = signoff_run / "lib"
+    folder.mkdir()
+    (folder / "ovtl_hv_ss.lib").write_text(LIBERTY.replace("0.731", "0.101"))
+    monkeypatch.setattr(memory, "LIBERTY", folder / "ovtl_hv_{corner}.lib")
+    stub(monkeypatch)
+    assert memory_maj3.main() == 0
+    assert figures(capsys.readouterr().out)["e_low_ns"] == 0.101
+
+
+def test_a_corner_without_a_liberty_file_stops_the_bench(signoff_run, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff")
+    stub(monkeypatch)
+    assert memory_maj3.main() == 1
+    assert "ovtl_hv_ff.lib" in capsys.readouterr().err
+
+
+def test_signoff_without_a_corner_stops_the_bench(signoff_run, monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    stub(monkeypatch)
+    assert memory_maj3.main() == 1
+    assert "no SIGNOFF_CORNER" in capsys.readouterr().err
+
+
+def test_standing_alone_the_corner_comes_from_the_command_line(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert memory.corner_name("tt") == "tt"
+    assert memory.corner_name(None) == "tt"
+    assert memory.corner_name("ss") == "ss"
