@@ -283,9 +283,12 @@ def static_figures(setting, load):
 def interpolated(table, slew, load):
     """A Liberty table's value at one E slew and load, in its own units, bilinear between its index points. A point
     outside the index is refused rather than extrapolated."""
-    slews = [float(value) for value in table.get_array("index_1")[0]]
-    loads = [float(value) for value in table.get_array("index_2")[0]]
-    values = table.get_array("values")
+    try:
+        slews = [float(value) for value in table.get_array("index_1")[0]]
+        loads = [float(value) for value in table.get_array("index_2")[0]]
+        values = table.get_array("values")
+    except (ValueError, TypeError, IndexError) as error:
+        raise bench.BenchError(f"unreadable table values or index ({error})") from None
     if values.shape != (len(slews), len(loads)):
         raise bench.BenchError(f"a table of {values.shape} values on an index of {len(slews)} by {len(loads)}")
     found = []

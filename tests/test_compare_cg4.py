@@ -1,9 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from benches import compare_cg4 as compare
 from benches import crtl as bench
 from benches import static_cg as static
+from liberty.parser import parse_liberty
+from ovtl import verilog
 from ovtl.char import CharacteriseError
 from ovtl.study import search, static_cg
 
@@ -372,3 +376,144 @@ def test_sources_move_only_the_inputs_that_change():
     lines = {line.split()[0]: line for line in static.sources(steps, VDD)}
     assert lines["vp1"] == "vp1 p1 0 pwl(0n 3.3 2n 3.3 2.1n 0)"
     assert lines["vg0"] == "vg0 g0 0 pwl(0n 0)"
+
+
+# row F4: input to valid Q against the Liberty's setup plus E to Q
+
+F4 = Path(__file__).resolve().parent / "cases" / "compare_cg4"
+LIBERTY_CASE = (F4 / "liberty.lib").read_text()
+OUTPUT_CASE = (F4 / "output.txt").read_text()
+
+# the output of `signoff sim signoff/ovtl_hv.toml compare_cg4 --corner tt` at commit 7720fd3
+RUN_TT = F4 / "7720fd3_tt.txt"
+COMMITTED_TT = Path(__file__).resolve().parent.parent / "lib" / "ovtl_hv_tt.lib"
+
+
+def checked(liberty=LIBERTY_CASE, output=OUTPUT_CASE, tmp_path=None):
+    path = tmp_path / "case.lib"
+    path.write_text(liberty)
+    figures, deciding = compare.read_output(output)
+    return compare.against_liberty(figures, deciding, verilog.read_library(path))
+
+
+def test_the_committed_tt_liberty_agrees_with_the_bench_at_its_load():
+    figures, deciding = compare.read_output(RUN_TT.read_text())
+    assert deciding == {"rise": ("B3", True), "fall": ("B3", False)}
+    compare.against_liberty(figures, deciding, verilog.read_library(COMMITTED_TT))
+
+
+def test_the_case_is_read_at_the_bench_point(tmp_path):
+    # at 40 fF, 0.06 ns lies a fifteenth of the way from 0.05 to 0.2 ns: 0.9 + 0.03 / 15 and 0.8 + 0.03 / 15
+    found = checked(tmp_path=tmp_path)
+    assert found == pytest.approx({"rise_ps": 902.0, "rise_input_to_q_ps": 902.0, "fall_ps": 802.0,
+                                   "fall_input_to_q_ps": 652.0})
+
+
+def table_of(rows):
+    text = LIBERTY_CASE[LIBERTY_CASE.index("        cell_rise"):LIBERTY_CASE.index("        cell_fall")]
+    group = parse_liberty(f"library (x) {{ cell (y) {{ pin (Q) {{ timing () {{ {text} }} }} }} }}")
+    table = group.get_groups("cell")[0].get_groups("pin")[0].get_groups("timing")[0].get_groups("cell_rise")[0]
+    return table
+
+
+@pytest.mark.parametrize("slew, load, value", [(0.05, 0.0025, 0.6), (0.8, 0.04, 1.0), (0.2, 0.01, 0.73),
+                                               (0.125, 0.025, 0.7 + 0.1 + 0.015), (0.5, 0.00625, 0.665 + 0.05)])
+def test_interpolation_is_bilinear_inside_the_index(slew, load, value):
+    assert compare.interpolated(table_of(None), slew, load) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("slew, load", [(0.0499, 0.01), (0.8001, 0.01), (0.2, 0.00249), (0.2, 0.0401)])
+def test_a_point_outside_the_index_is_refused(slew, load):
+    with pytest.raises(bench.BenchError, match="outside the table"):
+        compare.interpolated(table_of(None), slew, load)
+
+
+def with_figures(**changes):
+    lines = []
+    for line in OUTPUT_CASE.splitlines():
+        name = line.split(" = ")[0]
+        lines.append(f"{name} = {changes[name]}" if name in changes else line)
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("measured, agrees", [(902 / 1.0199, True), (902 / 1.0201, False), (902 / 0.9801, True),
+                                              (902 / 0.9799, False)])
+def test_e_to_q_within_two_percent_either_way(tmp_path, measured, agrees):
+    output = with_figures(crtl_rise_ps=f"{measured:.6f}")
+    if agrees:
+        checked(output=output, tmp_path=tmp_path)
+    else:
+        with pytest.raises(bench.BenchError, match="E to Q as Q rises is 902.0 ps in the Liberty"):
+            checked(output=output, tmp_path=tmp_path)
+
+
+@pytest.mark.parametrize("measured, agrees", [
+    (652 + compare.SETUP_STEP_NS * 1e3 - 0.01, True), (652 + compare.SETUP_STEP_NS * 1e3 + 0.01, False),
+    (652 / 1.2499, True), (652 / 1.2501, False)])
+def test_input_to_valid_q_from_one_setup_step_short_to_a_quarter_long(tmp_path, measured, agrees):
+    output = with_figures(crtl_fall_input_to_q_ps=f"{measured:.6f}")
+    if agrees:
+        checked(output=output, tmp_path=tmp_path)
+    else:
+        with pytest.raises(bench.BenchError, match="input to valid Q as Q falls, B3 falling, is 652.0 ps"):
+            checked(output=output, tmp_path=tmp_path)
+
+
+def swapped(text, first, second):
+    return text.replace(first, "\0").replace(second, first).replace("\0", second)
+
+
+@pytest.mark.parametrize("liberty, message", [
+    (LIBERTY_CASE.replace('"0.6, 0.7, 0.9"', '"1.2, 1.4, 1.8"').replace('"0.63, 0.73, 0.93"', '"1.26, 1.46, 1.86"'),
+     "E to Q as Q rises is 1804.0 ps"),
+    (swapped(LIBERTY_CASE, "cell_rise (", "cell_fall ("), "E to Q as Q rises is 802.0 ps"),
+    (swapped(LIBERTY_CASE, "rise_constraint", "fall_constraint"), "longer as Q rises in the bench and as Q falls"),
+    (LIBERTY_CASE.replace('values ("-0.15")', 'values ("-0.3")'), "Q falls, B3 falling, is 502.0 ps"),
+    (LIBERTY_CASE.replace('values ("-0.15")', 'values ("-150")'), "Q falls, B3 falling"),
+])
+def test_a_factor_of_two_or_a_swapped_edge_fails(tmp_path, liberty, message):
+    with pytest.raises(bench.BenchError, match=message):
+        checked(liberty, tmp_path=tmp_path)
+
+
+@pytest.mark.parametrize("rise, fall", [(700.0, 750.0), (750.0, 700.0)])
+def test_the_later_edge_must_be_the_same_in_either_order(tmp_path, rise, fall):
+    # the Liberty gives 902 ps rising and 652 ps falling, so only a bench with Q rising later agrees
+    liberty = LIBERTY_CASE.replace('values ("-0.15")', 'values ("-0.05")').replace('values ("0")', 'values ("-0.17")')
+    output = with_figures(crtl_rise_input_to_q_ps=rise, crtl_fall_input_to_q_ps=fall)
+    # with these constraints the Liberty gives 732 ps rising and 752 ps falling
+    if fall > rise:
+        checked(liberty, output, tmp_path)
+    else:
+        with pytest.raises(bench.BenchError, match="longer as Q rises in the bench and as Q falls in the Liberty"):
+            checked(liberty, output, tmp_path)
+
+
+@pytest.mark.parametrize("liberty, message", [
+    (LIBERTY_CASE.replace("pin (B3)", "pin (A3)"), "no setup of pin B3"),
+    (LIBERTY_CASE.replace("rising_edge", "falling_edge"), "0 rising_edge arcs"),
+    (LIBERTY_CASE.replace("cell_fall (delay_3x3)", "fall_transition (delay_3x3)"), "0 cell_fall tables"),
+    (LIBERTY_CASE.replace('"0.55, 0.65, 0.8"', '"0.55, 0.65"'), "unreadable table"),
+    (LIBERTY_CASE.replace("0.0025, 0.01, 0.04", "0.04, 0.01, 0.0025", 1), "does not rise"),
+    (LIBERTY_CASE.replace("min_pulse_width_low : 0.7;", ""), "no pulse widths"),
+    (LIBERTY_CASE.replace("cell (ovtl_crtl_cg4)", "cell (ovtl_crtl_maj3)"), "0 cells ovtl_crtl_cg4"),
+])
+def test_a_liberty_without_the_figures_fails(tmp_path, liberty, message):
+    with pytest.raises((bench.BenchError, ValueError), match=message):
+        checked(liberty, tmp_path=tmp_path)
+
+
+@pytest.mark.parametrize("output, message", [
+    (OUTPUT_CASE.replace("crtl_fall_ps = 802.0\n", ""), "no crtl_fall_ps"),
+    (OUTPUT_CASE.replace("load_ff = 40.0000", "load_ff = 40.0x"), "unparsed figure"),
+    (OUTPUT_CASE.replace("compare_cg4: Q fall is decided by B3 falling\n", ""), "not of both edges"),
+    ("", "not of both edges"),
+])
+def test_a_missing_or_garbled_output_fails(tmp_path, output, message):
+    with pytest.raises(bench.BenchError, match=message):
+        checked(output=output, tmp_path=tmp_path)
+
+
+def test_a_missing_liberty_file_fails(tmp_path):
+    with pytest.raises(ValueError, match="No such file"):
+        verilog.read_library(tmp_path / "ovtl_hv_tt.lib")
