@@ -162,6 +162,49 @@ delay at no load over tau, at a 0.1 ns input transition), within 10% and
 stage of a chain of five INVX1 in which every stage drives four INVX1 that
 are loaded by four more, within 3%.
 
+Timing of a CG4 into a MAJ3
+---------------------------
+
+``ovtl/sta.tcl`` times a path between two CRTL cells on one E with OpenSTA.
+The netlist ``tests/cases/sta/cg4_to_maj3.v`` drives input A of a MAJ3,
+``majority``, from Q of a CG4, ``carry_generate``. Every other input comes
+from a port and every other output goes to one. The constraints
+``tests/cases/sta/cg4_to_maj3.sdc`` give these figures.
+
+========================== ==========================================
+Constraint                 Value
+========================== ==========================================
+clock on E                 4 ns period, 0.05 ns transition, ideal
+input delay                1.5 ns after E, 0.2 ns transition
+output delay               1 ns before E, 10 fF on each output port
+========================== ==========================================
+
+The script reads the tt and ss Liberty files as two corners of one run,
+links the netlist, and reports the setup check (``report_checks
+-path_delay max``) and the hold check (``-path_delay min``) from the CG4
+instance to the MAJ3 instance at each corner. ``python -m ovtl.sta`` runs
+it on the files in ``lib/`` and prints the arrival, the required time and
+the slack of each check. The run fails on any warning or error from
+OpenSTA, on a missing path, and on a report line that it does not parse.
+``tests/test_sta.py`` runs it on the committed Liberty files, a listed miss
+of pytest until those files carry the CRTL cells.
+
+``python -m ovtl.sta`` at commit d0d44d8 gave the slacks below, on Liberty
+files of the cells of commit 74915aa that were not yet committed
+(``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss).
+
+======= ======= =============== =============== ============
+Corner  Check   Arrival (ns)    Required (ns)   Slack (ns)
+======= ======= =============== =============== ============
+tt      setup   0.7401          4.1125          3.3724
+tt      hold    0.7526          0.3375          0.4151
+ss      setup   1.1886          4.2250          3.0364
+ss      hold    1.1886          0.4875          0.7011
+======= ======= =============== =============== ============
+
+The hold slack is CG4's E to Q into MAJ3's input less the hold of A. The
+setup requirement lies after E, since the setup of A is negative.
+
 Running
 -------
 

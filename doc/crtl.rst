@@ -985,12 +985,22 @@ a source in series that carries the trim, so phi keeps the load of those
 gates and whatever the last cycle left on phi, t and the sense amplifier
 reaches the decision. A first cycle of all inputs high or all inputs low,
 from a DC start with E low, sets the previous Q. The worst case below t
-follows after the cell's shortest E low, 1.5 ns for CG4 (the cycle of
-``function_cg4``) and 4 ns for MAJ3. The bisection simulates both ends of
-the cell's span of trims first, and stops with an error unless they bracket
-the decision. Each trim holds the worst case's distance below t as well as
-the offset, and the distance cancels in ``memory_mv``, the absolute
-difference of the two trims.
+follows after an E low as long as the least pulse width of E low,
+``min_pulse_width_low`` of pin E, in the Liberty file of the corner that the
+bench runs at, ``lib/ovtl_hv_tt.lib`` or ``lib/ovtl_hv_ss.lib``. The corner
+is ``SIGNOFF_CORNER`` under ``signoff`` and ``--corner`` standing alone. The
+width is taken from 50% to 50% of E's edges of 0.1 ns, and the inputs move as
+E starts to fall, as in the characteriser's search of that width. The
+decoupled runs take the same E low. A missing Liberty file, a cell or pulse
+width missing from it, a file that does not parse, or a width no longer than
+E's edge stops the bench with an error and no figures. The bench prints the
+width it used as ``e_low_ns``. Until commit 7720fd3 the E low was the
+shortest of the cell's benches, 1.5 ns for CG4 (the cycle of
+``function_cg4``) and 4 ns for MAJ3, and the first two tables below were
+measured so. The bisection simulates both ends of the cell's span of trims
+first, and stops with an error unless they bracket the decision. Each trim
+holds the worst case's distance below t as well as the offset, and the
+distance cancels in ``memory_mv``, the absolute difference of the two trims.
 
 .. list-table::
    :header-rows: 1
@@ -1134,6 +1144,90 @@ commit 586c0b4 gave these figures, and all four rows pass at both corners.
 In both cells phi couples to X1 and t to X2 above 0.2 fF, by 0.23 and 0.47 fF
 in MAJ3 and by 0.87 and 0.47 fF in CG4, and no coupling of phi or t to a
 sense node exceeds 0.2 fF.
+
+At the Liberty widths
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/ovtl_hv.toml memory_CELL --corner CORNER`` at commit
+7720fd3, pinned to three cores of the shared machine with ``taskset -c 5-7``,
+gave the figures below with E low at the Liberty widths. The Liberty files
+were those of a characterisation of the cells of commit 74915aa that were
+not yet committed (``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss). The CPU
+time is the user and system time of the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 10 12 14 14 10 10 12
+
+   * - Cell
+     - Corner
+     - e_low_ns
+     - memory_mv
+     - Trim after Q = 1
+     - Trim after Q = 0
+     - Copies
+     - Decoupled
+     - CPU time
+   * - MAJ3
+     - tt
+     - 0.325
+     - none
+     - none
+     - none
+     - none
+     - none
+     - 42 s
+   * - MAJ3
+     - ss
+     - 0.55
+     - none
+     - none
+     - none
+     - none
+     - none
+     - 44 s
+   * - CG4
+     - tt
+     - 0.7
+     - 0.391
+     - 57.129 mV
+     - 56.738 mV
+     - 3
+     - 1
+     - 132 s
+   * - CG4
+     - ss
+     - 0.475
+     - 42.383
+     - 14.160 mV
+     - 56.543 mV
+     - 3
+     - 1
+     - 101 s
+
+``cg4_memory`` is missed at ss and met at tt, and ``cg4_decoupled`` is met
+at both corners. MAJ3's bench stopped at both corners with "after_high: a
+trim of +200 to +400 mV does not bracket the decision", so neither MAJ3 row
+has a figure. After a first cycle of all inputs high, Q stayed at the supply
+at both ends of the span, 3.30 V at tt and 3.02 V at ss, so the previous
+decision moved the worst case below t by more than the 60 mV between the
+low end of the span and the trim of the 4 ns E low (about 260 mV at tt). At
+ss the cycle after all inputs low also kept Q at 0 V at both ends. No
+circuit was changed.
+
+The characteriser counts the E low of its search between the end of the
+falling edge and the start of the rising edge, so the published width is
+one edge of the search, 0.083 ns, shorter than the width from 50% to 50%
+that it simulated. The same bench code, run standing alone with E low
+lengthened by 0.083 ns, gave a memory of 19.531 mV for CG4 at ss (trims of
+31.738 and 51.270 mV, 126 s), and MAJ3 again did not bracket at tt or ss
+(48 s and 52 s). At the published widths, MAJ3 standing alone with the span
+of trims widened to -500 to +1000 mV gave trims of 16.8 mV after Q = 1 and
+657.1 mV after Q = 0 at tt, and 72.8 and 504.2 mV at ss (39 s and 51 s).
+These show the size of MAJ3's memory at those widths, some hundreds of mV,
+and are not figures of the row. The trim also acts in the first cycle, so
+the high end of +1000 mV set Q high after all inputs low at both corners,
+and that bisection was not bracketed.
 
 Verification
 ------------

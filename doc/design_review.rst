@@ -174,8 +174,9 @@ CG4, 5 the block, 6 the studies and AND4.
      - ``compare_cg4`` prints the input-to-valid-Q time beside E to Q, and
        the static gate is timed from its input edge.
      - Bench ``compare_cg4`` at tt and ss, whose CDL run checks each figure
-       kind once (``doc/studies.rst``). The check at one point against the
-       Liberty file's setup and E to Q waits for the CRTL Liberty (part 5).
+       kind once, and ``tests/test_compare_cg4.py``, which checks its tt
+       figures of commit 7720fd3 against the committed tt Liberty file's setup
+       of B3 plus E to Q (``doc/studies.rst``).
    * - F5
      - A constraint that carries a five-sigma offset margin need not fail
        30% short of itself, as ``signoff``'s arcs check expects.
@@ -285,9 +286,12 @@ CG4, 5 the block, 6 the studies and AND4.
        equaliser and the tail start two stages after E falls, and CG4's
        resets of phi and t are 2 um. No tail reset is needed.
      - ``memory_cg4`` at the 1.5 ns E low of CG4's benches: 3.3 mV at tt and
-       2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.3 mV. The
-       memory at the Liberty's minimum E low comes with the CRTL Liberty
-       part.
+       2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.3 mV. From
+       commit 7720fd3 both benches take E low from the Liberty file of their
+       corner. At the widths of the first CRTL Liberty files, CG4 gave
+       0.4 mV at tt (0.7 ns) and 42.4 mV at ss (0.475 ns), and MAJ3's trims
+       did not bracket the decision at tt (0.325 ns) or ss (0.55 ns)
+       (``doc/crtl.rst``).
    * - V3
      - A trim cross-check on the nominal netlist, whose DC offset is zero,
        cannot catch a factor of 2 or a swapped sign.

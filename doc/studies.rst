@@ -250,6 +250,89 @@ In all four timings of a static cell above, the slowest case is P3 falling,
 and not G0 as in the paper. P3 drives X1 and X2, which share its input
 capacitance and so come out at 0.59 times the scale of X0.
 
+Input to valid Q against the Liberty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row F4 of the design review checks the bench's input to valid Q at one point
+against the Liberty file's setup of the deciding input plus its E to Q.
+``tests/test_compare_cg4.py`` takes the bench's figures from its output in
+``signoff sim signoff/ovtl_hv.toml compare_cg4 --corner tt`` at commit
+7720fd3, kept in ``tests/cases/compare_cg4/7720fd3_tt.txt``, where the bench
+names the deciding input of each edge of Q, B3 for both. From the committed
+tt Liberty file it takes the setup of B3 for the data edge that takes Q the
+same way (``rise_constraint`` for Q rising, ``fall_constraint`` for Q
+falling) and the E to Q table of that edge of Q, interpolated at the bench's
+load of 39.69 fF and its E slew of 0.06 ns, the 20 to 80% time of its 0.1 ns
+edge. The test fails when
+
+- an E to Q of the Liberty differs from the bench's by more than 2%,
+- the Liberty's setup plus E to Q is shorter than the bench's input to valid
+  Q by more than one step of the characteriser's setup search (56 ps), or
+  longer by more than a quarter, or
+- the two name different edges of Q as the later from its input.
+
+The two edges' E to Q differ by 8%, so tables of the wrong edge fail the
+first bound and a factor of 2 in any figure fails the first two. With the
+rise and fall constraints exchanged, the Liberty makes Q falling the later
+edge and fails the third. A doubled setup of an edge whose setup is zero
+cannot show. Each of these faults is a case of the test, on a hand-written
+Liberty file. The test on the committed tt file is a listed miss of pytest
+until that file carries the CRTL cells.
+
+The comparison ran on Liberty files of the cells of commit 74915aa that
+were not yet committed (``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss). The
+ss figures were compared by hand against the bench's ss run at the same
+commit, and no test holds them.
+
+.. list-table:: CG4 input to valid Q, bench and Liberty
+   :header-rows: 1
+
+   * - Figure
+     - tt bench (ps)
+     - tt Liberty (ps)
+     - ss bench (ps)
+     - ss Liberty (ps)
+   * - E to Q, Q rising
+     - 942.0
+     - 942.1
+     - 1488.3
+     - 1488.5
+   * - E to Q, Q falling
+     - 870.0
+     - 870.1
+     - 1365.4
+     - 1365.3
+   * - latest edge of B3 after E, and setup of B3, rising
+     - 168.7 after
+     - 0.0
+     - 250.8 after
+     - 37.5
+   * - latest edge of B3 after E, and setup of B3, falling
+     - 192.2 after
+     - -150.0
+     - 285.9 after
+     - -225.0
+   * - input to valid Q, Q rising
+     - 828.5
+     - 942.1
+     - 1326.8
+     - 1526.0
+   * - input to valid Q, Q falling
+     - 722.6
+     - 720.1
+     - 1136.1
+     - 1140.3
+
+E to Q agrees within 0.2 ps, and input to valid Q as Q falls within 5 ps.
+As Q rises the Liberty's input to valid Q is 114 ps longer at tt and 199 ps
+longer at ss. Its setup of B3 rising lies 169 and 288 ps later than the
+bench's latest passing edge, of which the bench's E to Q pushed out at that
+edge, 55 and 89 ps over its early run, takes back a part. The Liberty's
+searches carry an adverse
+offset of five sigma and a data edge of 0.4 ns against the bench's 0.1 ns,
+and run at a load of 10 fF. Which of these gives the difference was not
+run.
+
 Run time
 ~~~~~~~~
 
