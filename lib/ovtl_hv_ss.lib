@@ -285,7 +285,7 @@ library (ovtl_hv_ss) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-6.93889e-18");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.2625");
@@ -314,7 +314,7 @@ library (ovtl_hv_ss) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-1.38778e-17");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.2625");
@@ -457,7 +457,7 @@ library (ovtl_hv_ss) {
       fall_capacitance : 0.108382;
       max_transition : 0.8;
       min_pulse_width_high : 1.15;
-      min_pulse_width_low : 0.475;
+      min_pulse_width_low : 0.55;
     }
     pin (Q) {
       direction : output;
@@ -473,36 +473,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20346, 1.2718, 1.50285", \
-            "1.24892, 1.31726, 1.54829", \
-            "1.37205, 1.4406, 1.67209" \
+            "1.20345, 1.27179, 1.50279", \
+            "1.24892, 1.31725, 1.54824", \
+            "1.37216, 1.44085, 1.67239" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.19772, 0.251953, 0.488629", \
-            "0.197639, 0.251926, 0.488601", \
-            "0.198961, 0.253376, 0.488775" \
+            "0.19772, 0.251953, 0.488604", \
+            "0.197639, 0.251926, 0.488458", \
+            "0.199082, 0.253449, 0.48885" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.18107, 1.22456, 1.37336", \
+            "1.18109, 1.22458, 1.37338", \
             "1.22777, 1.2713, 1.42015", \
-            "1.35425, 1.39786, 1.54691" \
+            "1.35425, 1.39791, 1.54698" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0814898, 0.123473, 0.304947", \
+            "0.0814892, 0.123473, 0.304947", \
             "0.0815994, 0.1234, 0.305006", \
-            "0.082128, 0.123668, 0.305679" \
+            "0.0823195, 0.124092, 0.305688" \
           );
         }
       }
@@ -512,18 +512,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87664, 2.87792, 2.88599", \
-            "2.90278, 2.9041, 2.91212", \
-            "3.46978, 3.47134, 3.4794" \
+            "2.87832, 2.87952, 2.88714", \
+            "2.90253, 2.90385, 2.91142", \
+            "3.47003, 3.47157, 3.47931" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.76516, 2.76737, 2.77672", \
-            "2.82599, 2.82821, 2.83796", \
-            "3.45921, 3.46128, 3.47148" \
+            "2.76498, 2.76719, 2.77537", \
+            "2.82483, 2.82704, 2.83588", \
+            "3.45886, 3.46094, 3.47055" \
           );
         }
       }
@@ -542,36 +542,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.19739, 1.26481, 1.49662", \
+            "1.19741, 1.26483, 1.49664", \
             "1.24415, 1.31172, 1.54352", \
-            "1.37214, 1.44046, 1.67326" \
+            "1.37212, 1.4405, 1.67337" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.178795, 0.230819, 0.464638", \
-            "0.179026, 0.23094, 0.464659", \
-            "0.18059, 0.232677, 0.464994" \
+            "0.178794, 0.230819, 0.464639", \
+            "0.179026, 0.23094, 0.464767", \
+            "0.180661, 0.232668, 0.464969" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.21178, 1.26021, 1.41475", \
-            "1.25725, 1.30569, 1.46017", \
-            "1.37922, 1.42796, 1.58235" \
+            "1.21178, 1.2602, 1.41465", \
+            "1.25724, 1.30569, 1.46009", \
+            "1.37939, 1.42816, 1.58254" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0790124, 0.121167, 0.29822", \
-            "0.0788792, 0.121186, 0.298219", \
-            "0.0795003, 0.121179, 0.29885" \
+            "0.0790139, 0.121166, 0.298243", \
+            "0.0788806, 0.121185, 0.298234", \
+            "0.0801212, 0.121246, 0.2989" \
           );
         }
       }
@@ -581,18 +581,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.76516, 2.76737, 2.77672", \
-            "2.82599, 2.82821, 2.83796", \
-            "3.45921, 3.46128, 3.47148" \
+            "2.76498, 2.76719, 2.77537", \
+            "2.82483, 2.82704, 2.83588", \
+            "3.45886, 3.46094, 3.47055" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87664, 2.87792, 2.88599", \
-            "2.90278, 2.9041, 2.91212", \
-            "3.46978, 3.47134, 3.4794" \
+            "2.87832, 2.87952, 2.88714", \
+            "2.90253, 2.90385, 2.91142", \
+            "3.47003, 3.47157, 3.47931" \
           );
         }
       }
@@ -720,7 +720,7 @@ library (ovtl_hv_ss) {
       fall_capacitance : 0.0420047;
       max_transition : 0.8;
       min_pulse_width_high : 1.15;
-      min_pulse_width_low : 0.55;
+      min_pulse_width_low : 0.7;
     }
     pin (Q) {
       direction : output;
@@ -736,36 +736,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.07026, 1.15388, 1.47138", \
-            "1.11011, 1.19371, 1.51117", \
-            "1.19134, 1.2749, 1.59249" \
+            "1.07005, 1.15367, 1.47005", \
+            "1.10989, 1.19348, 1.5101", \
+            "1.19105, 1.27466, 1.59198" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.189608, 0.272468, 0.628811", \
-            "0.189958, 0.272494, 0.628989", \
-            "0.189477, 0.272505, 0.629115" \
+            "0.189627, 0.27246, 0.628739", \
+            "0.189956, 0.272498, 0.628817", \
+            "0.189207, 0.272403, 0.628965" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.18661, 1.23202, 1.38412", \
+            "1.18664, 1.23204, 1.38414", \
             "1.23059, 1.276, 1.42803", \
-            "1.31948, 1.36485, 1.51675" \
+            "1.31937, 1.36487, 1.51673" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.101788, 0.143308, 0.330288", \
+            "0.101786, 0.143309, 0.330288", \
             "0.101689, 0.14341, 0.330327", \
-            "0.10266, 0.143595, 0.330694" \
+            "0.102626, 0.143823, 0.330684" \
           );
         }
       }
@@ -775,18 +775,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05003, 1.05274, 1.06636", \
-            "1.06487, 1.06756, 1.08114", \
-            "1.2808, 1.28345, 1.29685" \
+            "1.05048, 1.05317, 1.06689", \
+            "1.06484, 1.06752, 1.08132", \
+            "1.28075, 1.28345, 1.29711" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.946549, 0.949618, 0.955363", \
-            "0.968809, 0.971925, 0.979305", \
-            "1.19629, 1.19947, 1.20998" \
+            "0.946174, 0.949219, 0.947538", \
+            "0.968061, 0.971154, 0.972721", \
+            "1.19595, 1.19905, 1.20706" \
           );
         }
       }
@@ -805,36 +805,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.28575, 1.37965, 1.70872", \
-            "1.32987, 1.42381, 1.75283", \
-            "1.41968, 1.51432, 1.84388" \
+            "1.28577, 1.37967, 1.70874", \
+            "1.32987, 1.42381, 1.75282", \
+            "1.41979, 1.51434, 1.84398" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.15789, 0.255221, 0.617523", \
-            "0.157952, 0.255385, 0.617086", \
-            "0.157179, 0.255678, 0.617373" \
+            "0.15789, 0.255223, 0.630696", \
+            "0.157952, 0.255385, 0.630873", \
+            "0.158116, 0.255781, 0.62691" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.01258, 1.05828, 1.2111", \
-            "1.05269, 1.09841, 1.25144", \
-            "1.13371, 1.17937, 1.33276" \
+            "1.01239, 1.05808, 1.20916", \
+            "1.05248, 1.09819, 1.24991", \
+            "1.13355, 1.17909, 1.33214" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0976517, 0.14016, 0.327413", \
-            "0.097176, 0.140492, 0.327331", \
-            "0.0974726, 0.140586, 0.327289" \
+            "0.0976473, 0.140181, 0.32774", \
+            "0.0971375, 0.140498, 0.327541", \
+            "0.0970692, 0.14061, 0.32736" \
           );
         }
       }
@@ -844,18 +844,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.946549, 0.949618, 0.955363", \
-            "0.968809, 0.971925, 0.979305", \
-            "1.19629, 1.19947, 1.20998" \
+            "0.946174, 0.949219, 0.947538", \
+            "0.968061, 0.971154, 0.972721", \
+            "1.19595, 1.19905, 1.20706" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05003, 1.05274, 1.06636", \
-            "1.06487, 1.06756, 1.08114", \
-            "1.2808, 1.28345, 1.29685" \
+            "1.05048, 1.05317, 1.06689", \
+            "1.06484, 1.06752, 1.08132", \
+            "1.28075, 1.28345, 1.29711" \
           );
         }
       }

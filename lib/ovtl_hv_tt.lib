@@ -343,7 +343,7 @@ library (ovtl_hv_tt) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.15");
@@ -372,7 +372,7 @@ library (ovtl_hv_tt) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.15");
@@ -401,7 +401,7 @@ library (ovtl_hv_tt) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.15");
@@ -430,7 +430,7 @@ library (ovtl_hv_tt) {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0");
+          values ("0");
         }
         fall_constraint (scalar) {
           values ("-0.15");
@@ -457,7 +457,7 @@ library (ovtl_hv_tt) {
       fall_capacitance : 0.110882;
       max_transition : 0.8;
       min_pulse_width_high : 0.7;
-      min_pulse_width_low : 0.7;
+      min_pulse_width_low : 0.85;
     }
     pin (Q) {
       direction : output;
@@ -473,18 +473,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.743653, 0.789206, 0.940928", \
-            "0.783751, 0.829152, 0.981139", \
-            "0.863813, 0.908973, 1.06123" \
+            "0.743652, 0.789205, 0.940924", \
+            "0.78375, 0.829151, 0.981135", \
+            "0.863261, 0.909524, 1.06153" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.126637, 0.160953, 0.315235", \
-            "0.127036, 0.161472, 0.315346", \
-            "0.128304, 0.163349, 0.315474" \
+            "0.126637, 0.160953, 0.315234", \
+            "0.127036, 0.161472, 0.315227", \
+            "0.127886, 0.163033, 0.3153" \
           );
         }
         cell_fall (delay_3x3) {
@@ -493,7 +493,7 @@ library (ovtl_hv_tt) {
           values ( \
             "0.734171, 0.764276, 0.868421", \
             "0.774934, 0.805211, 0.909394", \
-            "0.857545, 0.888117, 0.992487" \
+            "0.8576, 0.888263, 0.992676" \
           );
         }
         fall_transition (delay_3x3) {
@@ -502,7 +502,7 @@ library (ovtl_hv_tt) {
           values ( \
             "0.054685, 0.0822443, 0.204747", \
             "0.0545225, 0.0824401, 0.204926", \
-            "0.0541684, 0.0828515, 0.206046" \
+            "0.054654, 0.0826352, 0.206064" \
           );
         }
       }
@@ -512,18 +512,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.56181, 3.56469, 3.57761", \
-            "3.73586, 3.7388, 3.75177", \
-            "5.11782, 5.12051, 5.13378" \
+            "3.56355, 3.56628, 3.57895", \
+            "3.7325, 3.73514, 3.74802", \
+            "5.11185, 5.11462, 5.12784" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.54139, 3.54446, 3.55996", \
-            "3.71781, 3.72116, 3.73666", \
-            "5.09466, 5.09749, 5.11261" \
+            "3.54174, 3.54483, 3.56016", \
+            "3.71661, 3.71996, 3.73529", \
+            "5.09033, 5.09325, 5.1083" \
           );
         }
       }
@@ -544,7 +544,7 @@ library (ovtl_hv_tt) {
           values ( \
             "0.739756, 0.784025, 0.934694", \
             "0.781235, 0.825413, 0.976198", \
-            "0.866473, 0.911257, 1.06301" \
+            "0.866138, 0.911444, 1.06309" \
           );
         }
         rise_transition (delay_3x3) {
@@ -552,26 +552,26 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "0.115512, 0.148519, 0.300018", \
-            "0.115602, 0.148728, 0.29989", \
-            "0.117763, 0.151134, 0.300032" \
+            "0.115602, 0.148728, 0.299843", \
+            "0.117788, 0.150809, 0.299827" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.753306, 0.786578, 0.893877", \
-            "0.792968, 0.826545, 0.93385", \
-            "0.870866, 0.904703, 1.01203" \
+            "0.753306, 0.786577, 0.893871", \
+            "0.792967, 0.826545, 0.933846", \
+            "0.871359, 0.9049, 1.01238" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0539465, 0.080483, 0.200045", \
-            "0.0528634, 0.0807401, 0.199911", \
-            "0.0534652, 0.0799182, 0.200849" \
+            "0.0539465, 0.0804831, 0.200046", \
+            "0.0528632, 0.0807401, 0.199912", \
+            "0.054556, 0.0811133, 0.200745" \
           );
         }
       }
@@ -581,18 +581,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.54139, 3.54446, 3.55996", \
-            "3.71781, 3.72116, 3.73666", \
-            "5.09466, 5.09749, 5.11261" \
+            "3.54174, 3.54483, 3.56016", \
+            "3.71661, 3.71996, 3.73529", \
+            "5.09033, 5.09325, 5.1083" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.56181, 3.56469, 3.57761", \
-            "3.73586, 3.7388, 3.75177", \
-            "5.11782, 5.12051, 5.13378" \
+            "3.56355, 3.56628, 3.57895", \
+            "3.7325, 3.73514, 3.74802", \
+            "5.11185, 5.11462, 5.12784" \
           );
         }
       }
@@ -720,7 +720,7 @@ library (ovtl_hv_tt) {
       fall_capacitance : 0.0433182;
       max_transition : 0.8;
       min_pulse_width_high : 0.7;
-      min_pulse_width_low : 0.325;
+      min_pulse_width_low : 0.4;
     }
     pin (Q) {
       direction : output;
@@ -736,18 +736,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.679168, 0.734148, 0.942264", \
-            "0.70906, 0.764065, 0.972164", \
-            "0.754063, 0.808857, 1.0169" \
+            "0.678883, 0.733854, 0.941965", \
+            "0.708747, 0.763755, 0.971849", \
+            "0.753697, 0.808644, 1.01661" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.127659, 0.177279, 0.40284", \
-            "0.12724, 0.177703, 0.402715", \
-            "0.12556, 0.176903, 0.402242" \
+            "0.127669, 0.177271, 0.402844", \
+            "0.127288, 0.177665, 0.402836", \
+            "0.12599, 0.176733, 0.402453" \
           );
         }
         cell_fall (delay_3x3) {
@@ -755,8 +755,8 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "0.737206, 0.76852, 0.874917", \
-            "0.767902, 0.799391, 0.905713", \
-            "0.820918, 0.852347, 0.958772" \
+            "0.767902, 0.79939, 0.905713", \
+            "0.820813, 0.852445, 0.958829" \
           );
         }
         fall_transition (delay_3x3) {
@@ -765,7 +765,7 @@ library (ovtl_hv_tt) {
           values ( \
             "0.0687275, 0.0970091, 0.224906", \
             "0.0691327, 0.0971303, 0.225099", \
-            "0.0696792, 0.0974226, 0.225611" \
+            "0.0698712, 0.0973505, 0.225683" \
           );
         }
       }
@@ -775,18 +775,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.28526, 1.28925, 1.30806", \
-            "1.36291, 1.367, 1.38579", \
-            "1.88504, 1.88892, 1.9076" \
+            "1.2838, 1.2879, 1.30639", \
+            "1.36289, 1.36687, 1.38537", \
+            "1.8845, 1.88849, 1.90699" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20199, 1.20645, 1.22385", \
-            "1.28331, 1.2878, 1.30537", \
-            "1.75407, 1.75878, 1.77674" \
+            "1.20154, 1.20593, 1.22179", \
+            "1.2829, 1.28743, 1.30376", \
+            "1.75511, 1.75953, 1.77697" \
           );
         }
       }
@@ -807,34 +807,34 @@ library (ovtl_hv_tt) {
           values ( \
             "0.797234, 0.857163, 1.06955", \
             "0.828061, 0.888145, 1.10062", \
-            "0.882392, 0.943576, 1.15688" \
+            "0.882643, 0.943595, 1.157" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.103405, 0.162621, 0.392194", \
-            "0.102172, 0.163603, 0.392313", \
-            "0.10286, 0.163397, 0.391967" \
+            "0.103405, 0.162621, 0.392392", \
+            "0.102172, 0.163603, 0.392117", \
+            "0.102768, 0.164066, 0.391938" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.644108, 0.67578, 0.78336", \
-            "0.67419, 0.705725, 0.813252", \
-            "0.718494, 0.749872, 0.857291" \
+            "0.643821, 0.675494, 0.783073", \
+            "0.673875, 0.705426, 0.812952", \
+            "0.718019, 0.749634, 0.857016" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0650512, 0.0944603, 0.222404", \
-            "0.0656829, 0.0940439, 0.22239", \
-            "0.065682, 0.0941783, 0.222594" \
+            "0.0650381, 0.0944835, 0.222398", \
+            "0.0656545, 0.0940427, 0.222394", \
+            "0.065446, 0.0946737, 0.222599" \
           );
         }
       }
@@ -844,18 +844,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20199, 1.20645, 1.22385", \
-            "1.28331, 1.2878, 1.30537", \
-            "1.75407, 1.75878, 1.77674" \
+            "1.20154, 1.20593, 1.22179", \
+            "1.2829, 1.28743, 1.30376", \
+            "1.75511, 1.75953, 1.77697" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.28526, 1.28925, 1.30806", \
-            "1.36291, 1.367, 1.38579", \
-            "1.88504, 1.88892, 1.9076" \
+            "1.2838, 1.2879, 1.30639", \
+            "1.36289, 1.36687, 1.38537", \
+            "1.8845, 1.88849, 1.90699" \
           );
         }
       }

@@ -398,16 +398,20 @@ class Sweep:
         self.session = spice.Session(self.folder, deck, name="sweep")
         self.session.send(["set wr_singlescale", "set wr_vecnames"], [])
 
-    def run(self, stimulus, offset_mv):
+    def run(self, stimulus, offset_mv, load_ff=None, e_slew=None):
+        """One run, at the session's load and E transition unless others are given."""
         self.count += 1
+        load_ff = self.load_ff if load_ff is None else load_ff
+        e_slew = self.e_slew if e_slew is None else e_slew
         waves = f"waves_{self.count}.txt"
         (self.folder / waves).unlink(missing_ok=True)
         commands = [f"alter @{source}[pwl] = [ {' '.join(f'{time * 1e-9:.6g} {value:.6g}' for time, value in points)} ]"
-                    for source, points in self.runs.sources(stimulus, self.e_slew).items()]
-        commands.append(f"alter voffset dc = {offset_mv / 1000:.6g}")
-        analysis, names = self.runs.analysis(stimulus, self.e_slew, self.limit_ns, waves)
+                    for source, points in self.runs.sources(stimulus, e_slew).items()]
+        commands += [f"alter voffset dc = {offset_mv / 1000:.6g}", f"alter cq = {load_ff * 1e-15:.6g}",
+                     f"alter cqb = {load_ff * 1e-15:.6g}"]
+        analysis, names = self.runs.analysis(stimulus, e_slew, self.limit_ns, waves)
         values = self.session.send([*commands, *analysis, "destroy all"], names)
-        return self.runs.verdict(stimulus, self.e_slew, self.folder / waves, values)
+        return self.runs.verdict(stimulus, e_slew, self.folder / waves, values)
 
     def close(self, kill=False):
         self.session.close(kill)
@@ -459,23 +463,27 @@ def stimulus(cell, network, wanted, point, high_ns):
                   Cycle(below, LOW_NS, point))
         return Stimulus(cycles, (1, 3))
     if wanted.kind == "low":
-        # inputs move as E falls, since a short E low has no room for them
-        cycles = (Cycle(zeros, FIRST_LOW_NS, high_ns), Cycle(above, point, high_ns), Cycle(ones, point, high_ns),
-                  Cycle(below, point, high_ns))
+        # A cycle's E low runs from the end of E's fall to the start of its rise, one ramp short of the width
+        # between the 50% points. The inputs move as E falls, since a short E low has no room for them.
+        low = point - ramp(CONSTRAINT_E_SLEW_NS)
+        cycles = (Cycle(zeros, FIRST_LOW_NS, high_ns), Cycle(above, low, high_ns), Cycle(ones, low, high_ns),
+                  Cycle(below, low, high_ns))
         return Stimulus(cycles, (1, 3), switch_ns=-ramp(CONSTRAINT_E_SLEW_NS))
     raise CharacteriseError(f"no search of kind {wanted.kind!r}")
 
 
-def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None):
+def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=None):
     """The constraint at the failure contour of one search, by a bracketed bisection of a fixed number of steps.
 
     run_at(point) simulates the search's run at one point and gives a Run. The reference point, the relaxed end
     unless another is given, is simulated first and sets the reference E to Q and E to QB; a point fails on any
     fault or on either delay of a timed cycle pushed out by more than PUSH_OUT. Setup and hold are the data edge's
     time against E, the pulse widths their length, each given as the constraint's own sign."""
-    delays, done = {}, {}
+    delays = {}
+    done = {} if done is None else done
 
-    # the relaxed end is both the reference and the bisection's first end, and runs once
+    # The relaxed end is both the reference and the bisection's first end, and runs once. Runs already made at a
+    # point, with the same offset, may be passed in as done.
     def judged(point):
         if point not in done:
             done[point] = run_at(point)
@@ -504,10 +512,20 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None):
 
     # the bisection wants the passing end lower, so hold and pulse widths search their negatives
     sign = 1 if wanted.kind == "setup" else -1
-    try:
-        point, _ = search.latest(lambda value: passes(sign * value), sign * relaxed, sign * tight, steps)
-    except search.SearchError as error:
-        raise CharacteriseError(f"{wanted.label}: {error}") from None
+    if steps == 0:
+        # a range of one step, whose ends are the whole search
+        if not passes(relaxed):
+            raise CharacteriseError(f"{wanted.label}: the early end {relaxed:g} fails, so the range does not bracket "
+                                    "the limit")
+        if passes(tight):
+            raise CharacteriseError(f"{wanted.label}: the late end {tight:g} passes, so the range does not bracket "
+                                    "the limit")
+        point = sign * relaxed
+    else:
+        try:
+            point, _ = search.latest(lambda value: passes(sign * value), sign * relaxed, sign * tight, steps)
+        except search.SearchError as error:
+            raise CharacteriseError(f"{wanted.label}: {error}") from None
     # setup is how long before E the data must settle
     return -point if wanted.kind == "setup" else sign * point
 
@@ -531,10 +549,10 @@ def chains(cell):
 RANGES = {"setup": SETUP_RANGE, "hold": HOLD_RANGE, "high": PULSE_RANGE, "low": PULSE_RANGE}
 
 # A search that follows another of its chain first bisects a range of 2 ** NARROW_STEPS of the full range's last
-# steps around the last result, or of 2 ** TWIN_STEPS after a pin of equal weight, and takes the full range where
-# that does not bracket the contour.
+# steps around the last result, or after a pin of equal weight tries the one step beyond it, and takes the full
+# range where that does not bracket the contour.
 NARROW_STEPS = 2
-TWIN_STEPS = 1
+TWIN_STEPS = 0
 
 
 def adverse(wanted):
@@ -547,12 +565,15 @@ def adverse(wanted):
 
 
 def narrowed(wanted, prior, steps=NARROW_STEPS):
-    """A range of 2 ** steps of the full range's last steps centred on prior, in the search's own terms."""
+    """A range of 2 ** steps of the full range's last steps centred on prior, in the search's own terms, or with
+    no steps the one step from prior toward the tight end."""
     relaxed, tight = RANGES[wanted.kind]
     step = abs(tight - relaxed) / 2 ** STEPS
     # prior is a constraint; setup is searched as the data edge's time, which is its negative
     point = -prior if wanted.kind == "setup" else prior
     toward = 1 if tight > relaxed else -1
+    if steps == 0:
+        return point, point + toward * step
     half = step * 2 ** steps / 2
     return point - toward * half, point + toward * half
 
@@ -565,6 +586,7 @@ class Searcher:
         self.runs = runs
         self.label = label
         self.session = None
+        self.done = {}
 
     def stimulus(self, wanted, point):
         return stimulus(self.cell, self.runs.network, wanted, point, self.runs.high_ns)
@@ -592,11 +614,12 @@ class Searcher:
         """The constraint from a narrowed range where a prior is given and it brackets the contour, else from the
         full range."""
         relaxed, tight = RANGES[wanted.kind]
-        if prior is not None:
-            near_relaxed, near_tight = narrowed(wanted, prior, steps)
+        tries = [steps] + [NARROW_STEPS] * (steps < NARROW_STEPS) if prior is not None else []
+        for count in tries:
+            near_relaxed, near_tight = narrowed(wanted, prior, count)
             if (near_relaxed - relaxed) * (tight - relaxed) > 0 and (tight - near_tight) * (tight - relaxed) > 0:
                 try:
-                    return self.bisect(wanted, direction, sigmas, near_relaxed, near_tight, steps, relaxed)
+                    return self.bisect(wanted, direction, sigmas, near_relaxed, near_tight, count, relaxed)
                 except RelaxedFailure:
                     raise
                 except CharacteriseError as error:
@@ -606,16 +629,24 @@ class Searcher:
 
     def bisect(self, wanted, direction, sigmas, relaxed, tight, steps, reference=None):
         offset = direction * sigmas * self.cell.sigma_mv
-        return contour(lambda point: self.run(wanted, point, offset), wanted, relaxed, tight, steps, reference)
+        return contour(lambda point: self.run(wanted, point, offset), wanted, relaxed, tight, steps, reference,
+                       self.done.setdefault((wanted, offset), {}))
 
     def works(self, wanted, direction, sigmas, value):
         """Whether the cell with the offset in one direction works at a constraint, against its own relaxed run."""
         relaxed, _ = RANGES[wanted.kind]
         offset = direction * sigmas * self.cell.sigma_mv
-        reference = self.run(wanted, relaxed, offset)
+        done = self.done.setdefault((wanted, offset), {})
+
+        def judged(point):
+            if point not in done:
+                done[point] = self.run(wanted, point, offset)
+            return done[point]
+
+        reference = judged(relaxed)
         if reference.faults:
             return False
-        found = self.run(wanted, -value if wanted.kind == "setup" else value, offset)
+        found = judged(-value if wanted.kind == "setup" else value)
         if found.faults:
             return False
         return all(delay is not None and delay <= (1 + PUSH_OUT) * reference.delays[key]
@@ -654,10 +685,10 @@ def run_chain(job):
     return results
 
 
-def run_table(job):
-    """E to Q and E to QB delays and slews in ns and the cycle's internal energy in pJ, at one E slew and load,
-    for Q rising and Q falling, on the nominal cell."""
-    name, corner_name, slew, load, folder, netlist_folder = job
+def run_tables(job):
+    """E to Q and E to QB delays and slews in ns and the cycle's internal energy in pJ at every point of the table
+    grid, for Q rising and Q falling, on the nominal cell, in one ngspice session."""
+    name, corner_name, folder, netlist_folder = job
     cell = Clocked.load(name)
     runs = Bench.at_corner(cell, corner_name, folder, netlist_folder)
     below, above = worst(cell, runs.network)[0], worst(cell, runs.network)[1]
@@ -665,19 +696,27 @@ def run_table(job):
     high = runs.high_ns
     cycles = (Cycle(zeros, FIRST_LOW_NS, high), Cycle(above, LOW_NS, high), Cycle(ones, LOW_NS, high),
               Cycle(below, LOW_NS, high))
-    found = runs.run(Stimulus(cycles, (1, 3)), 0.0, load, slew, f"table_{slew:g}_{load:g}")
-    if found.faults:
-        raise CharacteriseError(f"{name} at {corner_name}, E slew {slew} ns, load {load} fF: {'; '.join(found.faults)}")
+    sequence = Stimulus(cycles, (1, 3))
+    sweep = Sweep(runs, sequence, LOADS_FF[0], E_SLEWS_NS[0], "tables", LIMIT_NS)
     results = {}
-    for index, edge in ((1, "rise"), (3, "fall")):
-        # the output that rises charges its load from the supply
-        energy = found.energy[index] - load * 1e-15 * runs.vdd ** 2 * 1e12
-        for pin, pin_edge in ((cell.q, edge), (cell.qb, "fall" if edge == "rise" else "rise")):
-            results[(pin, pin_edge, slew, load)] = {
-                "delay": found.delays[(index, "Q" if pin == cell.q else "QB")],
-                "slew": found.slews[(index, "Q" if pin == cell.q else "QB")],
-                "energy": energy / 2,
-            }
+    try:
+        for slew in E_SLEWS_NS:
+            for load in LOADS_FF:
+                found = sweep.run(sequence, 0.0, load, slew)
+                if found.faults:
+                    raise CharacteriseError(f"{name} at {corner_name}, E slew {slew} ns, load {load} fF: "
+                                            f"{'; '.join(found.faults)}")
+                for index, edge in ((1, "rise"), (3, "fall")):
+                    # the output that rises charges its load from the supply
+                    energy = found.energy[index] - load * 1e-15 * runs.vdd ** 2 * 1e12
+                    for pin, label, pin_edge in ((cell.q, "Q", edge), (cell.qb, "QB", "fall" if edge == "rise" else "rise")):
+                        results[(pin, pin_edge, slew, load)] = {"delay": found.delays[(index, label)],
+                                                                "slew": found.slews[(index, label)],
+                                                                "energy": energy / 2}
+    except BaseException:
+        sweep.close(kill=True)
+        raise
+    sweep.close()
     return results
 
 
@@ -756,16 +795,14 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
     """Records of every CRTL cell at every corner, for the Liberty template."""
     table = rules.load()
     described = {name: Clocked.load(name) for name in names}
-    grid = [(slew, load) for slew in E_SLEWS_NS for load in LOADS_FF]
     jobs = {
-        "table": [(name, corner, slew, load, folder, netlist_folder)
-                  for name in names for corner in corner_names for slew, load in grid],
+        "table": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
         "search": [(name, corner, chain, folder, netlist_folder)
                    for name in names for corner in corner_names for chain in chains(described[name])],
         "pins": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
         "leakage": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
     }
-    functions = {"table": run_table, "search": run_chain, "pins": run_pins, "leakage": run_leakage}
+    functions = {"table": run_tables, "search": run_chain, "pins": run_pins, "leakage": run_leakage}
 
     # the searches take longest, so they start first
     order = ["search", "table", "pins", "leakage"]
@@ -794,7 +831,8 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
         parameters = cells.load(name)
         for corner_name in corner_names:
             key = (name, corner_name)
-            found = {wanted: value for wanted, _, _, _, value in constraints[key]}
+            # to 0.1 ps, so that a bisection's rounding leaves no -0 or 1e-17 in the file
+            found = {wanted: round(value, 4) + 0.0 for wanted, _, _, _, value in constraints[key]}
             lines = [f"{wanted.label} {'plus' if direction > 0 else 'minus'} {first[0]:.4f} {first[1]:g} "
                      f"{'works - ' if other is None else f'{other[0]:.4f} {other[1]:g}'} {value:.4f}"
                      for wanted, direction, first, other, value in constraints[key]]

@@ -396,7 +396,6 @@ def checked(liberty=LIBERTY_CASE, output=OUTPUT_CASE, tmp_path=None):
     return compare.against_liberty(figures, deciding, verilog.read_library(path))
 
 
-@pytest.mark.xfail(strict=True, reason="the committed Liberty files carry no CRTL cells yet, see signoff/pending")
 def test_the_committed_tt_liberty_agrees_with_the_bench_at_its_load():
     figures, deciding = compare.read_output(RUN_TT.read_text())
     assert deciding == {"rise": ("B3", True), "fall": ("B3", False)}

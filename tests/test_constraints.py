@@ -250,3 +250,30 @@ def test_largest_constraint_is_kept_in_either_order():
     assert contour.largest({first: 0.5, second: 0.4}, "hold") == first
     with pytest.raises(contour.bench.BenchError):
         contour.largest({first: 0.3}, "setup")
+
+
+def test_e_low_of_a_pulse_search_is_its_width_between_the_50_percent_points():
+    cell = Majority()
+
+    class Network:
+        def solve(self, high):
+            return 0.1 * len(high), 0.15
+
+    stimulus = char_crtl.stimulus(cell, Network(), Search("low"), 0.5, 1.5)
+    edges, _ = char_crtl.timeline(stimulus, char_crtl.CONSTRAINT_E_SLEW_NS)
+    full = char_crtl.ramp(char_crtl.CONSTRAINT_E_SLEW_NS)
+    for (_, fall), (rise, _) in zip(edges, edges[1:]):
+        assert (rise + full / 2) - (fall + full / 2) == pytest.approx(0.5)
+
+
+def test_one_step_range_brackets_or_raises():
+    relaxed, tight = char_crtl.narrowed(SETUP, 0.2, 0)
+    assert relaxed == pytest.approx(-0.2) and tight > relaxed
+    found = char_crtl.contour(lambda point: working() if point <= -0.19 else failing(), SETUP, relaxed, tight, 0,
+                              reference=-1.0)
+    assert found == pytest.approx(0.2)
+    with pytest.raises(char_crtl.CharacteriseError, match="bracket"):
+        char_crtl.contour(lambda point: working(), SETUP, relaxed, tight, 0, reference=-1.0)
+    with pytest.raises(char_crtl.CharacteriseError, match="bracket"):
+        char_crtl.contour(lambda point: working() if point < -0.5 else failing(), SETUP, relaxed, tight, 0,
+                          reference=-1.0)

@@ -13,7 +13,6 @@ def committed():
     return {corner: Path(str(sta.LIBERTY).format(corner=corner)) for corner in sta.CORNERS}
 
 
-@pytest.mark.xfail(strict=True, reason="the committed Liberty files carry no CRTL cells yet, see signoff/pending")
 def test_the_committed_liberty_times_the_path_at_both_corners(tmp_path):
     checks, text = sta.run(committed(), tmp_path)
     assert set(checks) == {(corner, kind) for corner in sta.CORNERS for kind in ("setup", "hold")}

@@ -28,16 +28,16 @@ module ovtl_crtl_cg4 (A0, B0, A1, B1, A2, B2, A3, B3, E, Q, QB);
     $setuphold(posedge E, negedge A1, -0.150, 0.375);
     $setuphold(posedge E, posedge B1, -0.075, 0.375);
     $setuphold(posedge E, negedge B1, -0.150, 0.375);
-    $setuphold(posedge E, posedge A2, -0.000, 0.412);
+    $setuphold(posedge E, posedge A2, 0.000, 0.412);
     $setuphold(posedge E, negedge A2, -0.150, 0.450);
-    $setuphold(posedge E, posedge B2, -0.000, 0.412);
+    $setuphold(posedge E, posedge B2, 0.000, 0.412);
     $setuphold(posedge E, negedge B2, -0.150, 0.450);
-    $setuphold(posedge E, posedge A3, -0.000, 0.412);
+    $setuphold(posedge E, posedge A3, 0.000, 0.412);
     $setuphold(posedge E, negedge A3, -0.150, 0.450);
-    $setuphold(posedge E, posedge B3, -0.000, 0.412);
+    $setuphold(posedge E, posedge B3, 0.000, 0.412);
     $setuphold(posedge E, negedge B3, -0.150, 0.487);
     $width(posedge E, 0.700);
-    $width(negedge E, 0.700);
+    $width(negedge E, 0.850);
   endspecify
 endmodule
 `endcelldefine

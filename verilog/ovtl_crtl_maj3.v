@@ -14,7 +14,7 @@ module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
   assign QB = ~state;
   specify
     (E => Q) = (0.734, 0.769);
-    (E => QB) = (0.857, 0.676);
+    (E => QB) = (0.857, 0.675);
     $setuphold(posedge E, posedge A, -0.188, 0.338);
     $setuphold(posedge E, negedge A, -0.113, 0.263);
     $setuphold(posedge E, posedge B, -0.188, 0.338);
@@ -22,7 +22,7 @@ module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
     $setuphold(posedge E, posedge C, -0.150, 0.338);
     $setuphold(posedge E, negedge C, -0.113, 0.263);
     $width(posedge E, 0.700);
-    $width(negedge E, 0.325);
+    $width(negedge E, 0.400);
   endspecify
 endmodule
 `endcelldefine
