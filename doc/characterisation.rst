@@ -181,9 +181,31 @@ The searches of one kind and data edge run as a chain over the pins, from
 the heaviest weight down, in one ngspice session that parses the netlist
 once. After the first pin, a search first bisects a range of four of the
 full range's last steps around the last pin's result, with a relaxed run at
-the full range's relaxed end for its reference, and takes the full range
-where that range does not bracket the contour. Each chain writes its results
-to ``build/char/CELL/CORNER/constraints.txt``.
+the full range's relaxed end for its reference. After a pin of equal weight
+it first tries the one step past that pin's result. Where such a range does
+not bracket the contour, the search takes the wider range and then the full
+one. The results of each cell and corner are written to
+``build/char/CELL/CORNER/constraints.txt``.
+
+The table gives the largest constraint of each kind in the committed files,
+written by ``python -m ovtl.char`` on commit f453139.
+
+================== ====== ========= ========= ========= =========
+Cell               Corner Setup     Hold      E high    E low
+================== ====== ========= ========= ========= =========
+``ovtl_crtl_maj3`` tt     -0.113 ns 0.338 ns  0.700 ns  0.400 ns
+``ovtl_crtl_maj3`` ss     -0.225 ns 0.488 ns  1.150 ns  0.700 ns
+``ovtl_crtl_cg4``  tt     0.000 ns  0.488 ns  0.700 ns  0.850 ns
+``ovtl_crtl_cg4``  ss     0.113 ns  0.938 ns  1.150 ns  0.550 ns
+================== ====== ========= ========= ========= =========
+
+At ss, the relaxed runs of CG4 fail with a five-sigma offset of 27.2 mV for
+the patterns in which B3, A2 or B2 decides Q = 1 (setup of the rising edge,
+hold of the falling edge) and for both pulse widths.
+A run of the setup pattern of A2 at ss with relaxed timing resolved with
+25 mV of adverse offset and failed with 27.2 mV, also with 6 ns of E high,
+so the static margin of that pattern is about 26 mV, against 47 mV of
+delta/2 after attenuation. Those constraints carry 4.5 sigma (24.5 mV).
 
 Verilog delays
 --------------
