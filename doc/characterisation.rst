@@ -22,7 +22,7 @@ characteriser, the benches and ``signoff`` simulate the same conditions.
 
 Every simulation is an ngspice run in batch mode in its own folder under
 ``build/char``, with one thread. The runs are shared out over one process
-pool as wide as the machine. A non-zero ngspice exit, an error line in the
+pool with a worker for each core that the process may run on. A non-zero ngspice exit, an error line in the
 log, a failed or missing measurement and an unparsed result line each stop
 the build with the run's name. An output that has not settled within 1% of
 its rail at the end of its window stops it as well.
@@ -188,13 +188,13 @@ one. The results of each cell and corner are written to
 ``build/char/CELL/CORNER/constraints.txt``.
 
 The table gives the largest constraint of each kind in the committed files,
-written by ``python -m ovtl.char`` on commit f453139.
+written by ``python -m ovtl.char`` on the code of the commit that adds this sentence.
 
 ================== ====== ========= ========= ========= =========
 Cell               Corner Setup     Hold      E high    E low
 ================== ====== ========= ========= ========= =========
 ``ovtl_crtl_maj3`` tt     -0.113 ns 0.338 ns  0.700 ns  0.400 ns
-``ovtl_crtl_maj3`` ss     -0.225 ns 0.488 ns  1.150 ns  0.700 ns
+``ovtl_crtl_maj3`` ss     -0.225 ns 0.488 ns  1.225 ns  0.700 ns
 ``ovtl_crtl_cg4``  tt     0.000 ns  0.488 ns  0.700 ns  0.850 ns
 ``ovtl_crtl_cg4``  ss     0.113 ns  0.938 ns  1.150 ns  0.550 ns
 ================== ====== ========= ========= ========= =========
@@ -303,12 +303,10 @@ instance to the MAJ3 instance at each corner. ``python -m ovtl.sta`` runs
 it on the files in ``lib/`` and prints the arrival, the required time and
 the slack of each check. The run fails on any warning or error from
 OpenSTA, on a missing path, and on a report line that it does not parse.
-``tests/test_sta.py`` runs it on the committed Liberty files, a listed miss
-of pytest until those files carry the CRTL cells.
+``tests/test_sta.py`` runs it on the committed Liberty files.
 
-``python -m ovtl.sta`` at commit d0d44d8 gave the slacks below, on Liberty
-files of the cells of commit 74915aa that were not yet committed
-(``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss).
+``python -m ovtl.sta`` on the Liberty files committed at commit f453139 gave
+the slacks below.
 
 ======= ======= =============== =============== ============
 Corner  Check   Arrival (ns)    Required (ns)   Slack (ns)

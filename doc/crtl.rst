@@ -1148,86 +1148,30 @@ sense node exceeds 0.2 fF.
 At the Liberty widths
 ~~~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/ovtl_hv.toml memory_CELL --corner CORNER`` at commit
-7720fd3, pinned to three cores of the shared machine with ``taskset -c 5-7``,
-gave the figures below with E low at the Liberty widths. The Liberty files
-were those of a characterisation of the cells of commit 74915aa that were
-not yet committed (``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss). The CPU
-time is the user and system time of the command.
+The memory benches run with E low at the least pulse width of E low of the
+Liberty file of their corner, taken between the 50% points (row V2).
+``signoff sim signoff/ovtl_hv.toml memory_CELL --corner CORNER`` on the
+Liberty files committed at commit f453139 gave the figures below.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 10 8 10 12 14 14 10 10 12
+================== ====== ======== ========== ================ ================ =========
+Cell               Corner E low    Memory     Trim after Q = 1 Trim after Q = 0 Decoupled
+================== ====== ======== ========== ================ ================ =========
+``ovtl_crtl_maj3`` tt     0.40 ns  none       none             none             none
+``ovtl_crtl_maj3`` ss     0.70 ns  none       none             none             none
+``ovtl_crtl_cg4``  tt     0.85 ns  2.148 mV   58.301 mV        56.152 mV        1 of 3
+``ovtl_crtl_cg4``  ss     0.55 ns  20.898 mV  30.566 mV        51.465 mV        1 of 3
+================== ====== ======== ========== ================ ================ =========
 
-   * - Cell
-     - Corner
-     - e_low_ns
-     - memory_mv
-     - Trim after Q = 1
-     - Trim after Q = 0
-     - Copies
-     - Decoupled
-     - CPU time
-   * - MAJ3
-     - tt
-     - 0.325
-     - none
-     - none
-     - none
-     - none
-     - none
-     - 42 s
-   * - MAJ3
-     - ss
-     - 0.55
-     - none
-     - none
-     - none
-     - none
-     - none
-     - 44 s
-   * - CG4
-     - tt
-     - 0.7
-     - 0.391
-     - 57.129 mV
-     - 56.738 mV
-     - 3
-     - 1
-     - 132 s
-   * - CG4
-     - ss
-     - 0.475
-     - 42.383
-     - 14.160 mV
-     - 56.543 mV
-     - 3
-     - 1
-     - 101 s
-
-``cg4_memory`` is missed at ss and met at tt, and ``cg4_decoupled`` is met
-at both corners. MAJ3's bench stopped at both corners with "after_high: a
-trim of +200 to +400 mV does not bracket the decision", so neither MAJ3 row
-has a figure. After a first cycle of all inputs high, Q stayed at the supply
-at both ends of the span, 3.30 V at tt and 3.02 V at ss, so the previous
-decision moved the worst case below t by more than the 60 mV between the
-low end of the span and the trim of the 4 ns E low (about 260 mV at tt). At
-ss the cycle after all inputs low also kept Q at 0 V at both ends. No
-circuit was changed.
-
-The characteriser counts the E low of its search between the end of the
-falling edge and the start of the rising edge, so the published width is
-one edge of the search, 0.083 ns, shorter than the width from 50% to 50%
-that it simulated. The same bench code, run standing alone with E low
-lengthened by 0.083 ns, gave a memory of 19.531 mV for CG4 at ss (trims of
-31.738 and 51.270 mV, 126 s), and MAJ3 again did not bracket at tt or ss
-(48 s and 52 s). At the published widths, MAJ3 standing alone with the span
-of trims widened to -500 to +1000 mV gave trims of 16.8 mV after Q = 1 and
-657.1 mV after Q = 0 at tt, and 72.8 and 504.2 mV at ss (39 s and 51 s).
-These show the size of MAJ3's memory at those widths, some hundreds of mV,
-and are not figures of the row. The trim also acts in the first cycle, so
-the high end of +1000 mV set Q high after all inputs low at both corners,
-and that bisection was not bracketed.
+``cg4_memory`` is met at tt and missed at ss, and ``cg4_decoupled`` is met
+at both corners. MAJ3's bench stops at both corners with "after_high: a trim
+of +200 to +400 mV does not bracket the decision", so neither MAJ3 row has a
+figure. The widths are the failure contour of E low, where the toggling
+worst-case sequence with a five-sigma offset still decides right, and the
+resets of phi and t and the precharge need longer to bring the memory
+within 5 mV. In an earlier run on uncommitted Liberty files, with MAJ3's
+span of trims widened to -500 to +1000 mV, MAJ3's trims differed by some
+hundreds of mV at both corners. The three misses are listed in
+``signoff/pending``. No circuit was changed.
 
 Verification
 ------------

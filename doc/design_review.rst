@@ -303,10 +303,11 @@ CG4, 5 the block, 6 the studies and AND4.
      - ``memory_cg4`` at the 1.5 ns E low of CG4's benches: 3.3 mV at tt and
        2.1 mV at ss. ``memory_maj3`` at MAJ3's 4 ns: 3.5 and 2.3 mV. From
        commit 7720fd3 both benches take E low from the Liberty file of their
-       corner. At the widths of the first CRTL Liberty files, CG4 gave
-       0.4 mV at tt (0.7 ns) and 42.4 mV at ss (0.475 ns), and MAJ3's trims
-       did not bracket the decision at tt (0.325 ns) or ss (0.55 ns)
-       (``doc/crtl.rst``).
+       corner. At the widths of the Liberty files of commit f453139, CG4
+       gives 2.1 mV at tt (0.85 ns) and 20.9 mV at ss (0.55 ns), and MAJ3's
+       trims do not bracket the decision at tt (0.40 ns) or ss (0.70 ns)
+       (``doc/crtl.rst``). The three misses are open in
+       ``signoff/pending``.
    * - V3
      - A trim cross-check on the nominal netlist, whose DC offset is zero,
        cannot catch a factor of 2 or a swapped sign.

@@ -276,13 +276,13 @@ first bound and a factor of 2 in any figure fails the first two. With the
 rise and fall constraints exchanged, the Liberty makes Q falling the later
 edge and fails the third. A doubled setup of an edge whose setup is zero
 cannot show. Each of these faults is a case of the test, on a hand-written
-Liberty file. The test on the committed tt file is a listed miss of pytest
-until that file carries the CRTL cells.
+Liberty file.
 
-The comparison ran on Liberty files of the cells of commit 74915aa that
-were not yet committed (``md5sum`` 18dee9d4 for tt and 83abf5e8 for ss). The
-ss figures were compared by hand against the bench's ss run at the same
-commit, and no test holds them.
+The tt figures of the Liberty below are those of the test on the tt file
+committed at commit f453139, which gives them to 0.1 ps as the earlier,
+uncommitted files of the same cells did. The ss figures come from those
+earlier files (``md5sum`` 83abf5e8), compared by hand against the bench's
+ss run at commit 7720fd3, and no test holds them.
 
 .. list-table:: CG4 input to valid Q, bench and Liberty
    :header-rows: 1

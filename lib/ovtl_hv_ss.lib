@@ -512,18 +512,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87832, 2.87952, 2.88714", \
+            "2.87821, 2.87946, 2.88708", \
             "2.90253, 2.90385, 2.91142", \
-            "3.47003, 3.47157, 3.47931" \
+            "3.47016, 3.47171, 3.47946" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.76498, 2.76719, 2.77537", \
-            "2.82483, 2.82704, 2.83588", \
-            "3.45886, 3.46094, 3.47055" \
+            "2.69229, 2.69435, 2.70117", \
+            "2.77435, 2.7765, 2.78448", \
+            "3.45078, 3.45283, 3.46237" \
           );
         }
       }
@@ -581,18 +581,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.76498, 2.76719, 2.77537", \
-            "2.82483, 2.82704, 2.83588", \
-            "3.45886, 3.46094, 3.47055" \
+            "2.69229, 2.69435, 2.70117", \
+            "2.77435, 2.7765, 2.78448", \
+            "3.45078, 3.45283, 3.46237" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87832, 2.87952, 2.88714", \
+            "2.87821, 2.87946, 2.88708", \
             "2.90253, 2.90385, 2.91142", \
-            "3.47003, 3.47157, 3.47931" \
+            "3.47016, 3.47171, 3.47946" \
           );
         }
       }
@@ -719,7 +719,7 @@ library (ovtl_hv_ss) {
       rise_capacitance : 0.0420007;
       fall_capacitance : 0.0420047;
       max_transition : 0.8;
-      min_pulse_width_high : 1.15;
+      min_pulse_width_high : 1.225;
       min_pulse_width_low : 0.7;
     }
     pin (Q) {
@@ -775,18 +775,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05048, 1.05317, 1.06689", \
+            "1.05047, 1.05316, 1.06689", \
             "1.06484, 1.06752, 1.08132", \
-            "1.28075, 1.28345, 1.29711" \
+            "1.28069, 1.2834, 1.29706" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.946174, 0.949219, 0.947538", \
-            "0.968061, 0.971154, 0.972721", \
-            "1.19595, 1.19905, 1.20706" \
+            "0.931364, 0.934276, 0.926703", \
+            "0.954547, 0.957573, 0.954887", \
+            "1.18831, 1.19145, 1.19897" \
           );
         }
       }
@@ -844,18 +844,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.946174, 0.949219, 0.947538", \
-            "0.968061, 0.971154, 0.972721", \
-            "1.19595, 1.19905, 1.20706" \
+            "0.931364, 0.934276, 0.926703", \
+            "0.954547, 0.957573, 0.954887", \
+            "1.18831, 1.19145, 1.19897" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05048, 1.05317, 1.06689", \
+            "1.05047, 1.05316, 1.06689", \
             "1.06484, 1.06752, 1.08132", \
-            "1.28075, 1.28345, 1.29711" \
+            "1.28069, 1.2834, 1.29706" \
           );
         }
       }

@@ -513,17 +513,17 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "3.56355, 3.56628, 3.57895", \
-            "3.7325, 3.73514, 3.74802", \
-            "5.11185, 5.11462, 5.12784" \
+            "3.73222, 3.73515, 3.74799", \
+            "5.11215, 5.11492, 5.12813" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.54174, 3.54483, 3.56016", \
-            "3.71661, 3.71996, 3.73529", \
-            "5.09033, 5.09325, 5.1083" \
+            "3.49158, 3.49475, 3.50998", \
+            "3.6973, 3.70072, 3.71603", \
+            "5.08982, 5.09279, 5.10795" \
           );
         }
       }
@@ -581,9 +581,9 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.54174, 3.54483, 3.56016", \
-            "3.71661, 3.71996, 3.73529", \
-            "5.09033, 5.09325, 5.1083" \
+            "3.49158, 3.49475, 3.50998", \
+            "3.6973, 3.70072, 3.71603", \
+            "5.08982, 5.09279, 5.10795" \
           );
         }
         fall_power (energy_3x3) {
@@ -591,8 +591,8 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "3.56355, 3.56628, 3.57895", \
-            "3.7325, 3.73514, 3.74802", \
-            "5.11185, 5.11462, 5.12784" \
+            "3.73222, 3.73515, 3.74799", \
+            "5.11215, 5.11492, 5.12813" \
           );
         }
       }
@@ -776,17 +776,17 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "1.2838, 1.2879, 1.30639", \
-            "1.36289, 1.36687, 1.38537", \
-            "1.8845, 1.88849, 1.90699" \
+            "1.36275, 1.36685, 1.38534", \
+            "1.88461, 1.88861, 1.9071" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20154, 1.20593, 1.22179", \
-            "1.2829, 1.28743, 1.30376", \
-            "1.75511, 1.75953, 1.77697" \
+            "1.17521, 1.17961, 1.19435", \
+            "1.26606, 1.27065, 1.28655", \
+            "1.75421, 1.75869, 1.77609" \
           );
         }
       }
@@ -844,9 +844,9 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20154, 1.20593, 1.22179", \
-            "1.2829, 1.28743, 1.30376", \
-            "1.75511, 1.75953, 1.77697" \
+            "1.17521, 1.17961, 1.19435", \
+            "1.26606, 1.27065, 1.28655", \
+            "1.75421, 1.75869, 1.77609" \
           );
         }
         fall_power (energy_3x3) {
@@ -854,8 +854,8 @@ library (ovtl_hv_tt) {
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
             "1.2838, 1.2879, 1.30639", \
-            "1.36289, 1.36687, 1.38537", \
-            "1.8845, 1.88849, 1.90699" \
+            "1.36275, 1.36685, 1.38534", \
+            "1.88461, 1.88861, 1.9071" \
           );
         }
       }

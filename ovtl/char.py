@@ -383,7 +383,8 @@ def main():
     parser.add_argument("--runs", type=Path, default=Path("build/char"))
     parser.add_argument("--netlists", type=Path, default=spice.EXTRACTED)
     parser.add_argument("--corners", nargs="*", default=[corner.name for corner in spice.corners()])
-    parser.add_argument("--workers", type=int, default=os.cpu_count())
+    # the cores this process may run on, which taskset narrows and os.cpu_count() does not
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     parser.add_argument("cells", nargs="*")
     arguments = parser.parse_args()
     # imported here, as the CRTL characteriser builds on this module

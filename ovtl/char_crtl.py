@@ -37,10 +37,10 @@ HOLD_RANGE = (1.2, 0.0)
 PULSE_RANGE = (2.5, 0.1)
 
 # cycle of the runs in ns: the first E low follows a DC start, where phi and t are already reset
-FIRST_LOW_NS = 0.3
+FIRST_LOW_NS = 0.2
 LOW_NS = 1.2
 HIGH_NS = {"tt": 1.3, "ss": 1.8}
-LAST_LOW_NS = 0.5
+LAST_LOW_NS = 0.4
 SWITCH_NS = 0.1
 
 # The tables take a fine step limit, since a coarse one widens a 54 ps output slew of CG4 to 69 ps. A search's
