@@ -9,13 +9,14 @@ from ovtl.char_crtl import Search
 
 LIBERTY = "lib/ovtl_hv_{corner}.lib"
 
-# E low this far short of its Liberty pulse width must fail on the toggling sequence (row R3)
+# E low or E high this far short of its Liberty pulse width must fail on the toggling sequence (row R3)
 SHORT = 0.7
 
-# Constraint kinds that signoff/ovtl_hv.toml names in [models] differs, because the adverse offset that they carry
-# keeps the nominal cell working 30% short of them (row F5). For each, the bench shows the nominal cell failing at
-# its own contour and the cell with the offset working at the published value, on the kind's largest constraint.
-CARRY_OFFSET = ("setup", "hold")
+# Constraint kinds that signoff/ovtl_hv.toml names in [models] differs, because the adverse offset and the slow
+# data edge that they carry keep the nominal cell working 30% short of them (row F5). For each, the bench shows the
+# nominal cell failing at its own contour and the cell with the offset working at the published value, on the
+# kind's largest constraint.
+CARRY_OFFSET = ("setup",)
 
 
 def published(cell, corner_name, root=Path(".")):
@@ -32,21 +33,34 @@ def published(cell, corner_name, root=Path(".")):
     return found
 
 
-def short_low(runs, widths):
-    """1 when the nominal cell works with E low at its Liberty pulse width and fails 30% short of it, each against
-    the search's relaxed run."""
-    wanted = Search("low")
-    searcher = char_crtl.Searcher(runs, "short_low")
+def offset_cell(searcher, wanted):
+    """The offset in sigma that the search of a constraint used: the largest of the characteriser's steps at which
+    the cell with the offset against the search's result works with relaxed timing."""
+    direction = char_crtl.adverse(wanted)
+    for sigmas in char_crtl.OFFSET_STEPS:
+        if searcher.works(wanted, direction, sigmas, relaxed_value(wanted)):
+            return direction, sigmas
+    raise bench.BenchError(f"{wanted.label}: the cell fails with relaxed timing even without an offset")
+
+
+def short_pulse(runs, widths, kind):
+    """1 when the cell with the offset of the search works with E high or E low at its Liberty pulse width and
+    fails 30% short of it, each against the search's relaxed run. signoff does not simulate pulse widths, so this
+    stands in for it."""
+    wanted = Search(kind)
+    searcher = char_crtl.Searcher(runs, f"short_{kind}")
     try:
-        works = searcher.works(wanted, 1, 0, widths[wanted])
-        fails = not searcher.works(wanted, 1, 0, SHORT * widths[wanted])
+        direction, sigmas = offset_cell(searcher, wanted)
+        works = searcher.works(wanted, direction, sigmas, widths[wanted])
+        fails = not searcher.works(wanted, direction, sigmas, SHORT * widths[wanted])
     finally:
         searcher.close()
-    print(f"low_published_ns = {widths[wanted]:.4f}")
+    print(f"{kind}_published_ns = {widths[wanted]:.4f}")
+    print(f"{kind}_offset_sigmas = {sigmas:g}")
     if not works:
-        print(f"{runs.cell.name}: the nominal cell fails with E low at its Liberty pulse width", file=sys.stderr)
+        print(f"{runs.cell.name}: the cell fails with E {kind} at its Liberty pulse width", file=sys.stderr)
     if not fails:
-        print(f"{runs.cell.name}: the nominal cell still works with E low at 70% of it", file=sys.stderr)
+        print(f"{runs.cell.name}: the cell still works with E {kind} at 70% of it", file=sys.stderr)
     return int(works and fails)
 
 
@@ -72,12 +86,8 @@ def offset_margin(runs, widths, kind):
         # one step of the bisection past the contour, toward a shorter constraint
         step = abs(tight - relaxed) / 2 ** char_crtl.STEPS
         fails = not searcher.works(wanted, 1, 0, nominal - step)
-        direction = char_crtl.adverse(wanted)
-        offset_works = 0
-        for sigmas in char_crtl.OFFSET_STEPS:
-            if searcher.works(wanted, direction, sigmas, relaxed_value(wanted)):
-                offset_works = int(searcher.works(wanted, direction, sigmas, published_value))
-                break
+        direction, sigmas = offset_cell(searcher, wanted)
+        offset_works = int(searcher.works(wanted, direction, sigmas, published_value))
     finally:
         searcher.close()
     return wanted, nominal, published_value, sigmas, int(fails), offset_works
@@ -100,12 +110,13 @@ def main(name):
         cell = char_crtl.Clocked.load(name)
         runs = char_crtl.Bench.under(cell, setting, corner_name)
         widths = published(cell, corner_name)
-        failing = short_low(runs, widths)
+        failing = {kind: short_pulse(runs, widths, kind) for kind in ("low", "high")}
         margins = [offset_margin(runs, widths, kind) for kind in CARRY_OFFSET]
     except (*bench.FAILURES, char_crtl.CharacteriseError) as error:
         print(f"contour_{name}: {error}", file=sys.stderr)
         return 1
-    print(f"short_low_fails = {failing}")
+    for kind, value in failing.items():
+        print(f"short_{kind}_fails = {value}")
     for wanted, nominal, published_value, sigmas, fails, works in margins:
         print(f"contour_{name}: the largest {wanted.kind} is {wanted.label}", file=sys.stderr)
         print(f"{wanted.kind}_nominal_ns = {nominal:.4f}")

@@ -188,7 +188,7 @@ one. The results of each cell and corner are written to
 ``build/char/CELL/CORNER/constraints.txt``.
 
 The table gives the largest constraint of each kind in the committed files,
-written by ``python -m ovtl.char`` on the code of the commit that adds this sentence.
+written by ``python -m ovtl.char`` on commit d19a8bd.
 
 ================== ====== ========= ========= ========= =========
 Cell               Corner Setup     Hold      E high    E low
@@ -305,7 +305,7 @@ the slack of each check. The run fails on any warning or error from
 OpenSTA, on a missing path, and on a report line that it does not parse.
 ``tests/test_sta.py`` runs it on the committed Liberty files.
 
-``python -m ovtl.sta`` on the Liberty files committed at commit f453139 gave
+``python -m ovtl.sta`` on the Liberty files committed at commit d19a8bd gave
 the slacks below.
 
 ======= ======= =============== =============== ============

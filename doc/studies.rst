@@ -279,7 +279,7 @@ cannot show. Each of these faults is a case of the test, on a hand-written
 Liberty file.
 
 The tt figures of the Liberty below are those of the test on the tt file
-committed at commit f453139, which gives them to 0.1 ps as the earlier,
+committed at commit d19a8bd, which gives them to 0.1 ps as the earlier,
 uncommitted files of the same cells did. The ss figures come from those
 earlier files (``md5sum`` 83abf5e8), compared by hand against the bench's
 ss run at commit 7720fd3, and no test holds them.
