@@ -53,10 +53,13 @@ def short_pulse(runs, widths, kind):
         direction, sigmas = offset_cell(searcher, wanted)
         works = searcher.works(wanted, direction, sigmas, widths[wanted])
         fails = not searcher.works(wanted, direction, sigmas, SHORT * widths[wanted])
+        # the nominal cell as well, the first form of row R3's case
+        nominal_fails = not searcher.works(wanted, 1, 0, SHORT * widths[wanted])
     finally:
         searcher.close()
     print(f"{kind}_published_ns = {widths[wanted]:.4f}")
     print(f"{kind}_offset_sigmas = {sigmas:g}")
+    print(f"nominal_short_{kind}_fails = {int(nominal_fails)}")
     if not works:
         print(f"{runs.cell.name}: the cell fails with E {kind} at its Liberty pulse width", file=sys.stderr)
     if not fails:

@@ -95,7 +95,9 @@ window than it gives.
 
 The tie cells have an output and no input. Their output level in the DC
 solution is checked against the function before the file is written, and
-their leakage is below the resolution of 0.001 pW. The fill and tap cells
+their leakage is below the resolution of 0.001 pW. Their outputs carry a
+``max_capacitance`` of 80 fF, the largest load of a one-finger cell's
+tables. The fill and tap cells
 are written with their area and supply pins only.
 
 CRTL cells
@@ -126,7 +128,18 @@ capacitances of the extracted netlist. The internal energy of a cycle is the
 supply's charge from its E rise to the next, times the supply, less the
 C V^2 of the output that rises. It is given half to Q and half to QB, since
 both outputs switch in every such cycle. The tables are run on the nominal
-cell.
+cell, with the nine points of a cell and corner in one ngspice session.
+
+The capacitance of a data pin is the charge of one 0.4 ns pulse on it with
+E high and the other inputs low, over the supply, and that of E the charge
+of one pulse of E with the inputs low. The leakage is the supply power at the
+DC point with E and the inputs low, once holding Q at 0 and once at 1. A
+nodeset alone can leave the output latch at its symmetric point, where Q and
+QB sit at mid-rail and the keeper draws 51 uA, so Q is pulled to its level
+through 10 kOhm from a source of its own, which draws nothing from VDD. Both
+outputs carry ``max_capacitance`` of the largest table load, E the largest
+table transition as its ``max_transition``, and every data pin the 0.4 ns of
+its edge.
 
 Constraints
 -----------
@@ -206,6 +219,52 @@ A run of the setup pattern of A2 at ss with relaxed timing resolved with
 25 mV of adverse offset and failed with 27.2 mV, also with 6 ns of E high,
 so the static margin of that pattern is about 26 mV, against 47 mV of
 delta/2 after attenuation. Those constraints carry 4.5 sigma (24.5 mV).
+
+Checks of the constraints
+-------------------------
+
+``signoff``'s arcs check simulates the nominal cell at each setup and hold
+with a 50 ps data edge, and expects it to work there and to be disturbed
+30% short of it. Hold passes this check. In the first arcs run, on Liberty
+files of the same searches, the nominal CG4 worked 75 ps (tt) and 121 ps
+(ss) past the published setup of ten of its pin edges, since each setup
+carries the five-sigma offset and the slower data edge of 0.4 ns. Setup is
+therefore named in ``[models] differs`` of ``signoff/ovtl_hv.toml`` (row F5
+of the design review), and the benches ``contour_maj3`` and
+``contour_cg4`` hold it in its place. On the cell's largest published
+setup, each bench finds the nominal cell's own contour by the same
+bisection with no offset, and runs the nominal cell one step past it and
+the cell with the search's offset at the published value.
+``signoff`` does not simulate the pulse widths of E, and the same benches
+run the cell with the offset of each width's search at the width and at 70%
+of it.
+
+=============================== ================================================
+Row                             Holds, at tt and ss
+=============================== ================================================
+``maj3_setup_contour``,         the nominal cell fails one bisection step past
+``cg4_setup_contour``           its own setup contour
+``maj3_setup_margin``,          the cell with the offset works at the largest
+``cg4_setup_margin``            published setup
+``maj3_short_low``,             the cell with the offset works with E low at
+``cg4_short_low``               the Liberty width and fails at 70% of it
+``maj3_short_high``,            the same for E high
+``cg4_short_high``
+=============================== ================================================
+
+Run standing alone on the files committed at commit d19a8bd, the benches
+found these setups of the nominal cells, against the largest published ones.
+CG4's largest setup at ss, that of A3 with data rising, carries its margin
+on top of a nominal contour of data 188 ps after E.
+
+================== ====== ================ ===================
+Cell               Corner Nominal contour  Largest published
+================== ====== ================ ===================
+``ovtl_crtl_maj3`` tt     -0.113 ns        -0.113 ns
+``ovtl_crtl_maj3`` ss     -0.225 ns        -0.225 ns
+``ovtl_crtl_cg4``  tt     -0.150 ns        0.000 ns
+``ovtl_crtl_cg4``  ss     -0.188 ns        0.113 ns
+================== ====== ================ ===================
 
 Verilog delays
 --------------

@@ -1211,6 +1211,13 @@ Verification
    * - pin access in N and FN
      - ``tests/test_pin_access.py``, and ``python -m benches.probe_route``
        for the routing time, standalone
+   * - Liberty and Verilog
+     - ``signoff run``'s liberty and arcs checks at tt and ss, with setup
+       named in ``[models] differs``, the project's rows
+       ``*_setup_contour``, ``*_setup_margin``, ``*_short_low`` and
+       ``*_short_high`` of benches ``contour_maj3`` and ``contour_cg4``, and
+       ``tests/test_constraints.py``, ``tests/test_liberty.py`` and
+       ``tests/test_sta.py`` (``doc/characterisation.rst``)
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison

@@ -60,7 +60,8 @@ CG4, 5 the block, 6 the studies and AND4.
        the toggling worst-case sequence, ``tests/test_constraints.py``
        rejects a timed cycle whose expected Q does not change, and the rows
        ``maj3_short_low`` and ``cg4_short_low`` hold that E low at 70% of
-       the Liberty pulse width fails, at tt and ss. The rate search comes in
+       the Liberty pulse width fails, at tt and ss, for the cell with the
+       offset that the width's search carried. The rate search comes in
        part 6.
    * - R4
      - A rate search without a bracket check converges on its low end even
@@ -192,7 +193,17 @@ CG4, 5 the block, 6 the studies and AND4.
      - Such a constraint is named in ``[models] differs`` with its reason,
        and a bench shows the nominal cell failing at its nominal contour and
        the offset cell working at the published value.
-     - That bench and the arcs check (part 5).
+     - Setup is named in ``[models] differs``: in the first arcs run the
+       nominal CG4 with signoff's 50 ps data edge worked 75 ps (tt) and
+       121 ps (ss) past the published setup of ten of its pin edges, which
+       carry the offset and a 0.4 ns data edge. Benches ``contour_maj3`` and
+       ``contour_cg4`` show at tt and ss the nominal cell failing one step
+       past its own setup contour and the cell with the offset working at
+       the largest published setup (rows ``*_setup_contour`` and
+       ``*_setup_margin``). Hold is held by the arcs check. ``signoff`` does
+       not simulate pulse widths, and the rows ``*_short_low`` and
+       ``*_short_high`` hold each width for the cell with the search's
+       offset.
    * - S1
      - CG4 cells in vertically adjacent rows face each other on TopMetal1 at
        1.64 um for about 57 um, about 2 fF against about 137 fF on phi. With

@@ -23,11 +23,10 @@ CONSTRAINT_LOAD_FF = LOADS_FF[1]
 
 # failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
 PUSH_OUT = 0.1
-OFFSET_SIGMAS = 5
 
-# Where the cell fails even with relaxed timing against the full offset, its static margin is smaller than the
-# offset, and the search takes the largest of these offsets, in sigma, at which the relaxed run works. The
-# summary of the searches gives the offset of each constraint.
+# Offsets in sigma of the offset bench, five first (row S2). Where the cell fails even with relaxed timing
+# against the full offset, its static margin is smaller than the offset, and the search takes the largest of
+# the others at which the relaxed run works. The summary of the searches gives the offset of each constraint.
 OFFSET_STEPS = (5, 4.5, 4, 3.5, 3, 2, 1, 0)
 STEPS = 5
 
@@ -74,6 +73,9 @@ class Clocked:
     qb: str
     phi: str
     threshold_net: str
+    plates: dict
+    threshold_plate: str
+    bias_plates: tuple
     sigma_mv: float
 
     @classmethod
@@ -83,7 +85,9 @@ class Clocked:
             raise CharacteriseError(f"{name} is not a CRTL cell")
         q, qb = parameters["outputs"]
         return cls(name, crtl.weights(parameters), crtl.threshold(parameters), parameters["enable"], q, qb,
-                   parameters["phi_net"], parameters["threshold_net"], cells.number(parameters, "offset_sigma_mv"))
+                   parameters["phi_net"], parameters["threshold_net"], parameters["plates"],
+                   parameters["threshold_plate"], tuple(worstcase.bias_plates(parameters)),
+                   cells.number(parameters, "offset_sigma_mv"))
 
     @property
     def pins(self):
@@ -116,7 +120,7 @@ def deciding(cell, network, pin):
 
     A pattern decides when the pin alone sets Q. For each result the pattern whose phi lies nearest t on that
     result's side is taken, from the capacitances of the netlist that is simulated."""
-    others = [pin_ for pin_ in cell.pins if pin_ != pin]
+    others = [other for other in cell.pins if other != pin]
     found = {}
     for q in (0, 1):
         best = None
@@ -297,7 +301,8 @@ class Bench:
         with tempfile.NamedTemporaryFile("w", dir=self.folder, suffix=".partial", delete=False) as partial:
             partial.write(text)
         os.replace(partial.name, self.netlist)
-        self.network = worstcase.extracted(netlist, cell.name, *self.network_nets())
+        self.network = worstcase.extracted(netlist, cell.name, cell.phi, cell.threshold_net, cell.plates,
+                                           cell.threshold_plate, cell.bias_plates)
         self.high_ns = HIGH_NS.get(corner_name, max(HIGH_NS.values()))
 
     @classmethod
@@ -310,11 +315,6 @@ class Bench:
     def under(cls, cell, setting, corner_name):
         """The runs of a bench, on the netlist, models and folder of its benches.crtl.Setting."""
         return cls(cell, setting.header, setting.netlist, setting.folder, setting.vdd, corner_name)
-
-    def network_nets(self):
-        parameters = cells.load(self.cell.name)
-        return (parameters["phi_net"], parameters["threshold_net"], parameters["plates"],
-                parameters["threshold_plate"], worstcase.bias_plates(parameters))
 
     def nets(self):
         cell = self.cell

@@ -277,3 +277,33 @@ def test_one_step_range_brackets_or_raises():
     with pytest.raises(char_crtl.CharacteriseError, match="bracket"):
         char_crtl.contour(lambda point: working() if point < -0.5 else failing(), SETUP, relaxed, tight, 0,
                           reference=-1.0)
+
+
+class Margins:
+    """A network whose phi - t is given for each set of high inputs."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def solve(self, high):
+        return self.table[frozenset(high)], 0.0
+
+
+def majority_margins(first, second):
+    """phi - t of MAJ3's vectors of one or two inputs high, with A and B high given first and A and C second."""
+    table = {frozenset(): -1.0, frozenset("A"): -0.2, frozenset("B"): -0.3, frozenset("C"): -0.4,
+             frozenset("AB"): first, frozenset("AC"): second, frozenset("BC"): 0.5, frozenset("ABC"): 1.0}
+    return Margins(table)
+
+
+def test_deciding_pattern_is_the_least_margin_in_either_order():
+    cell = Majority()
+    assert char_crtl.deciding(cell, majority_margins(0.1, 0.2), "A")[1] == {"A": 1, "B": 1, "C": 0}
+    assert char_crtl.deciding(cell, majority_margins(0.2, 0.1), "A")[1] == {"A": 1, "B": 0, "C": 1}
+
+
+def test_worst_case_is_the_least_margin_in_either_order():
+    cell = Majority()
+    assert char_crtl.worst(cell, majority_margins(0.1, 0.2))[1] == {"A": 1, "B": 1, "C": 0}
+    assert char_crtl.worst(cell, majority_margins(0.2, 0.1))[1] == {"A": 1, "B": 0, "C": 1}
+    assert char_crtl.worst(cell, majority_margins(0.1, 0.2))[0] == {"A": 1, "B": 0, "C": 0}
