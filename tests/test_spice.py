@@ -105,3 +105,9 @@ def test_a_session_whose_ngspice_has_quit_stops(tmp_path):
     with pytest.raises(spice.SpiceError, match="exited|stopped"):
         session.send(["quit"], [])
     session.close(kill=True)
+
+
+def test_a_session_that_runs_over_its_time_stops(tmp_path):
+    session = spice.Session(tmp_path / "session", DIVIDER, minutes=0.002)
+    with pytest.raises(spice.SpiceError, match="ran over"):
+        session.send(["tran 1p 20u", "echo result v 1"], ["v"])
