@@ -37,7 +37,10 @@ CG4, 5 the block, 6 the studies and AND4.
        cells, windows of one equalise and one evaluate phase, one process
        pool.
      - ``.ci/run`` prints the time of each stage, and is run once pinned to
-       two cores (part 1, repeated in every part).
+       two cores (part 1, repeated in every part). With the CRTL Liberty
+       the run of commit 7d20024 took 68 minutes, most of it in
+       ``signoff``'s arcs check of the CRTL cells, which
+       ``signoff/pending`` holds open.
    * - R2
      - Tap cells at most 40 um apart (LU.a, LU.b) cannot flank a CG4 about
        120 um wide, so detailed placement fails.

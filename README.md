@@ -62,34 +62,36 @@ uses, builds the library stage by stage, runs `make check`, and prints the
 time of each stage and the open items in `signoff/pending`.
 
 The table gives the stage times of one run of `.ci/run` on a clean clone of
-commit b8ff41a with an empty HOME, pinned to two cores of an eight-core
-machine (`taskset -c 0,1 .ci/run`), and those of commit 306644b, the last
-before the sense-amplifier change, run the same way. The Python packages were
-downloaded afresh in both runs. The `signoff run` stage holds the function
-benches of MAJ3 and CG4, 30 mismatch samples of each offset bench, the memory,
-settle, skew and comparison benches, the logic check of both CRTL cells, and
-the faults. Between the two runs, each offset sample lost most of its DC
-sweep's time, the logic check steps the CRTL cells every 3 ns instead of
-signoff's default of 6 ns, and the swapped-weight fault judges the CG4
-function bench at tt alone. The other six cores were mostly idle during the
-run of commit b8ff41a and busy with other work during that of 306644b.
+commit 7d20024 with an empty HOME, pinned to two cores of an eight-core
+machine (`taskset -c 4,5 .ci/run`), and those of commit b8ff41a, the last
+before the CRTL Liberty, run the same way on cores 0 and 1. The Python
+packages were downloaded afresh in both runs. Other work shared the machine
+during the run of commit 7d20024.
 
-| stage | commit 306644b | commit b8ff41a |
+| stage | commit b8ff41a | commit 7d20024 |
 |---|---|---|
 | system packages | 0 s | 0 s |
-| Python packages | 49 s | 24 s |
-| layout, CDL and LEF | 1 s | 1 s |
-| extraction, static carry-generate included | 12 s | 8 s |
-| characterisation at every corner | 210 s | 103 s |
-| Verilog from the tt Liberty | 2 s | 1 s |
-| tests | 44 s | 18 s |
-| `signoff run` of the static carry-generate | 37 s | 17 s |
-| `signoff run` | 2315 s | 1349 s |
-| whole run | 2670 s | 1521 s |
+| Python packages | 24 s | 29 s |
+| layout, CDL and LEF | 1 s | 2 s |
+| extraction, static carry-generate included | 8 s | 7 s |
+| characterisation at every corner | 103 s | 528 s |
+| Verilog from the tt Liberty | 1 s | 1 s |
+| tests | 18 s | 30 s |
+| `signoff run` of the static carry-generate | 17 s | 20 s |
+| `signoff run` | 1349 s | 3463 s |
+| whole run | 1521 s | 4080 s |
 
-Inside the `signoff run` of commit b8ff41a, the checks took these times, several
-of them at once: abutment 183 s, arcs 532 s, logic 774 s, spec 1144 s and the
-faults 204 s after them.
+The characterisation of commit 7d20024 holds the constraint searches of the
+CRTL cells, and its `signoff run` the liberty and arcs checks of the CRTL
+cells, which the run of b8ff41a did not have. Inside that `signoff run` the
+checks took these times, several of them at once: abutment 121 s, logic
+833 s, arcs 2986 s, spec 3249 s and the faults 213 s after them. The whole
+run is longer than the 60 minutes that the project allows on two cores and
+the 40 minutes of the CRTL Liberty issue. Most of the arcs time is the CRTL
+cells, whose E to Q arcs `signoff` times over many sampled input states,
+whose constraints it simulates twice each, and whose leakage it takes in one
+operating point of 32 instances of CG4. The miss is listed in
+`signoff/pending`.
 
 ## Sign-off
 
