@@ -5,12 +5,16 @@ SOURCES := $(wildcard ovtl/*.py) $(wildcard cells/*.toml) tech/rules.toml
 CHARACTERISER := ovtl/char.py ovtl/char_crtl.py ovtl/spice.py ovtl/study/search.py ovtl/study/worstcase.py \
 	benches/crtl.py $(wildcard ovtl/templates/*.j2) signoff/ovtl_hv.limits.toml
 STATIC := ovtl/study/static_cg.py ovtl/study/static_cg.toml ovtl/row.py ovtl/layout.py cells/ovtl_invx1.toml tech/rules.toml
+DATASHEET := ovtl/datasheet.py ovtl/verilog.py ovtl/cells.py ovtl/crtl.py $(wildcard cells/*.toml) $(wildcard lib/*.lib) \
+	$(wildcard lef/*.lef) doc/datasheets/figures.csv signoff/ovtl_hv.toml signoff/ovtl_hv.limits.toml
 
-.PHONY: all views extract liberty verilog install check test clean
+.PHONY: all views extract liberty verilog install datasheets figures check test clean
 
 timed = start=$$(date +%s); echo "== $(1)"; $(2); status=$$?; echo "== $(1) took $$(($$(date +%s) - start)) s"; exit $$status
 
+# the pages read the committed Liberty files, so they are written after install has copied them in place
 all: verilog install build/static.stamp
+	$(MAKE) datasheets
 
 $(VENV)/ready: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -58,6 +62,20 @@ install: verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+datasheets: build/datasheets.stamp
+
+build/datasheets.stamp: build/views.stamp $(DATASHEET)
+	$(RUN) -m ovtl.datasheet --out doc/datasheets
+	touch $@
+
+# the spec table of the last signoff run, which the pages quote, with the run named in its first line
+SPEC_TABLE := build/signoff/ovtl_hv/spec/values.csv
+
+figures:
+	@test -f $(SPEC_TABLE) || { echo "no $(SPEC_TABLE): run signoff run signoff/ovtl_hv.toml first" >&2; exit 1; }
+	{ echo "# copied by make figures from $(SPEC_TABLE) of signoff run signoff/ovtl_hv.toml at commit $$(git rev-parse --short HEAD)"; \
+	  cat $(SPEC_TABLE); } > doc/datasheets/figures.csv
 
 test: $(VENV)/ready
 	$(RUN) -m pytest -q tests

@@ -26,8 +26,9 @@ The row is 5.04 um high on the 0.48 um site `ovtl_hv_site`, with every cell
 tied to both supplies under its rails. `doc/row_template.rst` gives its
 numbers and the kit rules that bound them, `doc/crtl.rst` describes the
 CRTL cells, and `doc/function_benches.rst` the benches that judge the
-function of the CRTL cells. The cells still to come are listed in
-`signoff/pending`.
+function of the CRTL cells. Each cell has a datasheet page, listed in
+[`doc/datasheets/index.rst`](doc/datasheets/index.rst). The cells still to
+come are listed in `signoff/pending`.
 
 ## Building
 
