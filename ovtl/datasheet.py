@@ -759,11 +759,18 @@ def power_lines(cell):
 
 
 def specification_lines(judged):
+    waiting = [entry for entry in judged if all(entry.figures[corner] in ("", "not measured") for corner in CORNERS)]
     rows = [[entry.row.name, entry.limit, *(entry.figures[corner] for corner in CORNERS), entry.status]
-            for entry in judged]
+            for entry in judged if entry not in waiting]
     lines = ["The rows are those whose benches hold this cell. A blank lies at a corner that the row does not name.",
              ""]
-    return lines + simple_table(["Row", "Limit", *CORNERS, "Status"], rows)
+    if rows:
+        lines += simple_table(["Row", "Limit", *CORNERS, "Status"], rows)
+    if waiting:
+        names = [entry.row.name for entry in waiting]
+        named = ", ".join(names[:-1]) + f" and {names[-1]}" if len(names) > 1 else names[0]
+        lines += [f"Not measured yet: {named}.", ""]
+    return lines
 
 
 def strips(width, height):
@@ -772,7 +779,7 @@ def strips(width, height):
 
 def plot_size(cell):
     """Size of the delay plot in inches, a panel for each arc and room for the legend."""
-    return 2.5 * len(cell.arcs) + 0.7, 1.55
+    return 2.5 * len(cell.arcs) + 0.7, 1.35
 
 
 def picture_width(cell):

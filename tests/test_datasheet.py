@@ -1,3 +1,4 @@
+import dataclasses
 import io
 import re
 from pathlib import Path
@@ -306,6 +307,14 @@ def test_rows_without_figures_or_limits():
     assert datasheet.judge(row(stretch=True), [figure("tt", 942.0), figure("ss", 1488.3)]).status == "no limit"
     with pytest.raises(ValueError, match="does not name"):
         datasheet.judge(row(maximum=5, corners=("ss",)), [figure("tt", 1.0)])
+
+
+def test_rows_without_any_figure_are_named_below_the_table():
+    waiting = datasheet.judge(dataclasses.replace(row(maximum=5), name="later"), [])
+    half = datasheet.judge(dataclasses.replace(row(maximum=5), name="half"), [figure("tt", 1.0)])
+    table, sentence = "\n".join(datasheet.specification_lines([waiting, half])).split("Not measured yet: ")
+    assert sentence.strip() == "later."
+    assert "half " in table and "later" not in table
 
 
 def garbled(tmp_path, change):

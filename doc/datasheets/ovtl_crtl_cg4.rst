@@ -99,27 +99,27 @@ Specification
 
 The rows are those whose benches hold this cell. A blank lies at a corner that the row does not name.
 
-===================== ============== ============ ========================== ============
-Row                   Limit          tt           ss                         Status
-===================== ============== ============ ========================== ============
-cg4_function          at most 0      0            0                          met
-cg4_neff              at most 10 %   not measured not measured               not measured
-cg4_rate              at least 1     not measured not measured               not measured
-cg4_delay             no limit       942          1488                       no limit
-static_cg_delay       no limit       526.9        820.8                      no limit
-cg4_yield             at least 1                  30 of 30, worst 1          met
-cg4_offset            at most 7.5 mV              5.439, sigma of 30 samples met
-cg4_memory            at most 5 mV   2.148        20.9                       missed
-cg4_decoupled         at least 1     1            1                          met
-cg4_settle            at least 0 ps               50.2                       met
-cg4_short_low         at least 1     1            1                          met
-cg4_nominal_short_low at least 1     0            1                          missed
-cg4_short_high        at least 1     1            1                          met
-cg4_setup_margin      at least 1     1            1                          met
-cg4_setup_contour     at least 1     1            1                          met
-cg4_skew              at least 1                  1                          met
-cg4_function_tt       at most 0      0                                       met
-===================== ============== ============ ========================== ============
+===================== ============== ===== ========================== ========
+Row                   Limit          tt    ss                         Status
+===================== ============== ===== ========================== ========
+cg4_function          at most 0      0     0                          met
+cg4_delay             no limit       942   1488                       no limit
+static_cg_delay       no limit       526.9 820.8                      no limit
+cg4_yield             at least 1           30 of 30, worst 1          met
+cg4_offset            at most 7.5 mV       5.439, sigma of 30 samples met
+cg4_memory            at most 5 mV   2.148 20.9                       missed
+cg4_decoupled         at least 1     1     1                          met
+cg4_settle            at least 0 ps        50.2                       met
+cg4_short_low         at least 1     1     1                          met
+cg4_nominal_short_low at least 1     0     1                          missed
+cg4_short_high        at least 1     1     1                          met
+cg4_setup_margin      at least 1     1     1                          met
+cg4_setup_contour     at least 1     1     1                          met
+cg4_skew              at least 1           1                          met
+cg4_function_tt       at most 0      0                                met
+===================== ============== ===== ========================== ========
+
+Not measured yet: cg4_neff and cg4_rate.
 
 Pictures
 --------

@@ -89,22 +89,20 @@ Specification
 
 The rows are those whose benches hold this cell. A blank lies at a corner that the row does not name.
 
-====================== ============= ============ ================= ============
-Row                    Limit         tt           ss                Status
-====================== ============= ============ ================= ============
-maj3_function          at most 0     0            0                 met
-maj3_neff              at most 10 %  not measured not measured      not measured
-maj3_rate              at least 1    not measured not measured      not measured
-maj3_yield             at least 1                 30 of 30, worst 1 met
-maj3_memory            at most 5 mV  not measured not measured      not measured
-maj3_decoupled         at least 1    not measured not measured      not measured
-maj3_settle            at least 0 ps              71.9              met
-maj3_short_low         at least 1    1            1                 met
-maj3_nominal_short_low at least 1    1            1                 met
-maj3_short_high        at least 1    1            1                 met
-maj3_setup_margin      at least 1    1            1                 met
-maj3_setup_contour     at least 1    1            1                 met
-====================== ============= ============ ================= ============
+====================== ============= == ================= ======
+Row                    Limit         tt ss                Status
+====================== ============= == ================= ======
+maj3_function          at most 0     0  0                 met
+maj3_yield             at least 1       30 of 30, worst 1 met
+maj3_settle            at least 0 ps    71.9              met
+maj3_short_low         at least 1    1  1                 met
+maj3_nominal_short_low at least 1    1  1                 met
+maj3_short_high        at least 1    1  1                 met
+maj3_setup_margin      at least 1    1  1                 met
+maj3_setup_contour     at least 1    1  1                 met
+====================== ============= == ================= ======
+
+Not measured yet: maj3_neff, maj3_rate, maj3_memory and maj3_decoupled.
 
 Pictures
 --------
