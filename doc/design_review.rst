@@ -38,9 +38,10 @@ CG4, 5 the block, 6 the studies and AND4.
        pool.
      - ``.ci/run`` prints the time of each stage, and is run once pinned to
        two cores (part 1, repeated in every part). With the CRTL Liberty
-       the run of commit 7d20024 took 68 minutes, most of it in
-       ``signoff``'s arcs check of the CRTL cells, which
-       ``signoff/pending`` holds open.
+       and the datasheets the run of commit 06fd344 took 82 minutes, most
+       of it in ``signoff``'s arcs check of the CRTL cells, which took
+       42 minutes alone on two cores at commit fd5402d, and
+       ``signoff/pending`` holds it open.
    * - R2
      - Tap cells at most 40 um apart (LU.a, LU.b) cannot flank a CG4 about
        120 um wide, so detailed placement fails.

@@ -18,7 +18,7 @@ TOLERANCE = 1e-3
 
 # pages that do not fit on one A4 page when rendered by rst2pdf with the datasheet stylesheet
 LONGER_THAN_A4 = {
-    "ovtl_crtl_cg4.rst": "after CG4's 11 pins, the constraints of its 8 data pins and its 17 specification rows, "
+    "ovtl_crtl_cg4.rst": "after CG4's 11 pins, the constraints of its 8 data pins and its 15 specification rows, "
                          "its pictures and provenance go onto a second page",
 }
 
