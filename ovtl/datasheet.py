@@ -206,18 +206,9 @@ def units(library, path):
 
 
 def read_table(group, kind, scale, units, where):
-    found = group.get_groups(kind)
-    if len(found) != 1:
-        raise ValueError(f"{where}: {len(found)} {kind} tables")
-    try:
-        slews = tuple(float(value) * units.time for value in found[0].get_array("index_1")[0])
-        loads = tuple(float(value) * units.capacitance for value in found[0].get_array("index_2")[0])
-        values = numpy.asarray(found[0].get_array("values"), dtype=float)
-    except (ValueError, TypeError, IndexError) as error:
-        raise ValueError(f"{where}: {kind} table is garbled ({error})") from None
-    if values.shape != (len(slews), len(loads)):
-        raise ValueError(f"{where}: {kind} table is {values.shape}, its index {len(slews)} by {len(loads)}")
-    return Table(slews, loads, tuple(tuple(float(value) * scale for value in row) for row in values))
+    slews, loads, values = verilog.table(group, kind, where)
+    return Table(tuple(value * units.time for value in slews), tuple(value * units.capacitance for value in loads),
+                 tuple(tuple(float(value) * scale for value in row) for row in values))
 
 
 def read_corner(name, parameters, path, library, units):

@@ -1,6 +1,7 @@
 import functools
 from pathlib import Path
 
+import numpy
 from liberty.parser import parse_liberty
 
 from ovtl import cells, crtl
@@ -44,6 +45,22 @@ def capacitance(cell, name, pin):
     return float(pins[0]["capacitance"])
 
 
+def table(group, kind, where):
+    """Input slews, loads and values of the one table of this kind in a timing or internal_power group."""
+    found = group.get_groups(kind)
+    if len(found) != 1:
+        raise ValueError(f"{where}: {'no' if not found else len(found)} {kind} table{'s' if found else ''}")
+    try:
+        slews = [float(value) for value in found[0].get_array("index_1")[0]]
+        loads = [float(value) for value in found[0].get_array("index_2")[0]]
+        values = numpy.asarray(found[0].get_array("values"), dtype=float)
+    except (ValueError, TypeError, IndexError) as error:
+        raise ValueError(f"{where}: {kind} table is garbled ({error})") from None
+    if values.shape != (len(slews), len(loads)):
+        raise ValueError(f"{where}: {kind} table is {values.shape}, its index {len(slews)} by {len(loads)}")
+    return slews, loads, values
+
+
 def delays(library, name, load_pin=None):
     """(input, output, rise, fall) in ns of each arc of a cell, taken from its Liberty tables.
 
@@ -58,15 +75,7 @@ def delays(library, name, load_pin=None):
             load = SPECIFY_FANOUT * capacitance(cell, name, load_pin or related)
             entries = []
             for kind in ("cell_rise", "cell_fall"):
-                found_tables = timing.get_groups(kind)
-                if len(found_tables) != 1:
-                    raise ValueError(f"{name}: no {kind} table from {related}")
-                table = found_tables[0]
-                slews = list(table.get_array("index_1")[0])
-                loads = list(table.get_array("index_2")[0])
-                values = table.get_array("values")
-                if values.shape != (len(slews), len(loads)):
-                    raise ValueError(f"{name}: {kind} table is {values.shape}, index {len(slews)} by {len(loads)}")
+                slews, loads, values = table(timing, kind, f"{name}: {related}")
                 entries.append(float(values[nearest(slews, SPECIFY_SLEW_NS)][nearest(loads, load)]))
             arcs.append((related, output.args[0], *entries))
     return arcs
