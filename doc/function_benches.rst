@@ -242,3 +242,142 @@ both entries. Under ``swapped_weight_bench`` the row ``cg4_function`` counted
 runs the row on the clean copy as well as on the faulted one, so the fault
 now names the row at tt alone and costs two runs of the bench at one corner.
 In the two-core CI run of commit b8ff41a it counted 195 errors at tt.
+
+Hold benches
+------------
+
+The hold benches ``hold_maj3`` and ``hold_cg4`` move the data pins of a CRTL
+cell at their published hold after E, to a vector of the other result, and
+count the cycles in which the cell does not keep the result of the vector that
+it held until then. The code is shared in ``benches/hold.py``. The entry
+points ``benches/hold_maj3.py`` and ``benches/hold_cg4.py`` hold only the span
+of weighted sums whose vectors the bench drives: every vector of MAJ3, and for
+CG4 the sums 15 and 16, with 16 vectors at T - 1 and 15 at T.
+
+Each vector of Q = 1 in the span follows all inputs low, and each vector of
+Q = 0 comes before all inputs high, so that Q changes in every cycle. MAJ3
+takes 16 cycles and CG4 62, the first of all inputs low from the DC point with
+E low. In CG4 the last vector of sum 16 goes straight to the first of sum 15,
+since 62 cycles leave no room for an extreme between them.
+
+E is a straight ramp, 2.5 ns high and 1.5 ns low between the 50% points of
+its edges. In every cycle each pin that changes moves to the next cycle's
+vector with the 50% point of its edge at E's 50% point plus the pin's own hold
+for that direction: the rise_constraint or fall_constraint of its
+``hold_rising`` group in ``lib/ovtl_hv_{corner}.lib``, read by
+``ovtl.verilog.constraints``. The Liberty gives scalars now. Where it gives
+tables of E's and the pin's transition, ``hold.holds`` is the one place that
+would look them up. An edge that would start before the pin's last edge has
+ended is refused. Q and QB carry 10 fF each, and are judged as in the function
+benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - E and data transitions, 20 to 80%
+   * - ``e050_fast``
+     - E 0.05 ns, the first index of the E to Q tables, with the fastest edge
+       of the library: the least value of every rise_transition and
+       fall_transition table of the corner's Liberty file, 10.0 ps at tt and
+       13.8 ps at ss, both the falling output of INVX4
+   * - ``e050_slow``
+     - E 0.05 ns with each data pin's max_transition, 0.4 ns, the edges that
+       the characteriser searched the holds with
+   * - ``e800_fast``
+     - E 0.8 ns, E's max_transition, with the fastest edge
+   * - ``e800_slow``
+     - E 0.8 ns with each data pin's max_transition
+
+Each run is one ngspice job in a folder of its own, at most two at once, and
+a run with wrong cycles does not stop the others. The bench prints
+``wrong_cycles`` over the four runs, ``cycles`` judged, and ``wrong_RUN`` of
+each run, and lists every wrong cycle on its standard error with its run,
+cycle, vector, expected Q and problems. The rows ``maj3_hold`` and
+``cg4_hold`` hold ``wrong_cycles`` at zero.
+
+The runs take a step limit of 10 ps. The function benches' 50 ps changed
+verdicts of cycles that decide near their contour. With 50 ps the 16 cycles of
+sum 15 in CG4's ``e050_slow`` run at tt came out wrong, and with 20, 10 and
+5 ps all of them right. The same run at ss had 12 wrong cycles at 50 ps and 8
+at 20, 10 and 5 ps. MAJ3's ``e050_fast`` run at tt had 7, 6, 5 and 5 wrong
+cycles at 50, 20, 10 and 5 ps. Every run tried at both 10 and 5 ps, these two
+of CG4 and all eight of MAJ3, gave the same wrong cycles.
+
+The benches were run standing alone on the extracted cells of commit 8015ab0,
+while other simulations shared the eight cores. The time is the wall time,
+and the user and system time, of ``python -m benches.BENCH --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 12 9 9 9 9 10 10
+
+   * - Bench
+     - Corner
+     - wrong_cycles
+     - e050 fast
+     - e050 slow
+     - e800 fast
+     - e800 slow
+     - wall
+     - CPU
+   * - ``hold_maj3``
+     - tt
+     - 25 of 64
+     - 5
+     - 0
+     - 12
+     - 8
+     - 22 s
+     - 40 s
+   * - ``hold_maj3``
+     - ss
+     - 30 of 64
+     - 8
+     - 3
+     - 11
+     - 8
+     - 24 s
+     - 46 s
+   * - ``hold_cg4``
+     - tt
+     - 90 of 248
+     - 30
+     - 0
+     - 30
+     - 30
+     - 227 s
+     - 448 s
+   * - ``hold_cg4``
+     - ss
+     - 94 of 248
+     - 27
+     - 8
+     - 30
+     - 29
+     - 255 s
+     - 504 s
+
+``signoff sim signoff/ovtl_hv.toml hold_cg4 --corner tt`` gave the same
+figures in 208 s, with 412 s of CPU.
+
+With every hold set to 1.2 ns, the relaxed end of the characteriser's
+search, the same runs at a 50 ps step limit gave no wrong cycle for either
+cell at either corner. The holds were searched with a 0.05 ns E, 0.4 ns data
+edges and one pin moving on its deciding pattern. With the fastest data edge,
+or with E at 0.8 ns, MAJ3 fails in 5 to 12 of its 16 cycles. CG4 fails in all
+30 of its cycles of sum 15 or 16 that are followed by all inputs low or high
+in four of those six runs, and in 27 and 29 of them in the other two, both at
+ss. As characterised, CG4 fails at ss in
+the first 8 of the 16 cycles of sum 15, in which A0 rises with three other
+pins by a weight of 15 in all, and MAJ3 at ss in the three cycles of Q = 0 in
+which two pins rise together to all inputs high.
+
+In all but four wrong cycles Q sits at the wrong rail at the end of E high,
+as the cell decided on the next cycle's data. In CG4's ``e050_fast`` run at
+ss, cycles 10 and 14 resolved slowly toward the right result, Q passing half
+the supply about 1.5 ns after E's 50% point, and Q went back to the last
+cycle's result as E fell. In MAJ3's ``e800_fast`` run at ss, Q was still on
+its way to the wrong rail at the end of E high in cycles 3 and 5, at 1.69 and
+2.87 V. The rows are listed in ``signoff/pending``.

@@ -1,4 +1,5 @@
 import functools
+import math
 from pathlib import Path
 
 import numpy
@@ -85,10 +86,16 @@ def scalar(timing, kind, name, pin):
     tables = timing.get_groups(kind)
     if len(tables) != 1:
         raise ValueError(f"{name}: no {kind} of pin {pin}")
-    values = tables[0].get_array("values")
+    try:
+        values = tables[0].get_array("values")
+    except ValueError:
+        raise ValueError(f"{name}: the {kind} of pin {pin} is not a number") from None
     if values.size != 1:
         raise ValueError(f"{name}: the {kind} of pin {pin} is not one value")
-    return float(values.flat[0])
+    value = float(values.flat[0])
+    if not math.isfinite(value):
+        raise ValueError(f"{name}: the {kind} of pin {pin} is {value}, not a number")
+    return value
 
 
 def constraints(library, name, enable):

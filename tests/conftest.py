@@ -66,3 +66,19 @@ def small_kit(tmp_path):
         return root
 
     return write
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    """signoff's environment for one run of a command bench. write(netlist, corner, vdd, temp) sets it, with a
+    header of the corner's temperature and supply, and gives the folder that holds it."""
+
+    def write(netlist, corner, vdd, temp):
+        header = tmp_path / "header.spice"
+        header.write_text(f"* {corner}\n.temp {temp}\n.param vdd={vdd}\n")
+        for key, value in {"NETLIST": netlist, "HEADER": header, "DIR": tmp_path / "run", "VDD": vdd, "TEMP": temp,
+                           "SEED": "", "CORNER": corner}.items():
+            monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+        return tmp_path
+
+    return write

@@ -132,15 +132,10 @@ def test_the_memory_is_the_absolute_difference(after_high, after_low, figure):
 # the bench with ngspice replaced
 
 @pytest.fixture
-def signoff_run(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* ss\n.temp 125\n.param vdd=3.0\n")
-    for key, value in {"NETLIST": CASE, "HEADER": header, "DIR": tmp_path / "run", "VDD": VDD, "TEMP": "125",
-                       "SEED": "", "CORNER": "ss"}.items():
-        monkeypatch.setenv(f"SIGNOFF_{key}", str(value))
+def signoff_run(signoff_environment, monkeypatch):
     monkeypatch.setattr("sys.argv", ["memory_maj3"])
     monkeypatch.setattr(memory, "LIBERTY", LIBRARIES / "ovtl_hv_{corner}.lib")
-    return tmp_path
+    return signoff_environment(CASE, "ss", VDD, 125)
 
 
 def stub(monkeypatch, trims=(0.3051, 0.3), wrong=(), fails=None, drops=None):

@@ -119,7 +119,7 @@ cg4_skew              at least 1           1                          met
 cg4_function_tt       at most 0      0                                met
 ===================== ============== ===== ========================== ========
 
-Not measured yet: cg4_neff and cg4_rate.
+Not measured yet: cg4_neff, cg4_rate and cg4_hold.
 
 Pictures
 --------
