@@ -174,17 +174,12 @@ def max_transitions(library, cell, path):
 
 
 def holds(library, cell, path, e_transition, data_transitions):
-    """Each data pin's hold for a rising and a falling edge, as {(pin, level): ns}.
-
-    The Liberty gives scalars, which hold at every transition. Tables of index_1 related_pin_transition and
-    index_2 constrained_pin_transition would be looked up here at E's transition and the pin's."""
+    """Each data pin's hold for a rising (1) and a falling (0) edge at E's transition and the pin's, as
+    {(pin, level): ns}, from the tables of the Liberty file."""
     try:
-        checks, _ = verilog.constraints(library, cell.name, cell.enable)
+        found = verilog.holds_at(library, cell.name, cell.enable, e_transition, data_transitions)
     except ValueError as error:
         raise bench.BenchError(f"{path}: {error}") from None
-    found = {}
-    for pin, _, _, rise, fall in checks:
-        found |= {(pin, 1): rise, (pin, 0): fall}
     missing = [pin for pin in cell.pins if (pin, 1) not in found]
     if missing:
         raise bench.BenchError(f"{path}: {cell.name} has no hold of {', '.join(missing)}")

@@ -1,58 +1,166 @@
 * written by python -m ovtl.circuit from cells/ovtl_crtl_cg4.toml
 .SUBCKT ovtl_crtl_cg4 A0 B0 A1 B1 A2 B2 A3 B3 E Q QB VDD VSS
 *.PININFO A0:I B0:I A1:I B1:I A2:I B2:I A3:I B3:I E:I Q:O QB:O VDD:B VSS:B
+MNINA0 PA0_I A0 VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPINA0 PA0_I A0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
+MNPASSA0 PA0_I SAMPLE PA0_S VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPPASSA0 PA0_I SAMPLEB PA0_S VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNBUFA0 PA0_D PA0_S VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPBUFA0 PA0_D PA0_S VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
 MNGA0A PA0_N E GA0_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGA0B GA0_X A0 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA0B GA0_X PA0_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPGA0A PA0_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGA0B PA0_N A0 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA0B PA0_N PA0_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDA0 PA0 PA0_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPDA0 PA0 PA0_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNINB0 PB0_I B0 VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPINB0 PB0_I B0 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
+MNPASSB0 PB0_I SAMPLE PB0_S VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPPASSB0 PB0_I SAMPLEB PB0_S VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNBUFB0 PB0_D PB0_S VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPBUFB0 PB0_D PB0_S VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
 MNGB0A PB0_N E GB0_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGB0B GB0_X B0 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB0B GB0_X PB0_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPGB0A PB0_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGB0B PB0_N B0 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB0B PB0_N PB0_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDB0 PB0 PB0_N VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPDB0 PB0 PB0_N VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNINA1 PA1_I A1 VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPINA1 PA1_I A1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
+MNPASSA1 PA1_I SAMPLE PA1_S VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPPASSA1 PA1_I SAMPLEB PA1_S VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNBUFA1 PA1_D PA1_S VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPBUFA1 PA1_D PA1_S VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
 MNGA1A PA1_N E GA1_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGA1B GA1_X A1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA1B GA1_X PA1_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPGA1A PA1_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGA1B PA1_N A1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA1B PA1_N PA1_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDA1 PA1 PA1_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MPDA1 PA1 PA1_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNINB1 PB1_I B1 VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPINB1 PB1_I B1 VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
+MNPASSB1 PB1_I SAMPLE PB1_S VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPPASSB1 PB1_I SAMPLEB PB1_S VDD sg13_hv_pmos m=1 w=0.5u l=0.4u ng=1
+MNBUFB1 PB1_D PB1_S VSS VSS sg13_hv_nmos m=1 w=0.5u l=0.45u ng=1
+MPBUFB1 PB1_D PB1_S VDD VDD sg13_hv_pmos m=1 w=0.8u l=0.4u ng=1
 MNGB1A PB1_N E GB1_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
-MNGB1B GB1_X B1 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB1B GB1_X PB1_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
 MPGB1A PB1_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
-MPGB1B PB1_N B1 VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB1B PB1_N PB1_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDB1 PB1 PB1_N VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MPDB1 PB1 PB1_N VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
-MNGA2A PA2_N E GA2_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MNGA2B GA2_X A2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPGA2A PA2_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPGA2B PA2_N A2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNINA2 PA2_I A2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPINA2 PA2_I A2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNPASSA2 PA2_I SAMPLE PA2_S VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPPASSA2 PA2_I SAMPLEB PA2_S VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNBUFA2 PA2_D PA2_S VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPBUFA2 PA2_D PA2_S VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGA20A PA2_N E GA20_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA20B GA20_X PA2_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA20A PA2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA20B PA2_N PA2_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGA21A PA2_N E GA21_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA21B GA21_X PA2_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA21A PA2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA21B PA2_N PA2_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDA2 PA2 PA2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
 MPDA2 PA2 PA2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
-MNGB2A PB2_N E GB2_X VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MNGB2B GB2_X B2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
-MPGB2A PB2_N E VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
-MPGB2B PB2_N B2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNINB2 PB2_I B2 VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPINB2 PB2_I B2 VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNPASSB2 PB2_I SAMPLE PB2_S VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPPASSB2 PB2_I SAMPLEB PB2_S VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNBUFB2 PB2_D PB2_S VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPBUFB2 PB2_D PB2_S VDD VDD sg13_hv_pmos m=1 w=1.6u l=0.4u ng=1
+MNGB20A PB2_N E GB20_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB20B GB20_X PB2_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB20A PB2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB20B PB2_N PB2_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGB21A PB2_N E GB21_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB21B GB21_X PB2_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB21A PB2_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB21B PB2_N PB2_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDB2 PB2 PB2_N VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
 MPDB2 PB2 PB2_N VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
-MNGA3A PA3_N E GA3_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MNGA3B GA3_X A3 VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MPGA3A PA3_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
-MPGA3B PA3_N A3 VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MNINA3 PA3_I A3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPINA3 PA3_I A3 VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNPASSA3 PA3_I SAMPLE PA3_S VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPPASSA3 PA3_I SAMPLEB PA3_S VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNBUFA3 PA3_D PA3_S VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPBUFA3 PA3_D PA3_S VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNGA30A PA3_N E GA30_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA30B GA30_X PA3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA30A PA3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA30B PA3_N PA3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGA31A PA3_N E GA31_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA31B GA31_X PA3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA31A PA3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA31B PA3_N PA3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGA32A PA3_N E GA32_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA32B GA32_X PA3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA32A PA3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA32B PA3_N PA3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGA33A PA3_N E GA33_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGA33B GA33_X PA3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGA33A PA3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGA33B PA3_N PA3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDA3 PA3 PA3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
 MPDA3 PA3 PA3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
-MNGB3A PB3_N E GB3_X VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MNGB3B GB3_X B3 VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
-MPGB3A PB3_N E VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
-MPGB3B PB3_N B3 VDD VDD sg13_hv_pmos m=1 w=4u l=0.4u ng=4
+MNINB3 PB3_I B3 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPINB3 PB3_I B3 VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNPASSB3 PB3_I SAMPLE PB3_S VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPPASSB3 PB3_I SAMPLEB PB3_S VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=2
+MNBUFB3 PB3_D PB3_S VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
+MPBUFB3 PB3_D PB3_S VDD VDD sg13_hv_pmos m=1 w=3.2u l=0.4u ng=2
+MNGB30A PB3_N E GB30_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB30B GB30_X PB3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB30A PB3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB30B PB3_N PB3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGB31A PB3_N E GB31_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB31B GB31_X PB3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB31A PB3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB31B PB3_N PB3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGB32A PB3_N E GB32_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB32B GB32_X PB3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB32A PB3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB32B PB3_N PB3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGB33A PB3_N E GB33_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGB33B GB33_X PB3_D VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGB33A PB3_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGB33B PB3_N PB3_D VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDB3 PB3 PB3_N VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
 MPDB3 PB3 PB3_N VDD VDD sg13_hv_pmos m=1 w=12.8u l=0.4u ng=8
-MNGTA PT_N E GT_X VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
-MNGTB GT_X VDD VSS VSS sg13_hv_nmos m=1 w=8u l=0.45u ng=8
-MPGTA PT_N E VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
-MPGTB PT_N VDD VDD VDD sg13_hv_pmos m=1 w=8u l=0.4u ng=8
+MNGT0A PT_N E GT0_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT0B GT0_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT0A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT0B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT1A PT_N E GT1_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT1B GT1_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT1A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT1B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT2A PT_N E GT2_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT2B GT2_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT2A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT2B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT3A PT_N E GT3_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT3B GT3_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT3A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT3B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT4A PT_N E GT4_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT4B GT4_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT4A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT4B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT5A PT_N E GT5_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT5B GT5_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT5A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT5B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT6A PT_N E GT6_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT6B GT6_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT6A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT6B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MNGT7A PT_N E GT7_X VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MNGT7B GT7_X VDD VSS VSS sg13_hv_nmos m=1 w=1u l=0.45u ng=1
+MPGT7A PT_N E VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
+MPGT7B PT_N VDD VDD VDD sg13_hv_pmos m=1 w=1u l=0.4u ng=1
 MNDT PT PT_N VSS VSS sg13_hv_nmos m=1 w=16u l=0.45u ng=16
 MPDT PT PT_N VDD VDD sg13_hv_pmos m=1 w=25.6u l=0.4u ng=16
 MNEB EB E VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
@@ -65,6 +173,10 @@ MNSEA SE ED2 VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=4
 MNSEB SE EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=4
 MPSEA SE ED2 SE_X VDD sg13_hv_pmos m=1 w=5.2u l=0.4u ng=4
 MPSEB SE_X EB VDD VDD sg13_hv_pmos m=1 w=5.2u l=0.4u ng=4
+MNSAMPLE SAMPLE E VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPSAMPLE SAMPLE E VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
+MNSAMPLEB SAMPLEB SAMPLE VSS VSS sg13_hv_nmos m=1 w=4u l=0.45u ng=4
+MPSAMPLEB SAMPLEB SAMPLE VDD VDD sg13_hv_pmos m=1 w=6.4u l=0.4u ng=4
 MNRPHI PHI EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MNRTH TH EB VSS VSS sg13_hv_nmos m=1 w=2u l=0.45u ng=2
 MPS1 S1 S2 VDD VDD sg13_hv_pmos m=1 w=2u l=0.4u ng=1

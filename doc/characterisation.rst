@@ -107,8 +107,9 @@ Liberty describes each CRTL cell as a flip-flop clocked on E. Its ``ff``
 group has the threshold function of the nominal weights as ``next_state``,
 written as a sum of products expanded on the heaviest input first, and Q and
 QB are the state and its complement. E carries ``clock : true`` and the
-least high and low pulse widths, each data pin a ``setup_rising`` and a
-``hold_rising`` group with a scalar rise and fall constraint, and Q and QB a
+least high and low pulse widths, each data pin a ``setup_rising`` group with
+a scalar rise and fall constraint and a ``hold_rising`` group with a rise and
+fall table over E's transition and the data edge's, and Q and QB a
 ``rising_edge`` arc from E. The characteriser of the CRTL cells is
 ``ovtl.char_crtl``, which ``ovtl.char`` runs in the same process pool.
 
@@ -167,16 +168,36 @@ width before each of the last three. For E low the inputs move as E falls.
 ============================== ==================================
 Condition of the searches      Value
 ============================== ==================================
-E transition                   0.05 ns
-data transition                0.4 ns, the data pins' max_transition
+E transition                   0.05 ns, and 0.05 and 0.8 ns for hold
+data transition                0.4 ns, the data pins' max_transition,
+                               and 0.01 and 0.4 ns for hold
 load on Q and QB               10 fF
 setup range                    0.6 ns before E to 0.6 ns after it
-hold range                     1.2 ns to 0 ns after E
+hold range                     0.6 ns after E to 0.4 ns before it
 pulse width range              2.5 ns to 0.1 ns
 steps                          5, a resolution of 37.5 ps for
-                               setup and hold and 75 ps for the
-                               pulse widths
+                               setup, 31.25 ps for hold and 75 ps
+                               for the pulse widths
 ============================== ==================================
+
+Hold is searched at the four corners of its table, E at the first and last
+transition of the E to Q tables and the data edge at 10 ps, the fastest edge
+of the library's drivers (INVX4's falling output at tt), and at the data pins'
+max_transition. The pass gate shuts one and two inverter stages after E
+crosses half the supply, so a slower E or a faster data edge moves the
+contour later. Every other pin at the held pin's old level moves with it, in
+the same direction and at the same time, which pushes phi furthest toward the
+new result. A pin whose data are only just through the pass gate as it
+shuts leaves its buffer's input between the rails, and the partial steps of
+several plates add up on phi, so one pin moving alone would understate the
+hold. Each pin's search moves the pins of its one deciding pattern, and
+another pattern near t can need a little more: at ss, with E at 0.8 ns and
+0.4 ns data edges, MAJ3's B and C rising together from 1, 0, 0 kept the old
+result with the data 45 ps before E and lost it at 56 ps, where every pin's
+search had found 56 ps. The Liberty file therefore gives each hold one
+bisection step, 31.25 ps, after the search's last passing point. The
+cycle before a hold search's edge has an E low of 1.6 ns, which leaves room
+for an edge 0.4 ns before E.
 
 The sense amplifier's input pair is cut from phi in a copy of the netlist,
 and a voltage source in series with phi's gates adds an input offset of five

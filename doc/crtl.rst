@@ -11,7 +11,9 @@ Delay Modeling of Sense Amplifier Based Charge Recycling Threshold Logic
 Gates, section III) with the changes that the project's architecture makes:
 plate drivers, a delayed sense enable, a threshold half a level below T, an
 output latch that drives both edges from the sense nodes, and in MAJ3 a bias
-unit that lifts phi and t toward mid-rail.
+unit that lifts phi and t toward mid-rail. Each data pin reaches its plate
+driver through a sampler that shuts as E rises, so that the data are sampled
+at the edge and data that move after it leave the decision alone.
 
 .. list-table::
    :header-rows: 1
@@ -27,14 +29,14 @@ unit that lifts phi and t toward mid-rail.
      - A, B, C of weight 1
      - 2
      - 1
-     - 108 sites, 51.84 um
-     - 261.3 um2
+     - 135 sites, 64.8 um
+     - 326.6 um2
    * - ``ovtl_crtl_cg4``
      - A0, B0 of 1, A1, B1 of 2, A2, B2 of 4, A3, B3 of 8
      - 16
      - 0
-     - 279 sites, 133.92 um
-     - 675.0 um2
+     - 360 sites, 172.8 um
+     - 870.9 um2
 
 The circuit is written by ``python -m ovtl.circuit`` from the cell's file in
 ``cells/`` and the layout by ``python -m ovtl.layout`` from the same file, so
@@ -67,7 +69,17 @@ Circuit
 -------
 
 Each input drives the Metal5 bottom plates of its weight capacitor through a
-plate driver, the NAND of E and the input followed by an inverter. The top
+plate driver, the NAND of E and the input followed by an inverter. The input
+reaches the NAND through a sampler of three parts: an input inverter, a pass
+gate of an nMOS on SAMPLE and a pMOS on SAMPLEB, open while E is low, and a
+buffer inverter onto the NAND's data input. SAMPLE is E inverted and SAMPLEB
+is SAMPLE inverted, so the pass gate shuts one and two stages after E rises,
+and the buffer's input then holds the level that the pin had at the edge
+until E falls again. The pass gate lies between two driven inverters, so a
+data pin presents the input inverter's gates alone and never a stored level.
+A bare pass gate on the pin would join the net, as E falls, to a node that
+still holds the last sample, while a CRTL cell that drives the net holds its
+output with its keeper alone through E low. The top
 plates of all weight capacitors are joined on TopMetal1 as the floating node
 phi. One more unit on phi, the bias unit, sits on a plate driven from E by a
 driver of the same type with its data tied high. The threshold node t has the
@@ -102,12 +114,21 @@ The blocks of the circuit and MAJ3's devices are these.
    * - Block
      - MAJ3 devices (width at the least length)
      - Role
+   * - samplers
+     - on each data pin an input inverter of 0.5/0.8 um, a pass gate of
+       0.5 um n on SAMPLE and p on SAMPLEB, and a buffer inverter of
+       0.5/0.8 um
+     - pass each data pin to its NAND while E is low, and hold the sampled
+       level after E rises
+   * - sampler clocks
+     - inverters of 1.0/1.6 um from E to SAMPLE and from SAMPLE to SAMPLEB
+     - shut the pass gates as E rises
    * - plate drivers
      - NAND 1.0 um n and p, inverter 1.0 um n and 1.6 um p per unit of
        weight, with three fingers of each in the threshold plate's driver and
        one in the bias plate's
-     - hold the plates at VSS during equalise, drive them to the inputs after
-       E rises
+     - hold the plates at VSS during equalise, drive them to the sampled
+       inputs after E rises
    * - weight capacitors
      - one unit of two cap_cmim squares of 1.5 um per unit of weight, and one
        bias unit
@@ -144,6 +165,14 @@ CG4 has the same blocks, and these of its sizes differ.
    * - Block
      - CG4 devices (width at the least length)
      - Reason
+   * - samplers
+     - the widths of MAJ3's per NAND finger of the pin's driver, in one
+       finger for each two NAND fingers, so 2.0 um n in two fingers in each
+       part of A3's and B3's sampler
+     - drive the larger NAND inputs of the heavier pins as fast as MAJ3's
+   * - sampler clocks
+     - four fingers of 1.0/1.6 um in each inverter
+     - drive the pass gates of eight pins across the width of the cell
    * - plate drivers
      - each NAND finger drives two driver fingers, so the weight-8 drivers
        have four NAND fingers and the threshold plate's driver, of 16
@@ -245,12 +274,14 @@ Phases
      - What happens
    * - low
      - equalise
-     - The plates are held at VSS, phi and t are reset to VSS, the sense nodes
+     - The pass gates are open and the buffers follow the data pins. The
+       plates are held at VSS, phi and t are reset to VSS, the sense nodes
        are equalised and pulled high, and the keeper holds Q and QB.
    * - rising
      - settle
-     - EB falls and releases the resets, then the plate drivers move the
-       plates to the inputs and the threshold plate to VDD. phi and t rise
+     - The pass gates shut on the levels of the data pins. EB falls and
+       releases the resets, then the plate drivers move the plates to the
+       sampled inputs and the threshold plate to VDD. phi and t rise
        together while the tail is still off.
    * - high, after SE
      - regenerate
@@ -441,16 +472,19 @@ file.
 Layout
 ------
 
-MAJ3 is 108 sites, 51.84 um, wide, and CG4 279 sites, 133.92 um. In both
-the device row sets the width. MAJ3's capacitor arrays take 70 sites and
-CG4's 267, whose 60 squares a side take 64 slots with the island gaps. The
-precharge of X1 and X2, the NOR of the sense enable, the wider resets of CG4
-and the fingers of EB added 2.4 um to MAJ3's row and 5.8 um to CG4's. Both
-widths are compared with their targets in ``signoff/pending``.
+MAJ3 is 135 sites, 64.8 um, wide, and CG4 360 sites, 172.8 um. In both the
+device row sets the width. MAJ3's capacitor arrays take 70 sites and CG4's
+267, whose 60 squares a side take 64 slots with the island gaps. The samplers
+and their clocks take 12.96 um of MAJ3's row and 38.88 um of CG4's. Each
+sampler is two diffusions before its driver, the input inverter and the pass
+gate sharing the inverter's output column, and each NAND finger is a stack of
+its own, so that no wire joins the fingers' inner nodes. Both widths are
+compared with their targets in ``signoff/pending``.
 
 The row is a sequence of diffusion chains generated by ``ovtl.row``. From the
-left it holds the bias and input plate drivers under the phi array, the enable
-chain with the NOR of the sense enable, the resets of phi and t, the
+left it holds the bias and input plate drivers under the phi array, each input
+driver after its pin's sampler, the enable chain with the NOR of the
+sense enable, the sampler's two inverters, the resets of phi and t, the
 common-centroid input pair, the precharge of X2 and X1, the tail, the
 precharge of S2 and S1, the cross-coupled pair with the equaliser in its
 middle, the output latch, and the threshold plate driver under the t array.
@@ -464,9 +498,10 @@ Metal3 or, where Metal3 is full, on Metal4, with Metal2 stubs down to its Via1
 landings. A net that finds no single track takes up to three tracks joined on
 Metal2 at a terminal. The router keeps phi and t off tracks beside, over or
 under any switching net, keeps every net of the sense amplifier's pairs off
-tracks beside E, EB, the delay chain, SE and the plates, and keeps the plates
-off tracks beside the enable chain, whose kick as E rises delayed the settling
-of MAJ3's input C by 90 ps when it ran beside EB. Where a net finds no track
+tracks beside E, EB, the delay chain, SE, SAMPLE, SAMPLEB and the plates, and
+keeps the plates off tracks beside the enable chain and the sampler, whose
+kick as E rises delayed the settling of MAJ3's input C by 90 ps when it ran
+beside EB. Where a net finds no track
 under these rules, the rules are dropped in that order for that net alone.
 Pins sit on the site grid, gate pins on their poly contact pads and output
 pins on their drain straps, which carry a free Via1 landing in each band.
@@ -512,6 +547,9 @@ contact column whose other band needs no stub. Both cells use this plan.
    * - Metal4 9
      - E
      - over SE, clear of every pair
+   * - Metal4 0 and 8
+     - SAMPLE and SAMPLEB
+     - along the plate drivers, clear of the plates' runs on Metal3
 
 X1 runs on the upper of its two tracks and X2 on the lower. The Metal2 stubs
 from the pair's drains to the upper track pass the pair's gate pads and couple
@@ -1218,6 +1256,10 @@ Verification
        ``*_short_high`` of benches ``contour_maj3`` and ``contour_cg4``, and
        ``tests/test_constraints.py``, ``tests/test_liberty.py`` and
        ``tests/test_sta.py`` (``doc/characterisation.rst``)
+   * - data moved at the published hold
+     - benches ``hold_maj3`` and ``hold_cg4``, the project's rows
+       ``maj3_hold`` and ``cg4_hold``, at tt and ss
+       (``doc/function_benches.rst``)
    * - worst-case patterns
      - ``ovtl.study.worstcase`` and ``tests/test_worstcase.py``
    * - carry-generate comparison

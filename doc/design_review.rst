@@ -7,7 +7,8 @@ rows F1 to F5 from a later review of the variant that settles the plates in
 equalise and of the CRTL Liberty, and rows S1 to S3 from a second review that
 read the plan and the specification without simulating. Rows P1 to P4 come
 from probes of the landed CRTL cells, and rows V1 to V6 from the review of the
-sense-amplifier change that answers them. Each row names the failing case, its
+sense-amplifier change that answers them, and row H1 from a probe of the
+published holds. Each row names the failing case, its
 severity, the fix, and the test or run that covers it.
 Where that test belongs to a later part of the build order, the row names
 the part, and ``signoff/pending`` holds a row for it until it exists. S1 and
@@ -360,3 +361,10 @@ CG4, 5 the block, 6 the studies and AND4.
        took 1521 s, of which 1349 s in ``signoff run``, against 2886 s and
        2593 s for commit 5ef0038 in the issue's run (the README's stage
        table).
+   * - H1
+     - Data moving at the published hold reached phi before the sense
+       amplifier regenerated.
+     - serious
+     - A sampler on each data pin, shut as E rises, and hold tables over
+       both transitions with all pins moving.
+     - Rows ``maj3_hold`` and ``cg4_hold``.

@@ -214,34 +214,26 @@ single-run bench, whose timed cycles were the same.
 Swapped-weight fault
 --------------------
 
-``tests/faults/swapped_weight.patch`` makes the layout generator draw A0 with
-the plate driver and capacitor island of weight 8 and A3 with those of
-weight 1, and leaves ``cells/ovtl_crtl_cg4.toml`` and the CDL alone. The
-swap changes the expected Q of 56 of the 256 vectors, and neither pattern of
-the worst-case pair of the unfaulted layout. Two ``[[fault]]`` entries plant
-it, ``swapped_weight_lvs`` for ``lvs:ovtl_crtl_cg4`` and
-``swapped_weight_bench`` for ``spec:cg4_function_tt``, the project's row that
-holds the locked row ``cg4_function`` at tt alone.
+``tests/faults/swapped_weight.patch`` makes the layout generator draw the
+capacitor island of A0 with the 16 squares of weight 8 and that of A3 with the
+2 squares of weight 1, and leaves the plate drivers, ``cells/ovtl_crtl_cg4.toml``
+and the CDL alone. The swap changes the expected Q of 56 of the 256 vectors,
+and neither pattern of the worst-case pair of the unfaulted layout. Two
+``[[fault]]`` entries plant it, ``swapped_weight_lvs`` for
+``lvs:ovtl_crtl_cg4`` and ``swapped_weight_bench`` for
+``spec:cg4_function_tt``, the project's row that holds the locked row
+``cg4_function`` at tt alone. The check runs the row on the clean copy as well
+as on the faulted one, so the fault names the row at tt alone and costs two
+runs of the bench at one corner.
 
-The patch was applied with ``patch -p1`` to a copy of the tree and the views
-rebuilt with ``make views``. ``signoff extract`` then refused CG4 (the NAND
-and driver of A0 drawn at the widths of weight 8) and wrote no
-``build/extracted/ovtl_crtl_cg4.spice``. ``signoff sim`` still wrote the
-netlist that the benches simulate, in
-``build/signoff/CONFIGURATION/netlists/ovtl_crtl_cg4.spice``, and gave it to
-each run as ``$SIGNOFF_NETLIST``. On the copy, with the benches of commit
-5c49164, ``signoff sim signoff/ovtl_hv.toml function_cg4 --corner ss`` found
-28 vectors of each result on the wrong side of t in the netlist's
-capacitances and counted 230 errors in 284 cycles. The input capacitance of
-A0 was 9.65 fF, as A0 then drove the gates of weight 8, so the outputs
-carried 2.5 times their usual load and were slow as well as wrong.
-
-``signoff run signoff/ovtl_hv.toml --only faults`` at commit 87b2c88 caught
-both entries. Under ``swapped_weight_bench`` the row ``cg4_function`` counted
-240 errors at tt and 233 at ss, where the clean copy counts none. The check
-runs the row on the clean copy as well as on the faulted one, so the fault
-now names the row at tt alone and costs two runs of the bench at one corner.
-In the two-core CI run of commit b8ff41a it counted 195 errors at tt.
+The patch leaves the drivers alone since each NAND finger is a stack of its
+own. A0 drawn with the driver of weight 8 has four stacks where the CDL has
+one, and ``signoff extract`` then names none of the inner nets, so the bench
+stops without a figure ("floating net phi has no capacitance"), which
+``signoff`` does not count as a catch. With the islands alone exchanged, the
+extraction of a copy of the work tree with the patch applied failed on the two
+squares' areas, and ``signoff sim signoff/ovtl_hv.toml function_cg4 --corner
+tt`` on the copy counted 72 errors in 294 cycles.
 
 Hold benches
 ------------
@@ -264,12 +256,12 @@ E is a straight ramp, 2.5 ns high and 1.5 ns low between the 50% points of
 its edges. In every cycle each pin that changes moves to the next cycle's
 vector with the 50% point of its edge at E's 50% point plus the pin's own hold
 for that direction: the rise_constraint or fall_constraint of its
-``hold_rising`` group in ``lib/ovtl_hv_{corner}.lib``, read by
-``ovtl.verilog.constraints``. The Liberty gives scalars now. Where it gives
-tables of E's and the pin's transition, ``hold.holds`` is the one place that
-would look them up. An edge that would start before the pin's last edge has
-ended is refused. Q and QB carry 10 fF each, and are judged as in the function
-benches.
+``hold_rising`` group in ``lib/ovtl_hv_{corner}.lib``, looked up by
+``ovtl.verilog.holds_at`` at the run's E transition and the pin's data
+transition. A table over both transitions is interpolated between its points,
+as OpenSTA does, and a transition outside the table stops the bench. An edge
+that would start before the pin's last edge has ended is refused. Q and QB
+carry 10 fF each, and are judged as in the function benches.
 
 .. list-table::
    :header-rows: 1
@@ -283,8 +275,7 @@ benches.
        fall_transition table of the corner's Liberty file, 10.0 ps at tt and
        13.8 ps at ss, both the falling output of INVX4
    * - ``e050_slow``
-     - E 0.05 ns with each data pin's max_transition, 0.4 ns, the edges that
-       the characteriser searched the holds with
+     - E 0.05 ns with each data pin's max_transition, 0.4 ns
    * - ``e800_fast``
      - E 0.8 ns, E's max_transition, with the fastest edge
    * - ``e800_slow``
@@ -297,87 +288,6 @@ each run, and lists every wrong cycle on its standard error with its run,
 cycle, vector, expected Q and problems. The rows ``maj3_hold`` and
 ``cg4_hold`` hold ``wrong_cycles`` at zero.
 
-The runs take a step limit of 10 ps. The function benches' 50 ps changed
-verdicts of cycles that decide near their contour. With 50 ps the 16 cycles of
-sum 15 in CG4's ``e050_slow`` run at tt came out wrong, and with 20, 10 and
-5 ps all of them right. The same run at ss had 12 wrong cycles at 50 ps and 8
-at 20, 10 and 5 ps. MAJ3's ``e050_fast`` run at tt had 7, 6, 5 and 5 wrong
-cycles at 50, 20, 10 and 5 ps. Every run tried at both 10 and 5 ps, these two
-of CG4 and all eight of MAJ3, gave the same wrong cycles.
-
-The benches were run standing alone on the extracted cells of commit 8015ab0,
-while other simulations shared the eight cores. The time is the wall time,
-and the user and system time, of ``python -m benches.BENCH --corner CORNER``.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 8 12 9 9 9 9 10 10
-
-   * - Bench
-     - Corner
-     - wrong_cycles
-     - e050 fast
-     - e050 slow
-     - e800 fast
-     - e800 slow
-     - wall
-     - CPU
-   * - ``hold_maj3``
-     - tt
-     - 25 of 64
-     - 5
-     - 0
-     - 12
-     - 8
-     - 22 s
-     - 40 s
-   * - ``hold_maj3``
-     - ss
-     - 30 of 64
-     - 8
-     - 3
-     - 11
-     - 8
-     - 24 s
-     - 46 s
-   * - ``hold_cg4``
-     - tt
-     - 90 of 248
-     - 30
-     - 0
-     - 30
-     - 30
-     - 227 s
-     - 448 s
-   * - ``hold_cg4``
-     - ss
-     - 94 of 248
-     - 27
-     - 8
-     - 30
-     - 29
-     - 255 s
-     - 504 s
-
-``signoff sim signoff/ovtl_hv.toml hold_cg4 --corner tt`` gave the same
-figures in 208 s, with 412 s of CPU.
-
-With every hold set to 1.2 ns, the relaxed end of the characteriser's
-search, the same runs at a 50 ps step limit gave no wrong cycle for either
-cell at either corner. The holds were searched with a 0.05 ns E, 0.4 ns data
-edges and one pin moving on its deciding pattern. With the fastest data edge,
-or with E at 0.8 ns, MAJ3 fails in 5 to 12 of its 16 cycles. CG4 fails in all
-30 of its cycles of sum 15 or 16 that are followed by all inputs low or high
-in four of those six runs, and in 27 and 29 of them in the other two, both at
-ss. As characterised, CG4 fails at ss in
-the first 8 of the 16 cycles of sum 15, in which A0 rises with three other
-pins by a weight of 15 in all, and MAJ3 at ss in the three cycles of Q = 0 in
-which two pins rise together to all inputs high.
-
-In all but four wrong cycles Q sits at the wrong rail at the end of E high,
-as the cell decided on the next cycle's data. In CG4's ``e050_fast`` run at
-ss, cycles 10 and 14 resolved slowly toward the right result, Q passing half
-the supply about 1.5 ns after E's 50% point, and Q went back to the last
-cycle's result as E fell. In MAJ3's ``e800_fast`` run at ss, Q was still on
-its way to the wrong rail at the end of E high in cycles 3 and 5, at 1.69 and
-2.87 V. The rows are listed in ``signoff/pending``.
+The runs take a step limit of 10 ps. On the cells of commit 8015ab0, before
+the samplers, the function benches' 50 ps changed the verdicts of cycles
+that decided near their contour, and every run tried at 10 and at 5 ps agreed.

@@ -60,6 +60,10 @@ library (ovtl_hv_ss) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
   cell (ovtl_bufx2) {
     area : 19.3536;
     pg_pin (VDD) {
@@ -191,7 +195,7 @@ library (ovtl_hv_ss) {
     }
   }
   cell (ovtl_crtl_cg4) {
-    area : 674.9568;
+    area : 870.912;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -200,15 +204,15 @@ library (ovtl_hv_ss) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 5452.65;
+    cell_leakage_power : 6966.32;
     leakage_power () {
       when : "!E & !Q";
-      value : 5466.3;
+      value : 6979.95;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!E & Q";
-      value : 5439;
+      value : 6952.68;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -219,28 +223,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00377865;
-      rise_capacitance : 0.0037768;
-      fall_capacitance : 0.0037805;
+      capacitance : 0.00257935;
+      rise_capacitance : 0.00258066;
+      fall_capacitance : 0.00257804;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.1875");
+          values ("0.2625");
         }
         fall_constraint (scalar) {
-          values ("-0.3");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.5625");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.675");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.2875, 0.1" \
+          );
         }
       }
     }
@@ -248,28 +262,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0038043;
-      rise_capacitance : 0.00380607;
-      fall_capacitance : 0.00380253;
+      capacitance : 0.00260349;
+      rise_capacitance : 0.00260472;
+      fall_capacitance : 0.00260225;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.1875");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.3");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.6");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.675");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.2875, 0.1" \
+          );
         }
       }
     }
@@ -277,28 +301,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0037888;
-      rise_capacitance : 0.00379137;
-      fall_capacitance : 0.00378623;
+      capacitance : 0.0026043;
+      rise_capacitance : 0.00260541;
+      fall_capacitance : 0.00260319;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.2625");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.6");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.7125");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1937, 0.1" \
+          );
         }
       }
     }
@@ -306,28 +340,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00379363;
-      rise_capacitance : 0.00379657;
-      fall_capacitance : 0.0037907;
+      capacitance : 0.00261295;
+      rise_capacitance : 0.00261401;
+      fall_capacitance : 0.00261189;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.2625");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.6");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.7125");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1937, 0.1" \
+          );
         }
       }
     }
@@ -335,28 +379,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00926302;
-      rise_capacitance : 0.00927153;
-      fall_capacitance : 0.0092545;
+      capacitance : 0.00462352;
+      rise_capacitance : 0.00462793;
+      fall_capacitance : 0.0046191;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0375");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.6375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.75");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.025", \
+            "0.1937, 0.1" \
+          );
         }
       }
     }
@@ -364,28 +418,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00926237;
-      rise_capacitance : 0.00927143;
-      fall_capacitance : 0.0092533;
+      capacitance : 0.00461693;
+      rise_capacitance : 0.00462133;
+      fall_capacitance : 0.00461253;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0375");
+          values ("0.225");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.6375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.75");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.025", \
+            "0.1937, 0.1" \
+          );
         }
       }
     }
@@ -393,28 +457,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0178709;
-      rise_capacitance : 0.0179179;
-      fall_capacitance : 0.0178239;
+      capacitance : 0.0101761;
+      rise_capacitance : 0.0101695;
+      fall_capacitance : 0.0101827;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.1125");
+          values ("0.2625");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.675");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.9375");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0563", \
+            "0.1937, 0.0687" \
+          );
         }
       }
     }
@@ -422,28 +496,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.019258;
-      rise_capacitance : 0.0192801;
-      fall_capacitance : 0.0192359;
+      capacitance : 0.010173;
+      rise_capacitance : 0.0101667;
+      fall_capacitance : 0.0101792;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0.0375");
+          values ("0.225");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.675");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.1, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.825");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.025", \
+            "0.1937, 0.1" \
+          );
         }
       }
     }
@@ -452,12 +536,12 @@ library (ovtl_hv_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.108361;
-      rise_capacitance : 0.10834;
-      fall_capacitance : 0.108382;
+      capacitance : 0.124899;
+      rise_capacitance : 0.124838;
+      fall_capacitance : 0.12496;
       max_transition : 0.8;
       min_pulse_width_high : 1.15;
-      min_pulse_width_low : 0.55;
+      min_pulse_width_low : 1.525;
     }
     pin (Q) {
       direction : output;
@@ -473,36 +557,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.20345, 1.27179, 1.50279", \
-            "1.24892, 1.31725, 1.54824", \
-            "1.37216, 1.44085, 1.67239" \
+            "1.25954, 1.32849, 1.56087", \
+            "1.30796, 1.37712, 1.60942", \
+            "1.45323, 1.52324, 1.75669" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.19772, 0.251953, 0.488604", \
-            "0.197639, 0.251926, 0.488458", \
-            "0.199082, 0.253449, 0.48885" \
+            "0.201958, 0.25598, 0.490659", \
+            "0.201859, 0.256081, 0.490344", \
+            "0.204486, 0.259025, 0.491579" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.18109, 1.22458, 1.37338", \
-            "1.22777, 1.2713, 1.42015", \
-            "1.35425, 1.39791, 1.54698" \
+            "1.23231, 1.27578, 1.4248", \
+            "1.28055, 1.32412, 1.4732", \
+            "1.42674, 1.47053, 1.61991" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0814892, 0.123473, 0.304947", \
-            "0.0815994, 0.1234, 0.305006", \
-            "0.0823195, 0.124092, 0.305688" \
+            "0.081735, 0.124435, 0.306371", \
+            "0.0819736, 0.124803, 0.306323", \
+            "0.0832229, 0.125945, 0.307577" \
           );
         }
       }
@@ -512,18 +596,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87821, 2.87946, 2.88708", \
-            "2.90253, 2.90385, 2.91142", \
-            "3.47016, 3.47171, 3.47946" \
+            "3.68279, 3.684, 3.69097", \
+            "3.71094, 3.71218, 3.71912", \
+            "4.38039, 4.38181, 4.38891" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.69229, 2.69435, 2.70117", \
-            "2.77435, 2.7765, 2.78448", \
-            "3.45078, 3.45283, 3.46237" \
+            "3.25237, 3.25438, 3.26009", \
+            "3.33922, 3.34136, 3.34851", \
+            "4.12057, 4.12264, 4.13177" \
           );
         }
       }
@@ -542,36 +626,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.19741, 1.26483, 1.49664", \
-            "1.24415, 1.31172, 1.54352", \
-            "1.37212, 1.4405, 1.67337" \
+            "1.25206, 1.32058, 1.55486", \
+            "1.30044, 1.36929, 1.60375", \
+            "1.44897, 1.51931, 1.75623" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.178794, 0.230819, 0.464639", \
-            "0.179026, 0.23094, 0.464767", \
-            "0.180661, 0.232668, 0.464969" \
+            "0.18055, 0.233653, 0.466088", \
+            "0.181074, 0.234128, 0.465978", \
+            "0.183746, 0.23726, 0.467199" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.21178, 1.2602, 1.41465", \
-            "1.25724, 1.30569, 1.46009", \
-            "1.37939, 1.42816, 1.58254" \
+            "1.26555, 1.31446, 1.46925", \
+            "1.31393, 1.36273, 1.51749", \
+            "1.45717, 1.50629, 1.66105" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0790139, 0.121166, 0.298243", \
-            "0.0788806, 0.121185, 0.298234", \
-            "0.0801212, 0.121246, 0.2989" \
+            "0.0813534, 0.121867, 0.299583", \
+            "0.0810728, 0.122429, 0.299622", \
+            "0.0823602, 0.123056, 0.30069" \
           );
         }
       }
@@ -581,25 +665,25 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.69229, 2.69435, 2.70117", \
-            "2.77435, 2.7765, 2.78448", \
-            "3.45078, 3.45283, 3.46237" \
+            "3.25237, 3.25438, 3.26009", \
+            "3.33922, 3.34136, 3.34851", \
+            "4.12057, 4.12264, 4.13177" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "2.87821, 2.87946, 2.88708", \
-            "2.90253, 2.90385, 2.91142", \
-            "3.47016, 3.47171, 3.47946" \
+            "3.68279, 3.684, 3.69097", \
+            "3.71094, 3.71218, 3.71912", \
+            "4.38039, 4.38181, 4.38891" \
           );
         }
       }
     }
   }
   cell (ovtl_crtl_maj3) {
-    area : 261.2736;
+    area : 326.592;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -608,15 +692,15 @@ library (ovtl_hv_ss) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 1367.24;
+    cell_leakage_power : 1702.97;
     leakage_power () {
       when : "!E & !Q";
-      value : 1380.88;
+      value : 1716.62;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!E & Q";
-      value : 1353.59;
+      value : 1689.33;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -627,28 +711,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0037931;
-      rise_capacitance : 0.0037917;
-      fall_capacitance : 0.0037945;
+      capacitance : 0.00259919;
+      rise_capacitance : 0.00260047;
+      fall_capacitance : 0.00259792;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.2625");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4875");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0875", \
+            "0.0687, -0.025" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.4875");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0875", \
+            "0.1625, 0.0687" \
+          );
         }
       }
     }
@@ -656,28 +750,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00379875;
-      rise_capacitance : 0.00380063;
-      fall_capacitance : 0.00379687;
+      capacitance : 0.00260881;
+      rise_capacitance : 0.00261001;
+      fall_capacitance : 0.00260761;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.2625");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4875");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "-0.025, -0.0875", \
+            "0.0687, -0.025" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.4875");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0875", \
+            "0.1625, 0.0687" \
+          );
         }
       }
     }
@@ -685,28 +789,38 @@ library (ovtl_hv_ss) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00380745;
-      rise_capacitance : 0.0038097;
-      fall_capacitance : 0.0038052;
+      capacitance : 0.00262286;
+      rise_capacitance : 0.00262386;
+      fall_capacitance : 0.00262186;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.2625");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.225");
+          values ("0.225");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4875");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0875", \
+            "0.0687, -0.025" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.45");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0875", \
+            "0.1625, 0.0687" \
+          );
         }
       }
     }
@@ -715,11 +829,11 @@ library (ovtl_hv_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0420027;
-      rise_capacitance : 0.0420007;
-      fall_capacitance : 0.0420047;
+      capacitance : 0.0463247;
+      rise_capacitance : 0.046316;
+      fall_capacitance : 0.0463333;
       max_transition : 0.8;
-      min_pulse_width_high : 1.225;
+      min_pulse_width_high : 1.15;
       min_pulse_width_low : 0.7;
     }
     pin (Q) {
@@ -736,36 +850,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.07005, 1.15367, 1.47005", \
-            "1.10989, 1.19348, 1.5101", \
-            "1.19105, 1.27466, 1.59198" \
+            "1.03969, 1.12591, 1.44717", \
+            "1.08078, 1.16681, 1.48782", \
+            "1.16363, 1.24978, 1.57049" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.189627, 0.27246, 0.628739", \
-            "0.189956, 0.272498, 0.628817", \
-            "0.189207, 0.272403, 0.628965" \
+            "0.185273, 0.267271, 0.620532", \
+            "0.18549, 0.267066, 0.620608", \
+            "0.184975, 0.266939, 0.620489" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.18664, 1.23204, 1.38414", \
-            "1.23059, 1.276, 1.42803", \
-            "1.31937, 1.36487, 1.51673" \
+            "1.17975, 1.22473, 1.37513", \
+            "1.22448, 1.2695, 1.42002", \
+            "1.31673, 1.36199, 1.51289" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.101786, 0.143309, 0.330288", \
-            "0.101689, 0.14341, 0.330327", \
-            "0.102626, 0.143823, 0.330684" \
+            "0.0966274, 0.137908, 0.325146", \
+            "0.0967603, 0.137934, 0.325155", \
+            "0.0968848, 0.139009, 0.325643" \
           );
         }
       }
@@ -775,18 +889,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05047, 1.05316, 1.06689", \
-            "1.06484, 1.06752, 1.08132", \
-            "1.28069, 1.2834, 1.29706" \
+            "1.21062, 1.21288, 1.22385", \
+            "1.22599, 1.22828, 1.23922", \
+            "1.46722, 1.46984, 1.48117" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.931364, 0.934276, 0.926703", \
-            "0.954547, 0.957573, 0.954887", \
-            "1.18831, 1.19145, 1.19897" \
+            "1.06213, 1.06549, 1.06028", \
+            "1.08564, 1.0891, 1.08843", \
+            "1.34479, 1.34815, 1.35682" \
           );
         }
       }
@@ -805,36 +919,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.28577, 1.37967, 1.70874", \
-            "1.32987, 1.42381, 1.75282", \
-            "1.41979, 1.51434, 1.84398" \
+            "1.26271, 1.36033, 1.69449", \
+            "1.30755, 1.40526, 1.73948", \
+            "1.4011, 1.4997, 1.83537" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.15789, 0.255223, 0.630696", \
-            "0.157952, 0.255385, 0.630873", \
-            "0.158116, 0.255781, 0.62691" \
+            "0.150654, 0.247011, 0.611912", \
+            "0.15068, 0.247061, 0.61192", \
+            "0.150797, 0.248157, 0.608353" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.01239, 1.05808, 1.20916", \
-            "1.05248, 1.09819, 1.24991", \
-            "1.13355, 1.17909, 1.33214" \
+            "0.994538, 1.0413, 1.19612", \
+            "1.03575, 1.08247, 1.23713", \
+            "1.11843, 1.16506, 1.31946" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0976473, 0.140181, 0.32774", \
-            "0.0971375, 0.140498, 0.327541", \
-            "0.0970692, 0.14061, 0.32736" \
+            "0.0876055, 0.130852, 0.317317", \
+            "0.087086, 0.13074, 0.317344", \
+            "0.0872203, 0.130997, 0.317466" \
           );
         }
       }
@@ -844,18 +958,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.931364, 0.934276, 0.926703", \
-            "0.954547, 0.957573, 0.954887", \
-            "1.18831, 1.19145, 1.19897" \
+            "1.06213, 1.06549, 1.06028", \
+            "1.08564, 1.0891, 1.08843", \
+            "1.34479, 1.34815, 1.35682" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.05047, 1.05316, 1.06689", \
-            "1.06484, 1.06752, 1.08132", \
-            "1.28069, 1.2834, 1.29706" \
+            "1.21062, 1.21288, 1.22385", \
+            "1.22599, 1.22828, 1.23922", \
+            "1.46722, 1.46984, 1.48117" \
           );
         }
       }

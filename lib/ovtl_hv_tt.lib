@@ -60,6 +60,10 @@ library (ovtl_hv_tt) {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
   }
+  lu_table_template (constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
   cell (ovtl_bufx2) {
     area : 19.3536;
     pg_pin (VDD) {
@@ -191,7 +195,7 @@ library (ovtl_hv_tt) {
     }
   }
   cell (ovtl_crtl_cg4) {
-    area : 674.9568;
+    area : 870.912;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -200,15 +204,15 @@ library (ovtl_hv_tt) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 44.1985;
+    cell_leakage_power : 58.1585;
     leakage_power () {
       when : "!E & !Q";
-      value : 44.349;
+      value : 58.308;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!E & Q";
-      value : 44.048;
+      value : 58.009;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -219,28 +223,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00396126;
-      rise_capacitance : 0.00395882;
-      fall_capacitance : 0.0039637;
+      capacitance : 0.00267332;
+      rise_capacitance : 0.0026711;
+      fall_capacitance : 0.00267554;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.15");
+          values ("0.1125");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.375");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1937, 0.0375" \
+          );
         }
       }
     }
@@ -248,28 +262,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00398633;
-      rise_capacitance : 0.00398618;
-      fall_capacitance : 0.00398648;
+      capacitance : 0.00269745;
+      rise_capacitance : 0.00269495;
+      fall_capacitance : 0.00269994;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.15");
+          values ("0.1125");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.375");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1937, 0.0375" \
+          );
         }
       }
     }
@@ -277,28 +301,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00397126;
-      rise_capacitance : 0.00397218;
-      fall_capacitance : 0.00397033;
+      capacitance : 0.00269831;
+      rise_capacitance : 0.00269568;
+      fall_capacitance : 0.00270093;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.075");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.375");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -306,28 +340,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00397617;
-      rise_capacitance : 0.00397736;
-      fall_capacitance : 0.00397497;
+      capacitance : 0.00270699;
+      rise_capacitance : 0.00270427;
+      fall_capacitance : 0.00270972;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.075");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.375");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -335,28 +379,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00963348;
-      rise_capacitance : 0.00963776;
-      fall_capacitance : 0.00962921;
+      capacitance : 0.00482468;
+      rise_capacitance : 0.00482942;
+      fall_capacitance : 0.00481994;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4125");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.45");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -364,28 +418,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00963289;
-      rise_capacitance : 0.00963764;
-      fall_capacitance : 0.00962815;
+      capacitance : 0.00481855;
+      rise_capacitance : 0.00482358;
+      fall_capacitance : 0.00481352;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.1875");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4125");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.45");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -393,28 +457,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0186205;
-      rise_capacitance : 0.0186405;
-      fall_capacitance : 0.0186004;
+      capacitance : 0.0105964;
+      rise_capacitance : 0.0105755;
+      fall_capacitance : 0.0106173;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4125");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.45");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -422,28 +496,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.0199995;
-      rise_capacitance : 0.0200123;
-      fall_capacitance : 0.0199867;
+      capacitance : 0.0105935;
+      rise_capacitance : 0.010573;
+      fall_capacitance : 0.0106139;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("0");
+          values ("0.15");
         }
         fall_constraint (scalar) {
-          values ("-0.15");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.4125");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.025", \
+            "0.0687, 0.0375" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.4875");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0687, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -452,12 +536,12 @@ library (ovtl_hv_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.110854;
-      rise_capacitance : 0.110827;
-      fall_capacitance : 0.110882;
+      capacitance : 0.128068;
+      rise_capacitance : 0.128141;
+      fall_capacitance : 0.127995;
       max_transition : 0.8;
-      min_pulse_width_high : 0.7;
-      min_pulse_width_low : 0.85;
+      min_pulse_width_high : 0.775;
+      min_pulse_width_low : 0.775;
     }
     pin (Q) {
       direction : output;
@@ -473,36 +557,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.743652, 0.789205, 0.940924", \
-            "0.78375, 0.829151, 0.981135", \
-            "0.863261, 0.909524, 1.06153" \
+            "0.779958, 0.825197, 0.977552", \
+            "0.823921, 0.869832, 1.02234", \
+            "0.923486, 0.970099, 1.12383" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.126637, 0.160953, 0.315234", \
-            "0.127036, 0.161472, 0.315227", \
-            "0.127886, 0.163033, 0.3153" \
+            "0.129558, 0.16414, 0.316397", \
+            "0.129994, 0.164389, 0.31645", \
+            "0.133207, 0.168177, 0.317382" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.734171, 0.764276, 0.868421", \
-            "0.774934, 0.805211, 0.909394", \
-            "0.8576, 0.888263, 0.992676" \
+            "0.766265, 0.796706, 0.901015", \
+            "0.810415, 0.841059, 0.945418", \
+            "0.9116, 0.942628, 1.04739" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.054685, 0.0822443, 0.204747", \
-            "0.0545225, 0.0824401, 0.204926", \
-            "0.054654, 0.0826352, 0.206064" \
+            "0.0546684, 0.0825431, 0.205842", \
+            "0.0544739, 0.0829638, 0.206095", \
+            "0.0559869, 0.0843536, 0.207785" \
           );
         }
       }
@@ -512,18 +596,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.56355, 3.56628, 3.57895", \
-            "3.73222, 3.73515, 3.74799", \
-            "5.11215, 5.11492, 5.12813" \
+            "4.60139, 4.60403, 4.61655", \
+            "4.80536, 4.80793, 4.82033", \
+            "6.46363, 6.46642, 6.47917" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.49158, 3.49475, 3.50998", \
-            "3.6973, 3.70072, 3.71603", \
-            "5.08982, 5.09279, 5.10795" \
+            "4.18602, 4.18942, 4.20436", \
+            "4.42362, 4.42685, 4.44195", \
+            "6.09749, 6.10064, 6.11554" \
           );
         }
       }
@@ -542,36 +626,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.739756, 0.784025, 0.934694", \
-            "0.781235, 0.825413, 0.976198", \
-            "0.866138, 0.911444, 1.06309" \
+            "0.774394, 0.819599, 0.971019", \
+            "0.819496, 0.86442, 1.01642", \
+            "0.923735, 0.970368, 1.12493" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.115512, 0.148519, 0.300018", \
-            "0.115602, 0.148728, 0.299843", \
-            "0.117788, 0.150809, 0.299827" \
+            "0.117077, 0.150063, 0.300098", \
+            "0.117438, 0.151148, 0.300208", \
+            "0.121223, 0.155347, 0.301609" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.753306, 0.786577, 0.893871", \
-            "0.792967, 0.826545, 0.933846", \
-            "0.871359, 0.9049, 1.01238" \
+            "0.78742, 0.821261, 0.928626", \
+            "0.831517, 0.865345, 0.972825", \
+            "0.928332, 0.962572, 1.07029" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0539465, 0.0804831, 0.200046", \
-            "0.0528632, 0.0807401, 0.199912", \
-            "0.054556, 0.0811133, 0.200745" \
+            "0.0536154, 0.0802101, 0.200898", \
+            "0.0536883, 0.0817009, 0.20081", \
+            "0.0550779, 0.081875, 0.202292" \
           );
         }
       }
@@ -581,25 +665,25 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.49158, 3.49475, 3.50998", \
-            "3.6973, 3.70072, 3.71603", \
-            "5.08982, 5.09279, 5.10795" \
+            "4.18602, 4.18942, 4.20436", \
+            "4.42362, 4.42685, 4.44195", \
+            "6.09749, 6.10064, 6.11554" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.56355, 3.56628, 3.57895", \
-            "3.73222, 3.73515, 3.74799", \
-            "5.11215, 5.11492, 5.12813" \
+            "4.60139, 4.60403, 4.61655", \
+            "4.80536, 4.80793, 4.82033", \
+            "6.46363, 6.46642, 6.47917" \
           );
         }
       }
     }
   }
   cell (ovtl_crtl_maj3) {
-    area : 261.2736;
+    area : 326.592;
     pg_pin (VDD) {
       pg_type : primary_power;
       voltage_name : VDD;
@@ -608,15 +692,15 @@ library (ovtl_hv_tt) {
       pg_type : primary_ground;
       voltage_name : VSS;
     }
-    cell_leakage_power : 12.246;
+    cell_leakage_power : 15.3555;
     leakage_power () {
       when : "!E & !Q";
-      value : 12.396;
+      value : 15.506;
       related_pg_pin : VDD;
     }
     leakage_power () {
       when : "!E & Q";
-      value : 12.096;
+      value : 15.205;
       related_pg_pin : VDD;
     }
     ff (IQ, IQN) {
@@ -627,28 +711,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00397527;
-      rise_capacitance : 0.00397206;
-      fall_capacitance : 0.00397848;
+      capacitance : 0.00269313;
+      rise_capacitance : 0.00269071;
+      fall_capacitance : 0.00269556;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.1875");
+          values ("0.1125");
         }
         fall_constraint (scalar) {
-          values ("-0.1125");
+          values ("0.15");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.3375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.025", \
+            "0.0375, 0.0062" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.2625");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -656,28 +750,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00398058;
-      rise_capacitance : 0.00398036;
-      fall_capacitance : 0.00398079;
+      capacitance : 0.00270282;
+      rise_capacitance : 0.00270025;
+      fall_capacitance : 0.00270538;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.1875");
+          values ("0.1125");
         }
         fall_constraint (scalar) {
-          values ("-0.1125");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.3375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.0563", \
+            "0.0375, -0.025" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.2625");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -685,28 +789,38 @@ library (ovtl_hv_tt) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00398905;
-      rise_capacitance : 0.00398955;
-      fall_capacitance : 0.00398855;
+      capacitance : 0.00271698;
+      rise_capacitance : 0.00271416;
+      fall_capacitance : 0.00271979;
       max_transition : 0.4;
       timing () {
         related_pin : "E";
         timing_type : setup_rising;
         rise_constraint (scalar) {
-          values ("-0.15");
+          values ("0.1125");
         }
         fall_constraint (scalar) {
-          values ("-0.1125");
+          values ("0.1875");
         }
       }
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.3375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0062, -0.025", \
+            "0.0375, 0.0062" \
+          );
         }
-        fall_constraint (scalar) {
-          values ("0.2625");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ( \
+            "0.0375, -0.0563", \
+            "0.1312, 0.0375" \
+          );
         }
       }
     }
@@ -715,12 +829,12 @@ library (ovtl_hv_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0433109;
-      rise_capacitance : 0.0433036;
-      fall_capacitance : 0.0433182;
+      capacitance : 0.047823;
+      rise_capacitance : 0.0478058;
+      fall_capacitance : 0.0478403;
       max_transition : 0.8;
       min_pulse_width_high : 0.7;
-      min_pulse_width_low : 0.4;
+      min_pulse_width_low : 0.475;
     }
     pin (Q) {
       direction : output;
@@ -736,36 +850,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.678883, 0.733854, 0.941965", \
-            "0.708747, 0.763755, 0.971849", \
-            "0.753697, 0.808644, 1.01661" \
+            "0.659107, 0.715921, 0.925865", \
+            "0.690111, 0.746914, 0.956855", \
+            "0.736126, 0.792871, 1.00271" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.127669, 0.177271, 0.402844", \
-            "0.127288, 0.177665, 0.402836", \
-            "0.12599, 0.176733, 0.402453" \
+            "0.122522, 0.173389, 0.396995", \
+            "0.121855, 0.17357, 0.396904", \
+            "0.12169, 0.172992, 0.396402" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.737206, 0.76852, 0.874917", \
-            "0.767902, 0.79939, 0.905713", \
-            "0.820813, 0.852445, 0.958829" \
+            "0.732316, 0.763348, 0.869056", \
+            "0.764072, 0.795358, 0.901113", \
+            "0.820639, 0.852152, 0.958185" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0687275, 0.0970091, 0.224906", \
-            "0.0691327, 0.0971303, 0.225099", \
-            "0.0698712, 0.0973505, 0.225683" \
+            "0.0659875, 0.0932538, 0.221739", \
+            "0.0654753, 0.0938645, 0.221639", \
+            "0.0668522, 0.09425, 0.222585" \
           );
         }
       }
@@ -775,18 +889,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.2838, 1.2879, 1.30639", \
-            "1.36275, 1.36685, 1.38534", \
-            "1.88461, 1.88861, 1.9071" \
+            "1.4898, 1.49396, 1.51165", \
+            "1.57423, 1.5784, 1.59618", \
+            "2.16633, 2.17028, 2.18835" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.17521, 1.17961, 1.19435", \
-            "1.26606, 1.27065, 1.28655", \
-            "1.75421, 1.75869, 1.77609" \
+            "1.33708, 1.34156, 1.35724", \
+            "1.43343, 1.43805, 1.45474", \
+            "1.99155, 1.99597, 2.01379" \
           );
         }
       }
@@ -805,36 +919,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.797234, 0.857163, 1.06955", \
-            "0.828061, 0.888145, 1.10062", \
-            "0.882643, 0.943595, 1.157" \
+            "0.782136, 0.844445, 1.05964", \
+            "0.814335, 0.87674, 1.09207", \
+            "0.872559, 0.936219, 1.15326" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.103405, 0.162621, 0.392392", \
-            "0.102172, 0.163603, 0.392117", \
-            "0.102768, 0.164066, 0.391938" \
+            "0.0982767, 0.157788, 0.382161", \
+            "0.0981685, 0.15708, 0.382408", \
+            "0.0994098, 0.159194, 0.382559" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.643821, 0.675494, 0.783073", \
-            "0.673875, 0.705426, 0.812952", \
-            "0.718019, 0.749634, 0.857016" \
+            "0.632291, 0.664517, 0.772575", \
+            "0.663127, 0.6956, 0.80356", \
+            "0.708382, 0.740687, 0.848552" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0650381, 0.0944835, 0.222398", \
-            "0.0656545, 0.0940427, 0.222394", \
-            "0.065446, 0.0946737, 0.222599" \
+            "0.0597679, 0.0880134, 0.215642", \
+            "0.0591643, 0.0878285, 0.215474", \
+            "0.0591779, 0.0878307, 0.21575" \
           );
         }
       }
@@ -844,18 +958,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.17521, 1.17961, 1.19435", \
-            "1.26606, 1.27065, 1.28655", \
-            "1.75421, 1.75869, 1.77609" \
+            "1.33708, 1.34156, 1.35724", \
+            "1.43343, 1.43805, 1.45474", \
+            "1.99155, 1.99597, 2.01379" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.2838, 1.2879, 1.30639", \
-            "1.36275, 1.36685, 1.38534", \
-            "1.88461, 1.88861, 1.9071" \
+            "1.4898, 1.49396, 1.51165", \
+            "1.57423, 1.5784, 1.59618", \
+            "2.16633, 2.17028, 2.18835" \
           );
         }
       }

@@ -354,15 +354,24 @@ def number(value):
     return f"{value:.6g}"
 
 
-def table_text(pin, kind):
+def grid_text(first, second, values):
     indent = " " * 10
-    rows = [", ".join(number(value) for value in row) for row in pin["tables"][kind]]
-    lines = [f'{indent}index_1 ("{", ".join(number(value) for value in pin["slews"])}");',
-             f'{indent}index_2 ("{", ".join(number(value) for value in pin["loads"])}");',
+    rows = [", ".join(number(value) for value in row) for row in values]
+    lines = [f'{indent}index_1 ("{", ".join(number(value) for value in first)}");',
+             f'{indent}index_2 ("{", ".join(number(value) for value in second)}");',
              f'{indent}values ( \\']
     lines += [f'{indent}  "{row}"' + (", \\" if index < len(rows) - 1 else " \\") for index, row in enumerate(rows)]
     lines.append(f"{indent});")
     return "\n".join(lines)
+
+
+def table_text(pin, kind):
+    return grid_text(pin["slews"], pin["loads"], pin["tables"][kind])
+
+
+def constraint_text(constraint, edge):
+    """A constraint table over the clock's transition and the data edge's."""
+    return grid_text(constraint["clock_slews"], constraint["data_slews"], constraint[edge])
 
 
 def liberty(library, corner, records):
@@ -372,8 +381,12 @@ def liberty(library, corner, records):
     # an area is a product of grid multiples, which six digits would round
     environment.filters["exact"] = lambda value: f"{value:.10g}" if isinstance(value, float | int) else number(value)
     sizes = sorted({(len(pin["slews"]), len(pin["loads"])) for record in records for pin in record["outputs"] if "tables" in pin})
+    constraint_sizes = sorted({(len(constraint["clock_slews"]), len(constraint["data_slews"]))
+                               for record in records for pin in record["inputs"]
+                               for constraint in pin.get("constraints", []) if "clock_slews" in constraint})
     return environment.get_template("liberty.lib.j2").render(
-        library=library, corner=corner, cells=records, sizes=sizes, table=table_text,
+        library=library, corner=corner, cells=records, sizes=sizes, constraint_sizes=constraint_sizes,
+        table=table_text, constraint_table=constraint_text,
         lower=round(LOWER * 100), upper=round(UPPER * 100), max_transition=number(max(SLEWS_NS)))
 
 

@@ -21,6 +21,12 @@ CONSTRAINT_E_SLEW_NS = E_SLEWS_NS[0]
 DATA_SLEW_NS = 0.4
 CONSTRAINT_LOAD_FF = LOADS_FF[1]
 
+# Hold is a table over E's transition, the first and last of the E to Q tables, and the data edge's, from the
+# fastest edge that the library's drivers give (10 ps from INVX4 at tt) to the data pins' max_transition. The data
+# pins pass a sampler that shuts as E rises, so the contour moves with both edges.
+HOLD_E_SLEWS_NS = (E_SLEWS_NS[0], E_SLEWS_NS[-1])
+HOLD_DATA_SLEWS_NS = (0.01, DATA_SLEW_NS)
+
 # failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
 PUSH_OUT = 0.1
 
@@ -32,12 +38,15 @@ STEPS = 5
 
 # search ranges in ns, the relaxed end first
 SETUP_RANGE = (-0.6, 0.6)
-HOLD_RANGE = (1.2, 0.0)
+HOLD_RANGE = (0.6, -0.4)
 PULSE_RANGE = (2.5, 0.1)
 
 # cycle of the runs in ns: the first E low follows a DC start, where phi and t are already reset
 FIRST_LOW_NS = 0.2
 LOW_NS = 1.2
+
+# E low before the cycle of a hold search, which leaves room for a data edge up to 0.4 ns before E
+HOLD_LOW_NS = 1.6
 HIGH_NS = {"tt": 1.3, "ss": 1.8}
 LAST_LOW_NS = 0.4
 SWITCH_NS = 0.1
@@ -149,13 +158,20 @@ class Cycle:
 @dataclass(frozen=True)
 class Edge:
     """One input edge placed against a cycle's E: its 50% point at_ns after E's 50% point, to level. The cycle's
-    result is that of the new level where the edge decides it (setup), else that of the old one (hold)."""
+    result is that of the new level where the edge decides it (setup), else that of the old one (hold). The other
+    pins given move with it, in the same direction."""
 
     pin: str
     cycle: int
     at_ns: float
     level: int
     decides: bool
+    slew: float = DATA_SLEW_NS
+    others: tuple = ()
+
+    @property
+    def pins(self):
+        return (self.pin, *self.others)
 
 
 @dataclass(frozen=True)
@@ -208,20 +224,21 @@ def input_points(cell, stimulus, edges, vdd, e_slew):
         track = [(0.0, level * vdd)]
         for index, cycle in enumerate(stimulus.cycles[1:], 1):
             new = cycle.vector[pin]
-            if stimulus.edge and stimulus.edge.pin == pin and stimulus.edge.cycle == index:
+            if stimulus.edge and pin in stimulus.edge.pins and stimulus.edge.cycle == index:
                 new = 1 - stimulus.edge.level
             if new != level:
                 at = edges[index - 1][1] + full_e + stimulus.switch_ns
                 track += [(at, level * vdd), (at + full_data, new * vdd)]
                 level = new
-        if stimulus.edge and stimulus.edge.pin == pin:
+        if stimulus.edge and pin in stimulus.edge.pins:
             rise = edges[stimulus.edge.cycle][0]
+            full_edge = ramp(stimulus.edge.slew)
             middle = rise + full_e / 2 + stimulus.edge.at_ns
-            start = middle - full_data / 2
+            start = middle - full_edge / 2
             if start <= track[-1][0]:
                 raise CharacteriseError(f"the edge of {pin} at {stimulus.edge.at_ns:g} ns comes before its input "
                                         "has settled from the last cycle")
-            track += [(start, level * vdd), (start + full_data, stimulus.edge.level * vdd)]
+            track += [(start, level * vdd), (start + full_edge, stimulus.edge.level * vdd)]
         points[pin] = track
     return points
 
@@ -433,17 +450,23 @@ def worst(cell, network):
 
 @dataclass(frozen=True)
 class Search:
-    """One constraint: its kind (setup, hold, high or low), the pin and the data edge's level after it."""
+    """One constraint: its kind (setup, hold, high or low), the pin, the data edge's level after it, and the
+    transitions of E and of the data edge at which it is searched."""
 
     kind: str
     pin: str | None = None
     level: int | None = None
+    e_slew: float = CONSTRAINT_E_SLEW_NS
+    data_slew: float = DATA_SLEW_NS
 
     @property
     def label(self):
         if self.pin is None:
             return f"pulse_{self.kind}"
-        return f"{self.kind}_{self.pin}_{'rise' if self.level else 'fall'}"
+        label = f"{self.kind}_{self.pin}_{'rise' if self.level else 'fall'}"
+        if (self.e_slew, self.data_slew) != (CONSTRAINT_E_SLEW_NS, DATA_SLEW_NS):
+            label += f"_e{self.e_slew * 1000:g}_d{self.data_slew * 1000:g}"
+        return label
 
 
 def stimulus(cell, network, wanted, point, high_ns):
@@ -455,8 +478,14 @@ def stimulus(cell, network, wanted, point, high_ns):
         decided = wanted.level if wanted.kind == "setup" else 1 - wanted.level
         test = patterns[decided]
         before = ones if decided == 0 else zeros
-        cycles = (Cycle(before, FIRST_LOW_NS, high_ns), Cycle(test, LOW_NS, high_ns))
-        return Stimulus(cycles, (1,), Edge(wanted.pin, 1, point, wanted.level, wanted.kind == "setup"))
+        cycles = (Cycle(before, FIRST_LOW_NS, high_ns), Cycle(test, LOW_NS if wanted.kind == "setup" else HOLD_LOW_NS,
+                                                                 high_ns))
+        if wanted.kind == "setup":
+            return Stimulus(cycles, (1,), Edge(wanted.pin, 1, point, wanted.level, True, wanted.data_slew))
+
+        # every other pin at the old level moves with the held pin, which pushes phi furthest toward the new result
+        others = tuple(pin for pin in cell.pins if pin != wanted.pin and test[pin] == 1 - wanted.level)
+        return Stimulus(cycles, (1,), Edge(wanted.pin, 1, point, wanted.level, False, wanted.data_slew, others))
     below, above = worst(cell, network)[0], worst(cell, network)[1]
     if wanted.kind == "high":
         cycles = (Cycle(zeros, FIRST_LOW_NS, high_ns), Cycle(above, LOW_NS, point), Cycle(ones, LOW_NS, point),
@@ -539,10 +568,13 @@ def worse(first, second):
 
 
 def chains(cell):
-    """The searches of a cell in chains that run in turn: for each kind and data edge the pins from the heaviest
-    weight down, so that each search can start from the last one's result, and each pulse width alone."""
+    """The searches of a cell in chains that run in turn: for each kind, data edge and point of the hold table the
+    pins from the heaviest weight down, so that each search can start from the last one's result, and each pulse
+    width alone."""
     pins = sorted(cell.pins, key=lambda pin: -cell.weights[pin])
-    found = [[Search(kind, pin, level) for pin in pins] for kind in ("setup", "hold") for level in (1, 0)]
+    found = [[Search("setup", pin, level) for pin in pins] for level in (1, 0)]
+    found += [[Search("hold", pin, level, e_slew, data_slew) for pin in pins] for level in (1, 0)
+              for e_slew in HOLD_E_SLEWS_NS for data_slew in HOLD_DATA_SLEWS_NS]
     return found + [[Search("high")], [Search("low")]]
 
 
@@ -594,8 +626,8 @@ class Searcher:
     def run(self, wanted, point, offset_mv):
         chosen = self.stimulus(wanted, point)
         if self.session is None:
-            self.session = Sweep(self.runs, chosen, CONSTRAINT_LOAD_FF, CONSTRAINT_E_SLEW_NS, self.label)
-        return self.session.run(chosen, offset_mv)
+            self.session = Sweep(self.runs, chosen, CONSTRAINT_LOAD_FF, wanted.e_slew, self.label)
+        return self.session.run(chosen, offset_mv, e_slew=wanted.e_slew)
 
     def close(self, kill=False):
         if self.session is not None:
@@ -651,6 +683,18 @@ class Searcher:
             return False
         return all(delay is not None and delay <= (1 + PUSH_OUT) * reference.delays[key]
                    for key, delay in found.delays.items())
+
+
+def published(wanted, value):
+    """The constraint that the Liberty file gives: the search's result, and for hold one bisection step more.
+
+    A hold search moves the pins of one deciding pattern, and another pattern near t, whose moving pins shut their
+    pass gates a little later, can need up to about 10 ps more (MAJ3 at ss, with E at 0.8 ns and 0.4 ns data
+    edges, where B and C rise together)."""
+    if wanted.kind != "hold":
+        return value
+    relaxed, tight = RANGES["hold"]
+    return value + abs(tight - relaxed) / 2 ** STEPS
 
 
 def kept(first, second):
@@ -832,13 +876,13 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
         for corner_name in corner_names:
             key = (name, corner_name)
             # to 0.1 ps, so that a bisection's rounding leaves no -0 or 1e-17 in the file
-            found = {wanted: round(value, 4) + 0.0 for wanted, _, _, _, value in constraints[key]}
+            found = {wanted: round(published(wanted, value), 4) + 0.0 for wanted, _, _, _, value in constraints[key]}
             lines = [f"{wanted.label} {'plus' if direction > 0 else 'minus'} {first[0]:.4f} {first[1]:g} "
-                     f"{'works - ' if other is None else f'{other[0]:.4f} {other[1]:g}'} {value:.4f}"
-                     for wanted, direction, first, other, value in constraints[key]]
+                     f"{'works - ' if other is None else f'{other[0]:.4f} {other[1]:g}'} {value:.4f} "
+                     f"{found[wanted]:.4f}" for wanted, direction, first, other, value in constraints[key]]
             summary = Path(folder) / name / corner_name / "constraints.txt"
-            summary.write_text("search first_direction first_ns first_sigmas other_ns other_sigmas kept_ns\n"
-                               + "\n".join(lines) + "\n")
+            summary.write_text("search first_direction first_ns first_sigmas other_ns other_sigmas kept_ns "
+                               "published_ns\n" + "\n".join(lines) + "\n")
             records[key] = record(cell, char.area(parameters, table), tables[key], found, capacitance[key], leakage[key])
     return records
 
@@ -857,10 +901,14 @@ def record(cell, area, tables, constraints, capacitance, leakage):
             entry |= {"clock": True, "max_transition": max(E_SLEWS_NS),
                       "pulse_high": constraints[Search("high")], "pulse_low": constraints[Search("low")]}
         else:
+            hold = {level: [[constraints[Search("hold", pin, level, e_slew, data_slew)]
+                             for data_slew in HOLD_DATA_SLEWS_NS] for e_slew in HOLD_E_SLEWS_NS]
+                    for level in (1, 0)}
             entry |= {"max_transition": DATA_SLEW_NS, "constraints": [
-                {"related": cell.enable, "kind": f"{kind}_rising",
-                 "rise": constraints[Search(kind, pin, 1)], "fall": constraints[Search(kind, pin, 0)]}
-                for kind in ("setup", "hold")]}
+                {"related": cell.enable, "kind": "setup_rising",
+                 "rise": constraints[Search("setup", pin, 1)], "fall": constraints[Search("setup", pin, 0)]},
+                {"related": cell.enable, "kind": "hold_rising", "rise": hold[1], "fall": hold[0],
+                 "clock_slews": list(HOLD_E_SLEWS_NS), "data_slews": list(HOLD_DATA_SLEWS_NS)}]}
         inputs.append(entry)
     outputs = []
     for pin, function in ((cell.q, "IQ"), (cell.qb, "IQN")):

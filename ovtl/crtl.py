@@ -135,13 +135,20 @@ def inverter(name, output, gate, nmos, pmos, fingers=1):
 
 
 def nand(name, output, first, second, nmos, pmos, fingers=1):
-    """The series nMOS of first sits next to the output, that of second next to VSS."""
-    return [
-        Transistor(f"MN{name}A", output, first, f"{name}_X", NMOS, nmos * fingers, fingers),
-        Transistor(f"MN{name}B", f"{name}_X", second, "VSS", NMOS, nmos * fingers, fingers),
-        Transistor(f"MP{name}A", output, first, "VDD", PMOS, pmos * fingers, fingers),
-        Transistor(f"MP{name}B", output, second, "VDD", PMOS, pmos * fingers, fingers),
-    ]
+    """The series nMOS of first sits next to the output, that of second next to VSS.
+
+    Each finger is a stack of its own, whose inner node joins no other finger's, so the row needs no wire between
+    them."""
+    devices = []
+    for finger in range(fingers):
+        label = f"{name}{finger}" if fingers > 1 else name
+        devices += [
+            Transistor(f"MN{label}A", output, first, f"{label}_X", NMOS, nmos),
+            Transistor(f"MN{label}B", f"{label}_X", second, "VSS", NMOS, nmos),
+            Transistor(f"MP{label}A", output, first, "VDD", PMOS, pmos),
+            Transistor(f"MP{label}B", output, second, "VDD", PMOS, pmos),
+        ]
+    return devices
 
 
 def nor(name, output, early, late, nmos, pmos, fingers):
@@ -156,14 +163,54 @@ def nor(name, output, early, late, nmos, pmos, fingers):
 
 
 def plate_driver(parameters, name, data, plate, fingers, gate_fingers=1):
-    """A NAND of E and the data pin, then an inverter sized by weight onto the plate."""
+    """A NAND of E and the data pin, then an inverter sized by weight onto the plate.
+
+    A data pin reaches the NAND through its sampler, which holds the level that the pin had as E rose until E
+    falls again."""
     enable = parameters["enable"]
     gated = f"{plate}_N"
     gate = width(parameters, "gate_nmos"), width(parameters, "gate_pmos")
-    return [
+    devices = []
+    if data in parameters["inputs"]:
+        devices += pin_sampler(parameters, name, data, plate, gate_fingers)
+        data = f"{plate}_D"
+    return devices + [
         *nand(f"G{name}", gated, enable, data, *gate, gate_fingers),
         *inverter(f"D{name}", plate, gated, width(parameters, "driver_nmos"), width(parameters, "driver_pmos"), fingers),
     ]
+
+
+def pin_sampler(parameters, name, pin, plate, gate_fingers):
+    """The pin's input inverter, a pass gate open while E is low, and a buffer onto the NAND's data input.
+
+    The pass gate lies between two driven inverters, so the pin sees the input inverter's gates alone and never a
+    stored level."""
+    fingers, widths = sampler_sizes(parameters, gate_fingers)
+    inverted, held = f"{plate}_I", f"{plate}_S"
+    return [
+        *inverter(f"IN{name}", inverted, pin, widths["input_nmos"], widths["input_pmos"], fingers),
+        Transistor(f"MNPASS{name}", inverted, "SAMPLE", held, NMOS, widths["pass_nmos"] * fingers, fingers),
+        Transistor(f"MPPASS{name}", inverted, "SAMPLEB", held, PMOS, widths["pass_pmos"] * fingers, fingers),
+        *inverter(f"BUF{name}", f"{plate}_D", held, widths["buffer_nmos"], widths["buffer_pmos"], fingers),
+    ]
+
+
+SAMPLER_WIDTHS = ("input_nmos", "input_pmos", "pass_nmos", "pass_pmos", "buffer_nmos", "buffer_pmos")
+
+
+def sampler_sizes(parameters, gate_fingers):
+    """Fingers of each device of a data pin's sampler, one for each two NAND fingers of its driver, and the width in
+    nm of each finger, from the cell's widths per NAND finger."""
+    fingers = math.ceil(gate_fingers / 2)
+    return fingers, {key: width(parameters, key) * gate_fingers // fingers for key in SAMPLER_WIDTHS}
+
+
+def sampler(parameters):
+    """SAMPLE, high while E is low, and SAMPLEB, which open the data pins' pass gates."""
+    fingers = cells.count(parameters, "sample_fingers")
+    nmos, pmos = width(parameters, "sample_nmos"), width(parameters, "sample_pmos")
+    return [*inverter("SAMPLE", "SAMPLE", parameters["enable"], nmos, pmos, fingers),
+            *inverter("SAMPLEB", "SAMPLEB", "SAMPLE", nmos, pmos, fingers)]
 
 
 def enable_chain(parameters):
@@ -255,6 +302,7 @@ def transistors(parameters):
         devices += plate_driver(parameters, "U", "VDD", bias_plate(parameters), fingers,
                                 gate_fingers(parameters, fingers, True))
     devices += enable_chain(parameters)
+    devices += sampler(parameters)
     reset, fingers = width(parameters, "reset"), reset_fingers(parameters)
     devices += [
         Transistor("MNRPHI", phi, "EB", "VSS", NMOS, reset, fingers),

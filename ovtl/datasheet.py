@@ -35,7 +35,7 @@ PICTURE_BYTES = 150_000
 
 # A layout wider than this many row heights is cut into strips stacked one above the other, so that CG4
 # stays readable at the page's width.
-STRIP_ASPECT = 14
+STRIP_ASPECT = 16
 PICTURE_WIDTH_PX = 1600
 PIXELS_PER_UM = 80
 PAGE_WIDTH_CM = 16.0

@@ -339,13 +339,15 @@ def chain(output, rail, fingers):
 def driver_block(parameters, table, name, data, plate, fingers, gate_fingers):
     """The plate driver: inverter of its fingers onto the plate, then the NAND of E and the data pin."""
     enable = parameters["enable"]
-    gated, inner = f"{plate}_N", f"G{name}_X"
+    gated = f"{plate}_N"
     driver = crtl.width(parameters, "driver_nmos"), crtl.width(parameters, "driver_pmos")
     gate = crtl.width(parameters, "gate_nmos"), crtl.width(parameters, "gate_pmos")
     nmos_nets, pmos_nets = chain(plate, "VSS", fingers), chain(plate, "VDD", fingers)
     nmos_gates = [Gate(gated, driver[0])] * fingers
     pmos_gates = [Gate(gated, driver[1])] * fingers
     for finger in range(gate_fingers):
+        # each NAND finger is a stack of its own, as ovtl.crtl.nand gives it
+        inner = f"G{name}{finger}_X" if gate_fingers > 1 else f"G{name}_X"
         order = (data, enable) if finger % 2 == 0 else (enable, data)
         nmos_nets += [inner, gated] if finger % 2 == 0 else [inner, "VSS"]
         pmos_nets += [gated, "VDD"]
@@ -353,6 +355,26 @@ def driver_block(parameters, table, name, data, plate, fingers, gate_fingers):
         pmos_gates += [Gate(net, gate[1]) for net in order]
     pin = data if data in parameters["inputs"] else None
     return Block(f"driver {plate}", Band(nmos_nets, nmos_gates), Band(pmos_nets, pmos_gates), pin)
+
+
+def sampler_blocks(parameters, pin, plate, gate_fingers):
+    """The pin's input inverter sharing its output column with the pass gate, then the buffer onto the NAND, as
+    ovtl.crtl.pin_sampler gives them."""
+    fingers, widths = crtl.sampler_sizes(parameters, gate_fingers)
+    inverted, held = f"{plate}_I", f"{plate}_S"
+
+    def ending_on_output(rail):
+        return [inverted if (fingers - index) % 2 == 0 else rail for index in range(fingers + 1)]
+
+    passing = [held if finger % 2 == 0 else inverted for finger in range(fingers)]
+    front = Block(f"sampler {pin}",
+                  Band(ending_on_output("VSS") + passing,
+                       [Gate(pin, widths["input_nmos"])] * fingers + [Gate("SAMPLE", widths["pass_nmos"])] * fingers),
+                  Band(ending_on_output("VDD") + passing,
+                       [Gate(pin, widths["input_pmos"])] * fingers + [Gate("SAMPLEB", widths["pass_pmos"])] * fingers),
+                  pin)
+    return [front, fingered_inverter(f"buffer {pin}", f"{plate}_D", held, widths["buffer_nmos"],
+                                     widths["buffer_pmos"], fingers)]
 
 
 def empty_band(gates):
@@ -438,8 +460,9 @@ def crtl_blocks(parameters, table):
         blocks.append(driver_block(parameters, table, "U", "VDD", crtl.bias_plate(parameters), bias,
                                    crtl.gate_fingers(parameters, bias, True)))
     for pin, weight in crtl.weights(parameters).items():
-        blocks.append(driver_block(parameters, table, pin, pin, plates[pin], weight,
-                                   crtl.gate_fingers(parameters, weight, False)))
+        fingers = crtl.gate_fingers(parameters, weight, False)
+        blocks += sampler_blocks(parameters, pin, plates[pin], fingers)
+        blocks.append(driver_block(parameters, table, pin, f"{plates[pin]}_D", plates[pin], weight, fingers))
 
     # enable chain, with E on the first stage and the sense enable's NOR last
     enable = parameters["enable"]
@@ -450,6 +473,11 @@ def crtl_blocks(parameters, table):
         stages.append((previous, f"ED{stage}", width("delay_nmos"), width("delay_pmos")))
         previous = f"ED{stage}"
     blocks += inverter_pairs(stages)
+    fingers = cells.count(parameters, "sample_fingers")
+    blocks.append(fingered_inverter("inverter SAMPLE", "SAMPLE", enable, width("sample_nmos"), width("sample_pmos"),
+                                    fingers))
+    blocks.append(fingered_inverter("inverter SAMPLEB", "SAMPLEB", "SAMPLE", width("sample_nmos"),
+                                    width("sample_pmos"), fingers))
     nmos, pmos, fingers = width("sense_nmos"), width("sense_pmos"), crtl.sense_fingers(parameters)
     if previous == "EB":
         nmos, pmos = crtl.sense_inverter(nmos, pmos, fingers)
@@ -610,7 +638,8 @@ def draw_crtl(drawing, parameters):
 
     # The floating nodes run beside no switching net, and no pair of the sense amplifier runs beside a net that
     # moves as E rises, whose kick on one side would act as an offset. S1 and S2 never run side by side.
-    enables = ["EB", "SE", "SE_X", *(f"ED{stage}" for stage in range(1, crtl.sense_stages(parameters) - 1))]
+    enables = ["EB", "SE", "SE_X", "SAMPLE", "SAMPLEB",
+               *(f"ED{stage}" for stage in range(1, crtl.sense_stages(parameters) - 1))]
     driven = [threshold_plate, *plates.values()]
     if crtl.bias_units(parameters):
         driven.append(crtl.bias_plate(parameters))

@@ -1,5 +1,4 @@
 import functools
-import math
 from pathlib import Path
 
 import numpy
@@ -82,27 +81,31 @@ def delays(library, name, load_pin=None):
     return arcs
 
 
-def scalar(timing, kind, name, pin):
+def constraint_table(timing, kind, where):
+    """The one group of this kind in a constraint's timing group, and its values, every one a finite number."""
     tables = timing.get_groups(kind)
     if len(tables) != 1:
-        raise ValueError(f"{name}: no {kind} of pin {pin}")
+        raise ValueError(f"{where}: {'no' if not tables else len(tables)} {kind}")
     try:
-        values = tables[0].get_array("values")
-    except ValueError:
-        raise ValueError(f"{name}: the {kind} of pin {pin} is not a number") from None
-    if values.size != 1:
-        raise ValueError(f"{name}: the {kind} of pin {pin} is not one value")
-    value = float(values.flat[0])
-    if not math.isfinite(value):
-        raise ValueError(f"{name}: the {kind} of pin {pin} is {value}, not a number")
-    return value
+        values = numpy.asarray(tables[0].get_array("values"), dtype=float)
+    except (ValueError, TypeError, IndexError) as error:
+        raise ValueError(f"{where}: the {kind} is not a number ({error})") from None
+    if not values.size or not numpy.all(numpy.isfinite(values)):
+        raise ValueError(f"{where}: the {kind} is not a number")
+    return tables[0], values
 
 
-def constraints(library, name, enable):
-    """(pin, setup rise, setup fall, hold rise, hold fall) in ns of each data pin clocked on enable, and E's least
-    high and low pulse widths, from the Liberty file."""
+def greatest(timing, kind, where):
+    """A constraint's value, the greatest of its table where it is one."""
+    _, values = constraint_table(timing, kind, where)
+    return float(values.max())
+
+
+def checks(library, name, enable):
+    """The pulse widths of enable, high and low, and {pin: {timing_type: timing group}} of the setup and hold of every
+    data pin clocked on enable."""
     cell = library_cell(library, name)
-    found, pulses = [], None
+    found, pulses = {}, None
     for pin in cell.get_groups("pin"):
         label = pin.args[0]
         if label == enable:
@@ -110,20 +113,75 @@ def constraints(library, name, enable):
                 raise ValueError(f"{name}: no pulse widths of {enable}")
             pulses = (float(pin["min_pulse_width_high"]), float(pin["min_pulse_width_low"]))
             continue
-        checks = {str(timing["timing_type"]): timing for timing in pin.get_groups("timing")
+        groups = {str(timing["timing_type"]): timing for timing in pin.get_groups("timing")
                   if str(timing["timing_type"]) in CONSTRAINTS}
-        if not checks:
+        if not groups:
             continue
-        if set(checks) != set(CONSTRAINTS):
-            raise ValueError(f"{name}: pin {label} has {', '.join(sorted(checks))} but not both setup and hold")
-        for timing in checks.values():
+        if set(groups) != set(CONSTRAINTS):
+            raise ValueError(f"{name}: pin {label} has {', '.join(sorted(groups))} but not both setup and hold")
+        for timing in groups.values():
             if str(timing["related_pin"]).strip('"') != enable:
                 raise ValueError(f"{name}: a constraint of pin {label} is not related to {enable}")
-        found.append((label, *(scalar(checks[kind], edge, name, label)
-                               for kind in CONSTRAINTS for edge in ("rise_constraint", "fall_constraint"))))
+        found[label] = groups
     if pulses is None:
         raise ValueError(f"{name}: no pin {enable}")
-    return found, pulses
+    return pulses, found
+
+
+def constraints(library, name, enable):
+    """(pin, setup rise, setup fall, hold rise, hold fall) in ns of each data pin clocked on enable, and E's least
+    high and low pulse widths, from the Liberty file. A constraint given as a table is its greatest entry."""
+    pulses, found = checks(library, name, enable)
+    rows = [(label, *(greatest(groups[kind], edge, f"{name}: pin {label}")
+                      for kind in CONSTRAINTS for edge in ("rise_constraint", "fall_constraint")))
+            for label, groups in found.items()]
+    return rows, pulses
+
+
+CONSTRAINT_VARIABLES = ("related_pin_transition", "constrained_pin_transition")
+
+
+def constraint_at(library, timing, kind, where, related, constrained):
+    """A constraint in ns at the related pin's and the constrained pin's transitions: a scalar as it is, and a table
+    over both transitions interpolated between its points, as OpenSTA does. A transition outside the table fails."""
+    group, values = constraint_table(timing, kind, where)
+    template = group.args[0] if group.args else None
+    if template == "scalar":
+        if values.size != 1:
+            raise ValueError(f"{where}: the scalar {kind} is not one value")
+        return float(values.flat[0])
+    found = [group for group in library.get_groups("lu_table_template") if group.args and group.args[0] == template]
+    variables = tuple(text(found[0][f"variable_{index}"]) for index in (1, 2)) if len(found) == 1 else None
+    if variables != CONSTRAINT_VARIABLES:
+        raise ValueError(f"{where}: {kind} uses template {template!r}, not one over "
+                         f"{' and '.join(CONSTRAINT_VARIABLES)}")
+    first, second, values = table(timing, kind, where)
+    for value, index, label in ((related, first, "related"), (constrained, second, "constrained")):
+        if any(later <= earlier for earlier, later in zip(index, index[1:])):
+            raise ValueError(f"{where}: the {label} pin transitions of the {kind} table do not rise")
+        if not index[0] <= value <= index[-1]:
+            raise ValueError(f"{where}: a {label} pin transition of {value:g} ns lies outside the {kind} table's "
+                             f"{index[0]:g} to {index[-1]:g} ns")
+    along = [numpy.interp(constrained, second, row) for row in values]
+    return float(numpy.interp(related, first, along))
+
+
+def text(value):
+    return str(value).strip('"')
+
+
+def holds_at(library, name, enable, related, constrained):
+    """The hold of each data pin's rising (1) and falling (0) edge in ns, as {(pin, level): ns}, at the transition of
+    enable and each pin's own transition, {pin: ns}."""
+    _, found = checks(library, name, enable)
+    holds = {}
+    for pin, groups in found.items():
+        if pin not in constrained:
+            raise ValueError(f"{name}: no transition given for pin {pin}")
+        for level, kind in ((1, "rise_constraint"), (0, "fall_constraint")):
+            holds[(pin, level)] = constraint_at(library, groups["hold_rising"], kind, f"{name}: hold of pin {pin}",
+                                                related, constrained[pin])
+    return holds
 
 
 def model(name, library=None):

@@ -139,6 +139,25 @@ def test_liberty_reads_back():
     assert float(library["nom_voltage"]) == pytest.approx(3.3)
 
 
+def test_a_hold_table_reads_back_over_both_transitions():
+    clocked = record()
+    clocked["inputs"][0]["constraints"] = [
+        {"related": "E", "kind": "setup_rising", "rise": 0.1, "fall": 0.05},
+        {"related": "E", "kind": "hold_rising", "rise": [[0.06, 0.07], [0.12, 0.08]],
+         "fall": [[0.02, 0.0], [0.05, -0.06]], "clock_slews": [0.05, 0.8], "data_slews": [0.01, 0.4]}]
+    library = parse_liberty(char.liberty("ovtl_hv_tt", spice.corner("tt"), [clocked]))
+    template = library.get_group("lu_table_template", "constraint_2x2")
+    assert [str(template[f"variable_{index}"]) for index in (1, 2)] == ["related_pin_transition",
+                                                                       "constrained_pin_transition"]
+    timings = library.get_group("cell", "ovtl_test").get_group("pin", "A").get_groups("timing")
+    setup, hold = timings
+    assert setup.get_group("rise_constraint").args[0] == "scalar"
+    fall = hold.get_group("fall_constraint")
+    assert fall.args[0] == "constraint_2x2"
+    assert fall.get_array("values")[1][1] == pytest.approx(-0.06)
+    assert list(fall.get_array("index_1")[0]) == [0.05, 0.8] and list(fall.get_array("index_2")[0]) == [0.01, 0.4]
+
+
 def test_a_record_missing_a_figure_fails():
     broken = record()
     del broken["inputs"][0]["fall_capacitance"]

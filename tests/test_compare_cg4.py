@@ -384,8 +384,9 @@ F4 = Path(__file__).resolve().parent / "cases" / "compare_cg4"
 LIBERTY_CASE = (F4 / "liberty.lib").read_text()
 OUTPUT_CASE = (F4 / "output.txt").read_text()
 
-# the output of `signoff sim signoff/ovtl_hv.toml compare_cg4 --corner tt` at commit 7720fd3
-RUN_TT = F4 / "7720fd3_tt.txt"
+# the output of `python -m benches.compare_cg4 --corner tt` on the cells with a sampler on each data pin, in the
+# work tree whose parent commit is 60f7a2b
+RUN_TT = F4 / "samplers_tt.txt"
 COMMITTED_TT = Path(__file__).resolve().parent.parent / "lib" / "ovtl_hv_tt.lib"
 
 

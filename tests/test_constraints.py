@@ -165,6 +165,57 @@ def test_setup_edge_decides_and_hold_edge_does_not():
     assert char_crtl.expected(Majority(), hold) == [0, 0]
 
 
+class Network:
+    """phi of the sum of the pins high over three, against t at half the supply."""
+
+    def solve(self, high):
+        return len(high) / 3, 0.5
+
+
+def test_hold_edge_moves_every_pin_at_the_old_level_with_the_held_pin():
+    # A's deciding pattern of Q = 0 has A and one other pin low, which rise together at the hold
+    wanted = Search("hold", "A", 1, 0.8, 0.01)
+    stimulus = char_crtl.stimulus(Majority(), Network(), wanted, 0.1, 2.0)
+    test = stimulus.cycles[1].vector
+    assert test["A"] == 0 and sum(test.values()) == 1
+    assert stimulus.edge.others == tuple(pin for pin in "BC" if test[pin] == 0)
+    assert (stimulus.edge.slew, stimulus.edge.decides) == (0.01, False)
+    assert stimulus.cycles[1].low_ns == char_crtl.HOLD_LOW_NS
+
+    # the moved pins share one edge, and the pin at the new level keeps it
+    edges, _ = char_crtl.timeline(stimulus, wanted.e_slew)
+    points = char_crtl.input_points(Majority(), stimulus, edges, 3.3, wanted.e_slew)
+    moved = stimulus.edge.others[0]
+    assert points["A"][-2:] == points[moved][-2:]
+    middle = edges[1][0] + char_crtl.ramp(0.8) / 2 + 0.1
+    assert [time for time, _ in points["A"][-2:]] == pytest.approx([middle - char_crtl.ramp(0.01) / 2,
+                                                                    middle + char_crtl.ramp(0.01) / 2])
+    kept = next(pin for pin in "BC" if test[pin] == 1)
+    assert all(value == 3.3 for _, value in points[kept][-2:])
+
+
+def test_setup_edge_moves_the_searched_pin_alone():
+    stimulus = char_crtl.stimulus(Majority(), Network(), Search("setup", "A", 1), -0.1, 2.0)
+    assert stimulus.edge.pins == ("A",) and stimulus.cycles[1].low_ns == char_crtl.LOW_NS
+
+
+def test_hold_chains_cover_the_table_grid():
+    found = char_crtl.chains(Majority())
+    holds = {(search.level, search.e_slew, search.data_slew) for chain in found for search in chain
+             if search.kind == "hold"}
+    assert holds == {(level, e_slew, data_slew) for level in (0, 1) for e_slew in char_crtl.HOLD_E_SLEWS_NS
+                     for data_slew in char_crtl.HOLD_DATA_SLEWS_NS}
+    assert Search("hold", "A", 1, 0.8, 0.01).label == "hold_A_rise_e800_d10"
+    assert Search("hold", "A", 1).label == "hold_A_rise"
+
+
+def test_a_published_hold_lies_one_step_after_its_search():
+    # the hold range of 1.0 ns in five steps
+    assert char_crtl.published(Search("hold", "A", 1, 0.8, 0.4), -0.0563) == pytest.approx(-0.0563 + 0.03125)
+    assert char_crtl.published(Search("setup", "A", 1), 0.1125) == 0.1125
+    assert char_crtl.published(Search("low"), 0.7) == 0.7
+
+
 def test_next_state_of_the_majority_and_of_cg4():
     assert char_crtl.next_state({"A": 1, "B": 1, "C": 1}, 2) == "A&(B|C)|B&C"
     weights = {"A0": 1, "B0": 1, "A1": 2, "B1": 2, "A2": 4, "B2": 4, "A3": 8, "B3": 8}

@@ -24,15 +24,18 @@ def changed(**values):
 
 def test_schematic_counts_by_hand(table):
     # three inputs and one bias unit of two squares each, five squares on the threshold plate and
-    # three on VSS; three plate drivers of 6 devices, the threshold driver and the bias driver of 6,
-    # 8 enable devices, 2 resets, 10 in the sense amplifier and 12 in the latch
+    # three on VSS. Each NAND finger is a stack of 4 devices: the three input drivers and the bias driver take
+    # one and an inverter of 2, the threshold driver three and an inverter of 2. Each input's sampler takes 6,
+    # and the two inverters that drive the pass gates 4, the enable chain 8, the resets 2, the sense amplifier 12
+    # and the latch 12, after the enable chain's three inverters and NOR of 10.
     text = circuit.cdl(CELL, table)
     squares = [line for line in text.splitlines() if "cap_cmim" in line]
     assert len(squares) == 16
     assert sum(" TH PT " in line for line in squares) == 5
     assert sum(" TH VSS " in line for line in squares) == 3
     assert sum(" PHI PU " in line for line in squares) == 2
-    assert sum(line.startswith("M") for line in text.splitlines()) == 5 * 6 + 6 + 4 + 2 + 12 + 12
+    drivers = 4 * (4 + 2) + 3 * 4 + 2
+    assert sum(line.startswith("M") for line in text.splitlines()) == drivers + 3 * 6 + 4 + 10 + 2 + 12 + 12
 
 
 @pytest.mark.parametrize("values, message", [
@@ -89,14 +92,15 @@ def test_a_net_that_finds_no_track_fails(table):
 
 
 def test_antenna_gate_area_of_e_by_hand(tmp_path, table):
-    # E reaches the two fingers of the E inverter (1.0 by 0.45 and 1.6 by 0.40 um) and the NAND fingers of the three
-    # input drivers, the three of the threshold driver and the one of the bias driver (1.0 by 0.45
-    # and 1.0 by 0.40 um each) through the wiring over the cell
+    # E reaches the two fingers of the E inverter and the one of the SAMPLE inverter (1.0 by 0.45 and 1.6 by 0.40 um)
+    # and the NAND fingers of the three input drivers, the three of the threshold driver and the one of the bias
+    # driver (1.0 by 0.45 and 1.0 by 0.40 um each) through the wiring over the cell. A reaches its sampler's input
+    # inverter alone, 0.5 by 0.45 and 0.8 by 0.40 um.
     from ovtl import lef
     layout.write(CELL, tmp_path, table)
     abstract = lef.Abstract(tmp_path / f"{CELL}.gds", CELL)
-    assert abstract.gate_area("E") == pytest.approx(2 * 1.09e6 + 7 * 0.85e6)
-    assert abstract.gate_area("A") == pytest.approx(0.85e6)
+    assert abstract.gate_area("E") == pytest.approx(3 * 1.09e6 + 7 * 0.85e6)
+    assert abstract.gate_area("A") == pytest.approx(0.545e6)
 
 
 def cg4(**values):
@@ -128,7 +132,7 @@ def test_the_cross_coupled_pair_mirrors_about_the_equaliser(fingers, nmos, pmos)
 
 
 PAIRS = ("S1", "S2", "X1", "X2", "PHI", "TH")
-ENABLES = ("E", "EB", "ED1", "ED2", "SE", "SE_X")
+ENABLES = ("E", "EB", "ED1", "ED2", "SE", "SE_X", "SAMPLE", "SAMPLEB")
 
 
 def covered(runs, left, right):
@@ -271,3 +275,38 @@ def test_a_shield_beside_a_net_without_terminals_fails(table):
     drawing = layout.Drawing("ovtl_crtl_cg4", layout.cell_width(parameters, table), table)
     with pytest.raises(ValueError, match="beside NOWHERE, which has no terminals"):
         layout.draw_crtl(drawing, parameters)
+
+
+@pytest.mark.parametrize("cell", ["ovtl_crtl_maj3", "ovtl_crtl_cg4"])
+def test_the_plates_run_clear_of_the_sampler(table, cell):
+    # SAMPLE and SAMPLEB switch as E rises, and a kick on a plate would delay its settling
+    parameters = cells.load(cell)
+    drawing = layout.Drawing(cell, layout.cell_width(parameters, table), table)
+    wiring = layout.draw_crtl(drawing, parameters)
+    pitch = table.design["track_pitch"]
+    plates = set(parameters["plates"].values())
+    runs = [(route.net, *route.track, route.left, route.right) for route in wiring.routes]
+    sampler = [run for run in runs if run[0] in ("SAMPLE", "SAMPLEB")]
+    assert {run[0] for run in sampler} == {"SAMPLE", "SAMPLEB"}
+    for net, layer, y, left, right in runs:
+        if net not in plates:
+            continue
+        for other, other_layer, other_y, start, end in sampler:
+            near = abs(other_y - y) <= pitch and (other_layer, other_y) != (layer, y)
+            assert not (near and start < right and left < end), f"{other} runs beside {net}"
+
+
+def test_samplers_by_hand():
+    # widths per NAND finger in one finger for each two: A0 of CG4 has one NAND finger, A2 two and A3 four
+    devices = {device.name: device for device in crtl.transistors(cells.load("ovtl_crtl_cg4"))}
+    for pin, nmos, fingers in (("A0", 500, 1), ("A2", 1000, 1), ("A3", 2000, 2)):
+        inverted, held, data = (f"P{pin}_{suffix}" for suffix in "ISD")
+        expected = {f"MNIN{pin}": (inverted, pin, "VSS"), f"MNPASS{pin}": (inverted, "SAMPLE", held),
+                    f"MPPASS{pin}": (inverted, "SAMPLEB", held), f"MNBUF{pin}": (data, held, "VSS")}
+        for name, terminals in expected.items():
+            device = devices[name]
+            assert (device.drain, device.gate, device.source) == terminals
+            assert (device.width, device.fingers) == (nmos, fingers)
+        assert devices[f"MPIN{pin}"].width == nmos * 8 // 5
+    assert devices["MNGA30B"].gate == "PA3_D" and devices["MNGA33A"].drain == "PA3_N"
+    assert (devices["MNSAMPLE"].gate, devices["MNSAMPLEB"].gate) == ("E", "SAMPLE")

@@ -148,7 +148,7 @@ def test_crtl_cell_agrees_with_the_liberty(generated, libraries):
     assert close(entry(page, "Pin", "A0", "Setup fall ss (ns)"), fall)
 
     area = float(group(libraries["ss"], "cell", "ovtl_crtl_cg4")["area"])
-    assert close(entry(page, "Sites", "279", "Area (um2)"), area)
+    assert close(entry(page, "Sites", "360", "Area (um2)"), area)
 
 
 def test_tie_cell_agrees_with_the_liberty(generated, libraries):

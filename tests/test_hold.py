@@ -4,7 +4,7 @@ import pytest
 
 from benches import crtl as bench
 from benches import hold, hold_cg4, hold_maj3, memory
-from ovtl import spice
+from ovtl import spice, verilog
 from ovtl.char_crtl import Clocked, ramp
 
 CASES = Path(__file__).resolve().parent / "cases" / "hold"
@@ -117,8 +117,46 @@ def test_the_runs_take_e_data_transitions_and_holds_from_the_liberty(tmp_path, m
     assert [run.e_transition for run in runs] == [0.05, 0.05, 0.8, 0.8]
     assert runs[0].data_transitions == {"A": 0.0311, "B": 0.0311, "C": 0.0311}
     assert runs[1].data_transitions == {"A": 0.4, "B": 0.4, "C": 0.3}
-    assert runs[3].holds == {("A", 1): 0.3375, ("A", 0): 0.2625, ("B", 1): 0.45, ("B", 0): 0.525,
-                             ("C", 1): 0.3, ("C", 0): 0.2625}
+    # A and B give tables over E's transition and the pin's, C scalars
+    assert runs[3].holds == pytest.approx({("A", 1): 0.08, ("A", 0): -0.06, ("B", 1): 0.15, ("B", 0): 0.01,
+                                           ("C", 1): 0.3, ("C", 0): 0.2625})
+    assert runs[1].holds[("A", 1)] == pytest.approx(0.07) and runs[2].holds[("B", 1)] == pytest.approx(
+        0.2 - 0.05 * 0.0211 / 0.39)
+
+
+def test_a_hold_between_the_table_points_is_interpolated_by_hand(tmp_path, monkeypatch):
+    # A rising: along the data edge 0.06 + 0.01 * 0.2 / 0.39 at E 0.05 ns and 0.12 - 0.04 * 0.2 / 0.39 at E 0.8 ns,
+    # then 0.25 / 0.75 of the way between them along E
+    planned(tmp_path, monkeypatch)
+    library = verilog.read_library(tmp_path / "ovtl_hv_tt.lib")
+    found = verilog.holds_at(library, MAJ3, "E", 0.3, {"A": 0.21, "B": 0.4, "C": 0.1})
+    low, high = 0.06 + 0.01 * 0.2 / 0.39, 0.12 - 0.04 * 0.2 / 0.39
+    assert found[("A", 1)] == pytest.approx(low + (high - low) / 3)
+    assert found[("C", 0)] == 0.2625
+
+
+@pytest.mark.parametrize("related, constrained, message", [
+    (0.81, 0.2, "related pin transition of 0.81 ns lies outside the rise_constraint table's 0.05 to 0.8 ns"),
+    (0.04, 0.2, "related pin transition of 0.04 ns lies outside"),
+    (0.3, 0.41, "constrained pin transition of 0.41 ns lies outside the rise_constraint table's 0.01 to 0.4 ns"),
+])
+def test_a_transition_past_the_table_fails(tmp_path, monkeypatch, related, constrained, message):
+    planned(tmp_path, monkeypatch)
+    library = verilog.read_library(tmp_path / "ovtl_hv_tt.lib")
+    with pytest.raises(ValueError, match=message):
+        verilog.holds_at(library, MAJ3, "E", related, dict.fromkeys("ABC", constrained))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("variable_1 : related_pin_transition", "variable_1 : input_net_transition", "not one over"),
+    ('index_1 ("0.05, 0.8");\n          index_2 ("0.01, 0.4");\n          values ("0.06',
+     'index_1 ("0.8, 0.05");\n          index_2 ("0.01, 0.4");\n          values ("0.06', "do not rise"),
+    ('values ("0.06, 0.07", "0.12, 0.08")', 'values ("0.06, 0.07")', "is \\(1, 2\\)"),
+])
+def test_a_table_of_the_wrong_form_fails(tmp_path, monkeypatch, old, new, message):
+    assert old in LIBERTY.read_text()
+    with pytest.raises(bench.BenchError, match=message):
+        planned(tmp_path, monkeypatch, LIBERTY.read_text().replace(old, new, 1))
 
 
 @pytest.mark.parametrize("first, second", [("0.021", "0.029"), ("0.029", "0.021")])
@@ -138,9 +176,9 @@ def test_a_missing_liberty_file_fails(tmp_path, monkeypatch):
     ("cell (ovtl_crtl_maj3)", "cell (ovtl_crtl_maj4)", "0 cells ovtl_crtl_maj3"),
     ("pin (C)", "pin (D)", "no pin C"),
     ("hold_rising", "hold_falling", "not both setup and hold"),
-    ('values ("0.3")', 'values ("0.3x")', "rise_constraint of pin C is not a number"),
-    ('values ("0.3")', 'values ("nan")', "rise_constraint of pin C is nan"),
-    ('values ("0.3")', 'values ("0.3, 0.4")', "not one value"),
+    ('values ("0.3")', 'values ("0.3x")', "hold of pin C: the rise_constraint is not a number"),
+    ('values ("0.3")', 'values ("nan")', "hold of pin C: the rise_constraint is not a number"),
+    ('values ("0.3")', 'values ("0.3, 0.4")', "the scalar rise_constraint is not one value"),
     ("max_transition : 0.3;", "max_transition : fast;", "max_transition of ovtl_crtl_maj3 pin C"),
     ('"0.055, 0.2"', '"0.055, 0.2x"', "fall_transition table is garbled"),
     ('"0.055, 0.2"', '"0.055, -0.2"', "not a positive number"),
@@ -213,12 +251,13 @@ def test_unreadable_waves_stop_the_bench_without_figures(signoff_run, monkeypatc
 
 
 def test_the_deck_moves_each_pin_at_its_published_hold(signoff_run):
-    # A first rises into 101, at the hold after cycle 3's E, whose 50% point is at 9.5 ns
+    # A first rises into 101, at its hold of 0.07 ns at E 0.05 ns and data 0.4 ns after cycle 3's E, whose 50% point
+    # is at 9.5 ns
     cell = Clocked.load(MAJ3)
     setting = bench.Setting(MAJ3, "hold_maj3")
     _, runs = hold.runs(cell, "tt")
     text, _ = hold.deck(setting, cell, hold.sequence(cell, hold_maj3.PLAN.sums), runs[1])
     line = next(line for line in text.splitlines() if line.startswith("va "))
     half = ramp(0.4) / 2
-    assert line.startswith(f"va a 0 pwl(0n 0 {9.5 + 0.3375 - half:.6g}n 0 {9.5 + 0.3375 + half:.6g}n 3.3 ")
+    assert line.startswith(f"va a 0 pwl(0n 0 {9.5 + 0.07 - half:.6g}n 0 {9.5 + 0.07 + half:.6g}n 3.3 ")
     assert "x1 a b c e q qb vdd 0 ovtl_crtl_maj3" in text and "cq q 0 10f" in text

@@ -168,6 +168,24 @@ def test_constraints_are_read_pin_by_pin_and_edge_by_edge():
     assert pulses == (0.7, 0.4)
 
 
+@pytest.mark.parametrize("rows, greatest", [('"0.3, 0.1", "0.05, -0.2"', 0.3), ('"-0.2, 0.05", "0.1, 0.3"', 0.3),
+                                            ('"0.1, 0.05", "0.3, -0.2"', 0.3)])
+def test_a_hold_table_is_read_as_its_greatest_entry(rows, greatest):
+    table = (f'template (scalar) {{ index_1 ("0.05, 0.8"); index_2 ("0.01, 0.4"); values ({rows}); }}')
+    library = parse_liberty(f"""library (small) {{
+  cell (ovtl_crtl_maj3) {{
+    pin (A) {{ direction : input;
+      timing () {{ related_pin : "E"; timing_type : setup_rising; rise_constraint (scalar) {{ values ("0.1"); }}
+                   fall_constraint (scalar) {{ values ("0.1"); }} }}
+      timing () {{ related_pin : "E"; timing_type : hold_rising; {table.replace("template", "rise_constraint")}
+                   {table.replace("template", "fall_constraint")} }} }}
+    pin (E) {{ direction : input; clock : true; min_pulse_width_high : 0.7; min_pulse_width_low : 0.4; }}
+  }}
+}}""")
+    checks, _ = verilog.constraints(library, "ovtl_crtl_maj3", "E")
+    assert checks == [("A", 0.1, 0.1, greatest, greatest)]
+
+
 def test_a_pin_with_setup_and_no_hold_fails():
     with pytest.raises(ValueError, match="not both setup and hold"):
         verilog.constraints(clocked_library(pin_b_hold="setup_falling"), "ovtl_crtl_maj3", "E")

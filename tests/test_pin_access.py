@@ -145,7 +145,7 @@ def test_column_takes_the_nearest_track(table, centre, track):
 
 def test_written_pin_ports_hold_their_metal2_stubs(written):
     text = (written / "ovtl_crtl_cg4.lef").read_text()
-    port = text[text.index("  PIN A2\n"):text.index("  END A2\n")]
+    port = text[text.index("  PIN A3\n"):text.index("  END A3\n")]
     assert "      LAYER Metal2 ;" in port
     text = (written / "ovtl_crtl_maj3.lef").read_text()
     port = text[text.index("  PIN E\n"):text.index("  END E\n")]

@@ -133,7 +133,7 @@ def test_cdl_sizes_follow_the_fingers(table):
     text = static_cg.cdl("static_cg_w1", table=table)
     assert ".SUBCKT static_cg_w1 G0 P1 G1 P2 G2 P3 G3 Y VDD VSS\n" in text
     assert sum(line.startswith("M") for line in text.splitlines()) == 2 * (3 + 3 + 2 + 3)
-    assert "MNY_X0 Y_N X0 VSS VSS sg13_hv_nmos m=1 w=2.64u l=0.45u ng=3" in text
+    assert "MNY_X0 Y_N X0 VSS VSS sg13_hv_nmos m=1 w=1.7u l=0.45u ng=2" in text
 
 
 @pytest.mark.parametrize("values", [

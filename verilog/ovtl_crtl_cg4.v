@@ -18,26 +18,26 @@ module ovtl_crtl_cg4 (A0, B0, A1, B1, A2, B2, A3, B3, E, Q, QB);
   assign Q = state;
   assign QB = ~state;
   specify
-    (E => Q) = (0.789, 0.764);
-    (E => QB) = (0.784, 0.787);
-    $setuphold(posedge E, posedge A0, -0.150, 0.375);
-    $setuphold(posedge E, negedge A0, -0.150, 0.375);
-    $setuphold(posedge E, posedge B0, -0.150, 0.375);
-    $setuphold(posedge E, negedge B0, -0.150, 0.375);
-    $setuphold(posedge E, posedge A1, -0.075, 0.375);
-    $setuphold(posedge E, negedge A1, -0.150, 0.375);
-    $setuphold(posedge E, posedge B1, -0.075, 0.375);
-    $setuphold(posedge E, negedge B1, -0.150, 0.375);
-    $setuphold(posedge E, posedge A2, 0.000, 0.412);
-    $setuphold(posedge E, negedge A2, -0.150, 0.450);
-    $setuphold(posedge E, posedge B2, 0.000, 0.412);
-    $setuphold(posedge E, negedge B2, -0.150, 0.450);
-    $setuphold(posedge E, posedge A3, 0.000, 0.412);
-    $setuphold(posedge E, negedge A3, -0.150, 0.450);
-    $setuphold(posedge E, posedge B3, 0.000, 0.412);
-    $setuphold(posedge E, negedge B3, -0.150, 0.487);
-    $width(posedge E, 0.700);
-    $width(negedge E, 0.850);
+    (E => Q) = (0.825, 0.797);
+    (E => QB) = (0.820, 0.821);
+    $setuphold(posedge E, posedge A0, 0.113, 0.069);
+    $setuphold(posedge E, negedge A0, 0.150, 0.194);
+    $setuphold(posedge E, posedge B0, 0.113, 0.069);
+    $setuphold(posedge E, negedge B0, 0.150, 0.194);
+    $setuphold(posedge E, posedge A1, 0.150, 0.069);
+    $setuphold(posedge E, negedge A1, 0.150, 0.131);
+    $setuphold(posedge E, posedge B1, 0.150, 0.069);
+    $setuphold(posedge E, negedge B1, 0.150, 0.131);
+    $setuphold(posedge E, posedge A2, 0.150, 0.069);
+    $setuphold(posedge E, negedge A2, 0.150, 0.131);
+    $setuphold(posedge E, posedge B2, 0.188, 0.069);
+    $setuphold(posedge E, negedge B2, 0.150, 0.131);
+    $setuphold(posedge E, posedge A3, 0.150, 0.069);
+    $setuphold(posedge E, negedge A3, 0.150, 0.131);
+    $setuphold(posedge E, posedge B3, 0.150, 0.069);
+    $setuphold(posedge E, negedge B3, 0.150, 0.131);
+    $width(posedge E, 0.775);
+    $width(negedge E, 0.775);
   endspecify
 endmodule
 `endcelldefine

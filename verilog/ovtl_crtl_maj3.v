@@ -13,16 +13,16 @@ module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
   assign Q = state;
   assign QB = ~state;
   specify
-    (E => Q) = (0.734, 0.769);
-    (E => QB) = (0.857, 0.675);
-    $setuphold(posedge E, posedge A, -0.188, 0.338);
-    $setuphold(posedge E, negedge A, -0.113, 0.263);
-    $setuphold(posedge E, posedge B, -0.188, 0.338);
-    $setuphold(posedge E, negedge B, -0.113, 0.263);
-    $setuphold(posedge E, posedge C, -0.150, 0.338);
-    $setuphold(posedge E, negedge C, -0.113, 0.263);
+    (E => Q) = (0.716, 0.763);
+    (E => QB) = (0.844, 0.665);
+    $setuphold(posedge E, posedge A, 0.113, 0.037);
+    $setuphold(posedge E, negedge A, 0.150, 0.131);
+    $setuphold(posedge E, posedge B, 0.113, 0.037);
+    $setuphold(posedge E, negedge B, 0.188, 0.131);
+    $setuphold(posedge E, posedge C, 0.113, 0.037);
+    $setuphold(posedge E, negedge C, 0.188, 0.131);
     $width(posedge E, 0.700);
-    $width(negedge E, 0.400);
+    $width(negedge E, 0.475);
   endspecify
 endmodule
 `endcelldefine

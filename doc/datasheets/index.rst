@@ -20,6 +20,6 @@ Each cell of the library has one page, written from the committed Liberty files,
    `ovtl_tap <ovtl_tap.rst>`_             4     9.68       wide ntap1 to VDD and ptap1 to VSS
    `ovtl_fill1 <ovtl_fill1.rst>`_         1     2.42       fill of one site
    `ovtl_fill2 <ovtl_fill2.rst>`_         2     4.84       fill of two sites
-   `ovtl_crtl_maj3 <ovtl_crtl_maj3.rst>`_ 108   261.27     Q = (A + B + C >= 2) at the rising edge of E, QB = !Q
-   `ovtl_crtl_cg4 <ovtl_crtl_cg4.rst>`_   279   674.96     Q = (A0 + B0 + 2 (A1 + B1) + 4 (A2 + B2) + 8 (A3 + B3) >= 16) at the rising edge of E, QB = !Q
+   `ovtl_crtl_maj3 <ovtl_crtl_maj3.rst>`_ 135   326.59     Q = (A + B + C >= 2) at the rising edge of E, QB = !Q
+   `ovtl_crtl_cg4 <ovtl_crtl_cg4.rst>`_   360   870.91     Q = (A0 + B0 + 2 (A1 + B1) + 4 (A2 + B2) + 8 (A3 + B3) >= 16) at the rising edge of E, QB = !Q
    ====================================== ===== ========== ==============================================================================================

@@ -16,15 +16,15 @@ Pins
 === ========= ================== =================== =================== =============
 Pin Direction Role               Capacitance tt (fF) Capacitance ss (fF) Max load (fF)
 === ========= ================== =================== =================== =============
-A0  input     weight 1           3.961               3.779
-B0  input     weight 1           3.986               3.804
-A1  input     weight 2           3.971               3.789
-B1  input     weight 2           3.976               3.794
-A2  input     weight 4           9.633               9.263
-B2  input     weight 4           9.633               9.262
-A3  input     weight 8           18.62               17.87
-B3  input     weight 8           20                  19.26
-E   input     clock, rising edge 110.9               108.4
+A0  input     weight 1           2.673               2.579
+B0  input     weight 1           2.697               2.603
+A1  input     weight 2           2.698               2.604
+B1  input     weight 2           2.707               2.613
+A2  input     weight 4           4.825               4.624
+B2  input     weight 4           4.819               4.617
+A3  input     weight 8           10.6                10.18
+B3  input     weight 8           10.59               10.17
+E   input     clock, rising edge 128.1               124.9
 Q   output    threshold function                                         40
 QB  output    complement of Q                                            40
 === ========= ================== =================== =================== =============
@@ -35,7 +35,7 @@ Size
 ===== ========== =========== ==========
 Sites Width (um) Height (um) Area (um2)
 ===== ========== =========== ==========
-279   133.92     5.04        674.96
+360   172.8      5.04        870.91
 ===== ========== =========== ==========
 
 Timing
@@ -46,30 +46,30 @@ Delays are taken at an E transition of 0.2 ns.
 ================== ============== ============= ============= ============== ============= =============
 Arc                tt 2.5 fF (ns) tt 10 fF (ns) tt 40 fF (ns) ss 2.5 fF (ns) ss 10 fF (ns) ss 40 fF (ns)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise delay  0.7837         0.8292        0.9811        1.249          1.317         1.548
-E to Q fall delay  0.7749         0.8052        0.9094        1.228          1.271         1.42
-E to QB rise delay 0.7812         0.8254        0.9762        1.244          1.312         1.544
-E to QB fall delay 0.793          0.8265        0.9338        1.257          1.306         1.46
+E to Q rise delay  0.8239         0.8698        1.022         1.308          1.377         1.609
+E to Q fall delay  0.8104         0.8411        0.9454        1.281          1.324         1.473
+E to QB rise delay 0.8195         0.8644        1.016         1.3            1.369         1.604
+E to QB fall delay 0.8315         0.8653        0.9728        1.314          1.363         1.517
 ================== ============== ============= ============= ============== ============= =============
 
 === ================== ================== ================= ================= ================== ================== ================= =================
 Pin Setup rise tt (ns) Setup fall tt (ns) Hold rise tt (ns) Hold fall tt (ns) Setup rise ss (ns) Setup fall ss (ns) Hold rise ss (ns) Hold fall ss (ns)
 === ================== ================== ================= ================= ================== ================== ================= =================
-A0  -0.15              -0.15              0.375             0.375             -0.1875            -0.3               0.5625            0.675
-B0  -0.15              -0.15              0.375             0.375             -0.1875            -0.3               0.6               0.675
-A1  -0.075             -0.15              0.375             0.375             0                  -0.2625            0.6               0.7125
-B1  -0.075             -0.15              0.375             0.375             0                  -0.2625            0.6               0.7125
-A2  0                  -0.15              0.4125            0.45              0.0375             -0.225             0.6375            0.75
-B2  0                  -0.15              0.4125            0.45              0.0375             -0.225             0.6375            0.75
-A3  0                  -0.15              0.4125            0.45              0.1125             -0.225             0.675             0.9375
-B3  0                  -0.15              0.4125            0.4875            0.0375             -0.225             0.675             0.825
+A0  0.1125             0.15               0.0687            0.1937            0.2625             0.1875             0.1               0.2875
+B0  0.1125             0.15               0.0687            0.1937            0.1875             0.15               0.1               0.2875
+A1  0.15               0.15               0.0687            0.1312            0.1875             0.1875             0.1               0.1937
+B1  0.15               0.15               0.0687            0.1312            0.1875             0.1875             0.1               0.1937
+A2  0.15               0.15               0.0687            0.1312            0.1875             0.15               0.1               0.1937
+B2  0.1875             0.15               0.0687            0.1312            0.225              0.15               0.1               0.1937
+A3  0.15               0.15               0.0687            0.1312            0.2625             0.15               0.1               0.1937
+B3  0.15               0.15               0.0687            0.1312            0.225              0.15               0.1               0.1937
 === ================== ================== ================= ================= ================== ================== ================= =================
 
 ========================= ======= =======
 Pulse width               tt (ns) ss (ns)
 ========================= ======= =======
-min_pulse_width_high of E 0.7     1.15
-min_pulse_width_low of E  0.85    0.55
+min_pulse_width_high of E 0.775   1.15
+min_pulse_width_low of E  0.775   1.525
 ========================= ======= =======
 
 Power
@@ -78,9 +78,9 @@ Power
 ================== ======= =======
 Leakage            tt (pW) ss (pW)
 ================== ======= =======
-cell_leakage_power 44.2    5453
-when !E & !Q       44.35   5466
-when !E & Q        44.05   5439
+cell_leakage_power 58.16   6966
+when !E & !Q       58.31   6980
+when !E & Q        58.01   6953
 ================== ======= =======
 
 Switching energy is the internal_power table at the input slew of the delays.
@@ -88,10 +88,10 @@ Switching energy is the internal_power table at the input slew of the delays.
 ================== ============== ============= ============= ============== ============= =============
 Energy             tt 2.5 fF (fJ) tt 10 fF (fJ) tt 40 fF (fJ) ss 2.5 fF (fJ) ss 10 fF (fJ) ss 40 fF (fJ)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise_power  3732           3735          3748          2903           2904          2911
-E to Q fall_power  3697           3701          3716          2774           2776          2784
-E to QB rise_power 3697           3701          3716          2774           2776          2784
-E to QB fall_power 3732           3735          3748          2903           2904          2911
+E to Q rise_power  4805           4808          4820          3711           3712          3719
+E to Q fall_power  4424           4427          4442          3339           3341          3349
+E to QB rise_power 4424           4427          4442          3339           3341          3349
+E to QB fall_power 4805           4808          4820          3711           3712          3719
 ================== ============== ============= ============= ============== ============= =============
 
 Specification

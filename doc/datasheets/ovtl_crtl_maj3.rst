@@ -16,10 +16,10 @@ Pins
 === ========= ================== =================== =================== =============
 Pin Direction Role               Capacitance tt (fF) Capacitance ss (fF) Max load (fF)
 === ========= ================== =================== =================== =============
-A   input     weight 1           3.975               3.793
-B   input     weight 1           3.981               3.799
-C   input     weight 1           3.989               3.807
-E   input     clock, rising edge 43.31               42
+A   input     weight 1           2.693               2.599
+B   input     weight 1           2.703               2.609
+C   input     weight 1           2.717               2.623
+E   input     clock, rising edge 47.82               46.32
 Q   output    threshold function                                         40
 QB  output    complement of Q                                            40
 === ========= ================== =================== =================== =============
@@ -30,7 +30,7 @@ Size
 ===== ========== =========== ==========
 Sites Width (um) Height (um) Area (um2)
 ===== ========== =========== ==========
-108   51.84      5.04        261.27
+135   64.8       5.04        326.59
 ===== ========== =========== ==========
 
 Timing
@@ -41,25 +41,25 @@ Delays are taken at an E transition of 0.2 ns.
 ================== ============== ============= ============= ============== ============= =============
 Arc                tt 2.5 fF (ns) tt 10 fF (ns) tt 40 fF (ns) ss 2.5 fF (ns) ss 10 fF (ns) ss 40 fF (ns)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise delay  0.7087         0.7638        0.9718        1.11           1.193         1.51
-E to Q fall delay  0.7679         0.7994        0.9057        1.231          1.276         1.428
-E to QB rise delay 0.8281         0.8881        1.101         1.33           1.424         1.753
-E to QB fall delay 0.6739         0.7054        0.813         1.052          1.098         1.25
+E to Q rise delay  0.6901         0.7469        0.9569        1.081          1.167         1.488
+E to Q fall delay  0.7641         0.7954        0.9011        1.224          1.27          1.42
+E to QB rise delay 0.8143         0.8767        1.092         1.308          1.405         1.739
+E to QB fall delay 0.6631         0.6956        0.8036        1.036          1.082         1.237
 ================== ============== ============= ============= ============== ============= =============
 
 === ================== ================== ================= ================= ================== ================== ================= =================
 Pin Setup rise tt (ns) Setup fall tt (ns) Hold rise tt (ns) Hold fall tt (ns) Setup rise ss (ns) Setup fall ss (ns) Hold rise ss (ns) Hold fall ss (ns)
 === ================== ================== ================= ================= ================== ================== ================= =================
-A   -0.1875            -0.1125            0.3375            0.2625            -0.2625            -0.225             0.4875            0.4875
-B   -0.1875            -0.1125            0.3375            0.2625            -0.2625            -0.225             0.4875            0.4875
-C   -0.15              -0.1125            0.3375            0.2625            -0.2625            -0.225             0.4875            0.45
+A   0.1125             0.15               0.0375            0.1312            0.15               0.1875             0.0687            0.1625
+B   0.1125             0.1875             0.0375            0.1312            0.1875             0.1875             0.0687            0.1625
+C   0.1125             0.1875             0.0375            0.1312            0.15               0.225              0.0687            0.1625
 === ================== ================== ================= ================= ================== ================== ================= =================
 
 ========================= ======= =======
 Pulse width               tt (ns) ss (ns)
 ========================= ======= =======
-min_pulse_width_high of E 0.7     1.225
-min_pulse_width_low of E  0.4     0.7
+min_pulse_width_high of E 0.7     1.15
+min_pulse_width_low of E  0.475   0.7
 ========================= ======= =======
 
 Power
@@ -68,9 +68,9 @@ Power
 ================== ======= =======
 Leakage            tt (pW) ss (pW)
 ================== ======= =======
-cell_leakage_power 12.25   1367
-when !E & !Q       12.4    1381
-when !E & Q        12.1    1354
+cell_leakage_power 15.36   1703
+when !E & !Q       15.51   1717
+when !E & Q        15.21   1689
 ================== ======= =======
 
 Switching energy is the internal_power table at the input slew of the delays.
@@ -78,10 +78,10 @@ Switching energy is the internal_power table at the input slew of the delays.
 ================== ============== ============= ============= ============== ============= =============
 Energy             tt 2.5 fF (fJ) tt 10 fF (fJ) tt 40 fF (fJ) ss 2.5 fF (fJ) ss 10 fF (fJ) ss 40 fF (fJ)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise_power  1363           1367          1385          1065           1068          1081
-E to Q fall_power  1266           1271          1287          954.5          957.6         954.9
-E to QB rise_power 1266           1271          1287          954.5          957.6         954.9
-E to QB fall_power 1363           1367          1385          1065           1068          1081
+E to Q rise_power  1574           1578          1596          1226           1228          1239
+E to Q fall_power  1433           1438          1455          1086           1089          1088
+E to QB rise_power 1433           1438          1455          1086           1089          1088
+E to QB fall_power 1574           1578          1596          1226           1228          1239
 ================== ============== ============= ============= ============== ============= =============
 
 Specification

@@ -1,5 +1,9 @@
 library (ovtl_hv_tt) {
   time_unit : "1ns";
+  lu_table_template (constraint_2x2) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+  }
   cell (ovtl_invx1) {
     pin (A) {
       direction : input;
@@ -39,11 +43,15 @@ library (ovtl_hv_tt) {
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.3375");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ("0.06, 0.07", "0.12, 0.08");
         }
-        fall_constraint (scalar) {
-          values ("0.2625");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ("0.02, 0", "0.05, -0.06");
         }
       }
     }
@@ -63,11 +71,15 @@ library (ovtl_hv_tt) {
       timing () {
         related_pin : "E";
         timing_type : hold_rising;
-        rise_constraint (scalar) {
-          values ("0.45");
+        rise_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ("0.1, 0.09", "0.2, 0.15");
         }
-        fall_constraint (scalar) {
-          values ("0.525");
+        fall_constraint (constraint_2x2) {
+          index_1 ("0.05, 0.8");
+          index_2 ("0.01, 0.4");
+          values ("0.04, 0.03", "0.09, 0.01");
         }
       }
     }

@@ -19,8 +19,8 @@ generated from Python source and the rule table `tech/rules.toml`.
 | `ovtl_tap` | wide ntap1 to VDD and ptap1 to VSS | 4 | 9.68 um2 |
 | `ovtl_fill1` | fill of one site | 1 | 2.42 um2 |
 | `ovtl_fill2` | fill of two sites | 2 | 4.84 um2 |
-| `ovtl_crtl_maj3` | Q = (A + B + C >= 2) at the rising edge of E, QB = !Q | 108 | 261.3 um2 |
-| `ovtl_crtl_cg4` | Q = (A0 + B0 + 2 (A1 + B1) + 4 (A2 + B2) + 8 (A3 + B3) >= 16) at the rising edge of E, the carry out of a 4-bit sum, QB = !Q | 279 | 675.0 um2 |
+| `ovtl_crtl_maj3` | Q = (A + B + C >= 2) at the rising edge of E, QB = !Q | 135 | 326.6 um2 |
+| `ovtl_crtl_cg4` | Q = (A0 + B0 + 2 (A1 + B1) + 4 (A2 + B2) + 8 (A3 + B3) >= 16) at the rising edge of E, the carry out of a 4-bit sum, QB = !Q | 360 | 870.9 um2 |
 
 The row is 5.04 um high on the 0.48 um site `ovtl_hv_site`, with every cell
 tied to both supplies under its rails. `doc/row_template.rst` gives its
