@@ -73,7 +73,8 @@ Figures
 =========================== ===================================================
 Figure                      Measured as
 =========================== ===================================================
-``cell_rise``, ``cell_fall``  input at 50% to output at 50% of the supply
+``cell_rise``,              input at 50% to output at 50% of the supply
+``cell_fall``
 ``rise_transition``,        output from 20% to 80% of the swing
 ``fall_transition``
 ``rise_capacitance``,       charge drawn by the input over its rising or
@@ -221,33 +222,42 @@ not bracket the contour, the search takes the wider range and then the full
 one. The results of each cell and corner are written to
 ``build/char/CELL/CORNER/constraints.txt``.
 
-The table gives the largest constraint of each kind in the committed files,
-written by ``python -m ovtl.char`` on commit d19a8bd.
+The table gives the largest constraint of each kind in the Liberty files
+written by ``python -m ovtl.char`` on commit a4d6b94 and committed with it,
+the hold as the largest entry of its tables.
 
 ================== ====== ========= ========= ========= =========
 Cell               Corner Setup     Hold      E high    E low
 ================== ====== ========= ========= ========= =========
-``ovtl_crtl_maj3`` tt     -0.113 ns 0.338 ns  0.700 ns  0.400 ns
-``ovtl_crtl_maj3`` ss     -0.225 ns 0.488 ns  1.225 ns  0.700 ns
-``ovtl_crtl_cg4``  tt     0.000 ns  0.488 ns  0.700 ns  0.850 ns
-``ovtl_crtl_cg4``  ss     0.113 ns  0.938 ns  1.150 ns  0.550 ns
+``ovtl_crtl_maj3`` tt     0.1875 ns 0.1312 ns 0.700 ns  0.475 ns
+``ovtl_crtl_maj3`` ss     0.2250 ns 0.1625 ns 1.150 ns  0.700 ns
+``ovtl_crtl_cg4``  tt     0.1875 ns 0.1937 ns 0.775 ns  0.775 ns
+``ovtl_crtl_cg4``  ss     0.2625 ns 0.2875 ns 1.150 ns  1.525 ns
 ================== ====== ========= ========= ========= =========
 
-At ss, the relaxed runs of CG4 fail with a five-sigma offset of 27.2 mV for
-the patterns in which B3, A2 or B2 decides Q = 1 (setup of the rising edge,
-hold of the falling edge) and for both pulse widths.
-A run of the setup pattern of A2 at ss with relaxed timing resolved with
-25 mV of adverse offset and failed with 27.2 mV, also with 6 ns of E high,
-so the static margin of that pattern is about 26 mV, against 47 mV of
-delta/2 after attenuation. Those constraints carry 4.5 sigma (24.5 mV).
+Every constraint of MAJ3 carries five sigma. The relaxed runs of CG4 fail
+with its five-sigma offset of 27.2 mV on some patterns, so that those
+constraints carry less. At ss the setups of B3, A2 and B2 rising and E high
+carry 4 sigma, and the setups of A3, A1 and B1 rising, E low, the holds of
+B3, A2 and B2 falling at every entry of their tables, of A3 falling with E at
+0.05 ns and of A0 and B0 falling with E at 0.8 ns carry 4.5 sigma. At tt the
+holds of A0 and B0 falling with E at 0.8 ns carry 4 sigma, and the setups of
+B3, A2 and B2 rising, their holds falling with E at 0.05 ns and both pulse
+widths 4.5 sigma.
+
+On the cells of commit 586c0b4, a run of the setup pattern of A2 at ss with
+relaxed timing resolved with 25 mV of adverse offset and failed with
+27.2 mV, also with 6 ns of E high, so the static margin of that pattern was
+about 26 mV, against 47 mV of delta/2 after attenuation.
 
 Checks of the constraints
 -------------------------
 
-``signoff``'s arcs check simulates the nominal cell at each setup and hold
-with a 50 ps data edge, and expects it to work there and to be disturbed
-30% short of it. Hold passes this check. In the first arcs run, on Liberty
-files of the same searches, the nominal CG4 worked 75 ps (tt) and 121 ps
+``signoff``'s arcs check simulates the nominal cell at each setup with a
+50 ps data edge, and at each hold table's entry for E at 50 ps and data at
+10 ps, and expects it to work there and to be disturbed short of it. Every
+hold passes this check in ``signoff run`` at commit a4d6b94. In the first
+arcs run of the scalar setups, the nominal CG4 worked 75 ps (tt) and 121 ps
 (ss) past the published setup of ten of its pin edges, since each setup
 carries the five-sigma offset and the slower data edge of 0.4 ns. Setup is
 therefore named in ``[models] differs`` of ``signoff/ovtl_hv.toml`` (row F5
@@ -273,18 +283,19 @@ Row                             Holds, at tt and ss
 ``cg4_short_high``
 =============================== ================================================
 
-Run standing alone on the files committed at commit d19a8bd, the benches
-found these setups of the nominal cells, against the largest published ones.
-CG4's largest setup at ss, that of A3 with data rising, carries its margin
-on top of a nominal contour of data 188 ps after E.
+In ``signoff run`` at commit a4d6b94, on the Liberty files of that commit,
+the benches found these setups of the nominal cells, against the largest
+published ones. CG4's largest setup at ss, that of A0 with data rising,
+carries its margin of 112.5 ps on top of a nominal contour of data 150 ps
+before E.
 
 ================== ====== ================ ===================
 Cell               Corner Nominal contour  Largest published
 ================== ====== ================ ===================
-``ovtl_crtl_maj3`` tt     -0.113 ns        -0.113 ns
-``ovtl_crtl_maj3`` ss     -0.225 ns        -0.225 ns
-``ovtl_crtl_cg4``  tt     -0.150 ns        0.000 ns
-``ovtl_crtl_cg4``  ss     -0.188 ns        0.113 ns
+``ovtl_crtl_maj3`` tt     0.1500 ns        0.1875 ns
+``ovtl_crtl_maj3`` ss     0.1875 ns        0.2250 ns
+``ovtl_crtl_cg4``  tt     0.0750 ns        0.1875 ns
+``ovtl_crtl_cg4``  ss     0.1500 ns        0.2625 ns
 ================== ====== ================ ===================
 
 Verilog delays
@@ -385,20 +396,21 @@ the slack of each check. The run fails on any warning or error from
 OpenSTA, on a missing path, and on a report line that it does not parse.
 ``tests/test_sta.py`` runs it on the committed Liberty files.
 
-``python -m ovtl.sta`` on the Liberty files committed at commit d19a8bd gave
+``python -m ovtl.sta`` on the Liberty files committed at commit a4d6b94 gave
 the slacks below.
 
 ======= ======= =============== =============== ============
 Corner  Check   Arrival (ns)    Required (ns)   Slack (ns)
 ======= ======= =============== =============== ============
-tt      setup   0.7401          4.1125          3.3724
-tt      hold    0.7526          0.3375          0.4151
-ss      setup   1.1886          4.2250          3.0364
-ss      hold    1.1886          0.4875          0.7011
+tt      setup   0.7671          3.8500          3.0829
+tt      hold    0.7671          0.0266          0.7405
+ss      setup   1.2329          3.8125          2.5796
+ss      hold    1.2329          0.0143          1.2185
 ======= ======= =============== =============== ============
 
-The hold slack is CG4's E to Q into MAJ3's input less the hold of A. The
-setup requirement lies after E, since the setup of A is negative.
+The hold slack is CG4's E to Q into MAJ3's input less the hold of A, read
+from its table. The setup requirement lies before E, since the setup of A is
+positive.
 
 Running
 -------

@@ -177,7 +177,7 @@ CG4 has the same blocks, and these of its sizes differ.
      - each NAND finger drives two driver fingers, so the weight-8 drivers
        have four NAND fingers and the threshold plate's driver, of 16
        fingers, has eight
-     - the weight-8 and threshold plates settle within 430 ps at ss
+     - the weight-8 and threshold plates settle within 419 ps at ss
    * - weight capacitors and divider
      - squares of 1.15 um, 31 on the threshold plate and 29 on VSS
      - 120 squares in the width of the device row
@@ -187,7 +187,7 @@ CG4 has the same blocks, and these of its sizes differ.
        function bench, so that no residue of the last decision remains
    * - enable chain
      - as MAJ3, with the NOR 2.0 um n and 5.2 um p in four fingers an input
-     - SE 50 ps after the slowest plate at ss
+     - SE 82 ps after the slowest plate at ss
    * - sense amplifier
      - input pair of eight 1.0 um fingers a side, tail of four 1.0 um
        fingers, cross-coupled 4.0 um nMOS and 2.0 um pMOS in four fingers a
@@ -220,7 +220,7 @@ and SE rises as fast as an inverter would. CG4's resets of phi and t are
 2.0 um, twice their old width. In a review copy of the extracted CG4 the
 memory at ss was 9.4 mV with 1 um resets and 2.2 mV with 2 um resets, and
 ``memory_cg4`` on the cell of commit 5ef0038 gave 7.0 mV at ss with 1 um
-resets and 1.5 ns of E low. No tail reset was added, since the memory rows
+resets and 1.5 ns of E low. No tail reset was added, since CG4's memory rows
 pass without it.
 
 Several sizes are unusual, for these reasons.
@@ -240,9 +240,10 @@ Several sizes are unusual, for these reasons.
   0.3 um devices it was still 1.4 V short of the other one after 1.5 ns of E
   low, which favoured the previous result.
 * CG4's NANDs drive two driver fingers each, where MAJ3's input NANDs drive
-  one. The heavier data inputs that this gives are the price of plates that
-  settle within 430 ps at ss; input A3 presents 19.6 fF at tt against 4.0 fF
-  for A0.
+  one. The heavier data inputs that this gives, through samplers sized per
+  NAND finger, are the price of plates that settle within 419 ps at ss. In
+  the tt Liberty file of commit a4d6b94 input A3 presents 10.6 fF against
+  2.7 fF for A0.
 * The sense inverters are skewed, 0.3 um n against 1.0 um p, so that the
   falling sense node turns the output's pull-down on early.
 * MAJ3's precharge and equaliser devices are 0.3 um, to keep the sense nodes
@@ -313,9 +314,9 @@ has its gates cut onto a source of their own, so that its sense amplifier
 fires in the first cycle but not in the measured one. A pair that fires
 before a plate has settled moves phi and t, and that kick would reach the
 plates through the capacitors and count as their settling. ``signoff run`` at
-commit e176e85 gave the figures at ss, and ``python -m benches.settle_maj3
---corner tt`` and ``python -m benches.settle_cg4 --corner tt`` at the same
-commit those at tt, on the cells of commit 586c0b4.
+commit a4d6b94 gave the figures at ss, and ``python -m benches.settle_maj3
+--corner tt`` and ``python -m benches.settle_cg4 --corner tt`` on the cells of
+commit a4d6b94 those at tt.
 
 .. list-table::
    :header-rows: 1
@@ -324,29 +325,29 @@ commit those at tt, on the cells of commit 586c0b4.
    * - MAJ3, event after E rises
      - ss
      - tt
-   * - input plate C, the slowest
-     - 323 ps
-     - 207 ps
-   * - input plates A and B
-     - 235 and 252 ps
-     - 153 and 164 ps
+   * - input plate B, the slowest
+     - 320 ps
+     - 205 ps
+   * - input plates A and C
+     - 264 and 269 ps
+     - 171 and 174 ps
    * - threshold plate
-     - 318 ps
-     - 200 ps
+     - 300 ps
+     - 189 ps
    * - bias plate
-     - 310 ps
-     - 199 ps
+     - 303 ps
+     - 194 ps
    * - t within 5% of delta/2
-     - 311 ps
-     - 197 ps
+     - 296 ps
+     - 187 ps
    * - phi within 5% of delta/2
-     - 327 ps
-     - 210 ps
+     - 334 ps
+     - 212 ps
    * - sense enable SE at half swing
-     - 395 ps
-     - 265 ps
+     - 382 ps
+     - 257 ps
 
-SE follows the slowest plate by 72 ps at ss and 58 ps at tt. At commit
+SE follows the slowest plate by 61.6 ps at ss and 52.0 ps at tt. At commit
 87c0d76, before the plates were kept off the tracks beside the enable chain,
 C ran beside EB for 12 um with a coupling of 2.0 fF, and EB's fall as E rose
 kicked it so that it settled at 410 ps at ss, 153 ps after plate B. The figures of commit 2f80b67, which timed the plates of the cell
@@ -367,35 +368,35 @@ threshold plate, which carries 15.5 of the 30 units, by 4.8 mV.
      - ss
      - tt
    * - weight-1 plates, the slower of the two
-     - 217 ps
-     - 142 ps
+     - 265 ps
+     - 168 ps
    * - weight-2 plates
-     - 300 ps
-     - 198 ps
+     - 362 ps
+     - 236 ps
    * - weight-4 plates
-     - 344 ps
-     - 226 ps
+     - 309 ps
+     - 204 ps
    * - weight-8 plates
-     - 387 ps
-     - 252 ps
+     - 332 ps
+     - 219 ps
    * - threshold plate, the slowest
-     - 429 ps
-     - 277 ps
+     - 419 ps
+     - 270 ps
    * - t within 5% of delta/2
-     - 413 ps
-     - 266 ps
+     - 398 ps
+     - 257 ps
    * - phi within 5% of delta/2
-     - 429 ps
-     - 280 ps
+     - 389 ps
+     - 253 ps
    * - sense enable SE at half swing
-     - 480 ps
-     - 327 ps
+     - 501 ps
+     - 342 ps
 
-SE follows the threshold plate by 50 ps at ss and at tt. The NOR that ends
-the chain, with the precharge of X1 and X2 on it, first put SE 191 ps after
-the threshold plate at ss, mostly because EB, which also drives the wider
-resets, fell 70 ps later than before. EB therefore has two fingers, the delay
-stages are 1.0/1.6 um, and the NOR has four fingers an input.
+SE follows the threshold plate by 81.6 ps at ss and 72.3 ps at tt. The NOR
+that ends the chain, with the precharge of X1 and X2 on it, first put SE
+191 ps after the threshold plate at ss, mostly because EB, which also drives
+the wider resets, fell 70 ps later than before. EB therefore has two fingers,
+the delay stages are 1.0/1.6 um, and the NOR has four fingers an input.
 
 The same run checks the plate times by a second measurement. t and phi are
 timed to the point where they lie within 5% of delta/2 of their levels 1.5 ns
@@ -407,7 +408,7 @@ after E, not at the end of E high, because with the sense enable held low
 phi and t drift by a few mV for nanoseconds, as the pair charges its
 floating tail. The bench fails when the threshold plate and t, or the two
 readings of SE, lie more than 10% apart. At ss the threshold plate and t lie
-3.9% apart in CG4 and 2.0% in MAJ3.
+5.0% apart in CG4 and 1.4% in MAJ3.
 
 A second ngspice run checks the plate times against another simulation. It
 drives the held copy alone, with all inputs low in the first cycle and the
@@ -432,26 +433,27 @@ not among them. The runs that gave the tables above gave these times.
      - Apart
    * - MAJ3
      - ss
-     - 323.0 ps (PC)
-     - 395.5 ps
-     - +22.4%
+     - 320.4 ps (PB)
+     - 378.8 ps
+     - +18.2%
    * - MAJ3
      - tt
-     - 207.1 ps (PC)
-     - 245.4 ps
-     - +18.5%
+     - 205.3 ps (PB)
+     - 235.0 ps
+     - +14.5%
    * - CG4
      - ss
-     - 429.3 ps (PT)
-     - 432.6 ps
-     - +0.8%
+     - 419.2 ps (PT)
+     - 390.1 ps
+     - -6.9%
    * - CG4
      - tt
-     - 276.8 ps (PT)
-     - 278.3 ps
-     - +0.5%
+     - 269.8 ps (PT)
+     - 249.6 ps
+     - -7.5%
 
-MAJ3's figure at ss lies within 3% of the bound.
+MAJ3's figure at ss, the largest, lies 6.8 percentage points inside the
+bound.
 
 The planted fault ``sense_stages`` cuts CG4's ``sense_stages`` from 4 to 2,
 the fault of row P4 of the design review. Its build copies the faulted CDL
@@ -564,7 +566,8 @@ at -38 mV and the worst case below t resolved wrongly.
 ``python -m benches.wiring ovtl_crtl_maj3 ovtl_crtl_cg4`` gives the wiring
 capacitance of each net of the sense amplifier, the sum of all extracted
 capacitors on it, and its couplings above 0.2 fF, from the netlists that
-``signoff extract`` writes. At commit 586c0b4 it gave these figures.
+``signoff extract`` writes. On the cells of commit a4d6b94 it gave these
+figures.
 
 .. list-table:: MAJ3
    :header-rows: 1
@@ -574,29 +577,29 @@ capacitors on it, and its couplings above 0.2 fF, from the netlists that
      - Wiring, fF
      - Couplings above 0.2 fF, fF
    * - S1
-     - 10.00
-     - VDD 3.49, VSS 3.35, S2 1.62, SE 0.44, X1 0.32, S1B 0.29
+     - 9.89
+     - VDD 3.43, VSS 3.24, S2 1.63, SE 0.44, X1 0.32, S1B 0.29, PT 0.21
    * - S2
-     - 10.66
-     - VDD 6.43, S1 1.62, VSS 0.71, SE 0.67, X2 0.24, S2B 0.24
+     - 10.50
+     - VDD 6.31, S1 1.63, SE 0.68, VSS 0.65, X2 0.24, S2B 0.24
    * - X1
      - 6.57
-     - VSS 3.07, TAIL 1.34, X2 0.66, SE 0.60, S1 0.32, PHI 0.23
+     - VSS 2.98, TAIL 1.34, X2 0.66, SE 0.60, S1 0.32, PHI 0.22
    * - X2
-     - 6.41
-     - VSS 3.15, TAIL 1.38, X1 0.66, TH 0.47, S2 0.24
+     - 6.36
+     - VSS 3.08, TAIL 1.38, X1 0.66, TH 0.46, S2 0.24
    * - PHI
-     - 8.42
-     - VSS 3.01, TH 1.98, PC 0.68, PB 0.64, PA 0.40, SE 0.38, PU 0.29, EB 0.28, X1 0.23, VDD 0.22
+     - 9.83
+     - VSS 3.74, TH 2.62, PB 0.64, PC 0.63, PA 0.40, SE 0.39, PU 0.29, EB 0.24, VDD 0.22, X1 0.22
    * - TH
-     - 8.51
-     - VSS 3.97, PHI 1.98, PT 1.02, X2 0.47, VDD 0.31, EB 0.25
+     - 9.82
+     - VSS 4.70, PHI 2.62, PT 1.01, X2 0.46, VDD 0.29, EB 0.24
    * - TAIL
-     - 3.26
-     - X2 1.38, X1 1.34, VSS 0.32
+     - 3.23
+     - X2 1.38, X1 1.34, VSS 0.29
    * - SE
-     - 10.22
-     - VDD 2.79, VSS 2.10, ED2 0.95, SE_X 0.79, S2 0.67, EB 0.65, X1 0.60, S1 0.44, PHI 0.38, E 0.32
+     - 9.91
+     - VDD 2.81, VSS 2.41, SE_X 0.79, S2 0.68, X1 0.60, EB 0.46, S1 0.44, ED2 0.44, PHI 0.39, E 0.32
 
 .. list-table:: CG4
    :header-rows: 1
@@ -606,36 +609,36 @@ capacitors on it, and its couplings above 0.2 fF, from the netlists that
      - Wiring, fF
      - Couplings above 0.2 fF, fF
    * - S1
-     - 14.12
-     - VDD 4.59, VSS 4.57, S2 3.01, X1 0.61, SE 0.50, S1B 0.30
+     - 14.11
+     - VDD 4.57, VSS 4.35, S2 3.04, X1 0.61, SE 0.50, PT 0.34, S1B 0.30
    * - S2
-     - 14.88
-     - VDD 8.27, S1 3.01, VSS 1.30, SE 0.70, X2 0.47, X1 0.25, S2B 0.24
+     - 15.01
+     - VDD 8.44, S1 3.04, VSS 1.06, SE 0.70, X2 0.47, PT 0.34, X1 0.25, S2B 0.24
    * - X1
-     - 14.79
-     - VSS 6.59, TAIL 4.43, X2 0.94, PHI 0.87, SE 0.73, S1 0.61, S2 0.25
+     - 14.83
+     - VSS 6.32, TAIL 4.43, X2 0.94, PHI 0.87, SE 0.74, S1 0.61, PT 0.33, S2 0.25
    * - X2
-     - 13.81
-     - VSS 6.76, TAIL 4.52, X1 0.94, TH 0.47, S2 0.47
+     - 13.86
+     - VSS 6.57, TAIL 4.52, X1 0.94, S2 0.47, TH 0.45, PT 0.29
    * - PHI
-     - 26.97
-     - VSS 10.58, TH 5.64, PA3 2.15, PB3 2.03, PB2 0.97, PA2 0.97, X1 0.87, VDD 0.66, PA1 0.56, PB1 0.56, EB 0.44, PB0 0.35, PA0 0.30, E 0.21, TAIL 0.21
+     - 35.83
+     - VSS 14.67, TH 9.79, PA3 2.14, PB3 2.02, PA2 0.98, PB2 0.97, X1 0.87, VDD 0.72, PA1 0.57, PB1 0.57, EB 0.42, PB0 0.36, PA0 0.30, E 0.23, SAMPLEB 0.23, TAIL 0.21
    * - TH
-     - 26.82
-     - VSS 14.32, PHI 5.64, PT 4.29, VDD 0.78, X2 0.47, EB 0.47, TAIL 0.22
+     - 35.59
+     - VSS 18.37, PHI 9.79, PT 4.42, VDD 0.83, X2 0.45, EB 0.44, E 0.26, TAIL 0.23
    * - TAIL
-     - 10.55
-     - X2 4.52, X1 4.43, VSS 0.97, TH 0.22, PHI 0.21
+     - 10.48
+     - X2 4.52, X1 4.43, VSS 0.73, TH 0.23, PHI 0.21
    * - SE
-     - 15.47
-     - VSS 4.69, VDD 3.69, SE_X 1.83, ED2 1.10, EB 0.98, X1 0.73, S2 0.70, E 0.61, S1 0.50
+     - 15.03
+     - VSS 4.59, VDD 3.37, SE_X 1.82, EB 0.89, ED2 0.85, X1 0.74, S2 0.70, E 0.59, S1 0.50, PT 0.32
 
-The direct coupling of S1 to S2 is 1.62 fF in MAJ3 and 3.01 fF in CG4, against
+The direct coupling of S1 to S2 is 1.63 fF in MAJ3 and 3.04 fF in CG4, against
 the target of 1 fF. It is in the cross-coupled pair, whose Metal2 stubs from
 the drains of one side run beside those from the gates of the other over the
 height between the band and the track, and not between the tracks, which a
-VDD run separates. Each sense node carries 10.0 to 10.7 fF in MAJ3 and 14.1 to
-14.9 fF in CG4, against the target of 10 fF. The supply runs beside the sense
+VDD run separates. Each sense node carries 9.9 to 10.5 fF in MAJ3 and 14.1 to
+15.0 fF in CG4, against the target of 10 fF. The supply runs beside the sense
 nodes take 7 to 10 fF of it in CG4. Both targets are open in
 ``signoff/pending``. The sense enable no longer runs beside a sense node, and
 couples to S1 and S2 by 0.44 to 0.70 fF, against 6.4 and 6.0 fF at commit
@@ -741,8 +744,8 @@ The benches ``function_maj3`` and ``function_cg4`` measure E to Q on the
 worst-case patterns with Q and QB each loaded by ten times the capacitance of
 input A or A0, which they measure in the same run, h = 10 in the terms of the
 delay-model paper. ``compare_cg4`` runs CG4's CDL netlist beside the extracted
-one. ``signoff run signoff/ovtl_hv.toml`` at commit e176e85, on the cells of
-commit 586c0b4, gave these figures.
+one. ``signoff run signoff/ovtl_hv.toml`` at commit a4d6b94 gave these
+figures, the CDL rows from ``compare_cg4``.
 
 .. list-table::
    :header-rows: 1
@@ -754,63 +757,65 @@ commit 586c0b4, gave these figures.
      - input
      - load
    * - MAJ3, extracted, tt
-     - 944 ps
-     - 875 ps
-     - 3.98 fF
-     - 39.8 fF
+     - 841 ps
+     - 825 ps
+     - 2.72 fF
+     - 27.2 fF
    * - MAJ3, extracted, ss
-     - 1454 ps
-     - 1383 ps
-     - 3.79 fF
-     - 37.9 fF
+     - 1303 ps
+     - 1316 ps
+     - 2.60 fF
+     - 26.0 fF
    * - CG4, extracted, tt
-     - 942 ps
-     - 870 ps
-     - 3.97 fF
-     - 39.7 fF
+     - 916 ps
+     - 858 ps
+     - 2.70 fF
+     - 27.0 fF
    * - CG4, extracted, ss
-     - 1488 ps
-     - 1365 ps
-     - 3.77 fF
-     - 37.7 fF
+     - 1457 ps
+     - 1358 ps
+     - 2.58 fF
+     - 25.8 fF
    * - CG4, CDL, tt, slower edge
-     - 717 ps
+     - 656 ps
      -
      -
      -
    * - CG4, CDL, ss, slower edge
-     - 1089 ps
+     - 1000 ps
      -
      -
      -
 
-CG4's slower edge at tt fell from 1011.7 ps at commit 65080e4 to 942 ps, as
-the sense enable no longer runs between the sense nodes. It is 1.31 times its
-CDL figure at tt and 1.37 at ss, against the targets of 750 ps, 1150 ps and
-1.15 times, which ``signoff/pending`` holds open. MAJ3's slower edge at tt
-rose from 735 ps at commit a57cd1d to 944 ps, 8.1 FO4 of the extracted INVX1
+CG4's slower edge at tt fell from 1011.7 ps at commit 65080e4 to 942 ps at
+commit 586c0b4, as the sense enable no longer runs between the sense nodes,
+and is 916 ps into the load of h = 10 that the samplers' lighter inputs now
+give. It is 1.40 times its CDL figure at tt and 1.46 at ss, against the
+targets of 750 ps, 1150 ps and 1.15 times, which ``signoff/pending`` holds
+open. MAJ3's slower edge at tt rose from 735 ps at commit a57cd1d to 944 ps
+at commit 586c0b4, and is 841 ps now, 7.2 FO4 of the extracted INVX1
 (``doc/characterisation.rst``) against the target of 5 FO4. Its inner nodes
-now start each decision at VDD and must fall below the sense nodes before
-these part, and its output pull-ups are narrower for the memory row. Part of
+start each decision at VDD and must fall below the sense nodes before these
+part, and its output pull-ups are narrower for the memory row. Part of
 the difference between the two netlists is the resolution of the sense
 amplifier, which the section Resolution compares at an equal phi - t.
 ``doc/studies.rst`` sets CG4 against the static carry-generate.
 
 The same run resolved both worst-case patterns of both cells in all 30
 mismatch samples at ss. CG4's input-referred offset, by the DC sweep of the
-offset bench, had a sigma of 5.44 mV against the row's 7.5 mV. The transient
+offset bench, had a sigma of 5.32 mV against the row's 7.5 mV. The transient
 trim cross-checks the DC sweep at one sample of each cell whose offset exceeds
 5 mV, the largest of the run, on what mismatch adds to the nominal cell. At
 commit e176e85 on the cells of commit 586c0b4, ``python -m benches.offset_cg4
 --corner ss --seed 19 --cross-check`` gave +12.77 mV by the sweep and a trim
 that moved by +13.18 mV with mismatch, 3% apart, and ``python -m
 benches.offset_maj3 --corner ss --seed 3 --cross-check`` gave +21.45 mV and
-+20.69 mV. The nominal cells decide at a trim on phi of +4.5 mV (CG4) and
--7.4 mV (MAJ3), an offset of the layout that the DC sweep cannot see. The
-samples of the same seed have other offsets on the cells before commit
-9443b1f (-16.9 mV for CG4's sample 10 and +31.6 mV for MAJ3's sample 8),
-because the kit's mismatch draws follow the order of the devices in the
-netlist, and the new devices changed it.
++20.69 mV. The nominal cells of commit 586c0b4 decided at a trim on phi of
++4.5 mV (CG4) and -7.4 mV (MAJ3), an offset of the layout that the DC sweep
+cannot see. The samples of the same seed have other offsets on the cells
+before commit 9443b1f (-16.9 mV for CG4's sample 10 and +31.6 mV for MAJ3's
+sample 8), because the kit's mismatch draws follow the order of the devices
+in the netlist, and the new devices changed it.
 
 Offset benches
 --------------
@@ -968,8 +973,8 @@ decision is wrong or where ngspice fails. Otherwise it prints the ratio of
 extracted to schematic for each sign, the greater of the two, and
 ``within_target``, which is 1 where that ratio meets the target.
 
-The bench gave these times on the cells of commit 586c0b4, in runs after the
-merge of the bench into it.
+``python -m benches.resolution --cell CELL --corner CORNER`` on the cells of
+commit a4d6b94 gave these times.
 
 .. list-table::
    :header-rows: 1
@@ -980,31 +985,31 @@ merge of the bench into it.
      - CDL, above and below
      - Worse ratio
    * - CG4, tt
-     - 361.7 and 372.1 ps
-     - 235.2 and 241.8 ps
-     - 1.539, below
+     - 373.6 and 388.4 ps
+     - 235.4 and 241.8 ps
+     - 1.606, below
    * - CG4, ss
-     - 614.7 and 638.5 ps
-     - 381.2 and 394.8 ps
-     - 1.617, below
+     - 635.4 and 666.7 ps
+     - 380.8 and 394.4 ps
+     - 1.690, below
    * - MAJ3, tt
-     - 267.2 and 346.2 ps
-     - 161.6 and 178.6 ps
-     - 1.938, below
+     - 271.4 and 352.7 ps
+     - 161.3 and 178.5 ps
+     - 1.976, below
    * - MAJ3, ss
-     - 412.4 and 597.4 ps
-     - 245.3 and 282.2 ps
-     - 2.117, below
+     - 418.3 and 613.2 ps
+     - 245.0 and 282.1 ps
+     - 2.174, below
 
 Neither cell meets the target at either corner, and both misses are open in
-``signoff/pending``. The sense nodes carry more wiring than the 10 fF that the
-architecture allows and couple to each other by more than 1 fF (Layout
-above), and MAJ3's sense nodes are light beside their wiring, with a
-cross-coupled pair of half CG4's width and an input pair of a quarter. On
-the cells of commit 87c0d76, the same bench with ``--difference-mv 32``,
-CG4's smaller worst case, gave a worse ratio of 1.545 at tt and 1.620 at ss,
-and with ``--difference-mv 260`` MAJ3's was 1.933 and 2.075, so the ratio
-hardly depends on the difference.
+``signoff/pending``. Every sense node but MAJ3's S1 carries more wiring than
+the 10 fF that the architecture allows, both pairs of sense nodes couple to
+each other by more than 1 fF (Layout above), and MAJ3's sense nodes are light
+beside their wiring, with a cross-coupled pair of half CG4's width and an
+input pair of a quarter. On the cells of commit 87c0d76, the same bench with
+``--difference-mv 32``, CG4's smaller worst case, gave a worse ratio of 1.545
+at tt and 1.620 at ss, and with ``--difference-mv 260`` MAJ3's was 1.933 and
+2.075, so the ratio hardly depends on the difference.
 
 Memory and decoupling
 ---------------------
@@ -1137,7 +1142,8 @@ the same figures, and judged CG4's two rows missed and MAJ3's met.
 
 On the cells with the precharged inner nodes, the NOR of the sense enable
 and CG4's 2 um resets, ``signoff run`` at commit e176e85 on the cells of
-commit 586c0b4 gave these figures, and all four rows pass at both corners.
+commit 586c0b4 gave these figures, and all four rows passed at both corners
+in that run.
 
 .. list-table::
    :header-rows: 1
@@ -1179,37 +1185,42 @@ commit 586c0b4 gave these figures, and all four rows pass at both corners.
      - 3
      - 1
 
-In both cells phi couples to X1 and t to X2 above 0.2 fF, by 0.23 and 0.47 fF
-in MAJ3 and by 0.87 and 0.47 fF in CG4, and no coupling of phi or t to a
-sense node exceeds 0.2 fF.
+In both cells of commit a4d6b94 phi couples to X1 and t to X2 above 0.2 fF,
+by 0.22 and 0.46 fF in MAJ3 and by 0.87 and 0.45 fF in CG4, and no coupling
+of phi or t to a sense node exceeds 0.2 fF.
 
 At the Liberty widths
 ~~~~~~~~~~~~~~~~~~~~~
 
 The memory benches run with E low at the least pulse width of E low of the
 Liberty file of their corner, taken between the 50% points (row V2).
-``signoff sim signoff/ovtl_hv.toml memory_CELL --corner CORNER`` on the
-Liberty files committed at commit f453139 gave the figures below.
+``signoff run`` at commit a4d6b94, on the Liberty files of that commit, gave
+CG4's figures below. Under ``signoff``, whose decks take ngspice's KLU
+solver, MAJ3's bench stops at both corners without figures, since the trim
+runs fail at the first time point with "Timestep too small" on the sampler's
+node PB_I and the measurement of Q then fails. MAJ3's figures below come from
+``python -m benches.memory_maj3 --corner CORNER`` on the cells of commit
+a4d6b94, which runs without KLU.
 
 ================== ====== ======== ========== ================ ================ =========
 Cell               Corner E low    Memory     Trim after Q = 1 Trim after Q = 0 Decoupled
 ================== ====== ======== ========== ================ ================ =========
-``ovtl_crtl_maj3`` tt     0.40 ns  none       none             none             none
+``ovtl_crtl_maj3`` tt     0.475 ns 92.383 mV  218.457 mV       310.840 mV       1 of 3
 ``ovtl_crtl_maj3`` ss     0.70 ns  none       none             none             none
-``ovtl_crtl_cg4``  tt     0.85 ns  2.148 mV   58.301 mV        56.152 mV        1 of 3
-``ovtl_crtl_cg4``  ss     0.55 ns  20.898 mV  30.566 mV        51.465 mV        1 of 3
+``ovtl_crtl_cg4``  tt     0.775 ns 1.367 mV   52.832 mV        51.465 mV        1 of 3
+``ovtl_crtl_cg4``  ss     1.525 ns 1.953 mV   48.731 mV        46.777 mV        1 of 3
 ================== ====== ======== ========== ================ ================ =========
 
-``cg4_memory`` is met at tt and missed at ss, and ``cg4_decoupled`` is met
-at both corners. MAJ3's bench stops at both corners with "after_high: a trim
-of +200 to +400 mV does not bracket the decision", so neither MAJ3 row has a
-figure. The widths are the failure contour of E low, where the toggling
-worst-case sequence with a five-sigma offset still decides right, and the
-resets of phi and t and the precharge need longer to bring the memory
-within 5 mV. In an earlier run on uncommitted Liberty files, with MAJ3's
-span of trims widened to -500 to +1000 mV, MAJ3's trims differed by some
-hundreds of mV at both corners. The three misses are listed in
-``signoff/pending``. No circuit was changed.
+``cg4_memory`` and ``cg4_decoupled`` are met at both corners. Standing alone,
+MAJ3's bench gives a memory far above the row's 5 mV at tt, and stops at ss
+with "after_high: a trim of +200 to +400 mV does not bracket the decision", so
+that corner has no figure even without KLU. MAJ3's widths are the failure
+contour of E low, where the toggling worst-case sequence with a five-sigma
+offset still decides right, and the resets of phi and t and the precharge need
+longer to bring its memory within 5 mV. In an earlier run on uncommitted
+Liberty files, with MAJ3's span of trims widened to -500 to +1000 mV, MAJ3's
+trims differed by some hundreds of mV at both corners. Both MAJ3 rows are
+listed in ``signoff/pending``.
 
 Verification
 ------------

@@ -151,10 +151,11 @@ of ``swapped_weight_bench`` from simulating the whole sequence twice.
 Results
 -------
 
-``signoff run signoff/ovtl_hv.toml`` at commit 65080e4 gave these figures.
+``signoff run signoff/ovtl_hv.toml`` at commit a4d6b94 gave these figures.
 The CPU time is the user and system time of ``signoff sim
-signoff/ovtl_hv.toml BENCH --corner CORNER`` at commit 2c47fcd, with the run
-kept to six of the eight cores while other work used the rest.
+signoff/ovtl_hv.toml BENCH --corner CORNER`` at commit 2c47fcd, on the cells
+of that commit, with the run kept to six of the eight cores while other work
+used the rest, and was not measured again.
 
 .. list-table::
    :header-rows: 1
@@ -172,44 +173,46 @@ kept to six of the eight cores while other work used the rest.
      - ss
      - 0
      - 19
-     - 1116.4 ps
-     - 1100.7 ps
-     - 3.788 fF
+     - 1303.2 ps
+     - 1315.9 ps
+     - 2.602 fF
      - 32 s
    * - ``function_maj3``
      - tt
      - 0
      - 29
-     - 734.8 ps
-     - 715.3 ps
-     - 3.981 fF
+     - 840.9 ps
+     - 825.3 ps
+     - 2.718 fF
      - 35 s
    * - ``function_cg4``
      - ss
      - 0
      - 284
-     - 1562.1 ps
-     - 1290.1 ps
-     - 3.795 fF
+     - 1457.0 ps
+     - 1358.0 ps
+     - 2.582 fF
      - 303 s
    * - ``function_cg4``
      - tt
      - 0
      - 294
-     - 1011.7 ps
-     - 840.5 ps
-     - 3.991 fF
+     - 916.2 ps
+     - 858.4 ps
+     - 2.698 fF
      - 290 s
 
-After the sense-amplifier change, the ``signoff run`` of the two-core CI run
-of commit b8ff41a, on the cells of commit 586c0b4, gave no errors in the same
-numbers of cycles, with Q rising and falling in 944.3 and 875.1 ps for MAJ3
-at tt, 1454.1 and 1383.3 ps at ss, and 941.5 and 868.9 ps for CG4 at tt,
-1488.5 and 1364.9 ps at ss. ``doc/crtl.rst`` gives the reasons.
+After the sense-amplifier change and before the samplers, the
+``signoff run`` of the two-core CI run of commit b8ff41a, on the cells of
+commit 586c0b4, gave no errors in the same numbers of cycles, with Q rising
+and falling in 944.3 and 875.1 ps for MAJ3 at tt, 1454.1 and 1383.3 ps at
+ss, and 941.5 and 868.9 ps for CG4 at tt, 1488.5 and 1364.9 ps at ss, into
+the loads of h = 10 of those cells' heavier inputs. The section Performance
+of CRTL cells gives the reasons.
 
 At tt the hold run, of 10 cycles, runs a second time at 125 C, which gives
-the 10 cycles more than at ss. The MAJ3 delays equal those of the earlier
-single-run bench, whose timed cycles were the same.
+the 10 cycles more than at ss. At commit 65080e4 the MAJ3 delays equalled
+those of the earlier single-run bench, whose timed cycles were the same.
 
 Swapped-weight fault
 --------------------
@@ -291,3 +294,46 @@ cycle, vector, expected Q and problems. The rows ``maj3_hold`` and
 The runs take a step limit of 10 ps. On the cells of commit 8015ab0, before
 the samplers, the function benches' 50 ps changed the verdicts of cycles
 that decided near their contour, and every run tried at 10 and at 5 ps agreed.
+
+``signoff run`` at commit a4d6b94 gave these results, and both rows are met
+at tt and ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 16 14 14 14 14
+
+   * - Bench
+     - Corner
+     - wrong_cycles
+     - e050 fast
+     - e050 slow
+     - e800 fast
+     - e800 slow
+   * - ``hold_maj3``
+     - tt
+     - 0 of 64
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``hold_maj3``
+     - ss
+     - 0 of 64
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``hold_cg4``
+     - tt
+     - 0 of 248
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``hold_cg4``
+     - ss
+     - 0 of 248
+     - 0
+     - 0
+     - 0
+     - 0

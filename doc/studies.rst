@@ -48,23 +48,25 @@ which the contacts need, so the parallel nMOS of X1 is wider than its
 logical effort asks.
 
 Two cells are built, one for CG4's weight-1 input and one for its weight-8
-input. The targets are the input capacitances of A0 and A3 of the extracted
-CG4 at tt, 3.99 fF and 19.58 fF, measured as in the function benches. A3 is
-this heavy because each NAND finger of CG4's plate drivers drives two
-driver fingers (``doc/crtl.rst``). The gate capacitance is taken as 1.84 fF
-per um of width, from the input capacitance of INVX1. The weight-8 cell's
-input wiring is taken off its gates' share, and was set from its extracted
-netlist until the measured input came nearest the target. Its first-level
-widths move in steps, and every wiring share from 4.4 to 5.6 fF gives the
-same cell, whose G0 presents 20.6 fF at tt in the bench, 5% above the
-target. The targets, the wiring and the load live in
-``ovtl/study/static_cg.toml``.
+input. The targets are the input capacitances of A0 and A3 of CG4 in the tt
+Liberty file of commit a4d6b94, 2.67 fF and 10.6 fF, the gates of each pin's
+sampler. A3 is this heavy because its sampler is sized per NAND finger of its
+plate driver, and the weight-8 drivers have four, since each NAND finger of
+CG4's plate drivers drives two driver fingers (CRTL cells, section Circuit).
+The gate capacitance is taken as 1.84 fF per um of width, from the input
+capacitance of INVX1. Each cell's input wiring is taken off its gates' share,
+and was set from its extracted netlist until the measured input came nearest
+the target, 0.2 fF for the weight-1 cell and 2.7 fF for the weight-8 cell. The
+targets, the wiring and the load live in ``ovtl/study/static_cg.toml``. The
+table gives G0 as ``compare_cg4`` measured it in ``signoff run`` at commit
+a4d6b94, and the area of the bounding box of each cell's GDS as ``python -m
+ovtl.study.static_cg`` writes it on that commit.
 
 ================= ============= =================== ============
 Cell              Target (fF)   G0 at tt (fF)       Area (um2)
 ================= ============= =================== ============
-``static_cg_w1``  3.99          3.98                109.4
-``static_cg_w8``  19.58         20.64               229.0
+``static_cg_w1``  2.67          2.64                94.4
+``static_cg_w8``  10.6          10.54               142.3
 ================= ============= =================== ============
 
 ``python -m ovtl.study.static_cg`` writes the layout and CDL of both cells
@@ -106,9 +108,8 @@ from 0.3 ns before E to 1.2 ns after it. Both ends are simulated first, and
 the search stops with an error unless the early end passes and the late end
 fails. Seven steps then halve the range to 12 ps. A run passes when Q and QB
 are right and E to Q is at most 1.1 times that of the early run, the failure
-contour of row F3 of the design review. Because the plates stay at VSS
-until E rises, an input may move after E and still give the right Q, and
-the latest passing edge lies after E for Q falling.
+contour of row F3 of the design review. Because each data pin is sampled as
+E rises, the latest passing edge lies before E for both edges of Q.
 
 The static gates are timed over every input with every vector of the other
 six under which Y follows it, 85 cases, with an edge of 0.1 ns rising and
@@ -142,7 +143,7 @@ gate the slowest case of ``static_cg_w1`` is run on its schematic, both
 edges. The bench fails when an extracted figure lies outside 1/1.5 to 1.5
 times its schematic figure. A factor of 2, or a delay taken from the wrong
 edge, lies outside the band. The extracted CG4's slower E to Q at ss is
-1.496 times its schematic's (below), close to the edge of the band, so a
+1.46 times its schematic's (below), close to the edge of the band, so a
 layout that adds wiring to the sense amplifier may stop this bench before
 any other check.
 
@@ -150,11 +151,11 @@ Results
 ~~~~~~~
 
 The figures come from ``signoff run signoff/ovtl_hv.toml`` at commit
-e176e85, on the CG4 of commit 586c0b4 with its precharged inner nodes and
-differential wiring, which ran ``compare_cg4`` at tt and ss on the extracted
-CG4, and the FO4 delay from the bench ``le`` in the same run, the
-``fo4_sim_ps`` of the extracted INVX1, 116.87 ps at tt and 174.15 ps at ss.
-The load is ten times CG4's weight-1 input, 39.7 fF at tt and 37.7 fF at ss.
+a4d6b94, on the CG4 with a sampler on each data pin, which ran
+``compare_cg4`` at tt and ss on the extracted CG4, and the FO4 delay from the
+bench ``le`` in the same run, the ``fo4_sim_ps`` of the extracted INVX1,
+116.87 ps at tt and 174.15 ps at ss. The load is ten times CG4's weight-1
+input, 27.0 fF at tt and 25.8 fF at ss.
 
 .. list-table:: CG4 and the static gates, extracted
    :header-rows: 1
@@ -166,40 +167,40 @@ The load is ten times CG4's weight-1 input, 39.7 fF at tt and 37.7 fF at ss.
      - ss (FO4)
      - Paper (FO4)
    * - CG4 E to Q, slower edge (Q rising)
-     - 942.0
-     - 8.06
-     - 1488.3
-     - 8.55
+     - 916.1
+     - 7.84
+     - 1455.7
+     - 8.36
      - 1.8, from the delay model
    * - CG4 E to Q, Q falling
-     - 870.0
-     - 7.44
-     - 1365.4
-     - 7.84
+     - 859.3
+     - 7.35
+     - 1359.0
+     - 7.80
      -
    * - CG4 input to valid Q, the longer (Q rising)
-     - 828.5
-     - 7.09
-     - 1326.8
-     - 7.62
+     - 963.4
+     - 8.24
+     - 1567.6
+     - 9.00
      -
    * - CG4 input to valid Q, Q falling
-     - 722.6
-     - 6.18
-     - 1136.1
-     - 6.52
+     - 904.2
+     - 7.74
+     - 1516.3
+     - 8.71
      -
    * - static gate, weight-1 inputs, slowest input
-     - 526.9
-     - 4.51
-     - 820.8
-     - 4.71
+     - 530.5
+     - 4.54
+     - 855.1
+     - 4.91
      - 5.3
    * - static gate, weight-8 inputs, slowest input
-     - 354.8
-     - 3.04
-     - 541.8
-     - 3.11
+     - 375.1
+     - 3.21
+     - 576.1
+     - 3.31
      - 2.5
 
 .. list-table:: The same figures on the schematics, in the same run
@@ -210,41 +211,41 @@ The load is ten times CG4's weight-1 input, 39.7 fF at tt and 37.7 fF at ss.
      - ss (ps)
      - extracted over schematic
    * - CG4 E to Q, slower edge
-     - 717.2
-     - 1088.9
-     - 1.31 and 1.37
+     - 655.9
+     - 1000.3
+     - 1.40 and 1.46
    * - CG4 input to valid Q, the longer
-     - 616.4
-     - 954.1
-     - 1.34 and 1.39
+     - 720.4
+     - 1162.5
+     - 1.34 and 1.35
    * - static gate, weight-1 inputs, slowest case
-     - 477.5
-     - 736.2
-     - 1.10 and 1.11
+     - 422.7
+     - 664.2
+     - 1.26 and 1.29
 
 Every figure lies inside the band of 1/1.5 to 1.5 times its schematic one,
 and the order of the edges is the same on both netlists. At commit 65080e4,
 before the sense amplifier's change, CG4's slower E to Q edge was 1009.6 ps
 at tt and 1584.1 ps at ss, 1.46 and 1.50 times its schematic's, at the edge
-of the band. The latest passing edge of the deciding input, B3, was 169 ps
-after E for Q rising and 192 ps after E for Q falling at tt, and 251 ps and
-286 ps after E at ss. The measured inputs of the static cells were 3.98 fF
-and 20.64 fF at tt and 3.80 fF and 19.97 fF at ss.
+of the band. In the run of commit a4d6b94 the latest passing edge of the
+deciding input, B3, was 42.2 ps before E for Q rising and 18.8 ps before E
+for Q falling at tt, and 53.9 ps and 30.5 ps before E at ss. The measured
+inputs of the static cells were 2.64 fF and 10.54 fF at tt and 2.53 fF and
+10.17 fF at ss.
 
-The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of
-204 ps, 1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4
-(1.07 ns) for the slowest input of the static gate at the weight-1 input
-capacitance, 2.5 FO4 (514 ps) at the weight-8 input capacitance, and 2.2 FO4
-(460 ps) for the slowest input of a domino gate. The weight-1 static gate
-here comes within 0.8 FO4 of the paper's, and the weight-8 gate within
-0.6 FO4. CG4 is 3.6 FO4 slower than the weight-1 static gate from E to Q at
-tt, where the paper puts the CRTL gate 3.5 FO4 ahead, and its input to valid
-Q is no shorter. The CG4 of this library moves its plates only after E
-rises, waits for a sense enable that follows the slowest plate, and holds its
-result, so its E to Q is the clock to output of a register, which the static
-gate does not include. The project's specification reports both figures
-without a bound, and ``signoff/pending`` holds the issue's target of CG4
-faster than the static gate.
+The paper gives, at h = 10 in its 0.35 um process with an FO4 delay of 204 ps,
+1.8 FO4 (372 ps) for the CRTL gate from its delay model, 5.3 FO4 (1.07 ns) for
+the slowest input of the static gate at the weight-1 input capacitance, 2.5
+FO4 (514 ps) at the weight-8 input capacitance, and 2.2 FO4 (460 ps) for the
+slowest input of a domino gate. The weight-1 and weight-8 static gates here
+each come within 0.8 FO4 of the paper's. CG4 is 3.3 FO4 slower than the
+weight-1 static gate from E to Q at tt, where the paper puts the CRTL gate 3.5
+FO4 ahead, and its input to valid Q is no shorter. The CG4 of this library
+moves its plates only after E rises, waits for a sense enable that follows the
+slowest plate, and holds its result, so its E to Q is the clock to output of a
+register, which the static gate does not include. The project's specification
+reports both figures without a bound, and ``signoff/pending`` holds the
+issue's target of CG4 faster than the static gate.
 
 In all four timings of a static cell above, the slowest case is P3 falling,
 and not G0 as in the paper. P3 drives X1 and X2, which share its input
@@ -256,33 +257,35 @@ Input to valid Q against the Liberty
 Row F4 of the design review checks the bench's input to valid Q at one point
 against the Liberty file's setup of the deciding input plus its E to Q.
 ``tests/test_compare_cg4.py`` takes the bench's figures from its output in
-``signoff sim signoff/ovtl_hv.toml compare_cg4 --corner tt`` at commit
-7720fd3, kept in ``tests/cases/compare_cg4/7720fd3_tt.txt``, where the bench
-names the deciding input of each edge of Q, B3 for both. From the committed
-tt Liberty file it takes the setup of B3 for the data edge that takes Q the
-same way (``rise_constraint`` for Q rising, ``fall_constraint`` for Q
-falling) and the E to Q table of that edge of Q, interpolated at the bench's
-load of 39.69 fF and its E slew of 0.06 ns, the 20 to 80% time of its 0.1 ns
-edge. The test fails when
+``python -m benches.compare_cg4 --corner tt`` on the cells with a sampler on
+each data pin, kept in ``tests/cases/compare_cg4/samplers_tt.txt``, whose
+figures equal those of ``signoff run`` at commit a4d6b94 at tt, and where the
+bench names the deciding input of each edge of Q, B3 for both. From the
+committed tt Liberty file it takes the setup of B3 for the data edge that
+takes Q the same way (``rise_constraint`` for Q rising, ``fall_constraint``
+for Q falling) and the E to Q table of that edge of Q, interpolated at the
+bench's load of 26.98 fF and its E slew of 0.06 ns, the 20 to 80% time of its
+0.1 ns edge. The test fails when
 
 - an E to Q of the Liberty differs from the bench's by more than 2%,
 - the Liberty's setup plus E to Q is shorter than the bench's input to valid
-  Q by more than one step of the characteriser's setup search (56 ps), or
+  Q by more than one step of the characteriser's setup search (37.5 ps), or
   longer by more than a quarter, or
 - the two name different edges of Q as the later from its input.
 
-The two edges' E to Q differ by 8%, so tables of the wrong edge fail the
-first bound and a factor of 2 in any figure fails the first two. With the
-rise and fall constraints exchanged, the Liberty makes Q falling the later
-edge and fails the third. A doubled setup of an edge whose setup is zero
-cannot show. Each of these faults is a case of the test, on a hand-written
-Liberty file.
+The two edges' E to Q differ by 7% at tt, so tables of the wrong edge fail
+the first bound and a factor of 2 in any figure fails the first two. With the
+rise and fall constraints exchanged, the hand-written Liberty file of the
+test makes Q falling the later edge and fails the third. In the committed tt
+file the setups of B3 rising and falling are equal, so that exchange cannot
+show there. A doubled setup of an edge whose setup is zero cannot show. Each
+of these faults is a case of the test, on a hand-written Liberty file.
 
-The tt figures of the Liberty below are those of the test on the tt file
-committed at commit d19a8bd, which gives them to 0.1 ps as the earlier,
-uncommitted files of the same cells did. The ss figures come from those
-earlier files (``md5sum`` 83abf5e8), compared by hand against the bench's
-ss run at commit 7720fd3, and no test holds them.
+The Liberty figures below are those of the test's check, ``against_liberty``
+of ``benches/compare_cg4.py``, on the tt and ss files committed at commit
+a4d6b94 and the figures of ``compare_cg4`` in ``signoff run`` at that commit.
+The check passes at both corners, and the test runs it on the tt file
+alone.
 
 .. list-table:: CG4 input to valid Q, bench and Liberty
    :header-rows: 1
@@ -293,45 +296,45 @@ ss run at commit 7720fd3, and no test holds them.
      - ss bench (ps)
      - ss Liberty (ps)
    * - E to Q, Q rising
-     - 942.0
-     - 942.1
-     - 1488.3
-     - 1488.5
+     - 916.1
+     - 914.4
+     - 1455.7
+     - 1454.3
    * - E to Q, Q falling
-     - 870.0
-     - 870.1
-     - 1365.4
-     - 1365.3
-   * - latest edge of B3 after E, and setup of B3, rising
-     - 168.7 after
-     - 0.0
-     - 250.8 after
-     - 37.5
-   * - latest edge of B3 after E, and setup of B3, falling
-     - 192.2 after
-     - -150.0
-     - 285.9 after
-     - -225.0
+     - 859.3
+     - 858.7
+     - 1359.0
+     - 1357.6
+   * - latest edge of B3 from E, and setup of B3, rising
+     - 42.2 before
+     - 150.0
+     - 53.9 before
+     - 225.0
+   * - latest edge of B3 from E, and setup of B3, falling
+     - 18.8 before
+     - 150.0
+     - 30.5 before
+     - 150.0
    * - input to valid Q, Q rising
-     - 828.5
-     - 942.1
-     - 1326.8
-     - 1526.0
+     - 963.4
+     - 1064.4
+     - 1567.6
+     - 1679.3
    * - input to valid Q, Q falling
-     - 722.6
-     - 720.1
-     - 1136.1
-     - 1140.3
+     - 904.2
+     - 1008.7
+     - 1516.3
+     - 1507.6
 
-E to Q agrees within 0.2 ps, and input to valid Q as Q falls within 5 ps.
-As Q rises the Liberty's input to valid Q is 114 ps longer at tt and 199 ps
-longer at ss. Its setup of B3 rising lies 169 and 288 ps later than the
-bench's latest passing edge, of which the bench's E to Q pushed out at that
-edge, 55 and 89 ps over its early run, takes back a part. The Liberty's
-searches carry an adverse
-offset of five sigma and a data edge of 0.4 ns against the bench's 0.1 ns,
-and run at a load of 10 fF. Which of these gives the difference was not
-run.
+E to Q agrees within 2 ps. The Liberty's input to valid Q is longer than the
+bench's by 101 ps as Q rises and 105 ps as Q falls at tt, and by 112 ps as Q
+rises at ss, and is 9 ps shorter as Q falls at ss, less than one setup step.
+Its setups of B3 lie 108 to 171 ps before the bench's latest passing edges, of
+which the bench's E to Q pushed out at those edges, 5 to 127 ps over its early
+run, takes back a part, and at ss as Q falls all of it. The Liberty's searches
+carry an adverse offset of 4 to 5 sigma and a data edge of 0.4 ns against the
+bench's 0.1 ns, and run at a load of 10 fF. Which of these gives the
+difference was not run.
 
 Run time
 ~~~~~~~~
@@ -347,7 +350,7 @@ Limits of the comparison
 
 The comparison is made at tt and ss, with no pass mark. The static gates are
 driven by ideal 0.1 ns edges, and CG4's E and inputs likewise. The static
-cells are sized for the input capacitances of the CG4 of commit 65080e4 at
+cells are sized for the input capacitances of the CG4 of commit a4d6b94 at
 tt, and are not re-sized when CG4 changes. Only the two-level static gate is
 built, not the single complex gate or the domino gate of the paper, and
 neither energy nor area is compared.

@@ -103,23 +103,24 @@ The rows are those whose benches hold this cell. A blank lies at a corner that t
 Row                   Limit          tt    ss                         Status
 ===================== ============== ===== ========================== ========
 cg4_function          at most 0      0     0                          met
-cg4_delay             no limit       942   1488                       no limit
-static_cg_delay       no limit       526.9 820.8                      no limit
+cg4_delay             no limit       916.1 1456                       no limit
+static_cg_delay       no limit       530.5 855.1                      no limit
 cg4_yield             at least 1           30 of 30, worst 1          met
-cg4_offset            at most 7.5 mV       5.439, sigma of 30 samples met
-cg4_memory            at most 5 mV   2.148 20.9                       missed
+cg4_offset            at most 7.5 mV       5.324, sigma of 30 samples met
+cg4_memory            at most 5 mV   1.367 1.953                      met
 cg4_decoupled         at least 1     1     1                          met
-cg4_settle            at least 0 ps        50.2                       met
+cg4_settle            at least 0 ps        81.6                       met
 cg4_short_low         at least 1     1     1                          met
-cg4_nominal_short_low at least 1     0     1                          missed
+cg4_nominal_short_low at least 1     0     0                          missed
 cg4_short_high        at least 1     1     1                          met
 cg4_setup_margin      at least 1     1     1                          met
 cg4_setup_contour     at least 1     1     1                          met
 cg4_skew              at least 1           1                          met
 cg4_function_tt       at most 0      0                                met
+cg4_hold              at most 0      0     0                          met
 ===================== ============== ===== ========================== ========
 
-Not measured yet: cg4_neff, cg4_rate and cg4_hold.
+Not measured yet: cg4_neff and cg4_rate.
 
 Pictures
 --------
@@ -135,4 +136,4 @@ The plot gives the delay against load at an input slew of 0.2 ns, and the layout
 Provenance
 ----------
 
-This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit 06fd344.
+This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit a4d6b94.
