@@ -211,8 +211,9 @@ The sense enable is the output of a NOR of EB and the last delay stage, so
 that it rises as late as the chain is long but falls two stages after E. The
 precharge of S1, S2, X1 and X2, the equaliser and the tail all hang on SE, so
 they are released together after the plates have settled and start
-equalising as soon as E falls. With the NOR, SE of CG4 falls 308 ps after E
-at ss, against 454 ps for the chain of four inverters of commit 5ef0038, and
+equalising as soon as E falls. With the NOR, SE of CG4 fell 308 ps after E
+at ss on the cells of commit c7853d4, against 454 ps for the chain of four
+inverters of commit 5ef0038, and
 the precharge, the equaliser and the resets of phi and t have the rest of the
 1.5 ns E low of CG4's benches to settle. The pMOS of the late input sits next
 to SE, so that the inner node of the series pair is charged while EB is low
