@@ -79,27 +79,27 @@ def sequence(cell, sums):
     return [bench.Cycle(vector, cell.value(vector), "hold", LOW_NS, HIGH_NS) for vector in vectors]
 
 
-def timeline(count, e_transition):
+def timeline(count, e_transition, high_ns=HIGH_NS, low_ns=LOW_NS, first_ns=LOW_NS):
     """E's 50% rise of each cycle, the timings that benches.crtl.judge reads, and the end of the run, in ns.
 
-    A cycle's E high ends as E starts to fall, and the E low after it as E starts to rise again. The first E low
-    follows the DC point."""
+    A cycle's E high ends as E starts to fall, and the E low after it as E starts to rise again. The first E low,
+    of first_ns to E's 50% rise, follows the DC point."""
     full = ramp(e_transition)
-    if full >= min(HIGH_NS, LOW_NS):
-        raise bench.BenchError(f"an E ramp of {full:.3f} ns does not fit an E high of {HIGH_NS:g} ns "
-                               f"and an E low of {LOW_NS:g} ns")
-    middles = [LOW_NS + index * (HIGH_NS + LOW_NS) for index in range(count)]
-    timings = [bench.Timing(middle - full / 2, middle + HIGH_NS - full / 2, middle + HIGH_NS + LOW_NS - full / 2)
+    if full >= min(high_ns, low_ns):
+        raise bench.BenchError(f"an E ramp of {full:.3f} ns does not fit an E high of {high_ns:g} ns "
+                               f"and an E low of {low_ns:g} ns")
+    middles = [first_ns + index * (high_ns + low_ns) for index in range(count)]
+    timings = [bench.Timing(middle - full / 2, middle + high_ns - full / 2, middle + high_ns + low_ns - full / 2)
                for middle in middles]
     return middles, timings, timings[-1].settle
 
 
-def enable_points(middles, e_transition, vdd):
+def enable_points(middles, e_transition, vdd, high_ns=HIGH_NS):
     half = ramp(e_transition) / 2
     points = [(0.0, 0.0)]
     for middle in middles:
-        points += [(middle - half, 0.0), (middle + half, vdd), (middle + HIGH_NS - half, vdd),
-                   (middle + HIGH_NS + half, 0.0)]
+        points += [(middle - half, 0.0), (middle + half, vdd), (middle + high_ns - half, vdd),
+                   (middle + high_ns + half, 0.0)]
     return points
 
 
@@ -151,26 +151,37 @@ def fastest_transition(library, path):
     return least
 
 
-def max_transitions(library, cell, path):
-    """The max_transition of each data pin, in ns."""
+def pin_groups(library, name, path):
+    """The pin groups of a cell of the Liberty file, as {pin: group}."""
     try:
-        group = verilog.library_cell(library, cell.name)
+        group = verilog.library_cell(library, name)
     except ValueError as error:
         raise bench.BenchError(f"{path}: {error}") from None
-    pins = {pin.args[0]: pin for pin in group.get_groups("pin")}
+    return {pin.args[0]: pin for pin in group.get_groups("pin")}
+
+
+def pin_numbers(library, name, pins, attribute, path):
+    """One attribute of each of the given pins of a cell, every one a positive number, as {pin: value}."""
+    groups = pin_groups(library, name, path)
     found = {}
-    for pin in cell.pins:
-        if pin not in pins:
-            raise bench.BenchError(f"{path}: {cell.name} has no pin {pin}")
-        value = pins[pin]["max_transition"]
+    for pin in pins:
+        if pin not in groups:
+            raise bench.BenchError(f"{path}: {name} has no pin {pin}")
+        value = groups[pin][attribute]
+        if value is None:
+            raise bench.BenchError(f"{path}: {name} pin {pin} has no {attribute}")
         try:
             found[pin] = float(value)
         except (TypeError, ValueError):
-            raise bench.BenchError(f"{path}: the max_transition of {cell.name} pin {pin} is {value!r}, "
-                                   "not a number") from None
+            raise bench.BenchError(f"{path}: the {attribute} of {name} pin {pin} is {value!r}, not a number") from None
         if not (math.isfinite(found[pin]) and found[pin] > 0):
-            raise bench.BenchError(f"{path}: the max_transition of {cell.name} pin {pin} is {found[pin]:g}")
+            raise bench.BenchError(f"{path}: the {attribute} of {name} pin {pin} is {found[pin]:g}")
     return found
+
+
+def max_transitions(library, cell, path):
+    """The max_transition of each data pin, in ns."""
+    return pin_numbers(library, cell.name, cell.pins, "max_transition", path)
 
 
 def holds(library, cell, path, e_transition, data_transitions):
@@ -205,16 +216,22 @@ def deck(setting, cell, cycles, run):
     middles, timings, stop = timeline(len(cycles), run.e_transition)
     points = {cell.enable: enable_points(middles, run.e_transition, setting.vdd)}
     points |= data_points(cycles, middles, run, setting.vdd)
+    title = f"{cell.name} hold, E {run.e_transition:g} ns, {run.label}"
+    return waves_deck(setting, title, points, LOAD_FF, stop, LIMIT_NS), timings
+
+
+def waves_deck(setting, title, points, load_ff, stop, limit_ns):
+    """A deck of the cell with each pin on its set-points and load_ff on Q and QB, which runs to stop ns and writes
+    Q and QB to waves.txt."""
     nets = function.nets(setting)
-    lines = [f"* {cell.name} hold, E {run.e_transition:g} ns, {run.label}", setting.header,
-             f".include {setting.netlist}", "vdd vdd 0 {vdd}"]
+    lines = [f"* {title}", setting.header, f".include {setting.netlist}", "vdd vdd 0 {vdd}"]
     lines += [f"v{nets[pin]} {nets[pin]} 0 {bench.pwl(track)}" for pin, track in points.items()]
     lines.append(setting.instance("x1", nets))
-    lines += [f"cq q 0 {LOAD_FF:g}f", f"cqb qb 0 {LOAD_FF:g}f"]
+    lines += [f"cq q 0 {load_ff:g}f", f"cqb qb 0 {load_ff:g}f"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {function.STEP_NS}n {stop + function.OFF_GRID_NS:.6g}n 0 {LIMIT_NS:g}n",
+              f"tran {function.STEP_NS}n {stop + function.OFF_GRID_NS:.6g}n 0 {limit_ns:g}n",
               "wrdata waves.txt v(q) v(qb)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", timings
+    return "\n".join(lines) + "\n"
 
 
 def verdict(cycles, timings, path, vdd):
@@ -257,15 +274,19 @@ def report(name, results):
         print(f"wrong_{result.run.label} = {len(result.faults)}")
 
 
-def main(plan):
-    parser = argparse.ArgumentParser(description=f"{plan.cell} with its data moved at their Liberty hold after E, "
-                                                 "at two E transitions and two data transitions")
+def started(plan, description):
+    """The corner, the cell and the Setting of a bench from its command line, standing alone or under signoff."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", help="corner when run outside signoff")
     arguments = parser.parse_args()
+    return memory.corner_name(arguments.corner), Clocked.load(plan.cell), bench.Setting(plan.cell, plan.name,
+                                                                                         arguments.corner)
+
+
+def main(plan):
     try:
-        corner = memory.corner_name(arguments.corner)
-        cell = Clocked.load(plan.cell)
-        setting = bench.Setting(plan.cell, plan.name, arguments.corner)
+        corner, cell, setting = started(plan, f"{plan.cell} with its data moved at their Liberty hold after E, "
+                                              "at two E transitions and two data transitions")
         path, planned = runs(cell, corner)
         cycles = sequence(cell, plan.sums)
         for run in planned:

@@ -337,3 +337,59 @@ at tt and ss.
      - 0
      - 0
      - 0
+
+Short-pulse benches
+-------------------
+
+The benches ``pulse_maj3`` and ``pulse_cg4`` run a CRTL cell with E high and
+E low at their least widths in ``lib/ovtl_hv_{corner}.lib`` and with Q and QB
+each loaded by the outputs' ``max_capacitance``, and compare E to Q and E to
+QB with the cell's own tables at that point. The code is shared in
+``benches/pulse.py``, and the entry points ``benches/pulse_maj3.py`` and
+``benches/pulse_cg4.py`` hold only the two vectors nearest t: for MAJ3 A, B,
+C = 0, 1, 1 and 0, 0, 1, and for CG4 the sums 16 and 15 of A3 and B3 high
+and of A0, A1, A2 and A3 low.
+
+One ngspice run drives all inputs low, the vector of sum T, all inputs high
+and the vector of sum T - 1, so that Q rises in the second cycle and falls in
+the fourth. The vectors are refused unless the cell's weights and threshold
+give them Q = 1 and Q = 0 at the sums T and T - 1. E is a straight ramp of
+0.05 ns, 20 to 80%, the first index of the E to Q tables. After a first E
+low of 2 ns from the DC point, E high and E low between the 50% points of
+E's edges are the ``min_pulse_width_high`` and ``min_pulse_width_low`` of E.
+Each data edge is a straight ramp of the fastest edge of the library's
+drivers, as in the hold benches, with its 50% point in the middle of the E
+low. The data pins' ``max_transition`` of 0.4 ns, 0.667 ns in full, does not
+fit between E's ramps in MAJ3's E low of 0.475 ns at tt, and a timing whose
+data edge does not fit is refused. The load is read from the
+``max_capacitance`` of Q and QB, which must be equal.
+
+In each of the two cycles that change Q, E to Q and E to QB are taken at half
+the supply from E's 50% rise, and the 20 to 80% slew of each output edge,
+between E's rise and the end of the E low after it. Each figure is compared
+with the table of its edge, ``cell_rise`` and ``rise_transition`` of the
+output for a rising edge and ``cell_fall`` and ``fall_transition`` for a
+falling one, in the timing group related to E, read with
+``ovtl.verilog.table`` and interpolated bilinearly where the point is not on
+the grid. A figure misses where it lies more than 5% and more than 2 ps off
+its table, as ``signoff``'s arcs check allows, or where the output does not
+pass a level that it needs. Q and QB must also lie within 10% of the supply
+of their rails at the end of the E low after each cycle. The bench prints
+``misses``, the missing figures and the cycles off their rails, with each
+figure and its table value in ps, and ``e_high_ns``, ``e_low_ns`` and
+``load_ff``. Every miss is listed on its standard error. The rows
+``maj3_short_pulses`` and ``cg4_short_pulses`` hold ``misses`` at zero.
+
+The run takes a step limit of 10 ps. At tt every figure of CG4 lay within
+0.3 ps of a run at 5 ps.
+
+Run standing alone on the extracted cells and Liberty files of commit
+231dfb2, CG4 gave no miss at tt and four at ss, where Q and QB rise in
+1097 ps and 1100 ps 20 to 80% against tables of 491 ps and 466 ps and end
+the next E low at 2.51 V and 2.50 V of 3.0 V. Its E high of 1.15 ns at ss
+ends while Q is still on its edge, whose 50% point comes 1548 ps after E,
+since the pulse widths were searched at 10 fF. MAJ3 gave four misses at tt
+and five at ss. Q and QB rising do not pass 80% before E rises again, QB
+ends the next E low at 1.71 V of 3.3 V at tt and 1.53 V of 3.0 V at ss, and
+at ss QB rises 1785 ps after E against the table's 1695 ps. Both rows are
+listed in ``signoff/pending``.

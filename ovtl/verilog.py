@@ -156,14 +156,21 @@ def constraint_at(library, timing, kind, where, related, constrained):
         raise ValueError(f"{where}: {kind} uses template {template!r}, not one over "
                          f"{' and '.join(CONSTRAINT_VARIABLES)}")
     first, second, values = table(timing, kind, where)
-    for value, index, label in ((related, first, "related"), (constrained, second, "constrained")):
+    return between(first, second, values, (related, constrained), where, kind,
+                   (("related pin transition", "ns"), ("constrained pin transition", "ns")))
+
+
+def between(first, second, values, point, where, kind, names):
+    """A table's value at a point of its two indices, interpolated bilinearly between its entries. names gives the
+    name and unit of each index for the messages. A point outside the index fails."""
+    for value, index, (name, unit) in zip(point, (first, second), names):
         if any(later <= earlier for earlier, later in zip(index, index[1:])):
-            raise ValueError(f"{where}: the {label} pin transitions of the {kind} table do not rise")
+            raise ValueError(f"{where}: the {name}s of the {kind} table do not rise")
         if not index[0] <= value <= index[-1]:
-            raise ValueError(f"{where}: a {label} pin transition of {value:g} ns lies outside the {kind} table's "
-                             f"{index[0]:g} to {index[-1]:g} ns")
-    along = [numpy.interp(constrained, second, row) for row in values]
-    return float(numpy.interp(related, first, along))
+            raise ValueError(f"{where}: a {name} of {value:g} {unit} lies outside the {kind} table's "
+                             f"{index[0]:g} to {index[-1]:g} {unit}")
+    along = [numpy.interp(point[1], second, row) for row in values]
+    return float(numpy.interp(point[0], first, along))
 
 
 def text(value):

@@ -103,7 +103,7 @@ maj3_setup_contour     at least 1    1  1                 met
 maj3_hold              at most 0     0  0                 met
 ====================== ============= == ================= ======
 
-Not measured yet: maj3_neff, maj3_rate, maj3_memory and maj3_decoupled.
+Not measured yet: maj3_neff, maj3_rate, maj3_memory, maj3_decoupled and maj3_short_pulses.
 
 Pictures
 --------
