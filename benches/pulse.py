@@ -16,9 +16,8 @@ E_TRANSITION_NS = min(char_crtl.E_SLEWS_NS)
 # that the cell starts its first cycle settled.
 FIRST_LOW_NS = 2.0
 
-# A figure misses where it lies off its table by more than both of these, as signoff's arcs check allows.
-WITHIN = 0.05
-WITHIN_NS = 0.002
+# a figure misses where it lies off its table by more than both of these, as signoff's arcs check allows
+WITHIN, WITHIN_NS = char_crtl.AGREEMENT, char_crtl.AGREEMENT_FLOOR_NS
 
 # Every figure of CG4 at tt on the extracted cells of commit 231dfb2 agreed within 0.3 ps at step limits of 0.01 and
 # 0.005 ns, so the coarser is taken. At ss the two rising slews of about 1.1 ns moved by 1.0 and 1.5 ps, far inside

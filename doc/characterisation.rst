@@ -130,7 +130,9 @@ capacitances of the extracted netlist. The internal energy of a cycle is the
 supply's charge from its E rise to the next, times the supply, less the
 C V^2 of the output that rises. It is given half to Q and half to QB, since
 both outputs switch in every such cycle. The tables are run on the nominal
-cell, with the nine points of a cell and corner in one ngspice session.
+cell, with the nine points of a cell and corner in one ngspice session, and
+with E high for 2.5 ns, the relaxed end of the pulse width searches, so that
+every output edge into 40 fF ends while E is high.
 
 The capacitance of a data pin is the charge of one 0.4 ns pulse on it with
 E high and the other inputs low, over the supply, and that of E the charge
@@ -156,6 +158,16 @@ are simulated first, and the search stops with an error unless the relaxed
 end works and the tight end fails. A non-zero ngspice exit or a missing
 measurement stops the build.
 
+The pulse widths are searched at the largest load of the tables, 40 fF, the
+outputs' ``max_capacitance``. A run of a pulse width search also fails where
+E to Q, E to QB or the 20 to 80% slew of either output edge differs from the
+relaxed run's by more than 5% and more than 2 ps, the agreement that
+``signoff``'s arcs check asks of the tables. An output edge that has not ended
+when E falls is finished by the 0.3 um keeper alone once the sense enable has
+fallen and the precharge has turned the output devices off, so a width
+searched at 10 fF left Q rising 20 to 80% in 1097 ps at ss into 40 fF against
+the table's 491 ps.
+
 A pin's setup and hold run with its deciding pattern, the other inputs set so
 that the pin alone decides Q, taken with phi nearest t on the side of the
 result that the cycle should give. The cycle before it has all inputs high
@@ -172,7 +184,8 @@ Condition of the searches      Value
 E transition                   0.05 ns, and 0.05 and 0.8 ns for hold
 data transition                0.4 ns, the data pins' max_transition,
                                and 0.01 and 0.4 ns for hold
-load on Q and QB               10 fF
+load on Q and QB               10 fF, and 40 fF for the pulse
+                               widths
 setup range                    0.6 ns before E to 0.6 ns after it
 hold range                     0.6 ns after E to 0.4 ns before it
 pulse width range              2.5 ns to 0.1 ns
@@ -222,17 +235,17 @@ not bracket the contour, the search takes the wider range and then the full
 one. The results of each cell and corner are written to
 ``build/char/CELL/CORNER/constraints.txt``.
 
-The table gives the largest constraint of each kind in the Liberty files
-written by ``python -m ovtl.char`` on commit a4d6b94 and committed with it,
-the hold as the largest entry of its tables.
+The table gives the largest constraint of each kind in the committed
+Liberty files, written by ``python -m ovtl.char``, the hold as the largest
+entry of its tables.
 
 ================== ====== ========= ========= ========= =========
 Cell               Corner Setup     Hold      E high    E low
 ================== ====== ========= ========= ========= =========
-``ovtl_crtl_maj3`` tt     0.1875 ns 0.1312 ns 0.700 ns  0.475 ns
-``ovtl_crtl_maj3`` ss     0.2250 ns 0.1625 ns 1.150 ns  0.700 ns
-``ovtl_crtl_cg4``  tt     0.1875 ns 0.1937 ns 0.775 ns  0.775 ns
-``ovtl_crtl_cg4``  ss     0.2625 ns 0.2875 ns 1.150 ns  1.525 ns
+``ovtl_crtl_maj3`` tt     0.1875 ns 0.1312 ns 1.000 ns  0.475 ns
+``ovtl_crtl_maj3`` ss     0.2250 ns 0.1625 ns 1.825 ns  0.700 ns
+``ovtl_crtl_cg4``  tt     0.1875 ns 0.1937 ns 0.925 ns  0.850 ns
+``ovtl_crtl_cg4``  ss     0.2625 ns 0.2875 ns 1.525 ns  1.525 ns
 ================== ====== ========= ========= ========= =========
 
 Every constraint of MAJ3 carries five sigma. The relaxed runs of CG4 fail

@@ -383,13 +383,3 @@ figure and its table value in ps, and ``e_high_ns``, ``e_low_ns`` and
 The run takes a step limit of 10 ps. At tt every figure of CG4 lay within
 0.3 ps of a run at 5 ps.
 
-Run standing alone on the extracted cells and Liberty files of commit
-231dfb2, CG4 gave no miss at tt and four at ss, where Q and QB rise in
-1097 ps and 1100 ps 20 to 80% against tables of 491 ps and 466 ps and end
-the next E low at 2.51 V and 2.50 V of 3.0 V. Its E high of 1.15 ns at ss
-ends while Q is still on its edge, whose 50% point comes 1548 ps after E,
-since the pulse widths were searched at 10 fF. MAJ3 gave four misses at tt
-and five at ss. Q and QB rising do not pass 80% before E rises again, QB
-ends the next E low at 1.71 V of 3.3 V at tt and 1.53 V of 3.0 V at ss, and
-at ss QB rises 1785 ps after E against the table's 1695 ps. Both rows are
-listed in ``signoff/pending``.

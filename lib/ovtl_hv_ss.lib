@@ -540,7 +540,7 @@ library (ovtl_hv_ss) {
       rise_capacitance : 0.124838;
       fall_capacitance : 0.12496;
       max_transition : 0.8;
-      min_pulse_width_high : 1.15;
+      min_pulse_width_high : 1.525;
       min_pulse_width_low : 1.525;
     }
     pin (Q) {
@@ -557,36 +557,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.25954, 1.32849, 1.56087", \
-            "1.30796, 1.37712, 1.60942", \
-            "1.45323, 1.52324, 1.75669" \
+            "1.25957, 1.32851, 1.5609", \
+            "1.30798, 1.37714, 1.60944", \
+            "1.45316, 1.5227, 1.75629" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.201958, 0.25598, 0.490659", \
-            "0.201859, 0.256081, 0.490344", \
-            "0.204486, 0.259025, 0.491579" \
+            "0.201958, 0.255979, 0.490482", \
+            "0.201859, 0.256082, 0.490581", \
+            "0.204285, 0.259178, 0.491468" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.23231, 1.27578, 1.4248", \
+            "1.23229, 1.27576, 1.42478", \
             "1.28055, 1.32412, 1.4732", \
-            "1.42674, 1.47053, 1.61991" \
+            "1.42663, 1.47052, 1.61992" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.081735, 0.124435, 0.306371", \
-            "0.0819736, 0.124803, 0.306323", \
-            "0.0832229, 0.125945, 0.307577" \
+            "0.0817325, 0.124436, 0.306371", \
+            "0.0819737, 0.124803, 0.306392", \
+            "0.0840983, 0.125839, 0.307619" \
           );
         }
       }
@@ -596,18 +596,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.68279, 3.684, 3.69097", \
-            "3.71094, 3.71218, 3.71912", \
-            "4.38039, 4.38181, 4.38891" \
+            "3.68194, 3.68307, 3.69118", \
+            "3.71034, 3.71158, 3.71962", \
+            "4.38085, 4.38227, 4.3902" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.25237, 3.25438, 3.26009", \
-            "3.33922, 3.34136, 3.34851", \
-            "4.12057, 4.12264, 4.13177" \
+            "3.2529, 3.25493, 3.26417", \
+            "3.33964, 3.34176, 3.35143", \
+            "4.12141, 4.1235, 4.13387" \
           );
         }
       }
@@ -626,36 +626,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.25206, 1.32058, 1.55486", \
+            "1.25204, 1.32056, 1.55484", \
             "1.30044, 1.36929, 1.60375", \
-            "1.44897, 1.51931, 1.75623" \
+            "1.44879, 1.51924, 1.75601" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.18055, 0.233653, 0.466088", \
-            "0.181074, 0.234128, 0.465978", \
-            "0.183746, 0.23726, 0.467199" \
+            "0.180548, 0.233654, 0.465936", \
+            "0.181074, 0.234128, 0.465992", \
+            "0.183804, 0.236811, 0.467282" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.26555, 1.31446, 1.46925", \
-            "1.31393, 1.36273, 1.51749", \
-            "1.45717, 1.50629, 1.66105" \
+            "1.26558, 1.31448, 1.46928", \
+            "1.31395, 1.36275, 1.51751", \
+            "1.45718, 1.50602, 1.66084" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0813534, 0.121867, 0.299583", \
-            "0.0810728, 0.122429, 0.299622", \
-            "0.0823602, 0.123056, 0.30069" \
+            "0.0813526, 0.121868, 0.299583", \
+            "0.0810704, 0.122432, 0.299577", \
+            "0.0814221, 0.123603, 0.300356" \
           );
         }
       }
@@ -665,18 +665,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.25237, 3.25438, 3.26009", \
-            "3.33922, 3.34136, 3.34851", \
-            "4.12057, 4.12264, 4.13177" \
+            "3.2529, 3.25493, 3.26417", \
+            "3.33964, 3.34176, 3.35143", \
+            "4.12141, 4.1235, 4.13387" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "3.68279, 3.684, 3.69097", \
-            "3.71094, 3.71218, 3.71912", \
-            "4.38039, 4.38181, 4.38891" \
+            "3.68194, 3.68307, 3.69118", \
+            "3.71034, 3.71158, 3.71962", \
+            "4.38085, 4.38227, 4.3902" \
           );
         }
       }
@@ -833,7 +833,7 @@ library (ovtl_hv_ss) {
       rise_capacitance : 0.046316;
       fall_capacitance : 0.0463333;
       max_transition : 0.8;
-      min_pulse_width_high : 1.15;
+      min_pulse_width_high : 1.825;
       min_pulse_width_low : 0.7;
     }
     pin (Q) {
@@ -850,36 +850,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.03969, 1.12591, 1.44717", \
-            "1.08078, 1.16681, 1.48782", \
-            "1.16363, 1.24978, 1.57049" \
+            "1.04036, 1.12659, 1.44786", \
+            "1.08149, 1.16754, 1.48857", \
+            "1.16441, 1.25052, 1.57129" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.185273, 0.267271, 0.620532", \
-            "0.18549, 0.267066, 0.620608", \
-            "0.184975, 0.266939, 0.620489" \
+            "0.185207, 0.267275, 0.620496", \
+            "0.185466, 0.267116, 0.620675", \
+            "0.184982, 0.267076, 0.620518" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.17975, 1.22473, 1.37513", \
+            "1.17973, 1.22471, 1.37511", \
             "1.22448, 1.2695, 1.42002", \
-            "1.31673, 1.36199, 1.51289" \
+            "1.31692, 1.36203, 1.5129" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0966274, 0.137908, 0.325146", \
+            "0.0966259, 0.137909, 0.325145", \
             "0.0967603, 0.137934, 0.325155", \
-            "0.0968848, 0.139009, 0.325643" \
+            "0.0978698, 0.138728, 0.325695" \
           );
         }
       }
@@ -889,18 +889,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.21062, 1.21288, 1.22385", \
-            "1.22599, 1.22828, 1.23922", \
-            "1.46722, 1.46984, 1.48117" \
+            "1.20898, 1.21126, 1.22388", \
+            "1.22571, 1.228, 1.24048", \
+            "1.46747, 1.47, 1.4823" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.06213, 1.06549, 1.06028", \
-            "1.08564, 1.0891, 1.08843", \
-            "1.34479, 1.34815, 1.35682" \
+            "1.06273, 1.06613, 1.0773", \
+            "1.08631, 1.0898, 1.10158", \
+            "1.34545, 1.34885, 1.36196" \
           );
         }
       }
@@ -919,36 +919,36 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.26271, 1.36033, 1.69449", \
+            "1.26269, 1.36031, 1.69447", \
             "1.30755, 1.40526, 1.73948", \
-            "1.4011, 1.4997, 1.83537" \
+            "1.40109, 1.49962, 1.83518" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.150654, 0.247011, 0.611912", \
-            "0.15068, 0.247061, 0.61192", \
-            "0.150797, 0.248157, 0.608353" \
+            "0.150655, 0.247012, 0.603191", \
+            "0.15068, 0.247061, 0.603271", \
+            "0.151106, 0.247895, 0.603975" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.994538, 1.0413, 1.19612", \
-            "1.03575, 1.08247, 1.23713", \
-            "1.11843, 1.16506, 1.31946" \
+            "0.995184, 1.04195, 1.19679", \
+            "1.03649, 1.08318, 1.23785", \
+            "1.11914, 1.16581, 1.32021" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0876055, 0.130852, 0.317317", \
-            "0.087086, 0.13074, 0.317344", \
-            "0.0872203, 0.130997, 0.317466" \
+            "0.0876214, 0.130849, 0.317299", \
+            "0.0872325, 0.130775, 0.317342", \
+            "0.0877309, 0.130979, 0.317432" \
           );
         }
       }
@@ -958,18 +958,18 @@ library (ovtl_hv_ss) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.06213, 1.06549, 1.06028", \
-            "1.08564, 1.0891, 1.08843", \
-            "1.34479, 1.34815, 1.35682" \
+            "1.06273, 1.06613, 1.0773", \
+            "1.08631, 1.0898, 1.10158", \
+            "1.34545, 1.34885, 1.36196" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.21062, 1.21288, 1.22385", \
-            "1.22599, 1.22828, 1.23922", \
-            "1.46722, 1.46984, 1.48117" \
+            "1.20898, 1.21126, 1.22388", \
+            "1.22571, 1.228, 1.24048", \
+            "1.46747, 1.47, 1.4823" \
           );
         }
       }

@@ -540,8 +540,8 @@ library (ovtl_hv_tt) {
       rise_capacitance : 0.128141;
       fall_capacitance : 0.127995;
       max_transition : 0.8;
-      min_pulse_width_high : 0.775;
-      min_pulse_width_low : 0.775;
+      min_pulse_width_high : 0.925;
+      min_pulse_width_low : 0.85;
     }
     pin (Q) {
       direction : output;
@@ -557,36 +557,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.779958, 0.825197, 0.977552", \
-            "0.823921, 0.869832, 1.02234", \
-            "0.923486, 0.970099, 1.12383" \
+            "0.779963, 0.825201, 0.977558", \
+            "0.823922, 0.869832, 1.02235", \
+            "0.922902, 0.969773, 1.12342" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.129558, 0.16414, 0.316397", \
-            "0.129994, 0.164389, 0.31645", \
-            "0.133207, 0.168177, 0.317382" \
+            "0.129559, 0.16414, 0.316397", \
+            "0.129994, 0.164389, 0.316417", \
+            "0.132939, 0.16792, 0.31723" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.766265, 0.796706, 0.901015", \
-            "0.810415, 0.841059, 0.945418", \
-            "0.9116, 0.942628, 1.04739" \
+            "0.766245, 0.796688, 0.900996", \
+            "0.810396, 0.841039, 0.945399", \
+            "0.911576, 0.942521, 1.04731" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0546684, 0.0825431, 0.205842", \
-            "0.0544739, 0.0829638, 0.206095", \
-            "0.0559869, 0.0843536, 0.207785" \
+            "0.0546603, 0.0825388, 0.205842", \
+            "0.0544733, 0.0829657, 0.206094", \
+            "0.0562775, 0.0847507, 0.207663" \
           );
         }
       }
@@ -596,18 +596,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "4.60139, 4.60403, 4.61655", \
-            "4.80536, 4.80793, 4.82033", \
-            "6.46363, 6.46642, 6.47917" \
+            "4.59924, 4.60188, 4.61459", \
+            "4.80482, 4.80765, 4.82029", \
+            "6.45916, 6.46186, 6.47478" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "4.18602, 4.18942, 4.20436", \
-            "4.42362, 4.42685, 4.44195", \
-            "6.09749, 6.10064, 6.11554" \
+            "4.18839, 4.19179, 4.20702", \
+            "4.42235, 4.42558, 4.44096", \
+            "6.09527, 6.09843, 6.11353" \
           );
         }
       }
@@ -626,36 +626,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.774394, 0.819599, 0.971019", \
-            "0.819496, 0.86442, 1.01642", \
-            "0.923735, 0.970368, 1.12493" \
+            "0.774377, 0.819579, 0.970999", \
+            "0.819476, 0.864401, 1.0164", \
+            "0.923394, 0.970216, 1.1247" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.117077, 0.150063, 0.300098", \
-            "0.117438, 0.151148, 0.300208", \
-            "0.121223, 0.155347, 0.301609" \
+            "0.117074, 0.15006, 0.300096", \
+            "0.11744, 0.151148, 0.300329", \
+            "0.121502, 0.155064, 0.301588" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.78742, 0.821261, 0.928626", \
-            "0.831517, 0.865345, 0.972825", \
-            "0.928332, 0.962572, 1.07029" \
+            "0.787425, 0.821265, 0.928631", \
+            "0.831518, 0.865345, 0.972827", \
+            "0.927978, 0.962236, 1.07001" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0536154, 0.0802101, 0.200898", \
+            "0.0536158, 0.0802117, 0.200898", \
             "0.0536883, 0.0817009, 0.20081", \
-            "0.0550779, 0.081875, 0.202292" \
+            "0.0548018, 0.0825127, 0.20215" \
           );
         }
       }
@@ -665,18 +665,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "4.18602, 4.18942, 4.20436", \
-            "4.42362, 4.42685, 4.44195", \
-            "6.09749, 6.10064, 6.11554" \
+            "4.18839, 4.19179, 4.20702", \
+            "4.42235, 4.42558, 4.44096", \
+            "6.09527, 6.09843, 6.11353" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "4.60139, 4.60403, 4.61655", \
-            "4.80536, 4.80793, 4.82033", \
-            "6.46363, 6.46642, 6.47917" \
+            "4.59924, 4.60188, 4.61459", \
+            "4.80482, 4.80765, 4.82029", \
+            "6.45916, 6.46186, 6.47478" \
           );
         }
       }
@@ -833,7 +833,7 @@ library (ovtl_hv_tt) {
       rise_capacitance : 0.0478058;
       fall_capacitance : 0.0478403;
       max_transition : 0.8;
-      min_pulse_width_high : 0.7;
+      min_pulse_width_high : 1;
       min_pulse_width_low : 0.475;
     }
     pin (Q) {
@@ -850,36 +850,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.659107, 0.715921, 0.925865", \
-            "0.690111, 0.746914, 0.956855", \
-            "0.736126, 0.792871, 1.00271" \
+            "0.660623, 0.717487, 0.927459", \
+            "0.691741, 0.748494, 0.958466", \
+            "0.737945, 0.794395, 1.00427" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.122522, 0.173389, 0.396995", \
-            "0.121855, 0.17357, 0.396904", \
-            "0.12169, 0.172992, 0.396402" \
+            "0.122432, 0.173292, 0.396901", \
+            "0.121597, 0.173632, 0.39682", \
+            "0.121685, 0.173035, 0.396679" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.732316, 0.763348, 0.869056", \
-            "0.764072, 0.795358, 0.901113", \
-            "0.820639, 0.852152, 0.958185" \
+            "0.732296, 0.763328, 0.869036", \
+            "0.764052, 0.795339, 0.901093", \
+            "0.820709, 0.85211, 0.958137" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0659875, 0.0932538, 0.221739", \
-            "0.0654753, 0.0938645, 0.221639", \
-            "0.0668522, 0.09425, 0.222585" \
+            "0.0659876, 0.0932536, 0.221739", \
+            "0.0654735, 0.0938652, 0.221639", \
+            "0.0669437, 0.094439, 0.222264" \
           );
         }
       }
@@ -889,18 +889,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.4898, 1.49396, 1.51165", \
-            "1.57423, 1.5784, 1.59618", \
-            "2.16633, 2.17028, 2.18835" \
+            "1.48823, 1.4924, 1.51049", \
+            "1.5749, 1.57895, 1.59708", \
+            "2.16635, 2.17038, 2.18861" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.33708, 1.34156, 1.35724", \
-            "1.43343, 1.43805, 1.45474", \
-            "1.99155, 1.99597, 2.01379" \
+            "1.33947, 1.34395, 1.36228", \
+            "1.43301, 1.43763, 1.45616", \
+            "1.99145, 1.99586, 2.01442" \
           );
         }
       }
@@ -919,36 +919,36 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.782136, 0.844445, 1.05964", \
-            "0.814335, 0.87674, 1.09207", \
-            "0.872559, 0.936219, 1.15326" \
+            "0.782117, 0.844426, 1.05962", \
+            "0.814316, 0.87672, 1.09205", \
+            "0.872512, 0.936137, 1.1531" \
           );
         }
         rise_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0982767, 0.157788, 0.382161", \
-            "0.0981685, 0.15708, 0.382408", \
-            "0.0994098, 0.159194, 0.382559" \
+            "0.098273, 0.157788, 0.382324", \
+            "0.0981722, 0.157078, 0.382462", \
+            "0.098125, 0.15849, 0.38265" \
           );
         }
         cell_fall (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.632291, 0.664517, 0.772575", \
-            "0.663127, 0.6956, 0.80356", \
-            "0.708382, 0.740687, 0.848552" \
+            "0.633781, 0.666049, 0.774114", \
+            "0.664614, 0.697162, 0.805098", \
+            "0.709667, 0.742198, 0.850051" \
           );
         }
         fall_transition (delay_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "0.0597679, 0.0880134, 0.215642", \
-            "0.0591643, 0.0878285, 0.215474", \
-            "0.0591779, 0.0878307, 0.21575" \
+            "0.0597587, 0.0879227, 0.215587", \
+            "0.0588249, 0.0879824, 0.215594", \
+            "0.0583004, 0.0882869, 0.21601" \
           );
         }
       }
@@ -958,18 +958,18 @@ library (ovtl_hv_tt) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.33708, 1.34156, 1.35724", \
-            "1.43343, 1.43805, 1.45474", \
-            "1.99155, 1.99597, 2.01379" \
+            "1.33947, 1.34395, 1.36228", \
+            "1.43301, 1.43763, 1.45616", \
+            "1.99145, 1.99586, 2.01442" \
           );
         }
         fall_power (energy_3x3) {
           index_1 ("0.05, 0.2, 0.8");
           index_2 ("0.0025, 0.01, 0.04");
           values ( \
-            "1.4898, 1.49396, 1.51165", \
-            "1.57423, 1.5784, 1.59618", \
-            "2.16633, 2.17028, 2.18835" \
+            "1.48823, 1.4924, 1.51049", \
+            "1.5749, 1.57895, 1.59708", \
+            "2.16635, 2.17038, 2.18861" \
           );
         }
       }

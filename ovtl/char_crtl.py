@@ -30,6 +30,13 @@ HOLD_DATA_SLEWS_NS = (0.01, DATA_SLEW_NS)
 # failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
 PUSH_OUT = 0.1
 
+# The pulse widths of E are searched at the tables' largest load, the outputs' max_capacitance, and a run there
+# fails as well where a delay or a 20 to 80% slew strays from the relaxed run's by more than the Liberty's
+# agreement, 5% or 2 ps. At that load an output still on its edge when E falls is finished by the keeper alone.
+PULSE_LOAD_FF = LOADS_FF[-1]
+AGREEMENT = 0.05
+AGREEMENT_FLOOR_NS = 0.002
+
 # Offsets in sigma of the offset bench, five first (row S2). Where the cell fails even with relaxed timing
 # against the full offset, its static margin is smaller than the offset, and the search takes the largest of
 # the others at which the relaxed run works. The summary of the searches gives the offset of each constraint.
@@ -505,10 +512,9 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=No
     """The constraint at the failure contour of one search, by a bracketed bisection of a fixed number of steps.
 
     run_at(point) simulates the search's run at one point and gives a Run. The reference point, the relaxed end
-    unless another is given, is simulated first and sets the reference E to Q and E to QB; a point fails on any
-    fault or on either delay of a timed cycle pushed out by more than PUSH_OUT. Setup and hold are the data edge's
-    time against E, the pulse widths their length, each given as the constraint's own sign."""
-    delays = {}
+    unless another is given, is simulated first and sets the reference E to Q and E to QB, against which
+    acceptable() judges every point. Setup and hold are the data edge's time against E, the pulse widths their
+    length, each given as the constraint's own sign."""
     done = {} if done is None else done
 
     # The relaxed end is both the reference and the bisection's first end, and runs once. Runs already made at a
@@ -521,15 +527,7 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=No
         return done[point]
 
     def passes(point):
-        found = judged(point)
-        if found.faults:
-            return False
-        for key, delay in found.delays.items():
-            if key not in delays:
-                raise CharacteriseError(f"{wanted.label}: the run at {point:g} ns times {key}, the relaxed run not")
-            if delay is None or delay > (1 + PUSH_OUT) * delays[key]:
-                return False
-        return True
+        return acceptable(wanted, judged(point), first, f"{wanted.label}: the run at {point:g} ns")
 
     first = judged(relaxed if reference is None else reference)
     if first.faults:
@@ -537,7 +535,6 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=No
                              f"contour: {'; '.join(first.faults)}")
     if not first.delays:
         raise CharacteriseError(f"{wanted.label}: the relaxed run times no cycle")
-    delays.update(first.delays)
 
     # the bisection wants the passing end lower, so hold and pulse widths search their negatives
     sign = 1 if wanted.kind == "setup" else -1
@@ -557,6 +554,25 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=No
             raise CharacteriseError(f"{wanted.label}: {error}") from None
     # setup is how long before E the data must settle
     return -point if wanted.kind == "setup" else sign * point
+
+
+def acceptable(wanted, found, reference, where):
+    """Whether a run works against its search's relaxed run: no fault, no E to Q or E to QB of a timed cycle pushed
+    out by more than PUSH_OUT, and for a pulse width every delay and slew within AGREEMENT or AGREEMENT_FLOOR_NS."""
+    if found.faults:
+        return False
+    for key, delay in found.delays.items():
+        if key not in reference.delays:
+            raise CharacteriseError(f"{where} times {key}, the relaxed run not")
+        if delay is None or delay > (1 + PUSH_OUT) * reference.delays[key]:
+            return False
+    if wanted.kind not in ("high", "low"):
+        return True
+    for measured, expected in ((found.delays, reference.delays), (found.slews, reference.slews)):
+        for key, value in expected.items():
+            if measured.get(key) is None or abs(measured[key] - value) > max(AGREEMENT * value, AGREEMENT_FLOOR_NS):
+                return False
+    return True
 
 
 def worse(first, second):
@@ -625,9 +641,10 @@ class Searcher:
 
     def run(self, wanted, point, offset_mv):
         chosen = self.stimulus(wanted, point)
+        load = PULSE_LOAD_FF if wanted.kind in ("high", "low") else CONSTRAINT_LOAD_FF
         if self.session is None:
-            self.session = Sweep(self.runs, chosen, CONSTRAINT_LOAD_FF, wanted.e_slew, self.label)
-        return self.session.run(chosen, offset_mv, e_slew=wanted.e_slew)
+            self.session = Sweep(self.runs, chosen, load, wanted.e_slew, self.label)
+        return self.session.run(chosen, offset_mv, load, wanted.e_slew)
 
     def close(self, kill=False):
         if self.session is not None:
@@ -678,11 +695,8 @@ class Searcher:
         reference = judged(relaxed)
         if reference.faults:
             return False
-        found = judged(-value if wanted.kind == "setup" else value)
-        if found.faults:
-            return False
-        return all(delay is not None and delay <= (1 + PUSH_OUT) * reference.delays[key]
-                   for key, delay in found.delays.items())
+        return acceptable(wanted, judged(-value if wanted.kind == "setup" else value), reference,
+                          f"{wanted.label} at {value:g} ns")
 
 
 def published(wanted, value):
@@ -737,7 +751,9 @@ def run_tables(job):
     runs = Bench.at_corner(cell, corner_name, folder, netlist_folder)
     below, above = worst(cell, runs.network)[0], worst(cell, runs.network)[1]
     zeros, ones = dict.fromkeys(cell.pins, 0), dict.fromkeys(cell.pins, 1)
-    high = runs.high_ns
+
+    # E high is the relaxed end of the pulse width searches, so that every edge into the largest load ends in it
+    high = PULSE_RANGE[0]
     cycles = (Cycle(zeros, FIRST_LOW_NS, high), Cycle(above, LOW_NS, high), Cycle(ones, LOW_NS, high),
               Cycle(below, LOW_NS, high))
     sequence = Stimulus(cycles, (1, 3))

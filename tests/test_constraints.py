@@ -216,6 +216,38 @@ def test_a_published_hold_lies_one_step_after_its_search():
     assert char_crtl.published(Search("low"), 0.7) == 0.7
 
 
+def pulse_run(delay=0.8, slew=0.3):
+    return Run([], {(1, "Q"): delay}, {(1, "Q"): slew})
+
+
+@pytest.mark.parametrize("delay, slew, works", [
+    (0.8 * 1.049, 0.3, True), (0.8 * 1.051, 0.3, False), (0.8 * 0.951, 0.3, True), (0.8 * 0.949, 0.3, False),
+    (0.8, 0.3 * 1.049, True), (0.8, 0.3 * 1.051, False), (0.8, 0.3 * 0.951, True), (0.8, 0.3 * 0.949, False),
+])
+def test_a_pulse_width_run_keeps_its_delay_and_slew_within_five_percent(delay, slew, works):
+    assert char_crtl.acceptable(HIGH, pulse_run(delay, slew), pulse_run(), "case") is works
+
+
+@pytest.mark.parametrize("slew, works", [(0.0219, True), (0.0221, False), (0.0181, True), (0.0179, False)])
+def test_a_short_slew_keeps_within_two_ps(slew, works):
+    # 5% of 20 ps is 1 ps, so the floor of 2 ps governs
+    assert char_crtl.acceptable(HIGH, pulse_run(slew=slew), pulse_run(slew=0.02), "case") is works
+
+
+def test_setup_and_hold_runs_are_judged_on_push_out_alone():
+    reference = pulse_run()
+    assert char_crtl.acceptable(SETUP, pulse_run(0.8 * 1.09, 0.6), reference, "case")
+    assert not char_crtl.acceptable(HOLD, pulse_run(0.8 * 1.11, 0.3), reference, "case")
+
+
+def test_a_pulse_width_run_without_a_slew_fails():
+    assert not char_crtl.acceptable(HIGH, Run([], {(1, "Q"): 0.8}), pulse_run(), "case")
+
+
+def test_pulse_widths_run_at_the_largest_load():
+    assert char_crtl.PULSE_LOAD_FF == max(char_crtl.LOADS_FF)
+
+
 def test_next_state_of_the_majority_and_of_cg4():
     assert char_crtl.next_state({"A": 1, "B": 1, "C": 1}, 2) == "A&(B|C)|B&C"
     weights = {"A0": 1, "B0": 1, "A1": 2, "B1": 2, "A2": 4, "B2": 4, "A3": 8, "B3": 8}

@@ -13,15 +13,15 @@ module ovtl_crtl_maj3 (A, B, C, E, Q, QB);
   assign Q = state;
   assign QB = ~state;
   specify
-    (E => Q) = (0.716, 0.763);
-    (E => QB) = (0.844, 0.665);
+    (E => Q) = (0.717, 0.763);
+    (E => QB) = (0.844, 0.666);
     $setuphold(posedge E, posedge A, 0.113, 0.037);
     $setuphold(posedge E, negedge A, 0.150, 0.131);
     $setuphold(posedge E, posedge B, 0.113, 0.037);
     $setuphold(posedge E, negedge B, 0.188, 0.131);
     $setuphold(posedge E, posedge C, 0.113, 0.037);
     $setuphold(posedge E, negedge C, 0.188, 0.131);
-    $width(posedge E, 0.700);
+    $width(posedge E, 1.000);
     $width(negedge E, 0.475);
   endspecify
 endmodule

@@ -47,9 +47,9 @@ Delays are taken at an E transition of 0.2 ns.
 Arc                tt 2.5 fF (ns) tt 10 fF (ns) tt 40 fF (ns) ss 2.5 fF (ns) ss 10 fF (ns) ss 40 fF (ns)
 ================== ============== ============= ============= ============== ============= =============
 E to Q rise delay  0.8239         0.8698        1.022         1.308          1.377         1.609
-E to Q fall delay  0.8104         0.8411        0.9454        1.281          1.324         1.473
+E to Q fall delay  0.8104         0.841         0.9454        1.281          1.324         1.473
 E to QB rise delay 0.8195         0.8644        1.016         1.3            1.369         1.604
-E to QB fall delay 0.8315         0.8653        0.9728        1.314          1.363         1.517
+E to QB fall delay 0.8315         0.8653        0.9728        1.314          1.363         1.518
 ================== ============== ============= ============= ============== ============= =============
 
 === ================== ================== ================= ================= ================== ================== ================= =================
@@ -68,8 +68,8 @@ B3  0.15               0.15               0.0687            0.1312            0.
 ========================= ======= =======
 Pulse width               tt (ns) ss (ns)
 ========================= ======= =======
-min_pulse_width_high of E 0.775   1.15
-min_pulse_width_low of E  0.775   1.525
+min_pulse_width_high of E 0.925   1.525
+min_pulse_width_low of E  0.85    1.525
 ========================= ======= =======
 
 Power
@@ -88,10 +88,10 @@ Switching energy is the internal_power table at the input slew of the delays.
 ================== ============== ============= ============= ============== ============= =============
 Energy             tt 2.5 fF (fJ) tt 10 fF (fJ) tt 40 fF (fJ) ss 2.5 fF (fJ) ss 10 fF (fJ) ss 40 fF (fJ)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise_power  4805           4808          4820          3711           3712          3719
-E to Q fall_power  4424           4427          4442          3339           3341          3349
-E to QB rise_power 4424           4427          4442          3339           3341          3349
-E to QB fall_power 4805           4808          4820          3711           3712          3719
+E to Q rise_power  4805           4808          4820          3710           3712          3720
+E to Q fall_power  4422           4426          4441          3340           3342          3351
+E to QB rise_power 4422           4426          4441          3340           3342          3351
+E to QB fall_power 4805           4808          4820          3710           3712          3720
 ================== ============== ============= ============= ============== ============= =============
 
 Specification

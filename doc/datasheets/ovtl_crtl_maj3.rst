@@ -41,10 +41,10 @@ Delays are taken at an E transition of 0.2 ns.
 ================== ============== ============= ============= ============== ============= =============
 Arc                tt 2.5 fF (ns) tt 10 fF (ns) tt 40 fF (ns) ss 2.5 fF (ns) ss 10 fF (ns) ss 40 fF (ns)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise delay  0.6901         0.7469        0.9569        1.081          1.167         1.488
-E to Q fall delay  0.7641         0.7954        0.9011        1.224          1.27          1.42
+E to Q rise delay  0.6917         0.7485        0.9585        1.081          1.168         1.489
+E to Q fall delay  0.7641         0.7953        0.9011        1.224          1.27          1.42
 E to QB rise delay 0.8143         0.8767        1.092         1.308          1.405         1.739
-E to QB fall delay 0.6631         0.6956        0.8036        1.036          1.082         1.237
+E to QB fall delay 0.6646         0.6972        0.8051        1.036          1.083         1.238
 ================== ============== ============= ============= ============== ============= =============
 
 === ================== ================== ================= ================= ================== ================== ================= =================
@@ -58,7 +58,7 @@ C   0.1125             0.1875             0.0375            0.1312            0.
 ========================= ======= =======
 Pulse width               tt (ns) ss (ns)
 ========================= ======= =======
-min_pulse_width_high of E 0.7     1.15
+min_pulse_width_high of E 1       1.825
 min_pulse_width_low of E  0.475   0.7
 ========================= ======= =======
 
@@ -78,10 +78,10 @@ Switching energy is the internal_power table at the input slew of the delays.
 ================== ============== ============= ============= ============== ============= =============
 Energy             tt 2.5 fF (fJ) tt 10 fF (fJ) tt 40 fF (fJ) ss 2.5 fF (fJ) ss 10 fF (fJ) ss 40 fF (fJ)
 ================== ============== ============= ============= ============== ============= =============
-E to Q rise_power  1574           1578          1596          1226           1228          1239
-E to Q fall_power  1433           1438          1455          1086           1089          1088
-E to QB rise_power 1433           1438          1455          1086           1089          1088
-E to QB fall_power 1574           1578          1596          1226           1228          1239
+E to Q rise_power  1575           1579          1597          1226           1228          1240
+E to Q fall_power  1433           1438          1456          1086           1090          1102
+E to QB rise_power 1433           1438          1456          1086           1090          1102
+E to QB fall_power 1575           1579          1597          1226           1228          1240
 ================== ============== ============= ============= ============== ============= =============
 
 Specification
