@@ -158,15 +158,17 @@ are simulated first, and the search stops with an error unless the relaxed
 end works and the tight end fails. A non-zero ngspice exit or a missing
 measurement stops the build.
 
-The pulse widths are searched at the largest load of the tables, 40 fF, the
-outputs' ``max_capacitance``. A run of a pulse width search also fails where
-E to Q, E to QB or the 20 to 80% slew of either output edge differs from the
-relaxed run's by more than 5% and more than 2 ps, the agreement that
-``signoff``'s arcs check asks of the tables. An output edge that has not ended
-when E falls is finished by the 0.3 um keeper alone once the sense enable has
-fallen and the precharge has turned the output devices off, so a width
-searched at 10 fF left Q rising 20 to 80% in 1097 ps at ss into 40 fF against
-the table's 491 ps.
+E high is searched at the largest load of the tables, 40 fF, the outputs'
+``max_capacitance``. An output edge that has not ended when E falls is
+finished by the 0.3 um keeper alone once the sense enable has fallen and the
+precharge has turned the output devices off, and would rise several times
+more slowly than its table. A run of the search of E high therefore also
+fails where E to Q, E to QB or the 20 to 80% slew of either output edge
+differs from the relaxed run's by more than 5% and more than 2 ps, the
+agreement that ``signoff``'s arcs check asks of the tables. E low, the time
+of the precharge, which the output load does not lengthen, is searched at
+10 fF on the push-out alone. The short-pulse benches run both widths into
+40 fF against the tables.
 
 A pin's setup and hold run with its deciding pattern, the other inputs set so
 that the pin alone decides Q, taken with phi nearest t on the side of the
@@ -184,8 +186,7 @@ Condition of the searches      Value
 E transition                   0.05 ns, and 0.05 and 0.8 ns for hold
 data transition                0.4 ns, the data pins' max_transition,
                                and 0.01 and 0.4 ns for hold
-load on Q and QB               10 fF, and 40 fF for the pulse
-                               widths
+load on Q and QB               10 fF, and 40 fF for E high
 setup range                    0.6 ns before E to 0.6 ns after it
 hold range                     0.6 ns after E to 0.4 ns before it
 pulse width range              2.5 ns to 0.1 ns
@@ -244,7 +245,7 @@ Cell               Corner Setup     Hold      E high    E low
 ================== ====== ========= ========= ========= =========
 ``ovtl_crtl_maj3`` tt     0.1875 ns 0.1312 ns 1.000 ns  0.475 ns
 ``ovtl_crtl_maj3`` ss     0.2250 ns 0.1625 ns 1.825 ns  0.700 ns
-``ovtl_crtl_cg4``  tt     0.1875 ns 0.1937 ns 0.925 ns  0.850 ns
+``ovtl_crtl_cg4``  tt     0.1875 ns 0.1937 ns 0.925 ns  0.775 ns
 ``ovtl_crtl_cg4``  ss     0.2625 ns 0.2875 ns 1.525 ns  1.525 ns
 ================== ====== ========= ========= ========= =========
 

@@ -541,7 +541,7 @@ library (ovtl_hv_tt) {
       fall_capacitance : 0.127995;
       max_transition : 0.8;
       min_pulse_width_high : 0.925;
-      min_pulse_width_low : 0.85;
+      min_pulse_width_low : 0.775;
     }
     pin (Q) {
       direction : output;

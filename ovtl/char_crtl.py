@@ -30,10 +30,11 @@ HOLD_DATA_SLEWS_NS = (0.01, DATA_SLEW_NS)
 # failure contour: a wrong Q or QB, or E to Q or E to QB pushed out by this share
 PUSH_OUT = 0.1
 
-# The pulse widths of E are searched at the tables' largest load, the outputs' max_capacitance, and a run there
-# fails as well where a delay or a 20 to 80% slew strays from the relaxed run's by more than the Liberty's
-# agreement, 5% or 2 ps. At that load an output still on its edge when E falls is finished by the keeper alone.
-PULSE_LOAD_FF = LOADS_FF[-1]
+# E high is searched at the tables' largest load, the outputs' max_capacitance, since an output still on its edge
+# when E falls is finished by the keeper alone, and a run of it also fails where a delay or a 20 to 80% slew strays
+# from the relaxed run's by more than the Liberty's agreement, 5% or 2 ps. E low, the precharge, which the output
+# load does not lengthen, keeps the middle load and the push-out alone.
+HIGH_LOAD_FF = LOADS_FF[-1]
 AGREEMENT = 0.05
 AGREEMENT_FLOOR_NS = 0.002
 
@@ -558,7 +559,7 @@ def contour(run_at, wanted, relaxed, tight, steps=STEPS, reference=None, done=No
 
 def acceptable(wanted, found, reference, where):
     """Whether a run works against its search's relaxed run: no fault, no E to Q or E to QB of a timed cycle pushed
-    out by more than PUSH_OUT, and for a pulse width every delay and slew within AGREEMENT or AGREEMENT_FLOOR_NS."""
+    out by more than PUSH_OUT, and for E high every delay and slew within AGREEMENT or AGREEMENT_FLOOR_NS."""
     if found.faults:
         return False
     for key, delay in found.delays.items():
@@ -566,7 +567,7 @@ def acceptable(wanted, found, reference, where):
             raise CharacteriseError(f"{where} times {key}, the relaxed run not")
         if delay is None or delay > (1 + PUSH_OUT) * reference.delays[key]:
             return False
-    if wanted.kind not in ("high", "low"):
+    if wanted.kind != "high":
         return True
     for measured, expected in ((found.delays, reference.delays), (found.slews, reference.slews)):
         for key, value in expected.items():
@@ -641,7 +642,7 @@ class Searcher:
 
     def run(self, wanted, point, offset_mv):
         chosen = self.stimulus(wanted, point)
-        load = PULSE_LOAD_FF if wanted.kind in ("high", "low") else CONSTRAINT_LOAD_FF
+        load = HIGH_LOAD_FF if wanted.kind == "high" else CONSTRAINT_LOAD_FF
         if self.session is None:
             self.session = Sweep(self.runs, chosen, load, wanted.e_slew, self.label)
         return self.session.run(chosen, offset_mv, load, wanted.e_slew)

@@ -234,18 +234,20 @@ def test_a_short_slew_keeps_within_two_ps(slew, works):
     assert char_crtl.acceptable(HIGH, pulse_run(slew=slew), pulse_run(slew=0.02), "case") is works
 
 
-def test_setup_and_hold_runs_are_judged_on_push_out_alone():
+def test_setup_hold_and_e_low_runs_are_judged_on_push_out_alone():
     reference = pulse_run()
     assert char_crtl.acceptable(SETUP, pulse_run(0.8 * 1.09, 0.6), reference, "case")
     assert not char_crtl.acceptable(HOLD, pulse_run(0.8 * 1.11, 0.3), reference, "case")
+    assert char_crtl.acceptable(Search("low"), pulse_run(0.8 * 1.09, 0.6), reference, "case")
+    assert not char_crtl.acceptable(Search("low"), pulse_run(0.8 * 1.11, 0.3), reference, "case")
 
 
 def test_a_pulse_width_run_without_a_slew_fails():
     assert not char_crtl.acceptable(HIGH, Run([], {(1, "Q"): 0.8}), pulse_run(), "case")
 
 
-def test_pulse_widths_run_at_the_largest_load():
-    assert char_crtl.PULSE_LOAD_FF == max(char_crtl.LOADS_FF)
+def test_e_high_runs_at_the_largest_load():
+    assert char_crtl.HIGH_LOAD_FF == max(char_crtl.LOADS_FF)
 
 
 def test_next_state_of_the_majority_and_of_cg4():

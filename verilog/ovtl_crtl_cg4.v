@@ -37,7 +37,7 @@ module ovtl_crtl_cg4 (A0, B0, A1, B1, A2, B2, A3, B3, E, Q, QB);
     $setuphold(posedge E, posedge B3, 0.150, 0.069);
     $setuphold(posedge E, negedge B3, 0.150, 0.131);
     $width(posedge E, 0.925);
-    $width(negedge E, 0.850);
+    $width(negedge E, 0.775);
   endspecify
 endmodule
 `endcelldefine

@@ -69,7 +69,7 @@ B3  0.15               0.15               0.0687            0.1312            0.
 Pulse width               tt (ns) ss (ns)
 ========================= ======= =======
 min_pulse_width_high of E 0.925   1.525
-min_pulse_width_low of E  0.85    1.525
+min_pulse_width_low of E  0.775   1.525
 ========================= ======= =======
 
 Power
