@@ -383,3 +383,91 @@ figure and its table value in ps, and ``e_high_ns``, ``e_low_ns`` and
 The run takes a step limit of 10 ps. At tt every figure of CG4 lay within
 0.3 ps of a run at 5 ps.
 
+
+Driven hold benches
+-------------------
+
+The benches ``driven_hold_maj3`` and ``driven_hold_cg4`` time the hold of a
+CRTL cell in OpenSTA with E and the data pins driven by the library's own
+inverters, and simulate the same circuit with each data edge where OpenSTA
+gives zero hold slack. The code is shared in ``benches/driven_hold.py`` and
+``benches/driven_hold.tcl``, and the entry points
+``benches/driven_hold_maj3.py`` and ``benches/driven_hold_cg4.py`` hold the
+spans of weighted sums of the hold benches. The sequence is that of the hold
+benches, 16 cycles for MAJ3 and 62 for CG4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Net
+     - Driver and load
+   * - E
+     - a clock source through ``ovtl_invx1`` and then ``ovtl_invx4``
+   * - each data pin
+     - a source of its own through ``ovtl_invx1``, with 35.2 fF on the net
+       between the inverter and the pin
+   * - Q and QB
+     - 10 fF each
+
+Every source is a straight ramp of 0.06 ns, 20 to 80%. The clock source is
+2.5 ns high and 1.5 ns low between the 50% points of its edges, a period of
+4 ns. The run takes the extracted netlists of the cell and both inverters at
+the corner. Under ``signoff`` they come from the bench's own netlist, since
+each bench names the two inverters among its cells, and standing alone from
+``build/extracted``.
+
+The bench writes a Verilog netlist and an SDC of the same circuit into its run
+folder and runs OpenSTA on ``lib/ovtl_hv_{corner}.lib``. The clock is
+propagated, with a period of 4 ns and a waveform of 0 and 2.5 ns. The data
+ports have an input delay of 0, every input port a transition of 0.06 ns, each
+data net a load of 35.2 fF and Q and QB 10 fF each, all written in the units
+of the Liberty file. The script prints the hold slack of each data pin for a
+rising and a falling edge at the cell pin, and E's arrival and 20 to 80% slew
+at the cell pin as it rises. Every line of its output must parse and each pin
+and edge must appear once. A warning or an error of OpenSTA, a missing line or
+a failed run of ``sta`` stops the bench.
+
+Each data source moves to the next cycle's vector with the 50% point of its
+edge at the clock source's 50% rise less the slack of the edge that the pin
+receives, so that OpenSTA gives that edge exactly zero hold slack. INVX1
+inverts, so a falling source edge takes the slack of the pin's rising edge and
+a rising one that of its falling edge. A positive slack moves the source edge
+earlier than the clock source's edge and a negative one later. An edge that
+would start before the source's last edge has ended is refused, as in the hold
+benches.
+
+E at the cell pin is measured in the run at half the supply and at 20 and 80%
+of it, on each rise and fall. Each of its edges is taken as the straight ramp
+of its measured 50% point and slew, and the cycles are judged against these
+ramps as in the hold benches. The E low after the last cycle is taken to end
+one period after that cycle's rise. The run takes the hold benches' step limit
+of 10 ps. The bench prints these figures, and lists on its standard error the
+slacks that placed the edges and every wrong cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Figure
+     - Meaning
+   * - ``wrong_cycles``
+     - cycles in which Q or QB is wrong, also printed as
+       ``wrong_zero_slack``
+   * - ``cycles``
+     - cycles judged
+   * - ``e_arrival_sta_ps``
+     - E's arrival at the cell pin as it rises, from the clock source's 50%
+       point, in OpenSTA
+   * - ``e_slew_sta_ps``
+     - E's 20 to 80% slew at the cell pin as it rises, in OpenSTA
+   * - ``e_arrival_least_ps``, ``e_arrival_most_ps``
+     - the least and the most delay of the run from the clock source's 50%
+       rise to E's 50% rise at the cell pin
+   * - ``e_slew_least_ps``, ``e_slew_most_ps``
+     - the least and the most 20 to 80% slew of E rising at the cell pin in
+       the run
+
+The rows ``maj3_driven_hold`` and ``cg4_driven_hold`` of
+``signoff/ovtl_hv.toml`` hold ``wrong_cycles`` at zero. Each row names its
+CRTL cell, since the cells of its bench include the two inverters.

@@ -120,7 +120,7 @@ cg4_function_tt       at most 0      0                                met
 cg4_hold              at most 0      0     0                          met
 ===================== ============== ===== ========================== ========
 
-Not measured yet: cg4_neff, cg4_rate and cg4_short_pulses.
+Not measured yet: cg4_neff, cg4_rate, cg4_short_pulses and cg4_driven_hold.
 
 Pictures
 --------

@@ -103,7 +103,7 @@ maj3_setup_contour     at least 1    1  1                 met
 maj3_hold              at most 0     0  0                 met
 ====================== ============= == ================= ======
 
-Not measured yet: maj3_neff, maj3_rate, maj3_memory, maj3_decoupled and maj3_short_pulses.
+Not measured yet: maj3_neff, maj3_rate, maj3_memory, maj3_decoupled, maj3_short_pulses and maj3_driven_hold.
 
 Pictures
 --------
