@@ -135,15 +135,53 @@ with E high for 2.5 ns, the relaxed end of the pulse width searches, so that
 every output edge into 40 fF ends while E is high.
 
 The capacitance of a data pin is the charge of one 0.4 ns pulse on it with
-E high and the other inputs low, over the supply, and that of E the charge
-of one pulse of E with the inputs low. The leakage is the supply power at the
-DC point with E and the inputs low, once holding Q at 0 and once at 1. A
-nodeset alone can leave the output latch at its symmetric point, where Q and
-QB sit at mid-rail and the keeper draws 51 uA, so Q is pulled to its level
-through 10 kOhm from a source of its own, which draws nothing from VDD. Both
-outputs carry ``max_capacitance`` of the largest table load, E the largest
-table transition as its ``max_transition``, and every data pin the 0.4 ns of
-its edge.
+E high and the other inputs low, over the supply. The capacitance of E is
+matched with a driver instead. An E edge of 0.05 ns drives ``ovtl_invx1``,
+which drives ``ovtl_invx4``, which drives the pin, once with every data pin
+low and once with every data pin high. The same chain then drives a
+capacitor, and a bisection of 12 steps on the log of its value, between
+10 fF and 400 fF, finds the load at which the relative errors of the
+driver's delay and of the pin's 20 to 80% transition cancel. The load with
+the data high is E's ``rise_capacitance`` or ``fall_capacitance``, and the
+two loads form its ``rise_capacitance_range`` or ``fall_capacitance_range``,
+which OpenSTA takes as the least load in early paths and the greatest in
+late ones. E's ``capacitance`` is the mean of its rise and fall values.
+
+Much of the pin's charge arrives late in its edge, as the gates turn on and,
+with the data high, as the NAND outputs fall and pull their Miller charge
+through E. A capacitor of the pin's charge over the supply therefore gives
+the driver's delay and, still more, its transition short. That charge, of
+one E pulse with the inputs low, gave 128.1 fF for CG4 and 47.8 fF for MAJ3
+at tt in the Liberty files of commit d6f6e85. With those files the bench
+``driven_hold_cg4``, standing alone, found E at CG4's pin up to 28 ps at tt
+and 40 ps at ss later than OpenSTA put it. No single capacitor gives both
+the delay and the transition within 5%, and the match leaves the larger of
+the two errors as small as it can.
+``build/char/CELL/CORNER/enable/summary.txt`` gives each match. The
+committed Liberty files, written by ``python -m ovtl.char``, hold these
+loads of E, in fF, and the match's larger error at the data high.
+
+================== ====== ============== ============== =============
+Cell               Corner Rise           Fall           Largest error
+================== ====== ============== ============== =============
+``ovtl_crtl_maj3`` tt     52.1 to 56.0   51.3 to 55.8   6.38%
+``ovtl_crtl_maj3`` ss     50.3 to 53.6   49.6 to 53.7   6.65%
+``ovtl_crtl_cg4``  tt     145.6 to 165.0 145.8 to 170.7 4.73%
+``ovtl_crtl_cg4``  ss     141.9 to 158.8 142.3 to 165.4 5.04%
+================== ====== ============== ============== =============
+
+The largest error is that of the rising edge at the data high in each case,
+where the driver into the capacitor is late in its delay and short in its
+transition by about the same share.
+
+The leakage is the supply power at the DC point with E and the inputs low,
+once holding Q at 0 and once at 1. A nodeset alone can leave the output
+latch at its symmetric point, where Q and QB sit at mid-rail and the keeper
+draws 51 uA, so Q is pulled to its level through 10 kOhm from a source of
+its own, which draws nothing from VDD. Both outputs carry
+``max_capacitance`` of the largest table load, E the largest table
+transition as its ``max_transition``, and every data pin the 0.4 ns of its
+edge.
 
 Constraints
 -----------

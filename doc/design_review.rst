@@ -368,3 +368,10 @@ CG4, 5 the block, 6 the studies and AND4.
      - A sampler on each data pin, shut as E rises, and hold tables over
        both transitions with all pins moving.
      - Rows ``maj3_hold`` and ``cg4_hold``.
+   * - H3
+     - OpenSTA placed E at CG4's pin up to 40 ps early, from E's charge
+       over the supply.
+     - serious
+     - E's capacitance matched with INVX4 at the data low and high, given
+       as ranges.
+     - Rows ``maj3_driven_hold`` and ``cg4_driven_hold``.

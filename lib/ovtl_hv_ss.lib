@@ -536,9 +536,11 @@ library (ovtl_hv_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.124899;
-      rise_capacitance : 0.124838;
-      fall_capacitance : 0.12496;
+      capacitance : 0.162124;
+      rise_capacitance : 0.158839;
+      fall_capacitance : 0.165409;
+      rise_capacitance_range (0.141928, 0.158839);
+      fall_capacitance_range (0.142312, 0.165409);
       max_transition : 0.8;
       min_pulse_width_high : 1.525;
       min_pulse_width_low : 1.525;
@@ -829,9 +831,11 @@ library (ovtl_hv_ss) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.0463247;
-      rise_capacitance : 0.046316;
-      fall_capacitance : 0.0463333;
+      capacitance : 0.0536115;
+      rise_capacitance : 0.0535632;
+      fall_capacitance : 0.0536598;
+      rise_capacitance_range (0.050336, 0.0535632);
+      fall_capacitance_range (0.0496159, 0.0536598);
       max_transition : 0.8;
       min_pulse_width_high : 1.825;
       min_pulse_width_low : 0.7;

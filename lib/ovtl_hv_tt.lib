@@ -536,9 +536,11 @@ library (ovtl_hv_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.128068;
-      rise_capacitance : 0.128141;
-      fall_capacitance : 0.127995;
+      capacitance : 0.167834;
+      rise_capacitance : 0.164963;
+      fall_capacitance : 0.170706;
+      rise_capacitance_range (0.145552, 0.164963);
+      fall_capacitance_range (0.145815, 0.170706);
       max_transition : 0.8;
       min_pulse_width_high : 0.925;
       min_pulse_width_low : 0.775;
@@ -829,9 +831,11 @@ library (ovtl_hv_tt) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       clock : true;
-      capacitance : 0.047823;
-      rise_capacitance : 0.0478058;
-      fall_capacitance : 0.0478403;
+      capacitance : 0.0559044;
+      rise_capacitance : 0.0559799;
+      fall_capacitance : 0.0558289;
+      rise_capacitance_range (0.0520885, 0.0559799);
+      fall_capacitance_range (0.0512509, 0.0558289);
       max_transition : 0.8;
       min_pulse_width_high : 1;
       min_pulse_width_low : 0.475;

@@ -821,6 +821,141 @@ def run_pins(job):
                   "fall": abs(values[f"down_{pin}"]) / corner.vdd * 1e12} for pin in starts}
 
 
+# E's capacitance is the load with which the library's largest inverter, driven through its smallest from an E edge
+# of the tables' first slew, gives the same delay and 20 to 80% edge as into the pin, the two errors weighted
+# alike. A capacitor of the pin's charge over the supply made the driver's stage 8 to 15% too fast at CG4, since
+# the gates take much of their charge late in the edge, and with the data high the NAND outputs fall as E rises and
+# pull their Miller charge through it. The range runs from the data low to the data high.
+ENABLE_DRIVERS = ("ovtl_invx1", "ovtl_invx4")
+ENABLE_STATES = (0, 1)
+ENABLE_BRACKET_FF = (10.0, 400.0)
+ENABLE_STEPS = 12
+ENABLE_FIRST_NS = 1.0
+ENABLE_PERIOD_NS = 6.0
+
+
+@dataclass(frozen=True)
+class DriverEdge:
+    """The driver's delay from its input's 50% point to the pin's and the pin's 20 to 80% transition, in ns."""
+
+    delay: float
+    slew: float
+
+    def error(self, reference):
+        """The delay's and the transition's relative errors against the reference, summed."""
+        return (self.delay - reference.delay) / reference.delay + (self.slew - reference.slew) / reference.slew
+
+    def spread(self, reference):
+        return max(abs(self.delay - reference.delay) / reference.delay, abs(self.slew - reference.slew) / reference.slew)
+
+
+def enable_deck(title, corner, netlists, chains):
+    """A deck of one driver chain per entry of chains, (label, lines of what its pin drives), with the measures of
+    each chain's second E rise and fall, as {label: {"rise": names, "fall": names}}."""
+    full = ramp(CONSTRAINT_E_SLEW_NS)
+    high = ENABLE_PERIOD_NS / 2 - full
+    lines = [f"* {title}", spice.header(corner), *[f".include {path}" for path in netlists], "vdd vdd 0 {vdd}",
+             f"vsource source 0 pulse(0 {corner.vdd:g} {ENABLE_FIRST_NS:g}n {full:.6g}n {full:.6g}n {high:.6g}n "
+             f"{ENABLE_PERIOD_NS:g}n)"]
+    measures, names = {}, {}
+    middle, low, upper = corner.vdd / 2, char.LOWER * corner.vdd, char.UPPER * corner.vdd
+    for label, load in chains:
+        first, middle_net, pin = ENABLE_DRIVERS[0], f"d_{label}", f"e_{label}"
+        lines += [f"x{label}_1 source {middle_net} vdd 0 {first}", f"x{label}_4 {middle_net} {pin} vdd 0 {ENABLE_DRIVERS[1]}",
+                  *load]
+        names[label] = {}
+        for edge, driven, other in (("rise", "rise", "fall"), ("fall", "fall", "rise")):
+            start, end = (low, upper) if edge == "rise" else (upper, low)
+            keys = [f"{edge}_{part}_{label}" for part in ("in", "out", "start", "end")]
+            measures[keys[0]] = f"tran {{name}} when v({middle_net})={middle:.6g} {other}=2"
+            measures[keys[1]] = f"tran {{name}} when v({pin})={middle:.6g} {driven}=2"
+            measures[keys[2]] = f"tran {{name}} when v({pin})={start:.6g} {driven}=2"
+            measures[keys[3]] = f"tran {{name}} when v({pin})={end:.6g} {driven}=2"
+            names[label][edge] = keys
+    stop = ENABLE_FIRST_NS + 2.5 * ENABLE_PERIOD_NS
+    lines += [spice.control(f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {LIMIT_NS}n", measures), ".end"]
+    return "\n".join(lines) + "\n", measures, names
+
+
+def enable_edges(folder, text, measures, names, label):
+    """Each chain's rising and falling Edge, as {label: {"rise": DriverEdge, "fall": DriverEdge}}."""
+    values = spice.run(folder, text, list(measures), name=label)
+    found = {}
+    for chain, edges in names.items():
+        found[chain] = {}
+        for edge, (into, out, start, end) in edges.items():
+            delay, slew = (values[out] - values[into]) * 1e9, (values[end] - values[start]) * 1e9
+            if not (delay > 0 and slew > 0):
+                raise CharacteriseError(f"{folder}: chain {chain} {edge}: delay {delay:g} ns, transition {slew:g} ns")
+            found[chain][edge] = DriverEdge(delay, slew)
+    return found
+
+
+def matched_loads(lumped, references, targets, where, bracket=ENABLE_BRACKET_FF, steps=ENABLE_STEPS):
+    """The load of each target, (data state, edge), at which the two errors of its DriverEdge cancel, by a bisection
+    on the log of the load. lumped(loads, step) runs every target at its load and gives its DriverEdge."""
+    low, high = (dict.fromkeys(targets, value) for value in bracket)
+    below, above = lumped(low, "low"), lumped(high, "high")
+    for key in targets:
+        reference = references[key[0]][key[1]]
+        if not (below[key].error(reference) < 0 < above[key].error(reference)):
+            raise CharacteriseError(f"{where}: E {key[1]} with the data at {key[0]} is not matched between "
+                                    f"{bracket[0]:g} and {bracket[1]:g} fF")
+    for step in range(steps):
+        middle = {key: math.sqrt(low[key] * high[key]) for key in targets}
+        found = lumped(middle, step)
+        for key in targets:
+            if found[key].error(references[key[0]][key[1]]) < 0:
+                low[key] = middle[key]
+            else:
+                high[key] = middle[key]
+    return {key: math.sqrt(low[key] * high[key]) for key in targets}
+
+
+def run_enable(job):
+    """E's rise and fall capacitance with the data low and high, in pF, as {"rise": [low, high], "fall": [...]}.
+    The match of each is written to enable/summary.txt in the run folder."""
+    name, corner_name, folder, netlist_folder = job
+    cell = Clocked.load(name)
+    corner = spice.corner(corner_name)
+    netlist = spice.netlist(name, netlist_folder)
+    drivers = [spice.netlist(driver, netlist_folder) for driver in ENABLE_DRIVERS]
+    order = char.ports(netlist, name)
+    base = Path(folder) / name / corner_name / "enable"
+
+    # the pin at each data state
+    chains = []
+    for state in ENABLE_STATES:
+        nets = {pin: "vdd" if state else "0" for pin in cell.pins}
+        nets |= {cell.enable: f"e_{state}", cell.q: f"q_{state}", cell.qb: f"qb_{state}", "VDD": "vdd", "VSS": "0"}
+        chains.append((str(state), [char.instance(f"xcell_{state}", name, order, nets),
+                                    f"cq_{state} q_{state} 0 {CONSTRAINT_LOAD_FF:g}f",
+                                    f"cqb_{state} qb_{state} 0 {CONSTRAINT_LOAD_FF:g}f"]))
+    text, measures, names = enable_deck(f"{name} E driven at {corner_name}", corner, [*drivers, netlist], chains)
+    references = enable_edges(base / "pin", text, measures, names, "pin")
+
+    # the driver into capacitors, one chain for each state and edge
+    targets = [(str(state), edge) for state in ENABLE_STATES for edge in ("rise", "fall")]
+
+    def lumped(loads, step):
+        chains = [(f"{state}{edge}", [f"cload_{state}{edge} e_{state}{edge} 0 {loads[(state, edge)]:.6g}f"])
+                  for state, edge in targets]
+        text, measures, names = enable_deck(f"{name} E driver into capacitors at {corner_name}", corner, drivers, chains)
+        found = enable_edges(base / f"step_{step}", text, measures, names, "lumped")
+        return {(state, edge): found[f"{state}{edge}"][edge] for state, edge in targets}
+
+    chosen = matched_loads(lumped, references, targets, f"{name} at {corner_name}")
+    found = lumped(chosen, "chosen")
+    lines = []
+    for state, edge in targets:
+        reference, match = references[state][edge], found[(state, edge)]
+        lines.append(f"{edge} {state} {chosen[(state, edge)]:.2f} {reference.delay * 1000:.1f} {match.delay * 1000:.1f} "
+                     f"{reference.slew * 1000:.1f} {match.slew * 1000:.1f} {100 * match.spread(reference):.2f}")
+    (base / "summary.txt").write_text("edge data load_ff pin_delay_ps load_delay_ps pin_transition_ps "
+                                      "load_transition_ps worst_error_pct\n" + "\n".join(lines) + "\n")
+    return {edge: [chosen[(str(state), edge)] / 1000 for state in ENABLE_STATES] for edge in ("rise", "fall")}
+
+
 PULL_OHMS = 1e4
 
 
@@ -862,11 +997,13 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
                    for name in names for corner in corner_names for chain in chains(described[name])],
         "pins": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
         "leakage": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
+        "enable": [(name, corner, folder, netlist_folder) for name in names for corner in corner_names],
     }
-    functions = {"table": run_tables, "search": run_chain, "pins": run_pins, "leakage": run_leakage}
+    functions = {"table": run_tables, "search": run_chain, "pins": run_pins, "leakage": run_leakage,
+                 "enable": run_enable}
 
     # the searches take longest, so they start first
-    order = ["search", "table", "pins", "leakage"]
+    order = ["search", "table", "pins", "enable", "leakage"]
     flat = [(kind, job) for kind in order for job in jobs[kind]]
     if pool:
         futures = [(kind, job, pool.submit(functions[kind], job)) for kind, job in flat]
@@ -874,7 +1011,7 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
     else:
         done = [(kind, job, functions[kind](job)) for kind, job in flat]
 
-    tables, constraints, capacitance, leakage = {}, {}, {}, {}
+    tables, constraints, capacitance, leakage, enable = {}, {}, {}, {}, {}
     for kind, job, result in done:
         key = (job[0], job[1])
         if kind == "table":
@@ -883,6 +1020,8 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
             constraints.setdefault(key, []).extend(result)
         elif kind == "pins":
             capacitance[key] = result
+        elif kind == "enable":
+            enable[key] = result
         else:
             leakage[key] = result
 
@@ -900,22 +1039,24 @@ def characterise(names, corner_names, folder, netlist_folder, pool=None):
             summary = Path(folder) / name / corner_name / "constraints.txt"
             summary.write_text("search first_direction first_ns first_sigmas other_ns other_sigmas kept_ns "
                                "published_ns\n" + "\n".join(lines) + "\n")
-            records[key] = record(cell, char.area(parameters, table), tables[key], found, capacitance[key], leakage[key])
+            records[key] = record(cell, char.area(parameters, table), tables[key], found, capacitance[key], leakage[key],
+                                  enable[key])
     return records
 
 
-def record(cell, area, tables, constraints, capacitance, leakage):
-    """One cell's record for the Liberty template."""
+def record(cell, area, tables, constraints, capacitance, leakage, enable):
+    """One cell's record for the Liberty template. E takes the driver's match at the data high as its rise and fall
+    capacitance, and the span from the data low as their ranges, which OpenSTA takes in early and late paths."""
     inputs = []
     for pin in [*cell.pins, cell.enable]:
-        entry = {
-            "name": pin,
-            "rise_capacitance": capacitance[pin]["rise"],
-            "fall_capacitance": capacitance[pin]["fall"],
-            "capacitance": (capacitance[pin]["rise"] + capacitance[pin]["fall"]) / 2,
-        }
         if pin == cell.enable:
-            entry |= {"clock": True, "max_transition": max(E_SLEWS_NS),
+            rise, fall = max(enable["rise"]), max(enable["fall"])
+        else:
+            rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
+        entry = {"name": pin, "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+        if pin == cell.enable:
+            entry |= {"rise_capacitance_range": sorted(enable["rise"]), "fall_capacitance_range": sorted(enable["fall"]),
+                      "clock": True, "max_transition": max(E_SLEWS_NS),
                       "pulse_high": constraints[Search("high")], "pulse_low": constraints[Search("low")]}
         else:
             hold = {level: [[constraints[Search("hold", pin, level, e_slew, data_slew)]

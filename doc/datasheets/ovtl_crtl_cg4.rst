@@ -24,7 +24,7 @@ A2  input     weight 4           4.825               4.624
 B2  input     weight 4           4.819               4.617
 A3  input     weight 8           10.6                10.18
 B3  input     weight 8           10.59               10.17
-E   input     clock, rising edge 128.1               124.9
+E   input     clock, rising edge 167.8               162.1
 Q   output    threshold function                                         40
 QB  output    complement of Q                                            40
 === ========= ================== =================== =================== =============

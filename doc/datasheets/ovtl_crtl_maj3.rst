@@ -19,7 +19,7 @@ Pin Direction Role               Capacitance tt (fF) Capacitance ss (fF) Max loa
 A   input     weight 1           2.693               2.599
 B   input     weight 1           2.703               2.609
 C   input     weight 1           2.717               2.623
-E   input     clock, rising edge 47.82               46.32
+E   input     clock, rising edge 55.9                53.61
 Q   output    threshold function                                         40
 QB  output    complement of Q                                            40
 === ========= ================== =================== =================== =============
