@@ -368,6 +368,12 @@ CG4, 5 the block, 6 the studies and AND4.
      - A sampler on each data pin, shut as E rises, and hold tables over
        both transitions with all pins moving.
      - Rows ``maj3_hold`` and ``cg4_hold``.
+   * - H2
+     - At the least E high into 40 fF, the keeper alone finished an
+       output's edge.
+     - serious
+     - E high searched at 40 fF, holding delays and slews to 5% or 2 ps.
+     - Rows ``maj3_short_pulses`` and ``cg4_short_pulses``.
    * - H3
      - OpenSTA placed E at CG4's pin up to 40 ps early, from E's charge
        over the supply.

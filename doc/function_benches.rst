@@ -383,6 +383,19 @@ figure and its table value in ps, and ``e_high_ns``, ``e_low_ns`` and
 The run takes a step limit of 10 ps. At tt every figure of CG4 lay within
 0.3 ps of a run at 5 ps.
 
+``signoff run signoff/ovtl_hv.toml`` at commit 420c8c7 gave these results.
+Both rows are met at tt and ss. The largest difference is that of the
+figure furthest from its table, in either direction.
+
+================== ====== ======== ======== ====== =====================
+Cell               Corner E high   E low    Misses Largest difference
+================== ====== ======== ======== ====== =====================
+``ovtl_crtl_maj3`` tt     1.000 ns 0.475 ns 0      Q falling, -2.7%
+``ovtl_crtl_maj3`` ss     1.825 ns 0.700 ns 0      Q falling, -2.4%
+``ovtl_crtl_cg4``  tt     0.925 ns 0.775 ns 0      Q rising slew, -0.8%
+``ovtl_crtl_cg4``  ss     1.525 ns 1.525 ns 0      Q rising, -0.7%
+================== ====== ======== ======== ====== =====================
+
 
 Driven hold benches
 -------------------

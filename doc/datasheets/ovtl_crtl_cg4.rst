@@ -118,9 +118,11 @@ cg4_setup_contour     at least 1     1     1                          met
 cg4_skew              at least 1           1                          met
 cg4_function_tt       at most 0      0                                met
 cg4_hold              at most 0      0     0                          met
+cg4_short_pulses      at most 0      0     0                          met
+cg4_driven_hold       at most 0      0     0                          met
 ===================== ============== ===== ========================== ========
 
-Not measured yet: cg4_neff, cg4_rate, cg4_short_pulses and cg4_driven_hold.
+Not measured yet: cg4_neff and cg4_rate.
 
 Pictures
 --------
@@ -136,4 +138,4 @@ The plot gives the delay against load at an input slew of 0.2 ns, and the layout
 Provenance
 ----------
 
-This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit a4d6b94.
+This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit 420c8c7.

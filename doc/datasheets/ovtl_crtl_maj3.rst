@@ -101,9 +101,11 @@ maj3_short_high        at least 1    1  1                 met
 maj3_setup_margin      at least 1    1  1                 met
 maj3_setup_contour     at least 1    1  1                 met
 maj3_hold              at most 0     0  0                 met
+maj3_short_pulses      at most 0     0  0                 met
+maj3_driven_hold       at most 0     0  0                 met
 ====================== ============= == ================= ======
 
-Not measured yet: maj3_neff, maj3_rate, maj3_memory, maj3_decoupled, maj3_short_pulses and maj3_driven_hold.
+Not measured yet: maj3_neff, maj3_rate, maj3_memory and maj3_decoupled.
 
 Pictures
 --------
@@ -119,4 +121,4 @@ The plot gives the delay against load at an input slew of 0.2 ns, and the layout
 Provenance
 ----------
 
-This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit a4d6b94.
+This page was written by ``python -m ovtl.datasheet`` from the files named in its first lines. The specification figures were copied by make figures from build/signoff/ovtl_hv/spec/values.csv of signoff run signoff/ovtl_hv.toml at commit 420c8c7.
