@@ -484,3 +484,25 @@ slacks that placed the edges and every wrong cycle.
 The rows ``maj3_driven_hold`` and ``cg4_driven_hold`` of
 ``signoff/ovtl_hv.toml`` hold ``wrong_cycles`` at zero. Each row names its
 CRTL cell, since the cells of its bench include the two inverters.
+
+``signoff run signoff/ovtl_hv.toml`` at commit 420c8c7 gave these figures. E
+is timed from the clock source's 50% rise to its own 50% rise at the cell
+pin, and its edge from 20 to 80%. Both rows are met at tt and ss. OpenSTA
+puts E at the pin later than the run, by 10.3 to 17.3 ps against its latest
+arrival, which leaves the hold check pessimistic, and gives it an edge 6 to
+11% faster than the slowest of the run. Both differences are listed in one
+row of ``signoff/pending``.
+
+================== ====== ============ ============ ========== ============ ==========
+Cell               Corner Wrong cycles E, OpenSTA   E, run     Edge,        Edge, run
+                                                               OpenSTA
+================== ====== ============ ============ ========== ============ ==========
+``ovtl_crtl_maj3`` tt     0 of 16      192.2 ps     179.6 to   97.8 ps      102.3 to
+                                                    181.9 ps                110.4 ps
+``ovtl_crtl_maj3`` ss     0 of 16      269.0 ps     253.2 to   147.6 ps     154.7 to
+                                                    255.8 ps                166.3 ps
+``ovtl_crtl_cg4``  tt     0 of 62      311.7 ps     284.0 to   265.6 ps     242.0 to
+                                                    299.0 ps                283.0 ps
+``ovtl_crtl_cg4``  ss     0 of 62      449.3 ps     413.0 to   403.8 ps     370.0 to
+                                                    432.0 ps                431.0 ps
+================== ====== ============ ============ ========== ============ ==========
