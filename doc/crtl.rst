@@ -2,18 +2,18 @@ CRTL cells
 ==========
 
 The library has two charge-recycling threshold logic cells. Each takes its
-inputs at the rising edge of E and gives Q = (sum of w_i x_i >= T), held until
-the next rising edge, with QB = !Q. ``ovtl_crtl_maj3`` is the majority of
-three inputs of weight 1, and ``ovtl_crtl_cg4`` is the carry out of a 4-bit
-addition, A + B >= 16, with the weights 1, 1, 2, 2, 4, 4, 8, 8 on A0, B0 to A3,
-B3. The circuit follows the CRTL gate of the delay-model paper (Logical Effort
-Delay Modeling of Sense Amplifier Based Charge Recycling Threshold Logic
-Gates, section III) with the changes that the project's architecture makes:
-plate drivers, a delayed sense enable, a threshold half a level below T, an
-output latch that drives both edges from the sense nodes, and in MAJ3 a bias
-unit that lifts phi and t toward mid-rail. Each data pin reaches its plate
-driver through a sampler that shuts as E rises, so that the data are sampled
-at the edge and data that move after it leave the decision alone.
+inputs at the rising edge of E and gives Q = (sum of w_i x_i >= T), held
+through an E low of any length, with QB = !Q. ``ovtl_crtl_maj3`` is the
+majority of three inputs of weight 1, and ``ovtl_crtl_cg4`` is the carry out of
+a 4-bit addition, A + B >= 16, with the weights 1, 1, 2, 2, 4, 4, 8, 8 on A0,
+B0 to A3, B3. The circuit follows the CRTL gate of the delay-model paper
+(Logical Effort Delay Modeling of Sense Amplifier Based Charge Recycling
+Threshold Logic Gates, section III) with the changes that the project's
+architecture makes: plate drivers, a delayed sense enable, a threshold half a
+level below T, an output latch that drives both edges from the sense nodes, and
+in MAJ3 a bias unit that lifts phi and t toward mid-rail. Each data pin reaches
+its plate driver through a sampler that shuts as E rises, so that the data are
+sampled at the edge and data that move after it leave the decision alone.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +198,15 @@ CG4 has the same blocks, and these of its sizes differ.
      - output devices 1.0 um n and 1.6 um p
      -
 
-The cross-coupled nMOS stand in series with the input pair, as in a
-StrongARM latch. The side that falls cuts its own branch once the pair has
-resolved, which is the role of M10 and M11 in the paper's gate, so the cell
-draws no static current in either phase. The inner nodes X1 and X2 between
-the cross-coupled nMOS and the pair are precharged to VDD with the sense
-nodes. Left to the cross-coupled nMOS, they kept the last decision: on the
-extracted CG4 of commit 5ef0038 at tt, X1 stood 0.57 V above X2 when E rose
-after a cycle with Q low, and the wrong sense node led for the first 150 ps.
+The cross-coupled nMOS stand in series with the input pair, as in a StrongARM
+latch. The side that falls cuts its own branch once the pair has resolved,
+which is the role of M10 and M11 in the paper's gate, so a cell that has seen E
+low since power-up draws no static current in either phase. The inner nodes X1
+and X2 between the cross-coupled nMOS and the pair are precharged to VDD with
+the sense nodes. Left to the cross-coupled nMOS, they kept the last decision:
+on the extracted CG4 of commit 5ef0038 at tt, X1 stood 0.57 V above X2 when E
+rose after a cycle with Q low, and the wrong sense node led for the first
+150 ps.
 
 The sense enable is the output of a NOR of EB and the last delay stage, so
 that it rises as late as the chain is long but falls two stages after E. The
@@ -295,9 +296,16 @@ Phases
      - The result stays in the output latch while the sense nodes return
        high.
 
+A cell whose E is held high fails once the inputs change after the hold,
+since the samplers' held levels leak toward the new data, the plates follow
+them and Q can flip, so a clock that stops must stop with E low.
+
 The cell starts correctly from its DC point with E low, since the resets are
 on and every plate is at VSS. Its Q and QB are undefined until the first rising
-edge of E.
+edge of E. A start with E high fails. Each sampler's held node is set only
+through its pass gate while E is low, so with E high from power-up it holds
+no level, and the buffers and plate drivers conduct and draw supply current
+until E first falls.
 
 Sense delay
 -----------
