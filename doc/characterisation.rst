@@ -475,6 +475,6 @@ in place. The characteriser alone is run as::
 
 It takes the cells of ``cells/`` and the corners of the specification, or
 those named on the command line. ``.ci/run`` prints its time as the stage
-"characterisation at every corner", 660 s on two cores in the run of commit
-06fd344 and 528 s in that of commit 7d20024, of which the static cells took
+"characterisation at every corner", 1211 s on two cores in the run of commit
+dbdd084 and 660 s in that of commit 06fd344, of which the static cells took
 103 s alone at commit b8ff41a.

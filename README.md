@@ -64,32 +64,31 @@ uses, builds the library stage by stage, runs `make check`, and prints the
 time of each stage and the open items in `signoff/pending`.
 
 The table gives the stage times of one run of `.ci/run` on a clean clone of
-commit 06fd344 with an empty HOME, pinned to two cores of an eight-core
-machine (`taskset -c 0,1 .ci/run`), beside those of commit 7d20024, run the
-same way on cores 4 and 5 while other work shared the machine, and of commit
-b8ff41a, the last before the CRTL Liberty. No other simulation ran during the
-run of commit 06fd344. The Python packages were downloaded afresh in every
-run.
+commit dbdd084 with an empty HOME, pinned to two cores of an eight-core
+machine (`taskset -c 0,1 .ci/run`), beside those of commit 06fd344, run the
+same way, and of commit b8ff41a, the last before the CRTL Liberty. No other
+simulation ran during the runs of commits 06fd344 and dbdd084. The Python
+packages were downloaded afresh in every run.
 
-| stage | commit b8ff41a | commit 7d20024 | commit 06fd344 |
+| stage | commit b8ff41a | commit 06fd344 | commit dbdd084 |
 |---|---|---|---|
-| system packages | 0 s | 0 s | 1 s |
-| Python packages | 24 s | 29 s | 34 s |
-| layout, CDL and LEF | 1 s | 2 s | 2 s |
-| extraction, static carry-generate included | 8 s | 7 s | 7 s |
-| characterisation at every corner | 103 s | 528 s | 660 s |
+| system packages | 0 s | 1 s | 0 s |
+| Python packages | 24 s | 34 s | 29 s |
+| layout, CDL and LEF | 1 s | 2 s | 1 s |
+| extraction, static carry-generate included | 8 s | 7 s | 6 s |
+| characterisation at every corner | 103 s | 660 s | 1211 s |
 | Verilog from the tt Liberty | 1 s | 1 s | 1 s |
-| tests | 18 s | 30 s | 48 s |
-| `signoff run` of the static carry-generate | 17 s | 20 s | 25 s |
-| `signoff run` | 1349 s | 3463 s | 4125 s |
-| whole run | 1521 s | 4080 s | 4903 s |
+| tests | 18 s | 48 s | 33 s |
+| `signoff run` of the static carry-generate | 17 s | 25 s | 14 s |
+| `signoff run` | 1349 s | 4125 s | 4608 s |
+| whole run | 1521 s | 4903 s | 5903 s |
 
-Commit 06fd344 adds the datasheet pages and their tests to the build of
-7d20024, and nothing that simulates. Its characterisation, whose code did not
-change, took 660 s against 528 s, so the machine ran slower than in the
-earlier run. Inside its `signoff run` the checks took
-these times, several of them at once: abutment 127 s, logic 1082 s, arcs
-3626 s, spec 3920 s and the faults 204 s after them.
+Commit dbdd084 adds to the CRTL cells of commit 06fd344 the data samplers,
+the hold tables over two transitions, the match of E's capacitance with a
+driver and the hold, short-pulse and driven hold benches. Inside its
+`signoff run` the checks took these times, several of them at once:
+abutment 370 s, logic 916 s, arcs 3440 s, spec 4406 s and the faults 202 s
+after them.
 
 The whole run is longer than the 60 minutes that the project allows on two
 cores and the 40 minutes of the datasheet issue. Most of it is `signoff`'s
@@ -97,9 +96,9 @@ own simulation of the CRTL cells. The arcs check alone, run as
 `signoff run signoff/ovtl_hv.toml --only arcs` on two cores of a clean clone
 of commit fd5402d while other runs used four other cores, took 2496 s and
 4864 s of CPU. Of that, the E to Q runs of CG4 over its sampled input states
-took about 3300 s of CPU, and its leakage deck about 1050 s. Run in the same way at
-the same time, the logic check alone took 505 s, and the spec check alone
-938 s with 1823 s of CPU. The miss is listed in `signoff/pending`.
+took about 3300 s of CPU, and its leakage deck about 1050 s. Run in the same
+way at the same time, the logic check alone took 505 s, and the spec check
+alone 938 s with 1823 s of CPU. The miss is listed in `signoff/pending`.
 
 ## Sign-off
 
