@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -140,24 +139,16 @@ def analyse(cell, corner, folder):
     units = datasheet.units(library, path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist, sdc, log = folder / f"{TOP}.v", folder / f"{TOP}.sdc", folder / "sta.log"
+    netlist, sdc = folder / f"{TOP}.v", folder / f"{TOP}.sdc"
     netlist.write_text(verilog_netlist(cell))
     sdc.write_text(constraints(cell, units))
     environment = {**os.environ, "OVTL_LIBERTY": str(path.resolve()), "OVTL_NETLIST": str(netlist.resolve()),
                    "OVTL_SDC": str(sdc.resolve()), "OVTL_TOP": TOP, "OVTL_INSTANCE": INSTANCE,
                    "OVTL_PINS": " ".join(cell.pins), "OVTL_ENABLE": cell.enable}
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=sta.HANG_SECONDS)
-    except FileNotFoundError:
-        raise bench.BenchError("sta is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise bench.BenchError(f"sta ran past {sta.HANG_SECONDS} s") from None
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode:
-        said = [line.strip() for line in text.splitlines() if sta.WARNING.match(line)]
-        raise bench.BenchError(f"sta exited with {done.returncode}{': ' + said[0] if said else ''}, see {log}")
+        text = sta.invoke(SCRIPT, folder, environment)
+    except sta.TimingError as error:
+        raise bench.BenchError(str(error)) from None
     return path, read_report(text, cell.pins, units.time)
 
 

@@ -781,12 +781,12 @@ def run_tables(job):
     return results
 
 
-# a pin's capacitance from the charge of one pulse, each input in turn with E high, then E with the inputs low
+# a data pin's capacitance from the charge of one pulse, each input in turn with E high; E's comes from run_enable
 PULSE_NS = 2.0
 
 
 def run_pins(job):
-    """Rise and fall capacitance of every input in pF, charge over the swing of the source that drives it."""
+    """Rise and fall capacitance of every data pin in pF, charge over the swing of the source that drives it."""
     name, corner_name, folder, netlist_folder = job
     cell = Clocked.load(name)
     corner = spice.corner(corner_name)
@@ -805,16 +805,15 @@ def run_pins(job):
         starts[pin] = (2 * index + 1) * PULSE_NS
         lines.append(f"v{nets[pin]} {nets[pin]} 0 {pwl([(0.0, 0.0), *pulse(starts[pin])])}")
     data_end = (2 * len(cell.pins) + 1) * PULSE_NS
-    starts[cell.enable] = data_end + PULSE_NS
     enable = [(0.0, 0.0), (PULSE_NS / 2, 0.0), (PULSE_NS / 2 + full, corner.vdd), (data_end, corner.vdd),
-              (data_end + full, 0.0), *pulse(starts[cell.enable])]
+              (data_end + full, 0.0)]
     lines.append(f"v{nets[cell.enable]} {nets[cell.enable]} 0 {pwl(enable)}")
     for pin, start in starts.items():
         source = f"v{nets[pin]}"
         measures[f"up_{pin}"] = f"tran {{name}} integ i({source}) from={start - 0.1:.6g}n to={start + PULSE_NS - 0.1:.6g}n"
         measures[f"down_{pin}"] = (f"tran {{name}} integ i({source}) from={start + PULSE_NS - 0.1:.6g}n "
                                    f"to={start + 2 * PULSE_NS - 0.1:.6g}n")
-    stop = starts[cell.enable] + 2 * PULSE_NS
+    stop = data_end + PULSE_NS
     lines += [spice.control(f"tran {STEP_NS}n {stop + OFF_GRID_NS:.6g}n 0 {LIMIT_NS}n", measures), ".end"]
     values = spice.run(Path(folder) / name / corner_name / "pins", "\n".join(lines) + "\n", list(measures), name="pins")
     return {pin: {"rise": abs(values[f"up_{pin}"]) / corner.vdd * 1e12,
@@ -860,9 +859,9 @@ def enable_deck(title, corner, netlists, chains):
     measures, names = {}, {}
     middle, low, upper = corner.vdd / 2, char.LOWER * corner.vdd, char.UPPER * corner.vdd
     for label, load in chains:
-        first, middle_net, pin = ENABLE_DRIVERS[0], f"d_{label}", f"e_{label}"
-        lines += [f"x{label}_1 source {middle_net} vdd 0 {first}", f"x{label}_4 {middle_net} {pin} vdd 0 {ENABLE_DRIVERS[1]}",
-                  *load]
+        small, large = ENABLE_DRIVERS
+        middle_net, pin = f"d_{label}", f"e_{label}"
+        lines += [f"x{label}_1 source {middle_net} vdd 0 {small}", f"x{label}_4 {middle_net} {pin} vdd 0 {large}", *load]
         names[label] = {}
         for edge, driven, other in (("rise", "rise", "fall"), ("fall", "fall", "rise")):
             start, end = (low, upper) if edge == "rise" else (upper, low)
@@ -1051,23 +1050,21 @@ def record(cell, area, tables, constraints, capacitance, leakage, enable):
     for pin in [*cell.pins, cell.enable]:
         if pin == cell.enable:
             rise, fall = max(enable["rise"]), max(enable["fall"])
+            entry = {"rise_capacitance_range": sorted(enable["rise"]), "fall_capacitance_range": sorted(enable["fall"]),
+                     "clock": True, "max_transition": max(E_SLEWS_NS),
+                     "pulse_high": constraints[Search("high")], "pulse_low": constraints[Search("low")]}
         else:
             rise, fall = capacitance[pin]["rise"], capacitance[pin]["fall"]
-        entry = {"name": pin, "rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
-        if pin == cell.enable:
-            entry |= {"rise_capacitance_range": sorted(enable["rise"]), "fall_capacitance_range": sorted(enable["fall"]),
-                      "clock": True, "max_transition": max(E_SLEWS_NS),
-                      "pulse_high": constraints[Search("high")], "pulse_low": constraints[Search("low")]}
-        else:
             hold = {level: [[constraints[Search("hold", pin, level, e_slew, data_slew)]
                              for data_slew in HOLD_DATA_SLEWS_NS] for e_slew in HOLD_E_SLEWS_NS]
                     for level in (1, 0)}
-            entry |= {"max_transition": DATA_SLEW_NS, "constraints": [
+            entry = {"max_transition": DATA_SLEW_NS, "constraints": [
                 {"related": cell.enable, "kind": "setup_rising",
                  "rise": constraints[Search("setup", pin, 1)], "fall": constraints[Search("setup", pin, 0)]},
                 {"related": cell.enable, "kind": "hold_rising", "rise": hold[1], "fall": hold[0],
                  "clock_slews": list(HOLD_E_SLEWS_NS), "data_slews": list(HOLD_DATA_SLEWS_NS)}]}
-        inputs.append(entry)
+        inputs.append(entry | {"name": pin, "rise_capacitance": rise, "fall_capacitance": fall,
+                               "capacitance": (rise + fall) / 2})
     outputs = []
     for pin, function in ((cell.q, "IQ"), (cell.qb, "IQN")):
         grid = {}

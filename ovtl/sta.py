@@ -153,9 +153,16 @@ def run(libraries, folder, netlist=NETLIST, constraints=CONSTRAINTS, top=TOP, st
     environment = {**os.environ, "OVTL_CORNERS": " ".join(libraries), "OVTL_NETLIST": str(Path(netlist).resolve()),
                    "OVTL_SDC": str(Path(constraints).resolve()), "OVTL_TOP": top, "OVTL_FROM": start, "OVTL_TO": end}
     environment |= {f"OVTL_LIBERTY_{corner}": str(Path(path).resolve()) for corner, path in libraries.items()}
-    log = folder / "sta.log"
+    text = invoke(SCRIPT, folder, environment)
+    return read_log(text, list(libraries), start, end), text
+
+
+def invoke(script, folder, environment):
+    """The output of an OpenSTA script run in folder, also written to sta.log there. A missing sta, a hang or a
+    non-zero exit fails."""
+    log = Path(folder) / "sta.log"
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(SCRIPT)], cwd=folder, env=environment,
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder, env=environment,
                               capture_output=True, text=True, timeout=HANG_SECONDS)
     except FileNotFoundError:
         raise TimingError("sta is not on the PATH") from None
@@ -166,7 +173,7 @@ def run(libraries, folder, netlist=NETLIST, constraints=CONSTRAINTS, top=TOP, st
     if done.returncode:
         said = [line.strip() for line in text.splitlines() if WARNING.match(line)]
         raise TimingError(f"sta exited with {done.returncode}{': ' + said[0] if said else ''}, see {log}")
-    return read_log(text, list(libraries), start, end), text
+    return text
 
 
 def main():
