@@ -448,14 +448,14 @@ the slack of each check. The run fails on any warning or error from
 OpenSTA, on a missing path, and on a report line that it does not parse.
 ``tests/test_sta.py`` runs it on the committed Liberty files.
 
-``python -m ovtl.sta`` on the Liberty files committed at commit a4d6b94 gave
+``python -m ovtl.sta`` on the Liberty files committed at commit ea82223 gave
 the slacks below.
 
 ======= ======= =============== =============== ============
 Corner  Check   Arrival (ns)    Required (ns)   Slack (ns)
 ======= ======= =============== =============== ============
-tt      setup   0.7671          3.8500          3.0829
-tt      hold    0.7671          0.0266          0.7405
+tt      setup   0.7670          3.8500          3.0830
+tt      hold    0.7670          0.0266          0.7405
 ss      setup   1.2329          3.8125          2.5796
 ss      hold    1.2329          0.0143          1.2185
 ======= ======= =============== =============== ============
